@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.measure import count_errors, crossings, cycle_lengths  # noqa: E402
+
+F_IN = 2.95e9
+MODULI = range(13, 21)
+RESET_NS = 2.0
+WORD_DELAY_NS = 3.0
+STEPS_PER_CYCLE = 50
+SPARE_CYCLES = 40
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+DECK = """mmd divider count at {fin_ghz} GHz
+.include {header}
+.include {netlist}
+{extra_cells}
+.options method=trap
+
+* supplies, the mmd on its own
+vmmd vdd_mmd 0 {{vdd}}
+vbench vdd 0 {{vdd}}
+ibias vdd vbias 20u
+
+* div2 stand-in: a cml pair with the divider's 760 Ohm rppd loads and 0.4 V swing
+vdrp gp 0 sin({{vdd/2}} {{vdd/2+0.3}} {fin})
+vdrn gn 0 sin({{vdd/2}} {{-vdd/2-0.3}} {fin})
+xdrp inn gp drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xdrn inp gn drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+idrive drive_tail 0 {drive_ma}m
+xrdp vdd inp 0 rppd w=1.5u l=4.1u
+xrdn vdd inn 0 rppd w=1.5u l=4.1u
+cwdp inp 0 10f
+cwdn inn 0 10f
+
+* reset from the logic
+vrst rst_in 0 pwl(0 0 {reset_ns}n 0 {reset_end}n {{vdd}})
+xbrst rst_n rst_in vdd 0 sg13g2_buf_1
+
+* modulus word, stepped a fixed time after each fdiv rising edge
+vzero zero 0 0
+azero [zero] [zero_d] word_adc
+afdiv [fdiv] [fdiv_d] word_adc
+.model word_adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
+aword [zero_d] fdiv_d zero_d [w0 w1 w2 w3 w4] word_state
+.model word_state d_state(clk_delay={word_delay}n reset_delay=1p state_file="{state_file}" reset_state=0)
+adac [w0 w1 w2 w3 w4] [p0_in p1_in p2_in p3_in p4_in] word_dac
+.model word_dac dac_bridge(out_low=0 out_high={vdd_value} out_undef={half} t_rise=100p t_fall=100p)
+xbp0 p0 p0_in vdd 0 sg13g2_buf_1
+xbp1 p1 p1_in vdd 0 sg13g2_buf_1
+xbp2 p2 p2_in vdd 0 sg13g2_buf_1
+xbp3 p3 p3_in vdd 0 sg13g2_buf_1
+xbp4 p4 p4_in vdd 0 sg13g2_buf_1
+
+xdut vdd_mmd 0 inp inn p0 p1 p2 p3 p4 fdiv rst_n vbias mmd
+
+* fdiv load: a flip-flop clock pin and 20 fF of wire
+xload load_q load_qn fdiv load_q vdd vdd 0 sg13g2_dfrbp_1
+cwfdiv fdiv 0 20f
+
+.tran {step:.5g} {stop:.5g} 0 {step:.5g}
+.control
+run
+wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"mmd bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def de_bruijn_walk(symbols):
+    # every ordered pair once, self-loops included: a de Bruijn sequence of order 2, closed on its first symbol
+    k = len(symbols)
+    sequence = []
+    word = [0, 0, 0]
+
+    def extend(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                sequence.extend(word[1:p + 1])
+            return
+        word[t] = word[t - p]
+        extend(t + 1, p)
+        for j in range(word[t - p] + 1, k):
+            word[t] = j
+            extend(t + 1, t)
+
+    extend(1, 1)
+    walk = [symbols[i] for i in sequence]
+    return walk + walk[:1]
+
+
+def write_state_file(path, words):
+    with open(path, "w") as out:
+        for state, modulus in enumerate(words):
+            bits = " ".join("1s" if (modulus >> bit) & 1 else "0s" for bit in range(5))
+            following = min(state + 1, len(words) - 1)
+            for level in ("0", "1"):
+                out.write(f"{state} {bits} {level} -> {following}\n")
+
+
+def subckt_defined(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
+
+
+def kit_cell(name):
+    text = open(os.path.join(os.environ["PDK_ROOT"], STDCELLS)).read()
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+    if not found:
+        fail(f"{name} not found in the kit's standard cells")
+    return found.group(0)
+
+
+def simulate(deck_path, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
+    text = open(log_path).read()
+    if done.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", text, re.I | re.M):
+        fail(f"ngspice failed on {deck_path}, see {log_path}")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        fail(f"signoff environment incomplete: {missing}")
+
+    # one division at 16, the capture register's reset value, then the walk
+    walk = de_bruijn_walk(list(MODULI))
+    pairs = {(a, b) for a, b in zip(walk, walk[1:])}
+    if len(pairs) != len(MODULI) ** 2:
+        fail("the modulus walk misses a transition")
+    words = [16] + walk
+
+    period = 1.0 / F_IN
+    stop = (RESET_NS + 0.1) * 1e-9 + (sum(words) + SPARE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+
+    state_file = os.path.join(work, "mmd_words.txt")
+    write_state_file(state_file, words)
+
+    netlist_text = open(netlist).read()
+    extra = "\n".join(kit_cell(cell) for cell in ("sg13g2_buf_1", "sg13g2_dfrbp_1")
+                      if not subckt_defined(netlist_text, cell))
+
+    deck_path = os.path.join(work, "mmd_count.sp")
+    data_path = os.path.join(work, "mmd_count.txt")
+    with open(deck_path, "w") as deck:
+        deck.write(DECK.format(
+            fin_ghz=F_IN / 1e9, header=header, netlist=netlist, extra_cells=extra,
+            fin=F_IN, drive_ma=0.4 / 760 * 1e3, reset_ns=RESET_NS, reset_end=RESET_NS + 0.1,
+            half=vdd / 2, vdd_value=vdd, word_delay=WORD_DELAY_NS, state_file=state_file,
+            step=step, stop=stop, data=data_path))
+    simulate(deck_path, os.path.join(work, "mmd_count.log"))
+
+    try:
+        table = np.loadtxt(data_path)
+        t = table[:, 0]
+        differential = table[:, 1] - table[:, 3]
+        fdiv = table[:, 5]
+        supply = -table[:, 7]
+        reset = table[:, 9]
+    except (OSError, ValueError, IndexError) as broken:
+        fail(f"cannot read {data_path}: {broken}")
+
+    try:
+        rising = crossings(t, differential, 0.0, "rise")
+        falling = crossings(t, differential, 0.0, "fall")
+        output_edges = crossings(t, fdiv, vdd / 2, "rise")
+        release = crossings(t, reset, vdd / 2, "rise")
+        if release.size != 1:
+            fail(f"rst_n rose {release.size} times")
+        if output_edges.size < len(words) + 1:
+            fail(f"{output_edges.size} fdiv edges, {len(words) + 1} needed")
+        # the first fdiv edge ends the division that started at reset release; word k sets the division after edge k
+        edges = output_edges[:len(words) + 1]
+
+        # fdiv phase against the rising input edges; cycles are counted on whichever input edge lies further from fdiv
+        phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - rising[0]) * F_IN))) / (2 * np.pi) % 1.0
+        input_edges = rising if 0.25 <= phase <= 0.75 else falling
+        lengths = cycle_lengths(input_edges, edges)
+        errors = count_errors(lengths, words)
+    except ValueError as broken:
+        fail(str(broken))
+
+    for k, (got, want) in enumerate(zip(lengths, words)):
+        if got != want:
+            print(f"mmd bench: division {k} after {words[k - 1] if k else 'reset'} lasted {got}, word {want}",
+                  file=sys.stderr)
+
+    # delay from the last input rising edge before each fdiv rising edge
+    offset = (edges - rising[0]) * F_IN
+    delay_ps = (phase + (offset - phase + 0.5) % 1.0 - 0.5) * period * 1e12
+
+    window = (t >= edges[0]) & (t <= edges[-1])
+    power_mw = np.trapezoid(supply[window], t[window]) / (edges[-1] - edges[0]) * vdd * 1e3
+
+    print(f"count_errors = {errors}")
+    print(f"cycles_checked = {lengths.size}")
+    print(f"power_mw = {power_mw:.3f}")
+    print(f"fdiv_delay_ps = {np.mean(delay_ps):.1f}")
+    print(f"fdiv_delay_spread_ps = {np.ptp(delay_ps):.1f}")
+    print(f"reset_to_fdiv_cycles = {(edges[0] - release[0]) * F_IN:.2f}")
+
+
+if __name__ == "__main__":
+    main()

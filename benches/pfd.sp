@@ -1,0 +1,124 @@
+pfd bench: pulse widths, reset pulse, up and dn skew and window flags, loaded by the pump
+.include ../ip/pfd.sp
+.include ../ip/cp.sp
+.param vdd=1.2
+.param period=6.25n
+.param t0=3n
+.param edge=0.1n
+.param width=1n
+.param narrow=0.25n
+.param lag=1n
+.param lead=-1n
+.param lagmax=1.94n
+
+vddpfd vddpfd 0 {vdd}
+vddcp vddcp 0 {vdd}
+vdd vdd 0 {vdd}
+
+* reference, 0.4 ns edges through 75 ohm
+vrefsrc refsrc 0 pulse(0 {vdd} {t0-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
+rref refsrc ref 75
+
+* divider output through a kit buffer
+vdivsrc divsrc 0 pwl(0 0
+* lag 1 ns
++ {t0+0*period+lag-edge/2} 0 {t0+0*period+lag+edge/2} {vdd} {t0+0*period+lag+width-edge/2} {vdd} {t0+0*period+lag+width+edge/2} 0
++ {t0+1*period+lag-edge/2} 0 {t0+1*period+lag+edge/2} {vdd} {t0+1*period+lag+width-edge/2} {vdd} {t0+1*period+lag+width+edge/2} 0
++ {t0+2*period+lag-edge/2} 0 {t0+2*period+lag+edge/2} {vdd} {t0+2*period+lag+width-edge/2} {vdd} {t0+2*period+lag+width+edge/2} 0
+* lead 1 ns, the first div pulse narrow
++ {t0+3*period+lead-edge/2} 0 {t0+3*period+lead+edge/2} {vdd} {t0+3*period+lead+narrow-edge/2} {vdd} {t0+3*period+lead+narrow+edge/2} 0
++ {t0+4*period+lead-edge/2} 0 {t0+4*period+lead+edge/2} {vdd} {t0+4*period+lead+width-edge/2} {vdd} {t0+4*period+lead+width+edge/2} 0
++ {t0+5*period+lead-edge/2} 0 {t0+5*period+lead+edge/2} {vdd} {t0+5*period+lead+width-edge/2} {vdd} {t0+5*period+lead+width+edge/2} 0
+* aligned
++ {t0+6*period-edge/2} 0 {t0+6*period+edge/2} {vdd} {t0+6*period+width-edge/2} {vdd} {t0+6*period+width+edge/2} 0
++ {t0+7*period-edge/2} 0 {t0+7*period+edge/2} {vdd} {t0+7*period+width-edge/2} {vdd} {t0+7*period+width+edge/2} 0
++ {t0+8*period-edge/2} 0 {t0+8*period+edge/2} {vdd} {t0+8*period+width-edge/2} {vdd} {t0+8*period+width+edge/2} 0
+* modulator extreme
++ {t0+9*period+lagmax-edge/2} 0 {t0+9*period+lagmax+edge/2} {vdd} {t0+9*period+lagmax+width-edge/2} {vdd} {t0+9*period+lagmax+width+edge/2} 0
++ {t0+10*period+lagmax-edge/2} 0 {t0+10*period+lagmax+edge/2} {vdd} {t0+10*period+lagmax+width-edge/2} {vdd} {t0+10*period+lagmax+width+edge/2} 0
++ {t0+11*period+lagmax-edge/2} 0 {t0+11*period+lagmax+edge/2} {vdd} {t0+11*period+lagmax+width-edge/2} {vdd} {t0+11*period+lagmax+width+edge/2} 0
+* div edge missing in cycle 12
++ {t0+13*period+lag-edge/2} 0 {t0+13*period+lag+edge/2} {vdd} {t0+13*period+lag+width-edge/2} {vdd} {t0+13*period+lag+width+edge/2} 0
+* disabled from the middle of the first cycle
++ {t0+14*period+lag-edge/2} 0 {t0+14*period+lag+edge/2} {vdd} {t0+14*period+lag+width-edge/2} {vdd} {t0+14*period+lag+width+edge/2} 0
++ {t0+15*period+lag-edge/2} 0 {t0+15*period+lag+edge/2} {vdd} {t0+15*period+lag+width-edge/2} {vdd} {t0+15*period+lag+width+edge/2} 0
++ )
+xdivbuf div divsrc vdd 0 sg13g2_buf_1
+
+* enable, low from the middle of cycle 14
+venable ensrc 0 pwl(0 {vdd} {t0+14*period+2.5n} {vdd} {t0+14*period+2.6n} 0)
+xenbuf en ensrc vdd 0 sg13g2_buf_1
+
+xdut vddpfd 0 ref div en up upb dn dnb win_up win_dn pfd
+
+* pump and filter stand-in as the load
+vhigh high 0 {vdd}
+vlow low 0 0
+ibias vddcp ibias 20u
+xcp vddcp 0 up upb dn dnb cpout high low high high high ibias cp
+c2 cpout 0 10p
+r1 cpout mid 4.5k
+c1 mid 0 125p
+.ic v(cpout)=0.6 v(mid)=0.6
+
+* lock detector inputs
+xwinupload winupq win_up vdd 0 sg13g2_buf_1
+xwindnload windnq win_dn vdd 0 sg13g2_buf_1
+
+* The flip-flop operating point failed to converge at ss and -40 C without rshunt, which adds 1 pA at 1 V to each node.
+.options method=trap rshunt=1e12
+.tran 10p {t0+16*period+0.5n} 0 20p
+
+* lag 1 ns, cycle 1
+.meas tran up_lag trig v(up) val={vdd/2} rise=1 td={t0+period-0.5n} targ v(up) val={vdd/2} fall=1 td={t0+period-0.5n}
+.meas tran dn_lag trig v(dn) val={vdd/2} rise=1 td={t0+period-0.5n} targ v(dn) val={vdd/2} fall=1 td={t0+period-0.5n}
+.meas tran up_fall_to_sample trig v(up) val={vdd/2} fall=1 td={t0+period-0.5n} targ v(xdut.wuclk) val={vdd/2} rise=1 td={t0+period}
+.meas tran dn_fall_to_sample trig v(dn) val={vdd/2} fall=1 td={t0+period-0.5n} targ v(xdut.wdclk) val={vdd/2} rise=1 td={t0+period}
+
+* lead 1 ns, cycle 4
+.meas tran up_lead trig v(up) val={vdd/2} rise=1 td={t0+4*period-1.5n} targ v(up) val={vdd/2} fall=1 td={t0+4*period-1.5n}
+.meas tran dn_lead trig v(dn) val={vdd/2} rise=1 td={t0+4*period-1.5n} targ v(dn) val={vdd/2} fall=1 td={t0+4*period-1.5n}
+
+* aligned, cycle 7
+.meas tran up_aligned trig v(up) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(up) val={vdd/2} fall=1 td={t0+7*period-1.5n}
+.meas tran dn_aligned trig v(dn) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(dn) val={vdd/2} fall=1 td={t0+7*period-1.5n}
+.meas tran ref_to_up trig v(ref) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(up) val={vdd/2} rise=1 td={t0+7*period-1.5n}
+.meas tran div_to_dn trig v(div) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(dn) val={vdd/2} rise=1 td={t0+7*period-1.5n}
+.meas tran upb_skew trig v(up) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(upb) val={vdd/2} fall=1 td={t0+7*period-1.5n}
+.meas tran dnb_skew trig v(dn) val={vdd/2} rise=1 td={t0+7*period-1.5n} targ v(dnb) val={vdd/2} fall=1 td={t0+7*period-1.5n}
+.meas tran pfd_current avg i(vddpfd) from={t0+6*period} to={t0+9*period}
+
+* window flags, read after the cycle they sample
+.meas tran win_up_lag1_v find v(win_up) at={t0+3*period+1.5n}
+.meas tran win_dn_lag1_v find v(win_dn) at={t0+2*period+3n}
+.meas tran win_dn_narrow_v find v(win_dn) at={t0+3*period+3n}
+.meas tran win_dn_lead1_v find v(win_dn) at={t0+5*period+3n}
+.meas tran win_up_lead1_v find v(win_up) at={t0+6*period+1.5n}
+.meas tran win_dn_aligned_v find v(win_dn) at={t0+8*period+3n}
+.meas tran win_up_extreme_v find v(win_up) at={t0+12*period+1.5n}
+.meas tran win_dn_extreme_v find v(win_dn) at={t0+11*period+lagmax+3n}
+.meas tran win_up_missing_v find v(win_up) at={t0+13*period+1.5n}
+.meas tran up_disabled_v max v(up) from={t0+15*period-1.5n} to={t0+16*period}
+.meas tran dn_disabled_v max v(dn) from={t0+15*period-1.5n} to={t0+16*period}
+.meas tran win_up_disabled_v find v(win_up) at={t0+16*period}
+
+* figures
+.meas tran up_width_ns param='up_lag*1e9'
+.meas tran dn_width_ns param='dn_lead*1e9'
+.meas tran reset_pulse_ps param='min(up_aligned, dn_aligned)*1e12'
+.meas tran width_skew_ps param='(up_aligned - dn_aligned)*1e12'
+.meas tran updn_skew_ps param='(ref_to_up - div_to_dn)*1e12'
+.meas tran up_delay_ps param='ref_to_up*1e12'
+.meas tran dn_delay_ps param='div_to_dn*1e12'
+.meas tran pfd_gain param='((up_lag - dn_lag) + (dn_lead - up_lead))/(lag - lead)'
+.meas tran upb_skew_ps param='upb_skew*1e12'
+.meas tran dnb_skew_ps param='dnb_skew*1e12'
+.meas tran win_up_threshold_ns param='(lag + up_fall_to_sample)*1e9'
+.meas tran win_dn_threshold_ns param='dn_fall_to_sample*1e9'
+.meas tran win_up_inlock param='(win_up_lag1_v + win_up_lead1_v + win_up_extreme_v)/vdd'
+.meas tran win_dn_inlock param='(win_dn_lag1_v + win_dn_aligned_v + win_dn_extreme_v)/vdd'
+.meas tran win_up_late param='win_up_missing_v/vdd'
+.meas tran win_dn_early param='min(win_dn_narrow_v, win_dn_lead1_v)/vdd'
+.meas tran disabled_pulses param='max(max(up_disabled_v, dn_disabled_v), win_up_disabled_v)/vdd'
+.meas tran pfd_power_uw param='-pfd_current*vdd*1e6'
+.end

@@ -1,0 +1,219 @@
+* cml latch, transparent while trk is high
+.subckt mmd_latch vdd vss trk hld dp dn qp qn vb w_data=4u w_clock=6u w_tail=32u l_load=4u
+xd1 qn dp st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ 40 uA/um keeps vgs low under 1.14 V
+xd2 qp dn st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ 40 uA/um keeps vgs low under 1.14 V
+xh1 qn qp sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair, a narrower one left the ring at balance
+xh2 qp qn sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair, a narrower one left the ring at balance
+
+xc1 st trk tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ wider than the data pair for drain-source room
+xc2 sh hld tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ wider than the data pair for drain-source room
+xt tail vb vss vss sg13_lv_nmos w={w_tail} l=0.3u ng=4 ad={w_tail*0.19e-6} as={w_tail*0.265e-6} pd={w_tail+1.52e-6} ps={1.5*w_tail+2.12e-6} $ mirror of the 5 uA/um diode, low vdsat
+
+xl1 vdd qp vss rppd w=0.5u l={l_load} $ 0.35 V swing at 160 uA
+xl2 vdd qn vss rppd w=0.5u l={l_load} $ 0.35 V swing at 160 uA
+cw1 qp vss 1f $ wire est. 10 um
+cw2 qn vss 1f $ wire est. 10 um
+.ends
+
+* cml latch holding a and b, transparent while trk is high
+* b sits at the bottom of the series branch and must swing wide
+.subckt mmd_and_latch vdd vss trk hld ap an bp bn qp qn vb w_data=4u w_clock=6u w_tail=32u l_load=4u
+xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ wider to offset the series drop
+xa2 mid bp st vss sg13_lv_nmos w={2*w_data} l=0.13u ng=2 ad={w_data*0.38e-6} as={w_data*0.68e-6} pd={2*w_data+0.76e-6} ps={4*w_data+1.36e-6} $ switch, small drop
+xa3 qp an st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xa4 qp bn st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xh1 qn qp sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
+xh2 qp qn sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
+
+xc1 st trk tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ drain-source room
+xc2 sh hld tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ drain-source room
+xt tail vb vss vss sg13_lv_nmos w={w_tail} l=0.3u ng=4 ad={w_tail*0.19e-6} as={w_tail*0.265e-6} pd={w_tail+1.52e-6} ps={1.5*w_tail+2.12e-6} $ mirror, low vdsat
+
+xl1 vdd qp vss rppd w=0.5u l={l_load} $ sets the swing with the tail
+xl2 vdd qn vss rppd w=0.5u l={l_load} $ sets the swing with the tail
+cw1 qp vss 1f $ wire est. 10 um
+cw2 qn vss 1f $ wire est. 10 um
+.ends
+
+* the same with a reset that pulls qp low in either phase
+.subckt mmd_and_latch_reset vdd vss trk hld ap an bp bn qp qn vb rst w_data=4u w_clock=6u w_tail=32u l_load=4u
+xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ wider to offset the series drop
+xa2 mid bp st vss sg13_lv_nmos w={2*w_data} l=0.13u ng=2 ad={w_data*0.38e-6} as={w_data*0.68e-6} pd={2*w_data+0.76e-6} ps={4*w_data+1.36e-6} $ switch, small drop
+xa3 qp an st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xa4 qp bn st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xh1 qn qp sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
+xh2 qp qn sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
+xr1 qp rst st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ outpulls the series branch
+xr2 qp rst sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ flips a held one against the hold pair
+
+xc1 st trk tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ drain-source room
+xc2 sh hld tail vss sg13_lv_nmos w={w_clock} l=0.13u ng=1 ad={w_clock*0.34e-6} as={w_clock*0.34e-6} pd={2*(w_clock+0.34e-6)} ps={2*(w_clock+0.34e-6)} $ drain-source room
+xt tail vb vss vss sg13_lv_nmos w={w_tail} l=0.3u ng=4 ad={w_tail*0.19e-6} as={w_tail*0.265e-6} pd={w_tail+1.52e-6} ps={1.5*w_tail+2.12e-6} $ mirror, low vdsat
+
+xl1 vdd qp vss rppd w=0.5u l={l_load} $ sets the swing with the tail
+xl2 vdd qn vss rppd w=0.5u l={l_load} $ sets the swing with the tail
+cw1 qp vss 1f $ wire est. 10 um
+cw2 qn vss 1f $ wire est. 10 um
+.ends
+
+* 2/3 cell: q1 = nor(q2, q4) and q3 = q2 and mod while the clock is high, q2 = q1 and q4 = q3 and prog while it is low
+* reset clears q1 and q3, and q2 and q4 follow even with the clock stopped low
+.subckt mmd_cml_cell vdd vss ckp ckn modp modn prog progb q2p q2n vb rst w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=32u l_wide=6.3u
+xl1 vdd vss ckp ckn q2n q2p q4n q4p q1p q1n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
+xl2 vdd vss ckn ckp q1p q1n q2p q2n vb mmd_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
+xl3 vdd vss ckp ckn q2p q2n modp modn q3p q3n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
+xl4 vdd vss ckn ckp q3p q3n prog progb q4p q4n vb mmd_and_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail_wide} l_load={l_wide} $ 0.55 V, q4 drives the bottom of the q1 series branch
+.ends
+
+* cml and gate, b full swing at the bottom of the series branch
+.subckt mmd_and_gate vdd vss ap an bp bn qp qn vb
+xa1 qn ap mid vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ wider to offset the series drop
+xa2 mid bp st vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ switch, small drop
+xa3 qp an st vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 60 uA/um at full current
+xa4 qp bn st vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 60 uA/um at full current
+xt st vb vss vss sg13_lv_nmos w=48u l=0.3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u $ 240 uA, no clock pair above it
+xl1 vdd qp vss rppd w=0.5u l=4.2u $ 0.55 V swing for the latch switch it drives
+xl2 vdd qn vss rppd w=0.5u l=4.2u $ 0.55 V swing for the latch switch it drives
+cw1 qp vss 2f $ wire est. 20 um
+cw2 qn vss 2f $ wire est. 20 um
+.ends
+
+* static cmos latch, transparent while g is high, reset clears q
+.subckt mmd_cmos_latch vdd vss d g gb q rst w_up=2u w_down=0.7u
+xpi1 pi d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two in series, twice the nmos
+xpi2 x gb pi vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two in series, twice the nmos
+xni2 x g ni vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small input load
+xni1 ni d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small input load
+
+* keeper, on while g is low
+xpk1 pk q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xpk2 x g pk vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xnk2 x gb nk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xnk1 nk q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+
+* output nor with the reset
+xpo1 po x vdd vdd sg13_lv_pmos w={w_up} l=0.13u ng=1 ad={w_up*0.34e-6} as={w_up*0.34e-6} pd={2*(w_up+0.34e-6)} ps={2*(w_up+0.34e-6)} $ two in series, about three times the nmos
+xpo2 q rst po vdd sg13_lv_pmos w={w_up} l=0.13u ng=1 ad={w_up*0.34e-6} as={w_up*0.34e-6} pd={2*(w_up+0.34e-6)} ps={2*(w_up+0.34e-6)} $ two in series, about three times the nmos
+xno1 q x vss vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_down*0.34e-6} pd={2*(w_down+0.34e-6)} ps={2*(w_down+0.34e-6)} $ sets the fall with the load
+xno2 q rst vss vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_down*0.34e-6} pd={2*(w_down+0.34e-6)} ps={2*(w_down+0.34e-6)} $ sets the fall with the load
+.ends
+
+* input coupling and clock bias of the first cell
+.subckt mmd_clock_input vdd vss inp inn ckp ckn vb
+xcp inp ckp cap_cmim w=7.3u l=7.3u $ 80 fF, about three times the clock pair load
+xcn inn ckn cap_cmim w=7.3u l=7.3u $ 80 fF, about three times the clock pair load
+cwp inp vss 3f $ wire est. 30 um from the divider
+cwn inn vss 3f $ wire est. 30 um from the divider
+xbp ckp vck vss rppd w=0.5u l=40u $ 22 kOhm, corner near 90 MHz with the coupling cap
+xbn ckn vck vss rppd w=0.5u l=40u $ 22 kOhm, corner near 90 MHz with the coupling cap
+
+* clock common mode 0.34 V below vdd, midway between a triode tail and a triode clock pair at ss
+xrr vdd vck vss rppd w=0.5u l=31u $ 17 kOhm at 20 uA
+xmr vck vb vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1:1 with the bias diode
+xcd vck vss cap_cmim w=10u l=10u $ 150 fF, holds the common mode against the clock
+.ends
+
+* cml buffer whose output sits lower, for the second cell's clock pairs
+.subckt mmd_level_shift vdd vss inp inn outp outn vb
+xd1 outn inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA/um like the latches
+xd2 outp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA/um like the latches
+xt tail vb vss vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 160 uA
+xrc vdd top vss rppd w=0.5u l=2.3u $ 1.25 kOhm carries the whole tail, 0.2 V of shift
+xr1 top outp vss rppd w=0.5u l=3.45u $ 0.3 V swing
+xr2 top outn vss rppd w=0.5u l=3.45u $ 0.3 V swing
+cwp outp vss 3f $ wire est. 30 um to the second cell
+cwn outn vss 3f $ wire est. 30 um to the second cell
+.ends
+
+* cml to cmos converter, both polarities
+.subckt mmd_to_cmos vdd vss inp inn out outb vb
+xd1 a inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA/um like the latches
+xd2 b inn tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA/um like the latches
+xp1 a a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ mirror load, low vgs
+xp2 b a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ mirror load, low vgs
+xt tail vb vss vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 160 uA, slews the inverter input fast
+xi1 outb b vdd vss sg13g2_inv_2
+xi2 out outb vdd vss sg13g2_inv_4
+.ends
+
+.subckt mmd vdd vss inp inn p0 p1 p2 p3 p4 fdiv rst_n vbias
+* bias
+xmb vbias vbias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 5 uA/um, pin near 0.4 V
+xcb vbias vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
+cwb vbias vss 5f $ wire est. 50 um across the block
+
+* reset
+xri rst rst_n vdd vss sg13g2_inv_4
+cwr rst vss 5f $ wire est. 50 um across the block
+
+* first cell
+xck vdd vss inp inn ckp ckn vbias mmd_clock_input
+cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
+cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
+xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vbias rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+xp0b p0b p0q vdd vss sg13g2_inv_1
+
+* second cell
+xls vdd vss q21p q21n ck2p ck2n vbias mmd_level_shift
+xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vbias rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
+xp1b p1b p1q vdd vss sg13g2_inv_1
+
+* the first cell takes its mod from the end-of-cycle signal and the second cell output directly,
+* because through the second cell's q3 latch it would arrive after the first cell's window
+xg1 vdd vss q22p q22n mod3 mod3b modp modn vbias mmd_and_gate
+
+* third cell
+xcv vdd vss q22p q22n ck3 ck3b vbias mmd_to_cmos
+cwc3 ck3 vss 5f $ wire est. 50 um over four latches
+xn31 d31 q23 q43 vdd vss sg13g2_nor2_1
+xl31 vdd vss d31 ck3 ck3b q13 rst mmd_cmos_latch
+xl32 vdd vss q13 ck3b ck3 q23 rst mmd_cmos_latch w_up=4u w_down=1.4u $ doubled, q23 clocks the fourth cell and starts fdiv
+xl33 vdd vss mod3 ck3 ck3b q33 rst mmd_cmos_latch
+xa34 d34 q33 p2q vdd vss sg13g2_and2_1
+xl34 vdd vss d34 ck3b ck3 q43 rst mmd_cmos_latch
+
+* fourth cell, held at its end-of-cycle state while p4 is low
+xq23b q23b q23 vdd vss sg13g2_inv_1
+xn41 d41 q24 q44 vdd vss sg13g2_nor2_1
+xl41 vdd vss d41 q23 q23b q14 rst mmd_cmos_latch
+xo42 d42 q14 hold vdd vss sg13g2_or2_1
+xl42 vdd vss d42 q23b q23 q24 rst mmd_cmos_latch
+xl43 vdd vss q24 q23 q23b q34 rst mmd_cmos_latch
+xa44 d44 q34 p3q p4q vdd vss sg13g2_and3_1
+xl44 vdd vss d44 q23b q23 q44 rst mmd_cmos_latch
+
+* end of cycle
+* q2 of the third cell and q2 of the fourth cell take the place of the mod latches of the third and fourth cells
+xm3n mod3b q23 q24 vdd vss sg13g2_nand2_2
+xm3p mod3 mod3b vdd vss sg13g2_inv_4
+cwm3 mod3 vss 5f $ wire est. 50 um to the first two cells
+
+* output
+* the capture register is clocked from the fdiv buffer input, one buffer ahead of the pin
+xfn fdb q23 q24 vdd vss sg13g2_nand2_1
+xfi fd fdb vdd vss sg13g2_inv_2
+xfo fdiv fd vdd vss sg13g2_buf_4
+cwfd fd vss 5f $ wire est. 50 um over the capture register
+cwf fdiv vss 10f $ wire est. 100 um to the pin
+
+* capture register, reset to 16
+xf0 p0q f0n fd p0 rst_n vdd vss sg13g2_dfrbp_1
+xf1 p1q f1n fd p1 rst_n vdd vss sg13g2_dfrbp_1
+xf2 p2q f2n fd p2 rst_n vdd vss sg13g2_dfrbp_1
+xf3 p3q f3n fd p3 rst_n vdd vss sg13g2_dfrbp_1
+xi4 p4b p4 vdd vss sg13g2_inv_1
+xf4 hold p4q fd p4b rst_n vdd vss sg13g2_dfrbp_1
+.ends
+
+.subckt mmd_dummy vdd vss inp inn vbias
+xmb vbias vbias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as in mmd
+xcb vbias vss cap_cmim w=10u l=10u $ as in mmd
+cwb vbias vss 5f $ wire est. 50 um
+xck vdd vss inp inn ckp ckn vbias mmd_clock_input
+cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
+cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
+
+* mod, prog and reset tied off, so it divides by 2
+xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vbias vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+xls vdd vss q21p q21n ck2p ck2n vbias mmd_level_shift
+.ends

@@ -1,0 +1,254 @@
+"""Decks of the closed loop: the analog blocks, the logic through d_cosim, and the bench around them."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_REF = 160e6
+T_REF = 1 / F_REF
+IOFF_FRACTION = 3 / 16
+
+# every logic output enters the analog blocks through a kit buffer
+CONTROLS = ["vco_en", "div_en", "buf_en", "mmd_rstn", "pfd_en", "cp_en", "hold", "cal",
+            "bank0", "bank1", "bank2", "icp0", "icp1", "ioff0", "ioff1"]
+
+MIXERS = """
+* mixer-sized loads on each lo output
+xmixip mix_i loi_p mix_cm 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=6.12p pd=36.08u ps=40.16u
+xmixin mix_i loi_n mix_cm 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=6.12p pd=36.08u ps=40.16u
+xmixqp mix_q loq_p mix_cm 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=6.12p pd=36.08u ps=40.16u
+xmixqn mix_q loq_n mix_cm 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=6.12p pd=36.08u ps=40.16u
+rmixi vdd mix_i 200
+rmixq vdd mix_q 200
+rmixcm mix_cm 0 400
+cwloip loi_p 0 50f
+cwloin loi_n 0 50f
+cwloqp loq_p 0 50f
+cwloqn loq_n 0 50f
+"""
+
+OSCILLATOR = """
+xqvco vdd 0 ip in qp qn vtune bank0 bank1 bank2 ib_vco vco_en qvco
+xdivi vdd 0 ip in di_p di_n ib_divi div_en div2
+xdivq vdd 0 qp qn dq_p dq_n ib_divq div_en div2
+xdummy vdd 0 dq_p dq_n ib_dmy mmd_dummy
+xbufi vdd 0 ip in loi_p loi_n ib_bufi buf_en lobuf
+xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
+xmmd vdd 0 di_p di_n p0 p1 p2 p3 p4 fdiv mmd_rstn ib_mmd mmd
+cwfdiv fdiv 0 20f
+""" + MIXERS
+
+# current kicks a quarter cycle apart, I first, as in the qvco bench
+QVCO_KICK = """
+ikicki in ip pulse(0 15m 100p 10p 10p 10p 1)
+ikickq qn qp pulse(0 15m 148p 10p 10p 10p 1)
+"""
+
+FIT = """
+vsupply vdd 0 {{vdd}}
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
+rsink_cp ib_cp 0 30k
+rsink_lf ib_lf 0 30k
+xqvco vdd 0 ip in qp qn vtune bank0 bank1 bank2 ib_vco vco_en qvco
+xdivi vdd 0 ip in di_p di_n ib_divi div_en div2
+xdivq vdd 0 qp qn dq_p dq_n ib_divq div_en div2
+xmmd vdd 0 di_p di_n p0 p1 p2 p3 p4 fdiv mmd_rstn ib_mmd mmd
+cwfdiv fdiv 0 20f
+xdummy vdd 0 dq_p dq_n ib_dmy mmd_dummy
+xbufi vdd 0 ip in loi_p loi_n ib_bufi buf_en lobuf
+xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
+{mixers}
+vtune_source tune_source 0 pwl(0 {low} {step} {low} {step_end} {high})
+rtune tune_source vtune 1k
+{kick}
+{controls}
+"""
+
+# behavioural oscillator and dividers, fitted at the corner, for the settling run only
+BEHAVIOURAL_OSCILLATOR = """
+aosc vtune vco2_d oscillator
+.model oscillator d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+abridge_rst [mmd_rstn] [mmd_rstn_d] logic_input
+abridge_div [fdiv_d vco2_d] [fdiv_a vco2] logic_output
+xfdivbuf fdiv fdiv_a vdd 0 sg13g2_buf_1
+cwfdiv fdiv 0 20f
+
+* the oscillator's bias currents end in their receivers' diodes
+rsink_vco ib_vco 0 30k
+rsink_bufi ib_bufi 0 30k
+rsink_bufq ib_bufq 0 30k
+rsink_divi ib_divi 0 30k
+rsink_divq ib_divq 0 30k
+rsink_mmd ib_mmd 0 30k
+rsink_dmy ib_dmy 0 30k
+"""
+
+COMMON = """
+vsupply vdd 0 {{vdd}}
+
+* reference with real edges through its source resistance
+vref ref_source 0 pulse(0 {{vdd}} {ref_delay} 0.3n 0.3n 2.825n 6.25n)
+rref ref_source ref_pin 50
+cpad ref_pin 0 100f
+
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok {bias}
+xpfd vdd 0 ref_pin fdiv pfd_en up upb dn dnb win_up win_dn {pfd}
+xcp vdd 0 up upb dn dnb cp_out cp_en icp0 icp1 ioff0 ioff1 ib_cp {cp}
+* zero-volt ammeter, a wire, gives the pump current for the sign check
+vpump cp_out cpout 0
+xlf vdd 0 cpout vtune hold cal vmid vt_low vt_high ib_lf {lf}
+cwflags win_up 0 5f
+cwflags2 win_dn 0 5f
+cwlow vt_low 0 5f
+cwhigh vt_high 0 5f
+
+* modulator, clocked from the reference pin by a kit buffer
+xlogicclk ref_logic ref_pin vdd 0 sg13g2_buf_1
+cwlogicclk ref_logic 0 20f
+abridge_in [ref_logic logic_rstn] [ref_d rstn_d] logic_input
+.model logic_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+atie_high one tie_high
+atie_low zero tie_low
+.model tie_high d_pullup
+.model tie_low d_pulldown
+alogic [ref_d rstn_d one one {n_int_bits} {n_frac_bits}{divider_inputs}] [p4_d p3_d p2_d p1_d p0_d{divider_outputs}] loop_logic
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{logic_image}"] delay={logic_delay}
+abridge_out [p4_d p3_d p2_d p1_d p0_d] [p4_a p3_a p2_a p1_a p0_a] logic_output
+.model logic_output dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
+{word_buffers}
+"""
+
+
+def fit_deck(header, netlist, bank, points, step_time, release, transient_lines):
+    """The oscillator with its loads, vtune stepped from one fit point to the other.
+
+    The divider is released at modulus 16 before the step, which gives its delay and its first count.
+    """
+    levels = {"vco_en": 1, "div_en": 1, "buf_en": 1,
+              "bank0": bank & 1, "bank1": (bank >> 1) & 1, "bank2": (bank >> 2) & 1,
+              "p0": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1}
+    edges = {"mmd_rstn": [(release, 1)]}
+    body = FIT.format(mixers=MIXERS, low=points[0], high=points[1], step=f"{step_time:.4e}",
+                      step_end=f"{step_time + 0.2e-9:.4e}", kick=QVCO_KICK,
+                      controls=control_lines(levels, edges, names=list(levels) + ["mmd_rstn"]))
+    return "\n".join([f"oscillator fit, bank {bank}", header_lines(header, netlist), ".options method=trap",
+                       body, transient_lines])
+
+
+def transient(name, step, end, saves):
+    return "\n".join([
+        ".save " + " ".join(saves),
+        ".control",
+        f"tran {step['step']:.3e} {end:.6e} 0 {step['max']:.3e}",
+        "set wr_singlescale",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ])
+
+
+def write_deck(folder, name, text):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text + "\n")
+    return path
+
+
+def bits(value, width):
+    return " ".join("one" if (value >> bit) & 1 else "zero" for bit in reversed(range(width)))
+
+
+def control_lines(levels, edges, names=None):
+    """Each control from a source through 1 kOhm into a kit buffer.
+
+    levels: name -> 0/1 for static controls; edges: name -> list of (time, level) steps.
+    """
+    lines = []
+    for name in names or CONTROLS + ["logic_rstn"]:
+        if name in edges:
+            points = ["0", "0" if edges[name][0][1] == 1 else "{vdd}"]
+            level = points[1]
+            for time, value in edges[name]:
+                target = "{vdd}" if value else "0"
+                points += [f"{time:.6e}", level, f"{time + 0.2e-9:.6e}", target]
+                level = target
+            source = "pwl(" + " ".join(points) + ")"
+        else:
+            source = "{vdd}" if levels[name] else "0"
+        lines.append(f"v{name} {name}_source 0 {source}")
+        lines.append(f"r{name} {name}_source {name}_drive 1k")
+        lines.append(f"xbuf_{name} {name} {name}_drive vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def word_buffers():
+    lines = []
+    for bit in range(5):
+        lines.append(f"xbufp{bit} p{bit} p{bit}_a vdd 0 sg13g2_buf_1")
+        lines.append(f"cwp{bit} p{bit} 0 10f")
+    return "\n".join(lines)
+
+
+def compile_image(sources, top, image, options=()):
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, *options, "-o", str(image)]
+                   + [str(s) for s in sources], check=True)
+    return image
+
+
+def kit_subckt(name):
+    text = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends.*?$", text, re.M | re.S | re.I)
+    if not match:
+        raise RuntimeError(f"{name} is not in {KIT_CELLS}")
+    return match.group(0)
+
+
+def header_lines(header, netlist, kit_cells=("sg13g2_buf_1",)):
+    """Corner header, the cells under test, and the kit cells the bench itself uses.
+
+    A kit cell already in the netlist is not repeated, because a second definition would shadow it.
+    """
+    text = Path(netlist).read_text()
+    lines = [f".include {header}", f".include {netlist}"]
+    for name in kit_cells:
+        if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
+            lines.append(kit_subckt(name))
+    return "\n".join(lines)
+
+
+def run_ngspice(deck_path, log_path):
+    """Run one deck; a non-zero exit or an error line fails the bench."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=Path(deck_path).parent)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(Error|error:|.*Transient op failed|.*timestep too small)",
+                                           text, re.M):
+        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
+    return text
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise RuntimeError(f"{path} has {data.shape} columns, expected {len(names) + 1}")
+    time = data[:, 0]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], {name: data[keep, index + 1] for index, name in enumerate(names)}
+
+
+def edges(time, wave, vdd, edge="rise"):
+    return measure.crossings(time, wave, vdd / 2, edge)
+
+
+def differential_edges(time, positive, negative, edge="rise"):
+    return measure.crossings(time, positive - negative, 0.0, edge)
