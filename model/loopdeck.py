@@ -16,6 +16,10 @@ F_REF = 160e6
 T_REF = 1 / F_REF
 IOFF_FRACTION = 3 / 16
 
+# A 1 Tohm shunt on every node lets the operating point converge at ss and 105 C, where the
+# bandgap's npn otherwise stops gmin and source stepping in the whole deck. It adds 1 pA at 1 V.
+OPTIONS = ".options method=trap rshunt=1e12"
+
 # every logic output enters the analog blocks through a kit buffer
 CONTROLS = ["vco_en", "div_en", "buf_en", "mmd_rstn", "pfd_en", "cp_en", "hold", "cal",
             "bank0", "bank1", "bank2", "icp0", "icp1", "ioff0", "ioff1"]
@@ -128,7 +132,7 @@ abridge_out [p4_d p3_d p2_d p1_d p0_d] [p4_a p3_a p2_a p1_a p0_a] logic_output
 """
 
 
-def fit_deck(header, netlist, bank, points, step_time, release, transient_lines):
+def fit_deck(header, netlist, bank, points, step_time, release, transient_lines, nodeset=""):
     """The oscillator with its loads, vtune stepped from one fit point to the other.
 
     The divider is released at modulus 16 before the step, which gives its delay and its first count.
@@ -140,8 +144,43 @@ def fit_deck(header, netlist, bank, points, step_time, release, transient_lines)
     body = FIT.format(mixers=MIXERS, low=points[0], high=points[1], step=f"{step_time:.4e}",
                       step_end=f"{step_time + 0.2e-9:.4e}", kick=QVCO_KICK,
                       controls=control_lines(levels, edges, names=list(levels) + ["mmd_rstn"]))
-    return "\n".join([f"oscillator fit, bank {bank}", header_lines(header, netlist), ".options method=trap",
-                       body, transient_lines])
+    return "\n".join([f"oscillator fit, bank {bank}", header_lines(header, netlist), OPTIONS,
+                       body, nodeset, transient_lines])
+
+
+BLOCKS_OP = """bias and phase detector operating point
+{header}
+.options rshunt=1e12
+vsupply vdd 0 {{vdd}}
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
+{loads}
+xpfd vdd 0 ref_pin fdiv pfd_en up upb dn dnb win_up win_dn pfd
+vref ref_pin 0 0
+vdiv fdiv 0 0
+ven pfd_en 0 0
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def block_nodeset(header, netlist, folder):
+    """.nodeset of the bandgap's and the phase detector's own nodes, from an operating point of the two alone.
+
+    At ss and 105 C the whole deck's operating point finds neither the bandgap's state nor a state of
+    the PFD's latches from zero, and gmin and source stepping both fail.
+    """
+    loads = "\n".join(f"r{pin} {pin} 0 30k" for pin in
+                      ("ib_vco", "ib_bufi", "ib_bufq", "ib_divi", "ib_divq", "ib_mmd", "ib_dmy", "ib_cp", "ib_lf"))
+    path = write_deck(folder, "blocks_op", BLOCKS_OP.format(header=header_lines(header, netlist), loads=loads))
+    text = run_ngspice(path, Path(folder) / "blocks_op.log")
+    values = re.findall(r"^((?:xbias|xpfd)\.[a-z0-9_.]+|vmid|ib_[a-z]+|up|upb|dn|dnb|win_up|win_dn) = (\S+)$",
+                        text, re.M | re.I)
+    if len(values) < 20:
+        raise RuntimeError("the operating point of the bias and phase detector gave too few node voltages")
+    return ".nodeset " + " ".join(f"v({node})={float(value):.6f}" for node, value in values)
 
 
 def transient(name, step, end, saves):

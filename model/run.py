@@ -66,6 +66,7 @@ class Corner:
         self.settle_image = deck.compile_image(SETTLE, "settle_top", self.folder / "settle_top.vvp")
         self.fraction = channel_fraction(CHANNEL)
         self.bank = FIRST_BANK
+        self.nodeset = deck.block_nodeset(self.header, self.netlist, self.folder)
 
 
 def cpu_seconds():
@@ -134,11 +135,12 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         f"{name} at {corner.name}",
         deck.header_lines(corner.header, corner.netlist),
         f".include {STAND_INS}" if any(v.endswith("_model") for v in blocks.values()) else "",
-        ".options method=trap",
+        deck.OPTIONS,
         body,
         oscillator,
         controls(corner, timeline, release),
         ".ic " + " ".join(initial),
+        corner.nodeset if blocks["bias"] == "bias" and blocks["pfd"] == "pfd" else "",
         deck.transient(name, step, end, saves),
     ])
     return deck.write_deck(corner.folder, name, text)
@@ -159,7 +161,7 @@ def fit_oscillator(corner):
         name = f"fit_bank{corner.bank}"
         saves = ["v(di_p)", "v(di_n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fdiv)"]
         text = deck.fit_deck(corner.header, corner.netlist, corner.bank, TUNING_POINTS, FIT_STEP, MMD_RELEASE,
-                             deck.transient(name, TRANSISTOR_STEP, FIT_END, saves))
+                             deck.transient(name, TRANSISTOR_STEP, FIT_END, saves), corner.nodeset)
         path = deck.write_deck(corner.folder, name, text)
         time_axis, waves = simulate(corner, name, path, saves)
         divided = deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])

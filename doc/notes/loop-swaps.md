@@ -1,0 +1,17 @@
+# Closing the loop one block at a time
+
+The loop was first closed on stand-ins (benches/loop/stand_ins.sp and the behavioural oscillator and divider of benches/loop), and the stand-ins were then replaced by the transistor blocks one at a time. Every stage is the settling run of the loop bench: the channel 5240 MHz preset 1 MHz high and 0.2 ns late, 2 us, with the modulator in the loop through d_cosim. The oscillator stand-in has the plan's 230 MHz/V here, so that the stages differ only in the block swapped. The figures are from `make swaps` (`signoff sim signoff/driqo.toml loop_swaps --corner tt`), run once at tt with the filter values of the loop-filter note.
+
+| stage | blocks on transistors | freq_error_khz | CPU of the run |
+|---|---|---|---|
+| stand-ins | none | -2.9 | 105 s |
+| filter | lf | -3.3 | 159 s |
+| pump | lf, cp | -9.8 | 312 s |
+| phase detector | lf, cp, pfd | +7.3 | 793 s |
+| bias | lf, cp, pfd, bias | +7.4 | 922 s |
+
+Each swap left the loop locked. The error at 2 us moves by a few kHz between stages, which is the size of the residual wander that the modulator's noise leaves in a 200 ns mean (about 1 ps of output phase over the window in an early stand-in run). The pump's 1.5 fC of static charge a cycle (cp bench, tt) and the PFD's 0.44 ns reset overlap shift the locked phase but not the settling.
+
+The CPU time grows mostly with the PFD. In the first version its two window-flag chains of kit delay cells made it three quarters of the settling run's CPU time (a 150 ns profile: 178 s with the transistor PFD against 44.5 s with the stand-in). The flags were redrawn with rppd and cap_cmim ramps (pfd-windows note), which took the PFD from 298 to 200 transistors.
+
+The last swap, the oscillator and dividers on transistors, is the whole deck of `make lock-full`, recorded in the README.
