@@ -16,7 +16,7 @@ signoff: logic
 pending:
 	@cat signoff/pending
 
-# whole transistor deck settling from its preset, about CPU hours; its result is recorded in the README
+# whole transistor deck settling from its preset for 2 us, about 13 CPU hours at tt
 lock-full: logic
 	signoff sim $(CONFIG) loop_full --corner tt
 
@@ -24,6 +24,10 @@ lock-full: logic
 swaps: logic
 	signoff sim $(CONFIG) loop_swaps --corner tt
 
+# the lock plot reads the settling run of the last sign-off run at tt
+LOCK_TRACE ?= build/signoff/driqo/spec/loop/tt/settle_trace.json
+
 plots:
 	$(PYTHON) benches/qvco_plot.py
-	$(PYTHON) model/plot_lock.py build/signoff/driqo.sim.loop_full/spec/loop_full/tt/full_trace.json doc/plots/lock_transient.png
+	$(PYTHON) model/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
+	    "settling run, transistor pfd, cp, lf and bias, oscillator and dividers fitted at tt, 5240 MHz"

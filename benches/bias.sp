@@ -38,6 +38,10 @@ vp8 p8 0 0.6
 vp9 p9 0 0.6
 cok ok 0 5f
 
+* rppd sample at the drawn r1, for the current's tracking
+vrsample rsample 0 1
+xrsample rsample 0 0 rppd w=1u l=118u
+
 * vmid load: the filter's cal switch closes at 20 us onto c2 and r1 with c1, all discharged
 scal vmid cpout calon 0 calswitch
 .model calswitch sw vt=0.6 vh=0.1 ron=600 roff=1t
@@ -67,6 +71,10 @@ let vmid_error_mv = (v(vmid)-v(vdd)/2)*1e3
 let bias_ok_v = v(ok)
 let power_uw = -i(vsup)*v(vdd)*1e6
 print ib_ua_min ib_ua_max vmid_v vmid_error_mv bias_ok_v power_uw
+* the loop gain follows icp times r1, so the current is judged against 20 ua in 30.5 kohm of rppd
+let ib_rppd_error_pct = 100*(mean(ib)/(-i(vrsample))/(20e-6*30.5e3)-1)
+let ib_steady_ua = mean(ib)*1e6
+print ib_rppd_error_pct
 
 dc vp1 0.4 0.8 0.4
 let ib_ua_0v4 = i(vp1)[0]*1e6
@@ -85,6 +93,7 @@ let startup_ok_us = tok*1e6
 let startup_ib_us = tib*1e6
 let start_ib_ua = iend*1e6
 let vmid_settle_us = (tcal-20u)*1e6
-print startup_ok_us startup_ib_us start_ib_ua vmid_settle_us
+let start_error_pct = 100*(iend/op1.ib_steady_ua*1e6-1)
+print startup_ok_us startup_ib_us start_ib_ua vmid_settle_us start_error_pct
 .endc
 .end

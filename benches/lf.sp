@@ -106,6 +106,8 @@ meas tran vt_low_trip_v find v(vtune) when low=0.5 rise=last
 meas tran vt_low_clear_v find v(vtune) when low=0.5 fall=last
 meas tran vt_high_trip_v find v(vtune) when high=0.5 rise=1
 meas tran vt_high_clear_v find v(vtune) when high=0.5 fall=1
+let vt_high_headroom_v = v(vddlf)[0]-vt_high_trip_v
 print c1_leak_pa cal_settle_us hold_step_mv hold_droop_mv c1_entry_mv c1_droop_mv c1_wake_mv wake_error_mv
+print vt_high_headroom_v
 .endc
 .end

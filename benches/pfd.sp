@@ -119,6 +119,7 @@ xwindnload windnq win_dn vdd 0 sg13g2_buf_1
 .meas tran win_dn_inlock param='(win_dn_lag1_v + win_dn_aligned_v + win_dn_extreme_v)/vdd'
 .meas tran win_up_late param='win_up_missing_v/vdd'
 .meas tran win_dn_early param='min(win_dn_narrow_v, win_dn_lead1_v)/vdd'
+.meas tran window_errors param='(win_up_inlock > 0.1 ? 1 : 0) + (win_dn_inlock > 0.1 ? 1 : 0) + (win_up_late < 0.9 ? 1 : 0) + (win_dn_early < 0.9 ? 1 : 0)'
 .meas tran disabled_pulses param='max(max(up_disabled_v, dn_disabled_v), win_up_disabled_v)/vdd'
 .meas tran pfd_power_uw param='-pfd_current*vdd*1e6'
 .end

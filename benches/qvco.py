@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import math
 import os
 import re
 import subprocess
@@ -13,7 +14,6 @@ sys.path.insert(0, ROOT)
 from model.measure import crossings, frequency_from_crossings, phase_lead_deg, quadrature_mode  # noqa: E402
 
 CODES = range(8)
-WINDOW_MARGIN = 0.35
 F_NOMINAL = 5.25e9
 # a q-leading start at ss, band 7, takes about 9 ns to turn and settle
 SETTLE_CYCLES = 46
@@ -22,6 +22,13 @@ KICK_MA = 15
 KICK_START_PS = 100
 QUARTER_PS = 48
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# tuning window from the filter's comparators
+WINDOW_SIGMAS = 3
+MISMATCH_SEEDS = range(1, 21)
+SWEEP_END = 0.2
+SWEEP_STEP = 0.5e-3
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 DECK = """qvco tuning run
 .include {header}
@@ -89,8 +96,52 @@ rif{side}n vdd if{side}_n 200"""
 MMD_REAL = """xmmdi vdd 0 divi_p divi_n vbmmdi mmd_dummy
 xmmdq vdd 0 divq_p divq_n vbmmdq mmd_dummy"""
 
+WINDOW_DECK = """qvco window comparators
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {{vdd}}
+
+* bias block, the other outputs into fixed levels
+xbias vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ibias vmid bias_ok bias
+vo1 o1 0 0.6
+vo2 o2 0 0.6
+vo3 o3 0 0.6
+vo4 o4 0 0.6
+vo5 o5 0 0.6
+vo6 o6 0 0.6
+vo7 o7 0 0.6
+vo8 o8 0 0.6
+
+* filter tracking, vtune forced
+xlf vdd 0 cpout vtune 0 0 vmid vt_low vt_high ibias lf
+vsweep vtune 0 {bottom}
+
+* one sweep through both trip points from one operating point. operating points solved again at
+* mid-window or at 1.0 v failed, or found another bias state, in some mismatch samples.
+.control
+dc vsweep {bottom} {top} {step}
+wrdata {data} v(vt_low) v(vt_high)
+.endc
+.end
+"""
+
+
 class BenchError(Exception):
     pass
+
+
+RUN_FAILURES = r"^\s*error|singular matrix|timestep too small|aborted"
+# a singular matrix that gmin stepping clears is harmless in a dc sweep, whose ends are checked instead
+SWEEP_FAILURES = r"^\s*error|timestep too small|aborted"
+
+
+def run_ngspice(deck_path, log_path, failures=RUN_FAILURES):
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
+    text = open(log_path).read()
+    if done.returncode != 0 or re.search(failures, text, re.I | re.M):
+        raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
 
 
 def subckt_defined(text, name):
@@ -123,7 +174,7 @@ class Testbench:
         self.stop = (SETTLE_CYCLES + MEASURE_CYCLES) / F_NOMINAL
 
     def run(self, code, vtune, kick, steps):
-        name = f"code{code}_{vtune:.3f}_{kick}_{steps}"
+        name = f"code{code}_{vtune:.4f}_{kick}_{steps}"
         deck_path = os.path.join(self.work, f"qvco_{name}.sp")
         data_path = os.path.join(self.work, f"qvco_{name}.txt")
         log_path = os.path.join(self.work, f"qvco_{name}.log")
@@ -137,11 +188,7 @@ class Testbench:
                 vtune=vtune, mmd_loads=self.mmd_loads, mixers=self.mixers,
                 kick=KICK_MA, t_i=t_i, t_q=t_q, step=step, stop=self.stop, data=data_path))
 
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
-        text = open(log_path).read()
-        if done.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", text, re.I | re.M):
-            raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
+        run_ngspice(deck_path, log_path)
 
         result = measure(data_path, self.stop, self.vdd)
         if 1 / (result["f_ghz"] * 1e9 * step) < steps:
@@ -174,6 +221,125 @@ def measure(data_path, stop, vdd):
     }
 
 
+def mismatch_header(text, seed):
+    lines, found = [], set()
+    for line in text.splitlines():
+        library = re.match(r"(\.lib\s+\S*?(corner\w+\.lib)\s+)(\w+)\s*$", line, re.I)
+        if library and library[2] in MISMATCH_LIBRARIES:
+            section = library[3] if library[3].endswith("_mismatch") else library[3] + "_mismatch"
+            line = library[1] + section
+            found.add(library[2])
+        lines.append(re.sub(r"(?i)\bseed\s*=\s*\d+", f"seed={seed}", line))
+    if found != set(MISMATCH_LIBRARIES):
+        missing = ", ".join(sorted(set(MISMATCH_LIBRARIES) - found))
+        raise BenchError(f"the corner header has no section from {missing}")
+    if not any(re.search(r"(?i)\bseed\s*=", line) for line in lines):
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, start, stop):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4 or table.shape[0] < 2:
+        raise BenchError(f"{path} has shape {table.shape}, not two columns of sweep and flag")
+    sweep = table[:, 0]
+    if not np.array_equal(sweep, table[:, 2]):
+        raise BenchError(f"{path}: the two flags were not written against the same sweep")
+    steps = np.diff(sweep) * np.sign(stop - start)
+    if not np.all(steps > 0) or not np.allclose([sweep[0], sweep[-1]], [start, stop], atol=1e-6):
+        raise BenchError(f"{path} sweeps {sweep[0]:.4f} to {sweep[-1]:.4f} V, not {start:.4f} to {stop:.4f} V")
+    return sweep, table[:, 1], table[:, 3]
+
+
+def trip_point(sweep, flag, vdd, edge):
+    # edge is the flag's direction as vtune rises, whichever way the sweep ran
+    sweep, flag = np.asarray(sweep, dtype=float), np.asarray(flag, dtype=float)
+    if sweep.size > 1 and sweep[0] > sweep[-1]:
+        sweep, flag = sweep[::-1], flag[::-1]
+    other = {"rise": "fall", "fall": "rise"}[edge]
+    try:
+        wanted = crossings(sweep, flag, vdd / 2, edge)
+        unwanted = crossings(sweep, flag, vdd / 2, other)
+    except ValueError as error:
+        raise BenchError(f"comparator sweep: {error}")
+    if wanted.size != 1 or unwanted.size:
+        raise BenchError(f"the flag crosses vdd/2 {wanted.size} times on the {edge} and {unwanted.size} times "
+                         f"on the {other} as vtune rises, not once on the {edge}")
+    return float(wanted[0])
+
+
+def comparator_trips(sweep, vdd):
+    vtune, low_flag, high_flag = sweep
+    low = trip_point(vtune, low_flag, vdd, "fall")
+    high = trip_point(vtune, high_flag, vdd, "rise")
+    if low >= high:
+        raise BenchError(f"vt_low trips at {low:.4f} V, not below vt_high at {high:.4f} V")
+    return low, high
+
+
+def trip_sigma(trips):
+    trips = np.asarray(trips, dtype=float)
+    if trips.size != len(MISMATCH_SEEDS) or not np.all(np.isfinite(trips)):
+        raise BenchError(f"{trips.size} mismatch trip points, not {len(MISMATCH_SEEDS)} finite ones")
+    if np.ptp(trips) == 0:
+        raise BenchError("every mismatch sample trips at the same point, so mismatch did not act")
+    return float(np.std(trips, ddof=1))
+
+
+def tuning_window(low_trip, high_trip, low_sigma, high_sigma):
+    # ends rounded inward to 0.1 mV
+    low = math.ceil(round((low_trip + WINDOW_SIGMAS * low_sigma) * 1e4, 6)) / 1e4
+    high = math.floor(round((high_trip - WINDOW_SIGMAS * high_sigma) * 1e4, 6)) / 1e4
+    if low >= high:
+        raise BenchError(f"the window closes: {low:.4f} V to {high:.4f} V")
+    return low, high
+
+
+def window_figures(corner, samples):
+    low_trip, high_trip = corner
+    low_sigma = trip_sigma([low for low, _ in samples])
+    high_sigma = trip_sigma([high for _, high in samples])
+    low, high = tuning_window(low_trip, high_trip, low_sigma, high_sigma)
+    return {"trip_low_v": low_trip, "trip_high_v": high_trip, "trip_sigma_low_mv": low_sigma * 1e3,
+            "trip_sigma_high_mv": high_sigma * 1e3, "window_low_v": low, "window_high_v": high}
+
+
+class Window:
+    def __init__(self, header, netlist, work, vdd):
+        self.header, self.netlist, self.work, self.vdd = header, netlist, work, vdd
+        cells = open(netlist).read()
+        for name in ("lf", "bias"):
+            if not subckt_defined(cells, name):
+                raise BenchError(f"cell {name} is missing from the netlist")
+
+    def trips(self, name, header):
+        deck_path = os.path.join(self.work, f"window_{name}.sp")
+        data_path = os.path.join(self.work, f"window_{name}.txt")
+        top = round(self.vdd - SWEEP_END, 4)
+        with open(deck_path, "w") as deck:
+            deck.write(WINDOW_DECK.format(header=header, netlist=self.netlist, bottom=SWEEP_END, top=top,
+                                          step=SWEEP_STEP, data=data_path))
+        run_ngspice(deck_path, os.path.join(self.work, f"window_{name}.log"), SWEEP_FAILURES)
+        return comparator_trips(read_sweep(data_path, SWEEP_END, top), self.vdd)
+
+    def measure(self):
+        low_trip, high_trip = self.trips("corner", self.header)
+
+        # fixed seeds, each its own run, because ngspice draws agauss once at parse time
+        samples = []
+        corner_header = open(self.header).read()
+        for seed in MISMATCH_SEEDS:
+            header = os.path.join(self.work, f"window_seed{seed}.spice")
+            open(header, "w").write(mismatch_header(corner_header, seed))
+            samples.append((seed, *self.trips(f"seed{seed}", header)))
+        with open(os.path.join(self.work, "qvco_window.csv"), "w", newline="") as table:
+            writer = csv.writer(table)
+            writer.writerow(["seed", "low_trip_v", "high_trip_v"])
+            writer.writerows(samples)
+
+        return window_figures((low_trip, high_trip), [(low, high) for _, low, high in samples])
+
+
 def band_edges(rows, low, high):
     # worst of the two kicks at each edge
     bottom, top = {}, {}
@@ -201,7 +367,11 @@ def main():
         raise BenchError(f"{missing} is not set")
 
     bench = Testbench(header, netlist, work, vdd)
-    low, high = WINDOW_MARGIN, round(vdd - WINDOW_MARGIN, 4)
+    window = Window(header, netlist, work, vdd).measure()
+    for name, value in window.items():
+        print(f"{name} = {value:.5f}")
+    low, high = window["window_low_v"], window["window_high_v"]
+
     rows = []
     for code in CODES:
         for vtune in (low, high):

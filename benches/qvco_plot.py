@@ -15,7 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from qvco import CODES, WINDOW_MARGIN, BenchError, Testbench, kit_cell, subckt_defined  # noqa: E402
+from qvco import CODES, BenchError, Testbench, kit_cell, subckt_defined  # noqa: E402
 
 # doc/plots/qvco_tuning.png is committed, and this script (make plots) is what makes it
 PLOT = os.path.join(ROOT, "doc/plots/qvco_tuning.png")
@@ -23,6 +23,8 @@ WORK = os.path.join(ROOT, "build/qvco_plot")
 CELLS = ("qvco", "coil", "div2", "lobuf", "mmd")
 VDD = 1.2
 POINTS = 7
+# sweep between the comparators' nominal references
+SWEEP_MARGIN = 0.35
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
@@ -59,7 +61,7 @@ def main():
     header, netlist = write_inputs(os.environ.get("PDK_ROOT", "/opt/pdk"))
     bench = Testbench(header, netlist, WORK, VDD)
 
-    tunes = np.linspace(WINDOW_MARGIN, VDD - WINDOW_MARGIN, POINTS)
+    tunes = np.linspace(SWEEP_MARGIN, VDD - SWEEP_MARGIN, POINTS)
     rows = [bench.run(code, round(float(vtune), 4), "i", 50) for code in CODES for vtune in tunes]
     bad = [r for r in rows if r["mode"] != 1]
     if bad:

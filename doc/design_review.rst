@@ -33,12 +33,12 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - ss, 105 C, a channel halfway between two bands: the search keeps the band closest at vmid, vtune rails past compliance while the neighbour would hold the channel, and cal_fail stays clear.
      - serious
      - Window comparators at 0.35 V and vdd - 0.35 V, a band step toward the centre and a relock, cal_fail only when neither neighbour holds the channel, and half a band's reach above half a step plus count error plus 10 MHz of drift.
-     - The comparators are built in the filter (lf bench). The sequencer and the logic bench that would run this case are not built yet.
+     - The comparators are built in the filter (lf bench, rows lf_low_trip and lf_high_trip). The sequencer and the logic bench that would run this case are not built yet.
    * - R5
      - A steady error under about 20 MHz, or a wake from standby: one count in a 256-cycle window is 20 MHz, lock needs 6.4 us after wake, and a window spanning standby sets lost_lock every time.
      - serious
      - Lock from the PFD's window flags, 128 clear cycles in a row. lost_lock on a slip of the running reference minus fdiv count. The count compare is kept for gross loss only.
-     - The window flags are built in the PFD (pfd bench). The lock detector and its logic bench cases are not built yet.
+     - The window flags are built in the PFD (pfd bench, row pfd_window_flags). The lock detector and its logic bench cases are not built yet.
    * - R6
      - Wake at ss for a channel locked near 0.4 V: the locked phase is the offset plus the kept modulator state (0.01 to 1.55 ns), so a restart at zero phase error is a step of up to 1.55 ns and 2.2 to 2.6 us of settling.
      - serious
@@ -63,7 +63,7 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - 5180 MHz with Ioff at 1/8 gives 0.781 ns against a modulator span of 0.772 ns, 9 ps of margin.
      - minor
      - Default Ioff of 3/16.
-     - The pump's default code is 3/16, and the loop bench runs with it (cp bench for the current, loop bench for lock). The spur bench and the model's fractional spur are not built yet.
+     - The pump's default code is 3/16, and the loop bench runs with it (cp bench, row cp_offset, for the current; loop bench for lock). The spur bench and the model's fractional spur are not built yet.
    * - m2
      - ff, band 0: fdiv can reach 360 MHz at modulus 8 during start-up, above the counter's 350 MHz timing.
      - minor
@@ -97,8 +97,8 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
    * - S2
      - The capture register resets to 16 and is clocked by fdiv, so it cannot take the lengthened word before the first edge after wake. At 5.32 GHz the first edge comes 6.02 ns after release against a locked phase of 7.42 +/- 0.77 ns, a kick of tens of MHz that the model's relock row would not see.
      - serious
-     - Load the first modulus into the capture register while the divider is held in reset, and add release from reset with every first modulus to the mmd bench.
-     - Not built yet: the wake sequence and the release cases of the mmd bench.
+     - The case held on transistors: a release at tt with 16 and with 19 presented gave the same 14 input cycles to the first fdiv edge. The cells were reset partway through a division, so the fix holds them at the start of one, and the capture register takes the presented word as they are released. The first division is then the word plus a release latency of one fixed step over the input cycle.
+     - mmd bench, release from reset with every first modulus from 13 to 31 swept over the input cycle, rows mmd_release and divider_count at every corner. The wake sequence that presents the lengthened word is not built yet.
    * - S3
      - lockdet frozen in standby keeps lock high with the oscillator off and through the relock after wake, and the extra fdiv edge after the pump is tri-stated moves the slip count by one, setting lost_lock on every wake.
      - serious
@@ -107,10 +107,10 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
    * - S4
      - The tuning rows measured at 0.3 V and vdd - 0.3 V pass bands that the logic abandons at the comparators' 0.35 V and vdd - 0.35 V, so a channel in a 10 MHz overlap makes seq step up and down forever, and a top band that reaches 5.385 GHz at vdd - 0.3 V trips at about 5.376 GHz.
      - serious
-     - The tuning window is the range between the comparators' trip points.
-     - qvco bench measures every band at 0.35 V and vdd - 0.35 V. The comparators' own offsets (lf bench: 0.342 to 0.354 V and vdd - 0.346 to vdd - 0.355 V over the corners) are not yet folded into the window.
+     - The tuning window is the range between the comparators' trip points at the corner, moved inward by three sigma of their mismatch.
+     - qvco bench, rows tuning_low, tuning_high and band_overlap. Each corner's run takes the trip points of the filter's comparators (ip/lf.sp fed by the bias block) and moves them inward by three sigma of 20 fixed-seed mismatch samples, and measures every band there (0.3736 V to 0.8189 V at tt, 0.3702 V to 0.7600 V at ss). The band step that would oscillate in a thin overlap belongs to seq, which is not built yet.
    * - S5
      - With Ioff at 0 or 1/16 on a fractional channel, div leads by up to 0.77 ns or 0.38 ns in some cycles, dn outlasts its window, and lock never sets although the output is on frequency.
      - serious
-     - Set the dn window from the Ioff code so that it clears the modulator's span, or remove the codes that cannot keep the pump one-sided, and test lock at every remaining code.
-     - Not built yet: lockdet and the lock test over the Ioff codes. The PFD's dn window is fixed (pfd bench).
+     - Offer only codes that keep the pump one-sided on every fractional channel (3/16 with the pump's present weights), and test lock at every offered code.
+     - Still open. The pfd bench (row pfd_window_flags) puts the dn window at a divider lead of 0.26 to 0.46 ns over the corners, inside the 0.77 ns and 0.38 ns that codes 0 and 1/16 allow, so the case holds. The register that would refuse those codes, lockdet and the lock test over the codes are not built yet.

@@ -98,6 +98,39 @@ xno1 q x vss vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_
 xno2 q rst vss vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_down*0.34e-6} pd={2*(w_down+0.34e-6)} ps={2*(w_down+0.34e-6)} $ sets the fall with the load
 .ends
 
+* the same latch with an active-low set in place of the reset
+.subckt mmd_cmos_latch_set vdd vss d g gb q setb w_up=1u w_down=1.4u
+xpi1 pi d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two in series, twice the nmos
+xpi2 x gb pi vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two in series, twice the nmos
+xni2 x g ni vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small input load
+xni1 ni d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small input load
+
+* keeper, on while g is low
+xpk1 pk q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xpk2 x g pk vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xnk2 x gb nk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+xnk1 nk q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, never fights the input
+
+* output nand with the set
+xpo1 q x vdd vdd sg13_lv_pmos w={w_up} l=0.13u ng=1 ad={w_up*0.34e-6} as={w_up*0.34e-6} pd={2*(w_up+0.34e-6)} ps={2*(w_up+0.34e-6)} $ parallel, same rise as the nor version
+xpo2 q setb vdd vdd sg13_lv_pmos w={w_up} l=0.13u ng=1 ad={w_up*0.34e-6} as={w_up*0.34e-6} pd={2*(w_up+0.34e-6)} ps={2*(w_up+0.34e-6)} $ parallel, same rise as the nor version
+xno1 q x no vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_down*0.34e-6} pd={2*(w_down+0.34e-6)} ps={2*(w_down+0.34e-6)} $ two in series, twice the nor version
+xno2 no setb vss vss sg13_lv_nmos w={w_down} l=0.13u ng=1 ad={w_down*0.34e-6} as={w_down*0.34e-6} pd={2*(w_down+0.34e-6)} ps={2*(w_down+0.34e-6)} $ two in series, twice the nor version
+.ends
+
+* nand of a and b with an enable at the foot, high while en is low
+* en is static in operation, so the wide foot device adds little to the fall
+.subckt mmd_enable_nand vdd vss a b en y
+xna y a n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stack of three still falls faster than a nand2_1
+xnb n1 b n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stack of three still falls faster than a nand2_1
+xne n2 en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ on in operation, wide for a small drop
+xpa y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u $ as in a nand2_1
+xpb y b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u $ as in a nand2_1
+xpe y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds y high in reset
+cwn1 n1 vss 0.2f $ wire est. 2 um
+cwn2 n2 vss 0.2f $ wire est. 2 um
+.ends
+
 * input coupling and clock bias of the first cell
 .subckt mmd_clock_input vdd vss inp inn ckp ckn vb
 xcp inp ckp cap_cmim w=7.3u l=7.3u $ 80 fF, about three times the clock pair load
@@ -143,8 +176,12 @@ xcb vbias vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
 cwb vbias vss 5f $ wire est. 50 um across the block
 
 * reset
-xri rst rst_n vdd vss sg13g2_inv_4
+* the register's reset lifts with rst_n, and its load edge and the cells' release come one delay cell later
+xrd rst_late rst_n vdd vss sg13g2_dlygate4sd3_1 $ 0.35 ns at tt, more than the register's recovery time at every corner
+cwrd rst_late vss 5f $ wire est. 50 um to the set latches
+xri rst rst_late vdd vss sg13g2_inv_4
 cwr rst vss 5f $ wire est. 50 um across the block
+cwrn rst_n vss 5f $ wire est. 50 um to the register
 
 * first cell
 xck vdd vss inp inn ckp ckn vbias mmd_clock_input
@@ -162,12 +199,15 @@ xp1b p1b p1q vdd vss sg13g2_inv_1
 * because through the second cell's q3 latch it would arrive after the first cell's window
 xg1 vdd vss q22p q22n mod3 mod3b modp modn vbias mmd_and_gate
 
+* reset holds the cells as they stand at an fdiv edge: q13, q23, q24 and q34 high, every other latch low
+* q23 and q34 have no reset because they follow q13 and q24 while held
+
 * third cell
 xcv vdd vss q22p q22n ck3 ck3b vbias mmd_to_cmos
 cwc3 ck3 vss 5f $ wire est. 50 um over four latches
 xn31 d31 q23 q43 vdd vss sg13g2_nor2_1
-xl31 vdd vss d31 ck3 ck3b q13 rst mmd_cmos_latch
-xl32 vdd vss q13 ck3b ck3 q23 rst mmd_cmos_latch w_up=4u w_down=1.4u $ doubled, q23 clocks the fourth cell and starts fdiv
+xl31 vdd vss d31 ck3 ck3b q13 rst_late mmd_cmos_latch_set
+xl32 vdd vss q13 ck3b ck3 q23 vss mmd_cmos_latch w_up=4u w_down=1.4u $ doubled, q23 clocks the fourth cell and starts fdiv
 xl33 vdd vss mod3 ck3 ck3b q33 rst mmd_cmos_latch
 xa34 d34 q33 p2q vdd vss sg13g2_and2_1
 xl34 vdd vss d34 ck3b ck3 q43 rst mmd_cmos_latch
@@ -177,8 +217,8 @@ xq23b q23b q23 vdd vss sg13g2_inv_1
 xn41 d41 q24 q44 vdd vss sg13g2_nor2_1
 xl41 vdd vss d41 q23 q23b q14 rst mmd_cmos_latch
 xo42 d42 q14 hold vdd vss sg13g2_or2_1
-xl42 vdd vss d42 q23b q23 q24 rst mmd_cmos_latch
-xl43 vdd vss q24 q23 q23b q34 rst mmd_cmos_latch
+xl42 vdd vss d42 q23b q23 q24 rst_late mmd_cmos_latch_set
+xl43 vdd vss q24 q23 q23b q34 vss mmd_cmos_latch
 xa44 d44 q34 p3q p4q vdd vss sg13g2_and3_1
 xl44 vdd vss d44 q23b q23 q44 rst mmd_cmos_latch
 
@@ -189,20 +229,33 @@ xm3p mod3 mod3b vdd vss sg13g2_inv_4
 cwm3 mod3 vss 5f $ wire est. 50 um to the first two cells
 
 * output
-* the capture register is clocked from the fdiv buffer input, one buffer ahead of the pin
 xfn fdb q23 q24 vdd vss sg13g2_nand2_1
-xfi fd fdb vdd vss sg13g2_inv_2
-xfo fdiv fd vdd vss sg13g2_buf_4
-cwfd fd vss 5f $ wire est. 50 um over the capture register
+xfi fd fdb vdd vss sg13g2_inv_1
+cwfd fd vss 1f $ wire est. 10 um
+
+* pin enable, cleared by reset and set once fd has fallen
+* the cells are held at an fdiv edge, so without it the pin would rise at reset
+xen en en_n vdd fd rst_n vdd vss sg13g2_dllr_1
+cwen en_n vss 1f $ wire est. 10 um
+xfp fdo fdb en_n vdd vss sg13g2_nor2_2 $ as strong as the inverter it replaced
+cwfo fdo vss 1f $ wire est. 10 um to the pin buffer
+xfo fdiv fdo vdd vss sg13g2_buf_4
 cwf fdiv vss 10f $ wire est. 100 um to the pin
 
-* capture register, reset to 16
-xf0 p0q f0n fd p0 rst_n vdd vss sg13g2_dfrbp_1
-xf1 p1q f1n fd p1 rst_n vdd vss sg13g2_dfrbp_1
-xf2 p2q f2n fd p2 rst_n vdd vss sg13g2_dfrbp_1
-xf3 p3q f3n fd p3 rst_n vdd vss sg13g2_dfrbp_1
+* register clock, held low in reset and raised by the delayed release
+* it has its own nand so that the pin's enable gate does not load it, as the capture timing at ss has no room
+xfr vdd vss q23 q24 rst_late fdr mmd_enable_nand
+cwfr fdr vss 1f $ wire est. 10 um
+xfc ckr fdr vdd vss sg13g2_inv_2
+cwck ckr vss 5f $ wire est. 50 um over the capture register
+
+* capture register, reset to 16 while rst_n is low, takes p at every fdiv edge and at the release
+xf0 p0q f0n ckr p0 rst_n vdd vss sg13g2_dfrbp_1
+xf1 p1q f1n ckr p1 rst_n vdd vss sg13g2_dfrbp_1
+xf2 p2q f2n ckr p2 rst_n vdd vss sg13g2_dfrbp_1
+xf3 p3q f3n ckr p3 rst_n vdd vss sg13g2_dfrbp_1
 xi4 p4b p4 vdd vss sg13g2_inv_1
-xf4 hold p4q fd p4b rst_n vdd vss sg13g2_dfrbp_1
+xf4 hold p4q ckr p4b rst_n vdd vss sg13g2_dfrbp_1
 .ends
 
 .subckt mmd_dummy vdd vss inp inn vbias

@@ -136,6 +136,34 @@ def count_errors(lengths, expected):
     return int(np.count_nonzero(lengths != expected))
 
 
+def release_errors(phases, excess):
+    """Releases from reset whose first division misses the best one-step staircase over release phase.
+
+    phases gives where each asynchronous release falls in its input cycle (0 to 1), and excess the
+    whole input cycles from release to the first output edge less the word presented. A correct
+    divider starts on one of two input edges, so its excess is some K below one release phase and
+    K + 1 above it. Returns the fewest releases off such a staircase, and its K.
+    """
+    phases = _series(phases, "phases")
+    excess = _series(excess, "excess")
+    if phases.size != excess.size:
+        raise ValueError(f"{phases.size} phases against {excess.size} excess counts")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+    if np.any(excess != np.round(excess)):
+        raise ValueError("excess must be whole cycles")
+
+    ordered = excess[np.argsort(phases, kind="stable")]
+    steps = np.arange(ordered.size)
+    best = None
+    for latency in sorted(set(ordered) | set(ordered - 1), reverse=True):
+        for split in range(ordered.size, -1, -1):
+            wrong = int(np.count_nonzero(ordered != latency + (steps >= split)))
+            if best is None or wrong < best[0]:
+                best = (wrong, int(latency))
+    return best
+
+
 def freq_error_khz(t_edges_vco, t_ref_edges, f_target, last=32):
     """Mean output frequency error in kHz over the last reference cycles.
 

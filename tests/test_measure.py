@@ -15,6 +15,7 @@ from model.measure import (  # noqa: E402
     frequency_from_crossings,
     phase_lead_deg,
     quadrature_mode,
+    release_errors,
     sign_errors,
 )
 
@@ -222,6 +223,52 @@ def test_count_errors_scalar_and_per_cycle():
 def test_count_errors_reject_garbled_input(lengths, expected):
     with pytest.raises(ValueError):
         count_errors(lengths, expected)
+
+
+# release from reset
+
+RELEASE_PHASES = (np.arange(10) + 0.5) / 10
+
+
+def test_release_staircase_passes():
+    excess = [2, 2, 2, 2, 3, 3, 3, 3, 3, 3]
+    assert release_errors(RELEASE_PHASES, excess) == (0, 2)
+    assert release_errors(RELEASE_PHASES, [5] * 10) == (0, 5)
+
+
+def test_release_off_by_one_is_counted():
+    assert release_errors(RELEASE_PHASES, [2, 2, 3, 2, 2, 3, 3, 3, 3, 3]) == (1, 2)
+    assert release_errors(RELEASE_PHASES, [2, 2, 2, 2, 3, 3, 2, 3, 3, 3]) == (1, 2)
+    assert release_errors(RELEASE_PHASES, [2, 2, 2, 2, 3, 3, 4, 3, 3, 3]) == (1, 2)
+
+
+def test_release_word_ignored_is_counted():
+    # a register stuck at 16 against first words 13 to 22
+    words = np.arange(13, 23)
+    errors, _ = release_errors(RELEASE_PHASES, 16 + 2 - words)
+    assert errors == 9
+
+
+def test_release_staircase_in_both_orders():
+    excess = np.array([2, 2, 2, 3, 3, 3, 3, 3, 2, 3])
+    assert release_errors(RELEASE_PHASES, excess) == (1, 2)
+    assert release_errors(RELEASE_PHASES[::-1], excess[::-1]) == (1, 2)
+    shuffle = np.random.default_rng(7).permutation(10)
+    assert release_errors(RELEASE_PHASES[shuffle], excess[shuffle]) == (1, 2)
+
+
+def test_release_falling_staircase_fails():
+    assert release_errors(RELEASE_PHASES, [3, 3, 3, 3, 3, 2, 2, 2, 2, 2])[0] == 5
+
+
+@pytest.mark.parametrize(
+    "phases, excess",
+    [([], []), ([0.2, 0.4], [1]), ([0.2, np.nan], [1, 1]), ([0.2, 1.0], [1, 1]), ([-0.1, 0.5], [1, 1]),
+     ([0.2, 0.4], [1, 1.5])],
+)
+def test_release_errors_reject_garbled_input(phases, excess):
+    with pytest.raises(ValueError):
+        release_errors(phases, excess)
 
 
 # frequency error over the last reference cycles

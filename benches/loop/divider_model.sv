@@ -2,8 +2,9 @@
 
 // Behavioural stand-in for the divide-by-2 and the multi-modulus divider, for
 // the loop bench's settling run only. It counts the oscillator's half-rate
-// clock, takes the modulus word at each output edge for the next division,
-// and starts from modulus 16 out of reset like the capture register.
+// clock and takes the modulus word at each output edge for the next division.
+// While held in reset it takes the word on p, like the capture register, so
+// the first division after release is the word presented at release.
 module divider_model (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +17,7 @@ module divider_model (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            modulus <= 5'd16;
+            modulus <= p;
             count   <= 5'd0;
             fdiv    <= 1'b0;
         end else if (count == modulus - 5'd1) begin

@@ -24,13 +24,23 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 | coil | ip/coil.sp | pi model of the tank coil, Q = 10 at 5.25 GHz |
 | div2 | ip/div2.sp | static CML master-slave divide-by-2, one on each tank |
 | lobuf | ip/lobuf.sp | CML LO buffer into a mixer-sized load, one for I and one for Q |
-| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), capture register reset to 16, and mmd_dummy |
+| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a capture register that takes the presented word at release from reset, and mmd_dummy |
 | pfd | ip/pfd.sp | tri-state PFD of kit flip-flops with a delay in its reset, reference buffer, window flags |
 | cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state |
 | lf | ip/lf.sp | third-order filter in rppd and cap_cmim, C1 hold switch with keeper, cal to vmid, window comparators |
 | bias | ip/bias.sp | sub-1 V bandgap with start-up, 20 uA outputs, vmid |
 
 The logic is SystemVerilog in `rtl/`. `rtl/mash.sv` is the 20-bit MASH 1-1-1 with zero-mean LSB dither and its output register on the falling edge of the reference. In the loop it runs in ngspice through d_cosim, and each output enters the analog blocks through a kit buffer on transistors.
+
+## Logic still to be built
+
+Only the modulator and its wrapper for the loop are built. The register block, the sequencer, the bank search, the lock detector, the Gray-coded fdiv counter and the standby controller are not, and stand in `signoff/pending`. They must keep these rules, which come from cases found by reading the plan:
+
+- A word_load starts a bank search unless hold bank is set, and a word loaded in standby starts it after wake.
+- The band step acts on a window comparator that stays set for 64 cycles whenever the loop is closed, locked or not. A step followed by the opposite comparator, or a comparator at the end of the bank, sets cal_fail instead of stepping again.
+- lock clears, and the slip count takes a new reference, at standby entry, word_load, every bank search, every band step and wake, and lock then needs 128 clear cycles again. lost_lock sets only from lock with no commanded change pending.
+- At wake the logic presents the first modulus, lengthened by the locked phase offset in input cycles, while the MMD is still held in reset.
+- The register accepts only offset-current codes that keep the pump one-sided on every fractional channel. With the pump's present weights that is 3/16 alone, because 0 and 1/16 let the divider lead by up to 0.77 ns and 0.38 ns, past the PFD's dn window, and 1/8 leaves 9 ps of margin.
 
 ## Results
 

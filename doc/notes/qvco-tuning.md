@@ -1,6 +1,6 @@
 # QVCO tuning range
 
-Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 296 fF cap_cmim across the tank, four 26 um / 0.3 um NMOS varactors a side (rfmode = 1, gate on the tank, source and drain on vtune) and a binary bank of 55 fF cap_cmim units with 24 um switches. The tuning window is 0.35 V to vdd - 0.35 V. The tuning figures come from the qvco testbench, with both div2 copies, mmd_dummy on each, both lobuf and their mixer loads.
+Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 296 fF cap_cmim across the tank, four 26 um / 0.3 um NMOS varactors a side (rfmode = 1, gate on the tank, source and drain on vtune) and a binary bank of 55 fF cap_cmim units with 24 um switches. Every band is measured at the ends of the tuning window, which the testbench takes at each corner from the loop filter's window comparators, moved inward by three sigma of their mismatch (qvco-window.md). The tuning figures come from the qvco testbench, with both div2 copies, mmd_dummy on each, both lobuf and their mixer loads.
 
 ## Varactor and tank common mode
 
@@ -27,23 +27,36 @@ Step 8 is described in the note on mode selection. Step 10 is the design in ip/q
 
 ## Results
 
-Window-end frequencies from `signoff sim signoff/driqo.toml qvco --corner CORNER`, worst of the two kicks at each edge. kvco_mhz_per_v is the mean slope over the window of bands 3 and 4, and power_mw is the QVCO's own supply, largest over the runs.
+Window-end frequencies from `signoff sim` of the qvco bench at tt and at ss, with lf and bias in the bench's cell list, worst of the two kicks at each edge. kvco_mhz_per_v is the mean slope over the window of bands 3 and 4, and power_mw is the QVCO's own supply, largest over the runs. The runs took 14.4 CPU minutes at tt and 16.9 at ss on a loaded host, of which the window took under one.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| f_low_ghz | 4.9742 | 4.9333 | 5.0018 | at most 5.12 |
-| f_high_ghz | 5.5530 | 5.5208 | 5.5623 | at least 5.38 |
-| overlap_mhz | 76.0 | 40.9 | 108.3 | at least 0 |
-| kvco_mhz_per_v | 289 | 260 | 308 | |
-| mode_errors | 0 | 0 | 0 | 0 |
-| power_mw | 9.71 | 6.94 | 13.0 | |
+| figure | tt | ss | limit |
+|---|---|---|---|
+| window_low_v | 0.3736 | 0.3702 | |
+| window_high_v | 0.8189 | 0.7600 | |
+| f_low_ghz | 4.9839 | 4.9420 | at most 5.12 |
+| f_high_ghz | 5.5512 | 5.5194 | at least 5.38 |
+| overlap_mhz | 64.9 | 31.1 | at least 0 |
+| kvco_mhz_per_v | 298 | 267 | |
+| mode_errors | 0 | 0 | 0 |
+| power_mw | 9.65 | 6.94 | |
 
-The testbench took 8.5, 8.5 and 9.1 CPU minutes at tt, ss and ff.
+The ff corner has not been run with the measured window. Its window from the comparators alone is 0.3806 V to 0.8752 V (qvco-window.md).
+
+With the fixed window of 0.35 V to vdd - 0.35 V the testbench gave the figures below, from `signoff sim` of the testbench as it was, on the earlier cell list. The tt and ss columns were rerun on the present design just before the change, and the ff column was not rerun.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz | 4.9741 | 4.9332 | 5.0018 |
+| f_high_ghz | 5.5528 | 5.5207 | 5.5623 |
+| overlap_mhz | 76.0 | 40.9 | 108.3 |
+| kvco_mhz_per_v | 289 | 260 | 308 |
+| mode_errors | 0 | 0 | 0 |
+| power_mw | 9.71 | 6.94 | 13.0 |
 
 ## Open points
 
-The corner shift of the range is small (band 0 top 0.6% lower at ss, band 7 bottom 0.6% higher at ff), far below the 3.5% assumed in the design review (R3), so the tt range was centred at 4.97 to 5.55 GHz rather than 4.90 to 5.63 GHz. This keeps 141 MHz above 5.38 GHz at ss and 118 MHz below 5.12 GHz at ff, and raises the overlap.
+The corner shift of the range is small (band 0 top 0.6% lower at ss, band 7 bottom 0.6% higher at ff), far below the 3.5% assumed in the design review (R3), so the tt range was centred at 4.97 to 5.55 GHz rather than 4.90 to 5.63 GHz. In the measured window this keeps 139 MHz above 5.38 GHz at ss, and the fixed-window run left 118 MHz below 5.12 GHz at ff.
 
-At ss the bands span 94 MHz (band 7) to 138 MHz (band 0), short of the 120 MHz target for the lower bands, because the top of the window tunes little. The overlap at ss is still 41 MHz, above the 30 MHz that half a step, the count error and drift need.
+In the measured window at ss the bands span 84 MHz (band 7) to 126 MHz (band 0), short of the 120 MHz target for every band but band 0, because the top of the window tunes little. The overlap at ss is 31.1 MHz (bands 6 and 7), only just above the 30 MHz that half a step, the count error and drift need.
 
-The mean gain over the window in bands 3 and 4 is 260 to 308 MHz/V across the corners. The finer sweep at tt (benches/qvco_plot.py, seven vtune points a band, drawn in doc/plots/qvco_tuning.png) gives a local gain of about 1.5 times the band's mean between 0.35 V and 0.43 V, and about a fifth of it between 0.77 V and 0.85 V. At vtune = 0.6 V it is about 365 MHz/V in band 0 and 290 MHz/V in band 7, above the 300 MHz/V target in the upper bands. The loop filter must be set from the measured gain at the locking point.
+The mean gain over the measured window in bands 3 and 4 is 298 MHz/V at tt and 267 MHz/V at ss. The finer sweep at tt (benches/qvco_plot.py, seven vtune points a band, drawn in doc/plots/qvco_tuning.png) gives a local gain of about 1.5 times the band's mean between 0.35 V and 0.43 V, and about a fifth of it between 0.77 V and 0.85 V. At vtune = 0.6 V it is about 365 MHz/V in band 0 and 290 MHz/V in band 7, above the 300 MHz/V target in the upper bands. The loop filter must be set from the measured gain at the locking point.
