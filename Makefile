@@ -16,7 +16,7 @@ signoff: logic
 pending:
 	@cat signoff/pending
 
-# whole transistor deck settling from its preset for 2 us, about 13 CPU hours at tt
+# whole transistor deck settling from its preset for 2 us, about 12 to 13 CPU hours at tt
 lock-full: logic
 	signoff sim $(CONFIG) loop_full --corner tt
 
@@ -30,4 +30,4 @@ LOCK_TRACE ?= build/signoff/driqo/spec/loop/tt/settle_trace.json
 plots:
 	$(PYTHON) benches/qvco_plot.py
 	$(PYTHON) model/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
-	    "settling run, transistor pfd, cp, lf and bias, oscillator and dividers fitted at tt, 5240 MHz"
+	    "settling run at tt, 5240 MHz, oscillator and dividers fitted on transistors"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Lock transient plot from a loop run's trace: output frequency error and vtune per reference cycle.
 
-Generates doc/plots/lock_transient.png (make plots); the PNG is committed with this generator.
+Generates doc/plots/lock_transient.png (make plots) from the settling run of the loop bench; the PNG is committed with this generator.
 """
 
 import json

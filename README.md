@@ -44,7 +44,63 @@ Only the modulator and its wrapper for the loop are built. The register block, t
 
 ## Results
 
-RESULTS
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 897918e (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, CI wall time 4746 s on 8 cores). Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. No figure here comes from the loop model, which is not built yet.
+
+### Rows of the specification
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| tuning_low | at most 5.12 GHz | 4.9839 | 4.9420 | 5.0141 | qvco bench, schematic |
+| tuning_high | at least 5.38 GHz | 5.5512 | 5.5194 | 5.5596 | qvco bench, schematic |
+| band_overlap | at least 0 MHz | 64.92 | 31.10 | 93.74 | qvco bench, schematic |
+| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, schematic |
+| lock_typical | at most 50 kHz | -8.500 | | | loop bench settling run, schematic |
+| lock_corners | at most 50 kHz | -8.500 | 10.387 | -9.487 | loop bench settling run, schematic |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+
+The qvco bench measures every band between the window comparators' trip points at the corner, moved inward by three sigma of 20 fixed-seed mismatch samples: 0.3736 to 0.8189 V at tt, 0.3702 to 0.7600 V at ss and 0.3806 to 0.8752 V at ff. The mode was I leading from both kicks in every run. The settling run carries the transistor PFD, pump, filter and bias with the oscillator and dividers fitted on transistors at the corner, because the whole deck costs about 23 CPU seconds a nanosecond. Its lock transient at tt is drawn in doc/plots/lock_transient.png.
+
+The rows for quadrature, phase noise, jitter, both spurs, relock, power, the model's agreement and the logic are not measured, because their benches are not built. They stand in `signoff/pending` with the stretch rows.
+
+### Loop bench detail
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bank | 4 | 3 | 4 |
+| oscillator gain fitted between 0.5 and 0.7 V (MHz/V) | 311.7 | 243.9 | 344.8 |
+| vtune at lock (V) | 0.638 | 0.491 | 0.610 |
+| start phase error of the settling run (ns) | 0.197 | 0.200 | 0.200 |
+| start error of the locked run (ns) | -0.085 | -0.075 | -0.099 |
+| CPU of the ten cycles on transistors (s) | 1946 | 1401 | 2194 |
+| CPU of the settling run (s) | 979 | 911 | 1074 |
+
+`make lock-full`, the whole transistor deck settling for 2 us, has not been run. The ten-cycle run at tt simulates 83 ns in 1946 CPU seconds, so the 2 us run needs about 12 to 13 CPU hours on one core.
+
+### Project rows of the block benches
+
+Each block bench has rows of the project's own configuration, so that a regression in a block fails the run. The bounds and their reasons are in the configuration.
+
+| bench | figure | bound | tt | ss | ff |
+|---|---|---|---|---|---|
+| mmd | release_errors | 0 | 0 | 0 | 0 |
+| div2 | div2_swing_mv | at least 280 | 361.6 | 299.1 | 389.6 |
+| div2 | div2_power_mw | at most 3.6 | 2.29 | 1.87 | 2.58 |
+| lobuf | lobuf_swing_mv | at least 350 | 462.5 | 468.0 | 446.7 |
+| lobuf | lobuf_power_big_mw | at most 5 | 4.16 | 3.81 | 4.55 |
+| lf | vt_low_trip_v | 0.33 to 0.37 | 0.3464 | 0.3415 | 0.3542 |
+| lf | vt_high_headroom_v | 0.33 to 0.37 | 0.3499 | 0.3464 | 0.3551 |
+| lf | c1_wake_mv | -10 to 10 | 0.39 | 0.28 | 0.58 |
+| bias | ib_rppd_error_pct | -12.5 to 12.5 | 1.31 | 1.67 | 1.19 |
+| bias | vmid_error_mv | -10 to 10 | 0.31 | -1.96 | 2.56 |
+| pfd | reset_pulse_ps | at least 200 | 443 | 625 | 326 |
+| pfd | window_errors | 0 | 0 | 0 | 0 |
+| cp | icp_up_ua | 175 to 225 | 202.5 | 194.2 | 213.5 |
+| cp | tristate_na | -1.25 to 1.25 | 0.010 | 0.248 | 0.024 |
+| cp | ioff_code3_pct | 12.3 to 21.3 | 18.56 | 18.44 | 18.65 |
+| mash_cosim | mean_modulus | 16.1719 to 16.2031 | 16.1875 | 16.1875 | 16.1875 |
+
+The div2_divides, lobuf, bias start-up, pfd disabled-output, cp mismatch and modulator range rows were met at every corner as well.
 
 ## Running
 
@@ -62,6 +118,6 @@ The tests (measurement code, the modulator against its bit-exact Python referenc
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`. Its last run took 4746 s on 8 cores, most of it in the loop bench.
 
-Longer runs are make targets: `make lock-full` (the whole transistor deck settling for 2 us) and `make swaps` (the settling run with the stand-ins replaced one block at a time).
+Longer runs are make targets: `make lock-full` (the whole transistor deck settling for 2 us, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run.

@@ -27,20 +27,18 @@ Step 8 is described in the note on mode selection. Step 10 is the design in ip/q
 
 ## Results
 
-Window-end frequencies from `signoff sim` of the qvco bench at tt and at ss, with lf and bias in the bench's cell list, worst of the two kicks at each edge. kvco_mhz_per_v is the mean slope over the window of bands 3 and 4, and power_mw is the QVCO's own supply, largest over the runs. The runs took 14.4 CPU minutes at tt and 16.9 at ss on a loaded host, of which the window took under one.
+Window-end frequencies from the sign-off run of commit 897918e (`signoff run signoff/driqo.toml` on a clean clone), worst of the two kicks at each edge. kvco_mhz_per_v is the mean slope over the window of bands 3 and 4, and power_mw is the QVCO's own supply, largest over the runs. Separate `signoff sim` runs at tt and ss before that commit gave the same figures, and took 14.4 and 16.9 CPU minutes on a loaded host, of which the window took under one.
 
-| figure | tt | ss | limit |
-|---|---|---|---|
-| window_low_v | 0.3736 | 0.3702 | |
-| window_high_v | 0.8189 | 0.7600 | |
-| f_low_ghz | 4.9839 | 4.9420 | at most 5.12 |
-| f_high_ghz | 5.5512 | 5.5194 | at least 5.38 |
-| overlap_mhz | 64.9 | 31.1 | at least 0 |
-| kvco_mhz_per_v | 298 | 267 | |
-| mode_errors | 0 | 0 | 0 |
-| power_mw | 9.65 | 6.94 | |
-
-The ff corner has not been run with the measured window. Its window from the comparators alone is 0.3806 V to 0.8752 V (qvco-window.md).
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| window_low_v | 0.3736 | 0.3702 | 0.3806 | |
+| window_high_v | 0.8189 | 0.7600 | 0.8752 | |
+| f_low_ghz | 4.9839 | 4.9420 | 5.0141 | at most 5.12 |
+| f_high_ghz | 5.5512 | 5.5194 | 5.5596 | at least 5.38 |
+| overlap_mhz | 64.9 | 31.1 | 93.7 | at least 0 |
+| kvco_mhz_per_v | 298 | 267 | 317 | |
+| mode_errors | 0 | 0 | 0 | 0 |
+| power_mw | 9.65 | 6.94 | 12.91 | |
 
 With the fixed window of 0.35 V to vdd - 0.35 V the testbench gave the figures below, from `signoff sim` of the testbench as it was, on the earlier cell list. The tt and ss columns were rerun on the present design just before the change, and the ff column was not rerun.
 

@@ -19,7 +19,7 @@ A static trip point lies inside the point at which a flag is asserted on a ramp 
 
 ## Results
 
-The tt and ss rows were printed by `signoff sim` of the qvco bench with lf and bias in its cell list, with an earlier form of the deck that swept each flag outward from mid-window. The present deck, run alone at tt and ss, gives the same figures to the digits shown. The ff row comes from the same Window class run alone with the kit's ff sections (mos_ff, res_bcs, cap_bcs, hbt_bcs) at 1.26 V and -40 C, outside signoff.
+The tt and ss rows were printed by `signoff sim` of the qvco bench with lf and bias in its cell list, with an earlier form of the deck that swept each flag outward from mid-window. The present deck, run alone at tt and ss, gives the same figures to the digits shown. The ff row comes from the same Window class run alone with the kit's ff sections (mos_ff, res_bcs, cap_bcs, hbt_bcs) at 1.26 V and -40 C, outside signoff. The sign-off run of commit 897918e printed the same trip points, sigmas and window ends at all three corners.
 
 | corner | trip_low_v | sigma low (mV) | window_low_v | trip_high_v | sigma high (mV) | window_high_v | vdd - window_high_v |
 |---|---|---|---|---|---|---|---|
