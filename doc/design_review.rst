@@ -48,7 +48,7 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - The loop bench from a 1 MHz offset and a 0.2 to 1 ns phase error settles within 50 kHz only after 1.6 to 2.4 us, so a 1.2 us run judges a ringing loop, and a settling run of the whole deck is 420k to 640k steps.
      - serious
      - A 2 us lock run from a 0.2 ns error and a 1 MHz offset, the error taken as the mean of the last 32 reference cycles. The settling run with the behavioural oscillator and dividers stands in where the whole deck takes over 30 minutes, and the whole deck is a recorded make target.
-     - Loop bench, rows lock_typical, lock_corners, lock_count and lock_sign. ``make lock-full`` for the whole deck, recorded in the README. model_agreement is not built yet.
+     - Loop bench, rows lock_typical, lock_corners, lock_count and lock_sign. ``make lock-full`` for the whole deck, not run yet because it needs about 12 to 13 CPU hours (listed in ``signoff/pending``). model_agreement is not built yet.
    * - R8
      - A CI landing on the plan's own figures takes about 300 to 450 CPU minutes in the main phase and 90 to 120 minutes in all.
      - serious

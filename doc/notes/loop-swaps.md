@@ -14,4 +14,4 @@ Each swap left the loop locked. The error at 2 us moves by a few kHz between sta
 
 The CPU time grows mostly with the PFD. In the first version its two window-flag chains of kit delay cells made it three quarters of the settling run's CPU time (a 150 ns profile: 178 s with the transistor PFD against 44.5 s with the stand-in). The flags were redrawn with rppd and cap_cmim ramps (pfd-windows note), which took the PFD from 298 to 200 transistors.
 
-The last swap, the oscillator and dividers on transistors, is the whole deck of `make lock-full`, recorded in the README.
+The last swap, the oscillator and dividers on transistors, is the whole deck of `make lock-full`, which has not been run (about 12 to 13 CPU hours at tt). Its two-run stand-in, the settling run and the ten cycles on transistors, is in the README's results.
