@@ -29,5 +29,5 @@ LOCK_TRACE ?= build/signoff/driqo/spec/loop/tt/settle_trace.json
 
 plots:
 	$(PYTHON) benches/qvco_plot.py
-	$(PYTHON) model/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
+	$(PYTHON) benches/loop/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
 	    "settling run at tt, 5240 MHz, oscillator and dividers fitted on transistors"

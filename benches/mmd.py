@@ -9,7 +9,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.measure import count_errors, crossings, cycle_lengths, release_errors  # noqa: E402
+from lib import spice  # noqa: E402
+from lib.measure import count_errors, crossings, cycle_lengths, release_errors  # noqa: E402
 
 F_IN = 2.95e9
 MODULI = range(13, 21)
@@ -26,7 +27,6 @@ FOLLOW_NS = 2.0
 REASSERT_NS = 2.0
 # release to first fdiv edge beyond the word, for scheduling only
 LATENCY_CYCLES = 3
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
@@ -123,24 +123,15 @@ def write_state_file(path, words):
                 out.write(f"{state} {bits} {level} -> {following}\n")
 
 
-def subckt_defined(text, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
-
-
-def kit_cell(name):
-    text = open(os.path.join(os.environ["PDK_ROOT"], STDCELLS)).read()
-    found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-    if not found:
-        fail(f"{name} not found in the kit's standard cells")
-    return found.group(0)
+subckt_defined = spice.subckt_defined
+kit_cell = spice.kit_cell
 
 
 def simulate(deck_path, log_path):
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path).read()
-    if done.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", text, re.I | re.M):
-        fail(f"ngspice failed on {deck_path}, see {log_path}")
+    try:
+        spice.run(deck_path, log_path, spice.RUN_FAILURES)
+    except spice.SimulationError as failure:
+        fail(str(failure))
 
 
 def following_word(index, first):
@@ -316,7 +307,7 @@ def main():
     simulate(deck_path, os.path.join(work, "mmd_count.log"))
     try:
         result = judge(data_path, vdd, words, cases)
-    except ValueError as broken:
+    except (ValueError, spice.SimulationError) as broken:
         fail(str(broken))
 
     print(f"count_errors = {result['count_errors']}")

@@ -11,7 +11,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.measure import crossings, frequency_from_crossings, phase_lead_deg, quadrature_mode  # noqa: E402
+from lib import spice  # noqa: E402
+from lib.measure import crossings, frequency_from_crossings, phase_lead_deg, quadrature_mode  # noqa: E402
 
 CODES = range(8)
 F_NOMINAL = 5.25e9
@@ -21,7 +22,6 @@ MEASURE_CYCLES = 8
 KICK_MA = 15
 KICK_START_PS = 100
 QUARTER_PS = 48
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # tuning window from the filter's comparators
 WINDOW_SIGMAS = 3
@@ -127,33 +127,15 @@ wrdata {data} v(vt_low) v(vt_high)
 """
 
 
-class BenchError(Exception):
-    pass
-
-
-RUN_FAILURES = r"^\s*error|singular matrix|timestep too small|aborted"
-# a singular matrix that gmin stepping clears is harmless in a dc sweep, whose ends are checked instead
-SWEEP_FAILURES = r"^\s*error|timestep too small|aborted"
+BenchError = spice.SimulationError
+RUN_FAILURES = spice.RUN_FAILURES
+SWEEP_FAILURES = spice.FAILURES
+subckt_defined = spice.subckt_defined
+kit_cell = spice.kit_cell
 
 
 def run_ngspice(deck_path, log_path, failures=RUN_FAILURES):
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path).read()
-    if done.returncode != 0 or re.search(failures, text, re.I | re.M):
-        raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
-
-
-def subckt_defined(text, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
-
-
-def kit_cell(name):
-    path = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
-    found = re.search(rf"^\.subckt {name} .*?^\.ends", open(path).read(), re.M | re.S)
-    if not found:
-        raise BenchError(f"{name} not found in the kit's standard cells")
-    return found.group(0)
+    spice.run(deck_path, log_path, failures)
 
 
 # highest frequency of each band at any corner, with margin; a run above it fails the step check

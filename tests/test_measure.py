@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import (  # noqa: E402
+from lib.measure import (  # noqa: E402
     crossings,
     cycle_charges,
     cycle_lengths,

@@ -1,27 +1,29 @@
 #!/usr/bin/env python3
 """Closed-loop runs of the synthesizer at one corner, at the fraction of channel 5240 MHz.
 
-    python3 model/run.py loop    the loop bench: the oscillator fitted on transistors, ten reference
+    python3 benches/loop/run.py loop    the loop bench: the oscillator fitted on transistors, ten reference
                                  cycles on transistors started in lock, and the settling run with the
                                  behavioural oscillator and dividers
-    python3 model/run.py full    the whole transistor deck settling from its preset (make lock-full)
-    python3 model/run.py swaps   the settling run with the stand-ins replaced one block at a time
+    python3 benches/loop/run.py full    the whole transistor deck settling from its preset (make lock-full)
+    python3 benches/loop/run.py swaps   the settling run with the stand-ins replaced one block at a time
 
 The corner comes from signoff: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD.
 """
 
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import loopdeck as deck  # noqa: E402
-from model import measure  # noqa: E402
+import loopdeck as deck  # noqa: E402
+from lib import measure  # noqa: E402
 from model.mash import channel_fraction  # noqa: E402
 
 CHANNEL = 5240e6
@@ -147,8 +149,12 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
 
 
 def simulate(corner, name, text_path, saves):
+    """One run; its record must reach the stop time of its tran line within one step."""
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", Path(text_path).read_text(), re.M)
+    if not tran:
+        raise RuntimeError(f"{text_path} has no tran line")
     deck.run_ngspice(text_path, corner.folder / f"{name}.log")
-    return deck.read_table(corner.folder / f"{name}.txt", saves)
+    return deck.read_table(corner.folder / f"{name}.txt", saves, float(tran.group(2)), float(tran.group(3)))
 
 
 def fit_oscillator(corner):

@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from lib import measure, spice
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = Path(__file__).resolve().parents[2]
 
 F_REF = 160e6
 T_REF = 1 / F_REF
@@ -242,47 +241,17 @@ def compile_image(sources, top, image, options=()):
     return image
 
 
-def kit_subckt(name):
-    text = KIT_CELLS.read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends.*?$", text, re.M | re.S | re.I)
-    if not match:
-        raise RuntimeError(f"{name} is not in {KIT_CELLS}")
-    return match.group(0)
-
-
 def header_lines(header, netlist, kit_cells=("sg13g2_buf_1",)):
-    """Corner header, the cells under test, and the kit cells the bench itself uses.
-
-    A kit cell already in the netlist is not repeated, because a second definition would shadow it.
-    """
-    text = Path(netlist).read_text()
-    lines = [f".include {header}", f".include {netlist}"]
-    for name in kit_cells:
-        if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
-            lines.append(kit_subckt(name))
-    return "\n".join(lines)
+    """Corner header, the cells under test, and the kit cells the bench itself uses."""
+    return "\n".join([f".include {header}", f".include {netlist}", spice.kit_cells(netlist, kit_cells)])
 
 
 def run_ngspice(deck_path, log_path):
-    """Run one deck; a non-zero exit or an error line fails the bench."""
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=Path(deck_path).parent)
-    text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|error:|.*Transient op failed|.*timestep too small)",
-                                           text, re.M):
-        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
-    return text
+    return spice.run(deck_path, log_path)
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1:
-        raise RuntimeError(f"{path} has {data.shape} columns, expected {len(names) + 1}")
-    time = data[:, 0]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], {name: data[keep, index + 1] for index, name in enumerate(names)}
+def read_table(path, names, stop=None, step=None):
+    return spice.read_table(path, names, stop, step)
 
 
 def edges(time, wave, vdd, edge="rise"):

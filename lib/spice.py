@@ -1,0 +1,111 @@
+"""ngspice runs for every bench: the corner from signoff, one runner, and the checks on a record."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ngspice can print these and still exit 0 in batch mode
+FAILURES = r"^\s*error|timestep too small|aborted|transient op failed"
+# gmin stepping can print a singular matrix on its way to a good operating point in a dc sweep,
+# whose end points are checked instead
+RUN_FAILURES = FAILURES + r"|singular matrix"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    temp: float
+    name: str
+    seed: int | None
+
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"signoff environment incomplete: {' '.join(missing)}")
+    seed = os.environ.get("SIGNOFF_SEED")
+    return Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                  float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")),
+                  os.environ.get("SIGNOFF_CORNER", "tt"), int(seed) if seed not in (None, "") else None)
+
+
+def check_log(text, where, failures=FAILURES):
+    found = re.search(failures, text, re.I | re.M)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise SimulationError(f"ngspice reported '{line.strip()}' in {where}")
+
+
+def run(deck_path, log_path, failures=FAILURES):
+    deck_path = Path(deck_path)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=deck_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck_path}, see {log_path}")
+    check_log(text, log_path, failures)
+    return text
+
+
+def check_end(time, stop, step, where):
+    """A record must reach its stop time within one step; a run that was cut short gives no figure."""
+    time = np.asarray(time, dtype=float)
+    if time.size == 0:
+        raise SimulationError(f"{where} holds no time points")
+    if not np.all(np.isfinite(time)):
+        raise SimulationError(f"{where} holds a time point that is not a number")
+    if time[-1] < stop - step:
+        raise SimulationError(f"{where} ends at {time[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+
+
+def check_count(found, expected, what, where):
+    if found < expected:
+        raise SimulationError(f"{where} has {found} {what}, expected {expected}")
+
+
+def read_table(path, columns, stop=None, step=None):
+    """Columns of a wrdata file written with wr_singlescale, time first; repeated time points are dropped."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise SimulationError(f"{path} cannot be read: {failure}") from failure
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 2:
+        raise SimulationError(f"{path} has shape {data.shape}, expected {len(columns) + 1} columns")
+    time = data[:, 0]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if stop is not None:
+        check_end(time, stop, step, path)
+    return time[keep], {name: data[keep, index + 1] for index, name in enumerate(columns)}
+
+
+def subckt_defined(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
+
+
+def kit_cell(name):
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", path.read_text(), re.M | re.S)
+    if not found:
+        raise SimulationError(f"{name} not found in the kit's standard cells")
+    return found.group(0)
+
+
+def kit_cells(netlist, names):
+    """Kit cells that a bench uses and the netlist does not hold, since a second definition would shadow it."""
+    text = Path(netlist).read_text()
+    return "\n".join(kit_cell(name) for name in names if not subckt_defined(text, name))

@@ -1,0 +1,75 @@
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lib import spice  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def test_aborted_log_fails():
+    with pytest.raises(spice.SimulationError, match="(?i)timestep too small"):
+        spice.check_log((CASES / "aborted.log").read_text(), "aborted.log")
+
+
+@pytest.mark.parametrize("line", ["ERROR: unknown subckt: x1 qvco", "Error on line 12", "doAnalyses: TRAN: TIMESTEP TOO SMALL",
+                                  "run simulation(s) aborted", "Transient op failed"])
+def test_every_case_of_a_failure_fails(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(f"Circuit: x\n{line}\nend\n", "log")
+
+
+def test_clean_log_and_warnings_pass():
+    spice.check_log("Circuit: x\nWarning: singular matrix: check node n1\nNote: source stepping\n", "log",
+                    spice.FAILURES)
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Warning: singular matrix: check node n1\n", "log", spice.RUN_FAILURES)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(spice.SimulationError, match="short of"):
+        spice.read_table(CASES / "truncated.txt", ["v(vtune)", "v(ref)"], stop=1e-9, step=1e-11)
+
+
+def test_record_reaching_its_end_passes():
+    time, waves = spice.read_table(CASES / "truncated.txt", ["v(vtune)", "v(ref)"], stop=3.5e-11, step=1e-11)
+    assert time[-1] == pytest.approx(3e-11)
+    assert waves["v(ref)"][2] == 0
+    with pytest.raises(spice.SimulationError):
+        spice.check_end(time, 4.01e-11, 1e-11, "record")
+
+
+def test_wrong_columns_and_garbage_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "truncated.txt", ["v(vtune)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1e-11 nan-ish 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(garbled, ["a", "b"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "missing.txt", ["a", "b"])
+    with pytest.raises(spice.SimulationError):
+        spice.check_end(np.array([0, np.nan]), 1e-9, 1e-11, "record")
+
+
+def test_edge_count():
+    spice.check_count(17, 16, "reference edges", "record")
+    with pytest.raises(spice.SimulationError):
+        spice.check_count(15, 16, "reference edges", "record")
+
+
+def test_run_fails_on_an_aborted_run_that_exits_zero(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat {CASES / 'aborted.log'}\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tmp_path}:" + __import__("os").environ["PATH"])
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck\n.end\n")
+    with pytest.raises(spice.SimulationError, match="(?i)timestep"):
+        spice.run(deck, tmp_path / "deck.log")

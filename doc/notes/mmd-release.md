@@ -56,7 +56,7 @@ The release is not retimed to an input edge. The oscillator runs free against th
 
 ## Bench
 
-After the transitions among 13 to 20, the mmd bench asserts rst_n once for every first modulus from 13 to 31, in the same transient. The word changes to the first modulus 1 ns after rst_n falls, rst_n rises 2.5 ns or more after it falls, at a phase that steps through the input cycle from one release to the next, and the word changes to a following word between 13 and 20 (never the first modulus) 2 ns after release. The first division is counted from the rise of rst_n and checked against the presented word with release_errors in model/measure.py, which counts the releases that miss the best one-step staircase of K over release phase. The following division is checked against its word. Wrong lengths of both kinds are added to count_errors, and the wrong first divisions alone are printed as release_errors.
+After the transitions among 13 to 20, the mmd bench asserts rst_n once for every first modulus from 13 to 31, in the same transient. The word changes to the first modulus 1 ns after rst_n falls, rst_n rises 2.5 ns or more after it falls, at a phase that steps through the input cycle from one release to the next, and the word changes to a following word between 13 and 20 (never the first modulus) 2 ns after release. The first division is counted from the rise of rst_n and checked against the presented word with release_errors in lib/measure.py, which counts the releases that miss the best one-step staircase of K over release phase. The following division is checked against its word. Wrong lengths of both kinds are added to count_errors, and the wrong first divisions alone are printed as release_errors.
 
 ## Results
 
