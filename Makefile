@@ -5,7 +5,7 @@ CONFIG := signoff/driqo.toml
 
 include rtl/logic.mk
 
-.PHONY: test signoff lock-full swaps plots pending
+.PHONY: test signoff lock-full swaps quad plots pending
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -16,9 +16,13 @@ signoff: logic
 pending:
 	@cat signoff/pending
 
-# whole transistor deck settling from its preset for 2 us, about 12 to 13 CPU hours at tt
+# whole transistor deck settling from its preset for 2 us, about 8 CPU hours at tt (14.3 CPU s a ns)
 lock-full: logic
 	signoff sim $(CONFIG) loop_full --corner tt
+
+# quadrature over 20 mismatch samples at tt, about 26 CPU minutes a sample, too long for CI
+quad:
+	signoff sim sweeps/quad.toml quad --corner tt --samples 20
 
 # the settling run with one stand-in replaced at a time
 swaps: logic

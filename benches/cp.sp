@@ -1,5 +1,7 @@
 cp bench: pump currents over the compliance range and charge per cycle in lock
 .include ../ip/cp.sp
+.include ../ip/lf.sp
+.include ../ip/bias.sp
 .param vdd=1.2
 .param period=6.25n
 .param tlead=1.171875n
@@ -9,7 +11,17 @@ cp bench: pump currents over the compliance range and charge per cycle in lock
 
 vdd vdd 0 {vdd}
 vddcp vddcp 0 {vdd}
-ibias vdd ibias 20u
+
+* bias block, the other outputs into their receivers' diodes
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
+rsink_vco ib_vco 0 30k
+rsink_bufi ib_bufi 0 30k
+rsink_bufq ib_bufq 0 30k
+rsink_divi ib_divi 0 30k
+rsink_divq ib_divq 0 30k
+rsink_mmd ib_mmd 0 30k
+rsink_dmy ib_dmy 0 30k
+vibias ib_cp ibias 0
 
 * controls: icp code 2, ioff code 3, enabled
 vicp0 icp0src 0 dc 0
@@ -35,14 +47,19 @@ xdrvdnb dnb dnp vdd 0 sg13g2_inv_2
 
 xdut vddcp 0 up upb dn dnb cpout en icp0 icp1 ioff0 ioff1 ibias cp
 
-* loop filter stand-in, forced for the dc sweeps
+* drawn filter, tracking, forced for the dc sweeps
+vhold holdsrc 0 dc 0
+vcal calsrc 0 dc 0
+xbufhold hold holdsrc vdd 0 sg13g2_buf_1
+xbufcal cal calsrc vdd 0 sg13g2_buf_1
 vsense cpout load 0
-c2 load 0 10p
-r1 load mid 4.5k
-c1 mid 0 125p
+xlf vdd 0 load vtune hold cal vmid vt_low vt_high ib_lf lf
+cvaractor vtune 0 0.67p
+clow vt_low 0 5f
+chigh vt_high 0 5f
 rforce load force 1m
 vforce force 0 dc 0.6
-.ic v(load)=0.6 v(mid)=0.6
+.ic v(load)=0.6 v(vtune)=0.6 v(xlf.c1t)=0.6 v(xlf.c1b)=0
 .csparam tstop={t0 + 30*period}
 .csparam tfrom={t0 + 10*period - 0.5n}
 .csparam tto={t0 + 30*period - 0.5n}
@@ -74,6 +91,10 @@ let idn = 1e6 * (dc1.i(vforce) - dc3.i(vforce))
 let ioff = -1e6 * dc1.i(vforce)
 let mismatch = abs(200 * (iup - idn) / (iup + idn))
 meas dc icp_up_ua find iup at=0.6
+let ibcp = 1e6 * i(vibias)
+meas dc bias_ua find ibcp at=0.6
+let icp_at_20ua = 20 * icp_up_ua / bias_ua
+echo "icp_up_at_20ua_ua = $&icp_at_20ua"
 meas dc icp_dn_ua find idn at=0.6
 meas dc ioff_ua find ioff at=0.6
 meas dc ioff_low_ua find ioff at=0.3

@@ -30,7 +30,7 @@ xtank clkp clkn tank fin={fin} amp={amp}
 ibias vdd vbias 20u
 xdut vdd 0 clkp clkn outp outn vbias en div2
 ibiasmmd vdd_mmd vbias_mmd 20u
-xmmd vdd_mmd 0 outp outn vbias_mmd mmd_dummy
+xmmd vdd_mmd 0 outp outn en vbias_mmd mmd_dummy
 bd d 0 v={v(outp)-v(outn)}
 bc c 0 v={(v(outp)-v(outn))*v(refc)}
 bs s 0 v={(v(outp)-v(outn))*v(refs)}

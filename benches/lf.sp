@@ -50,7 +50,7 @@ print lf_power_uw
 
 * transimpedance to vtune
 * fz is where c1 takes half the branch voltage. fp2 follows from the phase of s*z(cpout) at 1 mhz once fz is known.
-* bandwidth and margin use the plan's icp 200 ua, kvco 230 mhz/v and n 32.8.
+* bandwidth and margin are design figures at the drawn point: icp 202.5 ua, kvco 290 mhz/v, n 32.75.
 ac dec 40 1k 100meg
 let w = 2*pi*frequency
 let zc1 = (v(xlf.c1t)-v(xlf.c1b))/v(cpout)
@@ -62,7 +62,7 @@ meas ac phi find psz at=1e6
 let pt = cph(v(vtune)/v(cpout))
 meas ac fp3 when pt=-0.7853982
 meas ac zlow find vm(vtune) at=10e3
-let loop = 200e-6*230e6*v(vtune)/(j(w)*32.8)
+let loop = 202.5e-6*290e6*v(vtune)/(j(w)*32.75)
 let lmag = mag(loop)
 meas ac fc when lmag=1
 let lph = cph(loop)
@@ -71,18 +71,22 @@ let fz_khz = fz/1e3
 let fp2_mhz = 1/tan(atan(1e6/fz)-phi)
 let fp3_mhz = fp3/1e6
 let z10k_kohm = zlow/1e3
-let bw_mhz = fc/1e6
-let pm_deg = 180+phase*180/pi
-print fz_khz fp2_mhz fp3_mhz z10k_kohm bw_mhz pm_deg
+let design_bw_mhz_at_290 = fc/1e6
+let design_pm_deg_at_290 = 180+phase*180/pi
+print fz_khz fp2_mhz fp3_mhz z10k_kohm design_bw_mhz_at_290 design_pm_deg_at_290
 
 * cal, hold and window sweep
-* the leakage into c1b is read from the switch drain and the keeper gate while held
-save all @n.xlf.xsw.nsg13_hv_nmos[ide] @n.xlf.xka.nsg13_hv_pmos[ige]
+* the leakage into c1b is read from the outer switch drain and the keeper gate while held
+save all @n.xlf.xswa.nsg13_hv_nmos[ide] @n.xlf.xka.nsg13_hv_pmos[ige]
 tran 10n 170u
 let c1v = v(xlf.c1t)-v(xlf.c1b)
-meas tran iswitch find @n.xlf.xsw.nsg13_hv_nmos[ide] at=35u
+meas tran iswitch find @n.xlf.xswa.nsg13_hv_nmos[ide] at=35u
 meas tran igate find @n.xlf.xka.nsg13_hv_pmos[ige] at=35u
 let c1_leak_pa = (abs(iswitch)+abs(igate))*1e12
+* the 10 ua step has all gone into the c1 branch by 23.3 us, so c1b then reads the pair's resistance
+meas tran c1b_base find v(xlf.c1b) at=21.9u
+meas tran c1b_step find v(xlf.c1b) at=23.3u
+let pair_ohm = (c1b_step-c1b_base)/10u
 let calerr = abs(c1v-v(vmid))
 meas tran tcal when calerr=5m fall=last from=1u to=21u
 let cal_settle_us = (tcal-1u)*1e6
@@ -95,9 +99,9 @@ meas tran centry find c1v at=27u
 meas tran cend find c1v at=36u
 meas tran cwake find c1v at=39u
 let hold_step_mv = (ventry-vset)*1e3
-let hold_droop_mv = (vend-ventry)*1e3
+let vtune_change_10us_mv = (vend-ventry)*1e3
 let c1_entry_mv = (centry-cset)*1e3
-let c1_droop_mv = (cend-centry)*1e3
+let c1_change_10us_mv = (cend-centry)*1e3
 let c1_wake_mv = (cwake-cset)*1e3
 let wake_error_mv = (vwake-vset)*1e3
 let low = v(vt_low)/v(vddlf)
@@ -107,7 +111,7 @@ meas tran vt_low_clear_v find v(vtune) when low=0.5 fall=last
 meas tran vt_high_trip_v find v(vtune) when high=0.5 rise=1
 meas tran vt_high_clear_v find v(vtune) when high=0.5 fall=1
 let vt_high_headroom_v = v(vddlf)[0]-vt_high_trip_v
-print c1_leak_pa cal_settle_us hold_step_mv hold_droop_mv c1_entry_mv c1_droop_mv c1_wake_mv wake_error_mv
-print vt_high_headroom_v
+print c1_leak_pa cal_settle_us hold_step_mv vtune_change_10us_mv c1_entry_mv c1_change_10us_mv c1_wake_mv wake_error_mv
+print vt_high_headroom_v pair_ohm
 .endc
 .end

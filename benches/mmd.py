@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -10,23 +8,57 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lib import spice  # noqa: E402
+from lib.divider import latency_step, tank_swing  # noqa: E402
 from lib.measure import count_errors, crossings, cycle_lengths, release_errors  # noqa: E402
 
-F_IN = 2.95e9
+F_TANK = 5.9e9
+F_IN = F_TANK / 2
 MODULI = range(13, 21)
-RESET_NS = 2.0
+STEPS_PER_TANK_CYCLE = 20
+SPARE_CYCLES = 10
 WORD_DELAY_NS = 3.0
-STEPS_PER_CYCLE = 50
-SPARE_CYCLES = 40
 
-# release cases: the modulator's 13 to 20 plus up to 3 ns of locked phase offset
+# enable, then the first release once the clock and tail bias have settled
+ENABLE_NS = 0.5
+RESET_NS = 50.0
+
+# tank: the coil at resonance near 5.9 GHz, swung by a driven pair
+TANK_CAP_UM = 20.6
+DRIVE_MA = 3.6
+SWING_LIMITS_V = (0.4, 1.0)
+
+# release cases: the modulator's 13 to 20 plus the locked phase offset, which wake adds to the first word
 FIRST_MODULI = range(13, 32)
 LOAD_NS = 1.0
-HOLD_NS = 2.5
+HOLD_NS = 1.5
 FOLLOW_NS = 2.0
-REASSERT_NS = 2.0
+REASSERT_NS = 1.0
 # release to first fdiv edge beyond the word, for scheduling only
-LATENCY_CYCLES = 3
+LATENCY_CYCLES = 4
+
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
+COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn"]
+
+SUPPLIES = """* supplies: the mmd on its own, the dividers and the bias block on the bench supply
+vmmd vdd_mmd 0 {{vdd}}
+vbench vdd 0 {{vdd}}
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
+rsink_vco ib_vco 0 30k
+rsink_bufi ib_bufi 0 30k
+rsink_bufq ib_bufq 0 30k
+rsink_cp ib_cp 0 30k
+rsink_lf ib_lf 0 30k
+"""
+
+TANK = """* tank and its drive
+xcoil clkp clkn vdd coil
+xtank clkp clkn cap_cmim w={cap_um}u l={cap_um}u
+vgp gp 0 sin(0.65 0.35 {fin_tank})
+vgn gn 0 sin(0.65 -0.35 {fin_tank})
+xdrp clkn gp drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xdrn clkp gn drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+idrive drive_tail 0 {drive_ma}m
+"""
 
 DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
@@ -34,23 +66,17 @@ DECK = """mmd divider count at {fin_ghz} GHz
 {extra_cells}
 .options method=trap
 
-* supplies, the mmd on its own
-vmmd vdd_mmd 0 {{vdd}}
-vbench vdd 0 {{vdd}}
-ibias vdd vbias 20u
+""" + SUPPLIES + """
+""" + TANK + """
+* divide-by-2 on the tank, enabled throughout
+vdiven div_en_in 0 {{vdd}}
+xbdiven div_en div_en_in vdd 0 sg13g2_buf_1
+xdiv vdd 0 clkp clkn inp inn ib_divi div_en div2
+.ic v(xdiv.mp)={{vdd-0.1}}
 
-* div2 stand-in: a cml pair with the divider's 760 Ohm rppd loads and 0.4 V swing
-vdrp gp 0 sin({{vdd/2}} {{vdd/2+0.3}} {fin})
-vdrn gn 0 sin({{vdd/2}} {{-vdd/2-0.3}} {fin})
-xdrp inn gp drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xdrn inp gn drive_tail 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-idrive drive_tail 0 {drive_ma}m
-xrdp vdd inp 0 rppd w=1.5u l=4.1u
-xrdn vdd inn 0 rppd w=1.5u l=4.1u
-cwdp inp 0 10f
-cwdn inn 0 10f
-
-* reset from the logic
+* enable and reset from the logic
+ven en_in 0 pwl(0 0 {enable_on:.6e} 0 {enable_done:.6e} {{vdd}})
+xben en en_in vdd 0 sg13g2_buf_1
 vrst rst_in 0 pwl({reset_points})
 xbrst rst_n rst_in vdd 0 sg13g2_buf_1
 
@@ -72,7 +98,9 @@ xbp2 p2 p2_walk p2_case select vdd 0 sg13g2_mux2_1
 xbp3 p3 p3_walk p3_case select vdd 0 sg13g2_mux2_1
 xbp4 p4 p4_walk p4_case select vdd 0 sg13g2_mux2_1
 
-xdut vdd_mmd 0 inp inn p0 p1 p2 p3 p4 fdiv rst_n vbias mmd
+xdut vdd_mmd 0 inp inn p0 p1 p2 p3 p4 fdiv rst_n en ib_mmd mmd
+rsink_divq ib_divq 0 30k
+rsink_dmy ib_dmy 0 30k
 
 * fdiv load: a flip-flop clock pin and 20 fF of wire
 xload load_q load_qn fdiv load_q vdd vdd 0 sg13g2_dfrbp_1
@@ -80,8 +108,39 @@ cwfdiv fdiv 0 20f
 
 .tran {step:.5g} {stop:.5g} 0 {step:.5g}
 .control
+set wr_singlescale
 run
-wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n)
+wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n) v(clkp) v(clkn)
+.endc
+.end
+"""
+
+# standby: every divider disabled and the mmd held, the bias block up
+STANDBY = """mmd standby current
+.include {header}
+.include {netlist}
+{extra_cells}
+
+""" + SUPPLIES + """vdmy vdd_dmy 0 {{vdd}}
+vprobe_mmd ib_mmd pin_mmd 0
+vprobe_dmy ib_dmy pin_dmy 0
+
+xcoil clkp clkn vdd coil
+vlow low_in 0 0
+xblow low low_in vdd 0 sg13g2_buf_1
+vword word_in 0 0
+xbword word word_in vdd 0 sg13g2_buf_1
+vhigh high_in 0 {{vdd}}
+xbhigh high high_in vdd 0 sg13g2_buf_1
+xdivi vdd 0 clkp clkn di_p di_n ib_divi low div2
+xdivq vdd 0 clkp clkn dq_p dq_n ib_divq low div2
+xdut vdd_mmd 0 di_p di_n word word word word high fdiv low low pin_mmd mmd
+xdmy vdd_dmy 0 dq_p dq_n low pin_dmy mmd_dummy
+cwfdiv fdiv 0 20f
+
+.control
+op
+print i(vmmd) i(vdmy) i(vprobe_mmd) i(vprobe_dmy) > {data}
 .endc
 .end
 """
@@ -123,17 +182,6 @@ def write_state_file(path, words):
                 out.write(f"{state} {bits} {level} -> {following}\n")
 
 
-subckt_defined = spice.subckt_defined
-kit_cell = spice.kit_cell
-
-
-def simulate(deck_path, log_path):
-    try:
-        spice.run(deck_path, log_path, spice.RUN_FAILURES)
-    except spice.SimulationError as failure:
-        fail(str(failure))
-
-
 def following_word(index, first):
     following = MODULI[(3 * index + 1) % len(MODULI)]
     if following == first:
@@ -142,11 +190,7 @@ def following_word(index, first):
 
 
 def release_cases(start, firsts, period):
-    """Reset pulses after the walk, one for each first modulus.
-
-    The word changes to the first modulus while rst_n is low, and to the following word after
-    release. Releases are spread evenly over the input cycle, because the release is asynchronous.
-    """
+    # releases spread evenly over the input cycle, because rst_n is asynchronous to it
     cases = []
     time = start
     for index, first in enumerate(firsts):
@@ -190,62 +234,81 @@ def case_sources(cases, last_word):
     return pwl_text(reset), "\n".join(lines)
 
 
-def build(work, header, netlist, vdd, walk_moduli, firsts):
+def build(corner, walk_moduli, firsts):
     walk = de_bruijn_walk(list(walk_moduli))
     pairs = {(a, b) for a, b in zip(walk, walk[1:])}
     if len(pairs) != len(walk_moduli) ** 2:
         fail("the modulus walk misses a transition")
 
-    # one division at 16, the power-up word, then the walk
+    # the first division from release at 16, the power-up word, then 16 again and the walk
     words = [16] + walk
     period = 1.0 / F_IN
-    walk_end = (RESET_NS + 0.1) * 1e-9 + (sum(words) + SPARE_CYCLES) * period
+    walk_end = (RESET_NS + 0.1) * 1e-9 + (words[0] + LATENCY_CYCLES + sum(words) + SPARE_CYCLES) * period
     cases, stop = release_cases(walk_end, list(firsts), period)
-    step = period / STEPS_PER_CYCLE
+    step = 1.0 / (F_TANK * STEPS_PER_TANK_CYCLE)
 
+    work = str(corner.folder)
     state_file = os.path.join(work, "mmd_words.txt")
     write_state_file(state_file, words)
     reset_points, sources = case_sources(cases, words[-1])
-
-    netlist_text = open(netlist).read()
-    extra = "\n".join(kit_cell(cell) for cell in ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
-                      if not subckt_defined(netlist_text, cell))
 
     deck_path = os.path.join(work, "mmd_count.sp")
     data_path = os.path.join(work, "mmd_count.txt")
     with open(deck_path, "w") as deck:
         deck.write(DECK.format(
-            fin_ghz=F_IN / 1e9, header=header, netlist=netlist, extra_cells=extra,
-            fin=F_IN, drive_ma=0.4 / 760 * 1e3, reset_points=reset_points, case_sources=sources,
-            half=vdd / 2, vdd_value=vdd, word_delay=WORD_DELAY_NS, state_file=state_file,
-            step=step, stop=stop, data=data_path))
-    return deck_path, data_path, words, cases
+            fin_ghz=F_IN / 1e9, header=corner.header, netlist=corner.netlist,
+            extra_cells=spice.kit_cells(corner.netlist, KIT_CELLS), cap_um=TANK_CAP_UM, fin_tank=F_TANK,
+            drive_ma=DRIVE_MA, enable_on=ENABLE_NS * 1e-9, enable_done=(ENABLE_NS + 0.1) * 1e-9,
+            reset_points=reset_points, case_sources=sources, half=corner.vdd / 2, vdd_value=corner.vdd,
+            word_delay=WORD_DELAY_NS, state_file=state_file, step=step, stop=stop, data=data_path))
+    return deck_path, data_path, words, cases, stop, step
 
 
-def judge(data_path, vdd, words, cases):
+def build_standby(corner):
+    work = str(corner.folder)
+    deck_path = os.path.join(work, "mmd_standby.sp")
+    data_path = os.path.join(work, "mmd_standby.txt")
+    with open(deck_path, "w") as deck:
+        deck.write(STANDBY.format(header=corner.header, netlist=corner.netlist,
+                                  extra_cells=spice.kit_cells(corner.netlist, KIT_CELLS), data=data_path))
+    return deck_path, data_path
+
+
+def read_standby(data_path):
+    # supplies deliver negative current, the bias pins take positive current
+    signs = {"i(vmmd)": -1, "i(vdmy)": -1, "i(vprobe_mmd)": 1, "i(vprobe_dmy)": 1}
+    found = {}
     try:
-        table = np.loadtxt(data_path)
-        t = table[:, 0]
-        differential = table[:, 1] - table[:, 3]
-        fdiv = table[:, 5]
-        supply = -table[:, 7]
-        reset = table[:, 9]
-    except (OSError, ValueError, IndexError) as broken:
-        fail(f"cannot read {data_path}: {broken}")
+        with open(data_path) as record:
+            for line in record:
+                name, _, value = line.partition("=")
+                if name.strip().lower() in signs:
+                    found[name.strip().lower()] = float(value)
+    except (OSError, ValueError) as broken:
+        raise spice.SimulationError(f"cannot read {data_path}: {broken}") from broken
+    if set(found) != set(signs) or not np.all(np.isfinite(list(found.values()))):
+        raise spice.SimulationError(f"{data_path} holds {sorted(found)}, expected {sorted(signs)}")
+    return sum(signs[name] * value for name, value in found.items()) * 1e6
+
+
+def judge(data_path, vdd, words, cases, stop, step):
+    t, wave = spice.read_table(data_path, COLUMNS, stop, step)
+    differential = wave["inp"] - wave["inn"]
+    supply = -wave["supply"]
 
     period = 1.0 / F_IN
     rising = crossings(t, differential, 0.0, "rise")
     falling = crossings(t, differential, 0.0, "fall")
-    output_edges = crossings(t, fdiv, vdd / 2, "rise")
-    releases = crossings(t, reset, vdd / 2, "rise")
-    asserts = crossings(t, reset, vdd / 2, "fall")
+    output_edges = crossings(t, wave["fdiv"], vdd / 2, "rise")
+    releases = crossings(t, wave["rst_n"], vdd / 2, "rise")
+    asserts = crossings(t, wave["rst_n"], vdd / 2, "fall")
     if releases.size != len(cases) + 1 or asserts.size != len(cases):
-        fail(f"rst_n rose {releases.size} and fell {asserts.size} times, {len(cases) + 1} releases planned")
+        raise spice.SimulationError(f"rst_n rose {releases.size} and fell {asserts.size} times, "
+                                    f"{len(cases) + 1} releases planned")
 
     # walk: the first fdiv edge ends the division that started at release, and word k sets the division after edge k
     walk_edges = output_edges[(output_edges > releases[0]) & (output_edges < asserts[0])]
-    if walk_edges.size < len(words) + 1:
-        fail(f"{walk_edges.size} fdiv edges in the walk, {len(words) + 1} needed")
+    spice.check_count(walk_edges.size, len(words) + 1, "fdiv edges in the walk", data_path)
     edges = walk_edges[:len(words) + 1]
 
     # fdiv phase against the rising input edges; cycles are counted on whichever input edge lies further from fdiv
@@ -258,55 +321,66 @@ def judge(data_path, vdd, words, cases):
             print(f"mmd bench: division {k} after {words[k - 1] if k else 'reset'} lasted {got}, word {want}",
                   file=sys.stderr)
 
-    # release cases: the first division from release and the one after it
+    window = (t >= edges[0]) & (t <= edges[-1])
+    swing = tank_swing(t[window], wave["clkp"][window] - wave["clkn"][window])
+    if not SWING_LIMITS_V[0] <= swing <= SWING_LIMITS_V[1]:
+        raise spice.SimulationError(f"tank swing {swing:.3f} V lies outside {SWING_LIMITS_V[0]} to "
+                                    f"{SWING_LIMITS_V[1]} V")
+
+    # releases: the one after enable with 16 presented, then one for every first modulus
+    firsts = [16] + [case["first"] for case in cases]
+    followings = [None] + [case["following"] for case in cases]
+    ends = np.append(asserts, t[-1])
     phases, excess, following_errors = [], [], 0
-    ends = np.append(asserts[1:], t[-1])
-    for case, release, end in zip(cases, releases[1:], ends):
+    for first, following, release, end in zip(firsts, followings, releases, ends):
         found = output_edges[(output_edges > release) & (output_edges < end)]
-        if found.size < 2:
-            fail(f"release at {release * 1e9:.2f} ns with word {case['first']} gave {found.size} fdiv edges")
-        first, following = cycle_lengths(input_edges, np.concatenate(([release], found[:2])))
+        if found.size == 0:
+            raise spice.SimulationError(f"{data_path}: no fdiv edge after the release at {release * 1e9:.2f} ns")
+
+        # a first division too long to leave room for the second is judged, not dropped
+        counted = cycle_lengths(input_edges, np.concatenate(([release], found[:2])))
         before = np.searchsorted(input_edges, release) - 1
         phases.append((release - input_edges[before]) / (input_edges[before + 1] - input_edges[before]))
-        excess.append(first - case["first"])
-        if following != case["following"]:
+        excess.append(counted[0] - first)
+        if following is not None and found.size < 2:
             following_errors += 1
-            print(f"mmd bench: division after release with word {case['first']} lasted {following}, "
-                  f"word {case['following']}", file=sys.stderr)
+            print(f"mmd bench: release with word {first} gave no second fdiv edge before the next reset",
+                  file=sys.stderr)
+        elif following is not None and counted[1] != following:
+            following_errors += 1
+            print(f"mmd bench: division after release with word {first} lasted {counted[1]}, word {following}",
+                  file=sys.stderr)
     releases_wrong, latency = release_errors(phases, excess)
-    for case, cycle_phase, extra in zip(cases, phases, excess):
-        print(f"mmd bench: release at phase {cycle_phase:.2f}, word {case['first']}, "
-              f"{case['first'] + extra} cycles to the first fdiv edge", file=sys.stderr)
+    for first, cycle_phase, extra in zip(firsts, phases, excess):
+        print(f"mmd bench: release at phase {cycle_phase:.3f}, word {first}, {first + extra} cycles to the "
+              f"first fdiv edge", file=sys.stderr)
+    step_phase = latency_step(phases, excess, latency) if releases_wrong == 0 else float("nan")
 
     # delay from the last input rising edge before each fdiv rising edge
     offset = (edges - rising[0]) * F_IN
     delay_ps = (phase + (offset - phase + 0.5) % 1.0 - 0.5) * period * 1e12
 
-    window = (t >= edges[0]) & (t <= edges[-1])
     power_mw = np.trapezoid(supply[window], t[window]) / (edges[-1] - edges[0]) * vdd * 1e3
 
     return {"count_errors": walk_errors + following_errors + releases_wrong,
             "release_errors": releases_wrong,
-            "cycles_checked": lengths.size + 2 * len(cases),
+            "cycles_checked": lengths.size + 2 * len(cases) + 1,
             "release_latency_cycles": latency,
+            "release_step_phase": step_phase,
             "power_mw": power_mw,
             "delay_ps": delay_ps,
-            "reset_to_fdiv_cycles": (edges[0] - releases[0]) * F_IN}
+            "tank_swing_v": swing}
 
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        fail(f"signoff environment incomplete: {missing}")
-
-    deck_path, data_path, words, cases = build(work, header, netlist, vdd, MODULI, FIRST_MODULI)
-    simulate(deck_path, os.path.join(work, "mmd_count.log"))
-    try:
-        result = judge(data_path, vdd, words, cases)
+        corner = spice.corner()
+        deck_path, data_path, words, cases, stop, step = build(corner, MODULI, FIRST_MODULI)
+        spice.run(deck_path, corner.folder / "mmd_count.log", spice.RUN_FAILURES)
+        result = judge(data_path, corner.vdd, words, cases, stop, step)
+        standby_path, standby_data = build_standby(corner)
+        spice.run(standby_path, corner.folder / "mmd_standby.log", spice.RUN_FAILURES)
+        standby_ua = read_standby(standby_data)
     except (ValueError, spice.SimulationError) as broken:
         fail(str(broken))
 
@@ -314,10 +388,12 @@ def main():
     print(f"release_errors = {result['release_errors']}")
     print(f"cycles_checked = {result['cycles_checked']}")
     print(f"release_latency_cycles = {result['release_latency_cycles']}")
+    print(f"release_step_phase = {result['release_step_phase']:.3f}")
     print(f"power_mw = {result['power_mw']:.3f}")
+    print(f"standby_ua = {standby_ua:.3f}")
     print(f"fdiv_delay_ps = {np.mean(result['delay_ps']):.1f}")
     print(f"fdiv_delay_spread_ps = {np.ptp(result['delay_ps']):.1f}")
-    print(f"reset_to_fdiv_cycles = {result['reset_to_fdiv_cycles']:.2f}")
+    print(f"tank_swing_v = {result['tank_swing_v']:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 pfd bench: pulse widths, reset pulse, up and dn skew and window flags, loaded by the pump
 .include ../ip/pfd.sp
 .include ../ip/cp.sp
+.include ../ip/lf.sp
+.include ../ip/bias.sp
 .param vdd=1.2
 .param period=6.25n
 .param t0=3n
@@ -51,15 +53,25 @@ xenbuf en ensrc vdd 0 sg13g2_buf_1
 
 xdut vddpfd 0 ref div en up upb dn dnb win_up win_dn pfd
 
-* pump and filter stand-in as the load
-vhigh high 0 {vdd}
-vlow low 0 0
-ibias vddcp ibias 20u
-xcp vddcp 0 up upb dn dnb cpout high low high high high ibias cp
-c2 cpout 0 10p
-r1 cpout mid 4.5k
-c1 mid 0 125p
-.ic v(cpout)=0.6 v(mid)=0.6
+* pump and drawn filter as the load, fed from the bias block
+xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
+rsink_vco ib_vco 0 30k
+rsink_bufi ib_bufi 0 30k
+rsink_bufq ib_bufq 0 30k
+rsink_divi ib_divi 0 30k
+rsink_divq ib_divq 0 30k
+rsink_mmd ib_mmd 0 30k
+rsink_dmy ib_dmy 0 30k
+vhigh highsrc 0 {vdd}
+vlow lowsrc 0 0
+xbufhigh high highsrc vdd 0 sg13g2_buf_1
+xbuflow low lowsrc vdd 0 sg13g2_buf_1
+xcp vddcp 0 up upb dn dnb cpout high low high high high ib_cp cp
+xlf vdd 0 cpout vtune low low vmid vt_low vt_high ib_lf lf
+cvaractor vtune 0 0.67p
+clow vt_low 0 5f
+chigh vt_high 0 5f
+.ic v(cpout)=0.6 v(vtune)=0.6 v(xlf.c1t)=0.6 v(xlf.c1b)=0
 
 * lock detector inputs
 xwinupload winupq win_up vdd 0 sg13g2_buf_1

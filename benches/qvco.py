@@ -3,25 +3,37 @@ import csv
 import math
 import os
 import re
-import subprocess
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lib import spice  # noqa: E402
+from lib import spice, tuning  # noqa: E402
 from lib.measure import crossings, frequency_from_crossings, phase_lead_deg, quadrature_mode  # noqa: E402
 
 CODES = range(8)
 F_NOMINAL = 5.25e9
-# a q-leading start at ss, band 7, takes about 9 ns to turn and settle
-SETTLE_CYCLES = 46
+# a q-leading start at ss, band 7, takes about 9 ns to turn and settle. an i-leading start is within
+# about 2 MHz of its final frequency after 16 cycles, and each band edge takes the worse kick.
+SETTLE_CYCLES = {"i": 16, "q": 46}
 MEASURE_CYCLES = 8
 KICK_MA = 15
 KICK_START_PS = 100
 QUARTER_PS = 48
+
+# four vtune points a band give three local gains, the middle one centred on the window
+GAIN_POINTS = 4
+GAIN_SPANS = ("low", "mid", "high")
+
+# c-v of one varactor from .ac at each gate-to-well level
+CV_START = -1.8
+CV_STEP = 0.05
+CV_POINTS = 53
+CV_HZ = 1e6
 
 # tuning window from the filter's comparators
 WINDOW_SIGMAS = 3
@@ -30,43 +42,40 @@ SWEEP_END = 0.2
 SWEEP_STEP = 0.5e-3
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
+QVCO_NETS = ["vdd_vco", "0", "ip", "in", "qp", "qn", "vtune", "bank0", "bank1", "bank2", "vbtail", "en"]
+
+# both div2 copies drive mmd_dummy, which holds the mmd's clock input and first cell, so each div2 sees
+# the load that it has in the loop. the mmd's counting logic took about a third of every run's cpu.
+MMD_DUMMY_NETS = {"i": {"vdd": "vdd", "vss": "0", "inp": "divi_p", "inn": "divi_n", "en": "en", "vbias": "vbmmd"},
+                  "q": {"vdd": "vdd", "vss": "0", "inp": "divq_p", "inn": "divq_n", "en": "en", "vbias": "vbdummy"}}
+
 DECK = """qvco tuning run
 .include {header}
 .include {netlist}
-{extra_cells}
-.options method=trap
+{kit_cells}
+* a 1 Tohm shunt on every node lets the operating point converge at ss and 105 C with the bandgap in the deck
+.options method=trap rshunt=1e12
 
 * supplies, the qvco on its own
 vvco vdd_vco 0 {{vdd}}
-vloads vdd 0 {{vdd}}
+vsupply vdd 0 {{vdd}}
 
-* bias block stand-in
-ibvco vdd vbtail 20u
-ibdivi vdd vbdivi 20u
-ibdivq vdd vbdivq 20u
-ibbufi vdd vbbufi 20u
-ibbufq vdd vbbufq 20u
-ibmmdi vdd vbmmdi 20u
-ibmmdq vdd vbmmdq 20u
+* bias block
+xbias vdd 0 vbtail vbbufi vbbufq vbdivi vbdivq vbmmd vbdummy ib_cp ib_lf vmid bias_ok bias
+rsink_cp ib_cp 0 30k
+rsink_lf ib_lf 0 30k
 
 * controls from the logic
-ven enable_in 0 {{vdd}}
-xbufen en enable_in vdd 0 sg13g2_buf_1
-vbank0 bank0_in 0 {bank0}
-xbufb0 bank0 bank0_in vdd 0 sg13g2_buf_1
-vbank1 bank1_in 0 {bank1}
-xbufb1 bank1 bank1_in vdd 0 sg13g2_buf_1
-vbank2 bank2_in 0 {bank2}
-xbufb2 bank2 bank2_in vdd 0 sg13g2_buf_1
+{controls}
 vtune tune_in 0 {vtune}
 rtune tune_in vtune 1k
 
 xvco vdd_vco 0 ip in qp qn vtune bank0 bank1 bank2 vbtail en qvco
 
-* dividers, the q copy into a dummy first cell
+* dividers into the mmd input stage
 xdivi vdd 0 ip in divi_p divi_n vbdivi en div2
 xdivq vdd 0 qp qn divq_p divq_n vbdivq en div2
-{mmd_loads}
+{mmd_lines}
 
 * lo buffers into mixer switching pairs
 xbufi vdd 0 ip in loi_p loi_n vbbufi en lobuf
@@ -77,10 +86,10 @@ xbufq vdd 0 qp qn loq_p loq_n vbbufq en lobuf
 ikicki in ip pulse(0 {kick}m {t_i}p 10p 10p 10p 1)
 ikickq qn qp pulse(0 {kick}m {t_q}p 10p 10p 10p 1)
 
-.tran {step:.5g} {stop:.5g} 0 {step:.5g}
 .control
-run
-wrdata {data} v(ip) v(in) v(qp) v(qn) i(vvco)
+tran {step:.5g} {stop:.5g} 0 {step:.5g}
+set wr_singlescale
+wrdata {data} {vectors}
 .endc
 .end
 """
@@ -93,8 +102,30 @@ irf{side} mix{side} 0 1m
 rif{side}p vdd if{side}_p 200
 rif{side}n vdd if{side}_n 200"""
 
-MMD_REAL = """xmmdi vdd 0 divi_p divi_n vbmmdi mmd_dummy
-xmmdq vdd 0 divq_p divq_n vbmmdq mmd_dummy"""
+OUTPUTS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vvco)", "v(vtune)"]
+
+CV_DECK = """qvco varactor c-v
+.include {header}
+vwell well 0 0
+{gates}
+{devices}
+.control
+let volts = vector({points}) * {step} + {start}
+{vectors}
+let k = 0
+while k < {points}
+  let level = volts[k]
+{alters}
+  ac lin 1 {hz} {hz}
+{reads}
+  let k = k + 1
+end
+set width=400
+set nobreak
+print volts {names} > {data}
+.endc
+.end
+"""
 
 WINDOW_DECK = """qvco window comparators
 .include {header}
@@ -143,53 +174,142 @@ def step_bound_ghz(code):
     return 5.8 - 0.08 * code
 
 
+def subckt_ports(text, cell):
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text, re.I | re.M)
+    if not found:
+        raise BenchError(f"cell {cell} is missing from the netlist")
+    return [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def instance(text, cell, name, nets):
+    ports = subckt_ports(text, cell)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise BenchError(f"{cell} has ports {' '.join(unknown)} that the qvco bench does not connect")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def control_lines(levels):
+    # each control from a source through 1 kOhm into a kit buffer
+    lines = []
+    for name, level in levels.items():
+        lines += [f"v{name} {name}_source 0 {{vdd}}" if level else f"v{name} {name}_source 0 0",
+                  f"r{name} {name}_source {name}_drive 1k",
+                  f"xbuf_{name} {name} {name}_drive vdd 0 sg13g2_buf_1"]
+    return "\n".join(lines)
+
+
+def cv_deck(varactors, header, data):
+    # one of each kind, gate on its own source, the rest on the well
+    kinds = sorted({(model, parameters) for _, _, model, parameters in varactors})
+    count = range(len(kinds))
+    text = CV_DECK.format(
+        header=header, points=CV_POINTS, step=CV_STEP, start=CV_START, hz=CV_HZ, data=data,
+        gates="\n".join(f"vgate{k} gate{k} 0 dc 0 ac 1" for k in count),
+        devices="\n".join(f"xvar{k} well gate{k} well well {model} {parameters}"
+                          for k, (model, parameters) in enumerate(kinds)),
+        vectors="\n".join(f"let farads{k} = vector({CV_POINTS})" for k in count),
+        alters="\n".join(f"  alter vgate{k} dc = $&level" for k in count),
+        reads="\n".join(f"  let farads{k}[k] = -imag(i(vgate{k})) / (2 * pi * {CV_HZ})" for k in count),
+        names=" ".join(f"farads{k}" for k in count))
+    return kinds, text
+
+
+def read_cv(path, kinds):
+    # the print table: index, volts, then one column of farads a kind
+    rows = []
+    for line in open(path):
+        words = line.split()
+        if words and words[0].isdigit():
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise BenchError(f"{path}: cannot read the line {line.strip()}")
+    if len(rows) != CV_POINTS or any(len(row) != len(kinds) + 1 for row in rows):
+        raise BenchError(f"{path} has {len(rows)} rows, not {CV_POINTS} of {len(kinds) + 1} numbers")
+    table = np.array(rows)
+    return {kind: tuning.cv_curve(table[:, 0], table[:, k + 1]) for k, kind in enumerate(kinds)}
+
+
 class Testbench:
     def __init__(self, header, netlist, work, vdd):
         self.header, self.netlist, self.work, self.vdd = header, netlist, work, vdd
         cells = open(netlist).read()
-        for name in ("qvco", "coil", "div2", "lobuf", "mmd_dummy"):
+        for name in ("qvco", "coil", "div2", "lobuf", "mmd_dummy", "bias"):
             if not subckt_defined(cells, name):
                 raise BenchError(f"cell {name} is missing from the netlist")
-        self.extra = "" if subckt_defined(cells, "sg13g2_buf_1") else kit_cell("sg13g2_buf_1")
-        self.mmd_loads = MMD_REAL
+        self.kit = spice.kit_cells(netlist, ["sg13g2_buf_1"])
+        self.mmd_lines = "\n".join(instance(cells, "mmd_dummy", f"xdummy{side}", nets)
+                                   for side, nets in MMD_DUMMY_NETS.items())
         self.mixers = "\n".join(MIXER.format(side=side) for side in ("i", "q"))
-        self.stop = (SETTLE_CYCLES + MEASURE_CYCLES) / F_NOMINAL
+        self.devices = tuning.thin_oxide_devices(cells, "qvco", "xvco", QVCO_NETS)
+        self.varactors = tuning.varactors(cells, "qvco", "xvco", QVCO_NETS, "vtune")
+        self.nets = sorted({net for _, terminals in self.devices for net in terminals.values()} - {"0"})
+        self.columns = OUTPUTS + [tuning.vector(net) for net in self.nets if tuning.vector(net) not in OUTPUTS]
+        self.curves = None
+
+    def write(self, name, code, vtune, kick, step, stop):
+        deck_path = os.path.join(self.work, f"qvco_{name}.sp")
+        data_path = os.path.join(self.work, f"qvco_{name}.txt")
+        first, second = KICK_START_PS, KICK_START_PS + QUARTER_PS
+        t_i, t_q = (first, second) if kick == "i" else (second, first)
+        levels = {"en": 1, "bank0": code & 1, "bank1": code >> 1 & 1, "bank2": code >> 2 & 1}
+        with open(deck_path, "w") as deck:
+            deck.write(DECK.format(
+                header=self.header, netlist=self.netlist, kit_cells=self.kit, controls=control_lines(levels),
+                vtune=vtune, mmd_lines=self.mmd_lines, mixers=self.mixers, kick=KICK_MA, t_i=t_i, t_q=t_q,
+                step=step, stop=stop, data=data_path, vectors=" ".join(self.columns)))
+        run_ngspice(deck_path, os.path.join(self.work, f"qvco_{name}.log"))
+        return data_path
 
     def run(self, code, vtune, kick, steps):
         name = f"code{code}_{vtune:.4f}_{kick}_{steps}"
-        deck_path = os.path.join(self.work, f"qvco_{name}.sp")
-        data_path = os.path.join(self.work, f"qvco_{name}.txt")
-        log_path = os.path.join(self.work, f"qvco_{name}.log")
         step = 1 / (steps * step_bound_ghz(code) * 1e9)
-        first, second = KICK_START_PS, KICK_START_PS + QUARTER_PS
-        t_i, t_q = (first, second) if kick == "i" else (second, first)
-        with open(deck_path, "w") as deck:
-            deck.write(DECK.format(
-                header=self.header, netlist=self.netlist, extra_cells=self.extra,
-                bank0=self.vdd * (code & 1), bank1=self.vdd * (code >> 1 & 1), bank2=self.vdd * (code >> 2 & 1),
-                vtune=vtune, mmd_loads=self.mmd_loads, mixers=self.mixers,
-                kick=KICK_MA, t_i=t_i, t_q=t_q, step=step, stop=self.stop, data=data_path))
-
-        run_ngspice(deck_path, log_path)
-
-        result = measure(data_path, self.stop, self.vdd)
+        stop = run_length(kick)
+        data_path = self.write(name, code, vtune, kick, step, stop)
+        result = measure(data_path, self.columns, stop, step, self.vdd)
         if 1 / (result["f_ghz"] * 1e9 * step) < steps:
             raise BenchError(f"{name} ran at {result['f_ghz']:.4f} GHz, above the step bound of its code")
+        waves = result.pop("waves")
+        result.update(terminal_stress(waves, self.devices))
+        result["c_vtune_pf"] = self.vtune_capacitance(waves) * 1e12
         return {"code": code, "vtune": vtune, "kick": kick, "steps": steps, **result}
 
+    def capacitance_curves(self):
+        # a slow gate ramp drew tens of ua in the rfmode=1 model, so the c-v comes from .ac
+        deck_path = os.path.join(self.work, "varactor_cv.sp")
+        data_path = os.path.join(self.work, "varactor_cv.txt")
+        kinds, text = cv_deck(self.varactors, self.header, data_path)
+        with open(deck_path, "w") as deck:
+            deck.write(text)
+        run_ngspice(deck_path, os.path.join(self.work, "varactor_cv.log"))
+        return read_cv(data_path, kinds)
 
-def measure(data_path, stop, vdd):
-    table = np.loadtxt(data_path, ndmin=2)
-    if table.shape[1] != 10:
-        raise BenchError(f"{data_path} has {table.shape[1]} columns, not 10")
-    t = table[:, 0]
-    v_i = table[:, 1] - table[:, 3]
-    v_q = table[:, 5] - table[:, 7]
-    supply = table[:, 9]
+    def vtune_capacitance(self, waves):
+        # at loop rates each well stays at its dc level, so vtune sees the mean of c over the cycle
+        if self.curves is None:
+            self.curves = self.capacitance_curves()
+        nets = {name[2:-1]: wave for name, wave in waves.items() if name.startswith("v(")}
+        total = 0.0
+        for device, well, model, parameters in self.varactors:
+            if well not in nets:
+                raise BenchError(f"no record of {well}, the well of {device}")
+            total += tuning.mean_capacitance(self.curves[(model, parameters)], nets["vtune"], nets[well])
+        return total
 
-    window = t >= stop - MEASURE_CYCLES / F_NOMINAL
-    i_edges = crossings(t[window], v_i[window], 0.0, "rise")
-    q_edges = crossings(t[window], v_q[window], 0.0, "rise")
+
+def run_length(kick):
+    return (SETTLE_CYCLES[kick] + MEASURE_CYCLES) / F_NOMINAL
+
+
+def measure(data_path, columns, stop, step, vdd):
+    time, waves = spice.read_table(data_path, columns, stop, step)
+    v_i = waves["v(ip)"] - waves["v(in)"]
+    v_q = waves["v(qp)"] - waves["v(qn)"]
+
+    window = time >= stop - MEASURE_CYCLES / F_NOMINAL
+    i_edges = crossings(time[window], v_i[window], 0.0, "rise")
+    q_edges = crossings(time[window], v_q[window], 0.0, "rise")
     if min(i_edges.size, q_edges.size) < MEASURE_CYCLES * 0.8:
         raise BenchError(f"{data_path}: the oscillator is not running "
                          f"({i_edges.size} I and {q_edges.size} Q edges)")
@@ -199,8 +319,15 @@ def measure(data_path, stop, vdd):
         "lead_deg": phase_lead_deg(i_edges, q_edges),
         "mode": quadrature_mode(i_edges, q_edges),
         "amp_v": (v_i[window].max() - v_i[window].min()) / 2,
-        "power_mw": -np.mean(supply[window]) * vdd * 1e3,
+        "power_mw": -np.mean(waves["i(vvco)"][window]) * vdd * 1e3,
+        "waves": {name: wave[window] for name, wave in waves.items()},
     }
+
+
+def terminal_stress(waves, devices):
+    nets = {name[2:-1]: wave for name, wave in waves.items() if name.startswith("v(")}
+    volts, device, pair = tuning.worst_terminal(devices, nets)
+    return {"terminal_v": volts, "terminal_device": device, "terminal_pair": "-".join(pair)}
 
 
 def mismatch_header(text, seed):
@@ -323,11 +450,13 @@ class Window:
 
 
 def band_edges(rows, low, high):
-    # worst of the two kicks at each edge
+    # worst of the two kicks at each edge, at 200 steps a cycle at the range ends
     bottom, top = {}, {}
     for code in CODES:
-        lows = [r["f_ghz"] for r in rows if r["code"] == code and r["vtune"] == low]
-        highs = [r["f_ghz"] for r in rows if r["code"] == code and r["vtune"] == high]
+        low_steps = 200 if code == CODES[-1] else 50
+        high_steps = 200 if code == CODES[0] else 50
+        lows = [r["f_ghz"] for r in rows if (r["code"], r["vtune"], r["steps"]) == (code, low, low_steps)]
+        highs = [r["f_ghz"] for r in rows if (r["code"], r["vtune"], r["steps"]) == (code, high, high_steps)]
         if len(lows) != 2 or len(highs) != 2:
             raise BenchError(f"code {code} has {len(lows)} runs at {low} V and {len(highs)} at {high} V, not 2 each")
         bottom[code], top[code] = max(lows), min(highs)
@@ -339,47 +468,117 @@ def overlap_mhz(bottom, top):
     return min(top[c + 1] - bottom[c] for c in CODES[:-1]) * 1e3
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set")
+def gain_points(low, high):
+    return [round(low + (high - low) * k / (GAIN_POINTS - 1), 4) for k in range(GAIN_POINTS)]
 
-    bench = Testbench(header, netlist, work, vdd)
-    window = Window(header, netlist, work, vdd).measure()
+
+def gain_table(rows, points):
+    # local gain in MHz/V from the i-kick runs at 50 steps a cycle
+    table = {}
+    for code in CODES:
+        found = {r["vtune"]: r["f_ghz"] for r in rows if r["code"] == code and r["kick"] == "i" and r["steps"] == 50}
+        missing = [v for v in points if v not in found]
+        if missing:
+            raise BenchError(f"code {code} has no run at {missing} V for its local gain")
+        _, gains = tuning.local_gains(points, [found[v] * 1e3 for v in points])
+        table[code] = gains
+    return table
+
+
+def schedule(low, high):
+    runs = []
+    for code in CODES:
+        for vtune in gain_points(low, high):
+            runs.append((code, vtune, "i", 50))
+            range_end = (code == CODES[-1] and vtune == low) or (code == CODES[0] and vtune == high)
+            if vtune in (low, high) and not range_end:
+                runs.append((code, vtune, "q", 50))
+        runs += [(CODES[-1], low, kick, 200) for kick in "iq"] if code == CODES[-1] else []
+        runs += [(CODES[0], high, kick, 200) for kick in "iq"] if code == CODES[0] else []
+    return runs
+
+
+def middle_capacitance(rows, points):
+    # pF at the window middle, halfway between the two central gain points of each band
+    if len(points) % 2:
+        raise BenchError(f"{len(points)} gain points have a point, not a span, at the window middle")
+    centre = points[len(points) // 2 - 1:len(points) // 2 + 1]
+    table = {}
+    for code in CODES:
+        found = {r["vtune"]: r["c_vtune_pf"] for r in rows if r["code"] == code and r["kick"] == "i" and r["steps"] == 50}
+        missing = [v for v in centre if v not in found]
+        if missing:
+            raise BenchError(f"code {code} has no run at {missing} V for its capacitance")
+        table[code] = (found[centre[0]] + found[centre[1]]) / 2
+    return table
+
+
+def main():
+    corner = spice.corner()
+    work, vdd = str(corner.folder), corner.vdd
+
+    bench = Testbench(corner.header, corner.netlist, work, vdd)
+    window = Window(corner.header, corner.netlist, work, vdd).measure()
     for name, value in window.items():
         print(f"{name} = {value:.5f}")
     low, high = window["window_low_v"], window["window_high_v"]
 
-    rows = []
-    for code in CODES:
-        for vtune in (low, high):
-            range_end = (code == 7 and vtune == low) or (code == 0 and vtune == high)
-            for kick in ("i", "q"):
-                rows.append(bench.run(code, vtune, kick, 200 if range_end else 50))
-
+    # QVCO_JOBS = 2 runs two ngspice processes at once while designing; signoff runs one
+    bench.curves = bench.capacitance_curves()
+    with ThreadPoolExecutor(int(os.environ.get("QVCO_JOBS", "1"))) as pool:
+        rows = list(pool.map(lambda run: bench.run(*run), schedule(low, high)))
     with open(os.path.join(work, "qvco_tuning.csv"), "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
 
+    points = gain_points(low, high)
     bottom, top = band_edges(rows, low, high)
     overlap = overlap_mhz(bottom, top)
     kvco = np.mean([(top[c] - bottom[c]) * 1e3 / (high - low) for c in (3, 4)])
-    mode_errors = sum(r["mode"] != 1 for r in rows)
+    gains = gain_table(rows, points)
+    spread, spread_code = tuning.gain_spread(gains, GAIN_POINTS)
+    every_gain = np.concatenate(list(gains.values()))
+    capacitance = middle_capacitance(rows, points)
+    with open(os.path.join(work, "qvco_gain.csv"), "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code"] + [f"{span}_mhz_v" for span in GAIN_SPANS] + ["c_vtune_middle_pf"])
+        writer.writerows([code] + [f"{g:.2f}" for g in gains[code]] + [f"{capacitance[code]:.4f}"] for code in CODES)
 
-    print(f"f_low_ghz = {bottom[7]:.5f}")
-    print(f"f_high_ghz = {top[0]:.5f}")
+    worst = max(rows, key=lambda r: r["terminal_v"])
+    mode_errors = sum(r["mode"] != 1 for r in rows)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    middle = GAIN_SPANS.index("mid")
+
+    print(f"f_low_ghz = {bottom[CODES[-1]]:.5f}")
+    print(f"f_high_ghz = {top[CODES[0]]:.5f}")
     print(f"overlap_mhz = {overlap:.2f}")
     print(f"kvco_mhz_per_v = {kvco:.1f}")
+    print(f"gain_spread = {spread:.4f}")
+    print(f"kvco_min_mhz_v = {every_gain.min():.1f}")
+    print(f"kvco_max_mhz_v = {every_gain.max():.1f}")
+    print(f"c_vtune_pf = {max(capacitance.values()):.4f}")
+    print(f"worst_terminal_v = {worst['terminal_v']:.4f}")
+    print(f"oxide_ratio = {worst['terminal_v'] / vdd:.4f}")
     print(f"mode_errors = {mode_errors}")
     print(f"power_mw = {max(r['power_mw'] for r in rows):.3f}")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
     for c in CODES:
         print(f"f_code{c}_low_ghz = {bottom[c]:.5f}")
         print(f"f_code{c}_high_ghz = {top[c]:.5f}")
+    for c in CODES:
+        print(f"kvco_band{c}_mhz_per_v = {gains[c][middle]:.1f}")
+    for c in CODES:
+        print(f"c_vtune_band{c}_pf = {capacitance[c]:.4f}")
+    print(f"note: local gain between neighbours of {GAIN_POINTS} vtune points a band "
+          f"({', '.join(map(str, points))} V), I kick, 50 steps a cycle; kvco_band is the middle span, "
+          f"and the widest spread is in band {spread_code}")
+    print("note: c_vtune is the varactors' gate capacitance averaged over the cycle with each well at its "
+          "recorded waveform, from an .ac c-v of the device, largest over the bands at the window middle; "
+          "wire and the filter's own capacitors are not included")
+    print(f"note: worst terminal voltage {worst['terminal_v']:.4f} V across {worst['terminal_device']} "
+          f"({worst['terminal_pair']}), code {worst['code']} at {worst['vtune']} V, {worst['kick']} kick, "
+          f"over the {MEASURE_CYCLES} measured cycles of every run and {len(bench.devices)} thin-oxide devices")
 
     if mode_errors:
         wrong = ", ".join(f"code {r['code']} at {r['vtune']} V from the {r['kick']} kick"

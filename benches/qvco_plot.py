@@ -15,14 +15,16 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from qvco import CODES, BenchError, Testbench, kit_cell, subckt_defined  # noqa: E402
+from qvco import CODES, GAIN_POINTS, BenchError, Testbench, kit_cell, subckt_defined  # noqa: E402
 
-# doc/plots/qvco_tuning.png is committed, and this script (make plots) is what makes it
+from lib import tuning  # noqa: E402
+
+# doc/plots/qvco_tuning.png is committed; make plots sweeps afresh, and a qvco bench table can be given instead
 PLOT = os.path.join(ROOT, "doc/plots/qvco_tuning.png")
 WORK = os.path.join(ROOT, "build/qvco_plot")
-CELLS = ("qvco", "coil", "div2", "lobuf", "mmd")
+CELLS = ("qvco", "coil", "div2", "lobuf", "mmd", "bias")
 VDD = 1.2
-POINTS = 7
+POINTS = 6
 # sweep between the comparators' nominal references
 SWEEP_MARGIN = 0.35
 
@@ -56,33 +58,53 @@ def write_inputs(kit):
     return header, netlist
 
 
-def main():
+def sweep():
     os.makedirs(WORK, exist_ok=True)
     header, netlist = write_inputs(os.environ.get("PDK_ROOT", "/opt/pdk"))
     bench = Testbench(header, netlist, WORK, VDD)
-
     tunes = np.linspace(SWEEP_MARGIN, VDD - SWEEP_MARGIN, POINTS)
     rows = [bench.run(code, round(float(vtune), 4), "i", 50) for code in CODES for vtune in tunes]
-    bad = [r for r in rows if r["mode"] != 1]
-    if bad:
-        raise BenchError(f"{len(bad)} points did not run with I leading")
-
     with open(os.path.join(WORK, "qvco_tuning_fine.csv"), "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
+    return rows, "tt, 1.2 V, 27 C, between the comparators' nominal references"
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=100)
+
+def from_bench(path):
+    # the qvco bench's own table: i kick, 50 steps a cycle, the window measured at its corner
+    with open(path) as table:
+        rows = [{"code": int(r["code"]), "vtune": float(r["vtune"]), "kick": r["kick"], "steps": int(r["steps"]),
+                 "f_ghz": float(r["f_ghz"]), "mode": int(r["mode"])} for r in csv.DictReader(table)]
+    rows = [r for r in rows if r["kick"] == "i" and r["steps"] == 50]
+    if any(sum(r["code"] == code for r in rows) < GAIN_POINTS for code in CODES):
+        raise BenchError(f"{path} has fewer than {GAIN_POINTS} points in some band")
+    return rows, "qvco bench at tt, 1.2 V, 27 C, in the measured window"
+
+
+def main():
+    rows, where = from_bench(sys.argv[1]) if len(sys.argv) > 1 else sweep()
+    bad = [r for r in rows if r["mode"] != 1]
+    if bad:
+        raise BenchError(f"{len(bad)} points did not run with I leading")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 5.6), dpi=90, sharex=True)
     for code in CODES:
-        points = [r for r in rows if r["code"] == code]
-        axes.plot([r["vtune"] for r in points], [r["f_ghz"] for r in points], marker=".", label=f"code {code}")
+        points = sorted((r["vtune"], r["f_ghz"]) for r in rows if r["code"] == code)
+        vtune, frequency = np.array(points).T
+        upper.plot(vtune, frequency, marker=".", label=f"code {code}")
+        middle, gains = tuning.local_gains(vtune, frequency * 1e3)
+        lower.plot(middle, gains, marker=".")
     for limit in (5.12, 5.38):
-        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("vtune (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO tuning, tt, 1.2 V, 27 C, real loads, 50 steps a cycle", fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
-    axes.grid(linewidth=0.3)
+        upper.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    upper.set_ylabel("frequency (GHz)")
+    upper.set_title(f"QVCO tuning, {where}", fontsize=8)
+    upper.legend(fontsize=7, ncol=2)
+    lower.set_xlabel("vtune (V)")
+    lower.set_ylabel("local gain (MHz/V)")
+    lower.set_ylim(bottom=0)
+    for axes in (upper, lower):
+        axes.grid(linewidth=0.3)
     figure.tight_layout()
     os.makedirs(os.path.dirname(PLOT), exist_ok=True)
     figure.savefig(PLOT)

@@ -23,32 +23,32 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - Plain parallel coupling has two modes, I leading and Q leading, and neither the coupling sign nor the switched tails picks one. A bench started from a single kick passes whichever way silicon goes.
      - fatal
      - A deliberate phase shift in the coupling path whose sign leaves only the I-leading mode with enough gain.
-     - qvco bench: every run starts once from an I-leading and once from a Q-leading kick and must end I leading (mode_errors). The quad bench (rows quadrature_corners, quadrature_error) is not built yet.
+     - qvco bench: every run starts once from an I-leading and once from a Q-leading kick and must end I leading (row qvco_mode). The quad bench starts from both kicks as well and fails a run that does not end I leading. It costs about 26 CPU minutes a mismatch sample, so it runs as ``make quad`` outside CI, and its rows stand in ``signoff/pending``.
    * - R3
      - ss, band 0, window top: a 5.57 GHz nominal top less 3.5%, less 9 to 15 MHz for the 1.14 V window, less 0.13% for trap at 50 steps a cycle, gives about 5.36 GHz against 5.38.
      - serious
      - Nominal range 4.90 to 5.63 GHz centred on 5.25, band 0 above 5.40 GHz at ss with the 1.14 V window, corner shift from the tank's own capacitor mix, range ends at 200 steps a cycle.
-     - qvco bench, rows tuning_low, tuning_high and band_overlap at tt, ss and ff. The crossings run outside CI is not built yet.
+     - qvco bench, rows tuning_low, tuning_high and band_overlap at tt, ss and ff. The crossings run outside CI (crossings note) found tuning_low at 5.1211 GHz at ff, 105 C and 1.14 V, listed in ``signoff/pending``.
    * - R4
      - ss, 105 C, a channel halfway between two bands: the search keeps the band closest at vmid, vtune rails past compliance while the neighbour would hold the channel, and cal_fail stays clear.
      - serious
      - Window comparators at 0.35 V and vdd - 0.35 V, a band step toward the centre and a relock, cal_fail only when neither neighbour holds the channel, and half a band's reach above half a step plus count error plus 10 MHz of drift.
-     - The comparators are built in the filter (lf bench, rows lf_low_trip and lf_high_trip). The sequencer and the logic bench that would run this case are not built yet.
+     - The comparators are built in the filter (lf bench, rows lf_low_trip and lf_high_trip). seq steps the bank toward the centre and sets cal_fail where neither neighbour holds: logic bench cases band_overlap and calibration_fails (row logic_bench).
    * - R5
      - A steady error under about 20 MHz, or a wake from standby: one count in a 256-cycle window is 20 MHz, lock needs 6.4 us after wake, and a window spanning standby sets lost_lock every time.
      - serious
      - Lock from the PFD's window flags, 128 clear cycles in a row. lost_lock on a slip of the running reference minus fdiv count. The count compare is kept for gross loss only.
-     - The window flags are built in the PFD (pfd bench, row pfd_window_flags). The lock detector and its logic bench cases are not built yet.
+     - The window flags are built in the PFD (pfd bench, row pfd_window_flags). lockdet takes lock from the window flags after 128 clear cycles and lost_lock from the slip count: logic bench cases cold_start_channels and standby_and_wake.
    * - R6
      - Wake at ss for a channel locked near 0.4 V: the locked phase is the offset plus the kept modulator state (0.01 to 1.55 ns), so a restart at zero phase error is a step of up to 1.55 ns and 2.2 to 2.6 us of settling.
      - serious
      - The first division after release is lengthened by the locked phase offset in input cycles.
-     - Not built yet: the wake sequence, the relock bench and the logic bench wake case.
+     - seq lengthens the first division at wake (logic bench case standby_and_wake, first fdiv edge within one input period of the locked phase). relock bench at the worst kept modulator state and both window ends at every corner (row relock), with the model's own copy of the wake sequence.
    * - R7
      - The loop bench from a 1 MHz offset and a 0.2 to 1 ns phase error settles within 50 kHz only after 1.6 to 2.4 us, so a 1.2 us run judges a ringing loop, and a settling run of the whole deck is 420k to 640k steps.
      - serious
      - A 2 us lock run from a 0.2 ns error and a 1 MHz offset, the error taken as the mean of the last 32 reference cycles. The settling run with the behavioural oscillator and dividers stands in where the whole deck takes over 30 minutes, and the whole deck is a recorded make target.
-     - Loop bench, rows lock_typical, lock_corners, lock_count and lock_sign. ``make lock-full`` for the whole deck, not run yet because it needs about 12 to 13 CPU hours (listed in ``signoff/pending``). model_agreement is not built yet.
+     - Loop bench, rows lock_typical, lock_corners, lock_count and lock_sign. ``make lock-full`` for the whole deck, not run yet because it needs about 12 to 13 CPU hours (listed in ``signoff/pending``). model_agreement is built and missed (pending): the model and the transistor run start several MHz apart (loop-model-agreement note).
    * - R8
      - A CI landing on the plan's own figures takes about 300 to 450 CPU minutes in the main phase and 90 to 120 minutes in all.
      - serious
@@ -58,27 +58,27 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - ss, m = 1: Leeson's -117 dBc/Hz less 105 C, a real tank Q near 7.5 and the coupling penalty give -109 to -106. Below m = 0.45 the 2 deg quadrature row fails, because the kit draws a 2 nm length error for each instance.
      - serious
      - m pinned at 0.5 to 0.6, a target of -111 at ss, margin from current at shorter length, tank-loading devices as repeated instances at longer length.
-     - The coupling ratio and repeated instances are in the qvco schematic. The pnoise and quad benches are not built yet.
+     - The coupling ratio and repeated instances are in the qvco schematic. pnoise bench at every corner (row phase_noise). The quad bench runs outside CI (``make quad``).
    * - m1
      - 5180 MHz with Ioff at 1/8 gives 0.781 ns against a modulator span of 0.772 ns, 9 ps of margin.
      - minor
      - Default Ioff of 3/16.
-     - The pump's default code is 3/16, and the loop bench runs with it (cp bench, row cp_offset, for the current; loop bench for lock). The spur bench and the model's fractional spur are not built yet.
+     - The pump's default code is 3/16, and the loop bench runs with it (cp bench, row cp_offset, for the current; loop bench for lock). spur bench (row reference_spur) and model bench (row fractional_spur) at every corner.
    * - m2
      - ff, band 0: fdiv can reach 360 MHz at modulus 8 during start-up, above the counter's 350 MHz timing.
      - minor
      - Capture register resets to 16; counter timed at 400 MHz.
-     - The capture register's reset to 16 is in the mmd schematic. The counter and the flow bench are not built yet.
+     - The capture register's reset to 16 is in the mmd schematic. The Gray counter is in rtl/fdiv_counter.sv. The flow bench that times it at 400 MHz is not built yet.
    * - m3
      - The modulator term of the jitter budget is 0.15 to 0.19 ps, not under 0.1, since each modulus step is two oscillator cycles.
      - minor
      - Budget corrected.
-     - Not built yet: the model bench's jitter by source.
+     - model bench, jitter printed by source at every corner (row jitter).
    * - m4
      - The 160 MHz ripple on vtune is about 0.3 mV, below what default tolerances resolve.
      - minor
      - The spur bench runs with a tight reltol.
-     - Not built yet: the spur bench.
+     - spur bench, row reference_spur at every corner.
    * - m5
      - MMD cell 2 at 1.4 GHz has phases as short as 0.37 ns, and a kit latch takes 0.31 to 0.45 ns at ss.
      - minor
@@ -88,29 +88,116 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - A divider copy on the Q tank with unloaded outputs differs in load from the real one by a few fF, about 1 deg of quadrature error per 0.1% of tank C.
      - minor
      - The copy drives a dummy first MMD cell.
-     - qvco bench and loop decks load the copy with ``mmd_dummy``. The quad bench is not built yet.
+     - qvco bench and loop decks load the copy with ``mmd_dummy``, and so does the quad bench (outside CI).
    * - S1
      - Locked at 5.18 GHz, the user loads 5.32 GHz. Nothing ties word_load to a bank search, the new channel is 140 MHz away against a band of 120 to 138 MHz, vtune rails, and the band step never starts because it acts only in lock. The part sits unlocked with cal_fail clear. A word loaded in standby fails the same way on wake.
      - serious
      - word_load starts a bank search unless hold bank is set (after wake when loaded in standby), and a persistent comparator flag acts whenever the loop is closed, locked or not.
-     - Not built yet: seq and cal, and both cases in the logic bench.
+     - logic bench cases word_change_across_band and word_loaded_in_standby (row logic_bench).
    * - S2
      - The capture register resets to 16 and is clocked by fdiv, so it cannot take the lengthened word before the first edge after wake. At 5.32 GHz the first edge comes 6.02 ns after release against a locked phase of 7.42 +/- 0.77 ns, a kick of tens of MHz that the model's relock row would not see.
      - serious
      - The case held on transistors: a release at tt with 16 and with 19 presented gave the same 14 input cycles to the first fdiv edge. The cells were reset partway through a division, so the fix holds them at the start of one, and the capture register takes the presented word as they are released. The first division is then the word plus a release latency of one fixed step over the input cycle.
-     - mmd bench, release from reset with every first modulus from 13 to 31 swept over the input cycle, rows mmd_release and divider_count at every corner. The wake sequence that presents the lengthened word is not built yet.
+     - mmd bench, release from reset with every first modulus from 13 to 31 swept over the input cycle, rows mmd_release and divider_count at every corner: one release at ss, next to the step phase, gives a first division four cycles long (mmd-release note, pending). The wake sequence that presents the lengthened word is in seq (logic bench case standby_and_wake).
    * - S3
      - lockdet frozen in standby keeps lock high with the oscillator off and through the relock after wake, and the extra fdiv edge after the pump is tri-stated moves the slip count by one, setting lost_lock on every wake.
      - serious
      - Clear lock on standby entry. After wake take a new reference for the slip count and require 128 clear cycles before lock.
-     - Not built yet: lockdet and the logic bench's standby case.
+     - logic bench case standby_and_wake, two rounds (row logic_bench).
    * - S4
      - The tuning rows measured at 0.3 V and vdd - 0.3 V pass bands that the logic abandons at the comparators' 0.35 V and vdd - 0.35 V, so a channel in a 10 MHz overlap makes seq step up and down forever, and a top band that reaches 5.385 GHz at vdd - 0.3 V trips at about 5.376 GHz.
      - serious
      - The tuning window is the range between the comparators' trip points at the corner, moved inward by three sigma of their mismatch.
-     - qvco bench, rows tuning_low, tuning_high and band_overlap. Each corner's run takes the trip points of the filter's comparators (ip/lf.sp fed by the bias block) and moves them inward by three sigma of 20 fixed-seed mismatch samples, and measures every band there (0.3736 V to 0.8189 V at tt, 0.3702 V to 0.7600 V at ss). The band step that would oscillate in a thin overlap belongs to seq, which is not built yet.
+     - qvco bench, rows tuning_low, tuning_high and band_overlap. Each corner's run takes the trip points of the filter's comparators (ip/lf.sp fed by the bias block) and moves them inward by three sigma of 20 fixed-seed mismatch samples, and measures every band there (0.3736 V to 0.8189 V at tt, 0.3702 V to 0.7600 V at ss). The band step in a thin overlap and in a gap is the logic bench's band_overlap case.
    * - S5
      - With Ioff at 0 or 1/16 on a fractional channel, div leads by up to 0.77 ns or 0.38 ns in some cycles, dn outlasts its window, and lock never sets although the output is on frequency.
      - serious
      - Offer only codes that keep the pump one-sided on every fractional channel (3/16 with the pump's present weights), and test lock at every offered code.
-     - Still open. The pfd bench (row pfd_window_flags) puts the dn window at a divider lead of 0.26 to 0.46 ns over the corners, inside the 0.77 ns and 0.38 ns that codes 0 and 1/16 allow, so the case holds. The register that would refuse those codes, lockdet and the lock test over the codes are not built yet.
+     - The register accepts code 3 alone and refuses the others with reg_error, and lock holds through the writes (logic bench case ioff_codes). The pfd bench (row pfd_window_flags) puts the dn window at a divider lead of 0.26 to 0.46 ns over the corners, inside the 0.77 ns and 0.38 ns that codes 0 and 1/16 allow. The model's dn window is wider (0.78 ns), so the logic bench alone does not show why 1/16 is refused.
+
+The first transistor loop was then read as a design review of its own, netlists and benches first and then the honesty of its figures, and the plan was revised. The findings D1 to D15 below came from reading and hand arithmetic. Their covering runs are named as they stand at the last CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - With the varactor gate on the tank and vtune on source and drain, the local gain falls from about 430 MHz/V at 0.35 V to about 60 MHz/V at 0.85 V, so the filter drawn for 290 MHz/V crosses at 0.3 MHz with 35 deg at the flat end and at 1.4 MHz at the steep end.
+     - serious
+     - PMOS varactors on their own well node, AC-coupled to the tank through cap_cmim and biased from a filtered level, so the C-V step lies inside the window. Icp table by band in the register block. The model prints bandwidth and margin at every channel's lock point.
+     - qvco bench, row qvco_gain_spread (at most 2:1) at every corner, which also prints the middle-span gain of every band from which the Icp defaults come. model bench, row margin_min, with bandwidth and margin printed at every channel's lock point, and jitter and spur at the channels of highest and lowest gain.
+   * - D2
+     - The resistor that biases an AC-coupled varactor is a noise source: 80 kohm on 2 pF at 105 C is 29 nV/rtHz, about -110.6 dBc/Hz at 1 MHz from four such nodes, which with the -111 target fails -108.
+     - serious
+     - Feed resistors of 5.2 kohm and 0.92 kohm from a level filtered at about 40 kHz. The pnoise bench adds every low-frequency node's noise times its measured sensitivity.
+     - pnoise bench at every corner (row phase_noise), which adds the varactor bias nodes, the bank switch ends, the tail bias and vtune by their measured sensitivities. The bank switch ends set -105.5 dBc/Hz at ss until their off lines were filtered (pnoise-row-attempts note).
+   * - D3
+     - An open bank switch pulled to vdd carries about 0.45 V of coupled swing on top, so about 1.65 V stands across a thin oxide.
+     - serious
+     - The switch ends of a clear bit sit at about vdd/2 from the level divider.
+     - qvco bench, row qvco_oxide (at most 1.1 of vdd over every thin-oxide device of the qvco, varactors and level inverters included) at every corner.
+   * - D4
+     - The MMD's capture register shared the cells' reset, so the first division after release was always 16, and the MMD and its dummy had no enable and drew about 3.5 mW in standby.
+     - serious
+     - en cuts every tail of the MMD and mmd_dummy. The capture register takes the presented word at the rising edge of rst_n, and the release is retimed by the first cell's latches to an input edge, not by a separate synchroniser.
+     - mmd bench at every corner: release from reset with every first modulus from 13 to 31 swept over the input cycle (row mmd_release), every transition among 13 to 20 (divider_count), standby current with en low (row mmd_standby).
+   * - D5
+     - lockdet counted clear cycles with the PFD off, so lock rose 0.8 us into every bank search, and a commanded channel change set the sticky lost_lock through the slip count.
+     - serious
+     - lockdet counts only in the closed-loop state. lock clears and the slip reference restarts at standby entry, word_load, search, band step and wake. lost_lock sets only from lock with no commanded change pending.
+     - logic bench cases word_change_across_band, standby_and_wake and band_overlap (row logic_bench).
+   * - D6
+     - model_agreement on the whole deck's first 1.2 us would cost about 2 CPU hours a corner, and the plan's 60-minute main phase summed to 400 to 490 CPU minutes.
+     - serious
+     - The transistor run started in lock begins with a phase step and runs at least 16 cycles, giving count, sign and the loop's response in one run. The main phase is budgeted from measured times.
+     - loop bench: the transistor run started in lock takes a 0.3 ns phase step and runs 16 cycles, giving lock_count, lock_sign and step_error_pct (row model_agreement, missed and pending). CI wall time and CPU by bench in the README.
+   * - D7
+     - Only benches that a row reads run in CI, so the div2, lobuf, lf, bias, pfd, cp and modulator benches never ran while this table named them.
+     - serious
+     - Every block bench has rows of the project's own configuration.
+     - CI: the block-bench rows in ``signoff/driqo.toml`` (div2, lobuf, lf, bias, pfd, cp, mash_cosim, mmd).
+   * - D8
+     - The behavioural settling deck had no varactor capacitance on vtune while C3 counts 0.67 pF of it, so lock_corners was judged with more margin than the loop has.
+     - serious
+     - The fit run's measured capacitance on vtune, as a cap_cmim.
+     - loop bench: the settling run carries the fit run's varactor capacitance on vtune as a cap_cmim, sized with the corner's capacitor density (rows lock_typical and lock_corners).
+   * - D9
+     - Block benches under binding rows fed ideal 20 uA sources and stand-in drivers, and the pump and PFD benches loaded the plan's filter.
+     - serious
+     - Every block bench uses the bias block, its real previous and next stage and the drawn filter.
+     - qvco, mmd, cp, pfd, spur, droop and power benches: every block fed from the bias block and loaded by its next stage, the pump on the drawn filter, the MMD driven by div2 on a tank.
+   * - D10
+     - lf isolated C1 with one switch where the specification asks for a switch pair, and its droop was taken over 10 us with the keeper's offset near zero.
+     - serious
+     - A pair on the ground side of C1 with its middle node held at vss in hold. Droop from a 1 ms hold at 105 C and 1.14 V at every process corner with the keeper's offset at three sigma.
+     - lf bench (rows lf_low_trip, lf_high_trip, lf_hold) and droop bench (row droop_hold, 1 ms at 105 C and 1.14 V at every process corner, keeper offset forced to 15 mV of either sign). The relock bench takes its droop from the same run.
+   * - D11
+     - An aborted ngspice run could still give a figure: errors were matched case-sensitively and no bench checked that a record reached its end.
+     - serious
+     - One runner (``lib/spice.py``) matches ngspice's error and abort messages without case, requires the last time point within one step of the end and the expected number of reference edges.
+     - ``tests/test_spice.py`` with a truncated and an aborted log.
+   * - D12
+     - The ten-cycle transistor run started at zero phase error, so a reversed pump could pass unless the modulator moved the edge both ways, and its start error was unbounded.
+     - minor
+     - Both signs judged, start error bounded, at least two distinct moduli, the latency rule tested against a known sequence.
+     - loop bench, rows lock_count and lock_sign: judged cycles of both signs, a start error bounded at 0.4 ns, at least two distinct moduli, and the latency rule tested against a known modulator sequence in tests/test_loop_measure.py.
+   * - D13
+     - PFD and pump enabled at the wake release edge can start an up pulse a whole cycle long, 1.25 pC, 10 mV on C1.
+     - minor
+     - PFD and pump are enabled at the following falling edge of ref.
+     - logic bench case standby_and_wake checks on the RTL pins that PFD and pump are enabled after the release edge. The relock bench runs the model's own copy of the wake sequence, not the RTL.
+   * - D14
+     - The modulus word changed about 1.5 ns after the latest capture edge, short of the plan's 2 ns, and less below 50% reference duty.
+     - minor
+     - At least 1.5 ns each side over 40 to 60% duty.
+     - logic bench case word_timing: missed, the word changes 0.686 ns after the latest capture edge at 40% duty. The delayed register clock (0.81 to 1.55 ns) belongs to the logic's layout flow, which is not built (pending).
+   * - D15
+     - The register error bit had no output and standby had two sources.
+     - minor
+     - Sticky reg_error output cleared by a control write. Standby from its pin alone.
+     - logic bench case bad_writes and the reset test (row logic_reset).

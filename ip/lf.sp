@@ -5,20 +5,23 @@
 * n 32.75, 1 mhz and 52 deg
 * rppd gives 129.6 ohm per um at w=2u and 258.4 at w=1u plus about 20 ohm of heads, and cap_cmim 1.5 ff/um2
 xc2 cpout vss cap_cmim w=64.8u l=64.8u $ c2 6.4 pf less the pump's drains and wire
-xr1 cpout c1t vss rppd w=2u l=27.63u $ r1 3.67 k less the hold switch's 66 ohm
+xr1 cpout c1t vss rppd w=2u l=27.12u $ r1 3.67 k less the two hold switches, 66 ohm each
 xc1 c1t c1b cap_cmim w=286.4u l=286.4u $ c1 123 pf
 xr3 cpout vtune vss rppd w=1u l=33.93u $ r3 8.79 k
 xc3 vtune vss cap_cmim w=34.72u l=34.72u $ c3 2.54 pf less 0.67 pf of varactors and the wire
 
-* hold switch
-* the switch is on the ground side of c1, so it works near 0 v with full gate drive and never sees the loop's swing.
-* in hold the keeper moves cpout until c1b is back at vss, so the open switch has only the keeper offset across it.
-xsw c1b pon vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ thick oxide, far less leakage per siemens than lv, 66 ohm typ
+* hold switch pair
+* the pair is on the ground side of c1, so it works near 0 v with full gate drive and never sees the loop's swing.
+* in hold the keeper moves cpout until c1b is back at vss and xswc ties the middle node to vss, so the outer switch
+* has only the keeper offset across it and the inner one has none.
+xswa c1b pon swm vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ thick oxide, far less leakage per siemens than lv, 66 ohm typ
+xswb swm pon vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ as xswa
+xswc swm kon vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries only the outer switch's leakage
 
 * mode decode
 xncal calb cal vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic, min length
 xpcal calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos for the weaker pmos
-xnp1 pon hold np vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the switch gate, switch closed unless hold without cal
+xnp1 pon hold np vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives both switch gates, closed unless hold without cal
 xnp2 np calb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xnp1
 xpp1 pon hold vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xnp1
 xpp2 pon calb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xnp1
@@ -83,6 +86,7 @@ xph3 vt_high h2 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=
 cwcp cpout vss 30f $ 200 um from the pump
 cwvt vtune vss 60f $ 400 um to the varactors
 cwc1 c1b vss 15f $ 100 um under c1
+cwsw swm vss 5f $ 30 um between the switches
 cwvm vmid vss 15f $ 100 um inside the block
 
 .ends lf

@@ -169,44 +169,50 @@ xi1 outb b vdd vss sg13g2_inv_2
 xi2 out outb vdd vss sg13g2_inv_4
 .ends
 
-.subckt mmd vdd vss inp inn p0 p1 p2 p3 p4 fdiv rst_n vbias
-* bias
-xmb vbias vbias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 5 uA/um, pin near 0.4 V
-xcb vbias vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
-cwb vbias vss 5f $ wire est. 50 um across the block
+.subckt mmd vdd vss inp inn p0 p1 p2 p3 p4 fdiv rst_n en vbias
+* bias, cut while en is low
+xeni enb en vdd vss sg13g2_inv_1
+xbs vbias en vb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ahead of the diode, so its drop stays out of the mirror
+xmb vb vb vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 5 uA/um, near 0.4 V
+xbo vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds every tail off in standby
+xcb vb vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
+cwb vb vss 5f $ wire est. 50 um across the block
+cwbp vbias vss 1f $ wire est. 10 um
 
 * reset
-* the register's reset lifts with rst_n, and its load edge and the cells' release come one delay cell later
-xrd rst_late rst_n vdd vss sg13g2_dlygate4sd3_1 $ 0.35 ns at tt, more than the register's recovery time at every corner
-cwrd rst_late vss 5f $ wire est. 50 um to the set latches
-xri rst rst_late vdd vss sg13g2_inv_4
+* no delay cell: the register no longer resets with rst_n, and any delay here adds to the release latency
+xrb run rst_n vdd vss sg13g2_buf_2
+cwrb run vss 5f $ wire est. 50 um to the set latches
+xri rst run vdd vss sg13g2_inv_4
 cwr rst vss 5f $ wire est. 50 um across the block
-cwrn rst_n vss 5f $ wire est. 50 um to the register
+cwrn rst_n vss 3f $ wire est. 30 um to the pin latch
 
 * first cell
-xck vdd vss inp inn ckp ckn vbias mmd_clock_input
+xck vdd vss inp inn ckp ckn vb mmd_clock_input
 cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
-xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vbias rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
 xp0b p0b p0q vdd vss sg13g2_inv_1
 
 * second cell
-xls vdd vss q21p q21n ck2p ck2n vbias mmd_level_shift
-xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vbias rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
+xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
+xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
 xp1b p1b p1q vdd vss sg13g2_inv_1
 
 * the first cell takes its mod from the end-of-cycle signal and the second cell output directly,
 * because through the second cell's q3 latch it would arrive after the first cell's window
-xg1 vdd vss q22p q22n mod3 mod3b modp modn vbias mmd_and_gate
+xg1 vdd vss q22p q22n mod3 mod3b modp modn vb mmd_and_gate
 
 * reset holds the cells as they stand at an fdiv edge: q13, q23, q24 and q34 high, every other latch low
 * q23 and q34 have no reset because they follow q13 and q24 while held
+* the reset lifts at every cell at once, but only the first cell sees the input clock, so its q1 and q2
+* latches retime the release and every later cell first moves on an edge of q2 of the first cell
 
 * third cell
-xcv vdd vss q22p q22n ck3 ck3b vbias mmd_to_cmos
+xcv vdd vss q22p q22n ck3 ck3b vb mmd_to_cmos
 cwc3 ck3 vss 5f $ wire est. 50 um over four latches
 xn31 d31 q23 q43 vdd vss sg13g2_nor2_1
-xl31 vdd vss d31 ck3 ck3b q13 rst_late mmd_cmos_latch_set
+xl31 vdd vss d31 ck3 ck3b q13 run mmd_cmos_latch_set
 xl32 vdd vss q13 ck3b ck3 q23 vss mmd_cmos_latch w_up=4u w_down=1.4u $ doubled, q23 clocks the fourth cell and starts fdiv
 xl33 vdd vss mod3 ck3 ck3b q33 rst mmd_cmos_latch
 xa34 d34 q33 p2q vdd vss sg13g2_and2_1
@@ -217,7 +223,7 @@ xq23b q23b q23 vdd vss sg13g2_inv_1
 xn41 d41 q24 q44 vdd vss sg13g2_nor2_1
 xl41 vdd vss d41 q23 q23b q14 rst mmd_cmos_latch
 xo42 d42 q14 hold vdd vss sg13g2_or2_1
-xl42 vdd vss d42 q23b q23 q24 rst_late mmd_cmos_latch_set
+xl42 vdd vss d42 q23b q23 q24 run mmd_cmos_latch_set
 xl43 vdd vss q24 q23 q23b q34 vss mmd_cmos_latch
 xa44 d44 q34 p3q p4q vdd vss sg13g2_and3_1
 xl44 vdd vss d44 q23b q23 q44 rst mmd_cmos_latch
@@ -235,38 +241,45 @@ cwfd fd vss 1f $ wire est. 10 um
 
 * pin enable, cleared by reset and set once fd has fallen
 * the cells are held at an fdiv edge, so without it the pin would rise at reset
-xen en en_n vdd fd rst_n vdd vss sg13g2_dllr_1
-cwen en_n vss 1f $ wire est. 10 um
-xfp fdo fdb en_n vdd vss sg13g2_nor2_2 $ as strong as the inverter it replaced
+xpin pin_on pin_off vdd fd rst_n vdd vss sg13g2_dllr_1
+cwpin pin_off vss 1f $ wire est. 10 um
+xfp fdo fdb pin_off vdd vss sg13g2_nor2_2 $ as strong as the inverter it replaced
 cwfo fdo vss 1f $ wire est. 10 um to the pin buffer
 xfo fdiv fdo vdd vss sg13g2_buf_4
 cwf fdiv vss 10f $ wire est. 100 um to the pin
 
-* register clock, held low in reset and raised by the delayed release
+* register clock, held low in reset and raised by the rise of rst_n
 * it has its own nand so that the pin's enable gate does not load it, as the capture timing at ss has no room
-xfr vdd vss q23 q24 rst_late fdr mmd_enable_nand
+xfr vdd vss q23 q24 run fdr mmd_enable_nand
 cwfr fdr vss 1f $ wire est. 10 um
 xfc ckr fdr vdd vss sg13g2_inv_2
 cwck ckr vss 5f $ wire est. 50 um over the capture register
 
-* capture register, reset to 16 while rst_n is low, takes p at every fdiv edge and at the release
-xf0 p0q f0n ckr p0 rst_n vdd vss sg13g2_dfrbp_1
-xf1 p1q f1n ckr p1 rst_n vdd vss sg13g2_dfrbp_1
-xf2 p2q f2n ckr p2 rst_n vdd vss sg13g2_dfrbp_1
-xf3 p3q f3n ckr p3 rst_n vdd vss sg13g2_dfrbp_1
+* capture register
+* it takes p at every fdiv edge and at the rise of rst_n, which comes before the first cell moves,
+* so the first division is the word presented while held; it resets to 16 only while en is low
+xf0 p0q f0n ckr p0 en vdd vss sg13g2_dfrbp_1
+xf1 p1q f1n ckr p1 en vdd vss sg13g2_dfrbp_1
+xf2 p2q f2n ckr p2 en vdd vss sg13g2_dfrbp_1
+xf3 p3q f3n ckr p3 en vdd vss sg13g2_dfrbp_1
 xi4 p4b p4 vdd vss sg13g2_inv_1
-xf4 hold p4q ckr p4b rst_n vdd vss sg13g2_dfrbp_1
+xf4 hold p4q ckr p4b en vdd vss sg13g2_dfrbp_1
+cwen en vss 3f $ wire est. 30 um to the register and the bias switch
 .ends
 
-.subckt mmd_dummy vdd vss inp inn vbias
-xmb vbias vbias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as in mmd
-xcb vbias vss cap_cmim w=10u l=10u $ as in mmd
-cwb vbias vss 5f $ wire est. 50 um
-xck vdd vss inp inn ckp ckn vbias mmd_clock_input
+.subckt mmd_dummy vdd vss inp inn en vbias
+xeni enb en vdd vss sg13g2_inv_1
+xbs vbias en vb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as in mmd
+xmb vb vb vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as in mmd
+xbo vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as in mmd
+xcb vb vss cap_cmim w=10u l=10u $ as in mmd
+cwb vb vss 5f $ wire est. 50 um
+cwbp vbias vss 1f $ wire est. 10 um
+xck vdd vss inp inn ckp ckn vb mmd_clock_input
 cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
-xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vbias vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
-xls vdd vss q21p q21n ck2p ck2n vbias mmd_level_shift
+xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
 .ends

@@ -1,32 +1,38 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
 
-import qvco  # noqa: E402
+# loaded by path, because benches/ on sys.path would shadow the model package for later tests
+spec = importlib.util.spec_from_file_location("qvco", ROOT / "benches" / "qvco.py")
+qvco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(qvco)
 
 F = 5.3e9
 VDD = 1.2
-STOP = (qvco.SETTLE_CYCLES + qvco.MEASURE_CYCLES) / qvco.F_NOMINAL
+STOP = qvco.run_length("q")
 
 
-def write_table(path, q_lag_deg=90.0, amplitude=0.5, columns=10):
-    t = np.arange(0, STOP, 1 / (200 * F))
+COLUMNS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vvco)", "v(vtune)"]
+STEP = 1 / (200 * F)
+
+
+def write_table(path, q_lag_deg=90.0, amplitude=0.5, columns=7, stop=STOP):
+    t = np.arange(0, stop + STEP / 2, STEP)
     phase = 2 * np.pi * F * t
     i_wave = amplitude * np.sin(phase)
     q_wave = amplitude * np.sin(phase - np.radians(q_lag_deg))
-    waves = [0.65 + i_wave / 2, 0.65 - i_wave / 2, 0.65 + q_wave / 2, 0.65 - q_wave / 2, np.full_like(t, -8e-3)]
-    table = np.column_stack([x for wave in waves for x in (t, wave)])[:, :columns]
-    np.savetxt(path, table)
+    waves = [t, 0.65 + i_wave / 2, 0.65 - i_wave / 2, 0.65 + q_wave / 2, 0.65 - q_wave / 2,
+             np.full_like(t, -8e-3), np.full_like(t, 0.6)]
+    np.savetxt(path, np.column_stack(waves)[:, :columns])
     return path
 
 
 def test_i_leading_table_reads_its_frequency_mode_and_power(tmp_path):
-    result = qvco.measure(write_table(tmp_path / "run.txt"), STOP, VDD)
+    result = qvco.measure(write_table(tmp_path / "run.txt"), COLUMNS, STOP, STEP, VDD)
     assert result["f_ghz"] == pytest.approx(F / 1e9, rel=1e-4)
     assert result["lead_deg"] == pytest.approx(90.0, abs=0.5)
     assert result["mode"] == 1
@@ -35,30 +41,34 @@ def test_i_leading_table_reads_its_frequency_mode_and_power(tmp_path):
 
 
 def test_q_leading_table_is_flagged(tmp_path):
-    result = qvco.measure(write_table(tmp_path / "run.txt", q_lag_deg=-90.0), STOP, VDD)
+    result = qvco.measure(write_table(tmp_path / "run.txt", q_lag_deg=-90.0), COLUMNS, STOP, STEP, VDD)
     assert result["lead_deg"] == pytest.approx(-90.0, abs=0.5)
     assert result["mode"] == -1
 
 
 def test_stopped_oscillator_fails(tmp_path):
     with pytest.raises(qvco.BenchError):
-        qvco.measure(write_table(tmp_path / "run.txt", amplitude=0.0), STOP, VDD)
+        qvco.measure(write_table(tmp_path / "run.txt", amplitude=0.0), COLUMNS, STOP, STEP, VDD)
 
 
-def test_garbled_or_empty_table_fails(tmp_path):
+def test_garbled_empty_or_short_table_fails(tmp_path):
     with pytest.raises(qvco.BenchError):
-        qvco.measure(write_table(tmp_path / "run.txt", columns=8), STOP, VDD)
+        qvco.measure(write_table(tmp_path / "run.txt", columns=6), COLUMNS, STOP, STEP, VDD)
     (tmp_path / "empty.txt").write_text("")
-    with pytest.raises((qvco.BenchError, ValueError)):
-        qvco.measure(tmp_path / "empty.txt", STOP, VDD)
+    with pytest.raises(qvco.BenchError):
+        qvco.measure(tmp_path / "empty.txt", COLUMNS, STOP, STEP, VDD)
+    with pytest.raises(qvco.BenchError):
+        qvco.measure(write_table(tmp_path / "short.txt", stop=STOP * 0.9), COLUMNS, STOP, STEP, VDD)
 
 
 def rows_for(bottoms, tops, low=0.35, high=0.85, spread=0.002, swap=False):
     rows = []
     for code in qvco.CODES:
         for vtune, f in ((low, bottoms[code]), (high, tops[code])):
+            steps = 200 if (code == 7 and vtune == low) or (code == 0 and vtune == high) else 50
             pair = [f, f + spread] if not swap else [f + spread, f]
-            rows += [{"code": code, "vtune": vtune, "kick": kick, "f_ghz": value} for kick, value in zip("iq", pair)]
+            rows += [{"code": code, "vtune": vtune, "kick": kick, "f_ghz": value, "steps": steps}
+                     for kick, value in zip("iq", pair)]
     return rows
 
 
@@ -72,11 +82,122 @@ def test_band_edges_take_the_worse_kick_in_either_order(swap):
         assert top[c] == pytest.approx(tops[c])
 
 
+def test_band_edges_take_the_range_ends_at_200_steps():
+    bottoms = {c: 5.40 - 0.06 * c for c in qvco.CODES}
+    tops = {c: 5.55 - 0.06 * c for c in qvco.CODES}
+    rows = rows_for(bottoms, tops)
+    rows += [{"code": 7, "vtune": 0.35, "kick": "i", "f_ghz": 4.0, "steps": 50}]
+    bottom, _ = qvco.band_edges(rows, 0.35, 0.85)
+    assert bottom[7] == pytest.approx(bottoms[7] + 0.002)
+
+
 def test_missing_run_fails():
     bottoms = {c: 5.40 - 0.06 * c for c in qvco.CODES}
     rows = rows_for(bottoms, bottoms)[:-1]
     with pytest.raises(qvco.BenchError):
         qvco.band_edges(rows, 0.35, 0.85)
+
+
+def test_schedule_has_both_kicks_at_every_band_edge_and_four_gain_points():
+    low, high = 0.3736, 0.8189
+    runs = qvco.schedule(low, high)
+    points = qvco.gain_points(low, high)
+    assert points[0] == low and points[-1] == high and len(points) == 4
+    for code in qvco.CODES:
+        assert all((code, v, "i", 50) in runs for v in points)
+        for vtune in (low, high):
+            steps = 200 if (code == 7 and vtune == low) or (code == 0 and vtune == high) else 50
+            assert {(code, vtune, kick, steps) for kick in "iq"} <= set(runs)
+    assert len(runs) == len(set(runs))
+
+
+def test_gain_table_reads_each_band_from_its_own_runs():
+    points = [0.4, 0.55, 0.7, 0.85]
+    rows = [{"code": c, "vtune": v, "kick": "i", "steps": 50, "f_ghz": 5.0 + 0.01 * c + (0.2 + 0.01 * c) * v}
+            for c in qvco.CODES for v in points]
+    rows += [{"code": 2, "vtune": 0.55, "kick": "q", "steps": 50, "f_ghz": 9.0}]
+    table = qvco.gain_table(rows, points)
+    for c in qvco.CODES:
+        assert np.allclose(table[c], 1e3 * (0.2 + 0.01 * c))
+    with pytest.raises(qvco.BenchError):
+        qvco.gain_table(rows[1:], points)
+
+
+def test_mmd_lines_follow_the_port_names():
+    cells = ".subckt mmd_dummy vdd vss inp inn en vbias\n.ends\n"
+    assert qvco.instance(cells, "mmd_dummy", "xdummyq", qvco.MMD_DUMMY_NETS["q"]) == \
+        "xdummyq vdd 0 divq_p divq_n en vbdummy mmd_dummy"
+    assert qvco.instance(".subckt mmd_dummy en vbias inn inp vss vdd\n.ends\n", "mmd_dummy", "xdummyi",
+                         qvco.MMD_DUMMY_NETS["i"]) == "xdummyi en vbmmd divi_n divi_p 0 vdd mmd_dummy"
+    with pytest.raises(qvco.BenchError):
+        qvco.instance(".subckt mmd_dummy vdd vss inp inn clear vbias\n.ends\n", "mmd_dummy", "x",
+                      qvco.MMD_DUMMY_NETS["i"])
+    with pytest.raises(qvco.BenchError):
+        qvco.instance(cells, "mmd", "xmmd", qvco.MMD_DUMMY_NETS["i"])
+
+
+def test_a_q_kick_runs_longer_than_an_i_kick():
+    assert qvco.run_length("q") == pytest.approx(54 / qvco.F_NOMINAL)
+    assert qvco.run_length("i") == pytest.approx(24 / qvco.F_NOMINAL)
+
+
+def test_middle_capacitance_is_halfway_between_the_central_points():
+    points = [0.4, 0.55, 0.7, 0.85]
+    rows = [{"code": c, "vtune": v, "kick": "i", "steps": 50, "c_vtune_pf": 0.8 + 0.01 * c + v}
+            for c in qvco.CODES for v in points]
+    rows += [{"code": 3, "vtune": 0.55, "kick": "q", "steps": 50, "c_vtune_pf": 9.0}]
+    table = qvco.middle_capacitance(rows, points)
+    for c in qvco.CODES:
+        assert table[c] == pytest.approx(0.8 + 0.01 * c + 0.625)
+    with pytest.raises(qvco.BenchError):
+        qvco.middle_capacitance([r for r in rows if (r["code"], r["vtune"]) != (5, 0.7)], points)
+    with pytest.raises(qvco.BenchError):
+        qvco.middle_capacitance(rows, points[:3])
+
+
+KINDS = [("sg13_lv_pmos", "w=18u l=0.3u rfmode=1")]
+
+
+def test_cv_deck_holds_one_device_a_kind_with_its_gate_on_its_own_source():
+    varactors = [("xvco.xcorei.xvp0", "xvco.xcorei.vvarp", *KINDS[0]),
+                 ("xvco.xcoreq.xvn1", "xvco.xcoreq.vvarn", *KINDS[0]),
+                 ("xvco.xcorei.xvx", "xvco.xcorei.vvarp", "sg13_lv_nmos", "w=1u l=1u")]
+    kinds, text = qvco.cv_deck(varactors, "header.spice", "cv.txt")
+    assert kinds == [("sg13_lv_nmos", "w=1u l=1u"), KINDS[0]]
+    assert "xvar0 well gate0 well well sg13_lv_nmos w=1u l=1u" in text
+    assert "xvar1 well gate1 well well sg13_lv_pmos w=18u l=0.3u rfmode=1" in text
+    assert "print volts farads0 farads1 > cv.txt" in text
+
+
+def write_cv(path, rows, kinds=1):
+    lines = ["  constants", "-" * 20, "Index   volts   farads0", "-" * 20]
+    lines += [f"{k}\t{v:.6e}\t" + "\t".join(f"{c:.6e}" for c in values) for k, (v, *values) in enumerate(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_cv_gives_the_curve_of_each_kind(tmp_path):
+    volts = qvco.CV_START + qvco.CV_STEP * np.arange(qvco.CV_POINTS)
+    rows = [(v, 50e-15 + 10e-15 * np.tanh(-v)) for v in volts]
+    curves = qvco.read_cv(write_cv(tmp_path / "cv.txt", rows), KINDS)
+    found_volts, found_farads = curves[KINDS[0]]
+    assert found_volts == pytest.approx(volts)
+    assert found_farads[0] == pytest.approx(50e-15 + 10e-15 * np.tanh(1.8))
+
+
+def test_read_cv_refuses_a_short_garbled_or_negative_table(tmp_path):
+    volts = qvco.CV_START + qvco.CV_STEP * np.arange(qvco.CV_POINTS)
+    rows = [(v, 50e-15) for v in volts]
+    with pytest.raises(qvco.BenchError):
+        qvco.read_cv(write_cv(tmp_path / "short.txt", rows[:-1]), KINDS)
+    with pytest.raises(qvco.BenchError):
+        qvco.read_cv(write_cv(tmp_path / "wide.txt", rows), KINDS * 2)
+    garbled = write_cv(tmp_path / "garbled.txt", rows)
+    garbled.write_text(garbled.read_text().replace("5.000000e-14", "nan(x)", 1))
+    with pytest.raises(qvco.BenchError):
+        qvco.read_cv(garbled, KINDS)
+    with pytest.raises(ValueError):
+        qvco.read_cv(write_cv(tmp_path / "negative.txt", [(v, -50e-15) for v in volts]), KINDS)
 
 
 def test_overlap_is_the_lower_band_top_less_the_upper_band_bottom():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lib import measure, spice
+from lib import loop_measure, measure, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -39,15 +39,62 @@ cwloqn loq_n 0 50f
 """
 
 OSCILLATOR = """
-xqvco vdd 0 ip in qp qn vtune bank0 bank1 bank2 ib_vco vco_en qvco
-xdivi vdd 0 ip in di_p di_n ib_divi div_en div2
-xdivq vdd 0 qp qn dq_p dq_n ib_divq div_en div2
-xdummy vdd 0 dq_p dq_n ib_dmy mmd_dummy
-xbufi vdd 0 ip in loi_p loi_n ib_bufi buf_en lobuf
-xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
-xmmd vdd 0 di_p di_n p0 p1 p2 p3 p4 fdiv mmd_rstn ib_mmd mmd
+xqvco {qvco} 0 ip in qp qn vtune bank0 bank1 bank2 ib_vco vco_en qvco
+xdivi {divi} 0 ip in di_p di_n ib_divi div_en div2
+xdivq {divq} 0 qp qn dq_p dq_n ib_divq div_en div2
+xbufi {bufi} 0 ip in loi_p loi_n ib_bufi buf_en lobuf
+xbufq {bufq} 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
+{mmd_lines}
 cwfdiv fdiv 0 20f
 """ + MIXERS
+
+# nets of the mmd and its dummy by port name, so a change of their port lists needs only these
+MMD_NETS = {"vss": "0", "inp": "di_p", "inn": "di_n", "p0": "p0", "p1": "p1", "p2": "p2", "p3": "p3",
+            "p4": "p4", "fdiv": "fdiv", "rst_n": "mmd_rstn", "en": "div_en", "vbias": "ib_mmd"}
+MMD_DUMMY_NETS = {"vss": "0", "inp": "dq_p", "inn": "dq_n", "en": "div_en", "vbias": "ib_dmy"}
+
+# supply net of each block; the power mode gives every block its own source
+BLOCKS = ["qvco", "divi", "divq", "bufi", "bufq", "mmd", "dummy", "pfd", "cp", "lf", "bias", "logic"]
+SHARED_SUPPLY = {block: "vdd" for block in BLOCKS}
+OWN_SUPPLY = {block: f"vdd_{block}" for block in BLOCKS}
+
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text, re.I | re.M)
+    if not found:
+        raise RuntimeError(f"{netlist} defines no subcircuit {cell}")
+    words = found.group(1).replace("\n+", " ").split()
+    return [word for word in words if "=" not in word]
+
+
+def instance(netlist, cell, name, nets):
+    ports = subckt_ports(netlist, cell)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise RuntimeError(f"{cell} has ports {' '.join(unknown)} that the loop deck does not connect")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def mmd_lines(netlist, supply):
+    return "\n".join([instance(netlist, "mmd", "xmmd", {"vdd": supply["mmd"], **MMD_NETS}),
+                      instance(netlist, "mmd_dummy", "xdummy", {"vdd": supply["dummy"], **MMD_DUMMY_NETS})])
+
+
+def oscillator(netlist, supply=SHARED_SUPPLY):
+    return OSCILLATOR.format(mmd_lines=mmd_lines(netlist, supply), **supply)
+
+
+def supply_sources(supply):
+    return "\n".join(f"vsup_{block} {net} 0 {{vdd}}" for block, net in supply.items() if net != "vdd")
+
+
+def vtune_varactor(capacitance, header):
+    """The varactors' measured capacitance on vtune as a square cap_cmim, sized at the header's corner."""
+    density = loop_measure.cmim_density(Path(header).read_text())
+    side = loop_measure.cmim_side_um(capacitance, area_density=density)
+    return f"xcvaractor vtune 0 cap_cmim w={side:.3f}u l={side:.3f}u"
+
 
 # current kicks a quarter cycle apart, I first, as in the qvco bench
 QVCO_KICK = """
@@ -60,16 +107,8 @@ vsupply vdd 0 {{vdd}}
 xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok bias
 rsink_cp ib_cp 0 30k
 rsink_lf ib_lf 0 30k
-xqvco vdd 0 ip in qp qn vtune bank0 bank1 bank2 ib_vco vco_en qvco
-xdivi vdd 0 ip in di_p di_n ib_divi div_en div2
-xdivq vdd 0 qp qn dq_p dq_n ib_divq div_en div2
-xmmd vdd 0 di_p di_n p0 p1 p2 p3 p4 fdiv mmd_rstn ib_mmd mmd
-cwfdiv fdiv 0 20f
-xdummy vdd 0 dq_p dq_n ib_dmy mmd_dummy
-xbufi vdd 0 ip in loi_p loi_n ib_bufi buf_en lobuf
-xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
-{mixers}
-vtune_source tune_source 0 pwl(0 {low} {step} {low} {step_end} {high})
+{oscillator}
+vtune_source tune_source 0 pwl({tune})
 rtune tune_source vtune 1k
 {kick}
 {controls}
@@ -82,7 +121,7 @@ aosc vtune vco2_d oscillator
 + init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 abridge_rst [mmd_rstn] [mmd_rstn_d] logic_input
 abridge_div [fdiv_d vco2_d] [fdiv_a vco2] logic_output
-xfdivbuf fdiv fdiv_a vdd 0 sg13g2_buf_1
+xfdivbuf fdiv fdiv_a {logic} 0 sg13g2_buf_1
 cwfdiv fdiv 0 20f
 
 * the oscillator's bias currents end in their receivers' diodes
@@ -97,25 +136,26 @@ rsink_dmy ib_dmy 0 30k
 
 COMMON = """
 vsupply vdd 0 {{vdd}}
+{supply_sources}
 
 * reference with real edges through its source resistance
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay} 0.3n 0.3n 2.825n 6.25n)
 rref ref_source ref_pin 50
 cpad ref_pin 0 100f
 
-xbias vdd 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok {bias}
-xpfd vdd 0 ref_pin fdiv pfd_en up upb dn dnb win_up win_dn {pfd}
-xcp vdd 0 up upb dn dnb cp_out cp_en icp0 icp1 ioff0 ioff1 ib_cp {cp}
+xbias {supply_bias} 0 ib_vco ib_bufi ib_bufq ib_divi ib_divq ib_mmd ib_dmy ib_cp ib_lf vmid bias_ok {bias}
+xpfd {supply_pfd} 0 ref_pin fdiv pfd_en up upb dn dnb win_up win_dn {pfd}
+xcp {supply_cp} 0 up upb dn dnb cp_out cp_en icp0 icp1 ioff0 ioff1 ib_cp {cp}
 * zero-volt ammeter, a wire, gives the pump current for the sign check
 vpump cp_out cpout 0
-xlf vdd 0 cpout vtune hold cal vmid vt_low vt_high ib_lf {lf}
+xlf {supply_lf} 0 cpout vtune hold cal vmid vt_low vt_high ib_lf {lf}
 cwflags win_up 0 5f
 cwflags2 win_dn 0 5f
 cwlow vt_low 0 5f
 cwhigh vt_high 0 5f
 
 * modulator, clocked from the reference pin by a kit buffer
-xlogicclk ref_logic ref_pin vdd 0 sg13g2_buf_1
+xlogicclk ref_logic ref_pin {supply_logic} 0 sg13g2_buf_1
 cwlogicclk ref_logic 0 20f
 abridge_in [ref_logic logic_rstn] [ref_d rstn_d] logic_input
 .model logic_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
@@ -131,17 +171,19 @@ abridge_out [p4_d p3_d p2_d p1_d p0_d] [p4_a p3_a p2_a p1_a p0_a] logic_output
 """
 
 
-def fit_deck(header, netlist, bank, points, step_time, release, transient_lines, nodeset=""):
-    """The oscillator with its loads, vtune stepped from one fit point to the other.
+def fit_deck(header, netlist, bank, points, step_times, release, transient_lines, nodeset=""):
+    """The oscillator with its loads, vtune stepped through the fit points at the step times.
 
-    The divider is released at modulus 16 before the step, which gives its delay and its first count.
+    The divider is released at modulus 16 before the first step, which gives its delay and its first count.
     """
     levels = {"vco_en": 1, "div_en": 1, "buf_en": 1,
               "bank0": bank & 1, "bank1": (bank >> 1) & 1, "bank2": (bank >> 2) & 1,
               "p0": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1}
     edges = {"mmd_rstn": [(release, 1)]}
-    body = FIT.format(mixers=MIXERS, low=points[0], high=points[1], step=f"{step_time:.4e}",
-                      step_end=f"{step_time + 0.2e-9:.4e}", kick=QVCO_KICK,
+    corners = ["0", f"{points[0]}"]
+    for level, time in zip(points[1:], step_times):
+        corners += [f"{time:.4e}", corners[-1], f"{time + 0.2e-9:.4e}", f"{level}"]
+    body = FIT.format(oscillator=oscillator(netlist), tune=" ".join(corners), kick=QVCO_KICK,
                       controls=control_lines(levels, edges, names=list(levels) + ["mmd_rstn"]))
     return "\n".join([f"oscillator fit, bank {bank}", header_lines(header, netlist), OPTIONS,
                        body, nodeset, transient_lines])
@@ -194,8 +236,17 @@ def transient(name, step, end, saves):
     ])
 
 
+def rereading():
+    return os.environ.get("DRIQO_LOOP_REREAD") == "1"
+
+
 def write_deck(folder, name, text):
+    """Write a deck; when rereading, check that the deck on disk is the one that made its record."""
     path = Path(folder) / f"{name}.sp"
+    if rereading():
+        if not path.exists() or path.read_text() != text + "\n":
+            raise RuntimeError(f"{path} is not the deck that this bench builds, so its record cannot be reread")
+        return path
     path.write_text(text + "\n")
     return path
 
@@ -204,7 +255,7 @@ def bits(value, width):
     return " ".join("one" if (value >> bit) & 1 else "zero" for bit in reversed(range(width)))
 
 
-def control_lines(levels, edges, names=None):
+def control_lines(levels, edges, names=None, supply="vdd"):
     """Each control from a source through 1 kOhm into a kit buffer.
 
     levels: name -> 0/1 for static controls; edges: name -> list of (time, level) steps.
@@ -223,14 +274,14 @@ def control_lines(levels, edges, names=None):
             source = "{vdd}" if levels[name] else "0"
         lines.append(f"v{name} {name}_source 0 {source}")
         lines.append(f"r{name} {name}_source {name}_drive 1k")
-        lines.append(f"xbuf_{name} {name} {name}_drive vdd 0 sg13g2_buf_1")
+        lines.append(f"xbuf_{name} {name} {name}_drive {supply} 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
-def word_buffers():
+def word_buffers(supply="vdd"):
     lines = []
     for bit in range(5):
-        lines.append(f"xbufp{bit} p{bit} p{bit}_a vdd 0 sg13g2_buf_1")
+        lines.append(f"xbufp{bit} p{bit} p{bit}_a {supply} 0 sg13g2_buf_1")
         lines.append(f"cwp{bit} p{bit} 0 10f")
     return "\n".join(lines)
 
@@ -247,6 +298,11 @@ def header_lines(header, netlist, kit_cells=("sg13g2_buf_1",)):
 
 
 def run_ngspice(deck_path, log_path):
+    """One ngspice run, or with DRIQO_LOOP_REREAD=1 the log of the run already made, checked as a new one."""
+    if rereading():
+        text = Path(log_path).read_text(errors="replace")
+        spice.check_log(text, log_path)
+        return text
     return spice.run(deck_path, log_path)
 
 

@@ -1,20 +1,27 @@
 #!/usr/bin/env python3
 """Closed-loop runs of the synthesizer at one corner, at the fraction of channel 5240 MHz.
 
-    python3 benches/loop/run.py loop    the loop bench: the oscillator fitted on transistors, ten reference
-                                 cycles on transistors started in lock, and the settling run with the
-                                 behavioural oscillator and dividers
+    python3 benches/loop/run.py loop    the loop bench: the oscillator fitted on transistors, then side by side
+                                 a phase step on the whole transistor deck started in lock, and the
+                                 settling run with the behavioural oscillator and dividers
     python3 benches/loop/run.py full    the whole transistor deck settling from its preset (make lock-full)
     python3 benches/loop/run.py swaps   the settling run with the stand-ins replaced one block at a time
 
 The corner comes from signoff: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD.
+DRIQO_LOOP_JOBS=1 runs the two loop runs one after the other, DRIQO_LOOP_REREAD=1 measures the records
+already in $SIGNOFF_DIR, and DRIQO_SWAP_GAIN=fitted runs the swaps at the fitted gain.
 """
 
+import dataclasses
+import importlib.util
 import json
+import multiprocessing
 import os
 import re
 import resource
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,22 +30,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import loopdeck as deck  # noqa: E402
-from lib import measure  # noqa: E402
-from model.mash import channel_fraction  # noqa: E402
+from lib import loop_measure, measure, spice  # noqa: E402
+from model.mash import RESET_MODULUS, Mash, channel_fraction  # noqa: E402
 
 CHANNEL = 5240e6
 FIRST_BANK = 4
 START_PHASE_ERROR = 0.2e-9
 START_OFFSET_HZ = 1e6
 SETTLE_TIME = 2e-6
-LOCKED_CYCLES = 10
+
+# the locked run starts with the divider this much late and judges this many reference cycles
+STEP_PHASE = 0.3e-9
+LOCKED_CYCLES = 16
+DEADBAND_NS = 0.05
+# The reference is placed from the fit's release count and delay. The release is retimed to an input
+# edge whose phase differs between the two runs, so the first fdiv edge is fixed only to about one
+# divider input period (0.38 ns at 2.62 GHz), and a larger start error means the placement is wrong.
+START_ERROR_BOUND = 0.4e-9
+# a word update this close to a capture edge leaves the expected modulus in doubt
+CAPTURE_GUARD = 0.5e-9
+
 
 # whole-deck timeline: kick at 0.1 ns, amplitude settled by the divider's release
 MMD_RELEASE = 10e-9
-# oscillator fit: vtune steps between two points, each measured once the tank has settled
-TUNING_POINTS = (0.5, 0.7)
-FIT_STEP = 12e-9
-FIT_END = 20e-9
+# oscillator fit: vtune steps through three points, each measured once the tank has settled
+TUNING_POINTS = (0.5, 0.6, 0.7)
+FIT_STEPS = (12e-9, 20e-9)
+FIT_END = 28e-9
 FIT_SETTLE = 3e-9
 
 # the pin crosses mid-supply half a rise time, and its rc, after the source starts
@@ -59,11 +77,9 @@ BEHAVIOURAL = {"pfd": "pfd_model", "cp": "cp_model", "lf": "lf_model", "bias": "
 
 class Corner:
     def __init__(self):
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        found = spice.corner()
+        self.header, self.netlist, self.folder = found.header, found.netlist, found.folder
+        self.vdd, self.name = found.vdd, found.name
         self.logic_image = deck.compile_image(LOGIC, "loop_logic", self.folder / "loop_logic.vvp")
         self.settle_image = deck.compile_image(SETTLE, "settle_top", self.folder / "settle_top.vvp")
         self.fraction = channel_fraction(CHANNEL)
@@ -92,7 +108,7 @@ class Timeline:
             raise RuntimeError("the first fdiv edge comes too early to start the modulator before it")
 
 
-def controls(corner, timeline, release):
+def controls(corner, timeline, release, supply=deck.SHARED_SUPPLY):
     static = {"vco_en": 1, "div_en": 1, "buf_en": 1, "hold": 0, "cal": 0,
               "icp0": 0, "icp1": 1, "ioff0": 1, "ioff1": 1}
     static.update(bank0=corner.bank & 1, bank1=(corner.bank >> 1) & 1, bank2=(corner.bank >> 2) & 1)
@@ -103,7 +119,7 @@ def controls(corner, timeline, release):
         edges["pfd_en"] = [(timeline.pfd_enable, 1)]
         edges["cp_en"] = [(timeline.pfd_enable, 1)]
         edges["logic_rstn"] = [(timeline.logic_release, 1)]
-    return deck.control_lines(static, edges)
+    return deck.control_lines(static, edges, supply=supply["logic"])
 
 
 def lf_presets(blocks, vtune):
@@ -113,11 +129,12 @@ def lf_presets(blocks, vtune):
     return [f"v(xlf.c1t)={vtune:.5f}", "v(xlf.c1b)=0"]
 
 
-def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release=MMD_RELEASE):
+def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release=MMD_RELEASE,
+              supply=deck.SHARED_SUPPLY):
     """The closed loop; fit None puts the oscillator and dividers on transistors."""
     if fit is None:
         image, inputs, outputs, delay = corner.logic_image, "", "", "10p"
-        oscillator = deck.OSCILLATOR + deck.QVCO_KICK
+        oscillator = deck.oscillator(corner.netlist, supply) + deck.QVCO_KICK
         step = TRANSISTOR_STEP
     else:
         # one Icarus image a process, so the behavioural divider shares the logic's
@@ -125,13 +142,17 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         delay = f"{fit['mmd_delay']:.4e}"
         oscillator = deck.BEHAVIOURAL_OSCILLATOR.format(
             control=" ".join(f"{v:.4f}" for v in fit["control"]),
-            frequency=" ".join(f"{f / 2:.6e}" for f in fit["frequency"]))
+            frequency=" ".join(f"{f / 2:.6e}" for f in fit["frequency"]), logic=supply["logic"])
+        if fit.get("vtune_cap"):
+            oscillator += deck.vtune_varactor(fit["vtune_cap"], corner.header) + "\n"
         step = BEHAVIOURAL_STEP
     ref_delay = timeline.ref_delay if timeline else 0.0
     body = deck.COMMON.format(ref_delay=f"{ref_delay:.6e}", n_int_bits=deck.bits(16, 5),
                               n_frac_bits=deck.bits(corner.fraction, 20), logic_image=image,
                               divider_inputs=inputs, divider_outputs=outputs, logic_delay=delay,
-                              word_buffers=deck.word_buffers(), **blocks)
+                              word_buffers=deck.word_buffers(supply["logic"]),
+                              supply_sources=deck.supply_sources(supply),
+                              **{f"supply_{block}": net for block, net in supply.items()}, **blocks)
     initial = [f"v(vtune)={vtune:.5f}", f"v(cpout)={vtune:.5f}"] + lf_presets(blocks, vtune)
     text = "\n".join([
         f"{name} at {corner.name}",
@@ -140,7 +161,7 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         deck.OPTIONS,
         body,
         oscillator,
-        controls(corner, timeline, release),
+        controls(corner, timeline, release, supply),
         ".ic " + " ".join(initial),
         corner.nodeset if blocks["bias"] == "bias" and blocks["pfd"] == "pfd" else "",
         deck.transient(name, step, end, saves),
@@ -154,45 +175,57 @@ def simulate(corner, name, text_path, saves):
     if not tran:
         raise RuntimeError(f"{text_path} has no tran line")
     deck.run_ngspice(text_path, corner.folder / f"{name}.log")
-    return deck.read_table(corner.folder / f"{name}.txt", saves, float(tran.group(2)), float(tran.group(3)))
+    return spice.read_table(corner.folder / f"{name}.txt", saves, float(tran.group(2)), float(tran.group(3)))
 
 
 def fit_oscillator(corner):
     """Frequency against vtune around the channel, at the corner, from one transistor run.
 
     The oscillator carries its real loads: both dividers, the MMD on I and mmd_dummy on Q, the
-    buffers and the mixer loads. The MMD, released at 16, gives its delay and its first count.
+    buffers and the mixer loads. A parabola through the three points gives the lock point and the
+    local gain there, because the tuning curve bends too much for a chord. The MMD, released at 16,
+    gives its delay and its first count, and the charge that vtune takes through its 1 kohm on the
+    step nearest the lock point gives the varactors' capacitance.
     """
     for attempt in range(4):
         name = f"fit_bank{corner.bank}"
-        saves = ["v(di_p)", "v(di_n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fdiv)"]
-        text = deck.fit_deck(corner.header, corner.netlist, corner.bank, TUNING_POINTS, FIT_STEP, MMD_RELEASE,
+        saves = ["v(di_p)", "v(di_n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fdiv)", "v(tune_source)", "v(vtune)"]
+        text = deck.fit_deck(corner.header, corner.netlist, corner.bank, TUNING_POINTS, FIT_STEPS, MMD_RELEASE,
                              deck.transient(name, TRANSISTOR_STEP, FIT_END, saves), corner.nodeset)
         path = deck.write_deck(corner.folder, name, text)
         time_axis, waves = simulate(corner, name, path, saves)
         divided = deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
-        first = divided[(divided > FIT_STEP - 4e-9) & (divided < FIT_STEP)]
-        second = divided[(divided > FIT_STEP + FIT_SETTLE) & (divided < FIT_END)]
-        if first.size < 8 or second.size < 8:
-            raise RuntimeError(f"{name}: the divided oscillator has too few edges")
+        windows = [(FIT_STEPS[0] - 4e-9, FIT_STEPS[0])]
+        windows += [(step + FIT_SETTLE, stop) for step, stop in zip(FIT_STEPS, FIT_STEPS[1:] + (FIT_END,))]
+        frequency = []
+        for start, stop in windows:
+            inside = divided[(divided > start) & (divided < stop)]
+            spice.check_count(inside.size, 8, f"divided edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns", name)
+            frequency.append(2 * measure.frequency_from_crossings(inside))
         i_edges = deck.differential_edges(time_axis, waves["v(ip)"], waves["v(in)"])
         q_edges = deck.differential_edges(time_axis, waves["v(qp)"], waves["v(qn)"])
-        if measure.quadrature_mode(i_edges[i_edges > FIT_STEP - 4e-9], q_edges[q_edges > FIT_STEP - 4e-9]) != 1:
+        if measure.quadrature_mode(i_edges[i_edges > windows[0][0]], q_edges[q_edges > windows[0][0]]) != 1:
             raise RuntimeError(f"{name}: the oscillator did not run with I leading Q")
 
         fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
         fdiv = fdiv[fdiv > MMD_RELEASE]
-        if fdiv.size < 1:
-            raise RuntimeError(f"{name}: no fdiv edge after release")
+        spice.check_count(fdiv.size, 1, "fdiv edges after release", name)
         counted = divided[(divided > MMD_RELEASE) & (divided < fdiv[0])]
         delay = float(fdiv[0] - counted[-1])
 
-        f_a = 2 * measure.frequency_from_crossings(first)
-        f_b = 2 * measure.frequency_from_crossings(second)
-        kvco = (f_b - f_a) / (TUNING_POINTS[1] - TUNING_POINTS[0])
-        if kvco <= 0:
+        if np.any(np.diff(frequency) <= 0):
             raise RuntimeError(f"{name}: frequency does not rise with vtune")
-        v_lock = TUNING_POINTS[0] + (CHANNEL - f_a) / kvco
+        curve = np.polyfit(TUNING_POINTS, frequency, 2)
+        roots = np.roots(curve - np.array([0, 0, CHANNEL]))
+        real = roots[np.isreal(roots)].real
+        slope = np.polyder(curve)
+        # the root on the rising side of the parabola, nearest the fit points
+        rising = real[np.polyval(slope, real) > 0] if real.size else real
+        if rising.size:
+            v_lock = float(rising[np.argmin(np.abs(rising - TUNING_POINTS[1]))])
+        else:
+            v_lock = TUNING_POINTS[0] + (CHANNEL - frequency[0]) * (TUNING_POINTS[2] - TUNING_POINTS[0]) / (
+                frequency[2] - frequency[0])
 
         # bank step toward the window's centre, as the logic's band step would
         if v_lock > corner.vdd - 0.45:
@@ -200,10 +233,16 @@ def fit_oscillator(corner):
         elif v_lock < 0.45:
             corner.bank += 1
         else:
+            kvco = float(np.polyval(slope, v_lock))
             control = [0.0, corner.vdd]
-            frequency = [f_a + kvco * (v - TUNING_POINTS[0]) for v in control]
-            return {"kvco": kvco, "v_lock": v_lock, "control": control, "frequency": frequency,
-                    "mmd_delay": delay, "first_count": int(counted.size)}
+            line = [CHANNEL + kvco * (v - v_lock) for v in control]
+            nearest = int(np.argmin([abs((a + b) / 2 - v_lock) for a, b in zip(TUNING_POINTS, TUNING_POINTS[1:])]))
+            capacitance = loop_measure.charge_capacitance(
+                time_axis, waves["v(tune_source)"], waves["v(vtune)"], 1e3, FIT_STEPS[nearest] - 1e-9,
+                FIT_STEPS[nearest + 1] if nearest + 1 < len(FIT_STEPS) else FIT_END)
+            return {"kvco": kvco, "v_lock": v_lock, "control": control, "frequency": line,
+                    "points_hz": frequency, "mmd_delay": delay, "first_count": int(counted.size),
+                    "vtune_cap": capacitance}
         if not 0 <= corner.bank <= 7:
             break
     raise RuntimeError(f"no bank holds {CHANNEL / 1e6:.0f} MHz inside the window")
@@ -228,8 +267,7 @@ def transistor_prerun(corner, vtune, name):
     time_axis, waves = simulate(corner, name, path, saves)
     fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
     fdiv = fdiv[fdiv > MMD_RELEASE]
-    if fdiv.size < 1:
-        raise RuntimeError(f"{name}: no fdiv edge after release")
+    spice.check_count(fdiv.size, 1, "fdiv edges after release", name)
     return float(fdiv[0])
 
 
@@ -250,7 +288,9 @@ def settle(corner, fit, blocks, name, transistor_fit=None):
                          end=MMD_RELEASE + 12e-9, saves=["v(fdiv)"])
         time_axis, waves = simulate(corner, f"{name}_align", path, ["v(fdiv)"])
         first = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
-        first = float(first[first > MMD_RELEASE][0])
+        first = first[first > MMD_RELEASE]
+        spice.check_count(first.size, 1, "fdiv edges after release", f"{name}_align")
+        first = float(first[0])
     timeline = Timeline(first, START_PHASE_ERROR)
 
     saves = (["v(vco2)"] if fit is not None else ["v(di_p)", "v(di_n)"]) + ["v(ref_pin)", "v(fdiv)", "v(vtune)"]
@@ -262,8 +302,11 @@ def settle(corner, fit, blocks, name, transistor_fit=None):
 
     ref = deck.edges(time_axis, waves["v(ref_pin)"], corner.vdd)
     ref = ref[ref >= timeline.first_ref - 1e-9]
+    spice.check_count(ref.size, int(SETTLE_TIME * deck.F_REF), "reference edges", name)
     fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
-    start_error = fdiv[fdiv > MMD_RELEASE][0] - ref[0] - deck.IOFF_FRACTION * deck.T_REF
+    fdiv = fdiv[fdiv > MMD_RELEASE]
+    spice.check_count(fdiv.size, int(SETTLE_TIME * deck.F_REF), "fdiv edges", name)
+    start_error = fdiv[0] - ref[0] - deck.IOFF_FRACTION * deck.T_REF
     divided = output_edges(fit, corner, time_axis, waves)
     error = 2 * measure.freq_error_khz(divided, ref, CHANNEL / 2)
     trace = transient_trace(time_axis, waves, ref, divided)
@@ -282,11 +325,20 @@ def transient_trace(time_axis, waves, ref, divided):
     return points
 
 
+def modulator_sequence(corner, count):
+    """The modulator's words from reset at the channel, from the bit-exact model of rtl/mash.sv."""
+    return Mash(16, corner.fraction, True).run(count)
+
+
 def locked_cycles(corner, fit):
-    """Ten reference cycles on transistors from the locked preset: cycle lengths and pump signs."""
-    timeline = Timeline(first_fdiv_guess(fit), 0.0)
-    saves = ["v(di_p)", "v(di_n)", "v(ref_pin)", "v(fdiv)", "i(vpump)",
-             "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)"]
+    """The whole transistor deck started in lock with the divider STEP_PHASE late.
+
+    Cycle lengths are checked against the modulator model from reset, pump signs against each
+    cycle's phase error, and the output frequency of every reference cycle is the step response.
+    """
+    timeline = Timeline(first_fdiv_guess(fit), STEP_PHASE)
+    saves = ["v(di_p)", "v(di_n)", "v(ref_pin)", "v(fdiv)", "i(vpump)", "v(vtune)", "v(cpout)",
+             "v(xlf.c1t)", "v(xlf.c1b)"]
     end = timeline.first_ref + (LOCKED_CYCLES + 0.6) * deck.T_REF
     before = cpu_seconds()
     path = loop_deck(corner, "locked", fit=None, blocks=TRANSISTOR, vtune=fit["v_lock"], timeline=timeline,
@@ -297,27 +349,113 @@ def locked_cycles(corner, fit):
     divided = deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
     fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
     fdiv = fdiv[fdiv > MMD_RELEASE]
-    ref = deck.edges(time_axis, waves["v(ref_pin)"], corner.vdd)
-    ref = ref[ref >= timeline.first_ref - 0.5 * deck.T_REF][:LOCKED_CYCLES]
-    if fdiv.size < LOCKED_CYCLES + 1 or ref.size < LOCKED_CYCLES:
-        raise RuntimeError(f"{fdiv.size} fdiv and {ref.size} reference edges in the locked run")
+    spice.check_count(fdiv.size, LOCKED_CYCLES + 1, "fdiv edges after release", "locked")
+    fdiv = fdiv[:LOCKED_CYCLES + 1]
+    rising = deck.edges(time_axis, waves["v(ref_pin)"], corner.vdd)
+    falling = deck.edges(time_axis, waves["v(ref_pin)"], corner.vdd, "fall")
+    ref = rising[rising >= timeline.first_ref - 0.5 * deck.T_REF]
+    spice.check_count(ref.size, LOCKED_CYCLES + 1, "reference edges", "locked")
+    ref = ref[:LOCKED_CYCLES + 1]
     delay = float(fdiv[0] - divided[divided < fdiv[0]][-1])
 
-    # each fdiv edge takes the word on the pins, which sets a later division
-    words = [sum(int(round(np.interp(t, time_axis, waves[f"v(p{bit})"]) / corner.vdd)) << bit
-                 for bit in range(5)) for t in fdiv]
-    lengths = measure.cycle_lengths(divided, fdiv[:LOCKED_CYCLES + 1])
-    expected = ([16] * CAPTURE_LATENCY + words)[:LOCKED_CYCLES]
+    # the logic presents a new word at every falling edge of its clock after its release
+    release = timeline.logic_release + 0.1e-9
+    sequence = modulator_sequence(corner, LOCKED_CYCLES + 8)
+    at_release = loop_measure.expected_moduli([MMD_RELEASE + 0.1e-9], falling, release, sequence,
+                                              guard=CAPTURE_GUARD)
+    if at_release[0] != RESET_MODULUS:
+        raise RuntimeError(f"the mmd is released on word {at_release[0]}, the fit placed the reference for 16")
+    moduli = loop_measure.expected_moduli(fdiv, falling, release, sequence, latency=CAPTURE_LATENCY,
+                                          guard=CAPTURE_GUARD)
+    expected = moduli[:LOCKED_CYCLES]
+    lengths = measure.cycle_lengths(divided, fdiv)
     count = measure.count_errors(lengths, expected)
 
-    bounds = np.concatenate((ref - 0.25 * deck.T_REF, [ref[-1] + 0.75 * deck.T_REF]))
+    offset_ns = deck.IOFF_FRACTION * deck.T_REF * 1e9
+    judged = ref[:LOCKED_CYCLES]
+    bounds = np.concatenate((judged - 0.25 * deck.T_REF, [judged[-1] + 0.75 * deck.T_REF]))
     charge = measure.cycle_charges(time_axis, waves["i(vpump)"], bounds)
-    signs = measure.sign_errors(ref, fdiv[:LOCKED_CYCLES], charge, deck.IOFF_FRACTION * deck.T_REF * 1e9,
-                                deadband_ns=0.05)
-    start_error = fdiv[0] - ref[0] - deck.IOFF_FRACTION * deck.T_REF
-    return {"count_errors": count, "sign_errors": signs, "lengths": lengths.tolist(), "expected": expected,
-            "charges_fc": (charge * 1e15).tolist(), "phase_ns": ((fdiv[:LOCKED_CYCLES] - ref) * 1e9).tolist(),
-            "mmd_delay": delay, "start_error_ns": start_error * 1e9, "cpu_s": cpu}
+    signs = measure.sign_errors(judged, fdiv[:LOCKED_CYCLES], charge, offset_ns, deadband_ns=DEADBAND_NS)
+    late, early = loop_measure.judged_signs(judged, fdiv[:LOCKED_CYCLES], offset_ns, DEADBAND_NS)
+    start_phase = fdiv[0] - ref[0] - offset_ns * 1e-9
+    response = loop_measure.cycle_frequency_deviation(divided, ref, CHANNEL)
+    return {"count_errors": count, "sign_errors": signs, "judged_late": late, "judged_early": early,
+            "distinct_moduli": len(set(expected.tolist())), "lengths": lengths.tolist(),
+            "expected": expected.tolist(), "charges_fc": (charge * 1e15).tolist(),
+            "phase_ns": ((fdiv[:LOCKED_CYCLES] - judged) * 1e9).tolist(), "mmd_delay": delay,
+            "start_phase_ns": start_phase * 1e9, "start_error_ns": (start_phase - STEP_PHASE) * 1e9,
+            "lag_s": float(fdiv[0] - ref[0]), "moduli": moduli.tolist(),
+            "vtune_start_v": float(np.interp(ref[0], time_axis, waves["v(vtune)"])),
+            "cpout_start_v": float(np.interp(ref[0], time_axis, waves["v(cpout)"])),
+            "c1_start_v": float(np.interp(ref[0], time_axis, waves["v(xlf.c1t)"] - waves["v(xlf.c1b)"])),
+            "vtune_preset_v": float(fit["v_lock"]), "response_hz": response.tolist(),
+            "vtune_v": np.interp(ref, time_axis, waves["v(vtune)"]).tolist(), "cpu_s": cpu}
+
+
+def model_available():
+    return importlib.util.find_spec("model.loop") is not None and importlib.util.find_spec("model.fit") is not None
+
+
+def model_params(corner, fit):
+    """The loop model's parameters at this corner, or None without the model.
+
+    The model's own block runs give the pump, PFD and tuning table. Its fit measures only the bands
+    nearest the channel at vmid and runs each band as a straight line through its vmid point
+    otherwise, so the band of the locked run takes the parabola of this bench's fit run instead,
+    with the MMD delay and vtune capacitance measured there, all at the same corner.
+    """
+    if not model_available():
+        return None
+    from model import fit as model_fit
+
+    with open(corner.folder / "model_fit.txt", "w") as log:
+        params, found = model_fit.measure(spice.corner(), corner.folder, [CHANNEL],
+                                          log=lambda text: print(text, file=log))
+    return with_loop_fit(params, corner.bank, fit, measured_bands=found["bands"])
+
+
+def with_loop_fit(params, bank, fit, measured_bands=()):
+    curve = np.polyfit(TUNING_POINTS, fit["points_hz"], 2)
+    table = [list(row) for row in params.tuning_hz]
+    if bank not in measured_bands:
+        table[bank] = [float(np.polyval(curve, v)) for v in params.tuning_vtune]
+    return params.with_values(tuning_hz=table, mmd_delay=fit["mmd_delay"], c_varactor=fit["vtune_cap"])
+
+
+def model_step_response(corner, params, locked):
+    """The model's per-cycle output frequency deviation, started from the locked run's state.
+
+    The state is the run's vtune, C1 voltage and cpout at the first judged reference edge and the
+    lag of the first fdiv edge behind it, and the moduli are the same modulator sequence.
+    """
+    from model import loop as model_loop
+
+    start = (locked["vtune_start_v"], locked["c1_start_v"], locked["lag_s"], locked["cpout_start_v"])
+    return np.asarray(model_loop.step_response(params, start, locked["moduli"], LOCKED_CYCLES, bank=corner.bank,
+                                               icp=2, ioff=3, channel_hz=CHANNEL), dtype=float)
+
+
+def settle_and_model(corner, fit):
+    return settle(corner, fit, TRANSISTOR, "settle"), model_params(corner, fit)
+
+
+def locked_failures(locked):
+    """Conditions without which the locked run checks too little; each fails the bench."""
+    failures = []
+    if locked["judged_late"] == 0 or locked["judged_early"] == 0:
+        failures.append(f"judged cycles of one sign only ({locked['judged_late']} late, {locked['judged_early']} early)")
+    if locked["distinct_moduli"] < 2:
+        failures.append("the judged cycles hold a single modulus")
+    if abs(locked["start_error_ns"]) > START_ERROR_BOUND * 1e9:
+        failures.append(f"start error {locked['start_error_ns']:.3f} ns beyond {START_ERROR_BOUND * 1e9:.2f} ns")
+    return failures
+
+
+def stage(function, *arguments):
+    """One stage in a worker process, with the CPU time of the simulators it started."""
+    before = cpu_seconds()
+    result = function(*arguments)
+    return result, cpu_seconds() - before
 
 
 def swap_stages():
@@ -330,49 +468,111 @@ def swap_stages():
     return stages
 
 
-# oscillator stand-in for the swaps, at the plan's gain
+# oscillator stand-in for the swaps at the plan's design gain, with no varactor capacitance on vtune
 NOMINAL_FIT = {"kvco": 230e6, "v_lock": 0.6, "control": [0.0, 1.2],
                "frequency": [CHANNEL - 0.6 * 230e6, CHANNEL + 0.6 * 230e6], "mmd_delay": 290e-12}
 
 
-def main(mode):
-    corner = Corner()
-    started = cpu_seconds()
-    if mode == "swaps":
-        only = os.environ.get("DRIQO_STAGE")
-        for label, stage in swap_stages():
-            if only and label != only:
-                continue
-            result = settle(corner, NOMINAL_FIT, stage, f"swap_{label}")
-            print(f"swap_{label}_freq_error_khz = {result['freq_error_khz']:.3f}")
-            print(f"swap_{label}_cpu_s = {result['cpu_s']:.0f}")
-        return
-
-    fit = fit_oscillator(corner)
+def print_fit(corner, fit):
     print(f"bank = {corner.bank}")
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
     print(f"vtune_lock_v = {fit['v_lock']:.4f}")
     print(f"mmd_delay_ps = {fit['mmd_delay'] * 1e12:.1f}")
-    if mode == "loop":
-        locked = locked_cycles(corner, fit)
-        (corner.folder / "locked.json").write_text(json.dumps(locked))
-        print(f"count_errors = {locked['count_errors']}")
-        print(f"sign_errors = {locked['sign_errors']}")
-        print(f"locked_start_error_ns = {locked['start_error_ns']:.3f}")
-        print(f"locked_cpu_s = {locked['cpu_s']:.0f}")
+    print(f"vtune_cap_pf = {fit['vtune_cap'] * 1e12:.3f}")
 
-        result = settle(corner, fit, TRANSISTOR, "settle")
-        print(f"freq_error_khz = {result['freq_error_khz']:.3f}")
-        print(f"start_phase_error_ns = {result['start_error_ns']:.4f}")
+
+def print_settle(result, prefix=""):
+    print(f"{prefix}freq_error_khz = {abs(result['freq_error_khz']):.3f}")
+    print(f"{prefix}freq_error_signed_khz = {result['freq_error_khz']:.3f}")
+    print(f"{prefix}start_phase_error_ns = {result['start_error_ns']:.4f}")
+
+
+def swaps(corner):
+    gain = os.environ.get("DRIQO_SWAP_GAIN", "design")
+    if gain == "design":
+        fit = NOMINAL_FIT
+    elif gain == "fitted":
+        fit = fit_oscillator(corner)
+        print_fit(corner, fit)
+    else:
+        raise SystemExit(f"DRIQO_SWAP_GAIN must be design or fitted, not {gain}")
+    print(f"swap_kvco_{gain}_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    print(f"swap_vtune_cap_pf = {fit.get('vtune_cap', 0.0) * 1e12:.3f}")
+    only = os.environ.get("DRIQO_STAGE")
+    for label, blocks in swap_stages():
+        if only and label != only:
+            continue
+        result = settle(corner, fit, blocks, f"swap_{label}")
+        print(f"swap_{label}_freq_error_khz = {result['freq_error_khz']:.3f}")
+        print(f"swap_{label}_cpu_s = {result['cpu_s']:.0f}")
+
+
+def loop(corner):
+    before = cpu_seconds()
+    fit = fit_oscillator(corner)
+    print_fit(corner, fit)
+    print(f"fit_cpu_s = {cpu_seconds() - before:.0f}")
+
+    # The transistor run and the settling run go side by side, one simulator each. DRIQO_LOOP_JOBS=1 runs
+    # them one after the other on a loaded machine, the settling run first because it is the shorter.
+    jobs = int(os.environ.get("DRIQO_LOOP_JOBS", "2"))
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        # the model's own block runs follow the settling run, so no more than two simulators run at once
+        settle_job = pool.submit(stage, settle_and_model, corner, fit)
+        locked_job = pool.submit(stage, locked_cycles, corner, fit)
+        (result, params), settle_stage_cpu = settle_job.result()
+        print_settle(result)
         print(f"settle_cpu_s = {result['cpu_s']:.0f}")
+        print(f"settle_and_model_stage_cpu_s = {settle_stage_cpu:.0f}")
+        if params is not None:
+            (corner.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params)))
+        locked, locked_stage_cpu = locked_job.result()
+
+    (corner.folder / "locked.json").write_text(json.dumps(locked))
+    print(f"count_errors = {locked['count_errors']}")
+    print(f"sign_errors = {locked['sign_errors']}")
+    print(f"judged_late_cycles = {locked['judged_late']}")
+    print(f"judged_early_cycles = {locked['judged_early']}")
+    print(f"distinct_moduli = {locked['distinct_moduli']}")
+    print(f"start_phase_ns = {locked['start_phase_ns']:.3f}")
+    print(f"start_error_ns = {locked['start_error_ns']:.3f}")
+    for cycle, deviation in enumerate(locked["response_hz"]):
+        print(f"step_deviation_c{cycle:02d}_mhz = {deviation / 1e6:.3f}")
+    if params is not None:
+        response = model_step_response(corner, params, locked)
+        for cycle, deviation in enumerate(response):
+            print(f"model_deviation_c{cycle:02d}_mhz = {deviation / 1e6:.3f}")
+        print(f"step_error_pct = {loop_measure.step_error_pct(locked['response_hz'], response):.2f}")
+    print(f"locked_cpu_s = {locked['cpu_s']:.0f}")
+    print(f"locked_stage_cpu_s = {locked_stage_cpu:.0f}")
+    return locked_failures(locked)
+
+
+def main(mode):
+    # figures reach the log as each run ends, so a run stopped later still leaves the earlier ones
+    sys.stdout.reconfigure(line_buffering=True)
+    corner = Corner()
+    started, wall = cpu_seconds(), time.monotonic()
+    failures = []
+    if mode == "swaps":
+        swaps(corner)
+        return
+    if mode == "loop":
+        failures = loop(corner)
     elif mode == "full":
+        fit = fit_oscillator(corner)
+        print_fit(corner, fit)
         result = settle(corner, None, TRANSISTOR, "full", transistor_fit=fit)
-        print(f"freq_error_khz = {result['freq_error_khz']:.3f}")
-        print(f"start_phase_error_ns = {result['start_error_ns']:.4f}")
+        print_settle(result)
         print(f"full_cpu_s = {result['cpu_s']:.0f}")
     else:
         raise SystemExit(f"unknown mode {mode}")
     print(f"bench_cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"bench_wall_s = {time.monotonic() - wall:.0f}")
+    if failures:
+        for failure in failures:
+            print(f"locked run: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,58 @@
+import numpy as np
+
+
+def _finite(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} values, needs at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinity")
+    return array
+
+
+def latency_step(phases, excess, latency):
+    """Release phase at which the latency steps from latency to latency + 1.
+
+    phases are where each release falls in its input cycle (0 to 1) and excess the cycles to the
+    first output edge less the word. The step lies midway between the latest release at latency
+    and the earliest at latency + 1. It is 1.0 when every release shows latency, and 0.0 when every
+    release shows latency + 1. Any other count, or the two counts interleaved over phase, raises.
+    """
+    phases = _finite(phases, "phases")
+    excess = _finite(excess, "excess")
+    if phases.size != excess.size:
+        raise ValueError(f"{phases.size} phases against {excess.size} excess counts")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+    low = excess == latency
+    high = excess == latency + 1
+    if not np.all(low | high):
+        raise ValueError(f"excess counts {sorted(set(excess[~(low | high)]))} are neither {latency} "
+                         f"nor {latency + 1}")
+    if not np.any(high):
+        return 1.0
+    if not np.any(low):
+        return 0.0
+    last_low, first_high = phases[low].max(), phases[high].min()
+    if last_low > first_high:
+        raise ValueError("the two latencies interleave over the release phase")
+    return float((last_low + first_high) / 2)
+
+
+def tank_swing(t, differential, cycles=4):
+    """Peak differential swing, half the peak-to-peak value of the record.
+
+    The record must hold at least cycles zero crossings of each sign, so a stopped tank or a
+    record of one sample gives no swing.
+    """
+    t = _finite(t, "t", minimum=2)
+    differential = _finite(differential, "differential", minimum=2)
+    if t.size != differential.size:
+        raise ValueError(f"t has {t.size} samples and differential has {differential.size}")
+    rising = np.count_nonzero((differential[:-1] < 0) & (differential[1:] >= 0))
+    falling = np.count_nonzero((differential[:-1] > 0) & (differential[1:] <= 0))
+    if min(rising, falling) < cycles:
+        raise ValueError(f"the record crosses zero {rising} and {falling} times, needs {cycles} of each")
+    return float((differential.max() - differential.min()) / 2)

@@ -1,0 +1,265 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lib import measure, pnoise  # noqa: E402
+
+F = 5.2e9
+KICKS = 24
+CHARGE = 10e-15
+# sensitivity in rad/C: a dc term, a fundamental and a second harmonic
+TRUE = np.array([2e11, 1e12, -5e11, 0.0, 3e11, 0.0, 0.0])
+
+
+def kicked_sine(sign, kicks):
+    """Differential I and Q waveforms whose phase steps by sign * ISF(x) * q at each kick."""
+    t = np.arange(0, (KICKS * 4 + 30) / F, 1 / (200 * F))
+    theta = np.zeros_like(t)
+    for kick in kicks:
+        x = (2 * math.pi * F * kick) % (2 * math.pi)
+        theta += np.where(t >= kick, sign * pnoise.fourier_value(TRUE, [x])[0] * CHARGE, 0.0)
+    i_wave = np.sin(2 * math.pi * F * t + theta)
+    q_wave = np.sin(2 * math.pi * F * t + theta - math.pi / 2)
+    return t, i_wave, q_wave
+
+
+def kick_times():
+    golden = (math.sqrt(5) - 1) / 2
+    return np.array([(10 + 4 * k + (k * golden) % 1) / F for k in range(KICKS)])
+
+
+def recovered():
+    kicks = kick_times()
+    edges = {}
+    for sign in (1, -1):
+        t, i_wave, q_wave = kicked_sine(sign, kicks)
+        edges[sign] = (measure.crossings(t, i_wave, 0.0), measure.crossings(t, q_wave, 0.0))
+    times, phase, period = pnoise.common_phase(edges[1][0], edges[-1][0], edges[1][1], edges[-1][1])
+    positions, shifts = pnoise.kick_response(times, phase, times, kicks, np.full(KICKS, CHARGE), 2 / F,
+                                             kicks[-1] + 4 / F)
+    return positions, shifts, period
+
+
+def test_kicked_sine_gives_back_its_isf():
+    positions, shifts, period = recovered()
+    assert period == pytest.approx(1 / F, rel=1e-6)
+    expected = pnoise.fourier_value(TRUE, positions)
+    assert np.max(np.abs(shifts - expected)) < 0.02 * np.max(np.abs(TRUE))
+    coefficients = pnoise.fourier_fit(positions, shifts, harmonics=3)
+    assert coefficients == pytest.approx(TRUE, abs=0.03 * np.max(np.abs(TRUE)))
+
+
+def test_kick_phase_is_zero_at_the_rising_crossing():
+    positions, _, _ = recovered()
+    golden = (math.sqrt(5) - 1) / 2
+    expected = 2 * math.pi * np.array([(k * golden) % 1 for k in range(KICKS)])
+    assert np.max(np.abs(np.angle(np.exp(1j * (positions - expected))))) < 0.02
+
+
+def test_a_lead_is_a_positive_shift():
+    # the positive run crosses 1 ps earlier
+    edges = np.arange(50) / F
+    _, phase, _ = pnoise.common_phase(edges - 1e-12, edges + 1e-12, edges - 1e-12, edges + 1e-12)
+    assert phase == pytest.approx(np.full(50, 2 * math.pi * F * 1e-12), rel=1e-6)
+
+
+def test_isf_figures_of_known_coefficients():
+    figures = pnoise.isf_figures([0.1, 0.6, 0.0, 0.0, 0.2], q_max=1.0)
+    assert figures["gamma_dc"] == pytest.approx(0.1)
+    assert figures["gamma_rms"] == pytest.approx(math.sqrt(0.01 + 0.36 / 2 + 0.04 / 2))
+
+
+def test_white_noise_formula_against_a_hand_value():
+    # 0.5^2 x 1e-22 / (2 x 1e-24 x (2 pi 1e6)^2) = 3.166e-13, -125.0 dBc/Hz
+    linear = pnoise.stationary_phase_noise(0.5, 1e-22, 1e-12, 1e6)
+    assert linear == pytest.approx(3.1663e-13, rel=1e-3)
+    assert float(pnoise.dbc(linear)) == pytest.approx(-124.99, abs=0.01)
+
+
+def test_cyclostationary_sum_reduces_to_the_white_formula():
+    x = 2 * math.pi * np.arange(64) / 64
+    q_max = 1e-12
+    gamma = 0.2 + 0.7 * np.cos(x)
+    white = np.full(64, 1e-22)
+    offsets = np.array([1e5, 1e6])
+    linear = pnoise.isf_phase_noise(gamma / q_max, white, np.tile(white[:, None], (1, 2)), offsets)
+    rms = math.sqrt(0.2 ** 2 + 0.7 ** 2 / 2)
+    assert linear[1] == pytest.approx(pnoise.stationary_phase_noise(rms, 1e-22, q_max, 1e6), rel=1e-9)
+    assert linear[0] / linear[1] == pytest.approx(100, rel=1e-9)
+
+
+def test_flicker_enters_through_the_dc_term_only():
+    x = 2 * math.pi * np.arange(64) / 64
+    white = np.full(64, 1e-22)
+    flicker = np.tile((white * 101)[:, None], (1, 1))
+    offsets = np.array([1e6])
+    odd = pnoise.isf_phase_noise(np.cos(x), white, flicker, offsets)
+    plain = pnoise.isf_phase_noise(np.cos(x), white, white[:, None], offsets)
+    assert odd == pytest.approx(plain, rel=1e-9)
+    shifted = pnoise.isf_phase_noise(0.5 + np.cos(x), white, flicker, offsets)
+    expected = (0.5 ** 2 * 101 + 0.5) * 1e-22 / (2 * (2 * math.pi * 1e6) ** 2)
+    assert shifted == pytest.approx(expected, rel=1e-9)
+
+
+def test_fm_noise_against_a_hand_value():
+    # 100 MHz/V times 10 nV/rtHz is 1 Hz/rtHz, 1 / (2 x 1e12) = -123.0 dBc/Hz
+    linear = pnoise.fm_phase_noise([1e8 * 10e-9], [1e6])
+    assert float(pnoise.dbc(linear)[0]) == pytest.approx(-123.01, abs=0.01)
+
+
+def test_sensitivity_fit_separates_two_steps():
+    times = np.arange(400) / F
+    start = 100 / F
+    first = np.where(times > start, 5e-3, 0.0)
+    second = np.where(times > start + 100 / F, -8e-3, 0.0)
+    integrals = {"a": pnoise.running_integral(times, first, start),
+                 "b": pnoise.running_integral(times, second, start)}
+    phase = 0.3 + 2 * math.pi * (2e8 * integrals["a"] + 4e7 * integrals["b"])
+    found = pnoise.sensitivity_fit(times, phase, start, integrals)
+    assert found["a"] == pytest.approx(2e8, rel=1e-6)
+    assert found["b"] == pytest.approx(4e7, rel=1e-6)
+
+
+def test_worst_band_in_both_orders():
+    assert pnoise.worst({0: -110.0, 7: -108.5}) == 7
+    assert pnoise.worst({7: -110.0, 0: -108.5}) == 0
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("1e4 3e-9\n1e5 garbled\n")
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_noise(path)
+    path.write_text("1e4 3e-9\n1e5 2e-9\n1e6 -1e-9\n1e7 1e-9\n")
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_noise(path)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_noise(tmp_path / "missing.txt")
+
+
+def test_runs_that_do_not_pair_fail():
+    edges = np.arange(50) / F
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.common_phase(edges, edges + 0.4 / F, edges, edges)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.common_phase(edges, [np.nan, *edges[1:]], edges, edges)
+
+
+def test_too_few_kicks_or_no_settling_fail():
+    times = np.arange(100) / F
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.fourier_fit(np.linspace(0, 6, 5), np.ones(5), harmonics=3)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.kick_response(times, np.zeros(100), times, [10 / F, 11 / F], [1e-15, 1e-15], 2 / F, 20 / F)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.kick_response(times, np.zeros(100), times, [0.0], [1e-15], 2 / F, 20 / F)
+
+
+RAW = """Title: low-frequency nodes
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xvco.xrf.nr1\tvoltage-density
+\t3\tonoise_n.xvco.xrf.nr1_body thermal noise\tvoltage-density
+\t4\tonoise_n.xvco.xdiode.nsg13_lv_nmos\tvoltage-density
+\t5\tonoise_rsink_cp\tvoltage-density
+\t6\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+05
+\t1.0
+\t3.0
+\t3.0
+\t4.0
+\t0.0
+\t5.0
+
+ 1\t1.0e+07
+\t1.0
+\t30.0
+\t30.0
+\t0.0
+\t40.0
+\t50.0
+"""
+
+
+def test_raw_file_is_read_by_name(tmp_path):
+    path = tmp_path / "chain.raw"
+    path.write_text(RAW)
+    vectors = pnoise.read_raw(path)
+    assert vectors["frequency"] == pytest.approx([1e5, 1e7])
+    assert vectors["onoise_n.xvco.xdiode.nsg13_lv_nmos"] == pytest.approx([4.0, 0.0])
+    assert vectors["onoise_spectrum"] == pytest.approx([5.0, 50.0])
+
+
+def test_sources_by_device_at_both_ends(tmp_path):
+    path = tmp_path / "chain.raw"
+    path.write_text(RAW)
+    vectors = pnoise.read_raw(path)
+    # the breakdown of xrf is left out, so 3^2 + 4^2 = 5^2
+    assert pnoise.noise_sources(vectors, 1e5) == pytest.approx({"xvco.xrf": 9.0, "xvco.xdiode": 16.0,
+                                                                "rsink_cp": 0.0})
+    assert pnoise.noise_sources(vectors, 1e7) == pytest.approx({"xvco.xrf": 900.0, "xvco.xdiode": 0.0,
+                                                                "rsink_cp": 1600.0})
+
+
+def test_sources_that_do_not_add_up_fail(tmp_path):
+    path = tmp_path / "chain.raw"
+    path.write_text(RAW.replace("\t5.0\n", "\t10.0\n"))
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.noise_sources(pnoise.read_raw(path), 1e5)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.noise_sources(pnoise.read_raw(path), 1e8)
+
+
+def test_truncated_or_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "chain.raw"
+    path.write_text(RAW[:-20])
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_raw(path)
+    path.write_text(RAW.replace("\t40.0", "\tgarbled"))
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_raw(path)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.read_raw(tmp_path / "missing.raw")
+
+
+def test_total_leaves_the_vtune_group_apart():
+    by_source = {"tails": np.array([1e-12]), pnoise.VTUNE_GROUP: np.array([3e-12])}
+    assert pnoise.total(by_source) == pytest.approx([1e-12])
+    assert pnoise.total(by_source, with_vtune=True) == pytest.approx([4e-12])
+
+
+def test_sensitivity_errors_grow_with_the_residual():
+    times = np.arange(400) / F
+    start = 100 / F
+    integrals = {"a": pnoise.running_integral(times, np.where(times > start, 5e-3, 0.0), start)}
+    clean = 2 * math.pi * 2e8 * integrals["a"]
+    wobble = 1e-3 * np.sin(np.arange(400) * 2.3)
+    _, quiet = pnoise.sensitivity_fit(times, clean + 0.1 * wobble, start, integrals, with_errors=True)
+    found, loud = pnoise.sensitivity_fit(times, clean + wobble, start, integrals, with_errors=True)
+    assert found["a"] == pytest.approx(2e8, rel=0.05)
+    assert loud["a"] == pytest.approx(10 * quiet["a"], rel=1e-6)
+
+
+def test_model_profile_leaves_the_vtune_group_out(monkeypatch):
+    offsets = np.array([1e5, 1e6])
+    by_source = {"tails": np.array([1e-10, 1e-12]), pnoise.VTUNE_GROUP: np.array([3e-10, 3e-12])}
+    result = pnoise.Estimate(0, 5.4e9, offsets, by_source, {})
+    monkeypatch.setattr(pnoise, "estimate", lambda *arguments: result)
+    _, profile = pnoise.vco_phase_noise(None, 0)
+    assert list(profile) == ["tails"]
+    assert profile["tails"] == pytest.approx([-100.0, -120.0])
+    _, profile = pnoise.vco_phase_noise(None, 0, with_vtune=True)
+    assert profile[pnoise.VTUNE_GROUP] == pytest.approx([-95.229, -115.229], abs=1e-3)

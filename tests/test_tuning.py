@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+from lib import tuning
+
+NETLIST = """
+.subckt inner vdd vss a b
+xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+xm2 a b vdd vdd sg13_lv_pmos w=1u l=0.13u $ a comment
+xr1 a vss vss rppd w=1u l=2u
+.ends inner
+* a comment line
+.subckt outer vdd vss in out
+xi vdd vss in mid inner
+xm3 out mid vss
++ vss sg13_lv_nmos w=2u l=0.13u
+.ends outer
+"""
+
+
+def test_devices_are_found_through_the_hierarchy_with_top_net_names():
+    devices = dict(tuning.thin_oxide_devices(NETLIST, "outer", "xdut", ["vdd", "0", "in", "out"]))
+    assert set(devices) == {"xdut.xi.xm1", "xdut.xi.xm2", "xdut.xm3"}
+    assert devices["xdut.xi.xm1"] == {"d": "in", "g": "xdut.mid", "s": "0", "b": "0"}
+    assert devices["xdut.xi.xm2"] == {"d": "in", "g": "xdut.mid", "s": "vdd", "b": "vdd"}
+    assert devices["xdut.xm3"] == {"d": "out", "g": "xdut.mid", "s": "0", "b": "0"}
+
+
+def test_missing_cell_or_wrong_port_count_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.thin_oxide_devices(NETLIST, "nothing", "x", [])
+    with pytest.raises(tuning.TuningError):
+        tuning.thin_oxide_devices(NETLIST, "outer", "x", ["vdd", "0", "in"])
+
+
+def devices_and_waves(first_peak, second_peak):
+    t = np.linspace(0, 1, 201)
+    waves = {"a": 0.6 + first_peak * np.sin(2 * np.pi * t), "b": np.full_like(t, 0.6),
+             "c": 0.6 + second_peak * np.sin(2 * np.pi * t + 1), "g": np.full_like(t, 0.9)}
+    devices = [("one", {"d": "a", "g": "b", "s": "0", "b": "0"}),
+               ("two", {"d": "c", "g": "g", "s": "0", "b": "0"})]
+    return devices, waves
+
+
+@pytest.mark.parametrize("peaks, device, volts, pair", [
+    ((1.0, 0.2), "one", 1.6, ("d", "s")),
+    ((0.2, 0.9), "two", 1.5, ("d", "s")),
+])
+def test_worst_terminal_picks_the_largest_in_either_order(peaks, device, volts, pair):
+    devices, waves = devices_and_waves(*peaks)
+    found = tuning.worst_terminal(devices, waves)
+    assert found[0] == pytest.approx(volts, abs=2e-3)
+    assert found[1] == device
+    assert found[2] == pair
+
+
+def test_gate_to_drain_counts_when_it_is_the_largest():
+    t = np.linspace(0, 1, 101)
+    waves = {"d": np.full_like(t, -0.1), "g": np.full_like(t, 1.2), "s": np.full_like(t, 0.3)}
+    found = tuning.worst_terminal([("m", {"d": "d", "g": "g", "s": "s", "b": "0"})], waves)
+    assert found[0] == pytest.approx(1.3)
+    assert found[2] == ("d", "g")
+
+
+def test_missing_or_garbled_record_fails():
+    devices, waves = devices_and_waves(0.5, 0.5)
+    del waves["c"]
+    with pytest.raises(tuning.TuningError):
+        tuning.worst_terminal(devices, waves)
+    devices, waves = devices_and_waves(0.5, 0.5)
+    waves["a"][3] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.worst_terminal(devices, waves)
+
+
+def test_local_gains_of_a_known_curve():
+    vtune = np.array([0.4, 0.55, 0.7, 0.85])
+    frequency = 5000 + 200 * vtune + 100 * vtune ** 2
+    middle, gains = tuning.local_gains(vtune, frequency)
+    assert np.allclose(middle, [0.475, 0.625, 0.775])
+    assert np.allclose(gains, 200 + 200 * middle)
+
+
+def test_local_gains_reject_falling_vtune_and_short_input():
+    with pytest.raises(tuning.TuningError):
+        tuning.local_gains([0.4, 0.3, 0.5], [1, 2, 3])
+    with pytest.raises(tuning.TuningError):
+        tuning.local_gains([0.4], [1])
+    with pytest.raises(tuning.TuningError):
+        tuning.local_gains([0.4, 0.5], [1, 2, 3])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_gain_spread_takes_the_worst_band_in_either_order(order):
+    bands = [(3, [300.0, 250.0, 150.0]), (5, [200.0, 180.0, 190.0])]
+    gains = dict(bands[i] for i in order)
+    spread, band = tuning.gain_spread(gains)
+    assert spread == pytest.approx(2.0)
+    assert band == 3
+
+
+def test_gain_spread_fails_on_a_reversed_or_short_band():
+    with pytest.raises(tuning.TuningError):
+        tuning.gain_spread({0: [300.0, -10.0, 200.0]})
+    with pytest.raises(tuning.TuningError):
+        tuning.gain_spread({0: [300.0, 200.0]})
+    with pytest.raises(tuning.TuningError):
+        tuning.gain_spread({})
+
+
+def test_varactors_are_the_devices_gated_by_the_control_net():
+    netlist = """
+.subckt core tune well other
+xv0 well tune well well sg13_lv_pmos w=18u l=0.3u rfmode=1
+xm0 other well tune tune sg13_lv_nmos w=1u l=0.13u
+.ends core
+.subckt top vtune a b
+xc0 vtune a b core
+xc1 vtune b a core
+.ends top
+"""
+    found = tuning.varactors(netlist, "top", "xt", ["vtune", "a", "b"], "vtune")
+    assert found == [("xt.xc0.xv0", "a", "sg13_lv_pmos", "w=18u l=0.3u rfmode=1"),
+                     ("xt.xc1.xv0", "b", "sg13_lv_pmos", "w=18u l=0.3u rfmode=1")]
+    with pytest.raises(tuning.TuningError):
+        tuning.varactors(netlist, "top", "xt", ["vtune", "a", "b"], "nothing")
+    split = netlist.replace("xv0 well tune well well", "xv0 well tune other well")
+    with pytest.raises(tuning.TuningError):
+        tuning.varactors(split, "top", "xt", ["vtune", "a", "b"], "vtune")
+
+
+def test_cv_curve_refuses_falling_short_or_negative_input():
+    volts = np.linspace(-1, 1, 5)
+    assert tuning.cv_curve(volts, np.full(5, 1e-14))[1] == pytest.approx(np.full(5, 1e-14))
+    with pytest.raises(tuning.TuningError):
+        tuning.cv_curve(volts[::-1], np.full(5, 1e-14))
+    with pytest.raises(tuning.TuningError):
+        tuning.cv_curve(volts[:2], np.full(2, 1e-14))
+    with pytest.raises(tuning.TuningError):
+        tuning.cv_curve(volts, np.array([1e-14, 1e-14, -1e-14, 1e-14, 1e-14]))
+    with pytest.raises(tuning.TuningError):
+        tuning.cv_curve(volts, np.full(4, 1e-14))
+
+
+# a step from 30 fF below -0.5 V to 70 fF above it, seen from the gate
+STEP_CURVE = (np.array([-2.0, -0.5001, -0.4999, 1.0]), np.array([70e-15, 70e-15, 30e-15, 30e-15]))
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.5, 50e-15), (-1.2, 70e-15), (0.3, 30e-15)])
+def test_mean_capacitance_weights_each_level_by_its_time(offset, expected):
+    # gate minus well is a sine of 0.4 V about offset, so it sits half the cycle on each side of -0.5 V
+    t = np.linspace(0, 1, 4001)[:-1]
+    gate = np.full_like(t, 0.6)
+    well = 0.6 - offset - 0.4 * np.sin(2 * np.pi * t)
+    assert tuning.mean_capacitance(STEP_CURVE, gate, well) == pytest.approx(expected, rel=1e-3)
+
+
+def test_mean_capacitance_takes_gate_minus_well_not_the_reverse():
+    t = np.linspace(0, 1, 401)[:-1]
+    gate, well = np.full_like(t, 0.0), np.full_like(t, 0.8)
+    assert tuning.mean_capacitance(STEP_CURVE, gate, well) == pytest.approx(70e-15)
+    assert tuning.mean_capacitance(STEP_CURVE, well, gate) == pytest.approx(30e-15)
+
+
+def test_mean_capacitance_refuses_a_record_off_the_curve_or_mismatched():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(tuning.TuningError):
+        tuning.mean_capacitance(STEP_CURVE, np.full_like(t, 2.0), np.zeros_like(t))
+    with pytest.raises(tuning.TuningError):
+        tuning.mean_capacitance(STEP_CURVE, np.zeros_like(t), np.zeros(100))
+    with pytest.raises(tuning.TuningError):
+        tuning.mean_capacitance(STEP_CURVE, np.full_like(t, np.nan), np.zeros_like(t))

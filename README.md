@@ -20,27 +20,33 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 
 | block | file | function |
 |---|---|---|
-| qvco | ip/qvco.sp | two complementary LC cores, parallel NMOS coupling, quadrature-switched tails, 3-bit cap_cmim bank, sg13_lv_nmos varactors |
+| qvco | ip/qvco.sp | two complementary LC cores, parallel NMOS coupling, quadrature-switched tails with a filtered bias and a standby footer, 3-bit cap_cmim bank with its open switches at about vdd/2, sg13_lv_pmos varactors on their own well, AC-coupled to the tank and biased from a filtered level |
 | coil | ip/coil.sp | pi model of the tank coil, Q = 10 at 5.25 GHz |
 | div2 | ip/div2.sp | static CML master-slave divide-by-2, one on each tank |
 | lobuf | ip/lobuf.sp | CML LO buffer into a mixer-sized load, one for I and one for Q |
-| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a capture register that takes the presented word at release from reset, and mmd_dummy |
+| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a capture register that takes the presented word at the release from reset, en that cuts every tail, and mmd_dummy |
 | pfd | ip/pfd.sp | tri-state PFD of kit flip-flops with a delay in its reset, reference buffer, window flags |
 | cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state |
-| lf | ip/lf.sp | third-order filter in rppd and cap_cmim, C1 hold switch with keeper, cal to vmid, window comparators |
+| lf | ip/lf.sp | third-order filter in rppd and cap_cmim, a pair of thick-oxide switches under C1 with the middle node held at vss in hold and a keeper, cal to vmid, window comparators |
 | bias | ip/bias.sp | sub-1 V bandgap with start-up, 20 uA outputs, vmid |
 
-The logic is SystemVerilog in `rtl/`. `rtl/mash.sv` is the 20-bit MASH 1-1-1 with zero-mean LSB dither and its output register on the falling edge of the reference. In the loop it runs in ngspice through d_cosim, and each output enters the analog blocks through a kit buffer on transistors.
+## Logic
 
-## Logic still to be built
+The logic is synthesisable SystemVerilog in `rtl/`, clocked by the reference. The top, `driqo_logic`, holds the register block, the 20-bit MASH 1-1-1 with zero-mean LSB dither, the bank search, the sequencer (start-up, band step, standby and wake), the lock detector and the Gray-coded fdiv counter. Its ports and registers are in doc/notes/logic-design.md. In the transistor loop the modulator runs in ngspice through d_cosim (`rtl/loop_logic.sv`), and each output enters the analog blocks through a kit buffer on transistors.
 
-Only the modulator and its wrapper for the loop are built. The register block, the sequencer, the bank search, the lock detector, the Gray-coded fdiv counter and the standby controller are not, and stand in `signoff/pending`. They must keep these rules, which come from cases found by reading the plan:
+The logic keeps these rules, which came from cases found by reading the plan:
 
 - A word_load starts a bank search unless hold bank is set, and a word loaded in standby starts it after wake.
-- The band step acts on a window comparator that stays set for 64 cycles whenever the loop is closed, locked or not. A step followed by the opposite comparator, or a comparator at the end of the bank, sets cal_fail instead of stepping again.
-- lock clears, and the slip count takes a new reference, at standby entry, word_load, every bank search, every band step and wake, and lock then needs 128 clear cycles again. lost_lock sets only from lock with no commanded change pending.
-- At wake the logic presents the first modulus, lengthened by the locked phase offset in input cycles, while the MMD is still held in reset.
-- The register accepts only offset-current codes that keep the pump one-sided on every fractional channel. With the pump's present weights that is 3/16 alone, because 0 and 1/16 let the divider lead by up to 0.77 ns and 0.38 ns, past the PFD's dn window, and 1/8 leaves 9 ps of margin.
+- The band step acts on a window comparator that stays set for 64 cycles whenever the loop has been closed for 256 cycles, locked or not. A step followed by the opposite comparator, or a comparator at the end of the bank, sets cal_fail instead of stepping again.
+- lock needs 128 clear cycles of both window flags with both vtune comparators clear, and counts only with the loop closed. lock clears, and the slip count takes a new reference, at standby entry, word_load, every bank search, every band step and wake. lost_lock sets only from lock with no commanded change pending.
+- At wake the logic presents the first modulus, lengthened by the locked phase offset in input cycles, while the MMD is still held in reset, and enables the PFD and pump at the following falling reference edge.
+- The register accepts only the offset-current code 3/16, the one code that keeps the pump one-sided on every fractional channel with the pump's present weights. A write to an unused address or of a refused value changes nothing and sets the sticky reg_error.
+
+The modulus word must change at least 1.5 ns from every capture edge over 40 to 60% reference duty. On the falling edge it changes 0.686 ns after the latest capture edge at 40% duty, so the word register's clock must be delayed by 0.81 to 1.55 ns in the logic's layout flow, which is not built. The logic bench counts this as its one failing check.
+
+## Loop model
+
+`model/` holds an edge-by-edge model of the loop: the filter is solved exactly between events, the oscillator phase is integrated through the measured tuning table, and the PFD reset, the pump's switching and offset, the divider delays, leakage and seeded noise sequences follow the block benches. Each bench that uses it measures the blocks at its own corner in the same command and fits it there (doc/notes/model-loop.md). The logic bench drives the RTL under cocotb with the model as its analog side. The model, relock and loop benches run the model with their own copy of the modulator (held bit-exact to `rtl/mash.sv` by a test) and of the wake sequence.
 
 ## Results
 
@@ -104,7 +110,7 @@ The div2_divides, lobuf, bias start-up, pfd disabled-output, cp mismatch and mod
 
 ## Running
 
-The sign-off needs the `signoff` command on the PATH, ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The sign-off needs the `signoff` command on the PATH (the project's sign-off tool, which it does not carry), ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The logic bench uses cocotb with Icarus, pinned in `requirements.txt`. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The main job, the sign-off run from a fresh clone:
 
@@ -112,12 +118,12 @@ The main job, the sign-off run from a fresh clone:
 signoff run signoff/driqo.toml
 ```
 
-The tests (measurement code, the modulator against its bit-exact Python reference, and the modulator's Icarus testbench):
+The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, and the Icarus builds of the logic):
 
 ```
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`. Its last run took 4746 s on 8 cores, most of it in the loop bench.
+`bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`.
 
-Longer runs are make targets: `make lock-full` (the whole transistor deck settling for 2 us, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run.
+Longer runs are make targets, outside CI: `make quad` (the quad bench over its 20 mismatch samples at tt, about 26 CPU minutes a sample), `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run. The crossings of the corners were run once outside CI (doc/notes/crossings.md).

@@ -15,3 +15,8 @@ Each swap left the loop locked. The error at 2 us moves by a few kHz between sta
 The CPU time grows mostly with the PFD. In the first version its two window-flag chains of kit delay cells made it three quarters of the settling run's CPU time (a 150 ns profile: 178 s with the transistor PFD against 44.5 s with the stand-in). The flags were redrawn with rppd and cap_cmim ramps (pfd-windows note), which took the PFD from 298 to 200 transistors.
 
 The last swap, the oscillator and dividers on transistors, is the whole deck of `make lock-full`, which has not been run (about 12 to 13 CPU hours at tt). Its two-run stand-in, the settling run and the ten cycles on transistors, is in the README's results.
+
+
+## Gain of the oscillator stand-in
+
+The swaps run the oscillator stand-in at the plan's 230 MHz/V at every corner, with no varactor capacitance on vtune, unless DRIQO_SWAP_GAIN=fitted is set in the environment, which runs the transistor fit at the corner first and uses its gain and capacitance. The output names the gain that was used (swap_kvco_design_mhz_per_v or swap_kvco_fitted_mhz_per_v) and prints swap_vtune_cap_pf, so a swap figure is never read as one taken at the fitted gain. The table above is at the design gain. Note that the fit at tt happens to give 229 MHz/V at the channel (loop bench, tt), so at tt the two differ mainly in the 0.74 pF on vtune.

@@ -2,7 +2,7 @@
 
 ## Held state
 
-While rst_n is low, the cells are held in the state they pass through at an fdiv rising edge, which is the start of a division. The capture register is reset to 16 and its clock (ckr) is held low by an enable at the foot of its own NAND of q23 and q24. The rise of rst_n lifts the register's reset at once. One delay cell later (sg13g2_dlygate4sd3_1, 0.35 ns at tt), ckr rises and the register takes the word on p, and the cells leave reset at the same moment. The first division after release is therefore the presented word, counted like any division from an fdiv edge.
+While rst_n is low, the cells are held in the state they pass through at an fdiv rising edge, which is the start of a division. The capture register clock (ckr) is held low by the foot of its own NAND of q23 and q24, which is driven from rst_n through a buffer (run). When rst_n rises, ckr rises and the register takes the word on p, before the first cell has moved. The cells leave reset at the same rise. The first division after release is therefore the word presented while rst_n was low, counted like any division from an fdiv edge. The register resets to 16 only while en is low, which covers power-up.
 
 | latch | held value | held by |
 |---|---|---|
@@ -17,19 +17,19 @@ While rst_n is low, the cells are held in the state they pass through at an fdiv
 
 In this state q23 and q24 are high, so the end-of-cycle signal and fd are high while the divider is held. An enable latch (sg13g2_dllr_1, cleared by rst_n and opened while fd is low) keeps the fdiv pin low until fd first falls after release. The pin therefore shows no edge when reset is asserted or released, and its first rising edge ends the first division.
 
-The delay cell covers the register's recovery time, which the kit's Liberty gives as up to 0.4 ns at the slow corner. The word must be stable on p from the rise of rst_n until the load edge.
+The word on p must be stable from the register's setup time before rst_n rises until its hold time after. It may change at any time after that, and the word present at the first fdiv edge sets the second division.
 
-## Release latency
+## Release timing
 
-The first fdiv edge comes W + K input cycles after the rise of rst_n, where W is the presented word. K depends on where the release falls in the input cycle, because the release is asynchronous. Over one input cycle K takes two adjacent values with a single step between them, and the mmd bench prints the lower one as release_latency_cycles. The table gives it at 2.95 GHz, with reset_to_fdiv_cycles (input cycles from the first release, with 16 presented, to the first fdiv edge, which includes the fdiv delay).
+The reset lifts at every cell at once, but only the first cell sees the input clock. Its q1 latch takes the release on the first track phase after the reset devices turn off, and every later cell first moves on an edge of the first cell's q2. The release is therefore retimed to an input edge by the first cell's own latches, and from that edge on the whole chain runs in input cycles. No delay cell lies between rst_n and the cells.
 
-| corner | K | release phase of the step | reset_to_fdiv_cycles |
+The first fdiv edge comes W + K input cycles after the rise of rst_n, where W is the word presented while held. K is counted from the rise of rst_n to the first fdiv edge in whole input cycles, so it includes the fdiv delay. Because rst_n is asynchronous to the input, K takes two adjacent values over the input cycle, with one step between them. The mmd bench prints the lower value as release_latency_cycles and the phase of the step as release_step_phase (0 to 1, from the input edge on which the bench counts).
+
+| corner | K | K + 1 from release phase | run |
 |---|---|---|---|
-| tt | 3 | 0.40 | 19.69 |
-| ss | 5 | 0.72 | 21.23 |
-| ff | 2 | 0.33 | 18.33 |
+| tt | 2 | 0.49 | mmd bench, every first modulus 13 to 31 and 16 after enable |
 
-From ff to ss the latency grows by about one nanosecond, of which the delay cell accounts for about 0.4 ns in the kit's Liberty. A first word computed from the typical K therefore lands up to about half a nanosecond from the locked phase at the process corners, on top of the one input cycle that the asynchronous release costs.
+The logic and the loop model should take the first fdiv edge as W + K input cycles after the rise of rst_n, with one more cycle for releases past the step. A wake that must land the first edge at the locked phase presents W as the modulator's word plus the phase offset in input cycles, because the K cycles belong to every release at that corner and are already in the locked phase. Every W from 13 to 31 gives its own length with the same K. The earlier design had K = 3, 5 and 2 at tt, ss and ff with a delay cell of 0.35 ns in the release path. The corner spread of the new design has been measured at tt only (see Results).
 
 ## Failing case
 
@@ -52,21 +52,42 @@ The same model showed that the register may settle up to 3.5 input cycles after 
 | 3 | register reset restored, load edge and cells' release one delay cell after rst_n, register clock from a NOR of fdb and the delayed reset | mmd bench at ss | release_errors = 0, but count_errors = 13: every odd word in the walk and after release lost its extra cycle (13 read as 12, 19 as 18), the capture timing fault of the note on end-of-cycle timing. The NOR's series pull-up and the pin gates on fdb had made the register clock slower than the inverter it replaced |
 | 4 | register clock from its own NAND of q23 and q24 with the delayed reset at the foot (mmd_enable_nand), then an inv_2 as before, with the pin gates on a separate nand2_1 | mmd bench at every corner | see the results below |
 
-The release is not retimed to an input edge. The oscillator runs free against the reference at wake, so the first fdiv edge can only be placed to within one input cycle of the locked phase, and a synchronizer on the input clock would move that uncertainty into itself without removing it. It would also need a CML flip-flop and a CML to CMOS converter at the full input rate. The bench instead sweeps the release over the input cycle, and every corner shows one step in K and no other departure.
+A later revision retimed the release in the first cell and moved the register's reset to en (see Release timing). A synchronizer of kit flip-flops on the input clock was not used, because a kit flip-flop's clock to output at the slow corner (about 0.24 ns in the kit's Liberty at 1.08 V) and its minimum pulse width (about 0.18 ns) leave no room in a 0.34 ns input cycle.
 
 ## Bench
 
-After the transitions among 13 to 20, the mmd bench asserts rst_n once for every first modulus from 13 to 31, in the same transient. The word changes to the first modulus 1 ns after rst_n falls, rst_n rises 2.5 ns or more after it falls, at a phase that steps through the input cycle from one release to the next, and the word changes to a following word between 13 and 20 (never the first modulus) 2 ns after release. The first division is counted from the rise of rst_n and checked against the presented word with release_errors in lib/measure.py, which counts the releases that miss the best one-step staircase of K over release phase. The following division is checked against its word. Wrong lengths of both kinds are added to count_errors, and the wrong first divisions alone are printed as release_errors.
+The mmd bench drives the MMD from div2 on a tank of the coil cell and a cap_cmim (20.6 um square), swung near 5.9 GHz by a driven NMOS pair at 3.6 mA, so the MMD input runs at 2.95 GHz. The bench fails if the tank's differential peak lies outside 0.4 to 1 V. At 2.4 mA the peak was 0.52 V at tt and 0.54 V at ss but 0.32 V at ff, where the bench stopped on it (build/work/mmd_ff, first run), so the drive was raised. div2 and the MMD take their bias from the bias block. en rises 0.5 ns into the run and rst_n 49.5 ns later, and the first division after that release (16 presented) is checked. The walk through every transition among 13 to 20 follows.
+
+After the walk, the bench asserts rst_n once for every first modulus from 13 to 31, in the same transient. The word changes to the first modulus 1 ns after rst_n falls, rst_n rises 1.5 ns or more after it falls, at a phase that steps through the input cycle from one release to the next, and the word changes to a following word between 13 and 20 (never the first modulus) 2 ns after release. The first division is counted from the rise of rst_n and checked against the presented word with release_errors in lib/measure.py, which counts the releases that miss the best one-step staircase of K over release phase. The release after enable is judged with them. The following division is checked against its word. Wrong lengths of both kinds are added to count_errors, and the wrong first divisions alone are printed as release_errors. The record is read through lib/spice.py, which fails a record that ends short of its stop time.
+
+A second deck finds the operating point in standby: both div2 copies, the MMD and mmd_dummy with en low, rst_n low, and the bias block up. standby_ua is the current of the MMD's and the dummy's supplies plus the current into both vbias pins.
 
 ## Results
 
-| corner | count_errors | release_errors | cycles_checked | release_latency_cycles | power_mw | fdiv_delay_ps |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 104 | 3 | 2.855 | 43.2 |
-| ss | 0 | 0 | 104 | 5 | 2.407 | 270.1 |
-| ff | 0 | 0 | 104 | 2 | 3.303 | 226.9 |
+| corner | tank drive | count_errors | release_errors | release_latency_cycles | release_step_phase | power_mw | standby_ua | tank_swing_v | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 mA | 0 | 0 | 2 | 0.49 | 2.928 | 0.208 | 0.52 | earlier run of the same netlist, CPU 1518 s |
+| ss | 2.4 mA | 2 | 1 | 3 | none | 2.331 | not reached | 0.54 | build/work/mmd_ss_drive24 |
+| ff | 2.4 mA | no figure | | | | | | 0.32 | build/work/mmd_ff, first run, stopped on the tank swing |
+| tt | 3.6 mA | 1 | 1 | 2 | none | 2.931 | 0.208 | 0.757 | build/work/mmd_tt |
+| ss | 3.6 mA | 1 | 1 | 3 | none | 2.334 | 1.112 | 0.768 | build/work/mmd_ss |
+| ff | 3.6 mA | 0 | 0 | 1 | 0.144 | 3.633 | 0.038 | 0.476 | build/work/mmd_ff |
 
-Each row was made by `signoff sim signoff/driqo.toml mmd --corner CORNER` on the final netlist, one corner at a time. At tt the fdiv delay rose from 35 ps (the short variant on the netlist before this change) to 43 ps, because the pin is now driven through a NOR gate with the enable. The fdiv delay is taken modulo the input period, as before.
+Every row comes from the mmd bench through `signoff sim` on the schematic. The ss row at 2.4 mA was judged again from its record with the bench's present judge, after the first version of the judge stopped on the missing second edge described below, so its standby deck did not run. With no step phase found, release_step_phase prints nan. The fdiv delay is taken modulo the input period and from the div2 output, so it is not comparable with the earlier figures, which came from a stand-in driver.
+
+## Release near the step phase
+
+A release that falls next to the step phase can miss the staircase by more than one cycle, and the same netlist fails at tt and ss once the drive moves the step:
+
+| corner, drive | release phase | word | input cycles to the first fdiv edge | staircase gives |
+|---|---|---|---|---|
+| ss, 2.4 mA | 0.798 | 18 | 25 | 21 or 22 |
+| tt, 3.6 mA | 0.518 | 22 | 23 | 24 or 25 |
+| ss, 3.6 mA | 0.299 | 18 | 19 | 21 or 22 |
+
+In the first case the second fdiv edge fell after the next assertion of rst_n, and the first version of the bench stopped there with no figure. The bench now counts such a release as wrong (release_errors and count_errors) and goes on. Four extra input cycles match one period of the second cell's clock, which fits the first cell leaving reset on one input edge while the second cell, which moves on q2 of the first, missed that q2 edge and counted from the next one. The short cases fit the opposite race. This reading comes from the fdiv and rst_n records alone, and the cells' inner nodes were not probed.
+
+The likely cause is the release that the first cell's own latches retime: near the step phase the reset devices turn off while the first cell's clock is in transition, and nothing holds the later cells until the first cell has made a clean first edge. A fix must release the cells from a signal that is already retimed to the input clock (a retiming latch pair on the input clock in CML, ahead of every cell's reset) so that every cell sees the release on the same input edge. It is not built, and divider_count and mmd_release stand in `signoff/pending` with this case.
 
 ## Loop bench
 

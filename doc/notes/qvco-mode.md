@@ -14,6 +14,10 @@ The first full ss run of the qvco testbench let each run settle for 36 cycles at
 
 A Q-kick run of band 7 at ss tracked over 20 ns showed the cause: the phase flips at about 4.5 ns and then relaxes to 90 degrees with a time constant near 2 ns. The kick size changes little (4 mA and 40 mA kicks gave the same picture). Settling was raised to 46 cycles (8.8 ns) with 8 measured cycles. In the ss run that followed, the Q-kick runs ended within 1.6 degrees of 90 and within 2 MHz of the I-kick runs, and overlap_mhz read 40.9 MHz.
 
+To keep a corner within its CPU budget, the I-kick runs were later shortened to 16 settling cycles, while the Q-kick runs keep 46 (note on the testbench run time). With the footer and the filtered tail bias (note on the QVCO tail bias) every run ended I leading at tt, ss and ff. The Q-kick runs ended within 2.6 degrees of 90 at ss and within 0.1 degree at ff. At the band edges the Q-kick runs read 1.6 MHz below to 3.1 MHz above the I-kick runs at ss (build/work/qvco_ss) and 1.6 to 2.3 MHz below them at ff (build/work/qvco_ff).
+
+At ss and -40 C, outside the sign-off corners, the Q-kick runs at the bottom of the window had not settled after 46 cycles (build/work/qvco_sscold). In band 7 at 0.376 V a Q-leading start decays to about 0.03 V and the I-leading mode grows back with a time constant near 5 ns (note QVCO tuning range, Crossings). They all ended I leading.
+
 ## Start-up from a small kick
 
 A Q-leading kick of 0.05 mA (2.5 mV on the tank) at ss, band 7, vtune 0.35 V grew to full swing in about 7 ns and ended I leading, so the tails carry enough current at start-up at the slow corner.

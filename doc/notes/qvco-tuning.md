@@ -1,60 +1,93 @@
 # QVCO tuning range
 
-Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 296 fF cap_cmim across the tank, four 26 um / 0.3 um NMOS varactors a side (rfmode = 1, gate on the tank, source and drain on vtune) and a binary bank of 55 fF cap_cmim units with 24 um switches. Every band is measured at the ends of the tuning window, which the testbench takes at each corner from the loop filter's window comparators, moved inward by three sigma of their mismatch (qvco-window.md). The tuning figures come from the qvco testbench, with both div2 copies, mmd_dummy on each, both lobuf and their mixer loads.
+Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 302 fF cap_cmim across the tank, four sg13_lv_pmos varactors a side (18 um / 0.3 um, rfmode = 1) coupled to the tank through 1.2 pF with their wells biased from vvar_ref, and a binary bank of 44 fF cap_cmim units with 24 um sg13_lv_nmos switches. The varactors are described in the note QVCO varactor bias, the level of an open switch in the note QVCO bank switch levels, and the tail bias in the note QVCO tail bias.
 
-## Varactor and tank common mode
+The qvco testbench feeds the QVCO from the bias block and loads each tank with its div2 copy (each driving mmd_dummy), its lobuf and a mixer switching pair. It measures every band inside the tuning window that it takes at each corner from the loop filter's comparators, moved inward by three sigma of their mismatch (note QVCO tuning window).
 
-A varactor with its gate on the tank only tunes while the gate rises above vtune plus its threshold for part of the cycle. The complementary core puts the tank common mode at vdd less the PMOS gate voltage, about 0.62 V at tt in the first cut, so the varactors were in inversion only at the bottom of the window. That sizing gave 65 MHz over the window in band 0 and 15 MHz in band 7 (tt, 40 fF stand-in loads, 6 ns runs). Widening the PMOS pair to 160 um a side moved the common mode to about 0.65 V in oscillation and, with larger varactors, gave usable bands. The tuning gain still falls toward the top of the window, because the tank node cannot rise much above vdd. In step 5 below, vtune from 0.6 V to 0.79 V moved band 7 by only 14 MHz at ss.
+## Measurement
 
-## Attempts
+Each band is run at four vtune points spread evenly from the bottom to the top of the window. Every point is started from an I-leading kick, and the two window ends are also started from a Q-leading kick. Every run must end with I leading. A band edge is the worse of its two kicks. The range ends (band 7 at the bottom, band 0 at the top) are run at 200 steps a cycle and the rest at 50. I-kick runs settle for 16 cycles and Q-kick runs for 46, and the last 8 cycles are measured (note on the testbench run time).
 
-Runs marked stand-in used 40 fF on each tank node in place of the loads. Frequencies are for the I-leading mode. Overlap is f_top(code k+1) - f_bottom(code k), least over the bands.
+| figure | meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | bottom of band 7 and top of band 0 |
+| overlap_mhz | least over adjacent bands of the lower band's top less the upper band's bottom |
+| kvco_mhz_per_v | mean slope over the window of bands 3 and 4 |
+| gain_spread | largest over the bands of the highest local gain over the lowest, each local gain taken between neighbouring vtune points |
+| kvco_band0_mhz_per_v to kvco_band7_mhz_per_v | local gain of the middle span, which is centred on the window middle |
+| c_vtune_pf | varactor capacitance on vtune at the window middle, largest over the bands |
+| oxide_ratio | largest voltage between any two terminals of any thin-oxide device under the qvco instance, over the measured cycles of every run, divided by the corner's vdd |
+| mode_errors | runs that did not end with I leading |
+| power_mw | the QVCO's own supply, largest over the runs |
 
-| step | change | result | run |
-|---|---|---|---|
-| 1 | first cut, no padding capacitor | 10.1 GHz in band 0 | tt, stand-in, 10 ns |
-| 2 | 550 fF padding across the tank | 4.99 to 5.71 GHz, band 7 amplitude 0.19 V, 2.4 to 4.3 mW | tt, stand-in, 6 ns, window ends of bands 0 and 7 |
-| 3 | PMOS 4 x 32 um a side, varactors doubled | band 0 spans 203 MHz, band 7 146 MHz; at ss band 7 amplitude fell to 0.16 V at 2.1 mW | tt and ss, stand-in |
-| 4 | NMOS 4 x 8 um, tails 2 x 50 um, 70 fF units | ss amplitude 0.70 V in band 7; ss overlap 4 to 14 MHz | ss, stand-in, all bands |
-| 5 | PMOS 4 x 40 um, NMOS 4 x 10 um, tails 2 x 60 um | tt 4.936 to 5.635 GHz; ss overlap 15 MHz (bands 6, 7); ss top 5.595 GHz; ff bottom 4.985 GHz | tt, ss, ff, stand-in |
-| 6 | 55 fF units | ss overlap 35 MHz; ff bottom 5.096 GHz, too close to 5.12 | tt, ss, ff, stand-in |
-| 7 | real loads, four varactors of 24 um a side | tt 4.943 to 5.493 GHz, overlap 64 MHz, kvco 258 MHz/V; the revised lobuf input had lowered the range | full testbench, tt |
-| 8 | 26 um varactors, 58 fF units, 36 settling cycles | ss overlap 13.8 MHz, read from unsettled Q-kick runs | full testbench, ss |
-| 9 | 30 um varactors, 55 fF units, m = 0.6, 1 kOhm coupling resistors, 46 settling cycles | tt 4.955 to 5.555 GHz, overlap 96 MHz, kvco 333 MHz/V | full testbench, tt |
-| 10 | 26 um varactors, 296 fF padding | ss 4.933 to 5.521 GHz, overlap 40.9 MHz, kvco 260 MHz/V | full testbench, ss |
-
-Step 8 is described in the note on mode selection. Step 10 is the design in ip/qvco.sp. Its results at every corner are below.
+At loop rates each varactor well stays at its DC level, so the loop filter sees the varactors' small-signal gate capacitance averaged over the cycle. The testbench takes the C-V of one varactor from .ac at 1 MHz at the corner and averages it over the recorded vtune and well waveforms of each run. The value at the window middle is the mean of the two central points. It does not include the 20 fF of wire on vtune. Over the whole window it runs from 0.69 pF (ss, bottom) to 1.10 pF (ff, top).
 
 ## Results
 
-Window-end frequencies from the sign-off run of commit 897918e (`signoff run signoff/driqo.toml` on a clean clone), worst of the two kicks at each edge. kvco_mhz_per_v is the mean slope over the window of bands 3 and 4, and power_mw is the QVCO's own supply, largest over the runs. Separate `signoff sim` runs at tt and ss before that commit gave the same figures, and took 14.4 and 16.9 CPU minutes on a loaded host, of which the window took under one.
+The figures below come from `signoff sim signoff/driqo.toml qvco` at each corner on ip/qvco.sp with the filtered tail bias and the footer, which has not changed since 14:46 UTC on 22 December. The run folders are build/work/qvco_tt2 (tt, 1.2 V, 27 C), build/work/qvco_ss (ss, 1.14 V, 105 C) and build/work/qvco_ff (ff, 1.26 V, -40 C). All three rows are met at every corner, and band 0 reaches above 5.40 GHz at ss as the tuning budget asks (Driqo architecture, Budgets).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| window_low_v | 0.3736 | 0.3702 | 0.3806 | |
-| window_high_v | 0.8189 | 0.7600 | 0.8752 | |
-| f_low_ghz | 4.9839 | 4.9420 | 5.0141 | at most 5.12 |
-| f_high_ghz | 5.5512 | 5.5194 | 5.5596 | at least 5.38 |
-| overlap_mhz | 64.9 | 31.1 | 93.7 | at least 0 |
-| kvco_mhz_per_v | 298 | 267 | 317 | |
+| window_low_v | 0.3793 | 0.3749 | 0.3875 |  |
+| window_high_v | 0.8216 | 0.7628 | 0.8780 |  |
+| f_low_ghz | 5.0397 | 4.9862 | 5.0747 | at most 5.12 |
+| f_high_ghz | 5.4773 | 5.4551 | 5.4806 | at least 5.38 |
+| overlap_mhz | 58.7 | 56.2 | 67.9 | at least 0 |
+| kvco_mhz_per_v | 247 | 280 | 232 |  |
+| kvco_min_mhz_v | 210 | 250 | 189 |  |
+| kvco_max_mhz_v | 283 | 324 | 282 |  |
+| gain_spread | 1.152 | 1.150 | 1.287 | at most 2 |
+| c_vtune_pf | 0.876 | 0.846 | 0.925 |  |
+| worst_terminal_v | 1.219 | 1.160 | 1.279 |  |
+| oxide_ratio | 1.0158 | 1.0177 | 1.0151 | at most 1.1 |
 | mode_errors | 0 | 0 | 0 | 0 |
-| power_mw | 9.65 | 6.94 | 12.91 | |
+| power_mw | 8.80 | 5.99 | 11.97 |  |
+| cpu_minutes | 18.8 | 17.9 | 24.7 | about 25 |
 
-With the fixed window of 0.35 V to vdd - 0.35 V the testbench gave the figures below, from `signoff sim` of the testbench as it was, on the earlier cell list. The tt and ss columns were rerun on the present design just before the change, and the ff column was not rerun.
+The local gain of the middle span (MHz/V) sets the defaults of the Icp table:
 
-| figure | tt | ss | ff |
+| band | tt | ss | ff |
 |---|---|---|---|
-| f_low_ghz | 4.9741 | 4.9332 | 5.0018 |
-| f_high_ghz | 5.5528 | 5.5207 | 5.5623 |
-| overlap_mhz | 76.0 | 40.9 | 108.3 |
-| kvco_mhz_per_v | 289 | 260 | 308 |
+| 0 | 280 | 324 | 268 |
+| 1 | 273 | 316 | 260 |
+| 2 | 267 | 311 | 256 |
+| 3 | 261 | 304 | 250 |
+| 4 | 257 | 304 | 246 |
+| 5 | 250 | 296 | 240 |
+| 6 | 246 | 294 | 235 |
+| 7 | 240 | 287 | 230 |
+
+The landed design (commit 897918e, varactor gates on the tank) gave f_low_ghz of 4.9839, 4.9420 and 5.0141, f_high_ghz of 5.5512, 5.5194 and 5.5596 and overlap_mhz of 64.9, 31.1 and 93.7 at tt, ss and ff, with a local gain that fell about sevenfold from the bottom of the window to the top.
+
+doc/plots/qvco_tuning.png is drawn by benches/qvco_plot.py from build/work/qvco_tt2/spec/qvco/tt/qvco_tuning.csv.
+
+
+The tt and ff figures above were measured before the off lines of the bank got their filter capacitors (note QVCO bank switch levels). The same bench at ss with the filter moved no figure by more than 0.3 MHz or 0.001 (f_low 4.9862 GHz, f_high 5.4548 GHz, overlap 56.2 MHz, gain spread 1.150, oxide ratio 1.017, run build/work/qvco_ss of a scratch copy of the tree), because an off line is a virtual ground for the tank's differential mode.
+
+## Crossings
+
+The testbench was also run once at two crossings outside the sign-off corners, with `signoff sim ... --at`: ss at -40 C and 1.14 V (build/work/qvco_sscold) and ff at 105 C and 1.14 V (build/work/qvco_ffhot).
+
+| figure | ss, -40 C | ff, 105 C, 1.14 V | limit |
+|---|---|---|---|
+| f_low_ghz | 4.9768 | 5.1211 | at most 5.12 |
+| f_high_ghz | 5.4547 | 5.5214 | at least 5.38 |
+| overlap_mhz | 53.6 | 56.2 | at least 0 |
+| gain_spread | 2.057, not settled | 1.210 | at most 2 |
+| oxide_ratio | 1.0170 | 1.0166 | at most 1.1 |
 | mode_errors | 0 | 0 | 0 |
-| power_mw | 9.71 | 6.94 | 13.0 |
+| cpu_minutes | 18.4 | 18.1 | |
+
+At ff, 105 C and 1.14 V the bottom of band 7 is 5.1211 GHz from the I kick and 5.1203 GHz from the Q kick (both at 200 steps a cycle), so tuning_low is missed there by about 1 MHz. Lowering the whole range by about 20 MHz would cover it, for example 8 fF more across each tank (302 to 310 fF, about 0.4% of the tank capacitance), which leaves band 0 at ss near 5.43 GHz. That change was not made or run, because every corner would have had to be run again after the low-frequency noise runs had started on this design. This run is the only attempt at the crossing so far.
+
+At ss and -40 C the oscillator starts slowly at the bottom of the window in the lower bands. The I-kick runs of bands 5 to 7 at the window bottom were still growing after 16 cycles (0.63 to 0.79 V against about 0.82 V settled), and the Q-kick runs at the window bottom were at 0.09 to 0.28 V after 46 cycles. A 100-cycle run of band 7 at 0.376 V (build/work/qvco_k) settled to 4.9847 GHz with the I kick, 14 MHz above the 16-cycle reading, while the Q kick fell to 0.03 V and grew back I leading with a time constant near 5 ns, reaching 0.33 V after 17 ns. The gain spread read at this crossing comes from the unsettled low points and is not a measured figure. The start-up time at this crossing matters for wake, which waits 100 ns.
 
 ## Open points
 
-The corner shift of the range is small (band 0 top 0.6% lower at ss, band 7 bottom 0.6% higher at ff), far below the 3.5% assumed in the design review (R3), so the tt range was centred at 4.97 to 5.55 GHz rather than 4.90 to 5.63 GHz. In the measured window this keeps 139 MHz above 5.38 GHz at ss, and the fixed-window run left 118 MHz below 5.12 GHz at ff.
+At ss the bands span 97 MHz (band 7) to 121 MHz (band 0) of the window, short of the budget's 120 MHz in bands 1 to 7. Half of the narrowest band (48 MHz) still exceeds half the largest bank step at ss (27 MHz) plus 5 MHz of count error and 10 MHz of drift.
 
-In the measured window at ss the bands span 84 MHz (band 7) to 126 MHz (band 0), short of the 120 MHz target for every band but band 0, because the top of the window tunes little. The overlap at ss is 31.1 MHz (bands 6 and 7), only just above the 30 MHz that half a step, the count error and drift need.
+The gain at ss in bands 0 to 4 is above the budget's range of 175 to 300 MHz/V, and the loop filter's starting values assume 230 MHz/V. The Icp table must be set from the table above.
 
-The mean gain over the measured window in bands 3 and 4 is 298 MHz/V at tt and 267 MHz/V at ss. The finer sweep at tt (benches/qvco_plot.py, seven vtune points a band, drawn in doc/plots/qvco_tuning.png) gives a local gain of about 1.5 times the band's mean between 0.35 V and 0.43 V, and about a fifth of it between 0.77 V and 0.85 V. At vtune = 0.6 V it is about 365 MHz/V in band 0 and 290 MHz/V in band 7, above the 300 MHz/V target in the upper bands. The loop filter must be set from the measured gain at the locking point.
+The estimates of the low-frequency noise (notes QVCO varactor bias and QVCO tail bias) come to about -115 dBc/Hz at 1 MHz at ss, band 0, short of the -117 dBc/Hz budget for all low-frequency nodes. The pnoise bench's figure governs.
+
+At ff the corner took 24.7 CPU minutes and close to 40 minutes of wall time on a loaded host, which is the bench's limit in the sign-off configuration.

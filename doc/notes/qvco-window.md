@@ -13,7 +13,7 @@ The same deck then runs with the kit's mismatch sections in place of the corner'
     window_low_v  = trip_low_v  + 3 x trip_sigma_low
     window_high_v = trip_high_v - 3 x trip_sigma_high
 
-with each sigma the sample standard deviation of its comparator's 20 trip points and each end rounded inward to 0.1 mV. All 8 codes are measured at these two voltages, with 200 steps a cycle at the range ends and an I and a Q kick at every point. The window part adds under a minute of CPU to a corner run.
+with each sigma the sample standard deviation of its comparator's 20 trip points and each end rounded inward to 0.1 mV. All 8 codes are measured at these two voltages, with 200 steps a cycle at the range ends and an I and a Q kick at each, and at two points between them for the local gain. The window part adds under a minute of CPU to a corner run.
 
 A static trip point lies inside the point at which a flag is asserted on a ramp (about 2 mV further out at 15 mV/us in the lf testbench), so the dc figure errs toward a narrower window.
 
@@ -39,4 +39,4 @@ The mean of the samples also sits inside the nominal trip point, by 4.8 mV (vt_l
 
 The mismatch runs depend on the bias core finding its operating point from zero. At tt, seeds 22, 35 and 61 find none with vtune at 0.2 V, because gmin and source stepping fail at xbias.xq1, and seed 22 finds none at mid-window either. Solved again within the same run, or started from a .nodeset of the corner's solution, the operating point failed in other samples (tt seeds 9 and 35), and at ff seed 12 it settled at a reference current 5% higher (vlo 0.379 V against 0.360 V), which moved the vt_low trip by 18 mV. The testbench therefore solves one operating point at the bottom of the sweep and sweeps through both trip points. Seeds 1 to 20 converge at tt, ss and ff. A sample that does not converge fails the run instead of being dropped.
 
-The tuning figures at this window are in the Results of qvco-tuning.md.
+The tuning figures at this window are in the Results of the note QVCO tuning range.

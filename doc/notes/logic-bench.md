@@ -1,0 +1,64 @@
+# Logic bench
+
+The logic bench (benches/logic.py) runs the Icarus reset test and then the cocotb cases of tests/logic/logic_cases.py on driqo_logic, with the loop model (model/loop.py at the design values of tests/cases/logic_analog.toml) as the analog side. It is a command bench with no corner, because no transistor is simulated. It prints failures (checks missed) and unknown_outputs, and exits non-zero when the reset test or any case does not run to its end.
+
+## Loop around the model
+
+At every rising reference edge the bench reads the RTL's outputs and runs one model cycle with the controls of the cycle before and the word that the RTL placed on p at its falling edge. The model's fdiv edges are driven into the RTL at their times within the next cycle, and its window flags, comparators and bias_ok just after the edge. The counter, the lock detector and the comparators therefore see one more cycle of delay than in silicon, while the PFD, pump and filter act on the RTL's controls in the same cycle. The RTL is built with the model's release latency (3). Case lengths and limits are counted in reference cycles.
+
+## Reset test
+
+tests/logic/reset_tb.sv drives every input from time zero, asserts rst_n, and runs 12000 cycles through bad writes, calibration, a word load, standby, wake and a word load with hold bank. fdiv runs whenever the divider is enabled and released, and the window flags and comparators follow a fixed pattern. Every output is checked at both clock edges and at each fdiv edge from the assertion of reset on, and any output that is ever X or Z is counted once.
+
+## Cases
+
+| case | what is checked |
+|---|---|
+| cold_start_channels | reset and cold start at 5180 to 5320 MHz in 20 MHz steps: lock within 8000 cycles (50 us), the nearest band at vmid, cal_done, mean frequency over 256 cycles within 50 kHz, no window flag and no lost_lock in lock |
+| word_timing | capture edges of every locked cycle of those channels against the word change at 40% and 60% duty |
+| calibration_fails | 5600 MHz (above every band) and 5565 MHz (past the top of band 0): cal_fail set, cal_done clear, lock never set, PFD and pump off, bank held, vtune parked inside the window, no lost_lock |
+| word_change_across_band | 5180 to 5320 MHz in lock: search starts, lock and cal_done clear, relock in the nearest band. With hold bank, a load of 5300 MHz keeps the bank, starts no search, clears lock and relocks |
+| word_loaded_in_standby | a word loaded in standby starts no search and no VCO, and the search follows wake |
+| standby_and_wake | two rounds: standby in two cycles with the pump off first, lock clear through standby, release 16 cycles after the VCO, PFD and pump enabled after the release edge, lock from 128 to 200 cycles after the release, first fdiv edge within one input period of the locked phase, no lost_lock. A phase hit of 8 input periods then sets lost_lock, which stays set after relock until a control write |
+| ioff_codes | at 5180 and 5300 MHz, every Ioff code is written. Only code 3 is accepted, and lock holds through the writes |
+| band_overlap | manual bank 5 at 5300 MHz with hold bank: one step to band 4 and no step back. Locked at 5300 MHz in band 4, every band drifting down 1 MHz each 20 cycles: one step to band 3 from lock, relock, no lost_lock and no cal_fail. Bands narrowed to 145 MHz/V (a 10 MHz overlap): a channel in the overlap locks with no step. Bands of 100 MHz/V (a gap): one step, the opposite comparator, cal_fail, vtune parked |
+| bad_writes | unused addresses, reserved control bits, refused Ioff codes and a bank above 7 each set reg_error and change nothing, and a control write clears it |
+
+## Results
+
+The figures come from one run of the logic bench at tt through `signoff sim`, with a configuration that adds the bench to signoff/driqo.toml (run folder build/work/logic_final), the RTL as in rtl/ and the model at the design values. The bench took 94 CPU seconds.
+
+| figure | value |
+|---|---|
+| unknown_outputs | 0 |
+| failures | 1 of 184 checks |
+| capture edges in lock after the rising edge | 0.548 to 1.814 ns |
+| word margin, worst of 40% and 60% duty | 0.686 ns (at 40%) |
+| register clock delay that would give 1.5 ns | 0.814 to 1.548 ns |
+| cold start to lock | 4324 to 4412 cycles (27.0 to 27.6 us) |
+| lock after the release at wake | 130 cycles |
+| first fdiv edge at wake, less the locked phase and the MMD delay | -0.299 ns and -0.204 ns (input period 0.385 ns) |
+| mean frequency error in lock | 1.5 kHz or less |
+
+The one miss is the modulus word timing, which the RTL cannot meet without a delayed register clock (see the logic note). It stays in the bench as a failing check.
+
+## Failures on the way
+
+The first run of the finished bench (run folder build/work/logic_try1) had eight misses, three from the design and five from the bench. The fix for the double step caused three more misses in the next run (build/work/logic_try2), and one more fault of the bench showed in the run after that (build/work/logic_try3).
+
+| miss | cause | fix |
+|---|---|---|
+| cal_done stayed set with cal_fail at 5565 MHz | FAIL set cal_fail without clearing cal_done | cal_done clears when FAIL is entered |
+| manual bank 5 at 5300 MHz stepped twice (5, 4, 3) | the relock from vmid in band 4 overshot to 0.876 V, past the 0.85 V comparator for more than 64 cycles, although band 4 holds the channel at 0.817 V | comparators count only after 256 closed cycles |
+| lock set briefly at 5565 MHz and with the gap bands, then cal_fail | with that wait, the model locked past the window (it has no pump compliance) before the step was refused | lock also needs both vtune comparators clear |
+| first fdiv edge at wake 0.44 ns from its aim, and a spread of 1.9 ns in the locked offset | the bench paired each edge with the phase of one edge before, where the sequencer's phase belongs two edges before (spread 1.2 ps) | bench pairs with two edges before, and allows for the MMD delay |
+| lock not held at code 3 | the window of 900 cycles reached back before the first lock | window taken from the first write |
+| two bank changes where one step was expected | the count included the change from the reset bank 4 to the manual bank 5 | changes counted from band 5 |
+
+Without the 256-cycle wait (LOOP_SETTLE_CYCLES = 1, a copy of the RTL run on the band_overlap case alone in build/work/logic_dbg), the channel in the 10 MHz overlap stepped from band 3 to band 4, met the opposite comparator, and ended in cal_fail 31 MHz off frequency. With the wait it locks in band 3 with no step.
+
+A phase hit is used for the lost_lock check because a 0.15 V kick on C1 and vtune (vtune settled 0.1 V up, about 30 MHz) moved the fdiv edge only 0.35 ns ahead of the reference, inside the dn window, and set no flag.
+
+## Not covered
+
+The bench runs only the design values at tt. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates and the delay of the word register's clock belong to the logic's layout flow, which is not built.

@@ -1,0 +1,91 @@
+# QVCO phase noise estimate
+
+The pnoise testbench (benches/pnoise.py, measurements in lib/pnoise.py) gives the QVCO's phase noise at 1 MHz offset in bands 0 and 7 at each corner and prints the worse band as pn_1mhz_dbc. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate from simulated sensitivities and device noise. The method is that of "A General Theory of Phase Noise in Electrical Oscillators" (A. Hajimiri and T. H. Lee, IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998), with the low-frequency bias nodes added as frequency modulation.
+
+The QVCO runs with its real neighbours: the bias block, both div2 copies (the MMD on I, mmd_dummy on Q), both lobuf into mixer-sized loads, and the drawn filter in cal, which holds vtune at vmid. Controls come through kit buffers. Every instance of a block of our own is built from its subcircuit's port names. At every corner the bias block's operating point is solved alone first and given to the other decks as a .nodeset, because the whole deck finds no bandgap state from zero at ss.
+
+## Impulse sensitivity
+
+One transient carries 36 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the third harmonic.
+
+| kick node | charge | kicks |
+|---|---|---|
+| ip (tank) | 20 fC | 16 |
+| xvco.xcorei.tail | 10 fC | 12 |
+| xvco.xcorei.gcp (coupling gate) | 2 fC | 8 |
+
+The time step is the period over 50 with trap.
+
+## Device noise
+
+Each transistor and rppd of qvco_core with a channel between two different nodes is held at its terminal voltages from 16 points of one cycle before the first kick, and .noise gives its noise current (flicker included) at each point. These decks use the Sparse solver, because KLU gives wrong .noise results. The white noise near each harmonic enters through the whole ISF and the noise near the carrier through its mean. Both cores are counted by symmetry and repeated instances by their count. The coil's series resistance is added as tank loss. The varactor feeds (xrvp, xrvn) act through the ISF at the carrier's harmonics only, since their low-frequency noise is counted with the varactor bias below.
+
+## Low-frequency nodes
+
+A node that moves the frequency directly is probed after the kicks, one family every 12 cycles. The common phase is fitted by least squares to the integral of each family's voltage change, summed over both cores' nodes, which gives the sensitivity K of each node. The mirror core's nodes must be in that sum because a probe also moves the levels that both cores share (the bank off lines and vbank_off most of all).
+
+| family | nodes in each core | probe on the I core |
+|---|---|---|
+| vtune | vtune (shared) | 40 fC |
+| tail_gate | tg1, tg2 | 10 uA step |
+| bank0, bank1, bank2 | x0 and y0, x1 and y1, x2 and y2 | 2 uA step |
+| varactor_bias | vvarp, vvarn | 40 fC |
+
+A chain of controlled sources then sums K times each node over both cores, and one .noise at the whole deck's operating point gives the frequency noise S_f of that sum with every correlation kept. The phase noise is S_f / (2 fm^2). The nodes vvar, vvar_ref, vbtail, vbtail_f, off0 to off2 and vbank_off reach the frequency only through these nodes, so their noise is already in the nodes' .noise. Adding them again with their own sensitivity would count them twice. ngspice's noise summary names the device behind each part of S_f at 1 MHz, and the testbench prints the eight largest.
+
+## What the row counts
+
+pn_1mhz_dbc is the sum of the groups below, taken in the worse band. The vtune group is printed apart as pn_vtune_filter_dbc, because vtune's noise in this testbench comes from the filter in cal and the vmid divider of the bias block. In the loop it is the filter's noise, which the model counts in the jitter row. pn_with_vtune_1mhz_dbc adds it to the row's sum.
+
+| group | source | in pn_1mhz_dbc |
+|---|---|---|
+| tank | coil series resistance | yes |
+| pairs | PMOS and NMOS cross-coupled pairs | yes |
+| coupling | coupling pair and its series resistors | yes |
+| tails | tail transistors | yes |
+| varactors | varactor feeds at the carrier's harmonics | yes |
+| tail_bias | tg1 and tg2, with vbtail_f, its filter, the diode and the bias block | yes |
+| varactor_bias | vvarp and vvarn, with vvar, vvar_ref and their divider | yes |
+| bank_ends | bank switch ends, with the off-level inverters, vbank_off and its divider | yes |
+| vtune_filter | vtune with the filter in cal and vmid | no, printed as pn_vtune_filter_dbc |
+
+Not counted: the bank switches' channel noise near the carrier (the switch ends are not tank nodes in the ISF mapping), the foot switches under the tails, the dividers' and buffers' own noise fed back into the tank, and the supply, which is ideal. Each is expected to be small against the groups above, but none was simulated.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| pn_1mhz_dbc | worse band's sum of every group but vtune, dBc/Hz at 1 MHz |
+| pn_vtune_filter_dbc | worse band's vtune group |
+| pn_with_vtune_1mhz_dbc | worse band's sum with vtune |
+| bandN_GROUP_1mhz_dbc | each group in band N |
+| bandN_k_FAMILY_mhz_per_v, bandN_k_FAMILY_error_mhz_per_v | sensitivity of one node of the family and its standard error from the fit |
+| bandN_lf_device_PATH_1mhz_dbc | largest devices behind the low-frequency nodes other than vtune |
+| bandN_vtune_device_PATH_1mhz_dbc | largest devices behind vtune |
+| bandN_gamma_rms_NODE, bandN_gamma_dc_NODE | ISF of each kick node, normalised to q_max |
+| cpu_minutes | ngspice CPU time of the corner |
+
+The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV` draws the worse band of the given tables into doc/plots/phase_noise.png.
+
+## Results
+
+All runs below are on ip/qvco.sp with md5 sum f3b5df58 (tail bias filtered through xrtf and xctf). Only ss2 ran to its end. The 40 minute time-out of the bench definition stopped ss4 in band 7's device noise and tt4 in band 7's second transient, and their band 0 figures were read from the decks that had finished, by the same analysis code, without new simulation. ff was not run.
+
+| run | testbench | corner | band | pn, vtune apart | vtune filter | largest groups |
+|---|---|---|---|---|---|---|
+| build/work/pnoise_ss2 | probes 8 cycles apart, I core's nodes alone in the fit | ss | 0 | -105.5 | -106.9 | bank ends -106.9, varactor bias -113.3 |
+| build/work/pnoise_ss2 | as above | ss | 7 | -115.1 | -108.4 | pairs -122.5, coupling -122.5, varactor bias -121.8 |
+| build/work/pnoise_ss4 | final | ss | 0 | -106.8 | -106.1 | bank ends -108.3, varactor bias -114.6 |
+| build/work/pnoise_tt4 | final | tt | 0 | -113.3 | -108.5 | bank ends -118.4, varactor bias -118.7, pairs -122.6 |
+
+Figures are in dBc/Hz at 1 MHz. The row is missed at ss. The runs toward it, the cause and the proposed fix are in pnoise-row-attempts.md. doc/plots/phase_noise.png shows tt4's band 0 by group.
+
+ss2 took 24.3 CPU minutes of ngspice for the corner, on a shared host where it took 42 minutes of wall time. The final testbench runs 254 cycles a transient against 226 in ss2, so about 27 CPU minutes are expected. The bench definition needs 90 minutes, not 40, to finish on such a host.
+
+## Model interface
+
+The model bench imports `lib.pnoise.vco_phase_noise(corner, band, vtune=None, folder=None, with_vtune=False)`, which runs the same decks and returns the offsets (Hz) and a dictionary of dBc/Hz arrays by group. corner is a `lib.spice.Corner` whose netlist holds every cell of this testbench. vtune None leaves the filter in cal at vmid, and a value holds the filter's cal input at that level. The groups add up to pn_1mhz_dbc's sum. The vtune group is left out unless with_vtune is set, because a loop model that adds the filter's own noise would count it twice.
+
+## Accuracy
+
+The sensitivities of the bank ends are the weakest part. Physics gives the three banks the same sign in proportion 1:2:4 in band 0, where every switch is open, but the fits give values of both signs (1.6, -5.6 and 18.5 MHz/V with standard errors of 1.1, 1.8 and 2.7 MHz/V at tt in build/work/pnoise_tt4). The probes are steps that stay on, so the families' integrals are ramps that overlap. Probes that switch off again, or one family to a run, would separate them better. The fit's standard errors are printed with each K but do not cover this.

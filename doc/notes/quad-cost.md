@@ -1,0 +1,24 @@
+# quad testbench CPU time
+
+## Symptom
+
+The fixed-seed mismatch row runs the quad testbench once for each of 20 samples at tt. The architecture (Benches and runs) budgets 3 CPU minutes a sample, and a sample takes about 26. The tt invocation with 46 settling cycles for both kicks took 1138 CPU seconds (build/work/quad_tt), and mismatch sample 2 with the present lengths (38 cycles for an I-kick run, 78 for a Q-kick run) took 1550 CPU seconds (build/work/quad_mc). The 20 samples then need about 520 CPU minutes and the three corner rows about 75 more.
+
+On a host running about 15 processes on 8 cores, an invocation took about 40 minutes of wall time. The ss corner was stopped by the 40 minute time-out during its last run (build/work/quad_ss), and sample 2 finished just inside it.
+
+## Cause
+
+An invocation is six transient runs (bands 0, 3 and 7, each from an I-leading and a Q-leading kick) at 200 steps a cycle of the band's highest frequency, about 8,400 time steps for an I-kick run and 17,200 for a Q-kick run. A time step costs about 15 ms, because every block is on transistors (two cores, both div2 copies, the MMD and its dummy, both lobuf with their mixer pairs, the bias block, the filter and the control buffers). The operating point takes about 9 s of each run.
+
+The Q-kick runs cannot be made shorter. After the turn their error decays with a time constant near 1.7 ns at tt and overshoots at ss, and 78 cycles still leave about 0.5 degrees at ss (quadrature error note).
+
+## Attempts
+
+| change | result | run |
+|---|---|---|
+| KLU in place of Sparse 1.3 | 50.1 s against 48.8 s for a 1.9 ns run of band 3 at tt, and KLU reports a singular matrix at node xmmd.q14 on its first operating point attempt, so it was not kept | scratch probe, folder since emptied |
+| I-kick runs cut from 54 to 38 cycles | about 15% less CPU on the I-kick runs, with the band 0 error within 0.03 deg of its value at 54 cycles (tt) | build/work/quad_tt |
+
+## Fix
+
+No change inside the testbench brings a sample near 3 to 5 CPU minutes while it keeps every block on transistors, all three bands, both kicks and 200 steps a cycle. The CI budget must carry about 26 CPU minutes a sample, or the method must change, for example with the Q-kick runs at the corners only. The bench's time-out must allow for a loaded host (60 minutes).
