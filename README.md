@@ -50,63 +50,95 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 897918e (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, CI wall time 4746 s on 8 cores). Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. No figure here comes from the loop model, which is not built yet.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 7655288 (`signoff run signoff/driqo.toml`, verdict SIGNOFF FAIL, CI wall time 5015 s on 8 cores). Every failure of that run was listed in `signoff/pending` except phase_noise at ff, which was added to the list after the run (see below); the run was not repeated with the new list). Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 4.9839 | 4.9420 | 5.0141 | qvco bench, schematic |
-| tuning_high | at least 5.38 GHz | 5.5512 | 5.5194 | 5.5596 | qvco bench, schematic |
-| band_overlap | at least 0 MHz | 64.92 | 31.10 | 93.74 | qvco bench, schematic |
-| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, schematic |
-| lock_typical | at most 50 kHz | -8.500 | | | loop bench settling run, schematic |
-| lock_corners | at most 50 kHz | -8.500 | 10.387 | -9.487 | loop bench settling run, schematic |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, ten cycles on transistors |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| tuning_low | at most 5.12 GHz | 5.0397 | 4.9862 | 5.0747 | qvco bench, transistors |
+| tuning_high | at least 5.38 GHz | 5.4772 | 5.4547 | 5.4808 | qvco bench, transistors |
+| band_overlap | at least 0 MHz | 58.67 | 56.18 | 67.92 | qvco bench, transistors |
+| phase_noise | at most -108 dBc/Hz | -115.73 | -112.44 | -84.95 | pnoise bench, estimate from the ISF and .noise on transistors |
+| jitter | at most 1.5 ps | 1.015 | 1.110 | 0.915 | model bench, estimate, model fitted at the corner |
+| fractional_spur | at most -40 dBc | -73.88 | -73.94 | -73.48 | model bench, model fitted at the corner |
+| relock | at most 4 us | 1.875 | 1.831 | 1.881 | relock bench, model with the droop from a transistor hold |
+| reference_spur | at most -42 dBc | -68.57 | -70.11 | -65.50 | spur bench, transistors |
+| power | at most 90 mW | 27.00 |  |  | power bench, whole transistor deck in lock |
+| divider_count | 0 cycles | 1 | 1 | 0 | mmd bench, transistors |
+| lock_typical, lock_corners | at most 50 kHz | 2.671 | 1.810 | 24.155 | loop bench, settling run |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
+| model_agreement | at most 20% | 17.46 | 58.94 | 55.73 | loop bench, model against the transistor run |
 
-The qvco bench measures every band between the window comparators' trip points at the corner, moved inward by three sigma of 20 fixed-seed mismatch samples: 0.3736 to 0.8189 V at tt, 0.3702 to 0.7600 V at ss and 0.3806 to 0.8752 V at ff. The mode was I leading from both kicks in every run. The settling run carries the transistor PFD, pump, filter and bias with the oscillator and dividers fitted on transistors at the corner, because the whole deck costs about 23 CPU seconds a nanosecond. Its lock transient at tt is drawn in doc/plots/lock_transient.png.
+phase_noise at ff is a failed measurement that the bench did not reject: all of the -84.95 dBc/Hz comes from the coupling group in band 7, where the impulse sensitivity of the coupling gates reads 69.1 rms against 0.39 at ss, so the charge kicks on those gates gave no linear response. Band 0 at ff gives -116.23 dBc/Hz. The row stands in `signoff/pending` until the bench rejects such a response.
 
-The rows for quadrature, phase noise, jitter, both spurs, relock, power, the model's agreement and the logic are not measured, because their benches are not built. They stand in `signoff/pending` with the stretch rows.
+The quadrature rows have no figure from this run. The quad bench costs about 26 CPU minutes a mismatch sample (about 520 CPU minutes for the 20 samples), so it runs as `make quad` outside CI, and both rows stand in `signoff/pending`. Its one finished sample (seed 2 at tt) gave 2.835 deg (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 1 failing check of 184 (the modulus word margin, see Logic). The flow rows are not built.
+
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff, where the model and the transistor deck start several MHz apart (doc/notes/loop-model-agreement.md).
+
+### Project rows
+
+| bench | row | bound | tt | ss | ff |
+|---|---|---|---|---|---|
+| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.152 | 1.150 | 1.287 |
+| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.015 | 1.017 | 1.014 |
+| qvco | qvco_mode (mode_errors) | at most 0 runs | 0 | 0 | 0 |
+| mmd | mmd_release (release_errors) | at most 0 releases | 1 | 1 | 0 |
+| mmd | mmd_standby (standby_ua) | at most 5 uA | 0.208 | 1.112 | 0.038 |
+| div2 | div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 |
+| div2 | div2_swing (div2_swing_mv) | at least 280 mV | 361.6 | 299.1 | 389.6 |
+| div2 | div2_power (div2_power_mw) | at most 3.6 mW | 2.29 | 1.87 | 2.58 |
+| lobuf | lobuf_swing (lobuf_swing_mv) | at least 350 mV | 462.5 | 468.0 | 446.7 |
+| lobuf | lobuf_power (lobuf_power_big_mw) | at most 5 mW | 4.16 | 3.81 | 4.55 |
+| lf | lf_low_trip (vt_low_trip_v) | 0.33 to 0.37 V | 0.3464 | 0.3415 | 0.3542 |
+| lf | lf_high_trip (vt_high_headroom_v) | 0.33 to 0.37 V | 0.3499 | 0.3464 | 0.3551 |
+| lf | lf_hold (c1_wake_mv) | -10 to 10 mV | 0.4152 | 0.3085 | 0.6006 |
+| bias | bias_startup (start_error_pct) | -5 to 5 % | 0.37 | 0.21 | 0.54 |
+| bias | bias_current (ib_rppd_error_pct) | -12.5 to 12.5 % | 1.31 | 1.67 | 1.19 |
+| bias | bias_vmid (vmid_error_mv) | -10 to 10 mV | 0.31 | -1.96 | 2.56 |
+| pfd | pfd_reset_pulse (reset_pulse_ps) | at least 200 ps | 443.4 | 625.0 | 325.7 |
+| pfd | pfd_window_flags (window_errors) | at most 0 cases | 0 | 0 | 0 |
+| pfd | pfd_disabled (disabled_pulses) | at most 0.1 fraction of vdd | 0.00037 | 0.00021 | 0.00028 |
+| cp | cp_current (icp_up_ua) | 175 to 225 uA | 206.71 | 179.64 | 241.65 |
+| cp | cp_mismatch (icp_mismatch_pct) | at most 5 % | 0.22 | 0.15 | 0.80 |
+| cp | cp_tristate_leakage (tristate_na) | -1.25 to 1.25 nA | 0.02 | 0.54 | 0.04 |
+| cp | cp_offset (ioff_code3_pct) | 12.3 to 21.3 % | 18.56 | 18.45 | 18.65 |
+| mash_cosim | mash_mean_modulus (mean_modulus) | 16.1719 to 16.2031 modulus | 16.1875 | 16.1875 | 16.1875 |
+| mash_cosim | mash_sum_excess (sum_excess) | -4 to 4 cycles | 0 | 0 | 0 |
+| mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
+| mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
+| droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.62 | 51.70 | 51.83 |
+
+The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above, and the crossover 0.85 to 1.0 MHz.
 
 ### Loop bench detail
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bank | 4 | 3 | 4 |
-| oscillator gain fitted between 0.5 and 0.7 V (MHz/V) | 311.7 | 243.9 | 344.8 |
-| vtune at lock (V) | 0.638 | 0.491 | 0.610 |
-| start phase error of the settling run (ns) | 0.197 | 0.200 | 0.200 |
-| start error of the locked run (ns) | -0.085 | -0.075 | -0.099 |
-| CPU of the ten cycles on transistors (s) | 1946 | 1401 | 2194 |
-| CPU of the settling run (s) | 979 | 911 | 1074 |
+| signed frequency error of the settling run (kHz) | 2.671 | 1.810 | -24.155 |
+| start error of the locked run (ns) | -0.269 | -0.059 | -0.086 |
+| distinct moduli in the 16 cycles | 6 | 6 | 6 |
+| CPU of the settling run (s) | 1198 | 1095 | 1240 |
+| CPU of the locked run (s) | 1638 | 1207 | 1877 |
 
-`make lock-full`, the whole transistor deck settling for 2 us, has not been run. The ten-cycle run at tt simulates 83 ns in 1946 CPU seconds, so the 2 us run needs about 12 to 13 CPU hours on one core.
+`make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt simulates about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
-### Project rows of the block benches
+### CPU time by bench
 
-Each block bench has rows of the project's own configuration, so that a regression in a block fails the run. The bounds and their reasons are in the configuration.
+| bench | tt | ss | ff |
+|---|---|---|---|
+| qvco (CPU minutes) | 18.6 | 17.4 | 23.8 |
+| pnoise (CPU minutes) | 27.9 | 25.6 | 28.1 |
+| model (CPU minutes) | 26.6 | 24.2 | 29.3 |
+| loop (CPU minutes) | 53.1 | 45.9 | 58.7 |
+| relock (CPU minutes) | 3.5 | 3.0 | 4.0 |
+| logic (CPU minutes) | 1.6 |  |  |
+| power (CPU minutes) | 11.2 |  |  |
+| spur (CPU minutes) | 11.6 | 14.5 | 13.9 |
 
-| bench | figure | bound | tt | ss | ff |
-|---|---|---|---|---|---|
-| mmd | release_errors | 0 | 0 | 0 | 0 |
-| div2 | div2_swing_mv | at least 280 | 361.6 | 299.1 | 389.6 |
-| div2 | div2_power_mw | at most 3.6 | 2.29 | 1.87 | 2.58 |
-| lobuf | lobuf_swing_mv | at least 350 | 462.5 | 468.0 | 446.7 |
-| lobuf | lobuf_power_big_mw | at most 5 | 4.16 | 3.81 | 4.55 |
-| lf | vt_low_trip_v | 0.33 to 0.37 | 0.3464 | 0.3415 | 0.3542 |
-| lf | vt_high_headroom_v | 0.33 to 0.37 | 0.3499 | 0.3464 | 0.3551 |
-| lf | c1_wake_mv | -10 to 10 | 0.39 | 0.28 | 0.58 |
-| bias | ib_rppd_error_pct | -12.5 to 12.5 | 1.31 | 1.67 | 1.19 |
-| bias | vmid_error_mv | -10 to 10 | 0.31 | -1.96 | 2.56 |
-| pfd | reset_pulse_ps | at least 200 | 443 | 625 | 326 |
-| pfd | window_errors | 0 | 0 | 0 | 0 |
-| cp | icp_up_ua | 175 to 225 | 202.5 | 194.2 | 213.5 |
-| cp | tristate_na | -1.25 to 1.25 | 0.010 | 0.248 | 0.024 |
-| cp | ioff_code3_pct | 12.3 to 21.3 | 18.56 | 18.44 | 18.65 |
-| mash_cosim | mean_modulus | 16.1719 to 16.2031 | 16.1875 | 16.1875 | 16.1875 |
-
-The div2_divides, lobuf, bias start-up, pfd disabled-output, cp mismatch and modulator range rows were met at every corner as well.
+The mmd, droop and block benches print no CPU figure. The mmd bench is the longest of them, 1518 CPU seconds at tt in an earlier run of the same netlist (doc/notes/mmd-release.md). The benches run side by side on 8 cores, so wall time per bench is longer than its CPU time. signoff starts the benches in the order of the rows, and the loop bench, whose two runs a corner go side by side, sets the end of the run.
 
 ## Running
 
