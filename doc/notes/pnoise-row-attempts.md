@@ -35,3 +35,7 @@ Each off line now carries 10 pF of cap_cmim to vss, the level inverters' PMOS is
 | build/work/pn_ss of a scratch copy of the tree, complete, 23.8 CPU min | final | off lines filtered | -112.44 | -114.15 | -116.03 (xvco.xbank2p -117.5) |
 
 The row is met at ss with this change. The sensitivities of the bank ends still carry standard errors of 11 to 23 MHz/V on values of 3.5 to 49 MHz/V, so their share is uncertain by a few dB, and the largest single source at 1 MHz is now the cross-coupled pairs and the varactor bias near -121.5 dBc/Hz. The low-frequency nodes other than vtune (tail bias -122.3, varactor bias -121.3, bank ends -116.0) together come to about -114.2 dBc/Hz, short of the plan's -117 for them.
+
+## Failed kick measurement at ff
+
+In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The impulse sensitivity of the coupling gates read 69.1 rms in band 7 against 0.39 at ss in band 0, and the tank and tail groups stayed near their usual values (gamma rms 0.139 and 0.076). A kick of that size on the coupling gates gave no linear phase response at ff in band 7, so the figure is a failed measurement, not the oscillator's noise. The bench did not reject it, because its residual check (0.004 on the gates) compares the fit with its own samples and not with the other kick sizes. The fix is to kick the gates at two charges and reject a group whose sensitivity does not scale with the charge, or to fall back to a smaller kick. It is not built, and phase_noise stands in `signoff/pending` with this case.
