@@ -38,4 +38,4 @@ The row is met at ss with this change. The sensitivities of the bank ends still 
 
 ## Failed kick measurement at ff
 
-In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The impulse sensitivity of the coupling gates read 69.1 rms in band 7 against 0.39 at ss in band 0, and the tank and tail groups stayed near their usual values (gamma rms 0.139 and 0.076). A kick of that size on the coupling gates gave no linear phase response at ff in band 7, so the figure is a failed measurement, not the oscillator's noise. The bench did not reject it, because its residual check (0.004 on the gates) compares the fit with its own samples and not with the other kick sizes. The fix is to kick the gates at two charges and reject a group whose sensitivity does not scale with the charge, or to fall back to a smaller kick. It is not built, and phase_noise stands in `signoff/pending` with this case.
+In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The impulse sensitivity of the coupling gates read 69.1 rms in band 7 against 0.39 at ss in band 0, and the tank and tail groups stayed near their usual values (gamma rms 0.139 and 0.076). A kick of that size on the coupling gates gave no linear phase response at ff in band 7, so the figure is a failed measurement, not the oscillator's noise. The bench did not reject it: its residual check read 0.004 on the gates, inside its bound. Why the response went wrong was not examined. The fix is to kick the gates at two charges and reject a group whose sensitivity does not scale with the charge, or to fall back to a smaller kick. It is not built, and phase_noise stands in `signoff/pending` with this case.
