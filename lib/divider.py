@@ -1,15 +1,6 @@
 import numpy as np
 
-
-def _finite(values, name, minimum=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if array.size < minimum:
-        raise ValueError(f"{name} has {array.size} values, needs at least {minimum}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains NaN or infinity")
-    return array
+from lib.measure import _series as _finite
 
 
 def latency_step(phases, excess, latency):
