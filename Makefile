@@ -5,7 +5,7 @@ CONFIG := signoff/driqo.toml
 
 include rtl/logic.mk
 
-.PHONY: test signoff lock-full swaps quad plots pending
+.PHONY: test signoff lock-full swaps plots pending
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -19,10 +19,6 @@ pending:
 # whole transistor deck settling from its preset for 2 us, about 8 CPU hours at tt (14.3 CPU s a ns)
 lock-full: logic
 	signoff sim $(CONFIG) loop_full --corner tt
-
-# quadrature over 20 mismatch samples at tt, about 26 CPU minutes a sample, too long for CI
-quad:
-	signoff sim sweeps/quad.toml quad --corner tt --samples 20
 
 # the settling run with one stand-in replaced at a time
 swaps: logic

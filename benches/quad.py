@@ -11,6 +11,9 @@ from lib import measure, quadrature, spice  # noqa: E402
 
 BANDS = (0, 3, 7)
 KICKS = ("i", "q")
+# a mismatch sample runs band 0 from the i kick alone. the error moves by about 0.2 deg over the bands and
+# 0.04 deg between kicks, and the qvco bench's mode row covers the q kick at every band edge.
+SAMPLE_RUNS = ((0, "i"),)
 STEPS_PER_CYCLE = 200
 F_NOMINAL = 5.25e9
 # an i-kick run starts in its own mode and is within 0.03 deg of its end value after 30 cycles at tt.
@@ -217,6 +220,12 @@ def report(runs):
     return lines
 
 
+def schedule(seed):
+    if seed is None:
+        return [(band, kick) for band in BANDS for kick in KICKS]
+    return list(SAMPLE_RUNS)
+
+
 def main():
     corner = spice.corner()
     check_mismatch(Path(corner.header).read_text(), corner.seed)
@@ -225,7 +234,7 @@ def main():
         if not spice.subckt_defined(netlist, cell):
             raise spice.SimulationError(f"cell {cell} is missing from the netlist")
 
-    runs = [run(corner, band, kick) for band in BANDS for kick in KICKS]
+    runs = [run(corner, band, kick) for band, kick in schedule(corner.seed)]
     for line in report(runs):
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

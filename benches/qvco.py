@@ -104,6 +104,13 @@ rif{side}n vdd if{side}_n 200"""
 
 OUTPUTS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vvco)", "v(vtune)"]
 
+# the pairs' currents come from a copy of the core with a 0 V source in each pair's drains
+CORE = "qvco_core"
+CORES = {"i": "xvco.xcorei", "q": "xvco.xcoreq"}
+TANK = ("p", "n")
+PROBES = {(core, pair, node): f"i(v.{path}.vprobe_{pair}_{node})"
+          for core, path in CORES.items() for pair in tuning.PAIRS for node in TANK}
+
 CV_DECK = """qvco varactor c-v
 .include {header}
 vwell well 0 0
@@ -239,13 +246,17 @@ class Testbench:
             if not subckt_defined(cells, name):
                 raise BenchError(f"cell {name} is missing from the netlist")
         self.kit = spice.kit_cells(netlist, ["sg13g2_buf_1"])
+        self.probed = os.path.join(work, "qvco_probed.spice")
+        with open(self.probed, "w") as copy:
+            copy.write(tuning.probe_cell(cells, CORE, TANK))
         self.mmd_lines = "\n".join(instance(cells, "mmd_dummy", f"xdummy{side}", nets)
                                    for side, nets in MMD_DUMMY_NETS.items())
         self.mixers = "\n".join(MIXER.format(side=side) for side in ("i", "q"))
         self.devices = tuning.thin_oxide_devices(cells, "qvco", "xvco", QVCO_NETS)
         self.varactors = tuning.varactors(cells, "qvco", "xvco", QVCO_NETS, "vtune")
         self.nets = sorted({net for _, terminals in self.devices for net in terminals.values()} - {"0"})
-        self.columns = OUTPUTS + [tuning.vector(net) for net in self.nets if tuning.vector(net) not in OUTPUTS]
+        self.columns = OUTPUTS + list(PROBES.values())
+        self.columns += [tuning.vector(net) for net in self.nets if tuning.vector(net) not in self.columns]
         self.curves = None
 
     def write(self, name, code, vtune, kick, step, stop):
@@ -256,7 +267,7 @@ class Testbench:
         levels = {"en": 1, "bank0": code & 1, "bank1": code >> 1 & 1, "bank2": code >> 2 & 1}
         with open(deck_path, "w") as deck:
             deck.write(DECK.format(
-                header=self.header, netlist=self.netlist, kit_cells=self.kit, controls=control_lines(levels),
+                header=self.header, netlist=self.probed, kit_cells=self.kit, controls=control_lines(levels),
                 vtune=vtune, mmd_lines=self.mmd_lines, mixers=self.mixers, kick=KICK_MA, t_i=t_i, t_q=t_q,
                 step=step, stop=stop, data=data_path, vectors=" ".join(self.columns)))
         run_ngspice(deck_path, os.path.join(self.work, f"qvco_{name}.log"))
@@ -314,8 +325,18 @@ def measure(data_path, columns, stop, step, vdd):
         raise BenchError(f"{data_path}: the oscillator is not running "
                          f"({i_edges.size} I and {q_edges.size} Q edges)")
 
+    ratios = {}
+    if all(column in waves for column in PROBES.values()):
+        for core in CORES:
+            edges = i_edges if core == "i" else q_edges
+            means = {pair: sum(tuning.whole_cycle_mean(time[window], waves[PROBES[core, pair, node]][window], edges)
+                               for node in TANK) for pair in tuning.PAIRS}
+            ratios[core] = tuning.coupling_ratio(means)
+
     return {
         "f_ghz": frequency_from_crossings(i_edges) / 1e9,
+        "m_i": ratios.get("i"),
+        "m_q": ratios.get("q"),
         "lead_deg": phase_lead_deg(i_edges, q_edges),
         "mode": quadrature_mode(i_edges, q_edges),
         "amp_v": (v_i[window].max() - v_i[window].min()) / 2,
@@ -545,6 +566,10 @@ def main():
         writer.writerow(["code"] + [f"{span}_mhz_v" for span in GAIN_SPANS] + ["c_vtune_middle_pf"])
         writer.writerows([code] + [f"{g:.2f}" for g in gains[code]] + [f"{capacitance[code]:.4f}"] for code in CODES)
 
+    unmeasured = [r for r in rows if r["m_i"] is None or r["m_q"] is None]
+    if unmeasured:
+        raise BenchError(f"{len(unmeasured)} runs recorded no pair currents")
+    ratios = [r[key] for r in rows for key in ("m_i", "m_q")]
     worst = max(rows, key=lambda r: r["terminal_v"])
     mode_errors = sum(r["mode"] != 1 for r in rows)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -561,6 +586,8 @@ def main():
     print(f"worst_terminal_v = {worst['terminal_v']:.4f}")
     print(f"oxide_ratio = {worst['terminal_v'] / vdd:.4f}")
     print(f"mode_errors = {mode_errors}")
+    print(f"coupling_ratio_min = {min(ratios):.4f}")
+    print(f"coupling_ratio_max = {max(ratios):.4f}")
     print(f"power_mw = {max(r['power_mw'] for r in rows):.3f}")
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
     for c in CODES:
@@ -576,6 +603,8 @@ def main():
     print("note: c_vtune is the varactors' gate capacitance averaged over the cycle with each well at its "
           "recorded waveform, from an .ac c-v of the device, largest over the bands at the window middle; "
           "wire and the filter's own capacitors are not included")
+    print("note: coupling_ratio is the coupling pair's mean current over the sum of the PMOS pair's and the NMOS "
+          "cross pair's, both sides, each core and every run, over the measured cycles")
     print(f"note: worst terminal voltage {worst['terminal_v']:.4f} V across {worst['terminal_device']} "
           f"({worst['terminal_pair']}), code {worst['code']} at {worst['vtune']} V, {worst['kick']} kick, "
           f"over the {MEASURE_CYCLES} measured cycles of every run and {len(bench.devices)} thin-oxide devices")

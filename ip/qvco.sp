@@ -3,44 +3,67 @@
 * tank
 * In oscillation the tank common mode sits near 0.65 V at tt and each node swings from about 0.1 V to vdd.
 xcoil p n ct coil
-xpad p n cap_cmim w=14.15u l=14.15u $ 302 fF across the tank, centres the bands
+xpad p n cap_cmim w=14.2u l=14.2u $ 305 fF across the tank, centres the bands
 
 * pmos pair
-xpp0 p n vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ 160u a side keeps the common mode high for the varactors
-xpp1 p n vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
-xpp2 p n vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
-xpp3 p n vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
-xpn0 n p vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ 160u a side keeps the common mode high for the varactors
-xpn1 n p vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
-xpn2 n p vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
-xpn3 n p vdd vdd sg13_lv_pmos w=40u l=0.15u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ tank load, 4 repeated at l above minimum
+xpp0 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 160u a side keeps the common mode high for the varactors
+xpp1 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
+xpp2 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp3 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp4 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp5 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp6 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp7 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn0 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 160u a side keeps the common mode high for the varactors
+xpn1 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
+xpn2 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn3 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn4 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn5 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn6 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpn7 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
 
 * nmos pair
-xnp0 p n tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 40u a side, starts at ss with all bank switches on
-xnp1 p n tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
-xnp2 p n tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
-xnp3 p n tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
-xnn0 n p tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 40u a side, starts at ss with all bank switches on
-xnn1 n p tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
-xnn2 n p tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
-xnn3 n p tail vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ tank load, 4 repeated at l above minimum
+xnp0 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ 26.4u a side, about 30% of the nmos side's current beside the coupling pair
+xnp1 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnp2 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnp3 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnp4 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnp5 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnn0 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ 26.4u a side, about 30% of the nmos side's current beside the coupling pair
+xnn1 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnn2 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnn3 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnn4 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnn5 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
 
 * coupling pair
-* The series resistors delay the coupling gates by about 50 degrees (49 at tt, band 3).
-* That lag gives the i-leading mode more gain than the q-leading one, so only i leading survives.
-* With 50 Ohm in their place, a q-leading start stayed q leading through a 14 ns run at tt.
-xrcp cp gcp vss rppd w=1u l=3.5u $ about 1 kOhm, sets the lag
-xrcn cn gcn vss rppd w=1u l=3.5u $ about 1 kOhm, sets the lag
-xcp0 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ m = 24u / 40u = 0.6
-xcp1 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 2 repeated at l above minimum
-xcn0 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ m = 24u / 40u = 0.6
-xcn1 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 2 repeated at l above minimum
+* m, the coupling pair's mean current over the pmos pair's and the nmos cross pair's, is about 0.55 at tt.
+* The pmos pair carries the whole core current, so the coupling pair must take about 70% of the nmos side.
+* The series resistors delay the coupling gates, which gives the i-leading mode more gain than the
+* q-leading one, so only i leading survives. With 50 Ohm in their place, a q-leading start stayed q
+* leading through a 14 ns run at tt. A longer lag costs gate swing, and at 1 kOhm on 72u the ss corner
+* settled at 0.3 V of swing, so the lag is about half of that.
+xrcp cp gcp vss rppd w=6u l=3.5u $ about 0.17 kOhm on 72u of gate, sets the lag
+xrcn cn gcn vss rppd w=6u l=3.5u $ about 0.17 kOhm on 72u of gate, sets the lag
+xcp0 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 72u a side against 26.4u in the nmos cross pair
+xcp1 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcp2 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcp3 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcp4 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcp5 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcn0 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 72u a side against 26.4u in the nmos cross pair
+xcn1 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcn2 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcn3 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcn4 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+xcn5 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
 
 * tails switched by the other core
 * The tail gates stay biased in standby and the footer cuts the current instead. Pulling the gates
 * low would drain the filtered bias, which then needs several microseconds to recover at wake.
-xt1 tail tg1 foot vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ 60x the bias diode, near 0.1 V across it
-xt2 tail tg2 foot vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ 60x the bias diode, near 0.1 V across it
+xt1 tail tg1 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode, starts the m = 0.55 core at ss
+xt2 tail tg2 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode, starts the m = 0.55 core at ss
 xcc1 tp tg1 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
 xcc2 tn tg2 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
 xrb1 vb tg1 vss rppd w=1u l=3.5u $ 0.92 kOhm, 4.4 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
@@ -53,14 +76,16 @@ xoff1 foot on vss vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=25.8p pd=129
 * the swing on vvarp smooths it, so the local gain stays within 2:1. The nwell sees no junction swing.
 xccp p vvarp cap_cmim w=28u l=28u $ 1.2 pF, about 3x the varactor
 xccn n vvarn cap_cmim w=28u l=28u $ 1.2 pF, about 3x the varactor
-xvp0 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ 72u a side sets the gain
-xvp1 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
-xvp2 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
-xvp3 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
-xvn0 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ 72u a side sets the gain
-xvn1 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
-xvn2 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
-xvn3 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 4 repeated at l above minimum
+xvp0 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ 90u a side sets the gain
+xvp1 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvp2 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvp3 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvp4 vvarp vtune vvarp vvarp sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvn0 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ 90u a side sets the gain
+xvn1 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvn2 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvn3 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
+xvn4 vvarn vtune vvarn vvarn sg13_lv_pmos w=18u l=0.3u ng=9 ad=3.64p as=3.64p pd=23.1u ps=23.1u rfmode=1 $ tank load, 5 repeated at l above minimum
 * 5 kOhm loads the tank by about 2% and adds about 10 nV/rtHz at 105 C on each side
 xrvp vvarp vvar vss rppd w=0.5u l=10u $ 5 kOhm dc feed
 xrvn vvarn vvar vss rppd w=0.5u l=10u $ 5 kOhm dc feed
@@ -71,29 +96,29 @@ cwnwn vvarn vss 40f $ nwell to substrate est. 1000 um2 of varactor well
 * capacitor bank, binary in repeated units
 * The switch ends are pulled to 0 V when the bit is set and to vbank_off, about vdd/2, when it is clear.
 * At vdd an open switch would see about 1.65 V from gate to drain with the coupled swing on top.
-xcbp0 p x0 cap_cmim w=5.4u l=5.4u $ 44 fF unit, steps the band by about 45 MHz
-xcbn0 n y0 cap_cmim w=5.4u l=5.4u $ 44 fF unit, steps the band by about 45 MHz
+xcbp0 p x0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
+xcbn0 n y0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
 xsw0 x0 b0 y0 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ unit q of 40 at tt, 27 at ss
 xrx0 x0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 xry0 y0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 
-xcbp1a p x1 cap_cmim w=5.4u l=5.4u $ unit
-xcbp1b p x1 cap_cmim w=5.4u l=5.4u $ unit
-xcbn1a n y1 cap_cmim w=5.4u l=5.4u $ unit
-xcbn1b n y1 cap_cmim w=5.4u l=5.4u $ unit
+xcbp1a p x1 cap_cmim w=5.8u l=5.8u $ unit
+xcbp1b p x1 cap_cmim w=5.8u l=5.8u $ unit
+xcbn1a n y1 cap_cmim w=5.8u l=5.8u $ unit
+xcbn1b n y1 cap_cmim w=5.8u l=5.8u $ unit
 xsw1a x1 b1 y1 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw1b x1 b1 y1 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xrx1 x1 off1 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 xry1 y1 off1 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 
-xcbp2a p x2 cap_cmim w=5.4u l=5.4u $ unit
-xcbp2b p x2 cap_cmim w=5.4u l=5.4u $ unit
-xcbp2c p x2 cap_cmim w=5.4u l=5.4u $ unit
-xcbp2d p x2 cap_cmim w=5.4u l=5.4u $ unit
-xcbn2a n y2 cap_cmim w=5.4u l=5.4u $ unit
-xcbn2b n y2 cap_cmim w=5.4u l=5.4u $ unit
-xcbn2c n y2 cap_cmim w=5.4u l=5.4u $ unit
-xcbn2d n y2 cap_cmim w=5.4u l=5.4u $ unit
+xcbp2a p x2 cap_cmim w=5.8u l=5.8u $ unit
+xcbp2b p x2 cap_cmim w=5.8u l=5.8u $ unit
+xcbp2c p x2 cap_cmim w=5.8u l=5.8u $ unit
+xcbp2d p x2 cap_cmim w=5.8u l=5.8u $ unit
+xcbn2a n y2 cap_cmim w=5.8u l=5.8u $ unit
+xcbn2b n y2 cap_cmim w=5.8u l=5.8u $ unit
+xcbn2c n y2 cap_cmim w=5.8u l=5.8u $ unit
+xcbn2d n y2 cap_cmim w=5.8u l=5.8u $ unit
 xsw2a x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw2b x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw2c x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit

@@ -191,3 +191,102 @@ def vector(name):
     if not re.fullmatch(r"[\w.]+", name):
         raise TuningError(f"{name} is not a node name")
     return f"v({name})"
+
+
+PAIRS = ("pmos", "nmos", "coupling")
+
+
+def pair_devices(text, cell, tank=("p", "n")):
+    """The cross-coupled PMOS pair, the NMOS cross pair and the coupling pair of an oscillator core.
+
+    A pair device has its drain on one tank node. The PMOS and NMOS cross pairs take their gate from the other
+    tank node, and the coupling pair is every other NMOS on a tank node whose gate is off the tank and not a
+    supply. Returns {pair: {tank node: [instance, ...]}}.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise TuningError(f"the netlist defines no subcircuit {cell}")
+    ports, instances = cells[cell]
+    first, second = tank
+    other = {first: second, second: first}
+    found = {pair: {node: [] for node in tank} for pair in PAIRS}
+    for instance, nodes, model, _ in instances:
+        if model not in THIN_OXIDE or len(nodes) != len(TERMINALS):
+            continue
+        drain, gate, source = nodes[0], nodes[1], nodes[2]
+        if drain not in other:
+            continue
+        if gate == other[drain]:
+            found["pmos" if model == "sg13_lv_pmos" else "nmos"][drain].append(instance)
+        elif model == "sg13_lv_nmos" and gate not in tank and gate not in ("vdd", "vss", "0") and source != drain:
+            found["coupling"][drain].append(instance)
+    for pair, sides in found.items():
+        for node, devices in sides.items():
+            if not devices:
+                raise TuningError(f"{cell} has no {pair} device with its drain on {node}")
+        if len(sides[first]) != len(sides[second]):
+            raise TuningError(f"the {pair} pair of {cell} has {len(sides[first])} devices on {first} "
+                              f"and {len(sides[second])} on {second}")
+    return found
+
+
+def probe_cell(text, cell, tank=("p", "n")):
+    """The netlist with a 0 V source between each tank node and the drains of each pair on it.
+
+    The source of pair P on node N is vprobe_P_N, so its current is i(v.<instance path>.vprobe_P_N), positive
+    from the tank node into the drains. The rest of the netlist is unchanged.
+    """
+    found = pair_devices(text, cell, tank)
+    moved = {device: (pair, node) for pair, sides in found.items() for node, devices in sides.items()
+             for device in devices}
+    lines, inside = [], False
+    for raw in text.splitlines():
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+        elif inside and keyword.startswith(".ends"):
+            for pair in PAIRS:
+                for node in tank:
+                    lines.append(f"vprobe_{pair}_{node} {node} probe_{pair}_{node} dc 0")
+            inside = False
+        elif inside and keyword in moved:
+            pair, node = moved[keyword]
+            if len(words) < 2 or words[1].lower() != node:
+                raise TuningError(f"{keyword} continues on another line or has no drain on {node}")
+            words[1] = f"probe_{pair}_{node}"
+            raw = " ".join(words)
+        lines.append(raw)
+    return "\n".join(lines) + "\n"
+
+
+def coupling_ratio(means):
+    """Coupling pair's mean current over the sum of the PMOS pair's and the NMOS cross pair's.
+
+    means maps each pair to its mean drain current, positive from the tank into the drains, so the PMOS pair
+    must read negative and the NMOS pairs positive. Capacitive currents carry no mean over whole cycles.
+    """
+    missing = [pair for pair in PAIRS if pair not in means]
+    if missing:
+        raise TuningError(f"no mean current for the {', '.join(missing)} pair")
+    values = {pair: float(means[pair]) for pair in PAIRS}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise TuningError("a mean pair current is not a number")
+    if values["pmos"] >= 0 or values["nmos"] <= 0 or values["coupling"] <= 0:
+        raise TuningError(f"pair currents of the wrong sign: pmos {values['pmos']:.4g}, nmos {values['nmos']:.4g}, "
+                          f"coupling {values['coupling']:.4g} A")
+    return values["coupling"] / (-values["pmos"] + values["nmos"])
+
+
+def whole_cycle_mean(time, current, edges):
+    """Mean of a current between the first and last of a list of rising edges, so over whole cycles."""
+    time, current = _finite(time, "time", 2), _finite(current, "current", 2)
+    edges = _finite(edges, "edges", 2)
+    if time.size != current.size:
+        raise TuningError("the time and current records differ in length")
+    start, stop = edges[0], edges[-1]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise TuningError(f"the edges {start:.4g} to {stop:.4g} s lie outside the record")
+    grid = np.linspace(start, stop, 20 * time.size)
+    values = np.interp(grid, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))

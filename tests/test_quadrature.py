@@ -228,3 +228,9 @@ def test_header_and_seed_must_agree():
         quad.check_mismatch(nominal, 4)
     with pytest.raises(SimulationError):
         quad.check_mismatch(drawn, None)
+
+
+def test_a_mismatch_sample_runs_band_0_from_the_i_kick_and_a_corner_runs_all_six():
+    assert quad.schedule(7) == [(0, "i")]
+    corner = quad.schedule(None)
+    assert len(corner) == 6 and set(corner) == {(band, kick) for band in (0, 3, 7) for kick in "iq"}

@@ -329,3 +329,39 @@ def test_mismatch_header_switches_every_varying_section_and_the_seed():
 def test_mismatch_header_without_a_section_fails():
     with pytest.raises(qvco.BenchError):
         qvco.mismatch_header(TT_HEADER.replace(".lib /pdk/models/cornerMOShv.lib mos_tt\n", ""), 1)
+
+
+def write_probed_table(path, means, stop=STOP):
+    # each pair's current: its mean plus a large capacitive part that carries no mean over whole cycles
+    t = np.arange(0, stop + STEP / 2, STEP)
+    phase = 2 * np.pi * F * t
+    i_wave, q_wave = 0.5 * np.sin(phase), 0.5 * np.sin(phase - np.pi / 2)
+    columns = [t, 0.65 + i_wave / 2, 0.65 - i_wave / 2, 0.65 + q_wave / 2, 0.65 - q_wave / 2,
+               np.full_like(t, -8e-3), np.full_like(t, 0.6)]
+    for (core, pair, node) in qvco.PROBES:
+        columns.append(means[pair] / 2 + 4e-3 * np.cos(phase + (0.3 if node == "p" else 3.4)))
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_coupling_ratio_of_a_probed_table(tmp_path):
+    columns = COLUMNS + list(qvco.PROBES.values())
+    means = {"pmos": -3.6e-3, "nmos": 1.2e-3, "coupling": 2.4e-3}
+    result = qvco.measure(write_probed_table(tmp_path / "run.txt", means), columns, STOP, STEP, VDD)
+    assert result["m_i"] == pytest.approx(0.5, abs=0.005)
+    assert result["m_q"] == pytest.approx(0.5, abs=0.005)
+    means = {"pmos": -3.6e-3, "nmos": 2.4e-3, "coupling": 1.2e-3}
+    result = qvco.measure(write_probed_table(tmp_path / "swapped.txt", means), columns, STOP, STEP, VDD)
+    assert result["m_i"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_probed_table_with_a_reversed_pmos_current_fails(tmp_path):
+    columns = COLUMNS + list(qvco.PROBES.values())
+    means = {"pmos": 3.6e-3, "nmos": 1.2e-3, "coupling": 2.4e-3}
+    with pytest.raises(qvco.tuning.TuningError):
+        qvco.measure(write_probed_table(tmp_path / "run.txt", means), columns, STOP, STEP, VDD)
+
+
+def test_table_without_pair_currents_gives_no_ratio(tmp_path):
+    result = qvco.measure(write_table(tmp_path / "run.txt"), COLUMNS, STOP, STEP, VDD)
+    assert result["m_i"] is None and result["m_q"] is None

@@ -170,3 +170,78 @@ def test_mean_capacitance_refuses_a_record_off_the_curve_or_mismatched():
         tuning.mean_capacitance(STEP_CURVE, np.zeros_like(t), np.zeros(100))
     with pytest.raises(tuning.TuningError):
         tuning.mean_capacitance(STEP_CURVE, np.full_like(t, np.nan), np.zeros_like(t))
+
+
+CORE = """
+.subckt core vdd vss p n cp cn
+xpp0 p n vdd vdd sg13_lv_pmos w=4u l=0.15u
+xpn0 n p vdd vdd sg13_lv_pmos w=4u l=0.15u
+xnp0 p n tail vss sg13_lv_nmos w=1u l=0.15u
+xnn0 n p tail vss sg13_lv_nmos w=1u l=0.15u
+xrcp cp gcp vss rppd w=1u l=1u
+xcp0 p gcp tail vss sg13_lv_nmos w=2u l=0.15u
+xcp1 p gcp tail vss sg13_lv_nmos w=2u l=0.15u
+xcn0 n gcn tail vss sg13_lv_nmos w=2u l=0.15u
+xcn1 n gcn tail vss sg13_lv_nmos w=2u l=0.15u
+xsw0 x0 b0 y0 vss sg13_lv_nmos w=2u l=0.15u
+xt1 tail tg1 vss vss sg13_lv_nmos w=6u l=0.13u
+.ends core
+"""
+
+
+def test_pair_devices_sorts_each_pair_by_its_drain():
+    found = tuning.pair_devices(CORE, "core")
+    assert found["pmos"] == {"p": ["xpp0"], "n": ["xpn0"]}
+    assert found["nmos"] == {"p": ["xnp0"], "n": ["xnn0"]}
+    assert found["coupling"] == {"p": ["xcp0", "xcp1"], "n": ["xcn0", "xcn1"]}
+
+
+def test_pair_devices_refuses_a_missing_or_lopsided_pair():
+    with pytest.raises(tuning.TuningError):
+        tuning.pair_devices(CORE.replace("xcn1 n gcn", "xcn1 x9 gcn"), "core")
+    with pytest.raises(tuning.TuningError):
+        tuning.pair_devices(CORE.replace("xnn0 n p", "xnn0 n cn"), "core")
+    with pytest.raises(tuning.TuningError):
+        tuning.pair_devices(CORE, "nothing")
+
+
+def test_probe_cell_puts_one_source_between_each_tank_node_and_each_pair():
+    probed = tuning.probe_cell(CORE, "core")
+    assert "xcp1 probe_coupling_p gcp tail vss" in probed
+    assert "xpn0 probe_pmos_n p vdd vdd" in probed
+    assert "vprobe_nmos_p p probe_nmos_p dc 0" in probed
+    assert probed.count("vprobe_") == 6
+    assert "xsw0 x0 b0 y0 vss" in probed and "xt1 tail tg1 vss vss" in probed
+
+
+@pytest.mark.parametrize("means, ratio", [
+    ({"pmos": -3.6e-3, "nmos": 1.2e-3, "coupling": 2.4e-3}, 2.4 / 4.8),
+    ({"pmos": -3.6e-3, "nmos": 2.4e-3, "coupling": 1.2e-3}, 1.2 / 6.0),
+])
+def test_coupling_ratio_divides_by_the_pmos_and_nmos_cross_pairs(means, ratio):
+    assert tuning.coupling_ratio(means) == pytest.approx(ratio)
+
+
+def test_coupling_ratio_refuses_a_wrong_sign_or_a_missing_pair():
+    with pytest.raises(tuning.TuningError):
+        tuning.coupling_ratio({"pmos": 3.6e-3, "nmos": 1.2e-3, "coupling": 2.4e-3})
+    with pytest.raises(tuning.TuningError):
+        tuning.coupling_ratio({"pmos": -3.6e-3, "nmos": 1.2e-3})
+    with pytest.raises(tuning.TuningError):
+        tuning.coupling_ratio({"pmos": -3.6e-3, "nmos": float("nan"), "coupling": 2.4e-3})
+
+
+def test_whole_cycle_mean_drops_a_capacitive_current():
+    f = 5e9
+    t = np.linspace(0, 10 / f, 2001)
+    current = 1e-3 + 5e-3 * np.cos(2 * np.pi * f * t + 0.3)
+    edges = np.arange(1, 9) / f
+    assert tuning.whole_cycle_mean(t, current, edges) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_whole_cycle_mean_refuses_edges_outside_the_record():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(tuning.TuningError):
+        tuning.whole_cycle_mean(t, np.ones_like(t), [0.5e-9, 2e-9])
+    with pytest.raises(tuning.TuningError):
+        tuning.whole_cycle_mean(t, np.ones_like(t)[:-1], [0.1e-9, 0.5e-9])

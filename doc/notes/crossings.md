@@ -21,7 +21,6 @@ The three sign-off corners pair slow transistors with hot, low-supply and slow p
 | bias | bias_startup (within 5%) | 0.43 | 0.36 | 0.06 | 0.65 |
 | bias | bias_current (within 12.5%) | 1.88 | 1.28 | 0.50 | 1.91 |
 | bias | bias_vmid (within 10 mV) | -1.93 | 1.24 | -3.30 | 3.33 |
-MASH_ROWS
 
 Every figure comes from the run folder build/work/x_BENCH_CROSSING of that run (schematic, estimated wire loads).
 
@@ -31,4 +30,6 @@ div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loa
 
 ## Not run
 
-The qvco, mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (varactor bias, MMD enable and release, the hold switch pair). They stand in `signoff/pending` as crossings_changed_blocks.
+The qvco, mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (varactor bias, MMD enable and release, the hold switch pair, and the qvco's coupling ratio). They stand in `signoff/pending` as crossings_changed_blocks.
+
+The qvco with m near 0.14 missed tuning_low at fast and hot at low supply (5.1211 GHz, note QVCO tuning range). On the design with m near 0.55 one band 7 run at the window bottom gave 5.0664 GHz there (attempt J of the QVCO coupling ratio note), and the whole testbench has not been run at either crossing.

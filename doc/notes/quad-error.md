@@ -2,7 +2,7 @@
 
 The quad testbench (benches/quad.py) runs the QVCO with every load it has in the synthesizer. The real div2 and MMD load the I tank, and the div2 copy with mmd_dummy loads the Q tank. Both lobuf drive a mixer switching pair of 32 um / 0.13 um a side with 50 fF of wire on each output. Every bias current comes from the bias block. vtune comes from the drawn filter with cal asserted, so the filter holds vtune at vmid as it does in the bank search, and the window flags drive kit buffers. The enables, bank bits, divider word (modulus 16), cal, hold and the MMD reset enter through kit buffers from 1 kOhm sources. The MMD is released at 1 ns, so it divides through the measured cycles. Nothing is trimmed, and every instance of the project's cells is built from the port list in the netlist.
 
-Bands 0, 3 and 7 are run, each twice: once from an I-leading kick and once from a Q-leading kick (15 mA for 10 ps into each tank, the second a quarter period after the first). The time step is 1/200 of a cycle of the band's highest frequency. A run that does not end with I leading, at the tanks and at the buffer outputs, fails the testbench.
+At a corner, bands 0, 3 and 7 are run, each twice: once from an I-leading kick and once from a Q-leading kick (15 mA for 10 ps into each tank, the second a quarter period after the first). A mismatch sample (SIGNOFF_SEED set) runs band 0 from the I kick alone, because the error of a sample moves little over the bands and between the kicks, and the qvco testbench's mode row covers the Q kick at every band edge and corner. The time step is 1/200 of a cycle of the band's highest frequency. A run that does not end with I leading, at the tanks and at the buffer outputs, fails the testbench.
 
 | kick | settling cycles | measured cycles | run length at 5.25 GHz |
 |---|---|---|---|
@@ -11,7 +11,7 @@ Bands 0, 3 and 7 are run, each twice: once from an I-leading kick and once from 
 
 ## Measurement
 
-The error is taken from the differential lobuf outputs at the mixer gates over the measured cycles. The I-to-Q lead is found on the rising and on the falling zero crossings and the two are averaged, so a duty-cycle error on one side does not read as a phase error. The error of a run is its lead less 90 degrees (positive when I leads by more than 90), and iq_error_deg is the largest magnitude over the six runs. The same error is taken at the tank nodes, and the output error less the tank error of the worst run is the buffers' share.
+The error is taken from the differential lobuf outputs at the mixer gates over the measured cycles. The I-to-Q lead is found on the rising and on the falling zero crossings and the two are averaged, so a duty-cycle error on one side does not read as a phase error. The error of a run is its lead less 90 degrees (positive when I leads by more than 90), and iq_error_deg is the largest magnitude over the runs of the invocation. The same error is taken at the tank nodes, and the output error less the tank error of the worst run is the buffers' share.
 
 | figure | meaning |
 |---|---|
@@ -60,6 +60,10 @@ Only seed 2 of the 20 was run to an end. It gives iq_error_deg = 2.835, above th
 
 The buffers carry their own mismatch in every sample, so iq_error_deg already contains their skew. The lobuf testbench gave 0.30 ps rms between two buffers over 32 samples, with a worst sample of 0.97 ps. At 5.1 to 5.43 GHz (bands 7 to 0) that is 0.55 to 0.59 degrees rms, and the worst sample would be 1.78 to 1.89 degrees on its own. The tank error and the buffer skew come from different devices and add as independent terms, so the buffers alone use about a third of the 2 degree limit in rms terms, and a sample like the lobuf worst case leaves almost nothing for the tanks. buffer_error_deg gives the buffers' share of each sample directly.
 
+## One run for a sample
+
+On mismatch sample 2 (seed 2 at tt, qvco.sp md5 f3b5df5831418d731d6e5712f7fa63f8) the six runs gave -2.835, -2.829, -2.801, -2.764, -2.755 and -2.645 degrees (table in the quadrature error over mismatch note, run folder build/work/quad_mc/spec/quad/tt_sample_2). The band 0 I-kick run is the worst of the six, so the one-run figure of that sample equals the six-run figure exactly, and the other five lie within 0.19 degrees of it. The comparison has not been repeated on the present qvco.sp.
+
 ## Cost
 
-Seed 2 took 1550 CPU seconds for its six runs, against the 3 CPU minutes a sample that the architecture budgets (quad testbench CPU time note).
+Seed 2 took 1550 CPU seconds for its six runs. A sample now takes one band 0 I-kick run, 122 to 160 CPU seconds at tt (quad testbench CPU time note).
