@@ -28,38 +28,38 @@ The figures below come from `signoff sim signoff/driqo.toml qvco --corner C -j 1
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| window_low_v | 0.3793 | 0.3749 | FF_WLOW |  |
-| window_high_v | 0.8216 | 0.7628 | FF_WHIGH |  |
-| f_low_ghz | 4.9878 | 4.8820 | FF_FLOW | at most 5.12 |
-| f_high_ghz | 5.4991 | 5.4225 | FF_FHIGH | at least 5.38 |
-| overlap_mhz | 77.3 | 78.6 | FF_OVER | at least 0 |
-| kvco_mhz_per_v | 308 | 352 | FF_KVCO |  |
-| kvco_min_mhz_v | 263 | 265 | FF_KMIN |  |
-| kvco_max_mhz_v | 367 | 426 | FF_KMAX |  |
-| gain_spread | 1.170 | 1.542 | FF_SPREAD | at most 2 |
-| c_vtune_pf | 1.093 | 1.063 | FF_CV |  |
-| worst_terminal_v | 1.228 | 1.162 | FF_TERM |  |
-| oxide_ratio | 1.0233 | 1.0196 | FF_OXIDE | at most 1.1 |
-| mode_errors | 0 | 0 | FF_MODE | 0 |
-| coupling_ratio_min | 0.5473 | 0.5050 | FF_MMIN | at least 0.5 |
-| coupling_ratio_max | 0.5525 | 0.5207 | FF_MMAX | at most 0.6 |
-| power_mw | 10.77 | 6.85 | FF_POWER |  |
-| cpu_minutes | 23.9 | 18.2 | FF_CPU |  |
+| window_low_v | 0.3793 | 0.3749 | 0.3875 |  |
+| window_high_v | 0.8216 | 0.7628 | 0.8780 |  |
+| f_low_ghz | 4.9878 | 4.8820 | 5.0858 | at most 5.12 |
+| f_high_ghz | 5.4991 | 5.4225 | 5.5734 | at least 5.38 |
+| overlap_mhz | 77.3 | 78.6 | 89.3 | at least 0 |
+| kvco_mhz_per_v | 308 | 352 | 294 |  |
+| kvco_min_mhz_v | 263 | 265 | 249 |  |
+| kvco_max_mhz_v | 367 | 426 | 357 |  |
+| gain_spread | 1.170 | 1.542 | 1.213 | at most 2 |
+| c_vtune_pf | 1.093 | 1.063 | 1.154 |  |
+| worst_terminal_v | 1.228 | 1.162 | 1.291 |  |
+| oxide_ratio | 1.0233 | 1.0196 | 1.0246 | at most 1.1 |
+| mode_errors | 0 | 0 | 0 | 0 |
+| coupling_ratio_min | 0.5473 | 0.5050 | 0.5917 | at least 0.5 |
+| coupling_ratio_max | 0.5525 | 0.5207 | 0.5970 | at most 0.6 |
+| power_mw | 10.77 | 6.85 | 15.02 |  |
+| cpu_minutes | 23.9 | 18.2 | 25.7 |  |
 
-The tt and ss invocations loaded the configuration before the two coupling rows were written, so signoff judged the other rows there, and the coupling figures above are the testbench's own printout.
+The tt and ss invocations loaded the configuration before the two coupling rows were written, so signoff judged the coupling rows at ff alone, and the tt and ss coupling figures above are the testbench's own printout. m lies within 0.5 to 0.6 at every corner, with 0.005 to spare at ss and 0.003 at ff. The QVCO draws 15.0 mW at ff, the top of its 7.5 to 15 mW budget, and 6.8 mW at ss, below it.
 
 The local gain of the middle span (MHz/V) sets the defaults of the Icp table:
 
 | band | tt | ss | ff |
 |---|---|---|---|
-| 0 | 367 | 426 | FF_K0 |
-| 1 | 356 | 416 | FF_K1 |
-| 2 | 347 | 413 | FF_K2 |
-| 3 | 338 | 403 | FF_K3 |
-| 4 | 332 | 413 | FF_K4 |
-| 5 | 323 | 408 | FF_K5 |
-| 6 | 316 | 414 | FF_K6 |
-| 7 | 307 | 408 | FF_K7 |
+| 0 | 367 | 426 | 357 |
+| 1 | 356 | 416 | 347 |
+| 2 | 347 | 413 | 338 |
+| 3 | 338 | 403 | 328 |
+| 4 | 332 | 413 | 324 |
+| 5 | 323 | 408 | 316 |
+| 6 | 316 | 414 | 309 |
+| 7 | 307 | 408 | 301 |
 
 The gain is about 30% higher than with m near 0.14 (280 to 324 MHz/V at ss), because the fifth varactor a side and the wider bank were needed to keep the range, and at ss it lies above the budget's 175 to 300 MHz/V. The loop's Icp table and the model's margin must be taken again from these figures.
 
