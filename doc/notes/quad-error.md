@@ -54,11 +54,36 @@ Every finished run ended with I leading at the tanks and at the outputs. The ss 
 
 ## Mismatch
 
-Only seed 2 of the 20 was run to an end. It gives iq_error_deg = 2.835, above the 2 degree limit, with 2.875 degrees at the tanks and the buffers adding 0.04 degrees (quadrature error over mismatch note). The row quadrature_error is therefore missed on the present qvco.sp, whatever the other 19 samples give.
+The 20 fixed-seed samples at tt were run on ip/qvco.sp with m near 0.55 (md5 c61f26ff9ac0eb638b5c715aed39d868), one band 0 I-kick run each, by `signoff sim signoff/driqo.toml quad --corner tt --samples 20 -j 2 --out build/work/quad_mc20`. Errors are in degrees. The draws differ from those of the same seeds on the earlier qvco.sp, because the kit draws each instance's parameters in netlist order and the QVCO now has more instances, so seed 2 here is not the sample of 2.835 degrees.
+
+| seed | output error | tank error | buffers' share | CPU (s) |
+|---|---|---|---|---|
+| 1 | -0.090 | -0.071 | -0.019 | 185 |
+| 2 | -0.325 | +0.042 | -0.367 | 180 |
+| 3 | +0.091 | -0.287 | +0.378 | 198 |
+| 4 | -0.136 | -0.156 | +0.021 | 207 |
+| 5 | +0.443 | +0.261 | +0.182 | 162 |
+| 6 | -0.173 | -0.168 | -0.005 | 160 |
+| 7 | +0.070 | +0.118 | -0.049 | 170 |
+| 8 | -0.499 | -0.225 | -0.274 | 181 |
+| 10 | +0.050 | -0.049 | +0.099 | 175 |
+| 11 | +0.092 | +0.299 | -0.207 | 168 |
+| 12 | -0.339 | -0.185 | -0.153 | 170 |
+| 13 | +0.555 | +0.192 | +0.363 | 166 |
+| 14 | -0.074 | +0.214 | -0.288 | 183 |
+| 15 | -0.223 | -0.118 | -0.105 | 200 |
+| 16 | -0.317 | +0.031 | -0.348 | 159 |
+| 17 | +0.264 | +0.009 | +0.255 | 177 |
+| 18 | +0.305 | -0.033 | +0.338 | 183 |
+| 19 | +0.310 | -0.056 | +0.366 | 191 |
+| 20 | +0.042 | +0.325 | -0.283 | 177 |
+| 9 | no figure | | | |
+
+Seed 9 gave no figure. Its operating point failed in the bias block (gmin and source stepping fail, then the transient stops with timestep too small at xbias.xq1), the failure of the bias block's start-up over mismatch that the QVCO tuning window note records for other seeds. signoff therefore prints quadrature_error and quadrature_error_stretch as not measured. Over the 19 samples with a figure the worst is 0.556 degrees (seed 13), with a standard deviation of 0.29 degrees, 0.18 of it at the tanks and 0.26 in the buffers. The tanks' share is below the roughly 0.4 degrees that the split by device group gives when its tank terms are scaled by 0.14/0.55 for m, the PMOS pair's by a further square root of one half for its doubled instances, and the lag resistors' by the square root of 1/6 for their area, so that estimate is conservative. The buffers now carry the larger part of the error.
 
 ## Buffer skew
 
-The buffers carry their own mismatch in every sample, so iq_error_deg already contains their skew. The lobuf testbench gave 0.30 ps rms between two buffers over 32 samples, with a worst sample of 0.97 ps. At 5.1 to 5.43 GHz (bands 7 to 0) that is 0.55 to 0.59 degrees rms, and the worst sample would be 1.78 to 1.89 degrees on its own. The tank error and the buffer skew come from different devices and add as independent terms, so the buffers alone use about a third of the 2 degree limit in rms terms, and a sample like the lobuf worst case leaves almost nothing for the tanks. buffer_error_deg gives the buffers' share of each sample directly.
+The buffers carry their own mismatch in every sample, so iq_error_deg already contains their skew. Over the 19 samples above their share has a standard deviation of 0.26 degrees, with 0.38 degrees at the most, because the testbench averages the rising and falling crossings and so cancels an offset between the two sides of a buffer. The lobuf testbench gave 0.30 ps rms between two buffers over 32 samples, with a worst sample of 0.97 ps. At 5.1 to 5.43 GHz (bands 7 to 0) that is 0.55 to 0.59 degrees rms, and the worst sample would be 1.78 to 1.89 degrees on its own. The tank error and the buffer skew come from different devices and add as independent terms, so the buffers alone use about a third of the 2 degree limit in rms terms, and a sample like the lobuf worst case leaves almost nothing for the tanks. buffer_error_deg gives the buffers' share of each sample directly.
 
 ## One run for a sample
 
