@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import re
 import resource
 import sys
@@ -83,6 +84,7 @@ ikickq qn qp pulse(0 {kick_ma}m {t_q}p 10p 10p 10p 1)
 * controls
 {controls}
 
+{nodeset}
 .save v(ip) v(in) v(qp) v(qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(vtune)
 .control
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
@@ -93,6 +95,21 @@ wrdata {data} v(ip) v(in) v(qp) v(qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(vtun
 """
 
 COLUMNS = ("ip", "in", "qp", "qn", "loi_p", "loi_n", "loq_p", "loq_n", "vtune")
+
+# xbias is the first instance here and in the quad deck, so a seed draws the same bias block in both
+BIAS_OP = """bias block operating point
+.include {header}
+.include {netlist}
+.options rshunt=1e12
+vsupply vdd 0 {{vdd}}
+{bias_line}
+{loads}
+.control
+op
+print all
+.endc
+.end
+"""
 
 
 def stop_time(kick):
@@ -137,7 +154,30 @@ def control_lines(band):
     return "\n".join(lines)
 
 
-def write_deck(corner, band, kick, stop):
+def bias_nodeset(text):
+    """.nodeset of every node inside the bias block, and of vmid, from its printed operating point."""
+    values = re.findall(r"^(xbias\.[a-z0-9_.]+|vmid) = (\S+)$", text, re.M | re.I)
+    if not any(node.lower() == "vmid" for node, _ in values) or len(values) < 10:
+        raise spice.SimulationError(f"the bias block's operating point gave {len(values)} node voltages")
+    try:
+        return ".nodeset " + " ".join(f"v({node})={float(value):.6g}" for node, value in values)
+    except ValueError as failure:
+        raise spice.SimulationError("the bias block's operating point holds a value that is not a number") from failure
+
+
+def bias_operating_point(corner):
+    # the whole deck's own operating point stalls in the npn13g2 models of some mismatch samples (seed 9 at
+    # tt), so the bias block alone, at the same corner and seed, seeds the solver. the state is still the
+    # whole deck's own, and a failed operating point still fails the run.
+    netlist = Path(corner.netlist).read_text()
+    loads = "\n".join(f"rload_{net} {net} 0 30k" for port, net in BIAS_NETS.items() if port.startswith("ib_"))
+    deck = corner.folder / "bias_op.sp"
+    deck.write_text(BIAS_OP.format(header=corner.header, netlist=corner.netlist, loads=loads,
+                                   bias_line=instance(netlist, "bias", "xbias", BIAS_NETS)))
+    return bias_nodeset(spice.run(deck, deck.with_suffix(".log")))
+
+
+def write_deck(corner, band, kick, stop, nodeset=""):
     name = f"quad_band{band}_{kick}"
     step = 1 / (STEPS_PER_CYCLE * step_bound_ghz(band) * 1e9)
     first, second = KICK_START_PS, KICK_START_PS + QUARTER_PS
@@ -155,7 +195,7 @@ def write_deck(corner, band, kick, stop):
         kit_cells=spice.kit_cells(corner.netlist, ["sg13g2_buf_1"]), lf_line=instance(netlist, "lf", "xlf", LF_NETS),
         qvco_line=instance(netlist, "qvco", "xqvco", QVCO_NETS), bias_line=instance(netlist, "bias", "xbias", BIAS_NETS),
         load_lines="\n".join(loads), mixers=mixers, kick_ma=KICK_MA, t_i=t_i, t_q=t_q,
-        controls=control_lines(band), step=step, stop=stop, data=data.name))
+        controls=control_lines(band), nodeset=nodeset, step=step, stop=stop, data=data.name))
     return deck, data, step
 
 
@@ -191,9 +231,9 @@ def measure_run(data, stop, step, band, kick):
     }
 
 
-def run(corner, band, kick):
+def run(corner, band, kick, nodeset=""):
     stop = stop_time(kick)
-    deck, data, step = write_deck(corner, band, kick, stop)
+    deck, data, step = write_deck(corner, band, kick, stop, nodeset)
     spice.run(deck, deck.with_suffix(".log"), spice.RUN_FAILURES)
     return measure_run(data, stop, step, band, kick)
 
@@ -220,13 +260,16 @@ def report(runs):
     return lines
 
 
-def schedule(seed):
-    if seed is None:
+def schedule(seed, all_runs=False):
+    if seed is None or all_runs:
         return [(band, kick) for band in BANDS for kick in KICKS]
     return list(SAMPLE_RUNS)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--all-runs", action="store_true", help="all six runs on a mismatch sample too")
+    options = parser.parse_args()
     corner = spice.corner()
     check_mismatch(Path(corner.header).read_text(), corner.seed)
     netlist = Path(corner.netlist).read_text()
@@ -234,7 +277,8 @@ def main():
         if not spice.subckt_defined(netlist, cell):
             raise spice.SimulationError(f"cell {cell} is missing from the netlist")
 
-    runs = [run(corner, band, kick) for band, kick in schedule(corner.seed)]
+    nodeset = bias_operating_point(corner)
+    runs = [run(corner, band, kick, nodeset) for band, kick in schedule(corner.seed, options.all_runs)]
     for line in report(runs):
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
