@@ -41,11 +41,10 @@ xnn5 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9
 * m, the coupling pair's mean current over the pmos pair's and the nmos cross pair's, is about 0.55 at tt.
 * The pmos pair carries the whole core current, so the coupling pair must take about 70% of the nmos side.
 * The series resistors delay the coupling gates, which gives the i-leading mode more gain than the
-* q-leading one, so only i leading survives. With 50 Ohm in their place, a q-leading start stayed q
-* leading through a 14 ns run at tt. A longer lag costs gate swing, and at 1 kOhm on 72u the ss corner
-* settled at 0.3 V of swing, so the lag is about half of that.
-xrcp cp gcp vss rppd w=6u l=3.5u $ about 0.17 kOhm on 72u of gate, sets the lag
-xrcn cn gcn vss rppd w=6u l=3.5u $ about 0.17 kOhm on 72u of gate, sets the lag
+* q-leading one, so only i leading survives. A longer lag costs gate swing. With about 1 kOhm on 72u
+* of gate the ss corner settled at 0.3 V of swing, and 0.16 kOhm holds it at 0.5 to 0.7 V.
+xrcp cp gcp vss rppd w=6u l=3.5u $ 0.16 kOhm on 72u of gate, sets the lag
+xrcn cn gcn vss rppd w=6u l=3.5u $ 0.16 kOhm on 72u of gate, sets the lag
 xcp0 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 72u a side against 26.4u in the nmos cross pair
 xcp1 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
 xcp2 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
@@ -66,8 +65,8 @@ xt1 tail tg1 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.3
 xt2 tail tg2 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode, starts the m = 0.55 core at ss
 xcc1 tp tg1 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
 xcc2 tn tg2 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
-xrb1 vb tg1 vss rppd w=1u l=3.5u $ 0.92 kOhm, 4.4 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
-xrb2 vb tg2 vss rppd w=1u l=3.5u $ 0.92 kOhm, 4.4 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
+xrb1 vb tg1 vss rppd w=1u l=3.5u $ 0.98 kOhm, 4.5 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
+xrb2 vb tg2 vss rppd w=1u l=3.5u $ 0.98 kOhm, 4.5 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
 xoff1 foot on vss vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=25.8p pd=129.1u ps=150.3u $ footer, about 5 Ohm and 20 mV at the core's 4 mA
 
 * varactors
@@ -98,7 +97,7 @@ cwnwn vvarn vss 40f $ nwell to substrate est. 1000 um2 of varactor well
 * At vdd an open switch would see about 1.65 V from gate to drain with the coupled swing on top.
 xcbp0 p x0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
 xcbn0 n y0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
-xsw0 x0 b0 y0 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ unit q of 40 at tt, 27 at ss
+xsw0 x0 b0 y0 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ unit q of about 42 at tt and 31 at ss
 xrx0 x0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 xry0 y0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 
@@ -137,10 +136,10 @@ cwfoot foot vss 10f $ wire est. 60 um from the tails to the footer
 
 * tail bias
 * The diode node carries about 48 nV/rtHz at 1 MHz (tt, 105 C), mostly flicker of the diode and the
-* bias mirror. The 207 kOhm and 40 pF filter (19 kHz) leaves about 1 nV/rtHz of it and 1.3 nV/rtHz of
+* bias mirror. The 203 kOhm and 40 pF filter (20 kHz) leaves about 1 nV/rtHz of it and 1.3 nV/rtHz of
 * its own resistor at the tail gates. It takes about 40 us to settle from a cold start.
 xdiode vbtail vbtail vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 0.6 V at 20 uA, below vdd - 0.3 V
-xrtf vbtail vbtail_f vss rppd w=0.5u l=400u $ 207 kOhm, carries no dc
+xrtf vbtail vbtail_f vss rppd w=0.5u l=400u $ 203 kOhm, carries no dc
 xctf vbtail_f vss cap_cmim w=163u l=163u $ 40 pF
 
 * enable and bank levels
@@ -166,7 +165,7 @@ xrd2 vvar_tap vbank_off vss rppd w=0.5u l=74u $ 37 kOhm
 xrd3 vbank_off vss vss rppd w=0.5u l=100u $ 50 kOhm, 12 uA through the chain
 xrf vvar_tap vvar_ref vss rppd w=0.5u l=400u $ 200 kOhm filter, carries no dc
 xcf vvar_ref vss cap_cmim w=115u l=115u $ 20 pF
-xcb vbank_off vss cap_cmim w=163u l=163u $ 40 pF, corner near 190 kHz with the divider, holds the level while a bank bit switches
+xcb vbank_off vss cap_cmim w=163u l=163u $ 40 pF, corner near 160 kHz with the divider, holds the level while a bank bit switches
 
 * cores
 * The i core is coupled from q and the q core from -i, which puts i ahead of q.
