@@ -28,8 +28,58 @@ Every figure comes from the run folder build/work/x_BENCH_CROSSING of that run (
 
 div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loads are low there while the slow, hot switching pair at 5.9 GHz and 0.4 V of tank swing steers its tail current only in part. The loads sit at 760 ohm between two failures found earlier (div2-latch-gain note): 690 ohm needed 0.3 V of tank swing at 4.7 GHz at this same crossing, and 830 ohm stopped dividing 0.1 V at 5.9 GHz in the cold crossings, so a larger load buys swing here at the cost of the cold margin. The divider is redrawn as a layout with its own configuration, and its loads are chosen again there against the extracted wires, so the case stands in `signoff/pending` as crossing_div2_swing until then. Whether the first mmd cell divides at 277.9 mV was not simulated at this crossing.
 
+## QVCO at the crossings
+
+The qvco testbench was run whole at both transistor crossings on the QVCO with m near 0.55 (ip/qvco.sp md5 c61f26ff9ac0eb638b5c715aed39d868, cells.spice md5 7af77016b827e3a9f0a9cb0595c17477 in both run folders), with `signoff sim signoff/driqo.toml qvco --corner ss --at temp=-40 -j 1 --out build/work/x_qvco_slowcold` and `signoff sim signoff/driqo.toml qvco --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_qvco_fasthot`. Bold figures miss their row.
+
+| row | figure | limit | slow and cold | fast and hot, 1.14 V |
+|---|---|---|---|---|
+| tuning_low | f_low_ghz | at most 5.12 | 4.8547 | 5.0804 |
+| tuning_high | f_high_ghz | at least 5.38 | 5.4209 | 5.5476 |
+| band_overlap | overlap_mhz | at least 0 | 90.27 | 69.24 |
+| qvco_gain_spread | gain_spread | at most 2 | **2.6548** | 1.6045 |
+| qvco_oxide | oxide_ratio | at most 1.1 | 1.0214 | 1.0192 |
+| qvco_mode | mode_errors | at most 0 | 0 | 0 |
+| qvco_coupling_low | coupling_ratio_min | at least 0.5 | **0.4535** | 0.5748 |
+| qvco_coupling_high | coupling_ratio_max | at most 0.6 | **0.6107** | 0.5797 |
+
+| figure | slow and cold | fast and hot, 1.14 V |
+|---|---|---|
+| window_low_v, window_high_v | 0.3764, 0.7623 | 0.3793, 0.7624 |
+| kvco_min_mhz_v, kvco_max_mhz_v | 237.2, 714.4 | 212.3, 407.2 |
+| c_vtune_pf | 1.0002 | 1.2003 |
+| worst_terminal_v | 1.1644 (xsw0, drain to gate) | 1.1618 (xsw0, drain to gate) |
+| power_mw | 7.319 | 9.477 |
+| swing of the runs (V) | 0.021 to 0.841 | 0.760 to 0.792 |
+| cpu_minutes | 20.6 | 20.0 |
+
+At fast and hot with the low supply every row is met, and the bottom of band 7 lies 40 MHz below 5.12 GHz, so the former miss of tuning_low there (5.1211 GHz with m near 0.14) is closed by the wider range of the present design.
+
+## The QVCO at slow and cold
+
+At ss, -40 C and 1.14 V the QVCO has too little loop gain in the upper bands and at the bottom of the window, and three project rows read figures of an oscillator that has not settled. The I-kick runs settle in bands 0 and 1 at 0.64 to 0.84 V of swing, but in bands 4 to 7 at the window bottom they end at only 0.23 to 0.28 V, and the 200-step run of band 7 at 0.3764 V was still falling (0.256 V in the first tenth of the run, 0.225 V in the last). Every Q-kick run except those at the top of bands 0 to 2 falls to about 0.01 V as the Q-leading mode dies, and the I-leading mode then grows again so slowly that it is at only 0.02 to 0.1 V when the measured cycles begin. The swing and the QVCO's own power follow each other (2.0 mW at 0.02 V, 7.3 mW at 0.84 V), because the tails are gated by the other core's outputs.
+
+The misses follow from that state:
+
+| row | figure | where |
+|---|---|---|
+| qvco_coupling_high | 0.6107 | Q-kick run of band 1 at 0.3764 V, swing 0.021 V |
+| qvco_coupling_low | 0.4535 | Q-kick run of band 1 at 0.7623 V, swing 0.74 V |
+| qvco_gain_spread | 2.6548 | band 3, from 237 to 630 MHz/V, where the I-kick swing rises from 0.39 V at the window bottom to 0.82 V at the top |
+
+m runs from 0.453 to 0.476 in every run with more than 0.5 V of swing, below the row, and reads near 0.6 only in the small-signal runs. The local gain is spread by the swing's own pull on the frequency. tuning_low, tuning_high and band_overlap are met with a wide margin, but the band 7 bottom and several other band edges come from Q-kick runs that had not settled, so the tuning figures at this crossing are not final either. The slow start at this crossing was already seen with m near 0.14 (QVCO tuning range note), where the I-kick runs still reached 0.63 to 0.79 V.
+
+Two longer runs of band 7 at 0.3764 V, 50 steps a cycle, were made with the testbench's own deck and measurement through a scratch script (build/work/diag/long_run.py, run folders build/work/diag/sc_b7_i and sc_b7_q, 3.5 CPU minutes each). They show where the oscillator settles:
+
+| kick | run | swing at the end (V) | frequency (GHz) | m | power (mW) |
+|---|---|---|---|---|---|
+| I | 216 cycles, 41 ns | 0.147, still falling by about 0.5 mV a ns | 4.8161 | 0.577 | 2.26 |
+| Q | 316 cycles, 60 ns | 0.121, still rising | 4.8151 | 0.587 | 2.16 |
+
+Both end I leading and approach the same small state, about 0.15 V of swing, against 0.51 V in the same band at the ss corner (105 C). In the last cycles of the I-kick run the tank common mode sits at 0.57 V and the tail node at 0.035 V, so the tails have about 30 mV across them and work in triode, and the core is short of headroom. The NMOS pairs sit at 0.535 V of gate to source and the PMOS pair at 0.57 V of source to gate. Cold thresholds at the slow corner and the 1.14 V supply leave the stack of PMOS pair, NMOS pair, tail and footer no room, and the tails, gated by the other core's small swing, carry only a third of their mirrored current. The band 7 bottom read by the testbench (4.8547 GHz from the Q kick) is 39 MHz above the settled 4.8161 GHz.
+
+This is a design miss of the QVCO at a crossing that the specification's ranges allow, and it is not mended here. A mend changes the QVCO's devices, and then every qvco and quad row must be run again at tt, ss and ff. It stands in `signoff/pending` until then.
+
 ## Not run
 
-The qvco, mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (varactor bias, MMD enable and release, the hold switch pair, and the qvco's coupling ratio). They stand in `signoff/pending` as crossings_changed_blocks.
-
-The qvco with m near 0.14 missed tuning_low at fast and hot at low supply (5.1211 GHz, note QVCO tuning range). On the design with m near 0.55 one band 7 run at the window bottom gave 5.0664 GHz there (attempt J of the QVCO coupling ratio note), and the whole testbench has not been run at either crossing.
+The mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (MMD enable and release, the hold switch pair). They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.

@@ -21,11 +21,11 @@ The Q-kick runs cannot be made shorter. After the turn their error decays with a
 
 ## Fix
 
-No change inside the testbench brings the six runs near 3 to 5 CPU minutes while it keeps every block on transistors, all three bands, both kicks and 200 steps a cycle. A mismatch sample therefore runs band 0 from the I kick alone, and only the corner runs keep all six. On sample 2 the band 0 I-kick run was the worst of the six (quadrature error note, One run for a sample).
+No change inside the testbench brings the six runs near 3 to 5 CPU minutes while it keeps every block on transistors, all three bands, both kicks and 200 steps a cycle. A mismatch sample therefore runs band 0 from the I kick alone, and only the corner runs keep all six. On the worst of the 20 samples the band 0 I-kick run lies 0.0095 degrees below the worst of the six (quadrature error note, One run for a sample).
 
 | invocation | runs | CPU |
 |---|---|---|
-| mismatch sample, tt | band 0, I kick | 122 to 160 s for one run of the same deck at tt (19 runs in build/work/split/run0) |
-| corner | bands 0, 3 and 7, both kicks | about 1550 s (seed 2 with six runs) |
+| mismatch sample, tt | band 0, I kick | 148 to 210 s, 3471 s for the 20 samples (build/work/quad_mc20) |
+| corner | bands 0, 3 and 7, both kicks | 1494 s at tt, 1585 s at ss, 1652 s at ff (build/work/quad_tt, quad_ss, quad_ff) |
 
-The 20 samples then cost about 50 CPU minutes and the three corners about 78, 128 CPU minutes in all, which run side by side with the other benches. The quad bench in signoff/driqo.toml has a 90 minute time-out, because the six runs of a corner took close to 40 minutes of wall time on a loaded host.
+The 20 samples cost 58 CPU minutes and the three corners 79, 137 CPU minutes in all, which run side by side with the other benches. An invocation at tt with samples also runs the six-run corner at tt, because the corner row reads the same bench. The quad bench in signoff/driqo.toml has a 90 minute time-out, because the six runs of a corner took 35 to 45 minutes of wall time on a loaded host.

@@ -25,4 +25,4 @@ Two more runs of band 0 with the I kick and the same seed kept mismatch in one p
 
 ## Fix
 
-m was raised to about 0.55, the PMOS pair was split into twice as many instances, and the coupling-lag resistors were given six times the area (QVCO coupling ratio note).
+m was raised to about 0.55, the PMOS pair was split into twice as many instances, and the coupling-lag resistors were given six times the area (QVCO coupling ratio note). Over the 20 samples at tt the worst error is now 0.556 degrees (quadrature error note).

@@ -77,4 +77,4 @@ Band 0 without the coupling group sums to -110.8 dBc/Hz, and -110.5 with the cou
 
 ## Result
 
-K passes every row of the qvco testbench at tt, ss and ff, with m from 0.505 (ss) to 0.597 (ff); the figures are in the note QVCO tuning range.
+K passes every row of the qvco testbench at tt, ss and ff, with m from 0.505 (ss) to 0.597 (ff); the figures are in the note QVCO tuning range. Its comments were later fitted to the sizes (md5 b6ae877d75495132b9a3a64f4efa96c7), with every device line unchanged. At ss, -40 C and 1.14 V m falls to 0.453 to 0.476 wherever the swing is large (crossings note).

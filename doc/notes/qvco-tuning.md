@@ -69,7 +69,7 @@ doc/plots/qvco_tuning.png is drawn by benches/qvco_plot.py from an earlier tt ta
 
 ## Crossings
 
-The testbench was run once at two crossings outside the sign-off corners on the design with m near 0.14 (qvco.sp md5 f3b5df58 with the bank filter), with `signoff sim ... --at`: ss at -40 C and 1.14 V (build/work/qvco_sscold) and ff at 105 C and 1.14 V (build/work/qvco_ffhot). The present design has not been run through the whole testbench at the crossings (crossings note).
+The testbench was run once at two crossings outside the sign-off corners on the design with m near 0.14 (qvco.sp md5 f3b5df58 with the bank filter), with `signoff sim ... --at`: ss at -40 C and 1.14 V (build/work/qvco_sscold) and ff at 105 C and 1.14 V (build/work/qvco_ffhot). The table below is that design's. The present design was run through the whole testbench at both crossings, and its figures are in the crossings note: every row is met at ff, 105 C and 1.14 V (tuning_low 5.0804 GHz), while at ss and -40 C the core is short of headroom and misses qvco_gain_spread and both coupling rows.
 
 | figure | ss, -40 C | ff, 105 C, 1.14 V | limit |
 |---|---|---|---|
