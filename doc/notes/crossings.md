@@ -57,7 +57,7 @@ At fast and hot with the low supply every row is met, and the bottom of band 7 l
 
 ## The QVCO at slow and cold
 
-At ss, -40 C and 1.14 V the QVCO has too little loop gain in the upper bands and at the bottom of the window, and three project rows read figures of an oscillator that has not settled. The I-kick runs settle in bands 0 and 1 at 0.64 to 0.84 V of swing, but in bands 4 to 7 at the window bottom they end at only 0.23 to 0.28 V, and the 200-step run of band 7 at 0.3764 V was still falling (0.256 V in the first tenth of the run, 0.225 V in the last). Every Q-kick run except those at the top of bands 0 to 2 falls to about 0.01 V as the Q-leading mode dies, and the I-leading mode then grows again so slowly that it is at only 0.02 to 0.1 V when the measured cycles begin. The swing and the QVCO's own power follow each other (2.0 mW at 0.02 V, 7.3 mW at 0.84 V), because the tails are gated by the other core's outputs.
+At ss, -40 C and 1.14 V the QVCO has too little loop gain in the upper bands and at the bottom of the window, and three project rows read figures of an oscillator that has not settled. Swing here is the amplitude of the differential tank voltage. The I-kick runs of bands 0 and 1 end at 0.57 to 0.84 V, but in bands 4 to 7 at the window bottom they end at only 0.23 to 0.28 V, and the 200-step run of band 7 at 0.3764 V was still falling (0.256 V in the first tenth of the run, 0.225 V in the last). The Q-kick runs at the bottom of every band and at the top of bands 4 to 7 fall to about 0.01 V as the Q-leading mode dies, and the I-leading mode then grows again so slowly that it is at only 0.02 to 0.1 V when the measured cycles begin. The swing and the QVCO's own power follow each other (2.0 mW at 0.02 V, 7.3 mW at 0.84 V), because the tails are gated by the other core's outputs.
 
 The misses follow from that state:
 
