@@ -78,6 +78,16 @@ Two longer runs of band 7 at 0.3764 V, 50 steps a cycle, were made with the test
 
 Both end I leading and approach the same small state, about 0.15 V of swing, against 0.51 V in the same band at the ss corner (105 C). In the last cycles of the I-kick run the tank common mode sits at 0.57 V and the tail node at 0.035 V, so the tails have about 30 mV across them and work in triode, and the core is short of headroom. The NMOS pairs sit at 0.535 V of gate to source and the PMOS pair at 0.57 V of source to gate. Cold thresholds at the slow corner and the 1.14 V supply leave the stack of PMOS pair, NMOS pair, tail and footer no room, and the tails, gated by the other core's small swing, carry only a third of their mirrored current. The band 7 bottom read by the testbench (4.8547 GHz from the Q kick) is 39 MHz above the settled 4.8161 GHz.
 
+Three probes of the same band 7 I-kick run (216 cycles, 0.3764 V, the same scratch script) show what moves it. Each is a copy of the testbench's cells.spice with one change, and none is in ip/qvco.sp:
+
+| probe | change | swing at the end (V) | frequency (GHz) | m | power (mW) | run folder, cells.spice md5 |
+|---|---|---|---|---|---|---|
+| 1 | tails 2 x 140u (ng 28) in place of 2 x 70u | 0.906, settled in 6 ns | 4.8604 | 0.498 | 8.78 | build/work/diag/sc_b7_i_tails, 94d391e9 |
+| 2 | PMOS pair 8 x 30u a side in place of 8 x 20u | 0.829, settled in 8 ns | 4.6880 | 0.499 | 8.27 | build/work/diag/sc_b7_i_pmos, 5d601a33 |
+| 3 | no change, vdd 1.2 V at -40 C | 0.898, settled in 6 ns | 4.8867 | 0.503 | 9.38 | build/work/diag/sc_b7_i_vdd12, 7af77016 |
+
+60 mV more supply takes the core from about 0.15 V to 0.9 V of swing, so at 1.14 V it sits at the edge of its headroom. Wider tails or a wider PMOS pair restore the swing, but m stays just under 0.5 at this crossing, and either change adds capacitance or current at every corner (the QVCO already draws 15.0 mW at ff). The coupling ratio at the cold slow corner has to rise as well, for example through a lag that depends less on the resistor's corner (QVCO coupling ratio note).
+
 This is a design miss of the QVCO at a crossing that the specification's ranges allow, and it is not mended here. A mend changes the QVCO's devices, and then every qvco and quad row must be run again at tt, ss and ff. It stands in `signoff/pending` until then.
 
 ## Not run
