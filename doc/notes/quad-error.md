@@ -80,7 +80,7 @@ The 20 fixed-seed samples at tt were run on ip/qvco.sp with m near 0.55 (md5 c61
 | 19 | +0.310 | -0.056 | +0.366 | 181 |
 | 20 | +0.042 | +0.325 | -0.283 | 178 |
 
-Every sample ended with I leading at the tanks and at the outputs, with a drift of at most 0.0023 degrees. The worst is 0.556 degrees (seed 13), with 0.192 at the tanks and 0.363 in the buffers. The standard deviation over the 20 samples is 0.296 degrees at the outputs, 0.189 at the tanks and 0.255 in the buffers. quadrature_error is met with 1.44 degrees to spare, and the stretch row of 1 degree with 0.44.
+Every sample ended with I leading at the tanks and at the outputs, with a drift of at most 0.0023 degrees. The worst is 0.556 degrees (seed 13), with 0.192 at the tanks and 0.363 in the buffers. The standard deviation over the 20 samples is 0.296 degrees at the outputs, 0.189 at the tanks and 0.255 in the buffers. signoff printed quadrature_error and quadrature_error_stretch as met at 0.5555 degrees (tt sample 13), with 1.44 degrees to spare on the limit and 0.44 on the stretch goal. The same invocation also ran the six-run corner at tt, which repeated the 0.0034 degrees of build/work/quad_tt.
 
 Seed 9, whose operating point had failed in the first run of these samples, now gives -0.444 degrees (the quad testbench operating point note), and the other 19 seeds repeat their first figures to the last printed digit. The same seed 9 run, made by hand before the invocation with the same command and header (build/work/quad_s9, 205 CPU seconds), gave the same -0.4439 degrees.
 
