@@ -16,7 +16,11 @@ F_IN = F_TANK / 2
 MODULI = range(13, 21)
 STEPS_PER_TANK_CYCLE = 20
 SPARE_CYCLES = 10
-WORD_DELAY_NS = 3.0
+
+# the word register takes p two input cycles and the fdiv delay ahead of each fdiv edge, about 1.1 ns, so the word
+# changes 1 ns after the edge, midway between two captures at the shortest division
+WORD_DELAY_NS = 1.0
+CAPTURE_CYCLES = 2
 
 # enable, then the first release once the clock and tail bias have settled
 ENABLE_NS = 0.5
@@ -34,10 +38,10 @@ HOLD_NS = 1.5
 FOLLOW_NS = 2.0
 REASSERT_NS = 1.0
 # release to first fdiv edge beyond the word, for scheduling only
-LATENCY_CYCLES = 4
+LATENCY_CYCLES = 6
 
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
-COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn"]
+COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn", "capture"]
 
 SUPPLIES = """* supplies: the mmd on its own, the dividers and the bias block on the bench supply
 vmmd vdd_mmd 0 {{vdd}}
@@ -110,7 +114,7 @@ cwfdiv fdiv 0 20f
 .control
 set wr_singlescale
 run
-wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n) v(clkp) v(clkn)
+wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n) v(clkp) v(clkn) v(xdut.cke)
 .endc
 .end
 """
@@ -356,6 +360,13 @@ def judge(data_path, vdd, words, cases, stop, step):
               f"first fdiv edge", file=sys.stderr)
     step_phase = latency_step(phases, excess, latency) if releases_wrong == 0 else float("nan")
 
+    # capture instant: the last rise of the word register's clock before each fdiv edge of the walk
+    captures = crossings(t, wave["capture"], vdd / 2, "rise")
+    before = np.searchsorted(captures, edges[1:]) - 1
+    if np.any(before < 0) or np.any(captures[np.maximum(before, 0)] <= edges[:-1]):
+        raise spice.SimulationError(f"{data_path}: a division of the walk has no capture edge")
+    advance = edges[1:] - captures[before]
+
     # delay from the last input rising edge before each fdiv rising edge
     offset = (edges - rising[0]) * F_IN
     delay_ps = (phase + (offset - phase + 0.5) % 1.0 - 0.5) * period * 1e12
@@ -369,6 +380,7 @@ def judge(data_path, vdd, words, cases, stop, step):
             "release_step_phase": step_phase,
             "power_mw": power_mw,
             "delay_ps": delay_ps,
+            "advance_ps": advance * 1e12,
             "tank_swing_v": swing}
 
 
@@ -394,6 +406,12 @@ def main():
     print(f"fdiv_delay_ps = {np.mean(result['delay_ps']):.1f}")
     print(f"fdiv_delay_spread_ps = {np.ptp(result['delay_ps']):.1f}")
     print(f"tank_swing_v = {result['tank_swing_v']:.3f}")
+
+    # the capture leads fdiv by whole input cycles plus a delay, which the logic bench takes at lock
+    advance = result["advance_ps"]
+    print(f"capture_advance_ps = {np.mean(advance):.1f}")
+    print(f"capture_advance_spread_ps = {np.ptp(advance):.1f}")
+    print(f"capture_excess_ps = {np.mean(advance) - CAPTURE_CYCLES * 1e12 / F_IN:.1f}")
 
 
 if __name__ == "__main__":

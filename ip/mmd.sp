@@ -169,6 +169,18 @@ xi1 outb b vdd vss sg13g2_inv_2
 xi2 out outb vdd vss sg13g2_inv_4
 .ends
 
+* cml buffer with a wide swing, for the first cell's reset devices
+* its loads hang from a switched supply, so it draws nothing once the divider runs
+.subckt mmd_release_driver top vss inp inn outp outn vb
+xd1 outn inp tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 40 uA/um
+xd2 outp inn tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 40 uA/um
+xt tail vb vss vss sg13_lv_nmos w=48u l=0.3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u $ 240 uA
+xl1 top outp vss rppd w=0.5u l=4.2u $ 0.55 V, so the low level leaves the reset devices off at ss
+xl2 top outn vss rppd w=0.5u l=4.2u $ 0.55 V, so the low level leaves the reset devices off at ss
+cw1 outp vss 2f $ wire est. 20 um to four reset pairs
+cw2 outn vss 1f $ wire est. 10 um
+.ends
+
 .subckt mmd vdd vss inp inn p0 p1 p2 p3 p4 fdiv rst_n en vbias
 * bias, cut while en is low
 xeni enb en vdd vss sg13g2_inv_1
@@ -179,19 +191,29 @@ xcb vb vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
 cwb vb vss 5f $ wire est. 50 um across the block
 cwbp vbias vss 1f $ wire est. 10 um
 
-* reset
-* no delay cell: the register no longer resets with rst_n, and any delay here adds to the release latency
+* reset of the later cells and the register, straight from the pin
+* these cells cannot move before the first cell's first q2 edge, so an early release is harmless
 xrb run rst_n vdd vss sg13g2_buf_2
 cwrb run vss 5f $ wire est. 50 um to the set latches
 xri rst run vdd vss sg13g2_inv_4
 cwr rst vss 5f $ wire est. 50 um across the block
 cwrn rst_n vss 3f $ wire est. 30 um to the pin latch
 
+* retimed release of the first cell
+* the pair samples run at the fall of ckp and lifts the first cell's reset while its q1 latch holds,
+* so the release lands on one input edge whatever the phase of rst_n
+xrs rtop pin_on vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 560 uA with about 40 mV drop, so the reset level stays near vdd
+xra rtop vss ckp ckn run rst ra_p ra_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=4u $ 160 uA, runs only until the first fd fall
+xrr rtop vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=6u $ 0.53 V, switches the driver fully
+xrd rtop vss rb_n rb_p rstc rstc_b vb mmd_release_driver
+xrp rstc pin_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the reset off once the supply is cut
+cwrt rtop vss 3f $ wire est. 30 um
+
 * first cell
 xck vdd vss inp inn ckp ckn vb mmd_clock_input
 cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
-xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rstc mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
 xp0b p0b p0q vdd vss sg13g2_inv_1
 
 * second cell
@@ -205,8 +227,6 @@ xg1 vdd vss q22p q22n mod3 mod3b modp modn vb mmd_and_gate
 
 * reset holds the cells as they stand at an fdiv edge: q13, q23, q24 and q34 high, every other latch low
 * q23 and q34 have no reset because they follow q13 and q24 while held
-* the reset lifts at every cell at once, but only the first cell sees the input clock, so its q1 and q2
-* latches retime the release and every later cell first moves on an edge of q2 of the first cell
 
 * third cell
 xcv vdd vss q22p q22n ck3 ck3b vb mmd_to_cmos
@@ -249,22 +269,44 @@ xfo fdiv fdo vdd vss sg13g2_buf_4
 cwf fdiv vss 10f $ wire est. 100 um to the pin
 
 * register clock, held low in reset and raised by the rise of rst_n
-* it has its own nand so that the pin's enable gate does not load it, as the capture timing at ss has no room
+* it has its own nand so that the pin's enable gate does not load it
 xfr vdd vss q23 q24 run fdr mmd_enable_nand
 cwfr fdr vss 1f $ wire est. 10 um
 xfc ckr fdr vdd vss sg13g2_inv_2
 cwck ckr vss 5f $ wire est. 50 um over the capture register
 
-* capture register
-* it takes p at every fdiv edge and at the rise of rst_n, which comes before the first cell moves,
-* so the first division is the word presented while held; it resets to 16 only while en is low
-xf0 p0q f0n ckr p0 en vdd vss sg13g2_dfrbp_1
-xf1 p1q f1n ckr p1 en vdd vss sg13g2_dfrbp_1
-xf2 p2q f2n ckr p2 en vdd vss sg13g2_dfrbp_1
-xf3 p3q f3n ckr p3 en vdd vss sg13g2_dfrbp_1
+* capture clock, two input cycles ahead of each fdiv edge
+* ck3 rises two input cycles before the ck3 fall that raises fd, in the one ck3 period of a division
+* that has d31 and d42 high; both settle after a ck3 fall, while ck3 is low
+xce cke ck3 d31 d42 vdd vss sg13g2_and3_2
+cwce cke vss 5f $ wire est. 50 um over the word register
+
+* word register, takes p at the capture clock
+* the logic's word must be still for 1.5 ns each side of this instant, not of fdiv
+xe0 e0 e0n cke p0 en vdd vss sg13g2_dfrbp_1
+xe1 e1 e1n cke p1 en vdd vss sg13g2_dfrbp_1
+xe2 e2 e2n cke p2 en vdd vss sg13g2_dfrbp_1
+xe3 e3 e3n cke p3 en vdd vss sg13g2_dfrbp_1
+xe4 e4 e4n cke p4 en vdd vss sg13g2_dfrbp_1
+
+* the division register takes the word register at every fdiv edge, and p itself at the rise of rst_n,
+* so the first division is the word presented while held; select turns over at the first fd fall
+xsb select pin_on vdd vss sg13g2_buf_1
+cwsel select vss 3f $ wire est. 30 um over the selectors
 xi4 p4b p4 vdd vss sg13g2_inv_1
-xf4 hold p4q ckr p4b en vdd vss sg13g2_dfrbp_1
-cwen en vss 3f $ wire est. 30 um to the register and the bias switch
+xm0 d0 p0 e0 select vdd vss sg13g2_mux2_1
+xm1 d1 p1 e1 select vdd vss sg13g2_mux2_1
+xm2 d2 p2 e2 select vdd vss sg13g2_mux2_1
+xm3 d3 p3 e3 select vdd vss sg13g2_mux2_1
+xm4 d4 p4b e4n select vdd vss sg13g2_mux2_1
+
+* division register, resets to 16 only while en is low
+xf0 p0q f0n ckr d0 en vdd vss sg13g2_dfrbp_1
+xf1 p1q f1n ckr d1 en vdd vss sg13g2_dfrbp_1
+xf2 p2q f2n ckr d2 en vdd vss sg13g2_dfrbp_1
+xf3 p3q f3n ckr d3 en vdd vss sg13g2_dfrbp_1
+xf4 hold p4q ckr d4 en vdd vss sg13g2_dfrbp_1
+cwen en vss 3f $ wire est. 30 um to the registers and the bias switch
 .ends
 
 .subckt mmd_dummy vdd vss inp inn en vbias
@@ -281,5 +323,11 @@ cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
 xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
+
+* retimer clock load, its supply cut as in the running mmd
+xrs rtop vdd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as in mmd, held off
+xra rtop vss ckp ckn vss vdd ra_p ra_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=4u $ as in mmd
+xrr rtop vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=6u $ as in mmd
 .ends
