@@ -323,7 +323,6 @@ cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
 xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
-
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
 
 * retimer clock load, its supply cut as in the running mmd

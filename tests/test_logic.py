@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests/logic"))
 
-from logic_measure import clock_delay_window, control_word, word_margin, word_of  # noqa: E402
+from logic_measure import capture_instants, control_word, lead_window, word_margin, word_of  # noqa: E402
 
 NS = 1e-9
 PERIOD = 6.25 * NS
@@ -74,14 +74,32 @@ def test_margin_garbled_input_fails():
         word_margin([1.0 * NS], PERIOD, 1.5)
 
 
-def test_delay_window():
-    low, high = clock_delay_window([0.5 * NS, 1.8 * NS], PERIOD, (0.4, 0.6), 1.5 * NS)
+def test_lead_window():
+    low, high = lead_window([0.5 * NS, 1.8 * NS], PERIOD, (0.4, 0.6), 1.5 * NS)
     assert low == pytest.approx(0.8 * NS)
     assert high == pytest.approx(1.5 * NS)
-    assert word_margin([0.5 * NS, 1.8 * NS], PERIOD, 0.4, delay=low) == pytest.approx(1.5 * NS)
-    assert word_margin([0.5 * NS, 1.8 * NS], PERIOD, 0.6, delay=high) == pytest.approx(1.5 * NS)
+    assert word_margin([0.5 * NS - low, 1.8 * NS - low], PERIOD, 0.4) == pytest.approx(1.5 * NS)
+    assert word_margin([0.5 * NS - high, 1.8 * NS - high], PERIOD, 0.6) == pytest.approx(1.5 * NS)
     with pytest.raises(ValueError):
-        clock_delay_window([], PERIOD, (0.4, 0.6), 1.5 * NS)
+        lead_window([], PERIOD, (0.4, 0.6), 1.5 * NS)
+
+
+def test_capture_leads_by_cycles_and_excess():
+    # three input periods of 0.4 ns and 0.1 ns of delay ahead of each edge
+    instants = capture_instants([1.0 * NS, 1.6 * NS], [0.4 * NS, 0.38 * NS], 3, 0.1 * NS)
+    assert instants == pytest.approx([-0.3 * NS, 0.36 * NS])
+    assert capture_instants([1.0 * NS], [0.4 * NS], 0, 0.0) == pytest.approx([1.0 * NS])
+
+
+def test_capture_garbled_input_fails():
+    with pytest.raises(ValueError):
+        capture_instants([], [], 3, 0.0)
+    with pytest.raises(ValueError):
+        capture_instants([1.0 * NS, 2.0 * NS], [0.4 * NS], 3, 0.0)
+    with pytest.raises(ValueError):
+        capture_instants([1.0 * NS], [0.0], 3, 0.0)
+    with pytest.raises(ValueError):
+        capture_instants([1.0 * NS], [0.4 * NS], 3, math.nan)
 
 
 # bench records

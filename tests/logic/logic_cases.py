@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.loop import Controls, Synthesizer, Tuning  # noqa: E402
 from model.params import Params  # noqa: E402
-from logic_measure import clock_delay_window, control_word, word_margin, word_of  # noqa: E402
+from logic_measure import capture_instants, control_word, lead_window, word_margin, word_of  # noqa: E402
 
 PERIOD_PS = 6250
 DRIVE_DELAY_PS = 100
@@ -33,6 +33,12 @@ RELOCK_LIMIT = 9000
 LOCK_CYCLES = 128
 WORD_MARGIN = 1.5e-9
 DUTIES = (0.4, 0.6)
+
+# the MMD's word register takes p two input cycles ahead of each fdiv edge, plus a delay that the
+# mmd bench prints as capture_excess_ps (signoff sim signoff/driqo.toml mmd, run folders build/work/mmd_ss
+# and build/work/mmd_ff, netlist of the retimed release and the early capture)
+CAPTURE_CYCLES = 2
+CAPTURE_EXCESS = {"ss": EXCESS_SS, "ff": EXCESS_FF}
 
 # one reference clock at a time, because every case resets the logic and starts its own
 clocks = []
@@ -128,7 +134,7 @@ class Loop:
             self.previous.modulus = pins["p"]
             result = self.model.cycle(self.previous)
             if self.records and self.records[-1]["pins"]["lock"] and pins["lock"]:
-                self.locked_edges.extend(result.fdiv_edges)
+                self.locked_edges.extend((edge, 2 / result.f_out) for edge in result.fdiv_edges)
         self.previous = controls
         self.records.append({"pins": pins, "phase": phase, "model": result})
         self.cycle += 1
@@ -247,18 +253,24 @@ async def cold_start_channels(dut):
         loop.finish()
 
     loop = Loop(dut, "word_timing")
-    loop.check("capture edges in lock", len(edges) >= 512 * len(CHANNELS_MHZ), f"{len(edges)} edges")
+    loop.check("fdiv edges in lock", len(edges) >= 512 * len(CHANNELS_MHZ), f"{len(edges)} edges")
     if edges:
-        margins = {duty: word_margin(edges, PERIOD, duty) for duty in DUTIES}
-        low, high = clock_delay_window(edges, PERIOD, DUTIES, WORD_MARGIN)
-        worst = min(margins.values())
-        loop.figure("capture_earliest_ns", min(edges) * 1e9)
-        loop.figure("capture_latest_ns", max(edges) * 1e9)
-        loop.figure("word_margin_ns", worst * 1e9)
-        loop.figure("word_delay_low_ns", low * 1e9)
-        loop.figure("word_delay_high_ns", high * 1e9)
-        loop.check("modulus word 1.5 ns from every capture edge at 40 and 60% duty", worst >= WORD_MARGIN,
-                   ", ".join(f"{margins[d] * 1e9:.3f} ns at {d:.0%}" for d in DUTIES))
+        fdiv = [edge for edge, _ in edges]
+        periods = [period for _, period in edges]
+        low, high = lead_window(fdiv, PERIOD, DUTIES, WORD_MARGIN)
+        loop.figure("fdiv_earliest_ns", min(fdiv) * 1e9)
+        loop.figure("fdiv_latest_ns", max(fdiv) * 1e9)
+        loop.figure("lead_low_ns", low * 1e9)
+        loop.figure("lead_high_ns", high * 1e9)
+        for corner, excess in CAPTURE_EXCESS.items():
+            captures = capture_instants(fdiv, periods, CAPTURE_CYCLES, excess)
+            margins = {duty: word_margin(captures, PERIOD, duty) for duty in DUTIES}
+            worst = min(margins.values())
+            loop.figure(f"capture_earliest_{corner}_ns", min(captures) * 1e9)
+            loop.figure(f"capture_latest_{corner}_ns", max(captures) * 1e9)
+            loop.figure(f"word_margin_{corner}_ns", worst * 1e9)
+            loop.check(f"modulus word 1.5 ns from every capture at 40 and 60% duty, {corner} delays",
+                       worst >= WORD_MARGIN, ", ".join(f"{margins[d] * 1e9:.3f} ns at {d:.0%}" for d in DUTIES))
     loop.finish()
 
 

@@ -42,11 +42,31 @@ def word_margin(edges, period, duty, delay=0.0):
     return margin
 
 
-def clock_delay_window(edges, period, duties, margin):
-    """Range of register clock delays that keeps the word margin from every edge at each duty."""
+def capture_instants(edges, input_periods, cycles, excess):
+    """Instants at which the MMD's word register takes p, from the fdiv edges of a run.
+
+    The register's clock leads each fdiv edge by cycles input periods of that edge's division plus
+    excess, the part of the lead that the mmd bench measures as delay rather than whole cycles.
+    """
+    edges = list(edges)
+    input_periods = list(input_periods)
+    if not edges or len(edges) != len(input_periods):
+        raise ValueError(f"{len(edges)} edges against {len(input_periods)} input periods")
+    if cycles < 0 or not math.isfinite(excess):
+        raise ValueError(f"cycles {cycles} and excess {excess} must be a count and a number")
+    instants = []
+    for edge, period in zip(edges, input_periods):
+        if not (math.isfinite(edge) and math.isfinite(period) and period > 0):
+            raise ValueError(f"edge {edge} or input period {period} is not usable")
+        instants.append(edge - cycles * period - excess)
+    return instants
+
+
+def lead_window(edges, period, duties, margin):
+    """Range of capture leads ahead of the fdiv edges that keeps the word margin at each duty."""
     edges = list(edges)
     if not edges or not all(math.isfinite(e) for e in edges):
-        raise ValueError("capture edges missing or not numbers")
+        raise ValueError("fdiv edges missing or not numbers")
     latest, earliest = max(edges), min(edges)
     low = latest + margin - min(duties) * period
     high = earliest + period - margin - max(duties) * period
