@@ -58,10 +58,10 @@ cw2 qn vss 1f $ wire est. 10 um
 
 * 2/3 cell: q1 = nor(q2, q4) and q3 = q2 and mod while the clock is high, q2 = q1 and q4 = q3 and prog while it is low
 * reset clears q1 and q3, and q2 and q4 follow even with the clock stopped low
-.subckt mmd_cml_cell vdd vss ckp ckn modp modn prog progb q2p q2n vb rst w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=32u l_wide=6.3u
+.subckt mmd_cml_cell vdd vss ckp ckn modp modn prog progb q2p q2n vb rst rst3 w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=32u l_wide=6.3u
 xl1 vdd vss ckp ckn q2n q2p q4n q4p q1p q1n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
 xl2 vdd vss ckn ckp q1p q1n q2p q2n vb mmd_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
-xl3 vdd vss ckp ckn q2p q2n modp modn q3p q3n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
+xl3 vdd vss ckp ckn q2p q2n modp modn q3p q3n vb rst3 mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
 xl4 vdd vss ckn ckp q3p q3n prog progb q4p q4n vb mmd_and_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail_wide} l_load={l_wide} $ 0.55 V, q4 drives the bottom of the q1 series branch
 .ends
 
@@ -169,18 +169,6 @@ xi1 outb b vdd vss sg13g2_inv_2
 xi2 out outb vdd vss sg13g2_inv_4
 .ends
 
-* cml buffer with a wide swing, for the first cell's reset devices
-* its loads hang from a switched supply, so it draws nothing once the divider runs
-.subckt mmd_release_driver top vss inp inn outp outn vb
-xd1 outn inp tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 40 uA/um
-xd2 outp inn tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 40 uA/um
-xt tail vb vss vss sg13_lv_nmos w=48u l=0.3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u $ 240 uA
-xl1 top outp vss rppd w=0.5u l=4.2u $ 0.55 V, so the low level leaves the reset devices off at ss
-xl2 top outn vss rppd w=0.5u l=4.2u $ 0.55 V, so the low level leaves the reset devices off at ss
-cw1 outp vss 2f $ wire est. 20 um to four reset pairs
-cw2 outn vss 1f $ wire est. 10 um
-.ends
-
 .subckt mmd vdd vss inp inn p0 p1 p2 p3 p4 fdiv rst_n en vbias
 * bias, cut while en is low
 xeni enb en vdd vss sg13g2_inv_1
@@ -191,34 +179,31 @@ xcb vb vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
 cwb vb vss 5f $ wire est. 50 um across the block
 cwbp vbias vss 1f $ wire est. 10 um
 
-* reset of the later cells and the register, straight from the pin
-* these cells cannot move before the first cell's first q2 edge, so an early release is harmless
+* reset of the later cells, q3 of the first and the register, straight from the pin
+* none of these can move before the first cell's first q2 edge, so an early release is harmless
 xrb run rst_n vdd vss sg13g2_buf_2
 cwrb run vss 5f $ wire est. 50 um to the set latches
 xri rst run vdd vss sg13g2_inv_4
 cwr rst vss 5f $ wire est. 50 um across the block
 cwrn rst_n vss 3f $ wire est. 30 um to the pin latch
 
-* retimed release of the first cell
-* the pair samples run at the fall of ckp and lifts the first cell's reset while its q1 latch holds,
-* so the release lands on one input edge whatever the phase of rst_n
-xrs rtop pin_on vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 560 uA with about 40 mV drop, so the reset level stays near vdd
-xra rtop vss ckp ckn run rst ra_p ra_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=4u $ 160 uA, runs only until the first fd fall
-xrr rtop vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=6u $ 0.53 V, switches the driver fully
-xrd rtop vss rb_n rb_p rstc rstc_b vb mmd_release_driver
-xrp rstc pin_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the reset off once the supply is cut
-cwrt rtop vss 3f $ wire est. 30 um
+* retimed release of the first cell's q1 latch
+* the pair samples run at the fall of ckp, and q1's reset lifts while that latch holds, so the release
+* lands on one input edge whatever the phase of rst_n; q3 needs no retiming, as q2 holds it at zero
+xra vdd vss ckp ckn run rst ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ 80 uA into 4.4 kOhm, about 40 ps on its light load, so a late run still settles inside the phase
+xrr vdd vss ckn ckp ra_p ra_n rb_p rstc vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ 80 uA, 0.55 V so the low level leaves the reset pair off at ss
+cwrc rstc vss 2f $ wire est. 20 um to the reset pair
 
 * first cell
 xck vdd vss inp inn ckp ckn vb mmd_clock_input
 cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
-xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rstc mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rstc rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
 xp0b p0b p0q vdd vss sg13g2_inv_1
 
 * second cell
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
-xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
+xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vb rst rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
 xp1b p1b p1q vdd vss sg13g2_inv_1
 
 * the first cell takes its mod from the end-of-cycle signal and the second cell output directly,
@@ -322,11 +307,10 @@ cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
-xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
 
-* retimer clock load, its supply cut as in the running mmd
-xrs rtop vdd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as in mmd, held off
-xra rtop vss ckp ckn vss vdd ra_p ra_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=4u $ as in mmd
-xrr rtop vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=4u w_clock=4u w_tail=32u l_load=6u $ as in mmd
+* retimer, as in mmd, so both tanks see the same clock load
+xra vdd vss ckp ckn vss vdd ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ as in mmd
+xrr vdd vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ as in mmd
 .ends
