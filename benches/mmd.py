@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lib import spice  # noqa: E402
-from lib.divider import latency_step, tank_swing  # noqa: E402
+from lib.divider import capture_advance, latency_step, tank_swing  # noqa: E402
 from lib.measure import count_errors, crossings, cycle_lengths, release_errors  # noqa: E402
 
 F_TANK = 5.9e9
@@ -361,11 +361,7 @@ def judge(data_path, vdd, words, cases, stop, step):
     step_phase = latency_step(phases, excess, latency) if releases_wrong == 0 else float("nan")
 
     # capture instant: the last rise of the word register's clock before each fdiv edge of the walk
-    captures = crossings(t, wave["capture"], vdd / 2, "rise")
-    before = np.searchsorted(captures, edges[1:]) - 1
-    if np.any(before < 0) or np.any(captures[np.maximum(before, 0)] <= edges[:-1]):
-        raise spice.SimulationError(f"{data_path}: a division of the walk has no capture edge")
-    advance = edges[1:] - captures[before]
+    advance = capture_advance(crossings(t, wave["capture"], vdd / 2, "rise"), edges)
 
     # delay from the last input rising edge before each fdiv rising edge
     offset = (edges - rising[0]) * F_IN

@@ -47,3 +47,20 @@ def tank_swing(t, differential, cycles=4):
     if min(rising, falling) < cycles:
         raise ValueError(f"the record crosses zero {rising} and {falling} times, needs {cycles} of each")
     return float((differential.max() - differential.min()) / 2)
+
+
+def capture_advance(captures, edges):
+    """Time by which each division's capture clock leads the output edge that ends the division.
+
+    captures are the rising edges of the word register's clock and edges the output edges; the
+    capture of the division ending at edges[k] is the last one after edges[k - 1], so one value is
+    returned for every edge but the first. A division with no capture raises.
+    """
+    captures = _finite(captures, "captures")
+    edges = _finite(edges, "edges", minimum=2)
+    if np.any(np.diff(captures) <= 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("captures and edges must be increasing")
+    before = np.searchsorted(captures, edges[1:]) - 1
+    if np.any(before < 0) or np.any(captures[np.maximum(before, 0)] <= edges[:-1]):
+        raise ValueError("a division has no capture edge")
+    return edges[1:] - captures[before]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lib.divider import latency_step, tank_swing
+from lib.divider import capture_advance, latency_step, tank_swing
 
 
 def test_step_midway_between_the_counts():
@@ -54,3 +54,26 @@ def test_stopped_or_short_tank_fails():
         tank_swing(t[:1], np.zeros(1))
     with pytest.raises(ValueError):
         tank_swing(t, np.zeros(t.size - 1))
+
+
+def test_capture_lead_of_each_division():
+    # edges every 5 ns, captures 1.1 ns ahead, with an extra capture just after one edge
+    edges = [0.0, 5e-9, 10e-9, 15e-9]
+    captures = [3.9e-9, 5.3e-9, 8.9e-9, 13.8e-9]
+    assert capture_advance(captures, edges) == pytest.approx([1.1e-9, 1.1e-9, 1.2e-9])
+
+
+def test_capture_lead_is_positive_in_either_spacing():
+    assert capture_advance([0.5e-9, 2.8e-9], [0.0, 1.0e-9, 3.0e-9]) == pytest.approx([0.5e-9, 0.2e-9])
+    assert capture_advance([0.2e-9, 2.5e-9], [0.0, 1.0e-9, 3.0e-9]) == pytest.approx([0.8e-9, 0.5e-9])
+
+
+def test_division_without_capture_fails():
+    with pytest.raises(ValueError):
+        capture_advance([3.9e-9], [0.0, 5e-9, 10e-9])
+    with pytest.raises(ValueError):
+        capture_advance([], [0.0, 5e-9])
+    with pytest.raises(ValueError):
+        capture_advance([3.9e-9, np.nan], [0.0, 5e-9, 10e-9])
+    with pytest.raises(ValueError):
+        capture_advance([3.9e-9, 3.0e-9], [0.0, 5e-9, 10e-9])
