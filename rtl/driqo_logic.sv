@@ -4,7 +4,7 @@
 module driqo_logic #(
     // input cycles from the MMD's release to its first fdiv edge beyond the
     // presented word, as the mmd bench measures it at tt
-    parameter int RELEASE_LATENCY = 2,
+    parameter int RELEASE_LATENCY = 3,
     parameter logic [15:0] ICP_DEFAULTS = 16'hFFAA
 ) (
     input  logic        ref_clk,

@@ -6,7 +6,7 @@ module seq #(
     parameter int STEP_CYCLES = 64,
     parameter int CENTRE_CYCLES = 256,
     parameter int LOOP_SETTLE_CYCLES = 256,
-    parameter int RELEASE_LATENCY = 2
+    parameter int RELEASE_LATENCY = 3
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

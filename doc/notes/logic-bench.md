@@ -15,7 +15,7 @@ tests/logic/reset_tb.sv drives every input from time zero, asserts rst_n, and ru
 | case | what is checked |
 |---|---|
 | cold_start_channels | reset and cold start at 5180 to 5320 MHz in 20 MHz steps: lock within 8000 cycles (50 us), the nearest band at vmid, cal_done, mean frequency over 256 cycles within 50 kHz, no window flag and no lost_lock in lock |
-| word_timing | capture edges of every locked cycle of those channels against the word change at 40% and 60% duty |
+| word_timing | the MMD's capture instant of every locked cycle of those channels (the fdiv edge less two input periods less the excess that the mmd bench measured at ss and at ff) against the word change at 40% and 60% duty |
 | calibration_fails | 5600 MHz (above every band) and 5565 MHz (past the top of band 0): cal_fail set, cal_done clear, lock never set, PFD and pump off, bank held, vtune parked inside the window, no lost_lock |
 | word_change_across_band | 5180 to 5320 MHz in lock: search starts, lock and cal_done clear, relock in the nearest band. With hold bank, a load of 5300 MHz keeps the bank, starts no search, clears lock and relocks |
 | word_loaded_in_standby | a word loaded in standby starts no search and no VCO, and the search follows wake |
@@ -26,21 +26,18 @@ tests/logic/reset_tb.sv drives every input from time zero, asserts rst_n, and ru
 
 ## Results
 
-The figures come from one run of the logic bench at tt through `signoff sim`, with a configuration that adds the bench to signoff/driqo.toml (run folder build/work/logic_final), the RTL as in rtl/ and the model at the design values. The bench took 94 CPU seconds.
+The figures come from `signoff sim signoff/driqo.toml logic` (run folder build/work/logic_run), the RTL as in rtl/ and the model at the design values. The bench took 86 CPU seconds.
 
 | figure | value |
 |---|---|
 | unknown_outputs | 0 |
-| failures | 1 of 184 checks |
-| capture edges in lock after the rising edge | 0.548 to 1.814 ns |
-| word margin, worst of 40% and 60% duty | 0.686 ns (at 40%) |
-| register clock delay that would give 1.5 ns | 0.814 to 1.548 ns |
-| cold start to lock | 4324 to 4412 cycles (27.0 to 27.6 us) |
-| lock after the release at wake | 130 cycles |
-| first fdiv edge at wake, less the locked phase and the MMD delay | -0.299 ns and -0.204 ns (input period 0.385 ns) |
-| mean frequency error in lock | 1.5 kHz or less |
+| failures | 0 of 185 checks |
+| fdiv edges in lock after the rising edge | 0.593 to 1.814 ns |
+| lead of the capture ahead of fdiv that gives 1.5 ns | 0.814 to 1.593 ns |
+| word margin, worst of 40% and 60% duty, ss delays | 1.837 ns |
+| word margin, worst of 40% and 60% duty, ff delays | 1.668 ns |
 
-The one miss is the modulus word timing, which the RTL cannot meet without a delayed register clock (see the logic note). It stays in the bench as a failing check.
+An earlier run (build/work/logic_final) missed one check of 184, because the word was then taken at the fdiv edge itself and changed only 0.686 ns after the latest one at 40% duty. The MMD's word register now takes it ahead of fdiv (mmd-word-timing note).
 
 ## Failures on the way
 
@@ -61,4 +58,4 @@ A phase hit is used for the lost_lock check because a 0.15 V kick on C1 and vtun
 
 ## Not covered
 
-The bench runs only the design values at tt. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates and the delay of the word register's clock belong to the logic's layout flow, which is not built.
+The bench runs only the design values at tt. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates belongs to the logic's layout flow, which is not built. The logic's own delay from the falling reference edge to p is taken as zero.

@@ -80,15 +80,15 @@ Once locked, any of these clears lock and sets lost_lock, unless a commanded cha
 
 | module | parameter | value | meaning |
 |---|---|---|---|
-| driqo_logic, seq | RELEASE_LATENCY | 2 | input cycles from the MMD's release to its first fdiv edge beyond the presented word, as the mmd bench measures it at tt |
+| driqo_logic, seq | RELEASE_LATENCY | 3 | input cycles from the MMD's release to its first fdiv edge beyond the presented word, as the mmd bench measures it at tt |
 | driqo_logic, regs | ICP_DEFAULTS | 16'hAAAA | Icp code 2 (200 uA) in every band, to be replaced by codes chosen from the qvco bench's local gain |
 | seq | VCO_SETTLE_CYCLES, WAKE_CYCLES | 16, 16 | VCO start before the search, and before the release at wake |
 | seq | STEP_CYCLES, CENTRE_CYCLES, LOOP_SETTLE_CYCLES | 64, 256, 256 | comparator run for a step, centring time, closed time before comparators count |
 | cal | SETTLE_CYCLES, COUNT_CYCLES, REACH | 16, 1024, 16 | settling and count length of each compare, largest accepted miss in counts |
 | lockdet | LOCK_CYCLES, OUT_OF_WINDOW_CYCLES, GROSS_CYCLES, GROSS_TOLERANCE | 128, 4, 256, 4 | lock and loss rules |
 
-The loop model's design values (tests/cases/logic_analog.toml) release the MMD with a latency of 3, while the mmd bench measured 2 at tt. The logic bench builds the RTL with the model's value, so the two agree in every case it runs. The latency at ss and ff has not been measured.
+The loop model's design values (tests/cases/logic_analog.toml) release the MMD with a latency of 3, the value that the mmd bench measured at tt with the retiming pair on the input clock (mmd-release note). The logic bench builds the RTL with the model's value. The same bench measured 4 at ss, because the fdiv delay is part of the latency and grows by about 0.3 ns there, so a wake at ss lands about one input cycle late.
 
 ## Modulus word timing
 
-mash places the word on p at the falling edge of the reference. In lock at the design values, the capture edges (fdiv) lie 0.55 to 1.81 ns after the rising edge, so the word changes only 0.69 ns after the latest capture edge at 40% duty. The rule of at least 1.5 ns from every capture edge over 40 to 60% duty is therefore not met by the RTL. It can be met by delaying the clock of mash's output register by 0.81 to 1.55 ns, which must be inserted and timed in the logic's layout, because a delay in the RTL does not survive synthesis. The kit's delay gates change by about 2.2 to 1 between the fast and slow libraries, against 1.9 to 1 for this window, so the delay must be checked at both corners of the flow. The figures come from the logic bench (build/work/logic_final).
+mash places the word on p at the falling edge of the reference. In lock at the design values the fdiv edges lie 0.55 to 1.81 ns after the rising edge, so the word must be taken 0.81 to 1.55 ns ahead of fdiv to stay 1.5 ns from every change over 40 to 60% duty. The MMD's word register does this: it takes p two input cycles plus a measured delay ahead of each fdiv edge (mmd-word-timing note), and the logic bench checks the margin with that delay at ss and at ff. No delay is needed in the logic or its layout.

@@ -2,7 +2,7 @@
 
 ## Design
 
-en gates the tail bias of the MMD and of mmd_dummy. The vbias pin reaches the bias diode through an NMOS switch that is on while en is high, so the switch drop lies outside the mirror. While en is low the switch opens and a small NMOS holds the internal bias node (vb) at vss, which turns off every CML tail, the clock common-mode mirror and the converters. The bias block's output then rises to vdd and carries no current. The CMOS cells hold static levels, because every CML output sits at vdd. en low also resets the capture register to 16.
+en gates the tail bias of the MMD and of mmd_dummy. The vbias pin reaches the bias diode through an NMOS switch that is on while en is high, so the switch drop lies outside the mirror. While en is low the switch opens and a small NMOS holds the internal bias node (vb) at vss, which turns off every CML tail, the clock common-mode mirror and the converters. The bias block's output then rises to vdd and carries no current. The CMOS cells hold static levels, because every CML output sits at vdd. The release retiming pair hangs on the same vb, so it is off too. en low also resets the word and division registers to 16.
 
 | port | function |
 |---|---|
@@ -17,6 +17,8 @@ The tail bias node carries the gates of every tail, so it settles slowly after e
 
 | corner | standby_ua | run |
 |---|---|---|
-| tt | 0.208 | mmd bench, operating point with en and rst_n low |
+| tt | 0.208 | mmd bench, operating point with en and rst_n low, before the retiming pair |
+| ss | 1.197 | the same with the retiming pair and the word register (build/work/mmd_ss, commit 942f184) |
+| ff | 0.045 | the same (build/work/mmd_ff, commit 942f184) |
 
-Of the 0.208 uA at tt, 0.146 uA flows in the MMD supply, 0.061 uA in the dummy's supply and 0.13 nA in the two vbias pins. Before en was added the two drew about 3.5 mW in standby. The figure is leakage and will be largest at ss (105 C), which has not been run.
+Of the 0.208 uA at tt, 0.146 uA flows in the MMD supply, 0.061 uA in the dummy's supply and 0.13 nA in the two vbias pins. Before en was added the two drew about 3.5 mW in standby. The figure is leakage and is largest at ss (105 C).
