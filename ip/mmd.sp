@@ -58,10 +58,10 @@ cw2 qn vss 1f $ wire est. 10 um
 
 * 2/3 cell: q1 = nor(q2, q4) and q3 = q2 and mod while the clock is high, q2 = q1 and q4 = q3 and prog while it is low
 * reset clears q1 and q3, and q2 and q4 follow even with the clock stopped low
-.subckt mmd_cml_cell vdd vss ckp ckn modp modn prog progb q2p q2n vb rst w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=32u l_wide=6.3u
+.subckt mmd_cml_cell vdd vss ckp ckn modp modn prog progb q2p q2n vb rst rst3 w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=32u l_wide=6.3u
 xl1 vdd vss ckp ckn q2n q2p q4n q4p q1p q1n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
 xl2 vdd vss ckn ckp q1p q1n q2p q2n vb mmd_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
-xl3 vdd vss ckp ckn q2p q2n modp modn q3p q3n vb rst mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
+xl3 vdd vss ckp ckn q2p q2n modp modn q3p q3n vb rst3 mmd_and_latch_reset w_data={w_data} w_clock={w_clock} w_tail={w_tail} l_load={l_load}
 xl4 vdd vss ckn ckp q3p q3n prog progb q4p q4n vb mmd_and_latch w_data={w_data} w_clock={w_clock} w_tail={w_tail_wide} l_load={l_wide} $ 0.55 V, q4 drives the bottom of the q1 series branch
 .ends
 
@@ -179,24 +179,31 @@ xcb vb vss cap_cmim w=10u l=10u $ 150 fF against the tails' switching kick
 cwb vb vss 5f $ wire est. 50 um across the block
 cwbp vbias vss 1f $ wire est. 10 um
 
-* reset
-* no delay cell: the register no longer resets with rst_n, and any delay here adds to the release latency
+* reset of the later cells, q3 of the first and the register, straight from the pin
+* none of these can move before the first cell's first q2 edge, so an early release is harmless
 xrb run rst_n vdd vss sg13g2_buf_2
 cwrb run vss 5f $ wire est. 50 um to the set latches
 xri rst run vdd vss sg13g2_inv_4
 cwr rst vss 5f $ wire est. 50 um across the block
 cwrn rst_n vss 3f $ wire est. 30 um to the pin latch
 
+* retimed release of the first cell's q1 latch
+* the pair samples run at the fall of ckp, and q1's reset lifts while that latch holds, so the release
+* lands on one input edge whatever the phase of rst_n; q3 needs no retiming, as q2 holds it at zero
+xra vdd vss ckp ckn run rst ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ 80 uA into 4.4 kOhm, about 40 ps on its light load, so a late run still settles inside the phase
+xrr vdd vss ckn ckp ra_p ra_n rb_p rstc vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ 80 uA, 0.55 V so the low level leaves the reset pair off at ss
+cwrc rstc vss 2f $ wire est. 20 um to the reset pair
+
 * first cell
 xck vdd vss inp inn ckp ckn vb mmd_clock_input
 cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
-xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rstc rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
 xp0b p0b p0q vdd vss sg13g2_inv_1
 
 * second cell
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
-xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vb rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
+xc2 vdd vss ck2p ck2n mod3 mod3b p1q p1b q22p q22n vb rst rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u l_wide=6.3u
 xp1b p1b p1q vdd vss sg13g2_inv_1
 
 * the first cell takes its mod from the end-of-cycle signal and the second cell output directly,
@@ -205,8 +212,6 @@ xg1 vdd vss q22p q22n mod3 mod3b modp modn vb mmd_and_gate
 
 * reset holds the cells as they stand at an fdiv edge: q13, q23, q24 and q34 high, every other latch low
 * q23 and q34 have no reset because they follow q13 and q24 while held
-* the reset lifts at every cell at once, but only the first cell sees the input clock, so its q1 and q2
-* latches retime the release and every later cell first moves on an edge of q2 of the first cell
 
 * third cell
 xcv vdd vss q22p q22n ck3 ck3b vb mmd_to_cmos
@@ -249,22 +254,44 @@ xfo fdiv fdo vdd vss sg13g2_buf_4
 cwf fdiv vss 10f $ wire est. 100 um to the pin
 
 * register clock, held low in reset and raised by the rise of rst_n
-* it has its own nand so that the pin's enable gate does not load it, as the capture timing at ss has no room
+* it has its own nand so that the pin's enable gate does not load it
 xfr vdd vss q23 q24 run fdr mmd_enable_nand
 cwfr fdr vss 1f $ wire est. 10 um
 xfc ckr fdr vdd vss sg13g2_inv_2
 cwck ckr vss 5f $ wire est. 50 um over the capture register
 
-* capture register
-* it takes p at every fdiv edge and at the rise of rst_n, which comes before the first cell moves,
-* so the first division is the word presented while held; it resets to 16 only while en is low
-xf0 p0q f0n ckr p0 en vdd vss sg13g2_dfrbp_1
-xf1 p1q f1n ckr p1 en vdd vss sg13g2_dfrbp_1
-xf2 p2q f2n ckr p2 en vdd vss sg13g2_dfrbp_1
-xf3 p3q f3n ckr p3 en vdd vss sg13g2_dfrbp_1
+* capture clock, two input cycles ahead of each fdiv edge
+* ck3 rises two input cycles before the ck3 fall that raises fd, in the one ck3 period of a division
+* that has d31 and d42 high; both settle after a ck3 fall, while ck3 is low
+xce cke ck3 d31 d42 vdd vss sg13g2_and3_2
+cwce cke vss 5f $ wire est. 50 um over the word register
+
+* word register, takes p at the capture clock
+* the logic's word must be still for 1.5 ns each side of this instant, not of fdiv
+xe0 e0 e0n cke p0 en vdd vss sg13g2_dfrbp_1
+xe1 e1 e1n cke p1 en vdd vss sg13g2_dfrbp_1
+xe2 e2 e2n cke p2 en vdd vss sg13g2_dfrbp_1
+xe3 e3 e3n cke p3 en vdd vss sg13g2_dfrbp_1
+xe4 e4 e4n cke p4 en vdd vss sg13g2_dfrbp_1
+
+* the division register takes the word register at every fdiv edge, and p itself at the rise of rst_n,
+* so the first division is the word presented while held; select turns over at the first fd fall
+xsb select pin_on vdd vss sg13g2_buf_1
+cwsel select vss 3f $ wire est. 30 um over the selectors
 xi4 p4b p4 vdd vss sg13g2_inv_1
-xf4 hold p4q ckr p4b en vdd vss sg13g2_dfrbp_1
-cwen en vss 3f $ wire est. 30 um to the register and the bias switch
+xm0 d0 p0 e0 select vdd vss sg13g2_mux2_1
+xm1 d1 p1 e1 select vdd vss sg13g2_mux2_1
+xm2 d2 p2 e2 select vdd vss sg13g2_mux2_1
+xm3 d3 p3 e3 select vdd vss sg13g2_mux2_1
+xm4 d4 p4b e4n select vdd vss sg13g2_mux2_1
+
+* division register, resets to 16 only while en is low
+xf0 p0q f0n ckr d0 en vdd vss sg13g2_dfrbp_1
+xf1 p1q f1n ckr d1 en vdd vss sg13g2_dfrbp_1
+xf2 p2q f2n ckr d2 en vdd vss sg13g2_dfrbp_1
+xf3 p3q f3n ckr d3 en vdd vss sg13g2_dfrbp_1
+xf4 hold p4q ckr d4 en vdd vss sg13g2_dfrbp_1
+cwen en vss 3f $ wire est. 30 um to the registers and the bias switch
 .ends
 
 .subckt mmd_dummy vdd vss inp inn en vbias
@@ -280,6 +307,10 @@ cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
 cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
-xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
+
+* retimer, as in mmd, so both tanks see the same clock load
+xra vdd vss ckp ckn vss vdd ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ as in mmd
+xrr vdd vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ as in mmd
 .ends
