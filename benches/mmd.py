@@ -39,6 +39,8 @@ FOLLOW_NS = 2.0
 REASSERT_NS = 1.0
 # release to first fdiv edge beyond the word, for scheduling only
 LATENCY_CYCLES = 6
+# releases alone, for a bench that needs the corner's release latency
+LATENCY_FIRSTS = range(13, 19)
 
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
 COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn", "capture"]
@@ -238,11 +240,11 @@ def case_sources(cases, last_word):
     return pwl_text(reset), "\n".join(lines)
 
 
-def build(corner, walk_moduli, firsts):
-    walk = de_bruijn_walk(list(walk_moduli))
+def build(corner, walk_moduli, firsts, work=None):
+    walk = de_bruijn_walk(list(walk_moduli)) if walk_moduli else []
     pairs = {(a, b) for a, b in zip(walk, walk[1:])}
-    if len(pairs) != len(walk_moduli) ** 2:
-        fail("the modulus walk misses a transition")
+    if walk and len(pairs) != len(walk_moduli) ** 2:
+        raise ValueError("the modulus walk misses a transition")
 
     # the first division from release at 16, the power-up word, then 16 again and the walk
     words = [16] + walk
@@ -251,7 +253,8 @@ def build(corner, walk_moduli, firsts):
     cases, stop = release_cases(walk_end, list(firsts), period)
     step = 1.0 / (F_TANK * STEPS_PER_TANK_CYCLE)
 
-    work = str(corner.folder)
+    work = str(work or corner.folder)
+    os.makedirs(work, exist_ok=True)
     state_file = os.path.join(work, "mmd_words.txt")
     write_state_file(state_file, words)
     reset_points, sources = case_sources(cases, words[-1])
@@ -378,6 +381,19 @@ def judge(data_path, vdd, words, cases, stop, step):
             "delay_ps": delay_ps,
             "advance_ps": advance * 1e12,
             "tank_swing_v": swing}
+
+
+def release_latency(corner, work):
+    """Release latency and step phase of the MMD at the corner, from a run of releases with no walk.
+
+    Any division of the wrong length fails the run, because a latency read from a faulty release means nothing.
+    """
+    deck_path, data_path, words, cases, stop, step = build(corner, (), LATENCY_FIRSTS, work)
+    spice.run(deck_path, os.path.join(str(work), "mmd_count.log"), spice.RUN_FAILURES)
+    result = judge(data_path, corner.vdd, words, cases, stop, step)
+    if result["count_errors"]:
+        raise spice.SimulationError(f"the release run in {work} counted {result['count_errors']} divisions wrong")
+    return result["release_latency_cycles"], result["release_step_phase"]
 
 
 def main():

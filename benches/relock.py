@@ -66,10 +66,15 @@ def exact_word(frequency, f_ref):
 
 
 class Wake:
-    """Standby and wake as the architecture's sequencer gives them, driven from the loop model."""
+    """Standby and wake as the architecture's sequencer gives them, driven from the loop model.
 
-    def __init__(self, params, band, frequency):
+    params.release_latency is the MMD's own, and logic_latency the constant that the logic subtracts from the
+    first word; the two differ at a corner whose MMD releases later or earlier than the logic assumes.
+    """
+
+    def __init__(self, params, band, frequency, logic_latency=None):
         self.params, self.band = params, band
+        self.logic_latency = params.release_latency if logic_latency is None else logic_latency
         self.fraction, self.channel = exact_word(frequency, params.f_ref)
         self.ratio = self.channel / (2 * params.f_ref)
         self.f_in = self.channel / 2
@@ -120,7 +125,7 @@ class Wake:
         mash = copy.deepcopy(state["mash"])
         synthesizer.params = p.with_values(c1_leakage=-droop * p.c1 / STANDBY)
         synthesizer.network = type(synthesizer.network)(synthesizer.params)
-        word = first_division(self.ratio, state["lag"], p.mmd_delay, self.f_in, p.release_latency)
+        word = first_division(self.ratio, state["lag"], p.mmd_delay, self.f_in, self.logic_latency)
 
         # entry: pump, pfd and pair first, then the dividers and the oscillator
         synthesizer.cycle(self.controls(pfd_en=False, cp_en=False, lf_hold=True, modulus=N_INT))
@@ -148,13 +153,13 @@ class Wake:
         return settle_time(deviation, p.period), landing, word
 
 
-def load_droop():
-    spec = importlib.util.spec_from_file_location("droop_bench", os.path.join(ROOT, "benches", "droop.py"))
+def load_bench(name, function):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, "benches", f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    if not hasattr(module, "c1_droop_mv"):
-        raise spice.SimulationError("benches/droop.py offers no c1_droop_mv")
-    return module.c1_droop_mv
+    if not hasattr(module, function):
+        raise spice.SimulationError(f"benches/{name}.py offers no {function}")
+    return getattr(module, function)
 
 
 def cpu_seconds():
@@ -167,15 +172,26 @@ def main():
     corner = spice.corner()
     print("# relock from the loop model with the architecture's wake sequence written in the bench, "
           "not the RTL under cocotb")
-    droop_mv = load_droop()(corner.folder / "droop")
+    droop_mv = load_bench("droop", "c1_droop_mv")(corner.folder / "droop")
     print(f"c1_droop_mv = {droop_mv:.5f}")
     droop_cpu = cpu_seconds()
+
+    # the transistor mmd at this corner, released over its input cycle
+    mmd_latency, step_phase = load_bench("mmd", "release_latency")(corner, corner.folder / "release")
+    print(f"release_latency_cycles = {mmd_latency}")
+    print(f"release_step_phase = {step_phase:.3f}")
+    release_cpu = cpu_seconds()
 
     print(f"# netlist {fit.netlist_digest(corner.netlist)}")
     params, found = fit.measure(corner, corner.folder / "fit", [MIDDLE_CHANNEL], points=3, noise=False,
                                 log=lambda text: print(f"# {text}"))
     band = fit.channel_bands(found["centre"], [MIDDLE_CHANNEL])[MIDDLE_CHANNEL]
     fit_cpu = cpu_seconds()
+
+    # the logic subtracts its own constant from the first word, and the model's mmd releases as the transistors do
+    logic_latency = params.release_latency
+    params = params.with_values(release_latency=mmd_latency)
+    print(f"logic_release_latency_cycles = {logic_latency}")
     print(f"band = {band}")
     print(f"pump_up_mid_ua = {params.pump_up[1] * 1e6:.2f}")
 
@@ -183,7 +199,7 @@ def main():
     results, landings = {}, {}
     for end, level in ends.items():
         tuning = Synthesizer(params).tuning
-        wake = Wake(params, band, float(tuning.frequency(band, level)))
+        wake = Wake(params, band, float(tuning.frequency(band, level)), logic_latency)
         print(f"channel_{end}_mhz = {wake.channel / 1e6:.4f}")
         print(f"gain_{end}_mhz_per_v = {float(tuning.gain(band, level)) / 1e6:.1f}")
         for name, state in wake.candidates(wake.locked()).items():
@@ -201,7 +217,8 @@ def main():
 
     end = cpu_seconds()
     print(f"droop_cpu_s = {droop_cpu - start:.0f}")
-    print(f"fit_cpu_s = {fit_cpu - droop_cpu:.0f}")
+    print(f"release_cpu_s = {release_cpu - droop_cpu:.0f}")
+    print(f"fit_cpu_s = {fit_cpu - release_cpu:.0f}")
     print(f"model_cpu_s = {end - fit_cpu:.0f}")
     print(f"cpu_s = {end - start:.0f}")
 

@@ -90,3 +90,14 @@ def test_wake_relocks_and_droop_slows_it(wake):
     assert quiet < 4e-6
     # 100 mV on C1 is about 29 MHz at wake
     assert drooped > quiet + 0.2e-6
+
+
+def test_later_mmd_release_lands_one_input_period_late(wake):
+    state = wake.candidates(wake.locked())["lag_max"]
+    _, landing, word = wake.relock(state, 0.0)
+    late = bench.Wake(wake.params.with_values(release_latency=wake.params.release_latency + 1), wake.band,
+                      wake.channel, wake.params.release_latency)
+    _, late_landing, late_word = late.relock(state, 0.0)
+    # the logic's word is unchanged, so the first edge comes one input period later
+    assert late_word == word
+    assert late_landing - landing == pytest.approx(1 / wake.f_in, rel=0.05)

@@ -1,0 +1,62 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+spec = importlib.util.spec_from_file_location("mmd_bench", ROOT / "benches" / "mmd.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PERIOD = 1 / bench.F_IN
+
+
+@pytest.fixture
+def corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(bench.spice.kit_cell(name) + "\n" for name in bench.KIT_CELLS))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    return bench.spice.Corner(str(header), str(netlist), tmp_path, 1.2, 27.0, "tt", None)
+
+
+def test_walk_holds_every_transition_once():
+    walk = bench.de_bruijn_walk([13, 14, 15])
+    pairs = list(zip(walk, walk[1:]))
+    assert len(pairs) == 9 and len(set(pairs)) == 9
+
+
+def test_release_run_has_no_walk(corner, tmp_path):
+    deck, _, words, cases, stop, _ = bench.build(corner, (), bench.LATENCY_FIRSTS, tmp_path / "release")
+    assert words == [16]
+    assert [case["first"] for case in cases] == list(bench.LATENCY_FIRSTS)
+    assert Path(deck).parent == tmp_path / "release"
+    # releases spread over the input cycle, one in each sixth
+    phases = sorted((case["release"] / PERIOD) % 1.0 for case in cases)
+    assert phases == pytest.approx([(k + 0.5) / 6 for k in range(6)], abs=1e-6)
+    assert stop == pytest.approx(cases[-1]["release"] + (cases[-1]["first"] + cases[-1]["following"]
+                                                          + bench.LATENCY_CYCLES) * PERIOD + 1e-9)
+
+
+def test_walk_run_lists_the_power_up_word_first(corner):
+    _, _, words, cases, _, _ = bench.build(corner, [13, 14], [20, 21])
+    assert words[0] == 16 and len(words) == 6
+    assert all(case["following"] != case["first"] for case in cases)
+
+
+def test_standby_adds_the_supplies_and_the_bias_pins(tmp_path):
+    record = tmp_path / "standby.txt"
+    record.write_text("i(vmmd) = -2e-7\ni(vdmy) = -5e-8\ni(vprobe_mmd) = 1e-9\ni(vprobe_dmy) = 3e-9\n")
+    assert bench.read_standby(record) == pytest.approx(0.254)
+
+
+def test_missing_or_garbled_standby_fails(tmp_path):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_standby(tmp_path / "missing.txt")
+    garbled = tmp_path / "standby.txt"
+    garbled.write_text("i(vmmd) = -1e-7\ni(vdmy) = nan\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_standby(garbled)
