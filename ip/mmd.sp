@@ -18,9 +18,9 @@ cw2 qn vss 1f $ wire est. 10 um
 * cml latch holding a and b, transparent while trk is high
 * b sits at the bottom of the series branch and must swing wide
 .subckt mmd_and_latch vdd vss trk hld ap an bp bn qp qn vb w_data=4u w_clock=6u w_tail=32u l_load=4u
-xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ wider to offset the series drop
+xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ a pair on the switch, wider for its extra stack
 xa2 mid bp st vss sg13_lv_nmos w={2*w_data} l=0.13u ng=2 ad={w_data*0.38e-6} as={w_data*0.68e-6} pd={2*w_data+0.76e-6} ps={4*w_data+1.36e-6} $ switch, small drop
-xa3 qp an st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xa3 qp an mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ on mid like xa1, so the 0.2 V a swing at ss is not eaten by the switch drop
 xa4 qp bn st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
 xh1 qn qp sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
 xh2 qp qn sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
@@ -37,9 +37,9 @@ cw2 qn vss 1f $ wire est. 10 um
 
 * the same with a reset that pulls qp low in either phase
 .subckt mmd_and_latch_reset vdd vss trk hld ap an bp bn qp qn vb rst w_data=4u w_clock=6u w_tail=32u l_load=4u
-xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ wider to offset the series drop
+xa1 qn ap mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ a pair on the switch, wider for its extra stack
 xa2 mid bp st vss sg13_lv_nmos w={2*w_data} l=0.13u ng=2 ad={w_data*0.38e-6} as={w_data*0.68e-6} pd={2*w_data+0.76e-6} ps={4*w_data+1.36e-6} $ switch, small drop
-xa3 qp an st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
+xa3 qp an mid vss sg13_lv_nmos w={1.5*w_data} l=0.13u ng=1 ad={w_data*0.51e-6} as={w_data*0.51e-6} pd={3*w_data+0.68e-6} ps={3*w_data+0.68e-6} $ on mid like xa1, so the 0.2 V a swing at ss is not eaten by the switch drop
 xa4 qp bn st vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ data width
 xh1 qn qp sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
 xh2 qp qn sh vss sg13_lv_nmos w={w_data} l=0.13u ng=1 ad={w_data*0.34e-6} as={w_data*0.34e-6} pd={2*(w_data+0.34e-6)} ps={2*(w_data+0.34e-6)} $ as wide as the data pair
@@ -67,10 +67,10 @@ xl4 vdd vss ckn ckp q3p q3n prog progb q4p q4n vb mmd_and_latch w_data={w_data} 
 
 * cml and gate, b full swing at the bottom of the series branch
 .subckt mmd_and_gate vdd vss ap an bp bn qp qn vb
-xa1 qn ap mid vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ wider to offset the series drop
+xa1 qn ap mid vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ a pair on the switch
 xa2 mid bp st vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ switch, small drop
-xa3 qp an st vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 60 uA/um at full current
-xa4 qp bn st vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 60 uA/um at full current
+xa3 qp an mid vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ on mid like xa1, a balanced pair
+xa4 qp bn st vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 60 uA/um at full current, b is full swing
 xt st vb vss vss sg13_lv_nmos w=48u l=0.3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u $ 240 uA, no clock pair above it
 xl1 vdd qp vss rppd w=0.5u l=4.2u $ 0.55 V swing for the latch switch it drives
 xl2 vdd qn vss rppd w=0.5u l=4.2u $ 0.55 V swing for the latch switch it drives
