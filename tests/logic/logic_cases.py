@@ -35,10 +35,10 @@ WORD_MARGIN = 1.5e-9
 DUTIES = (0.4, 0.6)
 
 # the MMD's word register takes p two input cycles ahead of each fdiv edge, plus a delay that the mmd bench
-# prints as capture_excess_ps: signoff sim signoff/driqo.toml mmd --corner ss and --corner ff on commit 942f184,
+# prints as capture_excess_ps: signoff sim signoff/driqo.toml mmd --corner ss and --corner ff on commit 9d70ff3,
 # run folders build/work/mmd_ss and build/work/mmd_ff
 CAPTURE_CYCLES = 2
-CAPTURE_EXCESS = {"ss": 399.8e-12, "ff": 230.2e-12}
+CAPTURE_EXCESS = {"ss": 385.6e-12, "ff": 227.4e-12}
 
 # one reference clock at a time, because every case resets the logic and starts its own
 clocks = []

@@ -87,7 +87,7 @@ Once locked, any of these clears lock and sets lost_lock, unless a commanded cha
 | cal | SETTLE_CYCLES, COUNT_CYCLES, REACH | 16, 1024, 16 | settling and count length of each compare, largest accepted miss in counts |
 | lockdet | LOCK_CYCLES, OUT_OF_WINDOW_CYCLES, GROSS_CYCLES, GROSS_TOLERANCE | 128, 4, 256, 4 | lock and loss rules |
 
-The loop model's design values (tests/cases/logic_analog.toml) release the MMD with a latency of 3, the value that the mmd bench measured at tt with the retiming pair on the input clock (mmd-release note). The logic bench builds the RTL with the model's value. The same bench measured 4 at ss, because the fdiv delay is part of the latency and grows by about 0.3 ns there, so a wake at ss lands about one input cycle late.
+The loop model's design values (tests/cases/logic_analog.toml) release the MMD with a latency of 3, the value that the mmd bench measured at tt with the retiming pair on the input clock (mmd-release note). The logic bench builds the RTL with the model's value. The same bench measured 4 at ss and 2 at ff, because the CMOS delays of the release and of the fdiv path are part of the latency and spread by about 0.5 ns between those corners, so a wake at ss lands about one input cycle late and at ff one early. The relock bench releases its model MMD with the latency measured at its own corner and keeps this constant in the first word, so that landing error is part of its figure.
 
 ## Modulus word timing
 

@@ -75,10 +75,13 @@ A second deck finds the operating point in standby: both div2 copies, the MMD an
 | tt | 3.6 mA | 1 | 1 | 2 | none | 2.931 | 0.208 | 0.757 | build/work/mmd_tt |
 | ss | 3.6 mA | 1 | 1 | 3 | none | 2.334 | 1.112 | 0.768 | build/work/mmd_ss |
 | ff | 3.6 mA | 0 | 0 | 1 | 0.144 | 3.633 | 0.038 | 0.476 | build/work/mmd_ff |
-| ss | retiming pair (attempt 10) | 5 | 0 | 4 | 0.271 | 2.506 | 1.197 | 0.768 | build/work/mmd_ss, 2242 CPU s |
-| ff | retiming pair (attempt 10) | 0 | 0 | 2 | 0.09 | 3.894 | 0.045 | 0.476 | build/work/mmd_ff, 2726 CPU s |
+| ss | retiming pair (attempt 10) | 5 | 0 | 4 | 0.271 | 2.506 | 1.197 | 0.768 | build/work/mmd_ss, commit 942f184, 2242 CPU s |
+| ff | retiming pair (attempt 10) | 0 | 0 | 2 | 0.09 | 3.894 | 0.045 | 0.476 | build/work/mmd_ff, commit 942f184, 2726 CPU s |
+| tt | balanced AND (attempt 13) | 0 | 0 | 3 | 0.49 | 3.131 | 0.224 | 0.757 | build/work/mmd_tt, commit 9d70ff3, 1925 CPU s |
+| ss | balanced AND (attempt 13) | 0 | 0 | 4 | 0.771 | 2.493 | 1.195 | 0.768 | build/work/mmd_ss, commit 9d70ff3, 1848 CPU s |
+| ff | balanced AND (attempt 13) | 0 | 0 | 2 | 0.09 | 3.882 | 0.045 | 0.476 | build/work/mmd_ff, commit 9d70ff3, 2240 CPU s |
 
-Every row comes from the mmd bench through `signoff sim` on the schematic. The rows before attempt 10 were run on earlier netlists. Attempt 10 was not run at tt, where the nearest figures are those of attempt 6 (short bench, K = 3, step at 0.485, power 2.992 mW). The ss row at 2.4 mA was judged again from its record with the bench's present judge, after the first version of the judge stopped on the missing second edge described below, so its standby deck did not run. With no step phase found, release_step_phase prints nan. The fdiv delay is taken modulo the input period and from the div2 output, so it is not comparable with the earlier figures, which came from a stand-in driver.
+Every row comes from the mmd bench through `signoff sim signoff/driqo.toml mmd --corner C -j 1` on the schematic. The rows before attempt 10 were run on earlier netlists. With attempt 13 every row of the mmd bench is met at every corner. Its power is that of attempt 10 within 0.02 mW, because no current changed, so the MMD stays above the plan's 3 mW at tt (3.131 mW) and ff (3.882 mW). Attempt 10 was not run at tt, where the nearest figures are those of attempt 6 (short bench, K = 3, step at 0.485, power 2.992 mW). The ss row at 2.4 mA was judged again from its record with the bench's present judge, after the first version of the judge stopped on the missing second edge described below, so its standby deck did not run. With no step phase found, release_step_phase prints nan. The fdiv delay is taken modulo the input period and from the div2 output, so it is not comparable with the earlier figures, which came from a stand-in driver.
 
 ## Release near the step phase
 
@@ -96,13 +99,25 @@ The likely cause was the release that the first cell's own latches retimed: near
 
 ## Divisions after release at ss
 
-Attempt 10 still misses divider_count at ss by five divisions, all within the first two divisions after a release: the walk's second division after the enable release read 13 as 16, the divisions after releases with 18, 26 and 30 read 13 as 15, 13 as 14 and 17 as 16, and the release with 22 ran past the next assertion of rst_n. The word register's clock led the walk's failing division by 0.895 ns against 1.078 ns everywhere else, so that capture came late, and the wrong lengths mix bits of the new word with bits of an earlier one, as a runt clock on the word register would. The bench records no inner node of that run, so which input of the capture gate was late is not known. The failures of attempts 7 and 8 lay in the same divisions, and attempt 9 with a weaker pair passed them in a shorter run. Probing d31, d42 and hold in the first two divisions after release at ss is the next step.
+Attempt 10 missed divider_count at ss by five divisions, all within the first two divisions after a release: the walk's second division after the enable release read 13 as 16, the divisions after releases with 18, 26 and 30 read 13 as 15, 13 as 14 and 17 as 16, and the release with 22 ran past the next assertion of rst_n. In every one of them the word's p0 went from 0 to 1.
+
+A short run at ss with the inner nodes recorded (walk of 13 and 16, releases with 18, 13, 26 and 17, build/work/p1_ss, netlist of commit 942f184) repeated the walk's failure. The word register and the division register took every word correctly. The capture clock that led the failing division by 0.895 ns was a result of the wrong count, not its cause. The fault lay in the first cell. A division with p0 set swallows one input cycle in the window just after its fdiv edge, through q3 (q2 AND mod, tracking while ckp is high) and q4 (q3 AND p0, tracking while ckn is high). At ss and 2.95 GHz the first cell's latches swing only about 0.2 V differential, because they do not settle in a half period. In the AND latch, xa1 sat on the b switch (node mid) and xa3 on st, so the switch's drop came straight off that small a swing and the a pair split the tail current. By the end of their tracking phases q3 reached only +0.07 V and q4 -0.01 to +0.08 V, in the failing division and in a passing division of the same transition later in the walk alike. Every swallow of p0 at ss rested on that margin. Why the divisions just after a release lost it and later ones did not was not separated (the two differed by about 25 mV on q3 a quarter period later).
+
+xa3 now sits on mid and is as wide as xa1, in both AND latches and in the mod gate, so the a pair is a balanced pair above the b switch, the usual two-level CML AND. The tail currents, the swings and the clock load are unchanged.
+
+| attempt | change | run | result |
+|---|---|---|---|
+| 11 | coupling capacitors of the first cell's clock 80 to 120 fF (9 um square), for more clock swing | short run at ss as above, build/work/vC_ss | every division right, but q3 reached +0.08 to +0.09 V and q4 +0.05 to +0.13 V. Not kept, because it also loads div2, whose bench drives mmd_dummy |
+| 12 | xa3 on mid, as wide as xa1, in both AND latches | short run at ss, build/work/vA_ss | every division right, q3 +0.12 V, q4 +0.18 to +0.20 V |
+| 13 | as 12, and the same in the mod gate (xg1) | short run at ss, build/work/vAG_ss, then the mmd bench at tt, ss and ff | short run: every division right, q3 +0.16 to +0.17 V, q4 +0.21 to +0.22 V. The mmd bench figures are under Results |
+
+The short runs used `signoff sim` of a work configuration whose script called the mmd bench's build and judge with the shorter lists and recorded the inner nodes, and it is not kept in the project. The netlists of attempts 11 to 13 were the run folder's netlist of commit 942f184 with the devices changed by a script in the run, and attempt 13's devices are those of the committed netlist (md5 09d59b643f6d73bbf2992dff0e8922b4). The q3 and q4 figures are differential, at the end of each latch's tracking phase in the walk's first and last division from 16 to 13.
 
 ## Loop bench
 
 The oscillator fit ties p to 16, and in the locked and settling runs the logic holds p at its reset value of 16 until the first falling reference edge after its own release, which comes after the MMD's release. Every loop deck therefore presents 16 while mmd_rstn is low, and the first division after release is 16 + K. The fit measures that count and the fdiv delay on transistors, and the locked run places the reference from them. In the locked run at tt, for example, the logic is released at 8.3 ns, the MMD at 10.2 ns and the first falling reference edge after the logic's release comes at about 13.4 ns. The behavioural divider of the settling run (benches/loop/divider_model.sv) now takes p while held, like the capture register, which changes nothing while p is 16.
 
-`signoff sim signoff/driqo.toml loop --corner tt` on the final netlist printed:
+`signoff sim signoff/driqo.toml loop --corner tt` on the netlist of commit 942f184 printed:
 
 | figure | value |
 |---|---|
@@ -116,8 +131,10 @@ The oscillator fit ties p to 16, and in the locked and settling runs the logic h
 | settle_cpu_s | 1131 |
 | bench_cpu_s | 3074 |
 
-The loop bench was run at tt only.
+The loop bench was run at tt only, on commit 942f184, and has not been run on the netlist of attempt 13.
 
 ## Latency over the corners
 
-With the retiming pair the release lands on one staircase at ss and ff, but K is 4 at ss (step at 0.271), 2 at ff (step at 0.09) and 3 at tt in attempt 6. The time from the rise of rst_n to the first fdiv edge, less W input periods, runs over 3.1 to 4.1 input periods at tt (attempt 6) and 4.0 to 4.9 at ss (attempt 7), because it holds the fdiv delay and the buffer from rst_n to the pair, both CMOS. The retiming removes the race, not that spread, so one value of K at every corner would need the fdiv path itself retimed on the input clock. The logic keeps the tt value (3).
+With attempt 13, K is 3 at tt (step at 0.49), 4 at ss (step at 0.771) and 2 at ff (step at 0.09). The time from the rise of rst_n to the first fdiv edge, less W input periods and averaged over the 20 releases of each run under Results, is 3.61 input periods (1.224 ns) at tt, 4.47 (1.514 ns) at ss and 2.97 (1.007 ns) at ff. The 0.51 ns between ss and ff, 1.5 input periods, lies in the CMOS part of the path: the buffer from rst_n to the retiming pair, and the converter, latch and gates from the ck3 fall to the fdiv pin. The retiming removes the race, not that spread, so one value of K at every corner would need the fdiv path itself retimed on the input clock, with a delay after the retiming that spreads by well under one input period. That was not built.
+
+The logic keeps the tt value (3). The relock bench releases its model MMD with the K that it measures on transistors at its own corner and keeps the logic's constant in the first word, so a wake at ss or ff lands one input cycle off in its figure (relock-bench note).

@@ -17,8 +17,8 @@ The tail bias node carries the gates of every tail, so it settles slowly after e
 
 | corner | standby_ua | run |
 |---|---|---|
-| tt | 0.208 | mmd bench, operating point with en and rst_n low, before the retiming pair |
-| ss | 1.197 | the same with the retiming pair and the word register (build/work/mmd_ss, commit 942f184) |
-| ff | 0.045 | the same (build/work/mmd_ff, commit 942f184) |
+| tt | 0.224 | mmd bench, operating point with en and rst_n low (build/work/mmd_tt, commit 9d70ff3) |
+| ss | 1.195 | the same (build/work/mmd_ss, commit 9d70ff3) |
+| ff | 0.045 | the same (build/work/mmd_ff, commit 9d70ff3) |
 
-Of the 0.208 uA at tt, 0.146 uA flows in the MMD supply, 0.061 uA in the dummy's supply and 0.13 nA in the two vbias pins. Before en was added the two drew about 3.5 mW in standby. The figure is leakage and is largest at ss (105 C).
+In an earlier run at tt, before the retiming pair, 0.208 uA was drawn, of which 0.146 uA flowed in the MMD supply, 0.061 uA in the dummy's supply and 0.13 nA in the two vbias pins. Before en was added the two drew about 3.5 mW in standby. The figure is leakage and is largest at ss (105 C).

@@ -10,15 +10,15 @@ cke is ck3 AND d31 AND d42. In the last ck3 period of every division d31 (the q1
 
 The capture leads the fdiv pin edge by two input periods plus the delay from the ck3 fall to the fdiv pin, less the delay of the AND gate. The mmd bench prints the whole lead as capture_advance_ps and the part beyond two input periods as capture_excess_ps. The logic bench places every capture of its locked runs at the fdiv edge less two of that division's input periods less the excess, with the excess measured at ss and at ff.
 
-| figure | limit | ss | ff | run |
-|---|---|---|---|---|
-| capture_advance_ps at 2.95 GHz | | 1077.8 | 908.2 | mmd bench, build/work/mmd_ss and mmd_ff, commit 942f184 |
-| capture_advance_spread_ps | | 188.8 | 3.0 | the same |
-| capture_excess_ps | | 399.8 | 230.2 | the same |
-| captures in lock, after the rising reference edge | | -0.570 to 0.663 ns | -0.400 to 0.832 ns | logic bench, build/work/logic_run |
-| word margin, worst of 40% and 60% duty | at least 1.5 ns | 1.837 ns | 1.668 ns | logic bench, build/work/logic_run |
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| capture_advance_ps at 2.95 GHz | | 977.4 | 1063.6 | 905.3 | mmd bench, build/work/mmd_tt, mmd_ss and mmd_ff, commit 9d70ff3 |
+| capture_advance_spread_ps | | 3.1 | 1.7 | 2.9 | the same |
+| capture_excess_ps | | 299.4 | 385.6 | 227.4 | the same |
+| captures in lock, after the rising reference edge | | | -0.556 to 0.677 ns | -0.398 to 0.835 ns | logic bench, build/work/logic_run |
+| word margin, worst of 40% and 60% duty | at least 1.5 ns | | 1.823 ns | 1.665 ns | logic bench, build/work/logic_run |
 
-The fdiv edges of the locked runs lie 0.593 to 1.814 ns after the rising edge, so any lead from 0.814 to 1.593 ns meets the margin. The ss spread of 188.8 ps comes from one capture, 0.895 ns ahead of the walk's second division after release, which that division read wrong (mmd-release note); every other lead at ss lies within 7 ps of 1.078 ns. At tt the lead was 0.980 ns with a spread of 2.5 ps in attempt 2 below, on the circuit of an earlier release stage.
+The fdiv edges of the locked runs lie 0.593 to 1.814 ns after the rising edge, so any lead from 0.814 to 1.593 ns meets the margin. On commit 942f184 the ss spread was 188.8 ps, from one capture 0.895 ns ahead of the walk's second division after release. That division was counted wrong by the first cell (mmd-release note), so the capture's lead was measured against an edge in the wrong place, and the capture itself was on time.
 
 The bench changes the word 1 ns after every fdiv edge, midway between two captures at the shortest division, so every division of the walk and every division after a release depends on the new capture.
 
@@ -28,4 +28,5 @@ The bench changes the word 1 ns after every fdiv edge, midway between two captur
 |---|---|---|---|
 | 1 | word register clocked by q1 of the second cell (converted to CMOS at 40 uA) AND d31 AND q24, three input cycles ahead of fdiv | short mmd bench at tt (walk of 13, 16 and 20, eight releases), build/work/q_tt, netlist not kept | the walk divided correctly, but the capture followed q24, which settles 150 to 260 ps after q1 of the second cell, so the lead was 1.210 ns with a spread of 112 ps. Clocked by q1 alone it would lead by about 1.4 ns at 2.95 GHz and 1.5 ns in lock, at the top of the window |
 | 2 | ck3 AND d31 AND d42, two input cycles ahead, no converter | short mmd bench at tt, build/work/q_tt2 (circuit of commit c1b9331) | counts met, lead 0.980 ns with a spread of 2.5 ps |
-| 3 | as 2 with the final release stage (commit 942f184) | mmd bench at ss and ff, logic bench | the figures above |
+| 3 | as 2 with the final release stage (commit 942f184) | mmd bench at ss and ff, logic bench | lead 1077.8 ps (ss) and 908.2 ps (ff), excess 399.8 and 230.2 ps, word margin 1.837 and 1.668 ns |
+| 4 | as 3 with the balanced AND latches of the mmd-release note (commit 9d70ff3) | mmd bench at tt, ss and ff, then `signoff sim signoff/driqo.toml logic` with those excesses | the figures above |
