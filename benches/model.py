@@ -10,7 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # this script's own folder would shadow the model package with this file
 sys.path[0] = ROOT
 
-from lib import pnoise, spice  # noqa: E402
+from benches import pnoise  # noqa: E402
+from lib import spice  # noqa: E402
 from model import filter as loop_filter  # noqa: E402
 from model import fit  # noqa: E402
 from model.loop import Controls, Synthesizer, Tuning  # noqa: E402

@@ -8,7 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import pnoise as bench  # noqa: E402
 from lib import measure, pnoise  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 F = 5.2e9
 KICKS = 24
@@ -17,13 +20,18 @@ CHARGE = 10e-15
 TRUE = np.array([2e11, 1e12, -5e11, 0.0, 3e11, 0.0, 0.0])
 
 
-def kicked_sine(sign, kicks):
-    """Differential I and Q waveforms whose phase steps by sign * ISF(x) * q at each kick."""
-    t = np.arange(0, (KICKS * 4 + 30) / F, 1 / (200 * F))
+def kicked_sine(sign, kicks, charges=None, saturation=None):
+    """Differential I and Q waveforms whose phase steps by ISF(x) * q at each kick of charge sign * q.
+
+    With saturation the step is ISF(x) * q0 * tanh(q / q0), a response that is odd in q but not linear.
+    """
+    charges = np.full(len(kicks), CHARGE) if charges is None else charges
+    t = np.arange(0, (len(kicks) * 4 + 30) / F, 1 / (200 * F))
     theta = np.zeros_like(t)
-    for kick in kicks:
+    for kick, charge in zip(kicks, charges):
         x = (2 * math.pi * F * kick) % (2 * math.pi)
-        theta += np.where(t >= kick, sign * pnoise.fourier_value(TRUE, [x])[0] * CHARGE, 0.0)
+        size = charge if saturation is None else saturation * math.tanh(charge / saturation)
+        theta += np.where(t >= kick, sign * pnoise.fourier_value(TRUE, [x])[0] * size, 0.0)
     i_wave = np.sin(2 * math.pi * F * t + theta)
     q_wave = np.sin(2 * math.pi * F * t + theta - math.pi / 2)
     return t, i_wave, q_wave
@@ -256,10 +264,112 @@ def test_sensitivity_errors_grow_with_the_residual():
 def test_model_profile_leaves_the_vtune_group_out(monkeypatch):
     offsets = np.array([1e5, 1e6])
     by_source = {"tails": np.array([1e-10, 1e-12]), pnoise.VTUNE_GROUP: np.array([3e-10, 3e-12])}
-    result = pnoise.Estimate(0, 5.4e9, offsets, by_source, {})
-    monkeypatch.setattr(pnoise, "estimate", lambda *arguments: result)
-    _, profile = pnoise.vco_phase_noise(None, 0)
+    result = bench.Estimate(0, 5.4e9, offsets, by_source, {})
+    monkeypatch.setattr(bench, "estimate", lambda *arguments: result)
+    _, profile = bench.vco_phase_noise(None, 0)
     assert list(profile) == ["tails"]
     assert profile["tails"] == pytest.approx([-100.0, -120.0])
-    _, profile = pnoise.vco_phase_noise(None, 0, with_vtune=True)
+    _, profile = bench.vco_phase_noise(None, 0, with_vtune=True)
     assert profile[pnoise.VTUNE_GROUP] == pytest.approx([-95.229, -115.229], abs=1e-3)
+
+
+def checked_kicks(saturation=None):
+    """Shifts per charge of 12 kicks at CHARGE and 4 check kicks at twice it, all at new points of the cycle."""
+    golden = (math.sqrt(5) - 1) / 2
+    kicks = np.array([(10 + 4 * k + (k * golden) % 1) / F for k in range(16)])
+    charges = np.where(np.arange(16) < 12, CHARGE, 2 * CHARGE)
+    edges = {}
+    for sign in (1, -1):
+        t, i_wave, q_wave = kicked_sine(sign, kicks, charges, saturation)
+        edges[sign] = (measure.crossings(t, i_wave, 0.0), measure.crossings(t, q_wave, 0.0))
+    times, phase, _ = pnoise.common_phase(edges[1][0], edges[-1][0], edges[1][1], edges[-1][1])
+    positions, shifts = pnoise.kick_response(times, phase, times, kicks, charges, 2 / F, kicks[-1] + 4 / F)
+    return positions[:12], shifts[:12], positions[12:], shifts[12:]
+
+
+def test_a_linear_response_passes_the_check():
+    coefficients, figures = pnoise.checked_fit("linear", *checked_kicks())
+    assert coefficients == pytest.approx([*TRUE, 0.0, 0.0], abs=0.03 * np.max(np.abs(TRUE)))
+    assert figures["linearity_error"] < 0.02
+    assert figures["gap_cycles"] == pytest.approx(0.146, abs=0.01)
+
+
+def test_a_saturating_response_fails_the_check():
+    # q0 = 1.5 q: tanh(2/1.5) / (2 tanh(1/1.5)) = 0.745, so the check kicks fall about a quarter short
+    with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
+        pnoise.checked_fit("saturating", *checked_kicks(saturation=1.5 * CHARGE))
+
+
+def test_a_mild_saturation_passes_and_is_measured():
+    # q0 = 10 q: the check kicks fall 2.0% short of the fitted kicks' sensitivity
+    positions, shifts, check_positions, check_shifts = checked_kicks(saturation=10 * CHARGE)
+    _, figures = pnoise.checked_fit("mild", positions, shifts, check_positions, check_shifts)
+    ratio = math.tanh(0.2) / (2 * math.tanh(0.1))
+    expected = np.max(np.abs((ratio - 1) * pnoise.fourier_value(TRUE, check_positions)))
+    assert figures["linearity_error"] * pnoise.rms_sensitivity(TRUE) == pytest.approx(expected, rel=0.2)
+
+
+def test_the_worst_check_kick_decides_in_either_order():
+    coefficients = np.array([0.0, 1.0, 0.0])
+    positions = 2 * math.pi * np.arange(8) / 8
+    shifts = pnoise.fourier_value(coefficients, positions)
+    scale = pnoise.rms_sensitivity(coefficients)
+    check = np.array([0.5, 2.5])
+    near = pnoise.fourier_value(coefficients, check)
+    far = near + np.array([0.0, 0.3 * scale])
+    for order in (slice(None), slice(None, None, -1)):
+        with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
+            pnoise.checked_fit("order", positions, shifts, check[order], far[order], harmonics=1)
+        _, figures = pnoise.checked_fit("order", positions, shifts, check[order], near[order], harmonics=1)
+        assert figures["linearity_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_largest_gap_in_either_order():
+    positions = 2 * math.pi * np.array([0.1, 0.2, 0.6, 0.9])
+    assert pnoise.largest_gap(positions) == pytest.approx(0.4)
+    assert pnoise.largest_gap(positions[::-1]) == pytest.approx(0.4)
+    assert pnoise.largest_gap(positions + 2 * math.pi) == pytest.approx(0.4)
+
+
+def test_the_failed_gate_kicks_at_ff_are_rejected():
+    # coupling-gate kicks of band 7 at ff placed by the nominal period: eight phases within 1.3 rad,
+    # whose third-harmonic fit gave a gamma_rms of 69
+    case = np.loadtxt(CASES / "pnoise_ff_band7_gate.csv", delimiter=",", skiprows=1)
+    positions, shifts = case[:, 0], case[:, 1]
+    with pytest.raises(pnoise.PhaseNoiseError, match="uncovered"):
+        pnoise.checked_fit("gate", positions, shifts, positions[:1], shifts[:1])
+
+
+def test_a_missing_or_garbled_check_fails():
+    positions, shifts, check_positions, check_shifts = checked_kicks()
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.checked_fit("none", positions, shifts, [], [])
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.checked_fit("nan", positions, shifts, check_positions, [np.nan, *check_shifts[1:]])
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.checked_fit("short", positions, shifts, check_positions, check_shifts[:-1])
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.checked_fit("zero", positions, np.zeros_like(shifts), check_positions, check_shifts)
+
+
+@pytest.mark.parametrize("offset", [-0.05, -0.029, 0.0, 0.029, 0.05])
+def test_the_schedule_spreads_every_group_at_the_measured_period(offset):
+    period = (1 + offset) / bench.nominal_frequency(7)
+    plan = bench.schedule(period, bench.LOW_FREQUENCY)
+    for name in bench.KICKS:
+        starts = np.array([start for group, start, scale in plan.kicks if group == name and scale == 1])
+        checks = np.array([start for group, start, scale in plan.kicks if group == name and scale != 1])
+        assert starts.size == bench.KICKS[name][2]
+        assert checks.size == bench.CHECK_KICKS
+        assert pnoise.largest_gap(2 * math.pi * starts / period) < 0.2
+        # every check kick falls at a point of the cycle that no fitted kick takes
+        distance = np.abs(np.angle(np.exp(2j * math.pi * (checks[:, None] - starts[None, :]) / period)))
+        assert distance.min() > 0.05
+    assert max(start for _, start, _ in plan.kicks) < plan.probe_start
+
+
+def test_the_period_of_the_free_run():
+    edges = 1e-9 + np.arange(30) * 0.2e-9
+    assert bench.period_of(edges, 20, 4) == pytest.approx(0.2e-9)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        bench.period_of(edges[:24], 20, 4)

@@ -1,18 +1,22 @@
 # QVCO phase noise estimate
 
-The pnoise testbench (benches/pnoise.py, measurements in lib/pnoise.py) gives the QVCO's phase noise at 1 MHz offset in bands 0 and 7 at each corner and prints the worse band as pn_1mhz_dbc. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate from simulated sensitivities and device noise. The method is that of "A General Theory of Phase Noise in Electrical Oscillators" (A. Hajimiri and T. H. Lee, IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998), with the low-frequency bias nodes added as frequency modulation.
+The pnoise testbench (benches/pnoise.py, which writes and runs the decks, with the impulse sensitivity and noise arithmetic in lib/pnoise.py) gives the QVCO's phase noise at 1 MHz offset in bands 0 and 7 at each corner and prints the worse band as pn_1mhz_dbc. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate from simulated sensitivities and device noise. The method is that of "A General Theory of Phase Noise in Electrical Oscillators" (A. Hajimiri and T. H. Lee, IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998), with the low-frequency bias nodes added as frequency modulation.
 
 The QVCO runs with its real neighbours: the bias block, both div2 copies (the MMD on I, mmd_dummy on Q), both lobuf into mixer-sized loads, and the drawn filter in cal, which holds vtune at vmid. Controls come through kit buffers. Every instance of a block of our own is built from its subcircuit's port names. At every corner the bias block's operating point is solved alone first and given to the other decks as a .nodeset, because the whole deck finds no bandgap state from zero at ss.
 
 ## Impulse sensitivity
 
-One transient carries 36 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the third harmonic.
+A free-running transient of 28 nominal cycles, the same deck without kicks, first gives the period over its last four cycles, just after the point where the first kick will fall. The kicks are placed by that period, because a band can run several percent from its nominal frequency (5.4 GHz less 60 MHz a band), and then a group's golden-ratio steps no longer spread over the cycle.
 
-| kick node | charge | kicks |
-|---|---|---|
-| ip (tank) | 20 fC | 16 |
-| xvco.xcorei.tail | 10 fC | 12 |
-| xvco.xcorei.gcp (coupling gate) | 2 fC | 8 |
+One transient carries 43 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the third harmonic.
+
+| kick node | charge | fitted kicks | check kicks at twice the charge |
+|---|---|---|---|
+| ip (tank) | 20 fC | 12 | 3 |
+| xvco.xcorei.tail | 10 fC | 12 | 3 |
+| xvco.xcorei.gcp (coupling gate) | 2 fC | 10 | 3 |
+
+A group's fit is refused, and the bench fails with no figure, when its fitted kicks leave more than a quarter of the cycle uncovered, or when a check kick's shift per charge departs from the fit by more than 0.1 of the rms sensitivity. The check kicks come after every fitted kick, each at a point of the cycle that no fitted kick takes. Because the shift is half the difference of the two signs, even orders of the response cancel, and the leading error of a response a1 q + a3 q^3 is a3 q^2. A kick of twice the charge departs from the fit by 3 a3 q^2, so the bound keeps the fitted sensitivity within about 3% of its rms, 0.3 dB in L. The same figure holds the fit's residual and its error between the fitted kicks, so a fit that does not hold over the cycle fails it too. The gap, the check's departure and the residual of each group are printed. The kicks of both signs cannot serve as the check on their own: each sign's shift needs a free-running reference, and the free-running frequency at ff in band 7 moves by about 6 MHz over a transient, far more than a kick's own step. The failure that led to these checks is in the note Phase noise kick placement.
 
 The time step is the period over 50 with trap.
 
@@ -63,6 +67,7 @@ Not counted: the bank switches' channel noise near the carrier (the switch ends 
 | bandN_lf_device_PATH_1mhz_dbc | largest devices behind the low-frequency nodes other than vtune |
 | bandN_vtune_device_PATH_1mhz_dbc | largest devices behind vtune |
 | bandN_gamma_rms_NODE, bandN_gamma_dc_NODE | ISF of each kick node, normalised to q_max |
+| bandN_isf_gap_NODE_cycles, bandN_isf_linearity_NODE, bandN_isf_residual_NODE | largest uncovered part of the cycle, the check kicks' largest departure from the fit as a share of the rms sensitivity, and the fit's rms residual |
 | cpu_minutes | ngspice CPU time of the corner |
 
 The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV` draws the worse band of the given tables into doc/plots/phase_noise.png.
@@ -78,13 +83,13 @@ All runs below are on ip/qvco.sp with md5 sum f3b5df58 (tail bias filtered throu
 | build/work/pnoise_ss4 | final | ss | 0 | -106.8 | -106.1 | bank ends -108.3, varactor bias -114.6 |
 | build/work/pnoise_tt4 | final | tt | 0 | -113.3 | -108.5 | bank ends -118.4, varactor bias -118.7, pairs -122.6 |
 
-Figures are in dBc/Hz at 1 MHz. The row is missed at ss. The runs toward it, the cause and the proposed fix are in pnoise-row-attempts.md. doc/plots/phase_noise.png shows tt4's band 0 by group.
+Figures are in dBc/Hz at 1 MHz. The row is missed at ss. The runs toward it, the cause and the fix are in the note Phase noise row at ss. doc/plots/phase_noise.png shows tt4's band 0 by group.
 
 ss2 took 24.3 CPU minutes of ngspice for the corner, on a shared host where it took 42 minutes of wall time. The final testbench runs 254 cycles a transient against 226 in ss2, so about 27 CPU minutes are expected. The bench definition needs 90 minutes, not 40, to finish on such a host.
 
 ## Model interface
 
-The model bench imports `lib.pnoise.vco_phase_noise(corner, band, vtune=None, folder=None, with_vtune=False)`, which runs the same decks and returns the offsets (Hz) and a dictionary of dBc/Hz arrays by group. corner is a `lib.spice.Corner` whose netlist holds every cell of this testbench. vtune None leaves the filter in cal at vmid, and a value holds the filter's cal input at that level. The groups add up to pn_1mhz_dbc's sum. The vtune group is left out unless with_vtune is set, because a loop model that adds the filter's own noise would count it twice.
+The model bench imports `vco_phase_noise(corner, band, vtune=None, folder=None, with_vtune=False)` from benches/pnoise.py, which runs the same decks with the same checks, so a refused fit fails the model bench too. It returns the offsets (Hz) and a dictionary of dBc/Hz arrays by group. corner is a `lib.spice.Corner` whose netlist holds every cell of this testbench. vtune None leaves the filter in cal at vmid, and a value holds the filter's cal input at that level. The groups add up to pn_1mhz_dbc's sum. The vtune group is left out unless with_vtune is set, because a loop model that adds the filter's own noise would count it twice.
 
 ## Accuracy
 

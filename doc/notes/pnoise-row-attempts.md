@@ -38,4 +38,4 @@ The row is met at ss with this change. The sensitivities of the bank ends still 
 
 ## Failed kick measurement at ff
 
-In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The impulse sensitivity of the coupling gates read 69.1 rms in band 7 against 0.39 at ss in band 0, and the tank and tail groups stayed near their usual values (gamma rms 0.139 and 0.076). A kick of that size on the coupling gates gave no linear phase response at ff in band 7, so the figure is a failed measurement, not the oscillator's noise. The bench did not reject it: its residual check read 0.004 on the gates, inside its bound. Why the response went wrong was not examined. The fix is to kick the gates at two charges and reject a group whose sensitivity does not scale with the charge, or to fall back to a smaller kick. It is not built, and phase_noise stands in `signoff/pending` with this case.
+In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The coupling gates' kicks had been placed by the band's nominal frequency, so at ff, where band 7 runs 2.9% faster, they fell within a fifth of the cycle, and the third-harmonic fit over them swung to a gamma_rms of 69.1. The kicks are now placed by a measured period, and a fit whose kicks leave a gap in the cycle or depart from kicks of twice the charge fails the bench. The cause, the checks and the runs at every corner are in the note Phase noise kick placement.
