@@ -23,7 +23,7 @@ MIRROR = "xvco.xcoreq"
 KICKS = {
     # name: (node, charge in C, fitted kicks in the transient)
     "tank": ("ip", 20e-15, 12),
-    "tail": (f"{CORE}.tail", 10e-15, 12),
+    "tail": (f"{CORE}.tail", 5e-15, 12),
     "gate": (f"{CORE}.gcp", 2e-15, 10),
 }
 # check kicks of each group, at twice its charge and after its fitted kicks

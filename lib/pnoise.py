@@ -158,7 +158,8 @@ def checked_fit(name, positions, shifts, check_positions, check_shifts, harmonic
     error = float(np.max(np.abs(check_shifts - fourier_value(coefficients, check_positions)))) / scale
     if error > MAX_LINEARITY_ERROR:
         raise PhaseNoiseError(f"{name}: kicks of twice the charge depart from the fit by {error:.3f} of the rms "
-                              f"sensitivity, more than {MAX_LINEARITY_ERROR}, so the response is not linear")
+                              f"sensitivity, more than {MAX_LINEARITY_ERROR}, so the response is not linear in the charge "
+                              f"or the fit does not hold between its kicks")
     residual = shifts - fourier_value(coefficients, positions)
     return coefficients, {"gap_cycles": gap, "linearity_error": error,
                           "residual": float(np.sqrt(np.mean(residual ** 2)))}
