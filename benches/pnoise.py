@@ -23,7 +23,7 @@ MIRROR = "xvco.xcoreq"
 KICKS = {
     # name: (node, charge in C, fitted kicks in the transient)
     "tank": ("ip", 20e-15, 12),
-    "tail": (f"{CORE}.tail", 5e-15, 12),
+    "tail": (f"{CORE}.tail", 7e-15, 12),
     "gate": (f"{CORE}.gcp", 2e-15, 10),
 }
 # check kicks of each group, at twice its charge and after its fitted kicks
@@ -696,7 +696,8 @@ def estimate(corner, band, vtune=None, folder=None):
         figures[f"gamma_dc_{name}"] = values["gamma_dc"]
         figures[f"isf_residual_{name}"] = kick["residual"] * q_max
         figures[f"isf_gap_{name}_cycles"] = kick["gap_cycles"]
-        figures[f"isf_linearity_{name}"] = kick["linearity_error"]
+        figures[f"isf_gain_error_{name}"] = kick["gain_error"]
+        figures[f"isf_check_scatter_{name}"] = kick["check_scatter"]
     for name, value in sensitivities.items():
         figures[f"k_{name}_mhz_per_v"] = value / 1e6
         figures[f"k_{name}_error_mhz_per_v"] = errors[name] / 1e6

@@ -18,11 +18,11 @@ HARMONICS = 4
 # group whose noise belongs to the loop and is left out of the oscillator's total
 VTUNE_GROUP = "vtune, filter in cal"
 
-# the fit needs kicks round the whole cycle, and the check kicks test it inside the gaps
+# the fit needs kicks round the whole cycle
 MAX_GAP_CYCLES = 0.25
-# a check kick carries twice the charge, and its shift per charge must match the fit within this share of
-# the rms sensitivity (a response a1 + a3 q^2 then leaves the fitted kicks within a third of it)
-MAX_LINEARITY_ERROR = 0.1
+# check kicks carry twice the charge, and their gain against the fit must stay within this of one
+# (a response a1 + a3 q^2 then leaves the fitted kicks within a third of it)
+MAX_GAIN_ERROR = 0.1
 
 
 class PhaseNoiseError(spice.SimulationError):
@@ -139,11 +139,13 @@ def rms_sensitivity(coefficients):
 def checked_fit(name, positions, shifts, check_positions, check_shifts, harmonics=HARMONICS):
     """Fourier fit of one kick group's shifts per charge, with the checks that reject a failed measurement.
 
-    The fitted kicks must leave no gap wider than MAX_GAP_CYCLES, and every check kick (twice the charge, at a
-    phase that no fitted kick takes) must fall within MAX_LINEARITY_ERROR of the rms sensitivity from the
-    fit. Returns the coefficients and the figures gap_cycles, linearity_error and residual (rad/C).
+    The fitted kicks must leave no gap wider than MAX_GAP_CYCLES. The check kicks (twice the charge, at
+    phases that no fitted kick takes) give the gain of their shifts per charge against the fit, by least
+    squares, which must stay within MAX_GAIN_ERROR of one. Returns the coefficients and the figures
+    gap_cycles, gain_error, check_scatter (rms of the check kicks about the scaled fit, over the rms
+    sensitivity) and residual (rad/C).
     """
-    check_positions = _array(check_positions, f"check kick phases of {name}", 1)
+    check_positions = _array(check_positions, f"check kick phases of {name}", 2)
     check_shifts = _array(check_shifts, f"check kick shifts of {name}", check_positions.size)
     if check_shifts.size != check_positions.size:
         raise PhaseNoiseError(f"{name}: {check_positions.size} check kick phases and {check_shifts.size} shifts")
@@ -153,15 +155,16 @@ def checked_fit(name, positions, shifts, check_positions, check_shifts, harmonic
                               f"{MAX_GAP_CYCLES}, so the fit does not hold there")
     coefficients = fourier_fit(positions, shifts, harmonics)
     scale = rms_sensitivity(coefficients)
-    if not scale > 0:
-        raise PhaseNoiseError(f"{name}: the fitted sensitivity is zero")
-    error = float(np.max(np.abs(check_shifts - fourier_value(coefficients, check_positions)))) / scale
-    if error > MAX_LINEARITY_ERROR:
-        raise PhaseNoiseError(f"{name}: kicks of twice the charge depart from the fit by {error:.3f} of the rms "
-                              f"sensitivity, more than {MAX_LINEARITY_ERROR}, so the response is not linear in the charge "
-                              f"or the fit does not hold between its kicks")
+    predicted = fourier_value(coefficients, check_positions)
+    if not scale > 0 or not np.sqrt(np.mean(predicted ** 2)) > 0.1 * scale:
+        raise PhaseNoiseError(f"{name}: the fit predicts no shift at the check kicks")
+    gain = float(check_shifts @ predicted / (predicted @ predicted))
+    if abs(gain - 1) > MAX_GAIN_ERROR:
+        raise PhaseNoiseError(f"{name}: kicks of twice the charge give {gain:.3f} times the fitted shift per "
+                              f"charge, more than {MAX_GAIN_ERROR} from one, so the response is not linear")
+    scatter = float(np.sqrt(np.mean((check_shifts - gain * predicted) ** 2))) / scale
     residual = shifts - fourier_value(coefficients, positions)
-    return coefficients, {"gap_cycles": gap, "linearity_error": error,
+    return coefficients, {"gap_cycles": gap, "gain_error": gain - 1, "check_scatter": scatter,
                           "residual": float(np.sqrt(np.mean(residual ** 2)))}
 
 

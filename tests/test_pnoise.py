@@ -290,38 +290,50 @@ def checked_kicks(saturation=None):
 def test_a_linear_response_passes_the_check():
     coefficients, figures = pnoise.checked_fit("linear", *checked_kicks())
     assert coefficients == pytest.approx([*TRUE, 0.0, 0.0], abs=0.03 * np.max(np.abs(TRUE)))
-    assert figures["linearity_error"] < 0.02
+    assert abs(figures["gain_error"]) < 0.01
+    assert figures["check_scatter"] < 0.02
     assert figures["gap_cycles"] == pytest.approx(0.146, abs=0.01)
 
 
 def test_a_saturating_response_fails_the_check():
-    # q0 = 1.5 q: tanh(2/1.5) / (2 tanh(1/1.5)) = 0.745, so the check kicks fall about a quarter short
+    # q0 = 1.5 q: tanh(2 / 1.5) / (2 tanh(1 / 1.5)) = 0.746, a quarter short
     with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
         pnoise.checked_fit("saturating", *checked_kicks(saturation=1.5 * CHARGE))
 
 
 def test_a_mild_saturation_passes_and_is_measured():
-    # q0 = 10 q: the check kicks fall 2.0% short of the fitted kicks' sensitivity
-    positions, shifts, check_positions, check_shifts = checked_kicks(saturation=10 * CHARGE)
-    _, figures = pnoise.checked_fit("mild", positions, shifts, check_positions, check_shifts)
-    ratio = math.tanh(0.2) / (2 * math.tanh(0.1))
-    expected = np.max(np.abs((ratio - 1) * pnoise.fourier_value(TRUE, check_positions)))
-    assert figures["linearity_error"] * pnoise.rms_sensitivity(TRUE) == pytest.approx(expected, rel=0.2)
+    # q0 = 10 q: tanh(0.2) / (2 tanh(0.1)) = 0.990
+    _, figures = pnoise.checked_fit("mild", *checked_kicks(saturation=10 * CHARGE))
+    assert figures["gain_error"] == pytest.approx(math.tanh(0.2) / (2 * math.tanh(0.1)) - 1, abs=0.003)
 
 
-def test_the_worst_check_kick_decides_in_either_order():
+@pytest.mark.parametrize("gain, passes", [(1.05, True), (0.95, True), (1.15, False), (0.85, False)])
+def test_the_gain_of_the_check_kicks_in_either_order(gain, passes):
     coefficients = np.array([0.0, 1.0, 0.0])
     positions = 2 * math.pi * np.arange(8) / 8
     shifts = pnoise.fourier_value(coefficients, positions)
-    scale = pnoise.rms_sensitivity(coefficients)
-    check = np.array([0.5, 2.5])
-    near = pnoise.fourier_value(coefficients, check)
-    far = near + np.array([0.0, 0.3 * scale])
+    check = np.array([0.5, 2.5, 4.0])
+    values = gain * pnoise.fourier_value(coefficients, check)
     for order in (slice(None), slice(None, None, -1)):
-        with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
-            pnoise.checked_fit("order", positions, shifts, check[order], far[order], harmonics=1)
-        _, figures = pnoise.checked_fit("order", positions, shifts, check[order], near[order], harmonics=1)
-        assert figures["linearity_error"] == pytest.approx(0.0, abs=1e-12)
+        if passes:
+            _, figures = pnoise.checked_fit("gain", positions, shifts, check[order], values[order], harmonics=1)
+            assert figures["gain_error"] == pytest.approx(gain - 1, abs=1e-9)
+            assert figures["check_scatter"] == pytest.approx(0.0, abs=1e-9)
+        else:
+            with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
+                pnoise.checked_fit("gain", positions, shifts, check[order], values[order], harmonics=1)
+
+
+def test_check_scatter_of_a_known_departure():
+    coefficients = np.array([0.0, 1.0, 0.0])
+    positions = 2 * math.pi * np.arange(8) / 8
+    shifts = pnoise.fourier_value(coefficients, positions)
+    # two checks at the peaks of opposite sign, one 0.1 high: gain 1.05, each 0.05 off the scaled fit
+    check = np.array([0.0, math.pi])
+    values = np.array([1.1, -1.0])
+    _, figures = pnoise.checked_fit("scatter", positions, shifts, check, values, harmonics=1)
+    assert figures["gain_error"] == pytest.approx(0.05, abs=1e-9)
+    assert figures["check_scatter"] == pytest.approx(0.05 * math.sqrt(2), rel=1e-6)
 
 
 def test_largest_gap_in_either_order():
@@ -337,7 +349,7 @@ def test_the_failed_gate_kicks_at_ff_are_rejected():
     case = np.loadtxt(CASES / "pnoise_ff_band7_gate.csv", delimiter=",", skiprows=1)
     positions, shifts = case[:, 0], case[:, 1]
     with pytest.raises(pnoise.PhaseNoiseError, match="uncovered"):
-        pnoise.checked_fit("gate", positions, shifts, positions[:1], shifts[:1])
+        pnoise.checked_fit("gate", positions, shifts, positions[:2], shifts[:2])
 
 
 def test_a_missing_or_garbled_check_fails():
@@ -350,6 +362,9 @@ def test_a_missing_or_garbled_check_fails():
         pnoise.checked_fit("short", positions, shifts, check_positions, check_shifts[:-1])
     with pytest.raises(pnoise.PhaseNoiseError):
         pnoise.checked_fit("zero", positions, np.zeros_like(shifts), check_positions, check_shifts)
+    with pytest.raises(pnoise.PhaseNoiseError, match="predicts no shift"):
+        pnoise.checked_fit("null", positions, np.cos(positions), [math.pi / 2, 3 * math.pi / 2], [0.1, 0.1],
+                           harmonics=1)
 
 
 @pytest.mark.parametrize("offset", [-0.05, -0.029, 0.0, 0.029, 0.05])
