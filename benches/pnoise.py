@@ -26,7 +26,7 @@ KICKS = {
     "tail": (f"{CORE}.tail", 10e-15, 12),
     "gate": (f"{CORE}.gcp", 2e-15, 10),
 }
-# check kicks of each group, at twice its charge and spread among its fitted kicks
+# check kicks of each group, at twice its charge and after its fitted kicks
 CHECK_KICKS = 3
 CHECK_SCALE = 2
 # node of each sensitivity on the core's own names, with the half-cycle twin of each tank-side node
@@ -255,20 +255,17 @@ class Schedule:
 def schedule(period, families):
     """Kick times a few cycles apart, each at a new point of the cycle (golden-ratio steps), then the probes.
 
-    Each kick is (group, time, scale). A group's check kicks, at CHECK_SCALE times the charge, are spread
-    among its fitted kicks, because the oscillator still drifts slowly over the transient and a check at
-    the end would see a later state than the fit.
+    Each kick is (group, time, scale). The check kicks of every group come after all fitted kicks, at
+    CHECK_SCALE times the charge, so that their larger steps cannot spill into a fitted kick.
     """
-    sequences = {}
-    for name, (_, _, count) in KICKS.items():
-        total = count + CHECK_KICKS
-        checks = {(k + 1) * total // (CHECK_KICKS + 1) for k in range(CHECK_KICKS)}
-        sequences[name] = [CHECK_SCALE if index in checks else 1 for index in range(total)]
     order = []
-    while any(sequences.values()):
-        for name in KICKS:
-            if sequences[name]:
-                order.append((name, sequences[name].pop(0)))
+    for scale, counts in ((1, {name: count for name, (_, _, count) in KICKS.items()}),
+                          (CHECK_SCALE, {name: CHECK_KICKS for name in KICKS})):
+        while any(counts.values()):
+            for name in KICKS:
+                if counts[name]:
+                    order.append((name, scale))
+                    counts[name] -= 1
     plan = Schedule(period)
     golden = (math.sqrt(5) - 1) / 2
     # fitted kicks take the first golden-ratio steps of their group, and check kicks the next ones

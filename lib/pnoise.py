@@ -20,9 +20,11 @@ VTUNE_GROUP = "vtune, filter in cal"
 
 # the fit needs kicks round the whole cycle
 MAX_GAP_CYCLES = 0.25
-# check kicks carry twice the charge, and their gain against the fit must stay within this of one
-# (a response a1 + a3 q^2 then leaves the fitted kicks within a third of it)
-MAX_GAIN_ERROR = 0.1
+# check kicks carry twice the charge, and their gain against the fit must stay within this of one. A
+# response a1 + a3 q^2 then leaves the fitted kicks within a third of it. Kicks late in the transient and
+# the slow part of earlier kicks move the gain by up to about 0.14 at any charge, so a tighter bound
+# would reject the method's own scatter.
+MAX_GAIN_ERROR = 0.25
 
 
 class PhaseNoiseError(spice.SimulationError):

@@ -296,9 +296,9 @@ def test_a_linear_response_passes_the_check():
 
 
 def test_a_saturating_response_fails_the_check():
-    # q0 = 1.5 q: tanh(2 / 1.5) / (2 tanh(1 / 1.5)) = 0.746, a quarter short
+    # q0 = 1.2 q: tanh(2 / 1.2) / (2 tanh(1 / 1.2)) = 0.683, about a third short
     with pytest.raises(pnoise.PhaseNoiseError, match="not linear"):
-        pnoise.checked_fit("saturating", *checked_kicks(saturation=1.5 * CHARGE))
+        pnoise.checked_fit("saturating", *checked_kicks(saturation=1.2 * CHARGE))
 
 
 def test_a_mild_saturation_passes_and_is_measured():
@@ -307,7 +307,7 @@ def test_a_mild_saturation_passes_and_is_measured():
     assert figures["gain_error"] == pytest.approx(math.tanh(0.2) / (2 * math.tanh(0.1)) - 1, abs=0.003)
 
 
-@pytest.mark.parametrize("gain, passes", [(1.05, True), (0.95, True), (1.15, False), (0.85, False)])
+@pytest.mark.parametrize("gain, passes", [(1.2, True), (0.8, True), (1.3, False), (0.7, False)])
 def test_the_gain_of_the_check_kicks_in_either_order(gain, passes):
     coefficients = np.array([0.0, 1.0, 0.0])
     positions = 2 * math.pi * np.arange(8) / 8
