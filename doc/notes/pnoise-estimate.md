@@ -8,7 +8,7 @@ The QVCO runs with its real neighbours: the bias block, both div2 copies (the MM
 
 A free-running transient of 28 nominal cycles, the same deck without kicks, first gives the period over its last four cycles, just after the point where the first kick will fall. The kicks are placed by that period, because a band can run several percent from its nominal frequency (5.4 GHz less 60 MHz a band), and then a group's golden-ratio steps no longer spread over the cycle.
 
-One transient carries 43 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the third harmonic.
+One transient carries 43 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the fourth harmonic, because the tail node moves at twice the carrier and its sensitivity carries a fourth harmonic.
 
 | kick node | charge | fitted kicks | check kicks at twice the charge |
 |---|---|---|---|
@@ -16,7 +16,7 @@ One transient carries 43 charge kicks, 4 cycles apart, each at a new point of th
 | xvco.xcorei.tail | 10 fC | 12 | 3 |
 | xvco.xcorei.gcp (coupling gate) | 2 fC | 10 | 3 |
 
-A group's fit is refused, and the bench fails with no figure, when its fitted kicks leave more than a quarter of the cycle uncovered, or when a check kick's shift per charge departs from the fit by more than 0.1 of the rms sensitivity. The check kicks come after every fitted kick, each at a point of the cycle that no fitted kick takes. Because the shift is half the difference of the two signs, even orders of the response cancel, and the leading error of a response a1 q + a3 q^3 is a3 q^2. A kick of twice the charge departs from the fit by 3 a3 q^2, so the bound keeps the fitted sensitivity within about 3% of its rms, 0.3 dB in L. The same figure holds the fit's residual and its error between the fitted kicks, so a fit that does not hold over the cycle fails it too. The gap, the check's departure and the residual of each group are printed. The kicks of both signs cannot serve as the check on their own: each sign's shift needs a free-running reference, and the free-running frequency at ff in band 7 moves by about 6 MHz over a transient, far more than a kick's own step. The failure that led to these checks is in the note Phase noise kick placement.
+A group's fit is refused, and the bench fails with no figure, when its fitted kicks leave more than a quarter of the cycle uncovered, or when the check kicks' gain against the fit, by least squares, is more than 0.25 from one. Because the shift is half the difference of the two signs, even orders of the response cancel, and the leading error of a response a1 q + a3 q^3 is a3 q^2. Kicks of twice the charge then show a gain of 1 + 3 a3 q^2 / a1, so the bound keeps the fitted sensitivity within about 8%. The method's own scatter moves the gain by up to 0.14 at ff, which sets the bound. The gap, the gain, the check kicks' scatter about the scaled fit and the fit's residual of each group are printed. The check kicks come after all fitted kicks, and take the golden-ratio steps that follow the fitted kicks' own. The failure that led to these checks is in the note Phase noise kick placement.
 
 The time step is the period over 50 with trap.
 
@@ -67,7 +67,7 @@ Not counted: the bank switches' channel noise near the carrier (the switch ends 
 | bandN_lf_device_PATH_1mhz_dbc | largest devices behind the low-frequency nodes other than vtune |
 | bandN_vtune_device_PATH_1mhz_dbc | largest devices behind vtune |
 | bandN_gamma_rms_NODE, bandN_gamma_dc_NODE | ISF of each kick node, normalised to q_max |
-| bandN_isf_gap_NODE_cycles, bandN_isf_linearity_NODE, bandN_isf_residual_NODE | largest uncovered part of the cycle, the check kicks' largest departure from the fit as a share of the rms sensitivity, and the fit's rms residual |
+| bandN_isf_gap_NODE_cycles, bandN_isf_gain_error_NODE, bandN_isf_check_scatter_NODE, bandN_isf_residual_NODE | largest uncovered part of the cycle, the check kicks' gain against the fit less one, their rms scatter about the scaled fit as a share of the rms sensitivity, and the fit's rms residual (normalised to q_max) |
 | cpu_minutes | ngspice CPU time of the corner |
 
 The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV` draws the worse band of the given tables into doc/plots/phase_noise.png.
@@ -83,7 +83,7 @@ All runs below are on ip/qvco.sp with md5 sum f3b5df58 (tail bias filtered throu
 | build/work/pnoise_ss4 | final | ss | 0 | -106.8 | -106.1 | bank ends -108.3, varactor bias -114.6 |
 | build/work/pnoise_tt4 | final | tt | 0 | -113.3 | -108.5 | bank ends -118.4, varactor bias -118.7, pairs -122.6 |
 
-Figures are in dBc/Hz at 1 MHz. The row is missed at ss. The runs toward it, the cause and the fix are in the note Phase noise row at ss. doc/plots/phase_noise.png shows tt4's band 0 by group.
+Figures are in dBc/Hz at 1 MHz. These runs predate the measured period and the checks of the kicks. The row was missed at ss on this design, and the runs toward it, the cause and the fix are in the note Phase noise row at ss. Runs of the present testbench are in the note Phase noise kick placement, Runs. doc/plots/phase_noise.png shows tt4's band 0 by group.
 
 ss2 took 24.3 CPU minutes of ngspice for the corner, on a shared host where it took 42 minutes of wall time. The final testbench runs 254 cycles a transient against 226 in ss2, so about 27 CPU minutes are expected. The bench definition needs 90 minutes, not 40, to finish on such a host.
 
