@@ -62,6 +62,7 @@ Each run below is `signoff sim signoff/driqo.toml pnoise --corner CORNER` at com
 | run | corner | pn_1mhz_dbc (worse band) | band 0 | band 7 | vtune filter apart | CPU minutes |
 |---|---|---|---|---|---|---|
 | build/work/ff_run6 | ff | -115.63 | -115.63 | -117.11 | -110.82 | 29.4 |
+| build/work/ss_run1 | ss | -113.65 | -113.65 | -114.67 | -106.83 | 27.3 |
 
 | ff_run6 | tank | tail | gate |
 |---|---|---|---|
@@ -74,4 +75,6 @@ Each run below is `signoff sim signoff/driqo.toml pnoise --corner CORNER` at com
 | largest gap, either band (cycles) | 0.173 | 0.174 | 0.176 |
 
 At ff band 7 the coupling group now gives -122.40 dBc/Hz, against the -84.95 of the failed measurement, and the worse band is band 0 (bank ends -120.75, pairs -121.70, coupling -122.02). The corner took 29.4 CPU minutes against 28.1 in the sign-off run of 7655288, for the free-running runs and the seven more kicks.
+
+At ss every check passed (gains from 0.916 to 1.053, gaps 0.135 to 0.139 cycles), with a check scatter of 0.16 and 0.17 on the gate group in both bands, the largest seen. The figure moved from -112.44 dBc/Hz in the sign-off run of 7655288 to -113.65, mostly through the bank ends of band 0 (-122.04 against -116.03 in the note Phase noise row at ss). Their fitted sensitivities came out as -12.4, 8.9 and -17.7 MHz/V (standard errors 1.9, 2.0 and 4.1), of mixed sign again, where physics expects one sign in proportion 1:2:4. The probes now start at other instants because the period is measured, and the fit of the bank ends follows such changes (note QVCO phase noise estimate, Accuracy), so that share is uncertain by several dB. tt was not run with this testbench.
 
