@@ -78,3 +78,4 @@ At ff band 7 the coupling group now gives -122.40 dBc/Hz, against the -84.95 of 
 
 At ss every check passed (gains from 0.916 to 1.053, gaps 0.135 to 0.139 cycles), with a check scatter of 0.16 and 0.17 on the gate group in both bands, the largest seen. The figure moved from -112.44 dBc/Hz in the sign-off run of 7655288 to -113.65, mostly through the bank ends of band 0 (-122.04 against -116.03 in the note Phase noise row at ss). Their fitted sensitivities came out as -12.4, 8.9 and -17.7 MHz/V (standard errors 1.9, 2.0 and 4.1), of mixed sign again, where physics expects one sign in proportion 1:2:4. The probes now start at other instants because the period is measured, and the fit of the bank ends follows such changes (note QVCO phase noise estimate, Accuracy), so that share is uncertain by several dB. tt was not run with this testbench.
 
+The model bench takes its oscillator noise through the same checked code. `signoff sim signoff/driqo.toml model --corner ff` at commit d7994c1 (run folder build/work/model_ff1) passed every check and gave a jitter of 0.9144 ps at ff, against 0.915 in the sign-off run of 7655288.
