@@ -29,7 +29,7 @@ SEED = 11
 # window ends and vmid, because each tuning point costs over a CPU minute
 TUNING_POINTS = 3
 # the loop model carries the filter's own noise, so the qvco estimate's vtune group is left out of it
-FILTER_GROUP = "vtune and low-frequency nodes"
+FILTER_GROUP = pnoise.VTUNE_GROUP
 ESTIMATE = ("# jitter and fractional spur are estimates from simulated sensitivities and device noise in the "
             "loop model, not a measured random jitter")
 

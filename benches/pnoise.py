@@ -174,13 +174,14 @@ def spice_value(text):
 
 # decks
 
-OPTIONS = ".options method=trap rshunt=1e12"
+# the dc operating point stalls in the bandgap's npn13g2 models at ss with the qvco at m near 0.55 and the
+# balanced mmd latches, through gmin and source stepping alike, with a 1 tohm shunt on every node. a 1 gohm
+# shunt lets source stepping finish. its current noise, 4.6 fa/rthz at 105 c, is 36.8 db under that of the
+# largest resistor in the qvco and the bias block (211 kohm), and its dc current at most about 1 na.
+# every deck of the bench takes the same shunt, so the transients and the .noise runs share one point.
+OPTIONS = ".options method=trap rshunt=1e9"
 # KLU gives wrong .noise results here, so every noise deck asks for Sparse
-NOISE_OPTIONS = ".options sparse rshunt=1e12"
-# the dc operating point of the low-frequency deck stalls in the bandgap's npn13g2 models at ss with the
-# qvco at m near 0.55, through gmin and source stepping alike. a 1 gohm shunt on every node lets it
-# converge, and its current noise is at least 37 dB under that of the resistors that set these nodes.
-LF_NOISE_OPTIONS = ".options sparse rshunt=1e9"
+NOISE_OPTIONS = ".options sparse rshunt=1e9"
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 20
 KICK_SPACING = 4
@@ -635,7 +636,7 @@ class Bench:
         chains["all"] = [item for group in groups for item in chains[group]]
         broken_down = {"oscillator", VTUNE_GROUP}
 
-        lines = [f"low-frequency nodes, band {self.band}", self.header(), LF_NOISE_OPTIONS, self.body()]
+        lines = [f"low-frequency nodes, band {self.band}", self.header(), NOISE_OPTIONS, self.body()]
         control = [".control", "set filetype=ascii"]
         for count, (group, members) in enumerate(chains.items()):
             if not members:

@@ -41,7 +41,9 @@ RIPPLE_STEP = {"step": 5e-12, "max": 10e-12}
 # local gain: vtune stepped through a point either side of each level, each measured once settled
 GAIN_SPAN = 0.04
 FIRST_BANK = 4
-BANK_RUNS = 2
+# one code a run from the middle code: at ss the channel sits two codes above it, so the walk may need
+# every code before it gives up
+BANK_RUNS = 8
 GAIN_STEP = {"step": 2e-12, "max": 3.6e-12}
 GAIN_FIRST_END = 9e-9
 GAIN_WINDOW = 3e-9

@@ -23,7 +23,7 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - Plain parallel coupling has two modes, I leading and Q leading, and neither the coupling sign nor the switched tails picks one. A bench started from a single kick passes whichever way silicon goes.
      - fatal
      - A deliberate phase shift in the coupling path whose sign leaves only the I-leading mode with enough gain.
-     - qvco bench: every run starts once from an I-leading and once from a Q-leading kick and must end I leading (row qvco_mode). The quad bench starts from both kicks as well and fails a run that does not end I leading. It costs about 26 CPU minutes a mismatch sample, so it runs as ``make quad`` outside CI, and its rows stand in ``signoff/pending``.
+     - qvco bench: every run starts once from an I-leading and once from a Q-leading kick and must end I leading (row qvco_mode). The quad bench's corner runs start from both kicks as well and fail a run that does not end I leading (row quadrature_corners).
    * - R3
      - ss, band 0, window top: a 5.57 GHz nominal top less 3.5%, less 9 to 15 MHz for the 1.14 V window, less 0.13% for trap at 50 steps a cycle, gives about 5.36 GHz against 5.38.
      - serious
@@ -58,7 +58,7 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - ss, m = 1: Leeson's -117 dBc/Hz less 105 C, a real tank Q near 7.5 and the coupling penalty give -109 to -106. Below m = 0.45 the 2 deg quadrature row fails, because the kit draws a 2 nm length error for each instance.
      - serious
      - m pinned at 0.5 to 0.6, a target of -111 at ss, margin from current at shorter length, tank-loading devices as repeated instances at longer length.
-     - The coupling ratio and repeated instances are in the qvco schematic. pnoise bench at every corner (row phase_noise). The quad bench runs outside CI (``make quad``).
+     - The coupling ratio (near 0.55, the coupling pair's mean current over the PMOS and NMOS cross pairs') is measured by the qvco bench (rows qvco_coupling_low and qvco_coupling_high). pnoise bench at every corner (row phase_noise). Quad bench over 20 mismatch samples (row quadrature_error).
    * - m1
      - 5180 MHz with Ioff at 1/8 gives 0.781 ns against a modulator span of 0.772 ns, 9 ps of margin.
      - minor
@@ -88,7 +88,7 @@ A run named below is built and runs in CI through ``signoff run`` unless it is m
      - A divider copy on the Q tank with unloaded outputs differs in load from the real one by a few fF, about 1 deg of quadrature error per 0.1% of tank C.
      - minor
      - The copy drives a dummy first MMD cell.
-     - qvco bench and loop decks load the copy with ``mmd_dummy``, and so does the quad bench (outside CI).
+     - qvco bench and loop decks load the copy with ``mmd_dummy``, and so does the quad bench.
    * - S1
      - Locked at 5.18 GHz, the user loads 5.32 GHz. Nothing ties word_load to a bank search, the new channel is 140 MHz away against a band of 120 to 138 MHz, vtune rails, and the band step never starts because it acts only in lock. The part sits unlocked with cal_fail clear. A word loaded in standby fails the same way on wake.
      - serious
@@ -195,9 +195,86 @@ The first transistor loop was then read as a design review of its own, netlists 
      - The modulus word changed about 1.5 ns after the latest capture edge, short of the plan's 2 ns, and less below 50% reference duty.
      - minor
      - At least 1.5 ns each side over 40 to 60% duty.
-     - logic bench case word_timing: missed, the word changes 0.686 ns after the latest capture edge at 40% duty. The delayed register clock (0.81 to 1.55 ns) belongs to the logic's layout flow, which is not built (pending).
+     - logic bench case word_timing (row logic_bench), with the MMD's capture moved in the circuit (E3 below).
    * - D15
      - The register error bit had no output and standby had two sources.
      - minor
      - Sticky reg_error output cleared by a control write. Standby from its pin alone.
      - logic bench case bad_writes and the reset test (row logic_reset).
+
+The landing with the logic, the loop model and the benches of every row was then read as a design review once more, netlists, model and benches first and then the pending list, the notes and the plots, beside a sign-off run of that landing. E1 to E8 came from that reading and from hand arithmetic, with the one transistor run named in E1. E9 to E13 were found while the fixes were run, each with its failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - Quadrature over mismatch: the QVCO counted its coupling ratio m as the NMOS coupling width over the NMOS cross pair's (0.6), but each core is complementary, so the PMOS pair switches the whole core current. By mean currents m was 0.14, and mismatch sample 2 gave 2.835 deg against 2.
+     - serious
+     - m redefined as the coupling pair's mean current over the PMOS and NMOS cross pairs' and brought to about 0.55: NMOS coupling pair about twice the NMOS cross pair, PMOS pair at 0.15 um, with per-group sensitivity runs first (quad-split note). 20 fixed-seed samples at tt then give 0.5555 deg at worst (quad-error note).
+     - qvco bench (rows qvco_coupling_low and qvco_coupling_high, m between 0.5 and 0.6), quad bench over 20 samples at tt (row quadrature_error), pnoise bench (row phase_noise).
+   * - E2
+     - The quad bench cost about 26 CPU minutes a mismatch sample, so neither quadrature row ran in CI.
+     - serious
+     - A mismatch sample runs band 0 from the I kick alone (148 to 210 CPU seconds). On the worst sample the six-run figure was 0.5650 deg against 0.5555 deg from the one run (quad-error note). The corner runs keep all six runs.
+     - quad bench in CI (rows quadrature_error and quadrature_corners). The six-run check of one sample is the quad_full bench, which no row reads and which was run once by hand (quad-error note).
+   * - E3
+     - The modulus word changed 0.69 ns after the latest capture edge at 40% reference duty, and the fix was left to a layout flow that does not exist.
+     - serious
+     - The MMD clocks its word register two input cycles ahead of fdiv, so the word's margin is made in the circuit at every corner (mmd-word-timing note).
+     - logic bench at 40% and 60% duty with the early capture's ss and ff delays (row logic_bench); mmd bench with the word changing on every division at every corner (row divider_count).
+   * - E4
+     - model_agreement: the run started in lock starts 8 to 9.3 MHz off the channel, so the row judges the preset rather than the loop.
+     - serious
+     - Not fixed. A preset from the whole deck with the loop open was tried in three attempts that started within 0.05 MHz of the channel at tt but missed there by 39.57%, so the model's loop dynamics differ too; that variant raised the loop bench's CPU beyond what CI can carry beside the quad bench and was not kept (loop-model-agreement note).
+     - loop bench at every corner (row model_agreement), in the pending list with the figures of the last CI run.
+   * - E5
+     - divider_count and mmd_release, met at the first landing, missed next to the step phase at tt and ss once the release was retimed by the first cell's own latches, and stood in the pending list.
+     - serious
+     - A CML retiming pair on the input clock releases the first cell's reset, and the word register is loaded while rst_n is low (mmd-release note). The rows are met at every corner and fail CI when missed.
+     - mmd bench at every corner (rows divider_count and mmd_release).
+   * - E6
+     - phase_noise at ff printed -84.95 dBc/Hz from a coupling-gate impulse sensitivity of 69.1 rms, a failed measurement that the bench took. The cause was in the kicks' placement: they were timed by the band's nominal frequency, 2.9% slow at ff in band 7, so the gate kicks fell within a fifth of the cycle.
+     - serious
+     - Kicks placed by the period of a free-running run. Each group must leave no more than 0.25 of a cycle without a fitted kick, and three check kicks of twice the charge must give a gain within 0.25 of one, or the bench fails with no figure (pnoise-kick-placement note).
+     - pnoise and model benches at every corner (rows phase_noise and jitter); tests/test_pnoise.py with the failed kicks of ff band 7 as a case.
+   * - E7
+     - The bias block found no operating point from zero in 3 of 80 mismatch samples at tt and a second state at ff, so its start-up was unproven.
+     - serious
+     - A supply ramp of the bias block, fast and slow, over 20 fixed-seed samples at every corner. Every sample reaches the one intended state with the circuit unchanged (bias-startup-mismatch note).
+     - bias_start bench (rows bias_start_state, bias_start_current and bias_start_vmid).
+   * - E8
+     - tuning_low was 5.1211 GHz at ff, 105 C and 1.14 V against at most 5.12.
+     - minor
+     - The QVCO of E1 moves the band edges. It gives 5.0804 GHz at that crossing (crossings note).
+     - qvco bench at the crossings, a make target outside CI (crossings note).
+   * - E9
+     - Mismatch sample 9 of the quad bench found no operating point (timestep too small in the bias block's bipolar).
+     - minor
+     - The quad deck takes a nodeset of every inner node of the bias block from an operating point of the bias block alone (quad-operating-point note).
+     - quad bench over 20 samples at tt (row quadrature_error).
+   * - E10
+     - At ss and -40 C the QVCO of E1 runs short of headroom: gain spread 2.65 against at most 2, and m from 0.4535 to 0.6107 against 0.5 to 0.6.
+     - serious
+     - Not fixed; a crossing outside the corners that CI runs (crossings note).
+     - the pending list (crossing_qvco_slow_cold).
+   * - E11
+     - At ss the first MMD cell's AND latches were unbalanced (one half of a pair off the b switch) and the first cell failed to swallow p0.
+     - serious
+     - Both halves of each pair on the b switch (mmd-release note).
+     - mmd bench at every corner (row divider_count).
+   * - E12
+     - The MMD's release latency is part CMOS delay and reads 3 input cycles at tt, 4 at ss and 2 at ff, while the logic's constant is 3, so a wake lands one input cycle off at ss and ff.
+     - minor
+     - The relock bench releases its model MMD with the latency measured on transistors at its own corner and keeps the logic's constant in the first word, so the landing error is in its figure (relock-bench note).
+     - relock bench at every corner (row relock).
+   * - E13
+     - With the QVCO of E1 and the MMD of E11, the operating points of the pnoise bench's decks failed at ss (the low-frequency .noise deck, then the free-running period deck), and with them the pnoise and model benches there.
+     - serious
+     - Every deck of the pnoise bench carries a 1 Gohm shunt on every node instead of 1 Tohm, with which source stepping finishes. Its current noise is 36.8 dB under that of the largest resistor in the QVCO and the bias block (pnoise-bench-start note).
+     - pnoise and model benches at ss (rows phase_noise and jitter).

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 | coil | ip/coil.sp | pi model of the tank coil, Q = 10 at 5.25 GHz |
 | div2 | ip/div2.sp | static CML master-slave divide-by-2, one on each tank |
 | lobuf | ip/lobuf.sp | CML LO buffer into a mixer-sized load, one for I and one for Q |
-| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a capture register that takes the presented word at the release from reset, en that cuts every tail, and mmd_dummy |
+| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a word register clocked two input cycles ahead of fdiv that takes the presented word while held in reset, a CML retiming pair that releases the cells on an input edge, en that cuts every tail, and mmd_dummy |
 | pfd | ip/pfd.sp | tri-state PFD of kit flip-flops with a delay in its reset, reference buffer, window flags |
 | cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state |
 | lf | ip/lf.sp | third-order filter in rppd and cap_cmim, a pair of thick-oxide switches under C1 with the middle node held at vss in hold and a keeper, cal to vmid, window comparators |
@@ -42,7 +42,7 @@ The logic keeps these rules, which came from cases found by reading the plan:
 - At wake the logic presents the first modulus, lengthened by the locked phase offset in input cycles, while the MMD is still held in reset, and enables the PFD and pump at the following falling reference edge.
 - The register accepts only the offset-current code 3/16, the one code that keeps the pump one-sided on every fractional channel with the pump's present weights. A write to an unused address or of a refused value changes nothing and sets the sticky reg_error.
 
-The modulus word must change at least 1.5 ns from every capture edge over 40 to 60% reference duty. On the falling edge it changes 0.686 ns after the latest capture edge at 40% duty, so the word register's clock must be delayed by 0.81 to 1.55 ns in the logic's layout flow, which is not built. The logic bench counts this as its one failing check.
+The modulus word must change at least 1.5 ns from every capture edge over 40 to 60% reference duty. The MMD takes the word into a register clocked two of its input cycles ahead of the fdiv edge and hands it to the cells at that edge, so the margin is made in the divider at every corner, and the logic bench checks it with the early capture's delays at ss and ff (doc/notes/mmd-word-timing.md).
 
 ## Loop model
 
@@ -158,4 +158,4 @@ make test
 
 `bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`.
 
-Longer runs are make targets, outside CI: `make quad` (the quad bench over its 20 mismatch samples at tt, about 26 CPU minutes a sample), `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run. The crossings of the corners were run once outside CI (doc/notes/crossings.md).
+Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).

@@ -20,3 +20,21 @@ The lock point comes from a parabola through three points of the fit run (0.5, 0
 ## Fix
 
 The fit should be made on the whole deck with the loop open, vtune driven through the drawn filter from a source on cpout, with points that bracket the lock point and are measured on a settled oscillator, and the model's table for the locking band should come from those points. The preset of the locked run must then put the whole deck within a few hundred kHz of the channel, which can be checked in the run itself (step_deviation_c00_mhz). The model's own fit should measure the band that the loop locks in, its MMD delay and the vtune capacitance at the corner, so that the bench needs to hand nothing over.
+
+## Attempts on a preset from the whole deck, not kept
+
+Attempts 5 to 7 changed the loop bench so that the locking band's table and the locked run's preset came from the whole deck with the loop open, vtune held through the drawn filter, and the run withheld step_error_pct when its first judged cycle lay more than 0.3 MHz from the channel. They were built on a branch of the loop bench that was not merged, so the loop bench in CI is still the one of attempts 1 to 4. Their run folders are in the work tree of that branch (build/signoff/NAME.sim.loop/spec/loop/CORNER). Attempts 5 and 6 ran on the QVCO with m near 0.14, attempt 7 on the QVCO with m near 0.55 and the MMD before its balanced AND latches.
+
+| attempt | what changed | corner | first judged cycle from the channel (MHz) | step_error_pct | run folder |
+|---|---|---|---|---|---|
+| 5 | the locking band's line through two open-loop points of the whole deck, measured over the locked run's first judged cycle, and the preset at their lock point less the measured start lift of vtune | tt | -0.222 | 14.37 | driqo.sim.loop |
+| 5 | as above | ss | -1.013 | 67.64 | loop_ss.sim.loop |
+| 5 | as above | ff | +0.442 | 68.14 | loop_ff.sim.loop |
+| 6 | the divider released at 40 ns instead of 10 ns, so the first judged cycle falls on a settled oscillator | ss | -0.782 | 14.49 | loop6_ss.sim.loop |
+| 6 | as above | ff | -0.109 | 53.36 | loop6_ff.sim.loop |
+| 7 | the two start points are the locked run's own deck with cpout and C1 at trial levels, stopped after the first judged cycle, so that the preset is measured rather than predicted | tt | +0.049 | 39.57 | loop7_tt.sim.loop |
+| 7 | as above | ss | -0.416 | 14.94, withheld | loop7_ss.sim.loop |
+
+Attempt 7 at ff was stopped by hand after its fit run, when the session ended. Cycle counts and pump signs were right in every judged cycle of every run above.
+
+Attempt 7 at tt is the first run that starts within 0.05 MHz of the channel, and there the model misses by 39.57%. Once the preset is right, the difference is therefore in the loop's dynamics as the model has them, not only in where the run starts. The open-loop gain of the whole deck at the lock point read 346.81 MHz/V at tt and 404.41 at ss in that attempt, against the model's table from the qvco bench's deck; which of the gain, the pump's current at the lock point or the filter's values carries the rest was not found. The variant also raised the loop bench's CPU to 4595 s at tt and 3684 s at ss, against 2754 s at ss in the sign-off run of 7655288, which CI could not carry beside the quad bench. It was therefore not kept, and model_agreement stays in the pending list with the figures of the last CI run.

@@ -78,7 +78,7 @@ Jitter is integrated from 10 kHz to 20 MHz at the channels of highest and lowest
 |---|---|
 | mash | the noise-free record, Hann segments of 16384 cycles |
 | pump, r1, r3 | the model with that source alone, less the modulator in quadrature |
-| vco | the QVCO estimate of lib/pnoise.py (impulse sensitivity and .noise) at vmid in the band of the highest-gain channel, every group except vtune and low-frequency nodes, through 1/(1 + G) |
+| vco | the QVCO estimate of the pnoise bench (benches/pnoise.py: impulse sensitivity and .noise) at vmid in the band of the highest-gain channel, every group except vtune and low-frequency nodes, through 1/(1 + G) |
 | refbuf | white edge jitter of the reference buffer, counted twice for the divider-side twin with the same load, flat to f_ref/2 and through G/(1 + G) |
 
 G is the continuous-time open loop at the channel's lock point with the measured gain and pump current. The vtune group of the QVCO estimate is left out because the model carries the filter's own resistors and the pump. The bench also prints jitter_loop_NNNN_ps, the model with the three device sources together, as a check on the quadrature sum. jitter_ps is the largest total over the three channels. Both jitter and spur are estimates from simulated sensitivities and device noise, because ngspice devices are silent in transient.

@@ -11,3 +11,7 @@ At ss (105 C, 1.14 V) the first kicked transient stopped at its initial time poi
 ## Time-out
 
 The runs build/work/pnoise_tt4 and build/work/pnoise_ss4 were stopped by signoff after 40 minutes of wall time, the minutes of their bench definition, while in band 7. The host was shared with other runs (load near 15 on 8 cores), and a corner took about 42 minutes there. The bench definition proposed for the configuration gives 90 minutes.
+
+## Operating point at ss with the new QVCO and MMD
+
+With the QVCO at m near 0.55 the low-frequency .noise deck at ss found no operating point (run folder build/work/pn_ss of the bench on the earlier MMD), and once the MMD's AND latches were balanced the free-running period deck of the same bench failed in the model bench at ss as well, "Timestep too small" at the initial time point on xbias.xq1 (build/work/model_ss, first run). The bias block's .nodeset was in both decks. The period deck's operating point alone, run by hand outside the bench with the same header and cells, went through dynamic gmin stepping, true gmin stepping and source stepping and failed all three with the 1 Tohm shunt on every node that every deck had, and finished in source stepping with a 1 Gohm shunt. Every deck of the bench now takes the 1 Gohm shunt, so that the transients and the .noise runs still share one operating point. Its current noise, 4.6 fA/rtHz at 105 C, is 36.8 dB under that of the largest resistor in the QVCO and the bias block (211 kOhm), and it draws at most about 1 nA from any node. The runs of the bench with this shunt are those of the last CI run.

@@ -12,7 +12,7 @@ Each of the three vtune levels (0.45, 0.60 and 0.75 V) starts from C1, C2 and C3
 
 ## Local gain
 
-The QVCO with its dividers, buffers, the mixer loads and the MMD held in reset is run once with vtune stepped through each level less and plus 40 mV, 3 ns to settle and 3 ns counted at each point, at 2 to 3.6 ps steps. The band is the one that holds 5240 MHz inside the window (0.45 V to vdd - 0.45 V), starting from band 4 and stepping one code at a time as the band step does, two bands at most. The oscillator must run with I leading Q. The gain at each level is the slope between its two points.
+The QVCO with its dividers, buffers, the mixer loads and the MMD held in reset is run once with vtune stepped through each level less and plus 40 mV, 3 ns to settle and 3 ns counted at each point, at 2 to 3.6 ps steps. The band is the one that holds 5240 MHz inside the window (0.45 V to vdd - 0.45 V), starting from band 4 and stepping one code at a time as the band step does, through every code if need be. The oscillator must run with I leading Q. The gain at each level is the slope between its two points.
 
 ## Results
 
@@ -37,3 +37,7 @@ Up to the fifth harmonic the sidebands fall by 12 to 19 dB an order, and the spe
 ## Limits
 
 vtune is held by the filter's own charge, not by an oscillator in the loop, and the divider edge is a clocked source through a kit buffer in place of the MMD. The ripple therefore carries no modulator noise, and the fractional spurs are the model's. The varactors are a fixed capacitor at their operating point.
+
+## Band walk at ss with the new QVCO
+
+With the QVCO at m near 0.55 the bench at ss stopped in the CI run of the previous submission, which did not land: 5240 MHz lay above the window top in band 4 and above the highest gain point (0.79 V) in band 3, and the walk allowed two bands. The walk now goes on one code a run until a band holds the channel or the end of the bank is reached. At ss it went 4, 3, 2 and locked in band 2 at 0.6451 V, reference_spur -67.59 dBc, with a local gain of 392.38 MHz/V at the middle level (`signoff sim signoff/driqo.toml spur --corner ss`, run folder build/work/spur_ss).
