@@ -313,7 +313,7 @@ def read_figures(path):
     return figures
 
 
-def plot(logs, output=PLOT):
+def plot(logs, run=None, output=PLOT):
     """Jitter by source at each corner's worst channel, from the model bench's printed figures."""
     import matplotlib
 
@@ -336,7 +336,7 @@ def plot(logs, output=PLOT):
     axes.set_xticks(np.arange(len(SOURCES) + 1) + 0.4 - width / 2, list(SOURCES) + ["total"])
     axes.axhline(1.5, color="k", linestyle="--", linewidth=0.8)
     axes.set_ylabel("rms jitter, 10 kHz to 20 MHz (ps)")
-    axes.set_title("Loop model estimate by source")
+    axes.set_title("Loop model estimate by source" + (f", {run}" if run else ""), fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=120)
@@ -349,7 +349,8 @@ def main():
     elif mode == "loop":
         run_model(vco=False)
     elif mode == "plot":
-        plot(sys.argv[2:])
+        # model.py plot RUN LOG...: RUN names the run that printed the logs, in the title
+        plot(sys.argv[3:], run=sys.argv[2])
     else:
         raise ValueError(f"unknown mode '{mode}'")
 

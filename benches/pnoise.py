@@ -810,7 +810,7 @@ def main():
           f"and its noise, which belongs to the loop, is given apart as pn_vtune_filter_dbc")
 
 
-def plot(paths):
+def plot(paths, run=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -846,7 +846,8 @@ def plot(paths):
     axes.set_xlim(1e4, 20e6)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"QVCO phase noise by source, ISF and .noise estimate, {key[0]}, band {key[1]}", fontsize=9)
+    title = f"QVCO phase noise by source, ISF and .noise estimate, {key[0]}, band {key[1]}"
+    axes.set_title(title + (f"\n{run}" if run else ""), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -856,9 +857,10 @@ def plot(paths):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", nargs="+", metavar="CSV", help="draw the worst spectrum of the given bench tables")
+    parser.add_argument("--run", help="the run that wrote the tables, named in the plot's title")
     arguments = parser.parse_args()
     try:
-        plot(arguments.plot) if arguments.plot else main()
+        plot(arguments.plot, arguments.run) if arguments.plot else main()
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"pnoise bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -83,7 +83,10 @@ def from_bench(path):
 
 
 def main():
+    # qvco_plot.py [TABLE [RUN]]: RUN names the run that made TABLE in the title
     rows, where = from_bench(sys.argv[1]) if len(sys.argv) > 1 else sweep()
+    if len(sys.argv) > 2:
+        where = f"{where}, {sys.argv[2]}"
     bad = [r for r in rows if r["mode"] != 1]
     if bad:
         raise BenchError(f"{len(bad)} points did not run with I leading")

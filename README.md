@@ -50,45 +50,47 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 7655288 (`signoff run signoff/driqo.toml`, verdict SIGNOFF FAIL, CI wall time 5015 s on 8 cores). Every failure of that run was listed in `signoff/pending` except phase_noise at ff, which was added to the list after the run (see below); the run was not repeated with the new list). Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 6c3cfbf (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, CI wall time 7126 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs, the plots and their titles, and the reasons and unbuilt parts in `signoff/pending`. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 5.0397 | 4.9862 | 5.0747 | qvco bench, transistors |
-| tuning_high | at least 5.38 GHz | 5.4772 | 5.4547 | 5.4808 | qvco bench, transistors |
-| band_overlap | at least 0 MHz | 58.67 | 56.18 | 67.92 | qvco bench, transistors |
-| phase_noise | at most -108 dBc/Hz | -115.73 | -112.44 | -84.95 | pnoise bench, estimate from the ISF and .noise on transistors |
-| jitter | at most 1.5 ps | 1.015 | 1.110 | 0.915 | model bench, estimate, model fitted at the corner |
-| fractional_spur | at most -40 dBc | -73.88 | -73.94 | -73.48 | model bench, model fitted at the corner |
-| relock | at most 4 us | 1.875 | 1.831 | 1.881 | relock bench, model with the droop from a transistor hold |
-| reference_spur | at most -42 dBc | -68.57 | -70.11 | -65.50 | spur bench, transistors |
-| power | at most 90 mW | 27.00 |  |  | power bench, whole transistor deck in lock |
-| divider_count | 0 cycles | 1 | 1 | 0 | mmd bench, transistors |
-| lock_typical, lock_corners | at most 50 kHz | 2.671 | 1.810 | 24.155 | loop bench, settling run |
+| tuning_low | at most 5.12 GHz | 4.9878 | 4.8819 | 5.0857 | qvco bench, transistors |
+| tuning_high | at least 5.38 GHz | 5.4991 | 5.4224 | 5.5734 | qvco bench, transistors |
+| band_overlap | at least 0 MHz | 77.31 | 78.64 | 89.25 | qvco bench, transistors |
+| quadrature_error | at most 2 deg | 0.5622 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
+| quadrature_corners | at most 2 deg | 0.0035 | 0.0035 | 0.0048 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
+| phase_noise | at most -108 dBc/Hz | -113.76 | -112.36 | -115.50 | pnoise bench, estimate from the checked ISF and .noise on transistors |
+| jitter | at most 1.5 ps | 1.0864 | 1.2143 | 1.0142 | model bench, estimate, model fitted at the corner |
+| fractional_spur | at most -40 dBc | -72.14 | -71.99 | -71.59 | model bench, model fitted at the corner |
+| relock | at most 4 us | 1.762 | 1.844 | 1.894 | relock bench, model with the droop from a transistor hold and the MMD release latency measured on transistors at the corner |
+| reference_spur | at most -42 dBc | -66.42 | -67.59 | -63.52 | spur bench, transistors |
+| power | at most 90 mW | 29.22 |  |  | power bench, whole transistor deck in lock |
+| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors |
+| lock_typical, lock_corners | at most 50 kHz | 3.058 | 2.501 | 26.735 | loop bench, settling run |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
-| model_agreement | at most 20% | 17.46 | 58.94 | 55.73 | loop bench, model against the transistor run |
+| model_agreement | at most 20% | 10.51 | 30.21 | 78.87 | loop bench, model against the transistor run |
 
-phase_noise at ff is a failed measurement that the bench did not reject: all of the -84.95 dBc/Hz comes from the coupling group in band 7, where the impulse sensitivity of the coupling gates reads 69.1 rms against 0.39 at ss, so the charge kicks on those gates gave no linear response. Band 0 at ff gives -116.23 dBc/Hz. The row stands in `signoff/pending` until the bench rejects such a response.
+The 20 mismatch samples of quadrature_error lie between 0.0002 and 0.5622 deg (tt sample 14: 0.1239 deg at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows are not built.
 
-The quadrature rows have no figure from this run. The quad bench costs about 26 CPU minutes a mismatch sample (about 520 CPU minutes for the 20 samples), so it runs as `make quad` outside CI, and both rows stand in `signoff/pending`. Its one finished sample (seed 2 at tt) gave 2.835 deg (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 1 failing check of 184 (the modulus word margin, see Logic). The flow rows are not built.
-
-step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff, where the model and the transistor deck start several MHz apart (doc/notes/loop-model-agreement.md).
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
 
 ### Project rows
 
 | bench | row | bound | tt | ss | ff |
 |---|---|---|---|---|---|
-| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.152 | 1.150 | 1.287 |
-| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.015 | 1.017 | 1.014 |
+| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.170 | 1.544 | 1.213 |
+| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.023 | 1.020 | 1.025 |
 | qvco | qvco_mode (mode_errors) | at most 0 runs | 0 | 0 | 0 |
-| mmd | mmd_release (release_errors) | at most 0 releases | 1 | 1 | 0 |
-| mmd | mmd_standby (standby_ua) | at most 5 uA | 0.208 | 1.112 | 0.038 |
+| qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.547 | 0.505 | 0.592 |
+| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.553 | 0.521 | 0.597 |
+| mmd | mmd_release (release_errors) | at most 0 releases | 0 | 0 | 0 |
+| mmd | mmd_standby (standby_ua) | at most 5 uA | 0.224 | 1.195 | 0.045 |
 | div2 | div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 |
-| div2 | div2_swing (div2_swing_mv) | at least 280 mV | 361.6 | 299.1 | 389.6 |
-| div2 | div2_power (div2_power_mw) | at most 3.6 mW | 2.29 | 1.87 | 2.58 |
+| div2 | div2_swing (div2_swing_mv) | at least 280 mV | 349.3 | 286.9 | 378.6 |
+| div2 | div2_power (div2_power_mw) | at most 3.6 mW | 2.29 | 1.86 | 2.58 |
 | lobuf | lobuf_swing (lobuf_swing_mv) | at least 350 mV | 462.5 | 468.0 | 446.7 |
 | lobuf | lobuf_power (lobuf_power_big_mw) | at most 5 mW | 4.16 | 3.81 | 4.55 |
 | lf | lf_low_trip (vt_low_trip_v) | 0.33 to 0.37 V | 0.3464 | 0.3415 | 0.3542 |
@@ -97,6 +99,9 @@ step_error_pct is the largest difference between the loop model and the transist
 | bias | bias_startup (start_error_pct) | -5 to 5 % | 0.37 | 0.21 | 0.54 |
 | bias | bias_current (ib_rppd_error_pct) | -12.5 to 12.5 % | 1.31 | 1.67 | 1.19 |
 | bias | bias_vmid (vmid_error_mv) | -10 to 10 mV | 0.31 | -1.96 | 2.56 |
+| bias_start | bias_start_state (state_errors), worst of 20 samples | at most 0 ramps | 0 | 0 | 0 |
+| bias_start | bias_start_current (start_current_pct), worst of 20 samples | -12.5 to 12.5 % | 9.20 | 10.78 | 8.05 |
+| bias_start | bias_start_vmid (start_vmid_mv), worst of 20 samples | -10 to 10 mV | -7.37 | -9.69 | 8.07 |
 | pfd | pfd_reset_pulse (reset_pulse_ps) | at least 200 ps | 443.4 | 625.0 | 325.7 |
 | pfd | pfd_window_flags (window_errors) | at most 0 cases | 0 | 0 | 0 |
 | pfd | pfd_disabled (disabled_pulses) | at most 0.1 fraction of vdd | 0.00037 | 0.00021 | 0.00028 |
@@ -109,36 +114,40 @@ step_error_pct is the largest difference between the loop model and the transist
 | mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
 | mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
 | droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
-| model | margin_min (margin_min_deg) | at least 45 deg | 51.62 | 51.70 | 51.83 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.88 | 51.89 | 51.65 |
 
-The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above, and the crossover 0.85 to 1.0 MHz.
+cp_current misses at ff and stands in `signoff/pending`. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
 ### Loop bench detail
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| signed frequency error of the settling run (kHz) | 2.671 | 1.810 | -24.155 |
-| start error of the locked run (ns) | -0.269 | -0.059 | -0.086 |
+| signed frequency error of the settling run (kHz) | 3.058 | -2.501 | -26.735 |
+| start error of the locked run (ns) | -0.080 | -0.069 | 0.141 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1198 | 1095 | 1240 |
-| CPU of the locked run (s) | 1638 | 1207 | 1877 |
+| CPU of the settling run (s) | 1067 | 935 | 1069 |
+| CPU of the locked run (s) | 1630 | 1066 | 1562 |
 
-`make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt simulates about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
+`make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
 ### CPU time by bench
 
+CPU minutes of the simulators and the bench's own process, as each bench printed them in the same run. The benches ran side by side on 8 cores, so wall time per bench is longer than its CPU time.
+
 | bench | tt | ss | ff |
 |---|---|---|---|
-| qvco (CPU minutes) | 18.6 | 17.4 | 23.8 |
-| pnoise (CPU minutes) | 27.9 | 25.6 | 28.1 |
-| model (CPU minutes) | 26.6 | 24.2 | 29.3 |
-| loop (CPU minutes) | 53.1 | 45.9 | 58.7 |
-| relock (CPU minutes) | 3.5 | 3.0 | 4.0 |
-| logic (CPU minutes) | 1.6 |  |  |
-| power (CPU minutes) | 11.2 |  |  |
-| spur (CPU minutes) | 11.6 | 14.5 | 13.9 |
+| qvco | 27.8 | 21.5 | 28.7 |
+| quad, corner (six runs) | 35.2 | 34.5 | 38.3 |
+| quad, mismatch samples at tt (20 runs, 225 to 284 s each) | 83.5 |  |  |
+| pnoise | 44.1 | 41.2 | 45.7 |
+| model | 36.6 | 34.0 | 34.4 |
+| loop | 54.7 | 46.3 | 51.3 |
+| relock | 11.6 | 9.7 | 11.4 |
+| spur (gain and lock runs) | 15.9 | 18.7 | 13.3 |
+| power | 11.7 |  |  |
+| logic | 1.7 |  |  |
 
-The mmd, droop and block benches print no CPU figure. The mmd bench is the longest of them, 1518 CPU seconds at tt in an earlier run of the same netlist (doc/notes/mmd-release.md). The benches run side by side on 8 cores, so wall time per bench is longer than its CPU time. signoff starts the benches in the order of the rows, and the loop bench, whose two runs a corner go side by side, sets the end of the run.
+The mmd, droop and block benches print no CPU figure. The mmd bench is one transient a corner and took 40, 39 and 45 minutes of wall time. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run: the mmd bench at ff and the loop bench at ff both ended 118 minutes after the start, and the whole CI took 7126 s, 74 s under its 120 minutes (doc/notes/ci-time.md).
 
 ## Running
 

@@ -83,7 +83,7 @@ Jitter is integrated from 10 kHz to 20 MHz at the channels of highest and lowest
 
 G is the continuous-time open loop at the channel's lock point with the measured gain and pump current. The vtune group of the QVCO estimate is left out because the model carries the filter's own resistors and the pump. The bench also prints jitter_loop_NNNN_ps, the model with the three device sources together, as a check on the quadrature sum. jitter_ps is the largest total over the three channels. Both jitter and spur are estimates from simulated sensitivities and device noise, because ngspice devices are silent in transient.
 
-`python3 benches/model.py loop` runs everything except the QVCO estimate and prints no total jitter. `python3 benches/model.py plot LOG...` draws doc/plots/jitter_by_source.png from the printed figures of complete runs.
+`python3 benches/model.py loop` runs everything except the QVCO estimate and prints no total jitter. `python3 benches/model.py plot RUN LOG...` draws doc/plots/jitter_by_source.png from the printed figures of complete runs, with RUN, the run that printed them, in its title. The committed plot is drawn from the model bench's logs at tt, ss and ff of the CI run of 6c3cfbf, the runs of the README's table.
 
 ## Results
 
@@ -128,4 +128,4 @@ At ss the QVCO estimate was made in band 1 at vmid. Its groups other than vtune 
 | total | 1.1531 | 1.1787 | 1.1741 | none | none | none |
 | model with pump, r1 and r3 together | 1.0668 | 1.0930 | 1.0772 | 0.8566 | 0.8994 | 0.8657 |
 
-model.jitter_ps at ss is 1.1787 ps (5260 MHz, the worst spur), against 1.5 ps. The pump is the largest source, about four times the architecture's 0.25 ps for pump and resistors together. Its measured noise at 1 MHz is 29.4 pA/rtHz while a source is on and 11.8 pA/rtHz from the offset sink alone (ss). The modulator and device shares added in quadrature are within 5% of the model run with the three device sources together. Before its time-out, tt reached 0.919 to 0.945 ps with the three device sources and the modulator. doc/plots/jitter_by_source.png shows the ss shares.
+model.jitter_ps at ss is 1.1787 ps (5260 MHz, the worst spur), against 1.5 ps. The pump is the largest source, about four times the architecture's 0.25 ps for pump and resistors together. Its measured noise at 1 MHz is 29.4 pA/rtHz while a source is on and 11.8 pA/rtHz from the offset sink alone (ss). The modulator and device shares added in quadrature are within 5% of the model run with the three device sources together. Before its time-out, tt reached 0.919 to 0.945 ps with the three device sources and the modulator. The plot of that run was since redrawn from a later run (see above).

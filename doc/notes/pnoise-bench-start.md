@@ -14,4 +14,4 @@ The runs build/work/pnoise_tt4 and build/work/pnoise_ss4 were stopped by signoff
 
 ## Operating point at ss with the new QVCO and MMD
 
-With the QVCO at m near 0.55 the low-frequency .noise deck at ss found no operating point (run folder build/work/pn_ss of the bench on the earlier MMD), and once the MMD's AND latches were balanced the free-running period deck of the same bench failed in the model bench at ss as well, "Timestep too small" at the initial time point on xbias.xq1 (build/work/model_ss, first run). The bias block's .nodeset was in both decks. The period deck's operating point alone, run by hand outside the bench with the same header and cells, went through dynamic gmin stepping, true gmin stepping and source stepping and failed all three with the 1 Tohm shunt on every node that every deck had, and finished in source stepping with a 1 Gohm shunt. Every deck of the bench now takes the 1 Gohm shunt, so that the transients and the .noise runs still share one operating point. Its current noise, 4.6 fA/rtHz at 105 C, is 36.8 dB under that of the largest resistor in the QVCO and the bias block (211 kOhm), and it draws at most about 1 nA from any node. The runs of the bench with this shunt are those of the last CI run.
+With the QVCO at m near 0.55 the low-frequency .noise deck at ss found no operating point (run folder build/work/pn_ss of the bench on the earlier MMD), and once the MMD's AND latches were balanced the free-running period deck of the same bench failed in the model bench at ss as well, "Timestep too small" at the initial time point on xbias.xq1 (build/work/model_ss, first run). The bias block's .nodeset was in both decks. The period deck's operating point alone, run by hand outside the bench with the same header and cells, went through dynamic gmin stepping, true gmin stepping and source stepping and failed all three with the 1 Tohm shunt on every node that every deck had, and finished in source stepping with a 1 Gohm shunt. Every deck of the bench now takes the 1 Gohm shunt, so that the transients and the .noise runs still share one operating point. Its current noise, 4.6 fA/rtHz at 105 C, is 36.8 dB under that of the largest resistor in the QVCO and the bias block (211 kOhm), and it draws at most about 1 nA from any node. With this shunt, `signoff sim signoff/driqo.toml pnoise --corner C -j 1 --out build/work/pn_C` on commit 6c3cfbf printed phase_noise as met at every corner: -113.76 dBc/Hz at tt, -112.36 at ss and -115.50 at ff, band 0 the worse band at each, 37.2 to 43.0 CPU minutes a corner. The model bench on the same commit (build/work/model_C) printed jitter 1.0864 ps at tt, 1.2143 at ss and 1.0142 at ff.

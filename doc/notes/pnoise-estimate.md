@@ -70,7 +70,7 @@ Not counted: the bank switches' channel noise near the carrier (the switch ends 
 | bandN_isf_gap_NODE_cycles, bandN_isf_gain_error_NODE, bandN_isf_check_scatter_NODE, bandN_isf_residual_NODE | largest uncovered part of the cycle, the check kicks' gain against the fit less one, their rms scatter about the scaled fit as a share of the rms sensitivity, and the fit's rms residual (normalised to q_max) |
 | cpu_minutes | ngspice CPU time of the corner |
 
-The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV` draws the worse band of the given tables into doc/plots/phase_noise.png.
+The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV... --run RUN` draws the worst corner and band of the given tables into doc/plots/phase_noise.png, with RUN in its title. The committed plot is drawn from the tables at tt, ss and ff of the CI run of 6c3cfbf and shows ss, band 0.
 
 ## Results
 
@@ -83,7 +83,7 @@ All runs below are on ip/qvco.sp with md5 sum f3b5df58 (tail bias filtered throu
 | build/work/pnoise_ss4 | final | ss | 0 | -106.8 | -106.1 | bank ends -108.3, varactor bias -114.6 |
 | build/work/pnoise_tt4 | final | tt | 0 | -113.3 | -108.5 | bank ends -118.4, varactor bias -118.7, pairs -122.6 |
 
-Figures are in dBc/Hz at 1 MHz. These runs predate the measured period and the checks of the kicks. The row was missed at ss on this design, and the runs toward it, the cause and the fix are in the note Phase noise row at ss. Runs of the present testbench are in the note Phase noise kick placement, Runs. doc/plots/phase_noise.png shows tt4's band 0 by group.
+Figures are in dBc/Hz at 1 MHz. These runs predate the measured period and the checks of the kicks. The row was missed at ss on this design, and the runs toward it, the cause and the fix are in the note Phase noise row at ss. Runs of the present testbench are in the note Phase noise kick placement, Runs. doc/plots/phase_noise.png showed tt4's band 0 by group until it was redrawn from a later run (see above).
 
 ss2 took 24.3 CPU minutes of ngspice for the corner, on a shared host where it took 42 minutes of wall time. The final testbench runs 254 cycles a transient against 226 in ss2, so about 27 CPU minutes are expected. The bench definition needs 90 minutes, not 40, to finish on such a host.
 

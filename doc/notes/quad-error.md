@@ -108,3 +108,7 @@ The six-run figure is 0.5650 degrees (band 3, I kick), and the one-run figure of
 ## Cost
 
 Seed 2 took 1550 CPU seconds for its six runs. A sample now takes one band 0 I-kick run, 122 to 160 CPU seconds at tt (quad testbench CPU time note).
+
+## In CI, on the balanced MMD
+
+The CI run of 6c3cfbf (`bash .ci/run` on a clean clone, the MMD with balanced AND latches and the pnoise bench's 1 Gohm shunt) judged both rows. quadrature_error: 20 samples from 0.0002 to 0.5622 degrees, the worst tt sample 14 (0.1239 at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 degrees, 225 to 284 CPU seconds a sample on the loaded host. quadrature_corners: 0.0035 at tt, 0.0035 at ss, 0.0048 at ff, 2111, 2069 and 2299 CPU seconds. The draws differ from those above, because the MMD's instances changed and the kit draws each instance's parameters in netlist order, so sample 14 here is not seed 14 above. The six-run check of the shortcut was made on seed 13 of the earlier netlist and was not repeated on sample 14 of this one.

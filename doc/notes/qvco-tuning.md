@@ -65,7 +65,7 @@ The gain is about 30% higher than with m near 0.14 (280 to 324 MHz/V at ss), bec
 
 The design with m near 0.14 (commit 57114fa) gave f_low_ghz of 5.0397, 4.9862 and 5.0747, f_high_ghz of 5.4772, 5.4547 and 5.4808 and overlap_mhz of 58.7, 56.2 and 67.9 at tt, ss and ff in the sign-off run of 7655288.
 
-doc/plots/qvco_tuning.png is drawn by benches/qvco_plot.py from an earlier tt table (build/work/qvco_tt2, the design with m near 0.14) and has not been redrawn.
+doc/plots/qvco_tuning.png is drawn by `python3 benches/qvco_plot.py TABLE RUN` from the qvco bench's tt table (qvco_tuning.csv) of the CI run of 6c3cfbf, the design with m near 0.55.
 
 ## Crossings
 
