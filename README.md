@@ -50,7 +50,7 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 6c3cfbf (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, CI wall time 7126 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs, the plots and their titles, and the reasons and unbuilt parts in `signoff/pending`. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 6c3cfbf (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, CI wall time 7126 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs, the plots and the titles that the plotting code gives them, and the reasons and unbuilt parts in `signoff/pending`. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 

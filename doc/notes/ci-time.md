@@ -19,7 +19,7 @@ signoff starts one run a bench and corner (or sample) on a pool of 8, in the ord
 | mmd | 65 to 72 | 106 to 118 | no figure; 39 to 45 minutes of wall time, one transient | 5 |
 | loop | 77 to 82 | 114 to 118 | 46.3 to 54.7 | 35 to 50 |
 
-The sum is about 950 CPU minutes against the plan's 400 (architecture, Benches and runs), and the end is set by the last benches in the row order: the mmd and loop benches start after about 65 and 77 minutes and end together at 118. The sample runs of the quad bench and the pnoise bench's kick checks grew the most in this change: the pnoise bench went from about 27 to about 44 CPU minutes a corner with its period run and check kicks (pnoise-kick-placement note), and the model bench, which runs the same estimate in one band, from about 27 to about 35.
+The sum is about 950 CPU minutes against the plan's 400 (architecture, Benches and runs), and the end is set by the last benches in the row order: the mmd and loop benches start after about 65 and 77 minutes and end together at 118. The pnoise bench grew the most in this change: it went from about 27 to about 44 CPU minutes a corner with its period run and check kicks (pnoise-kick-placement note), and the model bench, which runs the same estimate in one band, from about 27 to about 35.
 
 ## What would shorten it
 
