@@ -1,6 +1,6 @@
 # CI time
 
-CI must end within 120 minutes on 8 cores. The CI run of 6c3cfbf (`bash .ci/run` on a clean clone) took 7126 s, 74 s under that bound, which leaves no margin for a slower host.
+CI must end within 120 minutes on 8 cores. The CI run of 6c3cfbf (`bash .ci/run` on a clean clone) took 7126 s, 74 s under that bound, which leaves no margin for a slower host. One simulator of another run (the pnoise bench at ff, build/work/pn_ff) shared the host for the first 8 minutes of it; nothing else ran beside it.
 
 ## Where the time goes
 
