@@ -233,17 +233,6 @@ print all
 """
 
 
-def bias_nodeset(text):
-    """.nodeset of the bias block's inner nodes and vmid from the printed operating point."""
-    values = re.findall(r"^(xbias\.[a-z0-9_.]+|vmid) = (\S+)$", text, re.M | re.I)
-    if len(values) < 5:
-        raise pnoise.PhaseNoiseError(f"the bias block's operating point gave {len(values)} node voltages")
-    try:
-        return ".nodeset " + " ".join(f"v({node})={float(value):.6f}" for node, value in values)
-    except ValueError as failure:
-        raise pnoise.PhaseNoiseError("the bias block's operating point holds a value that is not a number") from failure
-
-
 def nominal_frequency(band):
     return 5.4e9 - 0.06e9 * band
 
@@ -380,7 +369,7 @@ class Bench:
             deck = self.folder / "bias_op.sp"
             deck.write_text(BIAS_OP.format(header=self.corner.header, netlist=self.corner.netlist, loads=loads))
             text = spice.run(deck, self.folder / "bias_op.log")
-            self._nodeset = bias_nodeset(text)
+            self._nodeset = spice.bias_nodeset(text)
         return self._nodeset
 
     def saved_nodes(self):

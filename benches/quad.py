@@ -154,17 +154,6 @@ def control_lines(band):
     return "\n".join(lines)
 
 
-def bias_nodeset(text):
-    """.nodeset of every node inside the bias block, and of vmid, from its printed operating point."""
-    values = re.findall(r"^(xbias\.[a-z0-9_.]+|vmid) = (\S+)$", text, re.M | re.I)
-    if not any(node.lower() == "vmid" for node, _ in values) or len(values) < 10:
-        raise spice.SimulationError(f"the bias block's operating point gave {len(values)} node voltages")
-    try:
-        return ".nodeset " + " ".join(f"v({node})={float(value):.6g}" for node, value in values)
-    except ValueError as failure:
-        raise spice.SimulationError("the bias block's operating point holds a value that is not a number") from failure
-
-
 def bias_operating_point(corner):
     # the whole deck's own operating point stalls in the npn13g2 models of some mismatch samples (seed 9 at
     # tt), so the bias block alone, at the same corner and seed, seeds the solver. the state is still the
@@ -174,7 +163,7 @@ def bias_operating_point(corner):
     deck = corner.folder / "bias_op.sp"
     deck.write_text(BIAS_OP.format(header=corner.header, netlist=corner.netlist, loads=loads,
                                    bias_line=instance(netlist, "bias", "xbias", BIAS_NETS)))
-    return bias_nodeset(spice.run(deck, deck.with_suffix(".log")))
+    return spice.bias_nodeset(spice.run(deck, deck.with_suffix(".log")))
 
 
 def write_deck(corner, band, kick, stop, nodeset=""):

@@ -116,10 +116,8 @@ class Bench:
             if not spice.subckt_defined(cells, name):
                 raise spice.SimulationError(f"cell {name} is missing from the netlist")
         self.header = loopdeck.header_lines(self.corner.header, self.corner.netlist)
-        nodeset = loopdeck.block_nodeset(self.corner.header, self.corner.netlist, self.folder).split()[1:]
-        self.nodeset = ".nodeset " + " ".join(nodeset)
-        self.bias_nodeset = ".nodeset " + " ".join(
-            item for item in nodeset if item.startswith(("v(xbias.", "v(vmid)", "v(ib_")))
+        self.nodeset = loopdeck.block_nodeset(self.corner.header, self.corner.netlist, self.folder)
+        self.bias_nodeset = spice.bias_part(self.nodeset)
         self.runs = 0
 
     def lock_run(self, label, level, lag, final):

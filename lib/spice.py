@@ -21,6 +21,36 @@ class SimulationError(RuntimeError):
     pass
 
 
+# the bias block's own nodes, as an operating point prints them
+BIAS_NODES = r"xbias\.[a-z0-9_.]+|vmid"
+BIAS_NODESET = ("v(xbias.", "v(vmid)", "v(ib_")
+
+
+def nodeset(text, nodes, least, required=("vmid",)):
+    """.nodeset of the nodes matching the pattern nodes among an operating point's printed 'node = value' lines."""
+    values = re.findall(rf"^({nodes}) = (\S+)$", text, re.M | re.I)
+    printed = {node.lower() for node, _ in values}
+    missing = [node for node in required if node not in printed]
+    if len(values) < least or missing:
+        raise SimulationError(f"the operating point gave {len(values)} node voltages, {least} expected"
+                              + (f", and no {' '.join(missing)}" if missing else ""))
+    try:
+        return ".nodeset " + " ".join(f"v({node})={float(value):.6g}" for node, value in values)
+    except ValueError as failure:
+        raise SimulationError("the operating point holds a value that is not a number") from failure
+
+
+def bias_nodeset(text):
+    return nodeset(text, BIAS_NODES, 10)
+
+
+def bias_part(line):
+    """The bias block's nodes, vmid and the bias outputs of a .nodeset line."""
+    kept = [item for item in line.split()[1:] if item.lower().startswith(BIAS_NODESET)]
+    if not any(item.lower().startswith("v(vmid)") for item in kept):
+        raise SimulationError("the operating point gave no bias node voltages")
+    return ".nodeset " + " ".join(kept)
+
 @dataclass
 class Corner:
     header: str

@@ -204,11 +204,7 @@ def bias_nodeset(corner, work):
     from zero."""
     from benches.loop import loopdeck
 
-    found = loopdeck.block_nodeset(corner.header, corner.netlist, work).split()[1:]
-    kept = [item for item in found if item.lower().startswith(("v(xbias.", "v(vmid)", "v(ib_"))]
-    if not kept:
-        raise spice.SimulationError("the bias block's operating point gave no node voltages")
-    return ".nodeset " + " ".join(kept)
+    return spice.bias_part(loopdeck.block_nodeset(corner.header, corner.netlist, work))
 
 
 def pump_deck(corner, level, state, analysis, force_ohm, options, nodeset=""):

@@ -237,30 +237,3 @@ def test_a_mismatch_sample_runs_band_0_from_the_i_kick_and_a_corner_runs_all_six
         assert len(runs) == 6 and set(runs) == every
 
 
-# bias nodeset
-
-BIAS_OP_LOG = ROOT / "tests/cases/bias_op_tt_seed9.log"
-
-
-def test_nodeset_takes_the_bias_nodes_and_vmid_alone():
-    line = quad.bias_nodeset(BIAS_OP_LOG.read_text())
-    words = line.split()
-    assert words[0] == ".nodeset"
-    values = dict(word[2:].split(")=") for word in words[1:])
-    assert float(values["vmid"]) == pytest.approx(0.594382, abs=1e-6)
-    assert float(values["xbias.pg"]) == pytest.approx(0.689391, abs=1e-6)
-    assert float(values["xbias.xq1.t"]) == pytest.approx(0.013079, abs=1e-6)
-    assert len(values) == 27
-    assert not any(node.startswith(("ib_", "bias_ok", "n.")) for node in values)
-
-
-def test_nodeset_from_a_missing_or_garbled_operating_point_fails():
-    text = BIAS_OP_LOG.read_text()
-    with pytest.raises(SimulationError):
-        quad.bias_nodeset("")
-    with pytest.raises(SimulationError):
-        quad.bias_nodeset(text.replace("vmid = ", "vmod = "))
-    with pytest.raises(SimulationError):
-        quad.bias_nodeset(text.replace("xbias.pg = 6.8939147367e-01", "xbias.pg = 6.89x9e-01"))
-    with pytest.raises(SimulationError):
-        quad.bias_nodeset(text[:text.index("xbias.sc = ")])

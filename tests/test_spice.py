@@ -73,3 +73,48 @@ def test_run_fails_on_an_aborted_run_that_exits_zero(tmp_path, monkeypatch):
     deck.write_text("deck\n.end\n")
     with pytest.raises(spice.SimulationError, match="(?i)timestep"):
         spice.run(deck, tmp_path / "deck.log")
+
+
+# bias nodeset
+
+BIAS_OP_LOG = CASES / "bias_op_tt_seed9.log"
+
+
+def test_nodeset_takes_the_bias_nodes_and_vmid_alone():
+    line = spice.bias_nodeset(BIAS_OP_LOG.read_text())
+    words = line.split()
+    assert words[0] == ".nodeset"
+    values = dict(word[2:].split(")=") for word in words[1:])
+    assert float(values["vmid"]) == pytest.approx(0.594382, abs=1e-6)
+    assert float(values["xbias.pg"]) == pytest.approx(0.689391, abs=1e-6)
+    assert float(values["xbias.xq1.t"]) == pytest.approx(0.013079, abs=1e-6)
+    assert len(values) == 27
+    assert not any(node.startswith(("ib_", "bias_ok", "n.")) for node in values)
+
+
+def test_nodeset_from_a_missing_or_garbled_operating_point_fails():
+    text = BIAS_OP_LOG.read_text()
+    with pytest.raises(spice.SimulationError):
+        spice.bias_nodeset("")
+    with pytest.raises(spice.SimulationError):
+        spice.bias_nodeset(text.replace("vmid = ", "vmod = "))
+    with pytest.raises(spice.SimulationError):
+        spice.bias_nodeset(text.replace("xbias.pg = 6.8939147367e-01", "xbias.pg = 6.89x9e-01"))
+    with pytest.raises(spice.SimulationError):
+        spice.bias_nodeset(text[:text.index("xbias.sc = ")])
+
+
+def test_nodeset_needs_its_count_and_vmid():
+    text = "xbias.a = 0.5\nxbias.b = 0.25\nvmid = 0.6\n"
+    assert spice.nodeset(text, spice.BIAS_NODES, 3) == ".nodeset v(xbias.a)=0.5 v(xbias.b)=0.25 v(vmid)=0.6"
+    with pytest.raises(spice.SimulationError):
+        spice.nodeset(text, spice.BIAS_NODES, 4)
+    with pytest.raises(spice.SimulationError, match="vmid"):
+        spice.nodeset(text.replace("vmid", "vmud"), spice.BIAS_NODES, 2)
+
+
+def test_bias_part_keeps_the_bias_nodes_alone():
+    line = ".nodeset v(dn)=0 v(ib_cp)=0.61 v(xpfd.a)=1.2 v(vmid)=0.6 v(xbias.pg)=0.69"
+    assert spice.bias_part(line) == ".nodeset v(ib_cp)=0.61 v(vmid)=0.6 v(xbias.pg)=0.69"
+    with pytest.raises(spice.SimulationError):
+        spice.bias_part(".nodeset v(dn)=0 v(xpfd.a)=1.2")

@@ -217,11 +217,7 @@ def block_nodeset(header, netlist, folder):
                       ("ib_vco", "ib_bufi", "ib_bufq", "ib_divi", "ib_divq", "ib_mmd", "ib_dmy", "ib_cp", "ib_lf"))
     path = write_deck(folder, "blocks_op", BLOCKS_OP.format(header=header_lines(header, netlist), loads=loads))
     text = run_ngspice(path, Path(folder) / "blocks_op.log")
-    values = re.findall(r"^((?:xbias|xpfd)\.[a-z0-9_.]+|vmid|ib_[a-z]+|up|upb|dn|dnb|win_up|win_dn) = (\S+)$",
-                        text, re.M | re.I)
-    if len(values) < 20:
-        raise RuntimeError("the operating point of the bias and phase detector gave too few node voltages")
-    return ".nodeset " + " ".join(f"v({node})={float(value):.6f}" for node, value in values)
+    return spice.nodeset(text, r"(?:xbias|xpfd)\.[a-z0-9_.]+|vmid|ib_[a-z]+|up|upb|dn|dnb|win_up|win_dn", 20)
 
 
 def transient(name, step, end, saves):
