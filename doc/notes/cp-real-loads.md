@@ -43,6 +43,8 @@ The thick-oxide legs held their ratio within 0.8% between ss and ff, and attempt
 
 In attempt 4 the leg drains fell to 0.24 V at ss and stayed at 0.44 V at ff, the leg ratio fell to 1.152 at ss against 1.276 at ff, and the spread grew. ip/cp.sp therefore stays as drawn, and cp_current stands unmet at ff with 241.65 uA. The fix to finish is attempt 3 with an operating point that converges at every corner. Note that the loop gain follows Icp times R1, and R1 is rppd too, so the gain moves far less than Icp over the corners.
 
+At the crossings the row misses at both ends, with 173.05 uA at ss, -40 C and 1.14 V and 233.58 uA at ff, 105 C and 1.14 V. The pump's gain from 20 uA falls to 183.4 uA at the slow cold crossing, so a mend of the first mirror must be run there as well (crossings note, filter, pump and PFD at the crossings).
+
 ## Tri-state at ss
 
 The tri-state figure at ss is 0.54 nA with the drawn filter on cpout, against 0.25 nA with the stand-in. The difference is the filter's own leakage at cpout (the cal switches with vmid 30 mV below the forced 0.6 V, and the keeper's transmission gate) at 105 C. In hold the keeper supplies that current through cpout, so it does not reach C1 (droop bench note).

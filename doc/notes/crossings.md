@@ -90,6 +90,66 @@ Three probes of the same band 7 I-kick run (216 cycles, 0.3764 V, the same scrat
 
 This is a design miss of the QVCO at a crossing that the specification's ranges allow, and it is not mended here. A mend changes the QVCO's devices, and then every qvco and quad row must be run again at tt, ss and ff. It stands in `signoff/pending` until then.
 
+## Filter, pump and PFD at the crossings
+
+The lf, cp and pfd testbenches were run once at each crossing on the designs of commit 1977a36, one run at a time on one core, with `signoff sim CONFIG BENCH --corner C [--at ...] -j 1 --out build/work/x_BENCH_CROSSING`. CONFIG is `signoff/driqo.toml` at the two transistor crossings and the scratch configuration (build/work/xcross.toml, which includes `signoff/driqo.toml` and adds ss_fastpassives and ff_slowpassives as in the table above) at the two passive crossings. CROSSING is slowcold, fasthot, ssfastpass or ffslowpass.
+
+The droop testbench replaces the corner's temperature and supply with 105 C and 1.14 V and keeps its process and passives. At slow and cold its deck is therefore the one of the ss corner, and at fast and hot with the low supply the one of the ff corner, apart from the title line, so those two crossings are covered by the corners by construction. They were run once as well (x_droop_slowcold and x_droop_fasthot) and gave the droop bench note's ss and ff figures to their last digit.
+
+| netlist | md5 |
+|---|---|
+| ip/lf.sp | 3d41615d3025b9001cd118b534a20ad7 |
+| ip/cp.sp | 4d1b84bd03383bd79958ffda750aa9f8 |
+| ip/pfd.sp | b8aa85e91e95a511fd2c21c8add943b2 |
+| ip/bias.sp | bb37bf7ce05d71bb3ff8d13455693780 |
+| benches/lf.sp, cells.spice of its runs | 335f4853c4e63b69c95cf1b57fe7e5a4, fff89d8364b7fad6368a8b016a3e8bf8 |
+| benches/cp.sp, cells.spice of its runs | 3e9a01c77377d5274730e6889faccf8f, a61c0320ac1f953fce0ff418cf1a1a6b |
+| benches/pfd.sp, cells.spice of its runs | 8301fb7c37e3dbe45d321d3791928ffc, 777e170f929f47af96882e93984a1300 |
+| benches/droop.py, cells.spice of its runs | 78e3e0546854c422cc5762b3e6801507, 59ce05361c4dfdd445dce75f81202a85 |
+
+Every row of those testbenches at each crossing follows. Bold figures miss their row.
+
+| bench | row | bound | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|
+| lf | lf_low_trip (V) | 0.33 to 0.37 | 0.3433 | 0.3454 | 0.3344 | 0.3608 |
+| lf | lf_high_trip (V) | 0.33 to 0.37 | 0.3515 | 0.3464 | 0.3404 | 0.3606 |
+| lf | lf_hold (mV) | -10 to 10 | 0.278 | 0.494 | 0.336 | 0.531 |
+| cp | cp_current (uA) | 175 to 225 | **173.05** | **233.58** | 213.11 | 203.15 |
+| cp | cp_mismatch (%) | at most 5 | 0.19 | 1.42 | 0.20 | 1.00 |
+| cp | cp_tristate_leakage (nA) | -1.25 to 1.25 | 0.0026 | 0.398 | 0.537 | 0.036 |
+| cp | cp_offset (%) | 12.3 to 21.3 | 18.41 | 18.60 | 18.41 | 18.65 |
+| pfd | pfd_reset_pulse (ps) | at least 200 | 605.1 | 413.3 | **not measured** (625.0) | 325.7 |
+| pfd | pfd_window_flags (cases) | at most 0 | **1** | 0 | **not measured** (0) | 0 |
+| pfd | pfd_disabled (of vdd) | at most 0.1 | 0.00019 | 0.00030 | **not measured** (0.00021) | 0.00028 |
+| droop | droop_hold (mV) | at most 10 | 0.167 | 2.690 | 0.204 | 2.202 |
+
+The figures in parentheses come from a copy of the pfd deck outside the project, described below, and not from the testbench.
+
+| figure | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|
+| bias current received by the pump (uA) | 18.87 | 22.41 | 22.16 | 18.93 |
+| icp_up_at_20ua_ua | 183.39 | 208.50 | 192.35 | 214.60 |
+| charge_per_cycle_fc | 4.00 | -1.36 | 3.08 | -0.56 |
+| win_up_threshold_ns | 3.28 | 2.06 | (1.98) | 3.16 |
+| win_dn_threshold_ns | 0.124 | 0.528 | (0.460) | 0.258 |
+| design_bw_mhz_at_290, design_pm_deg_at_290 | 1.044, 50.1 | 0.959, 49.8 | 0.971, 50.1 | 1.030, 50.1 |
+| keeper_natural_offset_mv | 1.93 | 3.41 | 1.64 | 3.69 |
+| CPU of lf, cp, pfd and droop (s) | 15, 38, 32, 60 | 15, 32, 31, 57 | 14, 31, 7 (failed), 52 | 15, 77, 36, 59 |
+
+Every lf row holds at every crossing, with the least margin in lf_low_trip at ss with fast passives (4.4 mV above its bound). The droop holds as well, and its worst case stays the ff corner's 2.690 mV.
+
+### Pump current at slow and cold
+
+cp_current is 173.05 uA at ss, -40 C and 1.14 V, under the 175 uA bound, and 233.58 uA at ff, 105 C and 1.14 V, over 225 uA as at the ff corner. At fast and hot the bias current (22.41 uA) and the pump's gain (208.5 uA from 20 uA) are both near their ff values, so this is the known miss of the ff corner (cp real loads note, cp_current misses at ff). At slow and cold the bias is slightly higher than at the ss corner (18.87 against 18.36 uA), but the pump's gain from 20 uA falls from 195.6 uA at ss and 105 C to 183.4 uA. The pump's own gain therefore spreads by 14% between the two transistor crossings, against about 3% that the row leaves beside the bias. The first mirror's leg ratio was not probed at this crossing, and the thick-oxide mirror of the cp real loads note (attempt 3) was not run at the crossings, so a mend must be judged at all seven conditions.
+
+### Window flag at slow and cold
+
+At ss, -40 C and 1.14 V win_dn is set after the aligned cycles, so pfd_window_flags counts one wrong case. The dn sample (wdclk) rises 1.15 ns after the buffered div edge and only 88 ps after dn falls at the end of the reset pulse in the aligned cycles (124 ps in the cycles where div lags by 1 ns). The sampling flip-flop captures dn high at 88 ps and low at 124 ps, so its setup time at this crossing lies between the two. The same margin is 0.26 ns at the ff corner and 0.46 ns at ss and 105 C (PFD window flags note). The likely cause is that the two inverters at l = 1.02 um that set the dn delay speed up with the cold mobility, while the reset path through the minimum-length kit flip-flops slows with the raised thresholds. The delays of the two paths were not probed apart. These times come from a copy of the run's deck with extra measurements (build/work/diag/pfd_sc, same cells.spice). In lock div lags by at least 0.4 ns, so dn is a reset-only pulse and the flag stays clear there, but the row is missed. The dn delay must track the reset path (for example minimum-length kit cells in place of the long inverters) and keep more than the flip-flop's setup time at slow and cold, with the threshold at ss and 105 C checked again.
+
+### PFD testbench at ss with fast passives
+
+The pfd testbench's operating point failed at ss transistors with fast passives (build/work/x_pfd_ssfastpass). ngspice reported a NaN in its temperature limiting function, and gmin and source stepping both failed. The droop and loop testbenches avoid the same failure at 105 C with a .nodeset of the bias block. No row of the pfd testbench is measured there. A copy of the deck outside the project, with the bias block's .nodeset taken from the droop testbench's own operating point at the same process, passives, temperature and supply (build/work/diag/pfd_sfp), converged and gave the figures in parentheses, with every row met. The win_up threshold there is 1.98 ns, the lowest of every corner and crossing, against the 1.94 ns by which the reference leads at the modulator's extreme in lock, and the bench's figure leaves out the flip-flop's aperture.
+
 ## Not run
 
-The mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (MMD enable and release, the hold switch pair). They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+The mmd bench was not run at the crossings with its present design (MMD enable and release) and stands in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.

@@ -30,6 +30,8 @@ The Driqo architecture (Blocks, pfd row) gives the dn window as dn still high at
 
 The bench gives the first leading div pulse a width of only 0.25 ns, and win_dn must set in that cycle. A chain of the same kind at l = 1.1 um without the latch lost div pulses of 0.6 and 0.8 ns at ss (1.0 ns passed), because a long inverter swallows a pulse shorter than its own delay. The latch holds the chain input until the sample, which removed the limit.
 
+At ss, -40 C and 1.14 V the dn sample comes only 88 ps after the end of the reset-only pulse in aligned cycles, which is inside the sampling flip-flop's setup time (124 ps with div lagging by 1 ns was enough), so win_dn is set with aligned inputs and pfd_window_flags is missed there (crossings note, filter, pump and PFD at the crossings).
+
 ## Cost in simulation
 
 The speed run drives the PFD alone at 160 MHz, the reference with 0.5 ns edges through 75 ohm and div through a kit buffer lagging by 1.2 ns, with 10 fF on each output. It runs 150 ns at tt with trap, a 10 ps step and a 50 ps maximum step. The machine was shared, so the CPU time varied by up to 50% between identical runs.
