@@ -81,7 +81,7 @@ Once locked, any of these clears lock and sets lost_lock, unless a commanded cha
 | module | parameter | value | meaning |
 |---|---|---|---|
 | driqo_logic, seq | RELEASE_LATENCY | 3 | input cycles from the MMD's release to its first fdiv edge beyond the presented word, as the mmd bench measures it at tt |
-| driqo_logic, regs | ICP_DEFAULTS | 16'hAAAA | Icp code 2 (200 uA) in every band, to be replaced by codes chosen from the qvco bench's local gain |
+| driqo_logic, regs | ICP_DEFAULTS | 16'hFFAA | Icp code 2 (200 uA) in bands 0 to 3 and code 3 (250 uA) in bands 4 to 7, from the qvco gains before the coupling change (Icp table defaults note) |
 | seq | VCO_SETTLE_CYCLES, WAKE_CYCLES | 16, 16 | VCO start before the search, and before the release at wake |
 | seq | STEP_CYCLES, CENTRE_CYCLES, LOOP_SETTLE_CYCLES | 64, 256, 256 | comparator run for a step, centring time, closed time before comparators count |
 | cal | SETTLE_CYCLES, COUNT_CYCLES, REACH | 16, 1024, 16 | settling and count length of each compare, largest accepted miss in counts |
