@@ -5,7 +5,7 @@ module driqo_logic #(
     // input cycles from the MMD's release to its first fdiv edge beyond the
     // presented word, as the mmd bench measures it at tt
     parameter int RELEASE_LATENCY = 3,
-    parameter logic [15:0] ICP_DEFAULTS = 16'hFFAA
+    parameter logic [15:0] ICP_DEFAULTS = 16'hA955
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

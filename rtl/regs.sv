@@ -2,10 +2,10 @@
 
 module regs #(
     // Icp code for each band (band 0 in the low bits), 200 uA times 290 MHz/V
-    // over the band's middle-span gain from the qvco bench at tt (280 MHz/V in
-    // band 0 to 240 MHz/V in band 7), rounded to the nearer code: code 2
-    // (200 uA) in bands 0 to 3 and code 3 (250 uA) in bands 4 to 7
-    parameter logic [15:0] ICP_DEFAULTS = 16'hFFAA
+    // over the band's middle-span gain from the qvco bench at tt (367 MHz/V in
+    // band 0 to 307 MHz/V in band 7), rounded to the nearer code: code 1
+    // (150 uA) in bands 0 to 4 and code 2 (200 uA) in bands 5 to 7
+    parameter logic [15:0] ICP_DEFAULTS = 16'hA955
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

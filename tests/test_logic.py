@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests/logic"))
 
-from logic_measure import capture_instants, control_word, lead_window, word_margin, word_of  # noqa: E402
+from logic_measure import (capture_instants, control_word, lead_window, turned_bands, word_margin,  # noqa: E402
+                           word_of)
 
 NS = 1e-9
 PERIOD = 6.25 * NS
@@ -104,6 +105,33 @@ def test_capture_garbled_input_fails():
 
 # bench records
 RESET_LOG = "unknown output p at 100 ps\nunknown_outputs = 1\ncycles = 12000\nreset_tb.sv:124: $finish called\n"
+
+
+def test_bands_turned_to_their_gains():
+    vtune = [0.35, 0.6, 0.85]
+    rows = [[5.0e9, 5.1e9, 5.2e9], [4.8e9, 4.9e9, 4.95e9]]
+    turned = turned_bands(vtune, rows, 0.6, [300e6, 200e6])
+    assert turned[0] == pytest.approx([5.025e9, 5.1e9, 5.175e9])
+    assert turned[1] == pytest.approx([4.85e9, 4.9e9, 4.95e9])
+
+
+def test_bands_turned_about_an_inner_point():
+    turned = turned_bands([0.0, 1.0], [[1.0e9, 2.0e9]], 0.25, [4e9])
+    assert turned[0] == pytest.approx([0.25e9, 4.25e9])
+
+
+@pytest.mark.parametrize("vtune, rows, centre, gains", [
+    ([0.35, 0.6, 0.85], [[1.0, 2.0, 3.0]], 0.6, [1.0, 2.0]),
+    ([0.35, 0.6, 0.85], [[1.0, 2.0]], 0.6, [1.0]),
+    ([0.35, 0.6, 0.85], [[1.0, 2.0, 3.0]], 0.9, [1.0]),
+    ([0.85, 0.6, 0.35], [[1.0, 2.0, 3.0]], 0.6, [1.0]),
+    ([0.35, 0.6, 0.85], [[1.0, math.nan, 3.0]], 0.6, [1.0]),
+    ([0.35, 0.6, 0.85], [[1.0, 2.0, 3.0]], 0.6, [-1.0]),
+    ([0.35, 0.6, 0.85], [], 0.6, []),
+])
+def test_bands_garbled_input_fails(vtune, rows, centre, gains):
+    with pytest.raises(ValueError):
+        turned_bands(vtune, rows, centre, gains)
 
 
 def test_reset_log():

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.loop import Controls, Synthesizer, Tuning  # noqa: E402
 from model.params import Params  # noqa: E402
-from logic_measure import capture_instants, control_word, lead_window, word_margin, word_of  # noqa: E402
+from logic_measure import (capture_instants, control_word, lead_window, turned_bands, word_margin,  # noqa: E402
+                           word_of)
 
 PERIOD_PS = 6250
 DRIVE_DELAY_PS = 100
@@ -40,6 +41,17 @@ DUTIES = (0.4, 0.6)
 CAPTURE_CYCLES = 2
 CAPTURE_EXCESS = {"ss": 385.6e-12, "ff": 227.4e-12}
 
+# local gain of each band's middle span, qvco bench at tt on qvco.sp md5 c61f26ff (QVCO tuning range note)
+# The Icp table's defaults are taken from these gains, so the model's bands are turned about vmid to them.
+QVCO_GAIN_TT = (367e6, 356e6, 347e6, 338e6, 332e6, 323e6, 316e6, 307e6)
+
+def design_params():
+    """Design values with every band at the qvco bench's gain, through its frequency at vmid."""
+    design = Params.load(ANALOG)
+    return design.with_values(tuning_hz=turned_bands(design.tuning_vtune, design.tuning_hz, design.vmid,
+                                                     QVCO_GAIN_TT))
+
+
 # one reference clock at a time, because every case resets the logic and starts its own
 clocks = []
 
@@ -56,7 +68,7 @@ class Loop:
     def __init__(self, dut, case, params=None):
         self.dut = dut
         self.case = case
-        self.params = params or Params.load(ANALOG)
+        self.params = params or design_params()
         self.model = Synthesizer(self.params, seed=SEED)
         self.previous = None
         self.cycle = 0
@@ -277,8 +289,11 @@ async def cold_start_channels(dut):
 @cocotb.test()
 async def calibration_fails(dut):
     """A channel outside every band sets cal_fail, and vtune is parked at vmid, not railed."""
+    # lines of 290 MHz/V, because at the qvco bench's 367 MHz/V band 0 reaches 92 MHz above its vmid
+    # frequency, past the search's 80 MHz, and no channel would be found in band 0 and then run off its top
+    design = Params.load(ANALOG)
     for f_out, label in ((5.60e9, "far_above"), (5.565e9, "end_of_bank")):
-        loop = Loop(dut, f"cal_fail_{label}")
+        loop = Loop(dut, f"cal_fail_{label}", params=design)
         cycles = await cold_start(loop, f_out)
         if cycles is None:
             await loop.run(1)

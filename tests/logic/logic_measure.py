@@ -71,3 +71,22 @@ def lead_window(edges, period, duties, margin):
     low = latest + margin - min(duties) * period
     high = earliest + period - margin - max(duties) * period
     return low, high
+
+
+def turned_bands(vtune, rows, centre, gains):
+    """Tuning rows turned about the centre voltage to one gain per band, keeping each band's frequency there."""
+    vtune = list(vtune)
+    rows = [list(row) for row in rows]
+    gains = list(gains)
+    if len(vtune) < 2 or not rows or len(rows) != len(gains):
+        raise ValueError(f"{len(rows)} bands against {len(gains)} gains over {len(vtune)} points")
+    if not min(vtune) <= centre <= max(vtune) or any(b <= a for a, b in zip(vtune, vtune[1:])):
+        raise ValueError(f"centre {centre} outside the rising points {vtune}")
+    turned = []
+    for row, gain in zip(rows, gains):
+        if len(row) != len(vtune) or not all(math.isfinite(f) for f in row + [gain]) or not gain > 0:
+            raise ValueError(f"band {len(turned)} has {len(row)} points or an unusable gain {gain}")
+        at_centre = next(f0 + (f1 - f0) * (centre - v0) / (v1 - v0)
+                         for v0, v1, f0, f1 in zip(vtune, vtune[1:], row, row[1:]) if v0 <= centre <= v1)
+        turned.append([at_centre + gain * (v - centre) for v in vtune])
+    return turned

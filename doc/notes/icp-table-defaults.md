@@ -1,11 +1,43 @@
-# Icp table defaults after the coupling change
+# Icp table defaults
 
-The register block's Icp table defaults (`ICP_DEFAULTS`, 16'hFFAA) were chosen as 200 uA times 290 MHz/V over each band's middle-span gain at tt, when that gain ran from 280 MHz/V in band 0 to 240 MHz/V in band 7. With the coupling ratio raised to about 0.55 the qvco bench at tt gives 367 MHz/V in band 0 to 307 MHz/V in band 7 (QVCO coupling ratio note), so the same rule now gives code 1 (150 uA) in bands 0 to 4 and code 2 (200 uA) in bands 5 to 7, 16'hA955.
+The register block's Icp table defaults (`ICP_DEFAULTS`) follow one rule: 200 uA times 290 MHz/V over each band's middle-span gain from the qvco bench at tt, rounded to the nearer pump code. The rule keeps the product of pump current and oscillator gain near the loop filter's design value of 200 uA at 290 MHz/V in every band.
 
-## Symptom
+| band | gain at tt (MHz/V) | rule (uA) | code |
+|---|---|---|---|
+| 0 | 367 | 158 | 1 (150 uA) |
+| 1 | 356 | 163 | 1 |
+| 2 | 347 | 167 | 1 |
+| 3 | 338 | 172 | 1 |
+| 4 | 332 | 175 | 1 |
+| 5 | 323 | 180 | 2 (200 uA) |
+| 6 | 316 | 184 | 2 |
+| 7 | 307 | 189 | 2 |
 
-With 16'hA955 the logic bench (`signoff sim signoff/driqo.toml logic --out build/work/logic_icp`, on main with the retimed MMD) fails one of its 185 checks. The lower pump current in the model widens the spread of the fdiv edges in lock from 0.593 to 1.814 ns after the reference edge to 0.419 to 2.011 ns, so the capture lead that keeps the modulus word 1.5 ns from every capture edge narrows to 1.011 to 1.419 ns, and the word margin with the ff interface delays falls to 1.468 ns against 1.5 ns. With 16'hFFAA the same bench gives 0 failures and 1.665 ns at ff (build/work/logic_base).
+The gains are those of the QVCO tuning range note (qvco.sp md5 c61f26ff). The table is 16'hA955. Band 4 lies within 1 uA of the midpoint between codes 1 and 2. The former defaults, 16'hFFAA, came from the gains before the coupling change (280 MHz/V in band 0 to 240 MHz/V in band 7) and gave 30 to 50% more loop gain than the rule with the present oscillator.
 
-## State
+## Modulus word margin
 
-The defaults stay at 16'hFFAA, which is 30 to 50% more loop gain than the table's rule intends in every band. No transistor bench reads the table: the loop, spur and model benches run the pump at code 2. The model bench's margin_min row at code 2 covers the loop's stability at the new gain. The mismatch between the table and the rule stands in `signoff/pending` as icp_table_defaults until the word timing window is widened or the table is chosen with it.
+With 16'hA955 the logic bench missed one check. The fdiv edges in lock spread from 0.419 to 2.011 ns after the reference edge, and the modulus word margin with the ff interface delays fell to 1.468 ns against 1.5 ns.
+
+The cause lay in the bench, not in the logic. The bench's model took its bands from the design values, straight lines at 290 MHz/V, while the table is taken from the qvco bench's 307 to 367 MHz/V. Code 1 therefore ran the model's loop at 150 uA times 290 MHz/V, a quarter below the product that the rule aims at, and the slower loop let the modulator's phase reach further. The bench now turns each band of the design values about its frequency at vmid to the qvco bench's gain at tt (logic bench note), so the table is judged with the gains that it was taken from. With the loop at its intended gain the fdiv edges lie 0.471 to 1.870 ns after the reference edge and the margin is met at both interface corners.
+
+The launch of the word was not moved. The logic has only the two reference edges. The captures of the failing run lay from -0.730 ns (ss) to 1.032 ns (ff) about the rising edge, so the word had to change between 0.032 and 0.270 ns after the falling edge to keep 1.5 ns at both 40% and 60% duty. A register clocked by fdiv would launch the word only about 1.1 ns after the capture that precedes it, and the fdiv falling edge follows its rising edge by one third-cell period, which depends on the word. Neither can hold 1.5 ns without a delay element.
+
+## Attempts
+
+Every run was `signoff sim signoff/driqo.toml logic --out build/work/RUN` with ICP_DEFAULTS at 16'hA955 (regs.sv md5 498214aa, driqo_logic.sv md5 d2b65172), on the branch after commit 04de7ed.
+
+| run | change | word margin ss | word margin ff | failures |
+|---|---|---|---|---|
+| logic_A | none, bands at 290 MHz/V | 1.626 ns | 1.468 ns | 1 of 185 |
+| logic_B | every band at its qvco gain | 1.767 ns | 1.609 ns | 4 of 185 |
+| logic_C | calibration_fails kept on the 290 MHz/V lines | 1.767 ns | 1.609 ns | 0 of 185 |
+| logic_D | as logic_C, with the turning moved into the tested measurement code | 1.767 ns | 1.609 ns | 0 of 185 |
+
+The four misses of logic_B were all in the end-of-bank case of calibration_fails. At 367 MHz/V band 0 reaches 92 MHz above its vmid frequency, past the search's 80 MHz reach, so 5565 MHz locked in band 0 instead of running off its top. No channel can now be found in band 0 and then run off its top, so that case keeps the 290 MHz/V lines.
+
+## Open points
+
+The bench takes the logic's own delay from the falling reference edge to p as zero. With the captures of logic_D the margin holds at ss for any delay up to 0.321 ns. The kit's Liberty gives sg13g2_dfrbp_1 a clock to output delay of 0.27 to 0.29 ns at 1 fF and 0.35 to 0.39 ns at 23 fF in the slow library (1.08 V, 125 C), before the clock inverter of a falling-edge register and the clock insertion. The layout flow for the logic must bound that path. The flow is not built.
+
+The model, spur and loop benches run the pump at code 2 in every band, which with the present gains is 6 to 27% more loop gain than the table gives in bands 0 to 4. Their figures have not been run at the table's codes.

@@ -24,18 +24,26 @@ tests/logic/reset_tb.sv drives every input from time zero, asserts rst_n, and ru
 | band_overlap | manual bank 5 at 5300 MHz with hold bank: one step to band 4 and no step back. Locked at 5300 MHz in band 4, every band drifting down 1 MHz each 20 cycles: one step to band 3 from lock, relock, no lost_lock and no cal_fail. Bands narrowed to 145 MHz/V (a 10 MHz overlap): a channel in the overlap locks with no step. Bands of 100 MHz/V (a gap): one step, the opposite comparator, cal_fail, vtune parked |
 | bad_writes | unused addresses, reserved control bits, refused Ioff codes and a bank above 7 each set reg_error and change nothing, and a control write clears it |
 
+## Model bands
+
+The model takes the design values of tests/cases/logic_analog.toml, whose bands are straight lines at 290 MHz/V. The bench turns each band about its frequency at vmid to the local gain that the qvco bench measured at tt (367 MHz/V in band 0 to 307 MHz/V in band 7, QVCO tuning range note), because the Icp table's defaults are taken from those gains and the loop runs at the intended gain only with both. The centres, and so the band that the search finds, are unchanged. calibration_fails keeps the 290 MHz/V lines, because at 367 MHz/V band 0 reaches 92 MHz above its centre, past the search's 80 MHz, and no channel would be found in band 0 and then run off its top. The band_overlap cases that narrow the bands start from the same centres.
+
 ## Results
 
-The figures come from `signoff sim signoff/driqo.toml logic` (run folder build/work/logic_run), the RTL as in rtl/ and the model at the design values. The bench took 86 CPU seconds.
+The figures come from `signoff sim signoff/driqo.toml logic --out build/work/logic_D`, the RTL as in rtl/ with ICP_DEFAULTS at 16'hA955 (regs.sv md5 498214aa). The bench took 81 CPU seconds.
 
 | figure | value |
 |---|---|
 | unknown_outputs | 0 |
 | failures | 0 of 185 checks |
-| fdiv edges in lock after the rising edge | 0.593 to 1.814 ns |
-| lead of the capture ahead of fdiv that gives 1.5 ns | 0.814 to 1.593 ns |
-| word margin, worst of 40% and 60% duty, ss delays | 1.837 ns |
-| word margin, worst of 40% and 60% duty, ff delays | 1.668 ns |
+| fdiv edges in lock after the rising edge | 0.471 to 1.870 ns |
+| lead of the capture ahead of fdiv that gives 1.5 ns | 0.870 to 1.471 ns |
+| captures in lock after the rising edge, ss delays | -0.679 to 0.733 ns |
+| captures in lock after the rising edge, ff delays | -0.521 to 0.892 ns |
+| word margin, worst of 40% and 60% duty, ss delays | 1.767 ns |
+| word margin, worst of 40% and 60% duty, ff delays | 1.609 ns |
+
+With the former defaults (16'hFFAA) and bands at 290 MHz/V the same bench gave 0 failures, fdiv edges from 0.593 to 1.814 ns and margins of 1.837 and 1.668 ns (build/work/logic_run). The attempts with 16'hA955 are in the Icp table defaults note.
 
 An earlier run (build/work/logic_final) missed one check of 184, because the word was then taken at the fdiv edge itself and changed only 0.686 ns after the latest one at 40% duty. The MMD's word register now takes it ahead of fdiv (mmd-word-timing note).
 
@@ -58,4 +66,4 @@ A phase hit is used for the lost_lock check because a 0.15 V kick on C1 and vtun
 
 ## Not covered
 
-The bench runs only the design values at tt. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates belongs to the logic's layout flow, which is not built. The logic's own delay from the falling reference edge to p is taken as zero.
+The bench runs only the design values at tt, with the bands turned to the qvco bench's gains. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates belongs to the logic's layout flow, which is not built. The logic's own delay from the falling reference edge to p is taken as zero.

@@ -81,7 +81,7 @@ Once locked, any of these clears lock and sets lost_lock, unless a commanded cha
 | module | parameter | value | meaning |
 |---|---|---|---|
 | driqo_logic, seq | RELEASE_LATENCY | 3 | input cycles from the MMD's release to its first fdiv edge beyond the presented word, as the mmd bench measures it at tt |
-| driqo_logic, regs | ICP_DEFAULTS | 16'hAAAA | Icp code 2 (200 uA) in every band, to be replaced by codes chosen from the qvco bench's local gain |
+| driqo_logic, regs | ICP_DEFAULTS | 16'hA955 | Icp code 1 (150 uA) in bands 0 to 4 and code 2 (200 uA) in bands 5 to 7, from the qvco bench's gain at tt (Icp table defaults note) |
 | seq | VCO_SETTLE_CYCLES, WAKE_CYCLES | 16, 16 | VCO start before the search, and before the release at wake |
 | seq | STEP_CYCLES, CENTRE_CYCLES, LOOP_SETTLE_CYCLES | 64, 256, 256 | comparator run for a step, centring time, closed time before comparators count |
 | cal | SETTLE_CYCLES, COUNT_CYCLES, REACH | 16, 1024, 16 | settling and count length of each compare, largest accepted miss in counts |
@@ -91,4 +91,4 @@ The loop model's design values (tests/cases/logic_analog.toml) release the MMD w
 
 ## Modulus word timing
 
-mash places the word on p at the falling edge of the reference. In lock at the design values the fdiv edges lie 0.55 to 1.81 ns after the rising edge, so the word must be taken 0.81 to 1.55 ns ahead of fdiv to stay 1.5 ns from every change over 40 to 60% duty. The MMD's word register does this: it takes p two input cycles plus a measured delay ahead of each fdiv edge (mmd-word-timing note), and the logic bench checks the margin with that delay at ss and at ff. No delay is needed in the logic or its layout.
+mash places the word on p at the falling edge of the reference. In lock, with the table's pump codes and the qvco bench's gains, the fdiv edges lie 0.47 to 1.87 ns after the rising edge, so the word must be taken 0.87 to 1.47 ns ahead of fdiv to stay 1.5 ns from every change over 40 to 60% duty. The MMD's word register does this: it takes p two input cycles plus a measured delay ahead of each fdiv edge (mmd-word-timing note), and the logic bench checks the margin with that delay at ss and at ff. The logic's own delay from the falling edge to p must stay below about 0.32 ns at the slow corner (Icp table defaults note).
