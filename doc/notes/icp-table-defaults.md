@@ -40,4 +40,4 @@ The four misses of logic_B were all in the end-of-bank case of calibration_fails
 
 The bench takes the logic's own delay from the falling reference edge to p as zero. With the captures of logic_D the margin holds at ss for any delay up to 0.321 ns. The kit's Liberty gives sg13g2_dfrbp_1 a clock to output delay of 0.27 to 0.29 ns at 1 fF and 0.35 to 0.39 ns at 23 fF in the slow library (1.08 V, 125 C), before the clock inverter of a falling-edge register and the clock insertion. The layout flow for the logic must bound that path. The flow is not built.
 
-The model, spur and loop benches run the pump at code 2 in every band, which with the present gains is 6 to 27% more loop gain than the table gives in bands 0 to 4. Their figures have not been run at the table's codes.
+The model, spur and loop benches run the pump at code 2 in every band, which with the present gains is 6 to 27% more loop gain than the table gives in bands 0 to 4. Their figures have not been run at the table's codes. A linear estimate with the crossover function of model/filter.py, at the design filter values with the varactor added to C3 and N = 5250/160, gives a phase margin of 51.7 to 52.0 degrees in every band at both the table's code and code 2, and a crossover of 0.87 to 1.08 MHz at the table's codes against 1.04 to 1.21 MHz at code 2. The filter's margin is flat over that range, so the change of code moves the bandwidth and leaves the margin. This estimate is not a bench figure.
