@@ -1,42 +1,45 @@
-# Icp table defaults after the coupling change
+# Icp table defaults
 
-The register block's Icp table defaults (`ICP_DEFAULTS`, 16'hFFAA) were chosen as 200 uA times 290 MHz/V over each band's middle-span gain at tt, when that gain ran from 280 MHz/V in band 0 to 240 MHz/V in band 7. With the coupling ratio raised to about 0.55 the qvco bench at tt gives 367 MHz/V in band 0 to 307 MHz/V in band 7 (QVCO coupling ratio note), so the same rule now gives code 1 (150 uA) in bands 0 to 4 and code 2 (200 uA) in bands 5 to 7, 16'hA955.
+The register block's Icp table defaults (`ICP_DEFAULTS`) follow one rule: 200 uA times 290 MHz/V over each band's middle-span gain from the qvco bench at tt, rounded to the nearer pump code. The rule keeps the product of pump current and oscillator gain near the loop filter's design value of 200 uA at 290 MHz/V in every band.
 
-## Symptom
+| band | gain at tt (MHz/V) | rule (uA) | code |
+|---|---|---|---|
+| 0 | 367 | 158 | 1 (150 uA) |
+| 1 | 356 | 163 | 1 |
+| 2 | 347 | 167 | 1 |
+| 3 | 338 | 172 | 1 |
+| 4 | 332 | 175 | 1 |
+| 5 | 323 | 180 | 2 (200 uA) |
+| 6 | 316 | 184 | 2 |
+| 7 | 307 | 189 | 2 |
 
-With 16'hA955 the logic bench fails one of its 185 checks, the word margin with the ff interface delays. With 16'hFFAA the same bench gives 0 failures and 1.665 ns at ff (build/work/logic_base).
+The gains are those of the QVCO tuning range note (qvco.sp md5 c61f26ff). The table is 16'hA955. Band 4 lies within 1 uA of the midpoint between codes 1 and 2. The former defaults, 16'hFFAA, came from the gains before the coupling change (280 MHz/V in band 0 to 240 MHz/V in band 7) and gave 30 to 50% more loop gain than the rule with the present oscillator.
 
-| figure | 16'hFFAA | 16'hA955 |
-|---|---|---|
-| fdiv edges in lock, after the rising reference edge | 0.593 to 1.814 ns | 0.419 to 2.011 ns |
-| lead window that keeps 1.5 ns at 40% and 60% duty | 0.814 to 1.593 ns | 1.011 to 1.419 ns |
-| captures in lock, ss delays | -0.556 to 0.677 ns | -0.730 to 0.874 ns |
-| captures in lock, ff delays | -0.398 to 0.835 ns | -0.572 to 1.032 ns |
-| word margin, worst of 40% and 60% duty, ss delays | 1.823 ns | 1.626 ns |
-| word margin, worst of 40% and 60% duty, ff delays | 1.665 ns | 1.468 ns (missed) |
+## Modulus word margin
 
-The 16'hA955 column comes from `signoff sim signoff/driqo.toml logic --out build/work/logic_C` (80 CPU seconds), with the RTL of commit 1977a36 and only the parameter changed in rtl/regs.sv and rtl/driqo_logic.sv.
+With 16'hA955 the logic bench missed one check. The fdiv edges in lock spread from 0.419 to 2.011 ns after the reference edge, and the modulus word margin with the ff interface delays fell to 1.468 ns against 1.5 ns.
 
-## Cause
+The cause lay in the bench, not in the logic. The bench's model took its bands from the design values, straight lines at 290 MHz/V, while the table is taken from the qvco bench's 307 to 367 MHz/V. Code 1 therefore ran the model's loop at 150 uA times 290 MHz/V, a quarter below the product that the rule aims at, and the slower loop let the modulator's phase reach further. The bench now turns each band of the design values about its frequency at vmid to the qvco bench's gain at tt (logic bench note), so the table is judged with the gains that it was taken from. With the loop at its intended gain the fdiv edges lie 0.471 to 1.870 ns after the reference edge and the margin is met at both interface corners.
 
-The logic bench runs the model at its design values, 290 MHz/V in every band, so code 1 gives that bench 25% less loop gain than code 2, where in silicon the rule keeps Icp times the gain near 58 uA GHz/V in every band. The wider spread is not the modulator's. A copy of the bench that wrote every locked fdiv edge with the sequencer's phase (scratch copy build/work/dbg, edges in build/work/edges_a955.txt) shows that the edge less the phase in input periods is constant to within 30 ps from about 120 cycles after lock, and that the fdiv edges from 150 cycles after lock lie 0.612 to 1.750 ns after the rising edge at every channel. The extremes fall in the first 100 cycles of lock. The loop closes from vmid, and C1 must then move to the channel's level (69 mV at 5320 MHz in band 3). With 150 uA that charge takes a phase lag of up to 0.45 ns, decaying over about 100 cycles, and lock is set after 128 clear cycles while it is still decaying. At 5320 MHz the fdiv edge of the first locked cycles lies 1.60 ns plus the modulator's phase after the rising edge, against 1.13 ns once settled. At 5240 MHz C1 moves down, and the edges start 0.25 ns early.
-
-The word changes at the falling reference edge, 2.5 to 3.75 ns after the rising edge, so the captures must lie within 1.0 ns either side of the rising edge. That window is 2.0 ns wide and the union of the ss and ff captures is 1.76 ns wide with 16'hA955, but it sits 0.15 ns late, and the settling lag adds to its late end.
+The launch of the word was not moved. The logic has only the two reference edges. The captures of the failing run lay from -0.730 ns (ss) to 1.032 ns (ff) about the rising edge, so the word had to change between 0.032 and 0.270 ns after the falling edge to keep 1.5 ns at both 40% and 60% duty. A register clocked by fdiv would launch the word only about 1.1 ns after the capture that precedes it, and the fdiv falling edge follows its rising edge by one third-cell period, which depends on the word. Neither can hold 1.5 ns without a delay element.
 
 ## Attempts
 
-| attempt | change | figure | run |
-|---|---|---|---|
-| 1 | defaults 16'hA955, word launched at the falling reference edge | 1.468 ns at ff (40% duty), 1.626 ns at ss | build/work/logic_C, RTL md5 of rtl/*.sv 0a27821d (sum of the per-file sums) |
-| 2 | word launched at the rising fdiv edge, by analysis of the edges of attempt 1 | the word changes only the capture lead after its own capture, 0.979 ns at ff and 1.137 ns at ss | build/work/edges_a955.txt, hand calculation |
-| 3 | falling-edge launch with the launch flop's own clock-to-output delay, sg13g2_dfrbp_1 at its lightest load from the kit's Liberty (0.127 ns fast, 0.293 ns slow), by analysis of the same edges | 1.596 ns at ff and 40% duty, but 1.477 ns at ss and 60% duty | the same, hand calculation |
+Every run was `signoff sim signoff/driqo.toml logic --out build/work/RUN` with ICP_DEFAULTS at 16'hA955 (regs.sv md5 498214aa, driqo_logic.sv md5 d2b65172), on the branch after commit 04de7ed.
 
-No launch open to the logic holds 1.5 ns both sides. The rising reference edge lies inside the capture spread. The rising fdiv edge comes one capture lead (0.98 to 1.16 ns) after the capture. The falling fdiv edge comes one ck3 period after the rise, which is 4 to 7 input cycles with the word's low bits, so it can pass within 1.5 ns of the next capture at modulus 13. The falling reference edge would need a delay of 0.03 to 0.27 ns that holds over the corners, which is the kind of clock delay that the third design round ruled out, and attempt 3 shows that even the launch flop's own delay at ss is too long for the 60% side.
+| run | change | word margin ss | word margin ff | failures |
+|---|---|---|---|---|
+| logic_A | none, bands at 290 MHz/V | 1.626 ns | 1.468 ns | 1 of 185 |
+| logic_B | every band at its qvco gain | 1.767 ns | 1.609 ns | 4 of 185 |
+| logic_C | calibration_fails kept on the 290 MHz/V lines | 1.767 ns | 1.609 ns | 0 of 185 |
+| logic_D | as logic_C, with the turning moved into the tested measurement code | 1.767 ns | 1.609 ns | 0 of 185 |
 
-A lead of 1.011 to 1.419 ns at every corner would meet the margin with 16'hA955. The MMD's lead in lock is 0.979 to 1.000 ns at ff and 1.137 to 1.158 ns at ss, so about 0.1 ns more delay between fd and the fdiv pin, inside the MMD, would centre it. That is a change of the MMD and of its mmd bench figures, not of the logic.
+The four misses of logic_B were all in the end-of-bank case of calibration_fails. At 367 MHz/V band 0 reaches 92 MHz above its vmid frequency, past the search's 80 MHz reach, so 5565 MHz locked in band 0 instead of running off its top. No channel can now be found in band 0 and then run off its top, so that case keeps the 290 MHz/V lines.
 
-## State
+## Open points
 
-The defaults stay at 16'hFFAA, which is 30 to 50% more loop gain than the table's rule intends in every band. No transistor bench reads the table: the loop, spur and model benches run the pump at code 2. With the rule's table they should take the code of the channel's band, so that each bench runs the loop gain that the logic sets. The model bench's margin_min row at code 2 covers the loop's stability at the new gain. The mismatch between the table and the rule stands in `signoff/pending` as icp_table_defaults until the capture lead is moved or the table is chosen with it.
+The bench takes the logic's own delay from the falling reference edge to p as zero. With the captures of logic_D the margin holds at ss for any delay up to 0.321 ns. The kit's Liberty gives sg13g2_dfrbp_1 a clock to output delay of 0.27 to 0.29 ns at 1 fF and 0.35 to 0.39 ns at 23 fF in the slow library (1.08 V, 125 C), before the clock inverter of a falling-edge register and the clock insertion. The layout flow for the logic must bound that path. The flow is not built.
 
-The logic bench takes the logic's own delay from the falling reference edge to p as zero. The kit's Liberty gives sg13g2_dfrbp_1 a clock-to-output delay of at least 0.127 ns (fast, 1.32 V, -40 C) and 0.293 ns (slow, 1.08 V, 125 C). With 16'hFFAA and the ss capture delays the 60% margin is 1.944 ns less that delay, so it holds there, but the zero-delay figure is optimistic on the 60% side.
+The model, spur and loop benches run the pump at code 2 in every band, which with the present gains is 6 to 27% more loop gain than the table gives in bands 0 to 4. Their figures have not been run at the table's codes. A linear estimate with the crossover function of model/filter.py, at the design filter values with the varactor added to C3 and N = 5250/160, gives a phase margin of 51.7 to 52.0 degrees in every band at both the table's code and code 2, and a crossover of 0.87 to 1.08 MHz at the table's codes against 1.04 to 1.21 MHz at code 2. The filter's margin is flat over that range, so the change of code moves the bandwidth and leaves the margin. This estimate is not a bench figure.
+
+In the failing run (16'hA955 on the 290 MHz/V lines, build/work/logic_C of an earlier branch) the extremes of the fdiv edges all fell in the first 100 cycles of lock. The loop closes from vmid, and C1 must then move to the channel's level (69 mV at 5320 MHz in band 3). At 150 uA that takes a phase lag of up to 0.45 ns, decaying over about 100 cycles, while lock is set after 128 clear cycles. From 150 cycles after lock the edges lay 0.612 to 1.750 ns after the rising edge at every channel. A copy of the bench that wrote every locked fdiv edge with the sequencer's phase showed this (scratch copy, edges in build/work/edges_a955.txt). The word margin is therefore set by the settling after lock rather than by the modulator, and a loop slower than the table intends narrows it first.
