@@ -90,6 +90,79 @@ Three probes of the same band 7 I-kick run (216 cycles, 0.3764 V, the same scrat
 
 This is a design miss of the QVCO at a crossing that the specification's ranges allow, and it is not mended here. A mend changes the QVCO's devices, and then every qvco and quad row must be run again at tt, ss and ff. It stands in `signoff/pending` until then.
 
+## Loop filter, pump and PFD at the crossings
+
+The lf, cp and pfd benches were run once at each crossing on the schematic of commit 04de7ed, with `-j 1 --out build/work/x_BENCH_CROSSING` added to the commands of the first table (CROSSING is slowcold, fasthot, ssfastpass or ffslowpass). The passive crossings come from a scratch configuration, build/crossings.toml, that includes `signoff/driqo.toml` and adds the corners ss_fastpassives and ff_slowpassives. Every run folder holds the same netlists.
+
+| source | md5 | netlist in the run folders | md5 |
+|---|---|---|---|
+| ip/lf.sp | 3d41615d3025b9001cd118b534a20ad7 | lf.schematic.spice | 1f59332c5199dec61e44fc7ab4b22164 |
+| ip/cp.sp | 4d1b84bd03383bd79958ffda750aa9f8 | cp.schematic.spice | f09c8c4b9e116134dec885485588b791 |
+| ip/pfd.sp | b8aa85e91e95a511fd2c21c8add943b2 | pfd.schematic.spice | 2a41fef5d8f478e8bcef2c7b865a541d |
+| ip/bias.sp | bb37bf7ce05d71bb3ff8d13455693780 | bias.schematic.spice | 25782f78358a5871eeaa992c7a93c106 |
+
+Bold figures miss their row.
+
+| bench | row | bound | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|
+| lf | lf_low_trip (V) | 0.33 to 0.37 | 0.3433 | 0.3454 | 0.3344 | 0.3608 |
+| lf | lf_high_trip (V) | 0.33 to 0.37 | 0.3515 | 0.3464 | 0.3404 | 0.3606 |
+| lf | lf_hold (mV) | -10 to 10 | 0.278 | 0.494 | 0.336 | 0.531 |
+| cp | cp_current (uA) | 175 to 225 | **173.05** | **233.58** | 213.11 | 203.15 |
+| cp | cp_mismatch (%) | at most 5 | 0.19 | 1.42 | 0.20 | 1.00 |
+| cp | cp_tristate_leakage (nA) | -1.25 to 1.25 | 0.0026 | 0.398 | 0.537 | 0.036 |
+| cp | cp_offset (%) | 12.3 to 21.3 | 18.41 | 18.60 | 18.41 | 18.65 |
+| pfd | pfd_reset_pulse (ps) | at least 200 | 605.1 | 413.3 | **no operating point** | 325.7 |
+| pfd | pfd_window_flags (cases) | at most 0 | **1** | 0 | **no operating point** | 0 |
+| pfd | pfd_disabled (fraction of vdd) | at most 0.1 | 0.00019 | 0.00030 | **no operating point** | 0.00028 |
+| droop | droop_hold (mV) | at most 10 | the ss run | the ff run | 0.204 | 2.202 |
+
+| figure | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|
+| bias current received by the pump (uA) | 18.87 | 22.41 | 22.16 | 18.93 |
+| icp_up_at_20ua_ua | 183.39 | 208.50 | 192.35 | 214.60 |
+| charge_per_cycle_fc | 4.00 | -1.36 | 3.08 | -0.56 |
+| win_up threshold, ref lead (ns) | 3.283 | 2.063 | 1.980 (scratch run below) | 3.156 |
+| win_dn threshold, div lead (ns) | 0.124 | 0.528 | 0.460 (scratch run below) | 0.258 |
+| CPU of lf, cp, pfd (s) | 15, 38, 34 | 16, 32, 33 | 16, 32, 8 | 16, 81, 38 |
+
+The droop bench writes its own header at 105 C and 1.14 V and keeps the corner's process and passives, so at slow and cold it runs the deck of its ss corner and at fast and hot the deck of its ff corner. It was run only at the two passive crossings (run folders build/work/x_droop_ssfastpass and x_droop_ffslowpass, 54 s and 60 s of CPU). Both stay below the 2.690 mV of the ff corner in the note C1 droop over a 1 ms hold.
+
+Every lf row holds. The least margin is lf_low_trip at ss with fast passives, 4.4 mV inside the bound.
+
+### cp_current at the transistor crossings
+
+The row misses at both ends. At fast and hot the cause is the one given for the ff corner in the note Pump and PFD benches on the drawn filter and the bias block (cp_current misses at ff), with 22.41 uA of bias and a pump gain of 208.5 uA per 20 uA. At slow and cold the bias gives 18.87 uA, and the pump's own gain falls to 183.39 uA per 20 uA, against 195.64 at ss and 192.35 at ss with fast passives, both at 105 C.
+
+Operating points of the cp bench's deck with up held and cpout at 0.6 V (build/work/diag/cp_op_slowcold and cp_op_ssfastpass, the bench's run.sp with its control block replaced by one op, deck md5 57fc8d02 and 673c9f05) place the loss in all three mirrors of the chain:
+
+| mirror | drawn | ratio at ss, -40 C | ratio at ss, 105 C (fast passives) | output against diode at -40 C |
+|---|---|---|---|---|
+| code legs over the input diode (code 2) | 1.270 | 1.2434 | 1.2647 | leg drains 0.467 V, diode 0.505 V (0.497 V and 0.500 V at 105 C) |
+| PMOS copy over its diode | 1 | 0.9828 | 0.9915 | source to drain 0.29 V against 0.53 V (0.36 V at 105 C) |
+| up source over the PMOS copy, through the replica sink and source | 8 | 7.751 | 7.849 | replica sink drain 0.440 V, its diode 0.850 V (0.461 V and 0.784 V at 105 C) |
+
+With cold, slow thresholds every output sits further below its diode's drain voltage, and each mirror loses 1% to 2%, so the up current per microampere of bias falls by 3.8% between 105 C and -40 C. Over the corners and crossings the pump's gain spans 183.4 to 214.6 uA per 20 uA and the bias 18.36 to 22.94 uA, against a row whose bounds are only 1.286 apart. The mend is the one left open in that note, mirrors whose outputs sit at their diodes' drain voltage, now with the PMOS copy and the source included, and it must be shown at the crossings as well as at the corners.
+
+One probe was run at both transistor crossings with the code legs and the input diode changed to thick-oxide devices at l = 2 um (diode 15.6 um, 5 um leg fingers, cells.spice md5 acd8737d, build/work/diag/cp_a3_slowcold and cp_a3_fasthot). It gave 170.34 uA at slow and cold and 221.01 uA at fast and hot, with 16.1% of mismatch at 0.84 V at fast and hot. The probe is not that note's attempt 3. The amplifiers' thin-oxide tails and xmpbleg still take their gate from ibias, which then sat at the thick-oxide diode's voltage, so the replica loop was mis-biased. It shows only that the bias block delivers less current into the higher diode (18.24 uA at slow and cold).
+
+### pfd_window_flags at slow and cold
+
+win_dn is set with aligned inputs (win_dn_aligned_v 1.14 V), so window_errors is 1. The dn sample comes only 0.124 ns after the end of the dn pulse of the 1 ns lag case, against 0.46 ns at ss. With aligned inputs the dn pulse is 37 ps longer (641 ps against 604 ps), and the flip-flop samples it high. The two inverters at l = 1.02 um that place the sample gain more speed at -40 C than the reset path of the kit flip-flops, whose pulse shrinks only from 625 ps (ss) to 605 ps. In lock div lags by at least 0.4 ns and dn lasts only the reset pulse, so the flag stays clear there, but with 124 ps less the flip-flop's aperture.
+
+Two scratch runs of the pfd deck with the sample inverters lengthened, each a copy of the run folder's cells.spice with one change and none in ip/pfd.sp:
+
+| attempt | change | win_dn threshold at ss, -40 C | same at ss, 105 C, fast passives | window_errors at both | cells.spice md5, run folders |
+|---|---|---|---|---|---|
+| 1 | xwd2 and xwd3 at l = 1.3 um | 0.543 ns | 1.073 ns | 0 | 87eb14fd, build/work/diag/pfd_l13_slowcold and _ssfp |
+| 2 | xwd2 and xwd3 at l = 1.15 um | 0.307 ns | 0.731 ns | 0 | 0b95a506, build/work/diag/pfd_l115_slowcold and _ssfp |
+
+At l = 1.3 um the threshold at ss and 105 C exceeds the 1 ns lead that must set win_dn, although the flag still set there. At l = 1.15 um both crossings keep a margin near 0.3 ns on either side. The change is not in ip/pfd.sp, because it moves every pfd row and the window in the loop, and the pfd bench must then be run at tt, ss, ff and the four crossings.
+
+### pfd at ss with fast passives
+
+The pfd bench finds no operating point at this crossing. Gmin and source stepping fail at the bandgap's npn (xbias.xq1) at 105 C, the failure that the droop and loop benches avoid with a .nodeset from an operating point of the bias block alone. A copy of the deck with that .nodeset, taken from the droop bench's own bias operating point at this crossing (build/work/diag/pfd_ssfp, deck md5 7b3b204a, 31 s of CPU), met every row: reset pulse 625.0 ps, window_errors 0, disabled 0.00021 of vdd. The bench itself must take the same .nodeset. In that run win_up sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, and below the 2.10 ns that bounds cp_offset. The flag stayed clear at 1.94 ns, but the margin leaves out the flip-flop's aperture.
+
 ## Not run
 
-The mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (MMD enable and release, the hold switch pair). They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+The mmd bench was not run at the crossings with its present design, because the MMD's enable and release changed in the same revision. It stands in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
