@@ -12,6 +12,7 @@ sys.path[0] = ROOT
 
 from benches import pnoise  # noqa: E402
 from lib import spice  # noqa: E402
+from lib import tuning as tuning_lib  # noqa: E402
 from model import filter as loop_filter  # noqa: E402
 from model import fit  # noqa: E402
 from model.loop import Controls, Synthesizer, Tuning  # noqa: E402
@@ -26,8 +27,8 @@ BAND_LOW, BAND_HIGH = 10e3, 20e6
 DEVICE_SOURCES = ("pump", "r1", "r3")
 SOURCES = ("mash",) + DEVICE_SOURCES + ("vco", "refbuf")
 SEED = 11
-# window ends and vmid, because each tuning point costs over a CPU minute
-TUNING_POINTS = 3
+# window ends, vmid and two between, so the local gain follows the varactors' c-v curve
+TUNING_POINTS = 5
 # the loop model carries the filter's own noise, so the qvco estimate's vtune group is left out of it
 FILTER_GROUP = pnoise.VTUNE_GROUP
 ESTIMATE = ("# jitter and fractional spur are estimates from simulated sensitivities and device noise in the "
@@ -198,8 +199,22 @@ def run_model(vco=True):
     print(f"refbuf_trip_v = {trip:.4f}")
     print(f"refbuf_edge_jitter_fs = {edge * 1e15:.2f}")
 
-    # loop at every channel's lock point
+    # fitted curve against the measured points of every band a channel uses
     tuning = Tuning(params.tuning_vtune, params.tuning_hz)
+    errors = {}
+    for band in found["bands"]:
+        errors[band] = tuning_lib.fit_errors(
+            params.tuning_vtune, params.tuning_hz[band], lambda v, b=band: tuning.frequency(b, v),
+            lambda v, b=band: tuning.gain(b, v), TUNING_POINTS)
+        _, gains = tuning_lib.band_gains(params.tuning_vtune, params.tuning_hz[band], TUNING_POINTS)
+        print(f"# band {band} local gains: " + " ".join(f"{g / 1e6:.1f}" for g in gains) + " MHz/V")
+        print(f"tuning_band{band}_residual_mhz = {errors[band][0] / 1e6:.3f}")
+        print(f"tuning_band{band}_gain_error_pct = {errors[band][1] * 100:.2f}")
+    print(f"tuning_points = {TUNING_POINTS}")
+    print(f"tuning_residual_mhz = {max(e[0] for e in errors.values()) / 1e6:.3f}")
+    print(f"tuning_gain_error_pct = {max(e[1] for e in errors.values()) * 100:.2f}")
+
+    # loop at every channel's lock point
     figures = {}
     for channel in CHANNELS:
         band = bands[channel]

@@ -290,3 +290,38 @@ def whole_cycle_mean(time, current, edges):
     grid = np.linspace(start, stop, 20 * time.size)
     values = np.interp(grid, time, current)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def band_gains(vtune, frequency, points):
+    """Local gains of one band from exactly points measured (vtune, frequency) pairs, every one positive.
+
+    Returns the midpoints and the slopes between neighbouring points. A point missing, not a number or out of
+    order (a gain at or below zero) fails.
+    """
+    vtune = _finite(vtune, "vtune", points)
+    frequency = _finite(frequency, "frequency", points)
+    if vtune.size != points or frequency.size != points:
+        raise TuningError(f"{frequency.size} frequencies at {vtune.size} vtune points, expected {points} of each")
+    middles, gains = local_gains(vtune, frequency)
+    if np.any(gains <= 0):
+        raise TuningError(f"the band's frequency falls between {vtune[np.argmin(gains)]:.4f} and "
+                          f"{vtune[np.argmin(gains) + 1]:.4f} V, so a point is garbled")
+    return middles, gains
+
+
+def fit_errors(vtune, frequency, model_frequency, model_gain, points):
+    """Worst difference of a fitted tuning curve from one band's measured points.
+
+    model_frequency and model_gain take an array of vtune. Returns the largest frequency error at a point (Hz)
+    and the largest error of the model's gain at the middle of each span against the span's slope, as a
+    fraction of that slope.
+    """
+    middles, gains = band_gains(vtune, frequency, points)
+    vtune, frequency = np.asarray(vtune, dtype=float), np.asarray(frequency, dtype=float)
+    residual = np.abs(np.asarray(model_frequency(vtune), dtype=float) - frequency)
+    slope = np.asarray(model_gain(middles), dtype=float)
+    if residual.shape != frequency.shape or slope.shape != gains.shape:
+        raise TuningError("the fitted curve did not give one value for each point")
+    if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(slope))):
+        raise TuningError("the fitted curve gives a value that is not a number")
+    return float(residual.max()), float(np.max(np.abs(slope - gains) / gains))

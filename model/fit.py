@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lib import spice
+from lib import tuning as tuning_lib
 from lib.measure import crossings
 from model.params import Params
 
@@ -413,6 +414,10 @@ def measure(corner, work, channels, points=5, log=print, noise=True):
     rows = tuning_rows(testbench, needed, vtune, {band: [(vmid, f)] for band, f in centre.items()})
     for band in needed:
         log(f"band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in rows[band]) + " MHz")
+        try:
+            tuning_lib.band_gains(vtune, rows[band], points)
+        except tuning_lib.TuningError as error:
+            raise spice.SimulationError(f"band {band}: {error}") from error
 
 
     # bands that were not measured keep a straight line through their vmid frequency, so that the
