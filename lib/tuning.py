@@ -318,10 +318,10 @@ def fit_errors(vtune, frequency, model_frequency, model_gain, points):
     """
     middles, gains = band_gains(vtune, frequency, points)
     vtune, frequency = np.asarray(vtune, dtype=float), np.asarray(frequency, dtype=float)
-    residual = np.abs(np.asarray(model_frequency(vtune), dtype=float) - frequency)
+    fitted = np.asarray(model_frequency(vtune), dtype=float)
     slope = np.asarray(model_gain(middles), dtype=float)
-    if residual.shape != frequency.shape or slope.shape != gains.shape:
+    if fitted.shape != frequency.shape or slope.shape != gains.shape:
         raise TuningError("the fitted curve did not give one value for each point")
-    if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(slope))):
+    if not (np.all(np.isfinite(fitted)) and np.all(np.isfinite(slope))):
         raise TuningError("the fitted curve gives a value that is not a number")
-    return float(residual.max()), float(np.max(np.abs(slope - gains) / gains))
+    return float(np.max(np.abs(fitted - frequency))), float(np.max(np.abs(slope - gains) / gains))

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass, field, fields, replace
 
@@ -91,10 +92,14 @@ class Params:
     def check(self):
         if len(self.tuning_vtune) < 3 or not self.tuning_hz:
             raise ValueError("the tuning table needs three or more vtune points and one band")
+        if any(b <= a for a, b in zip(self.tuning_vtune, self.tuning_vtune[1:])):
+            raise ValueError(f"the tuning table's vtune points do not rise: {self.tuning_vtune}")
         for band, row in enumerate(self.tuning_hz):
             if len(row) != len(self.tuning_vtune):
                 raise ValueError(f"band {band} of the tuning table has {len(row)} points, "
                                  f"expected {len(self.tuning_vtune)}")
+            if not all(math.isfinite(value) and value > 0 for value in row):
+                raise ValueError(f"band {band} of the tuning table holds a frequency that is not a positive number")
         for name in ("pump_up", "pump_down", "pump_offset"):
             if len(getattr(self, name)) != len(self.pump_levels):
                 raise ValueError(f"{name} must have one current for each pump level")

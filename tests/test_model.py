@@ -195,6 +195,12 @@ def test_tuning_fit_returns_the_table_and_extends_straight(params):
 def test_bad_tables_fail(params, tmp_path):
     with pytest.raises(ValueError):
         params.with_values(tuning_hz=[[5e9, 5.1e9]]).check()
+    garbled = [list(row) for row in params.tuning_hz]
+    garbled[3][2] = float("nan")
+    with pytest.raises(ValueError):
+        params.with_values(tuning_hz=garbled).check()
+    with pytest.raises(ValueError):
+        params.with_values(tuning_vtune=params.tuning_vtune[::-1]).check()
     broken = tmp_path / "broken.toml"
     broken.write_text(CASE.read_text().replace("pfd_reset", "pfd_resett"))
     with pytest.raises(KeyError):

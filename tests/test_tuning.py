@@ -245,3 +245,75 @@ def test_whole_cycle_mean_refuses_edges_outside_the_record():
         tuning.whole_cycle_mean(t, np.ones_like(t), [0.5e-9, 2e-9])
     with pytest.raises(tuning.TuningError):
         tuning.whole_cycle_mean(t, np.ones_like(t)[:-1], [0.1e-9, 0.5e-9])
+
+
+WINDOW = np.linspace(0.35, 0.85, 5)
+
+
+def parabola(v):
+    return 5.2e9 + 300e6 * (v - 0.6) + 400e6 * (v - 0.6) ** 2
+
+
+def slope(v):
+    return 300e6 + 800e6 * (v - 0.6)
+
+
+def test_band_gains_of_a_known_curve():
+    # a parabola's chord slope is its derivative at the chord's middle
+    middles, gains = tuning.band_gains(WINDOW, parabola(WINDOW), 5)
+    assert middles == pytest.approx([0.4125, 0.5375, 0.6625, 0.7875])
+    assert gains == pytest.approx([150e6, 250e6, 350e6, 450e6], rel=1e-9)
+
+
+def test_band_gains_refuse_a_missing_garbled_or_swapped_point():
+    frequency = parabola(WINDOW)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_gains(WINDOW[:4], frequency[:4], 5)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_gains(WINDOW, np.where(WINDOW == WINDOW[2], np.nan, frequency), 5)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_gains(WINDOW, frequency[[0, 2, 1, 3, 4]], 5)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_gains(WINDOW, frequency[::-1], 5)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_gains(WINDOW, frequency, 3)
+
+
+def test_fit_errors_of_an_exact_fit_and_of_half_the_gain():
+    residual, error = tuning.fit_errors(WINDOW, parabola(WINDOW), parabola, slope, 5)
+    assert residual == pytest.approx(0, abs=1e-3)
+    assert error == pytest.approx(0, abs=1e-12)
+    _, error = tuning.fit_errors(WINDOW, parabola(WINDOW), parabola, lambda v: slope(v) / 2, 5)
+    assert error == pytest.approx(0.5)
+    _, error = tuning.fit_errors(WINDOW, parabola(WINDOW), parabola, lambda v: -slope(v), 5)
+    assert error == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("where", [0, 4])
+def test_fit_errors_take_the_worst_point_wherever_it_lies(where):
+    offsets = np.zeros(5)
+    offsets[where], offsets[4 - where] = 2e6, -0.5e6
+    residual, _ = tuning.fit_errors(WINDOW, parabola(WINDOW), lambda v: parabola(v) + offsets, slope, 5)
+    assert residual == pytest.approx(2e6)
+
+
+def test_fit_errors_of_the_model_curve_through_five_points():
+    from model.loop import Tuning
+
+    # an s-shaped band, as the varactors' c-v gives, with its gain from 220 to 380 MHz/V
+    curve = 5.2e9 + 300e6 * (WINDOW - 0.6) - 1280e6 / 3 * (WINDOW - 0.6) ** 3
+    fitted = Tuning(WINDOW, [curve])
+    residual, error = tuning.fit_errors(WINDOW, curve, lambda v: fitted.frequency(0, v),
+                                        lambda v: fitted.gain(0, v), 5)
+    assert residual < 1e3
+    # chord slopes of a cubic exceed its derivative at the middle by f''' h^2 / 24
+    middles, gains = tuning.band_gains(WINDOW, curve, 5)
+    assert gains[0] == pytest.approx(300e6 - 1280e6 * (middles[0] - 0.6) ** 2 - 1280e6 * 0.125 ** 2 / 12)
+    assert error < 0.01
+
+
+def test_fit_errors_refuse_a_curve_of_the_wrong_length():
+    with pytest.raises(tuning.TuningError):
+        tuning.fit_errors(WINDOW, parabola(WINDOW), lambda v: parabola(v)[:3], slope, 5)
+    with pytest.raises(tuning.TuningError):
+        tuning.fit_errors(WINDOW, parabola(WINDOW), parabola, lambda v: np.full(np.shape(v), np.nan), 5)

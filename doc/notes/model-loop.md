@@ -2,7 +2,7 @@
 
 The loop model (model/loop.py) follows the synthesizer edge by edge, one reference period a call. The filter state is the C1 voltage, cpout and vtune, and between events it is solved exactly as a linear RC network. dx/dt = A x + B u holds with u constant in every segment, and A is diagonalised once for each filter mode (tracking, hold, cal). In modal coordinates every state then moves as exp(λt) z + (exp(λt) - 1)/λ β, with the limit t at the zero rate of the floating network. The varactors' capacitance is counted with C3 on vtune. The oscillator phase is the integral of f(vtune)/2 in MMD input cycles. Its rate is taken at six Gauss nodes of the segment, fitted by a polynomial and integrated in closed form, so the crossing of a division boundary is found by Newton steps on that polynomial. A segment that holds a crossing is cut at the fdiv edge, so the pump switches at the edge.
 
-Events are the reference rising edge (up set), the falling edge (the new word placed on p), the fdiv edges (the word on p captured, dn set), the PFD reset (both cleared after the reset delay once both are set) and the window samples. The pump gives Icp while up is set and Icp at the measured down current while dn is set, and the offset sink is on whenever cp_en is. Each current is read from the measured table at the cpout level of the segment's start. The tuning curve of each band is a polynomial of degree up to three through the measured points (a parabola through three), continued as a straight line beyond the window.
+Events are the reference rising edge (up set), the falling edge (the new word placed on p), the fdiv edges (the word on p captured, dn set), the PFD reset (both cleared after the reset delay once both are set) and the window samples. The pump gives Icp while up is set and Icp at the measured down current while dn is set, and the offset sink is on whenever cp_en is. Each current is read from the measured table at the cpout level of the segment's start. The tuning curve of each band is a polynomial of degree up to three fitted to the measured points (a parabola through three, a least-squares cubic over five), continued as a straight line beyond the window.
 
 ## Interface
 
@@ -64,13 +64,13 @@ model/fit.py measures the blocks at the corner of the signoff environment. The m
 | reference buffer | a dc sweep of the reference pin through 75 ohm finds the level at which the PFD's internal refclk crosses vdd/2, and .noise there gives the input-referred density |
 | tuning | the qvco bench's testbench at 50 steps a cycle: bands at vmid from code 4 outward until the channel list is bracketed, then the window ends (0.35 V and vdd - 0.35 V) in the band nearest each channel |
 
-Each qvco run costs 73 CPU s at tt, so a band gets three points and its curve is a parabola. The filter elements keep their drawn values, and the resistor densities are 4kT/R at the corner temperature. The MMD delay and release latency keep their tt values from the mmd bench, and C1 leakage keeps the budget value (the relock bench takes its own from the droop bench). A band that is not measured gets a straight line through its vmid frequency at the mean slope. No channel is locked in it.
+The model bench runs every band that a channel uses at five points (the window ends, vmid and the two points halfway between), so its cubic follows the varactors' C-V curve over the window. The relock bench keeps three points for its one band. A band whose five frequencies do not rise with vtune fails the fit. The filter elements keep their drawn values, and the resistor densities are 4kT/R at the corner temperature. The MMD delay and release latency keep their tt values from the mmd bench, and C1 leakage keeps the budget value (the relock bench takes its own from the droop bench). A band that is not measured gets a straight line through its vmid frequency at the mean slope. No channel is locked in it.
 
 The reference buffer's edge jitter is the input-referred noise integrated up to 1/(2 t_r) for the 0.5 ns source edge, divided by that edge's slope (vdd / 0.5 ns). Only noise faster than the edge moves the crossing, so this bandwidth stands for the averaging over one edge.
 
 ## Model bench
 
-benches/model.py fits the model and then, at every channel from 5180 to 5320 MHz in 20 MHz steps, takes the lock point in the band that the search at vmid would keep. There it prints the local gain and the open loop's crossover and phase margin from model/filter.py with the measured pump current. Each channel is run for 3000 settling cycles and a record of 32768 cycles with the modulator of model/mash.py, which tests/test_mash.py holds equal to rtl/mash.sv. The output phase is sampled at the reference edges. The fractional spur is the largest bin at a multiple of the channel's spur spacing (f_ref times the fraction reduced to lowest terms) in a Hann-windowed record of the noise-free run. The bin holds the noise in it as well, so the figure is an upper bound.
+benches/model.py fits the model and then, at every channel from 5180 to 5320 MHz in 20 MHz steps, takes the lock point in the band that the search at vmid would keep. After the fit it prints, for each band that a channel uses, the measured local gain of each span and how far the fitted cubic lies from the points (tuning_bandN_residual_mhz) and from each span's slope at the span's middle (tuning_bandN_gain_error_pct), and the worst of both over the bands (tuning_residual_mhz, tuning_gain_error_pct). At each lock point it prints the local gain and the open loop's crossover and phase margin from model/filter.py with the measured pump current. Each channel is run for 3000 settling cycles and a record of 32768 cycles with the modulator of model/mash.py, which tests/test_mash.py holds equal to rtl/mash.sv. The output phase is sampled at the reference edges. The fractional spur is the largest bin at a multiple of the channel's spur spacing (f_ref times the fraction reduced to lowest terms) in a Hann-windowed record of the noise-free run. The bin holds the noise in it as well, so the figure is an upper bound.
 
 Jitter is integrated from 10 kHz to 20 MHz at the channels of highest and lowest local gain and at the worst spur. The sources are taken separately and added in quadrature:
 
