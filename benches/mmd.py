@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import sys
 
 import numpy as np
@@ -15,7 +16,7 @@ F_TANK = 5.9e9
 F_IN = F_TANK / 2
 MODULI = range(13, 21)
 STEPS_PER_TANK_CYCLE = 20
-SPARE_CYCLES = 10
+SPARE_CYCLES = 4
 
 # the word register takes p two input cycles and the fdiv delay ahead of each fdiv edge, about 1.1 ns, so the word
 # changes 1 ns after the edge, midway between two captures at the shortest division
@@ -112,9 +113,13 @@ rsink_dmy ib_dmy 0 30k
 xload load_q load_qn fdiv load_q vdd vdd 0 sg13g2_dfrbp_1
 cwfdiv fdiv 0 20f
 
+.save v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n) v(clkp) v(clkn) v(xdut.cke)
 .tran {step:.5g} {stop:.5g} 0 {step:.5g}
 .control
 set wr_singlescale
+* the word source's bridges would cut trtol to 1, under which about one step in six is rejected and
+* retaken. The fixed step already bounds the error, so the default of 7 is kept
+set xtrtol=7
 run
 wrdata {data} v(inp) v(inn) v(fdiv) i(vmmd) v(rst_n) v(clkp) v(clkn) v(xdut.cke)
 .endc
@@ -424,6 +429,9 @@ def main():
     print(f"capture_advance_ps = {np.mean(advance):.1f}")
     print(f"capture_advance_spread_ps = {np.ptp(advance):.1f}")
     print(f"capture_excess_ps = {np.mean(advance) - CAPTURE_CYCLES * 1e12 / F_IN:.1f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":
