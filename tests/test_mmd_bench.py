@@ -60,3 +60,12 @@ def test_missing_or_garbled_standby_fails(tmp_path):
     garbled.write_text("i(vmmd) = -1e-7\ni(vdmy) = nan\n")
     with pytest.raises(bench.spice.SimulationError):
         bench.read_standby(garbled)
+
+
+def test_deck_saves_exactly_what_it_writes(corner, tmp_path):
+    deck, _, _, _, _, _ = bench.build(corner, [13, 14], [20, 21], tmp_path / "walk")
+    text = Path(deck).read_text().splitlines()
+    saved = next(line for line in text if line.startswith(".save")).split()[1:]
+    written = next(line for line in text if line.startswith("wrdata")).split()[2:]
+    assert saved == written and len(written) == len(bench.COLUMNS)
+    assert "set xtrtol=7" in text

@@ -30,3 +30,30 @@ Not done in this change, and each needs its own run:
 - The quad bench's corner runs, about 36 CPU minutes a corner at 200 steps a cycle.
 
 No row, sample count, step or settling length was changed to make time.
+
+## MMD bench
+
+The mmd bench is one transient of about 766 ns a corner on the MMD, div2, the bias block and the driven tank, at a fixed step of a twentieth of the tank period (8.47 ps). The enable settling takes 50 ns, the walk of 64 transitions about 370 ns and the 19 releases about 340 ns, of which about 290 ns are the first and following divisions themselves. The rest is the release schedule's slack (six cycles of latency against a K of 2 to 4), the 1.5 ns reset of each case and the 1 ns before each reassertion.
+
+A 20 ns and a 70 ns cut of the CI deck of 6c3cfbf at tt were run with `.options acct` (build/work/prof, netlist md5 67ad45654185452a73f5682cf080ea95, the same in every run below). Device evaluation takes 88% of the analysis time, and the matrix factor and solve 9%. The MMD holds 711 of the deck's 882 MOS devices (338 in the ten kit flip-flops of its two registers), the word source's five kit multiplexers 59, div2 34, the fdiv load flip-flop 33 and the bias block 31. Every step therefore costs about the same from enable to the last release, and no part of the deck outside the MMD is worth more than a few percent.
+
+The bridges of the word source made ngspice lower trtol from 7 to 1 for the whole circuit. Under that setting 15% of the time points of the 70 ns cut were rejected by the truncation error test and retaken (1507 of 10324), with about 3.6 Newton iterations each. With trtol kept at 7 (`set xtrtol=7`) the 20 ns cut rejected none, took every step at the fixed step and spent 16% less time in the transient (36.9 s against 43.9 s, build/work/prof, a20 and t20). The step is set by the fixed step in both cases, so the sampling of every edge is the same.
+
+| change | effect |
+|---|---|
+| trtol 7 under the bridges | 16% of the transient's CPU, measured on the 20 ns cut |
+| spare cycles after the walk cut from 10 to 4 | 2 ns of the transient |
+| only the eight recorded vectors saved | no measurable CPU, about 0.5 GB less memory a run |
+| cpu_minutes printed | |
+
+No walk transition, release case, row, step, drive or load changed. The runs below were made with `signoff sim signoff/driqo.toml mmd --corner C -j 1 --out build/work/mmd_C` on commit 717e7b1, with the host loaded by 7 to 11 runs on its 8 cores for most of them.
+
+| corner | CPU before (s) | CPU after (s) | time points, before and after | count_errors | release_errors | release_latency_cycles | release_step_phase | standby_ua | capture_advance_ps | fdiv_delay_ps | tank_swing_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2439 (CI run of 6c3cfbf), 1925 (commit 9d70ff3) | 1476 | 97027, 91025 | 0 | 0 | 3 | 0.489 | 0.224 | 977.4 | 17.2 | 0.764 |
+| ss | 1848 (commit 9d70ff3) | 1422 | 96584, 91025 | 0 | 0 | 4 | 0.770 | 1.195 | 1063.6 | 246.6 | 0.764 |
+| ff | 2240 (commit 9d70ff3) | 1512 | 103316, 91025 | 0 | 0 | 2 | 0.089 | 0.045 | 905.4 | 185.0 | 0.483 |
+
+The CI run printed no CPU time at ss and ff (39.8 and 45.4 minutes of wall time). Against the runs of commit 9d70ff3 the bench takes 23 to 33% less CPU, but those ran on a host of unknown load, so only the paired cut of 16% is a like-for-like figure. Every figure of the rows and of the capture and latency is unchanged from the runs of commit 9d70ff3 (mmd-release and mmd-word-timing notes) within 0.1 ps and 0.001 of a cycle. The tank swing reads 7 mV higher, because the peak of the tank's sine is no longer sampled by the retaken shorter steps, and its bounds of 0.4 to 1 V are far away. The bench's time-out is 60 minutes.
+
+At about 24 CPU minutes a corner the bench stays five times the plan's 5 minutes. About 650 of its 766 ns are divisions that the rows need, on a deck whose cost is the MMD's own devices, so a cut to the plan's figure would need fewer walk transitions or release cases. Two further cuts of a few percent each were not made: a release schedule that reasserts rst_n a fixed time after the second fdiv edge (closed on fdiv like the word source) in place of six cycles of latency, and kit buffers fed from the bridges in place of the five multiplexers.
