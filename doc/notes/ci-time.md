@@ -43,7 +43,7 @@ The bridges of the word source made ngspice lower trtol from 7 to 1 for the whol
 |---|---|
 | trtol 7 under the bridges | 16% of the transient's CPU, measured on the 20 ns cut |
 | spare cycles after the walk cut from 10 to 4 | 2 ns of the transient |
-| only the eight recorded vectors saved | no measurable CPU, about 0.5 GB less memory a run |
+| only the eight recorded vectors saved | no measurable CPU on the 20 ns cut |
 | cpu_minutes printed | |
 
 No walk transition, release case, row, step, drive or load changed. The runs below were made with `signoff sim signoff/driqo.toml mmd --corner C -j 1 --out build/work/mmd_C` on commit 717e7b1, with the host loaded by 7 to 11 runs on its 8 cores for most of them.
@@ -54,6 +54,6 @@ No walk transition, release case, row, step, drive or load changed. The runs bel
 | ss | 1848 (commit 9d70ff3) | 1422 | 96584, 91025 | 0 | 0 | 4 | 0.770 | 1.195 | 1063.6 | 246.6 | 0.764 |
 | ff | 2240 (commit 9d70ff3) | 1512 | 103316, 91025 | 0 | 0 | 2 | 0.089 | 0.045 | 905.4 | 185.0 | 0.483 |
 
-The CI run printed no CPU time at ss and ff (39.8 and 45.4 minutes of wall time). Against the runs of commit 9d70ff3 the bench takes 23 to 33% less CPU, but those ran on a host of unknown load, so only the paired cut of 16% is a like-for-like figure. Every figure of the rows and of the capture and latency is unchanged from the runs of commit 9d70ff3 (mmd-release and mmd-word-timing notes) within 0.1 ps and 0.001 of a cycle. The tank swing reads 7 mV higher, because the peak of the tank's sine is no longer sampled by the retaken shorter steps, and its bounds of 0.4 to 1 V are far away. The bench's time-out is 60 minutes.
+The CI run printed no CPU time at ss and ff (39.8 and 45.4 minutes of wall time). Against the runs of commit 9d70ff3 the bench takes 23 to 33% less CPU, but those ran on a host of unknown load, so only the paired cut of 16% is a like-for-like figure. Against the runs of commit 9d70ff3 (mmd-release and mmd-word-timing notes) the rows, K and power are unchanged, the step phase moved by at most 0.001 of a cycle, the capture advance by at most 0.1 ps and the fdiv delay at tt by 0.3 ps. The tank swing moved from 0.757, 0.768 and 0.476 V to 0.764, 0.764 and 0.483 V, and the cause of that 1% was not separated. Its bounds of 0.4 to 1 V are far away. The bench's time-out is 60 minutes.
 
 At about 24 CPU minutes a corner the bench stays five times the plan's 5 minutes. About 650 of its 766 ns are divisions that the rows need, on a deck whose cost is the MMD's own devices, so a cut to the plan's figure would need fewer walk transitions or release cases. Two further cuts of a few percent each were not made: a release schedule that reasserts rst_n a fixed time after the second fdiv edge (closed on fdiv like the word source) in place of six cycles of latency, and kit buffers fed from the bridges in place of the five multiplexers.
