@@ -124,15 +124,23 @@ module mash_tb;
         end
     endtask
 
+    // channels 5180 to 5320 MHz in 20 MHz steps with dither, one without, and an odd fraction
+    localparam int DUMPS = 10;
+    logic [19:0] dump_fraction [0:DUMPS-1] = '{20'h30000, 20'h40000, 20'h50000, 20'h60000,
+        20'h70000, 20'h80000, 20'h90000, 20'hA0000, 20'h30000, 20'd12345};
+    logic dump_dither [0:DUMPS-1] = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1};
+
     task automatic dump_sequence(input string path);
         int file;
 
         file = $fopen(path, "w");
-        restart(20'h60000, 1'b1);
-        repeat (DUMP_CYCLES) begin
-            @(negedge ref_clk);
-            #1;
-            $fdisplay(file, "%0d", p);
+        for (int k = 0; k < DUMPS; k++) begin
+            restart(dump_fraction[k], dump_dither[k]);
+            repeat (DUMP_CYCLES) begin
+                @(negedge ref_clk);
+                #1;
+                $fdisplay(file, "%0d %0d %0d", dump_fraction[k], dump_dither[k], p);
+            end
         end
         $fclose(file);
     endtask

@@ -60,8 +60,32 @@ def test_testbench_passes(testbench):
     assert "mash_tb PASS" in result.stdout
 
 
-def test_rtl_matches_model(testbench):
+def dumped_sequences(dump):
+    sequences = {}
+    for line in dump.read_text().splitlines():
+        fraction, dither, modulus = (int(field) for field in line.split())
+        sequences.setdefault((fraction, bool(dither)), []).append(modulus)
+    return sequences
+
+
+def test_rtl_matches_model_over_the_channel_list(testbench):
     _, dump = testbench
-    rtl = [int(line) for line in dump.read_text().split()]
-    assert len(rtl) == 4096
-    assert rtl == Mash(16, 6 << 16, True).run(4096)
+    sequences = dumped_sequences(dump)
+    channels = [channel_fraction(f * 1e6) for f in range(5180, 5321, 20)]
+    assert {(fraction, True) for fraction in channels} <= set(sequences)
+    for (fraction, dither), rtl in sequences.items():
+        assert len(rtl) == 4096
+        assert rtl == Mash(16, fraction, dither).run(4096), (fraction, dither)
+
+
+def test_comparison_catches_a_changed_sequence(testbench, tmp_path):
+    # one modulus moved in one channel's record must fail the comparison
+    _, dump = testbench
+    lines = dump.read_text().splitlines()
+    fraction, dither, modulus = lines[1000].split()
+    lines[1000] = f"{fraction} {dither} {int(modulus) + 1}"
+    changed = tmp_path / "changed.txt"
+    changed.write_text("\n".join(lines) + "\n")
+    sequences = dumped_sequences(changed)
+    key = (int(fraction), bool(int(dither)))
+    assert sequences[key] != Mash(16, key[0], key[1]).run(4096)
