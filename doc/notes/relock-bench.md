@@ -11,29 +11,17 @@ The relock bench (benches/relock.py) puts the loop model through 1 ms of standby
 
 ## Cases
 
-Two lock points are taken in that band, 12 mV inside each comparator trip (vt_low_trip + 12 mV and vdd - vt_high_headroom - 12 mV), so that a droop of the full 10 mV budget cannot trip a comparator. Each is rounded to the nearest fraction word. The model locks for 3000 cycles with the modulator of model/mash.py and is then followed for 512 more, each of which is a possible standby entry. Four kept modulator states are taken from them: the largest and smallest lag that the next fdiv edge would have, and the largest and smallest remainder that the first word's truncation drops. Each of these eight states is run with the droop applied both ways, so every corner has 16 cases and relock_us is the longest.
+Two lock points are taken in that band, 12 mV inside each comparator trip (vt_low_trip + 12 mV and vdd - vt_high_headroom - 12 mV), so that a droop of the full 10 mV budget cannot trip a comparator. Each is rounded to the nearest fraction word. driqo_logic is reset with the word loaded, hold bank set and the band written as the manual bank, and the loop runs 2400 cycles from reset into lock. A survey then follows 512 locked cycles and reads the sequencer's phase register and its first-word sum (seq's `locked`) at each of them. Four kept states are chosen from them: the largest and smallest phase, and the largest and smallest remainder that the first word's truncation drops. Each is replayed from reset with standby driven three edges before the chosen cycle, because the two synchroniser flops and the entry edge pass before the modulator freezes, and the replay fails unless the frozen phase equals the surveyed one. Each state is run with the droop applied both ways, so every corner has 16 cases and relock_us is the longest.
 
-The C1 droop enters as a leakage current that moves C1 by exactly the droop over the standby. The standby itself is carried in one exact filter step (`Synthesizer.rest`).
+## Logic under cocotb
 
-## Wake sequence
+The bench builds driqo_logic with Icarus under cocotb (tests/logic/relock_cases.py) and uses the logic bench's loop (tests/logic/logic_cases.py), with the model noise-free. The RTL keeps its own RELEASE_LATENCY of 3, so the first division at wake (lengthened by the locked phase offset from the Ioff code and the kept phase), the enables of the PFD and pump at the falling edge after release, and the modulator state are the RTL's. The reference clock runs in the simulator (cocotb's GPI clock). Standby is held for 160,000 reference cycles (1 ms). Once the RTL shows standby_ack with the oscillator off, the bench waits on a Timer for the rest of it, and the model carries the held filter over the same cycles in one exact step (`Synthesizer.rest`). Any change of an analog control during that Timer fails the case. The C1 droop enters as a leakage current that moves C1 by exactly the droop over the 1 ms.
 
-The bench writes the architecture's sequence as controls of the model. It does not run the RTL under cocotb.
+A case also fails when the word on p at release differs from the sequencer's sum, when the pump comes on other than one cycle after the release edge, or when the bank changes, lost_lock or cal_fail sets after wake. The cocotb part costs about 90 CPU seconds a corner.
 
-| reference cycles | controls |
-|---|---|
-| 1 | pump and PFD off, pair open, modulator frozen |
-| 1 ms less one cycle | oscillator, dividers, pump and PFD off, pair open |
-| 16 | oscillator on, MMD held with the first word on p, pair open |
-| 1 | MMD released, pair closed, the kept word on p |
-| 1600 | PFD and pump on, modulator running from its kept state |
+## MMD latency and delay
 
-The first word is floor(N + (lag - mmd_delay) f_in) less the logic's release latency. N is the channel's ratio, f_in the MMD input frequency and lag the model's own prediction of the next fdiv edge's lag at standby entry. The RTL computes the same length from the Ioff code and its modulator phase register, so the bench does not test that arithmetic. The PFD and pump come on at the falling edge after release in the architecture. The model switches them at the next rising edge, which leaves out the offset current over the second half of the release cycle (0.12 pC). The oscillator restarts at the same phase at every wake and has no amplitude start-up, and the MMD delay keeps its design value, which cancels between the locked lag and the first word.
-
-## Release latency
-
-The logic subtracts one constant, RELEASE_LATENCY (3, the value the mmd bench measured at tt), from the first word. The MMD's own latency is the whole input cycles from the rise of rst_n to the first fdiv edge beyond the presented word, and it holds the CMOS delays of the release buffer and the fdiv path, so it moves with the process (4 at ss and 2 at ff in the runs of the mmd-release note). A wake at such a corner lands one input cycle late or early, and the bench must show what that costs.
-
-The bench therefore measures the latency on transistors in the same command. It runs the mmd bench's deck with the modulus walk left out: en, a release with 16 presented, then six releases with 13 to 18 presented, spread evenly over the input cycle, on div2 and the mmd bench's tank at the corner. The lower count of the staircase is printed as release_latency_cycles and its step as release_step_phase. A division of the wrong length in that run fails the bench, because a latency read from a faulty release means nothing. The model's MMD then releases with the measured latency, while the first word keeps the logic's constant (printed as logic_release_latency_cycles), so the landing error of a corner whose latency differs from the logic's appears in landing_worst_ps and in relock_us. The release run costs about 450 to 490 CPU seconds, more than the rest of the bench.
+The model's MMD releases with the latency and delay fitted to the transistors at the bench's corner. The bench runs the mmd bench's deck with the modulus walk left out (en, a release with 16 presented, then six releases with 13 to 18 presented over the input cycle, on div2 and the mmd bench's tank at 2.95 GHz input). For each release the phase in its input cycle is taken from the rising input edge, and the length is the time from the rise of rst_n to the first fdiv edge in input periods less the presented word. The model counts from its first input edge after release, so its length is 1 - f + K + d for a release at phase f of its own cycle. The model's edges are placed at the transistors' step phase, midway in the gap of release phases that makes length plus phase most nearly constant, and K and d are the whole and fractional parts of that sum less one (`release_fit`). The step is known only to half a gap, 1/14 of an input cycle (24 ps), and d carries that error. A spread of the sum over 0.15 input cycles, or a division of the wrong length, fails the bench. K is kept in cycles and d in seconds when the model runs at the channel's input frequency (about 2.6 GHz), which assumes that the whole cycles come from the retiming on the input clock and the remainder from CMOS delay after it.
 
 ## Measurement
 
@@ -41,26 +29,23 @@ The frequency error of each reference cycle is the count of oscillator cycles in
 
 ## Results
 
-Each corner was run with `signoff sim` of a work configuration holding the bench, on the uncommitted working tree over commit bfc48da. The pump schematic was changed and changed back during these runs, so each run names the digest of its netlist as the bench prints it (comment lines left out). f2a7ff1065fc holds the pump as it stands now, and 3b75f6f99b20 a pump with thick-oxide mirrors. The QVCO is the same in both.
+`signoff sim signoff/driqo.toml relock --corner C -j 1 --out build/work/relock_C` on commit c2cb55a (netlist digest 4ee18239cf52):
 
-| corner | run folder | netlist | C1 droop (mV) | band | lock points (MHz) | worst case | relock (us) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | build/work/relock_tt | f2a7ff1065fc | 0.654 | 3 | 5205.11, 5322.34 | high end, smallest truncation, C1 down | 1.875 | 214 |
-| ss | build/work/relock_ss | f2a7ff1065fc | 0.167 | 2 | 5221.46, 5339.91 | high end, smallest lag | 1.850 | 186 |
-| ff | build/work/relock_ff | f2a7ff1065fc | 2.690 | 4 | 5179.61, 5303.22 | high end, smallest truncation, C1 down | 1.844 | 222 |
-| tt | build/work/relock_tt_3b75 | 3b75f6f99b20 | 0.654 | 3 | 5205.11, 5322.34 | high end, smallest truncation, C1 down | 1.931 | 256 |
-| ss | build/work/relock_ss_3b75 | 3b75f6f99b20 | 0.167 | 2 | 5221.46, 5339.91 | high end, smallest lag, C1 down | 1.856 | 194 |
+| corner | C1 droop (mV) | staircase K | model K | model delay (ps) | spread (cycles) | band | lock points (MHz) | worst case | worst landing (ps) | relock (us) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.654 | 3 | 3 | 29.8 | 0.005 | 3 | 5176.02, 5320.66 | high end, smallest truncation, C1 down | 409.9 | 1.837 | 619 (release 341, cocotb 88) |
+| ss | 0.167 | 4 | 3 | 297.8 | 0.003 | 1 | 5205.95, 5354.82 | low end, smallest truncation, C1 down | 579.0 | 1.794 | 556 (release 317, cocotb 90) |
+| ff | 2.690 | 2 | 2 | 133.4 | 0.007 | 5 | 5164.63, 5313.32 | low end, smallest phase, C1 down | 498.3 | 4.112 | 728 (release 466, cocotb 90) |
 
-Every case of every run relocks within 4 us. The first fdiv edge lands up to 335 ps (tt), 373 ps (ss) and 377 ps (ff) from the locked lag, about one MMD input period, and this landing error sets most of the relock time. The droop's sign moves a case by less than 0.01 us at tt and by up to 0.23 us at ss. The ff droop is the largest (2.69 mV, about 0.7 MHz at wake) because leakage grows with the fast process, and its sign moves a case by up to 0.73 us, as it adds to or cancels the landing error. No case at ff takes longer than 1.844 us.
+The ss staircase reads 4 from the edges that the mmd bench counts on, and the fit gives 3 cycles and 298 ps from the rising edges, the same total of 3.88 input cycles.
 
-### With the release latency measured
+### Miss at ff
 
-`signoff sim signoff/driqo.toml relock --corner C -j 1` on commit 9d70ff3 (netlist digest 4ee18239cf52), run folders build/work/relock_tt, relock_ss and relock_ff:
+The row is missed at ff. Every case at the low end of band 5 settles within 50 kHz by about 300 cycles after wake (1.9 us), and every one of them then shows the same excursion of -60.3 kHz in a 32-cycle mean between 3.2 and 3.9 us after wake, at a place that moves with the kept state. That is the modulator's own pattern in lock at that channel, not the wake. The RTL's Icp table (16'hFFAA) gives band 5 code 3 (250 uA), where the earlier bench ran every band at code 2, so the loop is wider at ff and passes more of the modulator's noise into a 32-cycle mean. The survey's 512 locked cycles before standby peak at 40.0 kHz.
 
-| corner | MMD latency (cycles) | logic latency (cycles) | C1 droop (mV) | band | lock points (MHz) | worst case | worst landing (ps) | relock (us) | release run CPU (s) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 3 | 0.654 | 3 | 5176.02, 5320.66 | low end, largest lag, C1 down | 366.7 | 1.762 | 488 | 736 |
-| ss | 4 | 3 | 0.167 | 1 | 5205.95, 5354.82 | high end, smallest truncation, C1 down | 655.3 | 1.844 | 449 | 646 |
-| ff | 2 | 3 | 2.690 | 5 | 5164.63, 5313.32 | high end, smallest lag, C1 down | 694.5 | 1.894 | 484 | 725 |
+| attempt | change | run | result |
+|---|---|---|---|
+| 1 | the bench as above | build/work/relock_ff, commit c2cb55a | relock_us 4.112 (low end, smallest phase) |
+| 2 | diagnosis only, not kept: the same plan with icp code 3 taken as 200 uA, low end alone | build/work/ff_icp2 (script build/work/ff_icp2.py on the plan of attempt 1) | longest case 1.888 us |
 
-At ss and ff the first fdiv edge lands up to about 0.3 ns further from the locked lag than at tt, one input cycle more, and the relock still ends within 1.9 us of the wake at every corner. The bands and lock points differ from the runs above because the QVCO changed between them.
+The Icp table's defaults are not this bench's to change, and the rule that the icp-table-defaults note gives (16'hA955, band 5 at code 2) narrows the word margin at ff below 1.5 ns.
