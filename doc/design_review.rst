@@ -278,3 +278,40 @@ The landing with the logic, the loop model and the benches of every row was then
      - serious
      - Every deck of the pnoise bench carries a 1 Gohm shunt on every node instead of 1 Tohm, with which source stepping finishes. Its current noise is 36.8 dB under that of the largest resistor in the QVCO and the bias block (pnoise-bench-start note).
      - pnoise and model benches at ss (rows phase_noise and jitter).
+
+The open parts of the logic, the model and the corners were then finished, and E14 to E18 were found on the way, each with its failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E14
+     - With the Icp table at its rule (16'hA955, code 1 in bands 0 to 4), the modulus word margin fell to 1.468 ns against 1.5 ns at ff in the logic bench. The bench's model ran every band at the design value of 290 MHz/V, a quarter below the loop gain that the table assumes with the qvco bench's 307 to 367 MHz/V.
+     - minor
+     - The logic bench turns each band about its frequency at vmid to the qvco bench's gain at tt, and the defaults follow the rule (Icp table defaults note). The model, spur and loop benches still run code 2 in every band (benches_icp_code in signoff/pending).
+     - logic bench (row logic_bench).
+   * - E15
+     - The model bench fitted each band through the window ends and vmid. A parabola through three points cannot follow the gain's peak near vmid, so it read the local gain 6 to 13% low in the inner spans, where every channel locks, and the loop's bandwidth, jitter and spur were judged on a narrower loop than the design has.
+     - serious
+     - Each band that a channel uses is fitted at five points with a cubic, and a project row bounds the fitted gain against every measured span (model tuning points note).
+     - model bench at every corner (rows jitter, fractional_spur, margin_min and model_tuning_fit).
+   * - E16
+     - The relock bench ran its own copy of the wake sequence and kept the MMD delay's design value at every corner, so the first division at wake and the enables were not the RTL's.
+     - moderate
+     - driqo_logic runs under cocotb with the model as its analog side through standby and wake, and the MMD's latency and delay are fitted to the transistor releases at the bench's corner (relock bench note).
+     - relock bench at every corner (row relock).
+   * - E17
+     - The mmd bench took 39 to 45 minutes of wall time a corner, eight times the plan. The word source's XSPICE bridges cut ngspice's truncation tolerance from 7 to 1, so about one step in six was rejected and taken again, and every node was saved.
+     - minor
+     - The bench keeps the default truncation tolerance under its fixed step, saves the vectors that it judges, and ends the walk with 4 spare cycles (CI time note).
+     - mmd bench at every corner (rows divider_count, mmd_release and mmd_standby).
+   * - E18
+     - At the corner crossings the pump gives 173.05 uA at ss and -40 C and 233.58 uA at ff, 105 C and 1.14 V against 175 to 225, win_dn sets with aligned inputs at ss and -40 C, and the pfd bench finds no operating point at ss transistors with fast passives.
+     - moderate
+     - None yet. The pump's mirrors must hold their outputs at their diodes' drain voltage, the dn sample inverters must track the reset path (l = 1.15 um gave 0 errors in scratch runs), and the pfd bench must take the bias block's .nodeset (crossings note, crossing_cp_current, crossing_pfd_window_flags and crossing_pfd_operating_point in signoff/pending).
+     - lf, cp, pfd and droop benches at the four crossings, outside CI (crossings note).

@@ -42,11 +42,13 @@ The logic keeps these rules, which came from cases found by reading the plan:
 - At wake the logic presents the first modulus, lengthened by the locked phase offset in input cycles, while the MMD is still held in reset, and enables the PFD and pump at the following falling reference edge.
 - The register accepts only the offset-current code 3/16, the one code that keeps the pump one-sided on every fractional channel with the pump's present weights. A write to an unused address or of a refused value changes nothing and sets the sticky reg_error.
 
+The Icp table's defaults (16'hA955) give each band 200 uA times 290 MHz/V over its middle-span gain from the qvco bench at tt, rounded to the nearer pump code.
+
 The modulus word must change at least 1.5 ns from every capture edge over 40 to 60% reference duty. The MMD takes the word into a register clocked two of its input cycles ahead of the fdiv edge and hands it to the cells at that edge, so the margin is made in the divider at every corner, and the logic bench checks it with the early capture's delays at ss and ff (doc/notes/mmd-word-timing.md).
 
 ## Loop model
 
-`model/` holds an edge-by-edge model of the loop: the filter is solved exactly between events, the oscillator phase is integrated through the measured tuning table, and the PFD reset, the pump's switching and offset, the divider delays, leakage and seeded noise sequences follow the block benches. Each bench that uses it measures the blocks at its own corner in the same command and fits it there (doc/notes/model-loop.md). The logic bench drives the RTL under cocotb with the model as its analog side. The model, relock and loop benches run the model with their own copy of the modulator (held bit-exact to `rtl/mash.sv` by a test) and of the wake sequence.
+`model/` holds an edge-by-edge model of the loop: the filter is solved exactly between events, the oscillator phase is integrated through the measured tuning table, and the PFD reset, the pump's switching and offset, the divider delays, leakage and seeded noise sequences follow the block benches. Each bench that uses it measures the blocks at its own corner in the same command and fits it there (doc/notes/model-loop.md). The logic bench drives the RTL under cocotb with the model as its analog side, and so does the relock bench through standby and wake. The model and loop benches run the model with its own copy of the modulator, which a test holds bit-exact to `rtl/mash.sv` on every channel of the list. The model bench fits the tuning of each band that a channel uses at five points.
 
 ## Results
 
