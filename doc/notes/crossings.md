@@ -93,3 +93,16 @@ This is a design miss of the QVCO at a crossing that the specification's ranges 
 ## Not run
 
 The mmd, lf, cp and pfd benches were not run at the crossings with their present designs, because those blocks changed in the same revision (MMD enable and release, the hold switch pair). They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+
+## MMD at the crossings
+
+The mmd bench was run once at each crossing on the MMD of commit 9d70ff3 (ip/mmd.sp md5 09d59b643f6d73bbf2992dff0e8922b4) with the bench of commit 717e7b1, through `signoff sim signoff/driqo.toml mmd --corner ss --at temp=-40 -j 1 --out build/work/x_mmd_slowcold`, `--corner ff --at temp=105 --at vdd=1.14 ... --out build/work/x_mmd_fasthot`, and the two extra corners of the scratch configuration (`signoff sim build/crossings.toml mmd --corner ss_fastpassives -j 1 --out build/work/x_mmd_ssfastpassives`, and ff_slowpassives into build/work/x_mmd_ffslowpassives).
+
+| crossing | divider_count | mmd_release | mmd_standby | what the record shows |
+|---|---|---|---|---|
+| slow and cold | running | | | |
+| fast and hot, 1.14 V | **no figure** | **no figure** | no figure | div2 divides (0.34 V differential peak, tank 0.46 V), the MMD draws 2.8 mA, but the only fdiv edges of the whole run end the first divisions after the releases at 428.6 ns (word 13) and 457.8 ns (word 15). The walk and 17 of the 19 releases give no fdiv edge |
+| ss, fast passives | **no figure** | **no figure** | no figure | div2 divides (0.31 V differential peak, tank 0.45 V), the MMD draws 2.4 mA, and neither fdiv nor the word register's clock ever rises |
+| ff, slow passives | running | | | |
+
+The bench stops at the first missing fdiv edge of the walk, so neither failing run printed figures, and the standby deck did not run. Both failing crossings pair fast passives with 105 C and 1.14 V, while the ss corner (wcs passives, 105 C, 1.14 V) and the ff corner (bcs passives, -40 C, 1.26 V) divide correctly (CI time note, MMD bench). The rppd loads of the MMD's CML latches, level shift and release pair are at their lowest there, so every swing is smallest, on the same 0.3 V of clock from div2 that misses div2_swing at ss with fast passives. This is a design failure of the MMD at two crossings that the specification's ranges allow. It is not mended here, because a mend changes ip/mmd.sp and every mmd row must then be run again at tt, ss and ff.
