@@ -105,4 +105,6 @@ The mmd bench was run once at each crossing on the MMD of commit 9d70ff3 (ip/mmd
 | ss, fast passives | **no figure** | **no figure** | no figure | div2 divides (0.31 V differential peak, tank 0.45 V), the MMD draws 2.4 mA, and neither fdiv nor the word register's clock ever rises |
 | ff, slow passives | running | | | |
 
-The bench stops at the first missing fdiv edge of the walk, so neither failing run printed figures, and the standby deck did not run. Both failing crossings pair fast passives with 105 C and 1.14 V, while the ss corner (wcs passives, 105 C, 1.14 V) and the ff corner (bcs passives, -40 C, 1.26 V) divide correctly (CI time note, MMD bench). The rppd loads of the MMD's CML latches, level shift and release pair are at their lowest there, so every swing is smallest, on the same 0.3 V of clock from div2 that misses div2_swing at ss with fast passives. This is a design failure of the MMD at two crossings that the specification's ranges allow. It is not mended here, because a mend changes ip/mmd.sp and every mmd row must then be run again at tt, ss and ff.
+The bench stops at the first missing fdiv edge of the walk, so neither failing run printed figures, and the standby deck did not run. Both failing crossings pair fast passives with 105 C and 1.14 V, while the ss corner (wcs passives, 105 C, 1.14 V) and the ff corner (bcs passives, -40 C, 1.26 V) divide correctly (CI time note, MMD bench). The rppd loads of the MMD's CML latches, level shift and release pair are at their lowest there, so every swing is smallest, on the same 0.3 V of clock from div2 that misses div2_swing at ss with fast passives. A probe of the ss run with fast passives (its deck cut to 90 ns with the first cell's nodes recorded, build/work/probe_sfp) shows where the chain stops. Before the release at 50 ns q1 of the first cell is held at -0.18 V. After it, q1 follows every input cycle with only 16 mV of differential peak about zero, q21 with 10 mV and q22 with 1 mV, so the first cell does not latch and nothing after it moves. The first cell's clock is 0.16 V of differential peak about 0.735 V, and rstc falls only to 0.71 V (0.43 V below vdd, against the 0.55 V of the design at ss). Either the latch's loop gain falls below one on the lowest rppd loads at 105 C, or the q1 reset pair is left partly on by the smaller rstc swing and takes current from the latch. The two were not separated.
+
+This is a design failure of the MMD at two crossings that the specification's ranges allow. It is not mended here, because a mend changes ip/mmd.sp and every mmd row must then be run again at tt, ss and ff.
