@@ -163,6 +163,21 @@ At l = 1.3 um the threshold at ss and 105 C exceeds the 1 ns lead that must set 
 
 The pfd bench finds no operating point at this crossing. Gmin and source stepping fail at the bandgap's npn (xbias.xq1) at 105 C, the failure that the droop and loop benches avoid with a .nodeset from an operating point of the bias block alone. A copy of the deck with that .nodeset, taken from the droop bench's own bias operating point at this crossing (build/work/diag/pfd_ssfp, deck md5 7b3b204a, 31 s of CPU), met every row: reset pulse 625.0 ps, window_errors 0, disabled 0.00021 of vdd. The bench itself must take the same .nodeset. In that run win_up sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, and below the 2.10 ns that bounds cp_offset. The flag stayed clear at 1.94 ns, but the margin leaves out the flip-flop's aperture.
 
+## MMD at the crossings
+
+The mmd bench was run once at each crossing on the MMD of commit 9d70ff3 (ip/mmd.sp md5 09d59b643f6d73bbf2992dff0e8922b4) with the bench of commit 717e7b1, through `signoff sim signoff/driqo.toml mmd --corner ss --at temp=-40 -j 1 --out build/work/x_mmd_slowcold`, `--corner ff --at temp=105 --at vdd=1.14 ... --out build/work/x_mmd_fasthot`, and the two extra corners of the scratch configuration (`signoff sim build/crossings.toml mmd --corner ss_fastpassives -j 1 --out build/work/x_mmd_ssfastpassives`, and ff_slowpassives into build/work/x_mmd_ffslowpassives).
+
+| crossing | divider_count | mmd_release | mmd_standby | what the record shows |
+|---|---|---|---|---|
+| slow and cold | not run to its end | | | |
+| fast and hot, 1.14 V | **no figure** | **no figure** | no figure | div2 divides (0.34 V differential peak, tank 0.46 V), the MMD draws 2.8 mA, but the only fdiv edges of the whole run end the first divisions after the releases at 428.6 ns (word 13) and 457.8 ns (word 15). The walk and 17 of the 19 releases give no fdiv edge |
+| ss, fast passives | **no figure** | **no figure** | no figure | div2 divides (0.31 V differential peak, tank 0.45 V), the MMD draws 2.4 mA, and neither fdiv nor the word register's clock ever rises |
+| ff, slow passives | not run to its end | | | |
+
+The bench stops at the first missing fdiv edge of the walk, so neither failing run printed figures, and the standby deck did not run. Both failing crossings pair fast passives with 105 C and 1.14 V, while the ss corner (wcs passives, 105 C, 1.14 V) and the ff corner (bcs passives, -40 C, 1.26 V) divide correctly (CI time note, MMD bench). The rppd loads of the MMD's CML latches, level shift and release pair are at their lowest there, so every swing is smallest, on the same 0.3 V of clock from div2 that misses div2_swing at ss with fast passives. A probe of the ss run with fast passives (its deck cut to 90 ns with the first cell's nodes recorded, build/work/probe_sfp) shows where the chain stops. Before the release at 50 ns q1 of the first cell is held at -0.18 V. After it, q1 follows every input cycle with only 16 mV of differential peak about zero, q21 with 10 mV and q22 with 1 mV, so the first cell does not latch and nothing after it moves. The first cell's clock is 0.16 V of differential peak about 0.735 V, and rstc falls only to 0.71 V (0.43 V below vdd, against the 0.55 V of the design at ss). Either the latch's loop gain falls below one on the lowest rppd loads at 105 C, or the q1 reset pair is left partly on by the smaller rstc swing and takes current from the latch. The two were not separated.
+
+This is a design failure of the MMD at two crossings that the specification's ranges allow. It is not mended here, because a mend changes ip/mmd.sp and every mmd row must then be run again at tt, ss and ff.
+
 ## Not run
 
-The mmd bench was not run at the crossings with its present design, because the MMD's enable and release changed in the same revision. It stands in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+The mmd runs at slow and cold and at ff with slow passives were stopped before their end, with the session that ran them, and gave no figure. They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
