@@ -279,7 +279,7 @@ The landing with the logic, the loop model and the benches of every row was then
      - Every deck of the pnoise bench carries a 1 Gohm shunt on every node instead of 1 Tohm, with which source stepping finishes. Its current noise is 36.8 dB under that of the largest resistor in the QVCO and the bias block (pnoise-bench-start note).
      - pnoise and model benches at ss (rows phase_noise and jitter).
 
-The open parts of the logic, the model and the corners were then finished, and E14 to E18 were found on the way, each with its failing run.
+The open parts of the logic, the model and the corners were then finished, and E14 to E19 were found on the way, each with its failing run.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,8 @@ The open parts of the logic, the model and the corners were then finished, and E
      - moderate
      - None yet. The pump's mirrors must hold their outputs at their diodes' drain voltage, the dn sample inverters must track the reset path (l = 1.15 um gave 0 errors in scratch runs), and the pfd bench must take the bias block's .nodeset (crossings note, crossing_cp_current, crossing_pfd_window_flags and crossing_pfd_operating_point in signoff/pending).
      - lf, cp, pfd and droop benches at the four crossings, outside CI (crossings note).
+   * - E19
+     - The MMD does not divide at 105 C and 1.14 V with fast passives, with ss or ff transistors: after release the first cell's q1 follows its 0.16 V clock with 16 mV and never latches, and the release pair's rstc falls only to 0.71 V.
+     - serious
+     - None yet. The latch's loop gain on the lowest rppd loads and the reset pair's drive were not separated. A mend changes the MMD and reruns every mmd row at the corners and the crossings (crossings note, crossing_mmd_divides in signoff/pending).
+     - mmd bench at the crossings, outside CI (crossings note).

@@ -48,4 +48,14 @@ The row is missed at ff. Every case at the low end of band 5 settles within 50 k
 | 1 | the bench as above | build/work/relock_ff, commit c2cb55a | relock_us 4.112 (low end, smallest phase) |
 | 2 | diagnosis only, not kept: the same plan with icp code 3 taken as 200 uA, low end alone | build/work/ff_icp2 (script build/work/ff_icp2.py on the plan of attempt 1) | longest case 1.888 us |
 
-The Icp table's defaults are not this bench's to change, and the rule that the icp-table-defaults note gives (16'hA955, band 5 at code 2) narrows the word margin at ff below 1.5 ns.
+### With the Icp table at its rule
+
+The Icp table's defaults then moved to the rule of the Icp table defaults note (16'hA955: code 1, 150 uA, in bands 0 to 4 and code 2 in bands 5 to 7), with the logic bench's word margin met at both interface corners. The same bench on that logic, `signoff sim signoff/driqo.toml relock --corner C -j 1 --out build/work/relock_m_C` on commit d345110 with the five-point model fit of the model tuning points note merged, gave:
+
+| corner | band | Icp code | relock (us) | CPU (s) |
+|---|---|---|---|---|
+| tt | 3 | 1 | 2.269 | 642 (release 337, cocotb 93) |
+| ss | 1 | 1 | 2.244 | 598 (release 343, cocotb 92) |
+| ff | 5 | 2 | 1.887 | 648 (release 372, cocotb 91) |
+
+The row is met at every corner. At ff band 5 runs at code 2 as attempt 2 above did, and gives its figure. At tt and ss the loop at 150 uA is about a quarter slower than at code 2, and the wake settles later by about 0.43 us.
