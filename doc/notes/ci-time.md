@@ -28,6 +28,7 @@ Not done in this change, and each needs its own run:
 - The mmd bench: one 768 ns transient a corner at 8.5 ps steps, eight times the plan. The walk and the releases are independent and could run as two decks side by side, which shortens its wall time but not its CPU.
 - The pnoise and model benches: their kicked transients take about 8 CPU minutes each, two a band. The model bench repeats the estimate of one band, the same deck as the pnoise bench's band 0 at ss.
 - The quad bench's corner runs, about 36 CPU minutes a corner at 200 steps a cycle.
+- The loop bench's locked and settling runs and the power bench's deck also hold XSPICE devices (the modulator through d_cosim and its bridges), so ngspice runs them at trtol 1 as it ran the mmd bench. Together they took about 3400 CPU seconds a corner in the CI run of 6c3cfbf. The mmd bench's 16% from `xtrtol=7` suggests several CPU minutes a corner there, but the loop bench's rows read single edges of the transistor run, so the change needs the loop bench at every corner against its present figures before it is kept. It was not run.
 
 No row, sample count, step or settling length was changed to make time.
 
