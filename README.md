@@ -52,7 +52,7 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 6c3cfbf (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, CI wall time 7126 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs, the plots and the titles that the plotting code gives them, and the reasons and unbuilt parts in `signoff/pending`. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit c9862f3 (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 57 spec items passed, CI wall time 6185 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs and the reasons in `signoff/pending`. The lock transient, the jitter by source and the reference spur's spectrum (the spur bench's own plot at tt, written by benches/spur.py) in doc/plots/ come from this run. The tuning curves and the phase noise by source come from the CI run of 6c3cfbf on the same QVCO, as their titles say. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 
@@ -64,16 +64,16 @@ Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone 
 | quadrature_error | at most 2 deg | 0.5622 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
 | quadrature_corners | at most 2 deg | 0.0035 | 0.0035 | 0.0048 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
 | phase_noise | at most -108 dBc/Hz | -113.76 | -112.36 | -115.50 | pnoise bench, estimate from the checked ISF and .noise on transistors |
-| jitter | at most 1.5 ps | 1.0864 | 1.2143 | 1.0142 | model bench, estimate, model fitted at the corner |
-| fractional_spur | at most -40 dBc | -72.14 | -71.99 | -71.59 | model bench, model fitted at the corner |
-| relock | at most 4 us | 1.762 | 1.844 | 1.894 | relock bench, model with the droop from a transistor hold and the MMD release latency measured on transistors at the corner |
+| jitter | at most 1.5 ps | 1.1351 | 1.3326 | 1.0704 | model bench, estimate, model fitted at the corner |
+| fractional_spur | at most -40 dBc | -71.14 | -70.70 | -70.44 | model bench, model fitted at the corner |
+| relock | at most 4 us | 2.269 | 2.244 | 1.887 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner |
 | reference_spur | at most -42 dBc | -66.42 | -67.59 | -63.52 | spur bench, transistors |
 | power | at most 90 mW | 29.22 |  |  | power bench, whole transistor deck in lock |
 | divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock_corners | at most 50 kHz | 3.058 | 2.501 | 26.735 | loop bench, settling run |
+| lock_typical, lock_corners | at most 50 kHz | 3.926 | 2.498 | 26.740 | loop bench, settling run |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
-| model_agreement | at most 20% | 10.51 | 30.21 | 78.87 | loop bench, model against the transistor run |
+| model_agreement | at most 20% | 10.51 | 30.21 | 78.95 | loop bench, model against the transistor run |
 
 The 20 mismatch samples of quadrature_error lie between 0.0002 and 0.5622 deg (tt sample 14: 0.1239 deg at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows are not built.
 
@@ -116,7 +116,8 @@ step_error_pct is the largest difference between the loop model and the transist
 | mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
 | mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
 | droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
-| model | margin_min (margin_min_deg) | at least 45 deg | 51.88 | 51.89 | 51.65 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.54 | 51.30 | 51.01 |
+| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.33 | 3.67 | 4.49 |
 
 cp_current misses at ff and stands in `signoff/pending`. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
@@ -124,11 +125,11 @@ cp_current misses at ff and stands in `signoff/pending`. The bias_start rows tak
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| signed frequency error of the settling run (kHz) | 3.058 | -2.501 | -26.735 |
+| signed frequency error of the settling run (kHz) | 3.926 | -2.498 | -26.740 |
 | start error of the locked run (ns) | -0.080 | -0.069 | 0.141 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1067 | 935 | 1069 |
-| CPU of the locked run (s) | 1630 | 1066 | 1562 |
+| CPU of the settling run (s) | 907 | 840 | 940 |
+| CPU of the locked run (s) | 1341 | 915 | 1289 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
@@ -138,18 +139,19 @@ CPU minutes of the simulators and the bench's own process, as each bench printed
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| qvco | 27.8 | 21.5 | 28.7 |
-| quad, corner (six runs) | 35.2 | 34.5 | 38.3 |
-| quad, mismatch samples at tt (20 runs, 225 to 284 s each) | 83.5 |  |  |
-| pnoise | 44.1 | 41.2 | 45.7 |
-| model | 36.6 | 34.0 | 34.4 |
-| loop | 54.7 | 46.3 | 51.3 |
-| relock | 11.6 | 9.7 | 11.4 |
-| spur (gain and lock runs) | 15.9 | 18.7 | 13.3 |
-| power | 11.7 |  |  |
-| logic | 1.7 |  |  |
+| qvco | 21.4 | 16.6 | 22.4 |
+| quad, corner (six runs) | 28.8 | 28.3 | 31.3 |
+| quad, mismatch samples at tt (20 runs, 178 to 217 s each) | 65.8 |  |  |
+| pnoise | 39.4 | 36.3 | 39.7 |
+| model | 34.7 | 32.4 | 36.3 |
+| loop | 46.9 | 40.0 | 43.8 |
+| relock | 11.4 | 10.4 | 11.0 |
+| spur (gain and lock runs) | 16.8 | 18.4 | 13.2 |
+| power (its locked deck) | 11.9 |  |  |
+| mmd | 27.3 | 26.5 | 27.8 |
+| logic | 1.4 |  |  |
 
-The mmd, droop and block benches print no CPU figure. The mmd bench is one transient a corner and took 40, 39 and 45 minutes of wall time. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run: the mmd bench at ff and the loop bench at ff both ended 118 minutes after the start, and the whole CI took 7126 s, 74 s under its 120 minutes (doc/notes/ci-time.md).
+The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run. The mmd benches started 57 to 64 minutes after the start and the loop benches 69 to 74, and the whole CI took 6185 s, 15 minutes under its 120 (doc/notes/ci-time.md). The host ran nothing else during it. The CI run of 6c3cfbf took 7126 s, with one other simulator on the host for its first 8 minutes. Since then the mmd bench keeps ngspice's truncation tolerance under its bridges, and it took 27.3 CPU minutes at tt against 40.7 in that run.
 
 ## Running
 

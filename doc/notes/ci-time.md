@@ -58,3 +58,22 @@ No walk transition, release case, row, step, drive or load changed. The runs bel
 The CI run printed no CPU time at ss and ff (39.8 and 45.4 minutes of wall time). Against the runs of commit 9d70ff3 the bench takes 23 to 33% less CPU, but those ran on a host of unknown load, so only the paired cut of 16% is a like-for-like figure. Against the runs of commit 9d70ff3 (mmd-release and mmd-word-timing notes) the rows, K and power are unchanged, the step phase moved by at most 0.001 of a cycle, the capture advance by at most 0.1 ps and the fdiv delay at tt by 0.3 ps. The tank swing moved from 0.757, 0.768 and 0.476 V to 0.764, 0.764 and 0.483 V, and the cause of that 1% was not separated. Its bounds of 0.4 to 1 V are far away. The bench's time-out is 60 minutes.
 
 At about 24 CPU minutes a corner the bench stays five times the plan's 5 minutes. About 650 of its 766 ns are divisions that the rows need, on a deck whose cost is the MMD's own devices, so a cut to the plan's figure would need fewer walk transitions or release cases. Two further cuts of a few percent each were not made: a release schedule that reasserts rst_n a fixed time after the second fdiv edge (closed on fdiv like the word source) in place of six cycles of latency, and kit buffers fed from the bridges in place of the five multiplexers.
+
+## CI run of c9862f3
+
+With the mmd bench's change above and the five-point model fit, `bash .ci/run` on a clean clone of c9862f3 took 6185 s on 8 cores, with nothing else on the host, and ended SIGNOFF OPEN with exit 0. The mmd benches started 57 to 64 minutes after the start and the loop benches 69 to 74 minutes after it, about 8 minutes earlier than in the run of 6c3cfbf, and the loop bench at tt ended last. CPU a corner, as the benches printed it, in minutes:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| qvco | 21.4 | 16.6 | 22.4 |
+| quad, corner | 28.8 | 28.3 | 31.3 |
+| quad, 20 samples at tt | 65.8 | | |
+| pnoise | 39.4 | 36.3 | 39.7 |
+| model | 34.7 | 32.4 | 36.3 |
+| relock | 11.4 | 10.4 | 11.0 |
+| spur | 16.8 | 18.4 | 13.2 |
+| power | 18.6 (fit and locked deck) | | |
+| mmd | 27.3 | 26.5 | 27.8 |
+| loop | 46.9 | 40.0 | 43.8 |
+
+Every bench but the mmd bench took less CPU than in the run of 6c3cfbf on unchanged decks, by up to a fifth, so part of the 941 s gained comes from the quieter host rather than from the benches.
