@@ -180,4 +180,4 @@ This is a design failure of the MMD at two crossings that the specification's ra
 
 ## Not run
 
-The mmd runs at slow and cold and at ff with slow passives were stopped before their end, with the session that ran them, and gave no figure. They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+The mmd runs at slow and cold and at ff with slow passives were stopped before their end and gave no figure. They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
