@@ -65,6 +65,9 @@ class Loop:
     the comparators, which see one more cycle of delay.
     """
 
+    # options of the reference clock
+    clock_options = {}
+
     def __init__(self, dut, case, params=None):
         self.dut = dut
         self.case = case
@@ -115,7 +118,7 @@ class Loop:
         dut.rst_n.value = 1
         while clocks:
             clocks.pop().stop()
-        clocks.append(Clock(dut.ref_clk, PERIOD_PS, unit="ps"))
+        clocks.append(Clock(dut.ref_clk, PERIOD_PS, unit="ps", **self.clock_options))
         clocks[-1].start()
         await Timer(1000, unit="ps")
         dut.rst_n.value = 0

@@ -3,10 +3,9 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.triggers import First, Timer
 
-from logic_cases import BANK, CONTROL, DRIVE_DELAY_PS, PERIOD_PS, Loop, clocks, wake_landing
+from logic_cases import BANK, CONTROL, PERIOD_PS, Loop, wake_landing
 from logic_measure import control_word
 from model.loop import Synthesizer
 from model.params import Params
@@ -23,30 +22,12 @@ WAKE_LIMIT = 64
 class RelockLoop(Loop):
     """The logic bench's loop with a noise-free model, so a standby can be carried in one filter step."""
 
+    # the clock runs in the simulator, so a standby of 160000 cycles costs no python per cycle
+    clock_options = {"impl": "gpi"}
+
     def __init__(self, dut, case, params):
         super().__init__(dut, case, params)
         self.model = Synthesizer(self.params, seed=None)
-
-    async def start(self):
-        dut = self.dut
-        for name in ("word_load", "wr_en", "standby", "fdiv", "win_up", "win_dn", "vt_low", "vt_high", "bias_ok"):
-            getattr(dut, name).value = 0
-        dut.wr_addr.value = 0
-        dut.wr_data.value = 0
-        dut.n_int.value = 16
-        dut.n_frac.value = 0
-        dut.rst_n.value = 1
-        while clocks:
-            clocks.pop().stop()
-        # the clock runs in the simulator, so a standby of 160000 cycles costs no python per cycle
-        clocks.append(Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi"))
-        clocks[-1].start()
-        await Timer(1000, unit="ps")
-        dut.rst_n.value = 0
-        await RisingEdge(dut.ref_clk)
-        await RisingEdge(dut.ref_clk)
-        await Timer(DRIVE_DELAY_PS, unit="ps")
-        dut.rst_n.value = 1
 
     def index(self):
         return len(self.records) - 1
