@@ -1,17 +1,28 @@
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/driqo.toml
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 
 .DEFAULT_GOAL := test
 
 include rtl/logic.mk
 
-.PHONY: test signoff lock-full swaps plots pending
+.PHONY: test signoff layout lock-full swaps plots pending
 
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/div2.toml
 	signoff run $(CONFIG)
+
+# the drawn divider, read by both configurations (never committed)
+layout: build/layout/div2.gds
+
+build/layout/div2.gds: layout/div2.py
+	mkdir -p build/layout
+	$(KLAYOUT_RUN) -r layout/div2.py
 
 pending:
 	@cat signoff/pending
@@ -27,7 +38,8 @@ swaps: logic
 # the lock plot reads the settling run of the last sign-off run at tt
 LOCK_TRACE ?= build/signoff/driqo/spec/loop/tt/settle_trace.json
 
-plots:
+plots: layout
 	$(PYTHON) benches/qvco_plot.py
+	$(KLAYOUT_RUN) -r layout/plot.py -rd gds=build/layout/div2.gds -rd png=doc/plots/div2_layout.png
 	$(PYTHON) benches/loop/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
 	    "settling run at tt, 5240 MHz, oscillator and dividers fitted on transistors"

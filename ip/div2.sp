@@ -9,8 +9,8 @@ xbiasdiode vbias vbias vss vss sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.6
 xbiaspass vbias en bias_gate vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries no dc current
 xbiasoff bias_gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pulls the tails off
 xbiasdecap bias_gate vss cap_cmim w=8u l=8u $ 96 fF holds the tail gates against clock kick
-xtailm tail_m bias_gate vss vss sg13_lv_nmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ 48x mirror, about 0.9 mA at 0.08 to 0.16 V
-xtails tail_s bias_gate vss vss sg13_lv_nmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ 48x mirror, about 0.9 mA at 0.08 to 0.16 V
+xtailm tail_m bias_gate vss vss sg13_lv_nmos w=60u l=0.3u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ 60x mirror, about 1.2 mA, for the swing at ss after extraction
+xtails tail_s bias_gate vss vss sg13_lv_nmos w=60u l=0.3u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ 60x mirror, about 1.2 mA, for the swing at ss after extraction
 
 * clock bias replica
 * The clock is capacitively coupled and its gates are biased from a replica of one clock device on a resistor.
@@ -18,7 +18,7 @@ xtails tail_s bias_gate vss vss sg13_lv_nmos w=48u l=0.3u ng=8 ad=9.12p as=10.92
 xrefn ref_p bias_gate vss vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x mirror, 40 uA
 xrefpd ref_p ref_p vdd vdd sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA at low overdrive
 xrefps vb ref_p vdd vdd sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xrefpd
-xreplica vb vb rep_s vss sg13_lv_nmos w=0.8u l=0.15u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ clock device density at balance, 50 uA/um
+xreplica vb vb rep_s vss sg13_lv_nmos w=0.64u l=0.15u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ clock device density at balance, 78 uA/um
 xrepres rep_s vss vss rppd w=0.5u l=8u $ 4.2 kOhm, tail headroom
 xvbdecap vb vss cap_cmim w=12u l=12u $ 216 fF, ac ground for the gate resistors
 
@@ -67,11 +67,4 @@ xslatchn outp outn s_hold vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p 
 xrsp vdd outp vss rppd w=1.5u l=4.1u $ 760 Ohm, free-running output 2.3 to 3.0 GHz into the mmd
 xrsn vdd outn vss rppd w=1.5u l=4.1u $ 760 Ohm, free-running output 2.3 to 3.0 GHz into the mmd
 
-* wire loads
-cwclkp clkp vss 4f $ wire est. 30 um from the tank
-cwclkn clkn vss 4f $ wire est. 30 um from the tank
-cwmp mp vss 3f $ wire est. 20 um
-cwmn mn vss 3f $ wire est. 20 um
-cwoutp outp vss 6f $ wire est. 40 um to the mmd
-cwoutn outn vss 6f $ wire est. 40 um to the mmd
 .ends div2

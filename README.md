@@ -16,7 +16,7 @@ ref ──► pfd (ref buffer, window flags) ──► cp (Icp, Ioff) ──► 
 
 ## Blocks
 
-Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file, with the reasons for its sizes beside the devices, junction areas on every transistor and estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file, with the reasons for its sizes beside the devices and junction areas on every transistor. The divide-by-2 is drawn, and every bench simulates its extracted netlist. The other blocks carry estimated wire loads.
 
 | block | file | function |
 |---|---|---|
@@ -29,6 +29,12 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 | cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state |
 | lf | ip/lf.sp | third-order filter in rppd and cap_cmim, a pair of thick-oxide switches under C1 with the middle node held at vss in hold and a keeper, cal to vmid, window comparators |
 | bias | ip/bias.sp | sub-1 V bandgap with start-up, 20 uA outputs, vmid |
+
+## Layout
+
+`layout/div2.py` draws the divide-by-2 with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1, ntap1) and plain wires, 50 by 67 um. The master latch is the mirror image of the slave about the cell's centre line, and each latch stacks its tail, its clock pair and its four latch devices above the bias row. The clkp and clkn rails on Metal4 run from their coupling capacitors at the two sides across both latches, mirror images of each other, and the four cross-coupling rails between the latches are one length with vdd shields beyond the outer two. Both copies (I and Q) are the same cell. Ports are labelled on metal in the top cell: clkp and clkn on the coupling capacitors' TopMetal1 plates, outp and outn on Metal4, vdd, vss, en and vbias on Metal2. The coils stay pi models outside the drawn cell.
+
+![div2 layout](doc/plots/div2_layout.png)
 
 ## Logic
 
@@ -157,11 +163,15 @@ The droop and block benches print no CPU figure. signoff starts the benches in t
 
 The sign-off needs the `signoff` command on the PATH (the project's sign-off tool, which it does not carry), ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The logic bench uses cocotb with Icarus, pinned in `requirements.txt`. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The main job, the sign-off run from a fresh clone:
+The main job, the sign-off run from a fresh clone, draws the divider first because both configurations read its layout:
 
 ```
+make layout
+signoff run signoff/div2.toml
 signoff run signoff/driqo.toml
 ```
+
+`make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, which is never committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its row at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
 The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, and the Icarus builds of the logic):
 
@@ -169,6 +179,6 @@ The tests (measurement code, the model, the modulator against its bit-exact Pyth
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, runs both and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages of `requirements.txt`, runs the tests, draws the layout, runs both sign-off configurations side by side and prints `signoff/pending`.
 
-Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).
+Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run, and the divider's layout (doc/plots/div2_layout.png) from layout/div2.py. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).

@@ -26,7 +26,7 @@ Every figure comes from the run folder build/work/x_BENCH_CROSSING of that run (
 
 ## The miss
 
-div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loads are low there while the slow, hot switching pair at 5.9 GHz and 0.4 V of tank swing steers its tail current only in part. The loads sit at 760 ohm between two failures found earlier (div2-latch-gain note): 690 ohm needed 0.3 V of tank swing at 4.7 GHz at this same crossing, and 830 ohm stopped dividing 0.1 V at 5.9 GHz in the cold crossings, so a larger load buys swing here at the cost of the cold margin. The divider is redrawn as a layout with its own configuration, and its loads are chosen again there against the extracted wires, so the case stands in `signoff/pending` as crossing_div2_swing until then. Whether the first mmd cell divides at 277.9 mV was not simulated at this crossing.
+div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loads are low there while the slow, hot switching pair at 5.9 GHz and 0.4 V of tank swing steers its tail current only in part. The loads sit at 760 ohm between two failures found earlier (div2-latch-gain note): 690 ohm needed 0.3 V of tank swing at 4.7 GHz at this same crossing, and 830 ohm stopped dividing 0.1 V at 5.9 GHz in the cold crossings, so a larger load buys swing here at the cost of the cold margin. Whether the first mmd cell divides at 277.9 mV was not simulated at this crossing. The drawn divider, with 25% more tail current, meets the row at every crossing (div2 layout note).
 
 ## QVCO at the crossings
 

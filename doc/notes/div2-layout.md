@@ -1,0 +1,56 @@
+# div2 layout
+
+The divider is drawn by `layout/div2.py` with the kit's PCells and plain wires. The slave latch is drawn for x > 0 and the master is the same code through a mirror about x = 0, so the two latches are exact mirror images. Each half stacks, from the bias row upward, its tail, its clock pair (track and hold, four 2 um fingers each), the latch row and the two rppd loads under the vdd rail. The clock rails run on Metal4 from each coupling capacitor at the cell's side across both latches. The ckp rail reaches the master's track pair and the slave's hold pair, and the ckn rail is its mirror image. The four rails that cross between the latches (mp, mn, outn, outp) are one length, 26 um, with a vdd shield beyond each outer rail. The bias row (enable, tail mirror, clock replica), its two decoupling capacitors and the replica resistor sit below the vss rail.
+
+signoff/div2.toml signs off the cell alone: the kit's KLayout deck finds no violation, LVS matches 46 devices and 8 ports, and the row div2_divides is simulated on the extracted netlist (capacitance only) at tt, ss and ff. signoff/driqo.toml reads the same layout, so every bench that holds div2 simulates the extracted cell for both copies.
+
+## Extracted wiring
+
+Magic's capacitance on the divider's nets, from `signoff extract signoff/div2.toml div2` on each cut. The estimates are the wire loads that the schematic carried before the layout existed.
+
+| net | estimate (fF) | first cut (fF) | drawn cell (fF) |
+|---|---|---|---|
+| mp, mn | 3 | 17.9, 17.2 | 13.5, 13.7 |
+| outp, outn | 6 | 18.1, 17.1 | 13.8, 13.6 |
+| ckp, ckn | | 8.9, 9.1 | 8.8, 9.1 |
+| clkp, clkn | 4 | 2.0, 2.0 | 2.0, 2.0 |
+| m_track, s_track | | 9.2, 9.2 | 11.0, 11.0 |
+| m_hold, s_hold | | 7.2, 7.2 | 8.0, 8.0 |
+
+The output estimate of 6 fF stood for 40 um of wire to the MMD, and the clock estimate for 30 um from the tank. Those wires lie outside the drawn cell, so no bench carries them now. At the tank they are about 4 fF against the tank's own capacitance of about 2 pF, and at the MMD input they are near 5% of the node's capacitance.
+
+## Output swing at ss after extraction
+
+### Symptom
+
+The first drawn cut, on the sizes of the schematic, gave div2_swing 325.2, 245.9 and 363.1 mV at tt, ss and ff against at least 280 mV (runs build/work/div2x_tt, div2x_ss, div2x_ff, `signoff sim signoff/div2.toml div2 --corner C`). The schematic with its estimated loads gave 349.3, 286.9 and 378.6 mV in the CI run of c9862f3. At ss the divider followed 5.9 GHz only down to 300 mV of tank swing.
+
+### Cause
+
+Each latch node carried 17 to 18 fF of wire against the estimated 3 to 6 fF. The X and Y straps of a latch ran side by side over its whole row, the two drain risers of a latch ran 0.3 um apart, and the cross rails sat at a 0.9 um pitch. At ss, 5.9 GHz and 0.4 V of tank swing the clock pair steers only part of the tail current, so the swing there falls with any added capacitance.
+
+### Attempts
+
+Each attempt ran the div2 bench at ss on the extracted cell, on working copies that were not committed (run folders under build/work).
+
+| attempt | change | div2_swing at ss (mV) | smallest tank swing divided at 5.9 GHz, ss (mV) | run |
+|---|---|---|---|---|
+| 1 | cross rails at 1.3 um pitch and 0.3 um wide, shields beside them, latch order data p, latch p, latch n, data n from the centre so each drain strap covers half the row, drain risers 1.5 um apart: 13.5 to 13.8 fF a node | 259.1 | 300 | v1_ss |
+| 2 | attempt 1 with 725 Ohm loads (l = 3.9 um) | 261.2 | 200 | v3_ss |
+| 3 | attempt 1 with 690 Ohm loads (l = 3.7 um) | 261.9 | 150 | v2_ss |
+| 4 | attempt 1 with 60 um tails in ten fingers (1.2 mA a latch, 25% more) and a 0.64 um replica, so the clock pair keeps the replica's current density | 295.8 | 300 | v4_ss |
+
+Lower loads bought only the small-signal margin at 5.9 GHz, not swing. The tail current sets the swing, so attempt 4 is kept, with the 760 Ohm loads whose reasons stand in the div2-latch-gain note. At tt and ff it gave 386.7 and 435.2 mV (v4_tt, v4_ff), and div2_power 2.65, 2.07 and 3.10 mW against at most 3.6. div2_divides holds at all three corners.
+
+## Crossings
+
+The div2 bench was run once on the kept cell at each crossing of the crossings note, with `-j 1 --out build/work/xd_CROSSING`. The passive crossings are extra corners of a scratch copy of signoff/div2.toml (build/work/xdiv2.toml).
+
+| crossing | div2_ok | div2_swing (mV) | smallest tank swing divided at 4.7 and 5.9 GHz (mV) | div2_power (mW) | run |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 1 | 343.1 | 50, 200 | 2.18 | xd_slowcold |
+| ff, 105 C, 1.14 V | 1 | 328.6 | 100, 100 | 2.37 | xd_fasthot |
+| ss transistors, fast passives | 1 | 297.1 | 100, 100 | 2.13 | xd_ssfastpass |
+| ff transistors, slow passives | 1 | 446.8 | 50, 200 | 3.08 | xd_ffslowpass |
+
+The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passives (crossings note). The drawn cell meets it there with 17.1 mV to spare.
