@@ -164,7 +164,7 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         controls(corner, timeline, release, supply),
         ".ic " + " ".join(initial),
         corner.nodeset if blocks["bias"] == "bias" and blocks["pfd"] == "pfd" else "",
-        deck.transient(name, step, end, saves),
+        deck.transient(name, step, end, saves, keep_trtol=fit is None),
     ])
     return deck.write_deck(corner.folder, name, text)
 
