@@ -224,8 +224,8 @@ def transient(name, step, end, saves, keep_trtol=False):
     return "\n".join([
         ".save " + " ".join(saves),
         ".control",
-        # The bridges and d_cosim would cut trtol to 1 for the whole deck. The transistor decks' maximum
-        # step bounds their error, so they keep the default 7. The settling run's step is free and keeps the cut.
+        # d_cosim and its bridges cut trtol to 1 for the whole deck. Only the power deck keeps 7, because at 7
+        # the locked run's step response moves by about 1 MHz a cycle and two of its rows change.
         *(["set xtrtol=7"] if keep_trtol else []),
         f"tran {step['step']:.3e} {end:.6e} 0 {step['max']:.3e}",
         "set wr_singlescale",

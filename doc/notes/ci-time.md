@@ -28,7 +28,7 @@ Not done in this change, and each needs its own run:
 - The mmd bench: one 768 ns transient a corner at 8.5 ps steps, eight times the plan. The walk and the releases are independent and could run as two decks side by side, which shortens its wall time but not its CPU.
 - The pnoise and model benches: their kicked transients take about 8 CPU minutes each, two a band. The model bench repeats the estimate of one band, the same deck as the pnoise bench's band 0 at ss.
 - The quad bench's corner runs, about 36 CPU minutes a corner at 200 steps a cycle.
-- The loop bench's locked and settling runs and the power bench's deck also hold XSPICE devices (the modulator through d_cosim and its bridges), so ngspice runs them at trtol 1 as it ran the mmd bench. Together they took about 3400 CPU seconds a corner in the CI run of 6c3cfbf. The mmd bench's 16% from `xtrtol=7` suggests several CPU minutes a corner there, but the loop bench's rows read single edges of the transistor run, so the change needs the loop bench at every corner against its present figures before it is kept. It was not run.
+- The loop bench's locked run and the power bench's deck hold XSPICE devices (the modulator through d_cosim and its bridges), so ngspice runs them at trtol 1 as it ran the mmd bench. The trtol cut was tried on both (Trtol in the loop and power decks, below). It is kept on the power deck only.
 
 No row, sample count, step or settling length was changed to make time.
 
@@ -77,3 +77,55 @@ With the mmd bench's change above and the five-point model fit, `bash .ci/run` o
 | loop | 46.9 | 40.0 | 43.8 |
 
 Every bench but the mmd bench took less CPU than in the run of 6c3cfbf on unchanged decks, by up to a fifth, so part of the 941 s gained comes from the quieter host rather than from the benches.
+
+## Trtol in the loop and power decks
+
+The transistor decks of the loop and power benches step at 2 ps with a maximum of 3.6 ps, about 53 steps a QVCO cycle, and d_cosim and its bridges made ngspice lower trtol from 7 to 1 for the whole deck. `set xtrtol=7` was placed before the tran line of the loop bench's transistor decks (the locked run, and the prerun and settling deck of `make lock-full`) and of the power bench's deck, the way the mmd bench sets it. The behavioural settling run was left at trtol 1, because its step runs free between 10 and 50 ps and trtol sets it there. The runs below were made on commit ecf9b28 with `signoff sim signoff/driqo.toml BENCH --corner C -j 1 --out build/work/BENCH_C`. Every log of a deck with the setting prints "Override trtol to 7 for xspice 'A' devices" in place of "Reducing trtol to 1", and the settling run's log still prints the latter. No log reports a failure.
+
+For a paired reference at tt, the locked deck and the power deck of those runs were run again with only the `set xtrtol=7` line removed (build/work/base_tt and build/work/base_power_tt, ngspice called directly) and measured by the benches' own code. Both reproduce the figures of the CI run of c9862f3 (step_error_pct 10.51, start_error_ns -0.080, power 29.22 mW), so they stand for the decks as landed. Unlike the mmd bench, the step is not the same in the two settings. At trtol 1 more than half of the steps are shortened below the 3.6 ps maximum, while at trtol 7 all but a few hundred steps are the maximum. The mean step is about 3.0 ps at trtol 1 and 3.56 ps at trtol 7.
+
+| deck at tt | time points, trtol 1 and 7 | steps under 3.5 ps, trtol 1 and 7 | CPU, trtol 1 and 7 (s) |
+|---|---|---|---|
+| loop, locked run | 40089, 33664 | 22391, 534 | 2051, 1764 |
+| power | 15977, 13355 | 8933, 249 | 1078, 757 |
+
+The paired runs were not made at the same time, and the host carried from 3 to about 12 other simulators during them, so only the drop of 16% in time points is a like-for-like figure. CPU against the CI run cannot be compared either. The settling run, whose deck did not change and whose figures are identical to the CI run's, took 1724, 1470 and 1473 s here against 907, 840 and 940 s in CI.
+
+### Loop bench
+
+| figure | tt, c9862f3 | tt, trtol 7 | ss, c9862f3 | ss, trtol 7 | ff, c9862f3 | ff, trtol 7 |
+|---|---|---|---|---|---|---|
+| freq_error_khz (settling run) | 3.926 | 3.926 | 2.498 | 2.498 | 26.740 | 26.740 |
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 1 |
+| distinct_moduli | 6 | 6 | 6 | 6 | 6 | 6 |
+| start_error_ns | -0.080 | -0.075 | -0.069 | -0.068 | 0.141 | 0.143 |
+| step_error_pct | 10.51 | 21.57 | 30.21 | 29.79 | 78.95 | 133.12 |
+| locked_cpu_s | 1341 | 1764 | 915 | 1553 | 1289 | 1592 |
+| bench CPU (min) | 46.9 | 73.3 | 40.0 | 68.3 | 43.8 | 61.4 |
+
+The figures of c9862f3 are those of its CI run, and at tt also those of build/work/base_tt. The settling run's frequency errors, which the lock rows read, are the CI run's to the last digit. The fit figures and the settling run's start phase were not compared with the CI run. The judged late and early cycles (5 and 10 at tt and ss, 12 and 3 at ff with trtol 7) were compared at tt only, where they are the same in build/work/base_tt.
+
+The change was not kept on the loop bench. With trtol 7, lock_sign at ff fails with one sign error, and model_agreement at tt rises from 10.51 to 21.57%, above its 20%. At tt the transistor run's per-cycle deviation falls by 1.0 to 1.5 MHz in every one of the 16 cycles (10.514 to 9.043 MHz in the first, 1.897 to 1.119 in the last), while the model's, started from the run's state, moves by -0.63 to +0.18 MHz. The cause was not separated. A shift of about 1 MHz in 5240 MHz of the QVCO's simulated frequency is of the size by which trap's phase error changes between the two mean steps, and the fit run, which holds no XSPICE device and so runs at trtol 7 in both cases, sets the preset. That is an integration error, but it moves a row that holds at ff and a row that is met at tt, so the locked run stays at trtol 1. Every deck of the loop bench, those of `make lock-full` among them, is again the deck of c9862f3, so its CI figures stay those above. In build/work/loop_tt the model fit's log (model_fit.txt) and its first pump deck and log (pump_idle_0.350) were overwritten by a later reread of that folder, and no longer belong to the run. Its printed figures are intact. It also shows that the transistor run's response, and step_error_pct with it, carries an integration error of about a tenth of its peak at the present step.
+
+### Power bench
+
+| figure | tt, trtol 1 | tt, trtol 7 | ss, trtol 7 | ff, trtol 7 |
+|---|---|---|---|---|
+| qvco_mw | 10.728 | 10.734 | 6.664 | 14.900 |
+| div2_i_mw | 2.413 | 2.414 | 1.803 | 3.034 |
+| div2_q_mw | 2.414 | 2.414 | 1.803 | 3.035 |
+| lobuf_i_mw | 4.109 | 4.111 | 3.345 | 5.010 |
+| lobuf_q_mw | 4.111 | 4.112 | 3.345 | 5.011 |
+| mmd_mw | 3.072 | 3.072 | 2.441 | 3.830 |
+| mmd_dummy_mw | 1.424 | 1.424 | 1.116 | 1.791 |
+| pfd_mw | 0.132 | 0.132 | 0.116 | 0.152 |
+| cp_mw | 0.480 | 0.480 | 0.394 | 0.594 |
+| lf_mw | 0.056 | 0.056 | 0.046 | 0.067 |
+| bias_mw | 0.276 | 0.276 | 0.235 | 0.326 |
+| logic_buffers_mw | 0.009 | 0.009 | 0.008 | 0.010 |
+| total_mw | 29.224 | 29.232 | 21.316 | 37.760 |
+| lock_lag_max_ns | 0.937 | 0.943 | 0.948 | 1.173 |
+| power_cpu_s | 1078 | 757 | 632 | 624 |
+
+The trtol 1 column at tt is build/work/base_power_tt, and the CI run of c9862f3 printed 29.22 mW and 11.9 CPU minutes for the locked deck at tt. The ss and ff runs have no reference at trtol 1, and the power row is met at every corner. At tt the total moved by 0.008 mW (0.03%), no block by more than 0.006 mW, and the four fdiv lags by 6 to 11 ps, all well inside the 0.8 ns lock tolerance. The power deck therefore keeps trtol 7. The deck that the bench now writes is the one of these runs, which the rereading mode (DRIQO_LOOP_REREAD=1) confirmed on build/work/power_tt. Because the power row runs at tt only, the gain in CI is a few CPU minutes of the power bench, which does not set the end of the run.
