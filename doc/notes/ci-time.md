@@ -106,7 +106,7 @@ The paired runs were not made at the same time, and the host carried from 3 to a
 
 The figures of c9862f3 are those of its CI run, and at tt also those of build/work/base_tt. The settling run's frequency errors, which the lock rows read, are the CI run's to the last digit. The fit figures and the settling run's start phase were not compared with the CI run. The judged late and early cycles (5 and 10 at tt and ss, 12 and 3 at ff with trtol 7) were compared at tt only, where they are the same in build/work/base_tt.
 
-The change was not kept on the loop bench. With trtol 7, lock_sign at ff fails with one sign error, and model_agreement at tt rises from 10.51 to 21.57%, above its 20%. At tt the transistor run's per-cycle deviation falls by 1.0 to 1.5 MHz in every one of the 16 cycles (10.514 to 9.043 MHz in the first, 1.897 to 1.119 in the last), while the model's, started from the run's state, moves by -0.63 to +0.18 MHz. The cause was not separated. A shift of about 1 MHz in 5240 MHz of the QVCO's simulated frequency is of the size by which trap's phase error changes between the two mean steps, and the fit run, which holds no XSPICE device and so runs at trtol 7 in both cases, sets the preset. That is an integration error, but it moves a row that holds at ff and a row that is met at tt, so the locked run stays at trtol 1. Every deck of the loop bench, those of `make lock-full` among them, is again the deck of c9862f3, so its CI figures stay those above. In build/work/loop_tt the model fit's log (model_fit.txt) and its first pump deck and log (pump_idle_0.350) were overwritten by a later reread of that folder, and no longer belong to the run. Its printed figures are intact. It also shows that the transistor run's response, and step_error_pct with it, carries an integration error of about a tenth of its peak at the present step.
+The change was not kept on the loop bench. With trtol 7, lock_sign at ff fails with one sign error, and model_agreement at tt rises from 10.51 to 21.57%, above its 20%. At tt the transistor run's per-cycle deviation falls by 0.78 to 1.47 MHz in every one of the 16 cycles (10.514 to 9.043 MHz in the first, 1.897 to 1.119 in the last), while the model's, started from the run's state, moves by -0.63 to +0.18 MHz. The cause was not separated. A shift of about 1 MHz in 5240 MHz of the QVCO's simulated frequency is of the size by which trap's phase error changes between the two mean steps, and the fit run, which holds no XSPICE device and so runs at trtol 7 in both cases, sets the preset. That is an integration error, but it moves a row that holds at ff and a row that is met at tt, so the locked run stays at trtol 1. It also shows that the transistor run's response, and step_error_pct with it, carries an integration error of about a tenth of its peak at the present step. Every deck of the loop bench, those of `make lock-full` among them, is again the deck of c9862f3, so its CI figures stay those above. In build/work/loop_tt the model fit's log (model_fit.txt) and its first pump deck and log (pump_idle_0.350) were overwritten by a later reread of that folder, and no longer belong to the run. Its printed figures are intact.
 
 ### Power bench
 
