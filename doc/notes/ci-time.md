@@ -28,7 +28,7 @@ Not done in this change, and each needs its own run:
 - The mmd bench: one 768 ns transient a corner at 8.5 ps steps, eight times the plan. The walk and the releases are independent and could run as two decks side by side, which shortens its wall time but not its CPU.
 - The pnoise and model benches: their kicked transients take about 8 CPU minutes each, two a band. The model bench repeats the estimate of one band, the same deck as the pnoise bench's band 0 at ss.
 - The quad bench's corner runs, about 36 CPU minutes a corner at 200 steps a cycle.
-- The loop bench's locked run and the power bench's deck hold XSPICE devices (the modulator through d_cosim and its bridges), so ngspice runs them at trtol 1 as it ran the mmd bench. The trtol cut was tried on both (Trtol in the loop and power decks, below). It is kept on the power deck only.
+- The loop bench's locked run and the power bench's deck hold XSPICE devices (the modulator through d_cosim and its bridges), so ngspice runs them at trtol 1 as it ran the mmd bench. The trtol cut was tried on both (Trtol in the loop and power decks, below). It holds the power bench's figures but moves two loop rows, and neither deck carries it now.
 
 No row, sample count, step or settling length was changed to make time.
 
@@ -128,4 +128,4 @@ The change was not kept on the loop bench. With trtol 7, lock_sign at ff fails w
 | lock_lag_max_ns | 0.937 | 0.943 | 0.948 | 1.173 |
 | power_cpu_s | 1078 | 757 | 632 | 624 |
 
-The trtol 1 column at tt is build/work/base_power_tt, and the CI run of c9862f3 printed 29.22 mW and 11.9 CPU minutes for the locked deck at tt. The ss and ff runs have no reference at trtol 1, and the power row is met at every corner. At tt the total moved by 0.008 mW (0.03%), no block by more than 0.006 mW, and the four fdiv lags by 6 to 11 ps, all well inside the 0.8 ns lock tolerance. The power deck therefore keeps trtol 7. The deck that the bench now writes is the one of these runs, which the rereading mode (DRIQO_LOOP_REREAD=1) confirmed on build/work/power_tt. Because the power row runs at tt only, the gain in CI is a few CPU minutes of the power bench, which does not set the end of the run.
+The trtol 1 column at tt is build/work/base_power_tt, and the CI run of c9862f3 printed 29.22 mW and 11.9 CPU minutes for the locked deck at tt. The ss and ff runs have no reference at trtol 1, and the power row is met at every corner. At tt the total moved by 0.008 mW (0.03%), no block by more than 0.006 mW, and the four fdiv lags by 6 to 11 ps, all well inside the 0.8 ns lock tolerance. The power deck can therefore take trtol 7. The change (commit 5838fbf, a keep_trtol keyword of loop_deck that only benches/power.py sets) was taken out again in the commit after its merge, because it came after the CI run of the drawn divider had started and must land with a CI run of its own. Because the power row runs at tt only, the gain in CI is a few CPU minutes of the power bench, which does not set the end of the run.
