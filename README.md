@@ -58,7 +58,7 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit c9862f3 (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 57 spec items passed, CI wall time 6185 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs and the reasons in `signoff/pending`. The lock transient, the jitter by source and the reference spur's spectrum (the spur bench's own plot at tt, written by benches/spur.py) in doc/plots/ come from this run. The tuning curves and the phase noise by source come from the CI run of 6c3cfbf on the same QVCO, as their titles say. Every block is simulated from its SPICE schematic with estimated wire loads, and no layout is extracted yet. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit c9862f3 (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 57 spec items passed, CI wall time 6185 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs and the reasons in `signoff/pending`. The lock transient, the jitter by source and the reference spur's spectrum (the spur bench's own plot at tt, written by benches/spur.py) in doc/plots/ come from this run. The tuning curves and the phase noise by source come from the CI run of 6c3cfbf on the same QVCO, as their titles say. In that run every block was simulated from its SPICE schematic with estimated wire loads. The divide-by-2 is now drawn and simulated from its extracted netlist, with 60 um tails in place of 48 um. Its own rows come from signoff/div2.toml and the div2 bench on the extracted cell, and the figures of the synthesizer's benches that have been run with it, from the CI run of b23caa4, which exceeded CI's 120 minutes, stand in doc/notes/div2-layout.md. The tables below are those of c9862f3 until a CI run with the drawn divider ends in time. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 

@@ -129,3 +129,19 @@ The change was not kept on the loop bench. With trtol 7, lock_sign at ff fails w
 | power_cpu_s | 1078 | 757 | 632 | 624 |
 
 The trtol 1 column at tt is build/work/base_power_tt, and the CI run of c9862f3 printed 29.22 mW and 11.9 CPU minutes for the locked deck at tt. The ss and ff runs have no reference at trtol 1, and the power row is met at every corner. At tt the total moved by 0.008 mW (0.03%), no block by more than 0.006 mW, and the four fdiv lags by 6 to 11 ps, all well inside the 0.8 ns lock tolerance. The power deck can therefore take trtol 7. The change (commit 5838fbf, a keep_trtol keyword of loop_deck that only benches/power.py sets) was taken out again in the commit after its merge, because it came after the CI run of the drawn divider had started and must land with a CI run of its own. Because the power row runs at tt only, the gain in CI is a few CPU minutes of the power bench, which does not set the end of the run.
+
+## CI run of b23caa4: over the bound
+
+The CI run of b23caa4, the first with the drawn divider, was started on a clean clone at 19:26 and had not ended 114 minutes later: the mmd benches had started after 98 minutes, against 57 to 64 in the run of c9862f3, and the loop benches had not started. It runs signoff/div2.toml beside signoff/driqo.toml, and signoff/div2.toml passed in its first 23 minutes (its three div2 runs took 826 s). The CPU of every bench that had ended rose by half or more:
+
+| bench | c9862f3, tt / ss / ff (CPU min) | b23caa4, tt / ss / ff (CPU min) |
+|---|---|---|
+| qvco | 21.4 / 16.6 / 22.4 | 36.2 / 32.4 / 41.3 |
+| quad corners | 28.8 / 28.3 / 31.3 | 44.8 / 41.7 / 48.3 |
+| pnoise | 39.4 / 36.3 / 39.7 | 57.4 / 54.1 / not ended |
+| model | 34.7 / 32.4 / 36.3 | 51.3 / 51.1 / not ended |
+| relock | 11.4 / 10.4 / 11.0 | 19.6 / 17.8 / not ended |
+
+Part of this is the divider itself. On a copy of the qvco bench's deck at tt (band 0, vtune 0.3793 V, the CI run's own netlists), 2 ns more of transient cost 6.7 CPU s with the extracted divider and 5.85 s with the schematic, 15% more. The extracted netlist writes each finger as its own transistor, but merging the fingers into multi-finger instances, which matched the schematic's junction areas exactly, gave the same 6.75 s, so the cost lies in the 178 wiring capacitors and their nets and not in the device count. The merge was not kept. The relock bench holds the divider only in the MMD release runs of its fit, and it rose by 70% all the same, so most of the rise comes from the host. That was not separated: the runs above shared the host with the CI run, and no bench was run on an idle host with both netlists.
+
+Candidates, none run yet: the div2 bench runs in both configurations on the same netlist (about 40 CPU minutes of CI) and the power deck can keep trtol 7 (above). Neither reaches the loop benches, which set the end of the run, so the run's order and the loop benches' own cost must be looked at on an idle host first.
