@@ -36,6 +36,16 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 
 ![div2 layout](doc/plots/div2_layout.png)
 
+The drawn cell's figures, from the div2 bench on its extracted netlist in the CI run of b23caa4 (signoff/div2.toml, SIGNOFF PASS, area 3328 um2, 197 fF of wiring):
+
+| row | bound | tt | ss | ff |
+|---|---|---|---|---|
+| div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 |
+| div2_swing (div2_swing_mv) | at least 280 mV | 386.7 | 295.8 | 435.2 |
+| div2_power (div2_power_mw) | at most 3.6 mW | 2.65 | 2.07 | 3.10 |
+
+The same bench on the same netlist gives the rows div2_swing and div2_power of signoff/driqo.toml. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
+
 ## Logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, clocked by the reference. The top, `driqo_logic`, holds the register block, the 20-bit MASH 1-1-1 with zero-mean LSB dither, the bank search, the sequencer (start-up, band step, standby and wake), the lock detector and the Gray-coded fdiv counter. Its ports and registers are in doc/notes/logic-design.md. In the transistor loop the modulator runs in ngspice through d_cosim (`rtl/loop_logic.sv`), and each output enters the analog blocks through a kit buffer on transistors.
