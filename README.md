@@ -44,7 +44,7 @@ The drawn cell's figures, from the div2 bench on its extracted netlist in the CI
 | div2_swing (div2_swing_mv) | at least 280 mV | 386.7 | 295.8 | 435.2 |
 | div2_power (div2_power_mw) | at most 3.6 mW | 2.65 | 2.07 | 3.10 |
 
-The same bench on the same netlist gives the rows div2_swing and div2_power of signoff/driqo.toml. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
+signoff/driqo.toml runs the same bench on the same netlist for its rows div2_swing and div2_power. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
 
 ## Logic
 
