@@ -57,7 +57,7 @@ The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passiv
 
 ## The synthesizer with the drawn divider
 
-`bash .ci/run` on a clean clone of b23caa4 (the drawn divider, 60 um tails) against the CI run of c9862f3 (the schematic with its estimated wire loads and 48 um tails). That run had not ended when this note was written: it was still in its mmd, spur and loop benches 114 minutes after its start, so the figures below are the benches that had ended, read from their logs under build/signoff/driqo/spec of the clone.
+`bash .ci/run` on a clean clone of b23caa4 (the drawn divider, 60 um tails) against the CI run of c9862f3 (the schematic with its estimated wire loads and 48 um tails). That run had not ended when this note was written: it was still in its mmd and loop benches 138 minutes after its start, so the figures below are the benches that had ended, read from their logs under build/signoff/driqo/spec of the clone.
 
 | row | c9862f3, tt / ss / ff | b23caa4, tt / ss / ff |
 |---|---|---|
@@ -67,9 +67,12 @@ The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passiv
 | quadrature_error, worst of 20 samples (deg) | 0.5622 | 0.4905 |
 | quadrature_corners (deg) | 0.0035 / 0.0035 / 0.0048 | 0.0033 / 0.0037 / 0.0045 |
 | phase_noise (dBc/Hz) | -113.76 / -112.36 / -115.50 | -113.75 / -112.34 / not ended |
-| jitter (ps) | 1.1351 / 1.3326 / 1.0704 | 1.1353 / 1.3243 / not ended |
+| jitter (ps) | 1.1351 / 1.3326 / 1.0704 | 1.1353 / 1.3243 / 1.0718 |
+| fractional_spur (dBc) | -71.14 / -70.70 / -70.44 | -71.14 / -70.73 / -70.43 |
+| reference_spur (dBc) | -66.42 / -67.59 / -63.52 | -66.44 / -67.61 / -63.53 |
+| power at tt (mW) | 29.22 | 29.94 |
 | margin_min (deg) | 51.54 / 51.30 / 51.01 | 51.54 / 51.31 / 51.02 |
-| relock (us) | 2.269 / 2.244 / 1.887 | 1.900 / 2.306 / not ended |
+| relock (us) | 2.269 / 2.244 / 1.887 | 1.900 / 2.306 / 1.887 |
 | div2_divides in signoff/div2.toml | | 1 / 1 / 1 (SIGNOFF PASS) |
 
-The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had not started.
+The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had started only 119 minutes into the run, and the mmd rows had not ended either. The power at tt rose by 0.72 mW, which is the two dividers' 25% more tail current.
