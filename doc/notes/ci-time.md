@@ -140,7 +140,8 @@ The CI run of b23caa4, the first with the drawn divider, was started on a clean 
 | quad corners | 28.8 / 28.3 / 31.3 | 44.8 / 41.7 / 48.3 |
 | pnoise | 39.4 / 36.3 / 39.7 | 57.4 / 54.1 / not ended |
 | model | 34.7 / 32.4 / 36.3 | 51.3 / 51.1 / not ended |
-| relock | 11.4 / 10.4 / 11.0 | 19.6 / 17.8 / not ended |
+| relock | 11.4 / 10.4 / 11.0 | 19.6 / 17.8 / 21.1 |
+| mmd | 27.3 / 26.5 / 27.8 | 48.4 / not ended / not ended |
 
 Part of this is the divider itself. On a copy of the qvco bench's deck at tt (band 0, vtune 0.3793 V, the CI run's own netlists), 2 ns more of transient cost 6.7 CPU s with the extracted divider and 5.85 s with the schematic, 15% more. The extracted netlist writes each finger as its own transistor, but merging the fingers into multi-finger instances, which matched the schematic's junction areas exactly, gave the same 6.75 s, so the cost lies in the 178 wiring capacitors and their nets and not in the device count. The merge was not kept. The relock bench holds the divider only in the MMD release runs of its fit, and it rose by 70% all the same, so most of the rise comes from the host. That was not separated: the runs above shared the host with the CI run, and no bench was run on an idle host with both netlists.
 

@@ -73,6 +73,7 @@ The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passiv
 | power at tt (mW) | 29.22 | 29.94 |
 | margin_min (deg) | 51.54 / 51.30 / 51.01 | 51.54 / 51.31 / 51.02 |
 | relock (us) | 2.269 / 2.244 / 1.887 | 1.900 / 2.306 / 1.887 |
+| divider_count, mmd_release, mmd_standby at tt | 0, 0, 0.224 uA | 0, 0, 0.224 uA |
 | div2_divides in signoff/div2.toml | | 1 / 1 / 1 (SIGNOFF PASS) |
 
-The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had started only 119 minutes into the run, and the mmd rows had not ended either. The power at tt rose by 0.72 mW, which is the two dividers' 25% more tail current.
+The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had started only 119 minutes into the run, and the mmd bench had ended only at tt. The power at tt rose by 0.72 mW, which is the two dividers' 25% more tail current.
