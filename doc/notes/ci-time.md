@@ -139,7 +139,7 @@ The CI run of b23caa4, the first with the drawn divider, was started on a clean 
 | qvco | 21.4 / 16.6 / 22.4 | 36.2 / 32.4 / 41.3 |
 | quad corners | 28.8 / 28.3 / 31.3 | 44.8 / 41.7 / 48.3 |
 | pnoise | 39.4 / 36.3 / 39.7 | 57.4 / 54.1 / not ended |
-| model | 34.7 / 32.4 / 36.3 | 51.3 / 51.1 / not ended |
+| model | 34.7 / 32.4 / 36.3 | 51.3 / 51.1 / 63.7 |
 | relock | 11.4 / 10.4 / 11.0 | 19.6 / 17.8 / 21.1 |
 | mmd | 27.3 / 26.5 / 27.8 | 48.4 / not ended / not ended |
 
