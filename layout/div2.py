@@ -143,16 +143,15 @@ class Mos:
                 y = first + k * 0.41
                 p.box("Via1", self.sd[i] - 0.095, y - 0.095, self.sd[i] + 0.095, y + 0.095)
 
-    def tap(self, i, y, high):
+    def tap(self, i, y):
         """Via1 and Via2 on one stripe, for a Metal3 riser"""
         p = self.pen
         x = self.sd[i]
         p.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         p.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         p.box("Metal2", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-        if high >= 2:
-            p.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            p.box("Metal3", x - 0.14, y - 0.36, x + 0.14, y + 0.36)
+        p.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        p.box("Metal3", x - 0.14, y - 0.36, x + 0.14, y + 0.36)
 
 
 def resistor(pen, x, y, w, l):
@@ -168,12 +167,12 @@ def mim(pen, x, y, side):
     pen.place(cell, x, y)
 
 
-def top_plate_down(pen, x, y, low):
-    """TopMetal1 landing at (x, y) taken down to METALS[low]"""
+def top_plate_down(pen, x, y):
+    """TopMetal1 landing at (x, y) taken down to Metal2"""
     pen.box("TopMetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
     pen.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     pen.box("Metal5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    pen.stack(x, y, low, 4)
+    pen.stack(x, y, 1, 4)
 
 
 # rows of the latch half (um)
@@ -376,7 +375,7 @@ for kind, x, w, l, left, right, gate in BIAS_ROW:
     dev = Mos(pen, kind, x, Y_ROW, w, l)
     y_tap = Y_ROW + min(w, 1.0) / 2
     for i, net in ((0, left), (1, right)):
-        dev.tap(i, y_tap, 2)
+        dev.tap(i, y_tap)
         rise(dev.sd[i], y_tap, net)
     yc = dev.gate_bar("top", reach=1.0)
     xg = dev.gates[-1][1] + 0.1 + 1.0 - 0.18
@@ -395,9 +394,9 @@ Y_VSS_LOW = -16.2
 mim(pen, -14.0, Y_DECAP - 12.0, 12.0)
 mim(pen, 1.5, Y_DECAP - 8.0, 8.0)
 pen.box("TopMetal1", -12.82, Y_DECAP - 1.0, -11.18, Y_TRACK["vb"])
-top_plate_down(pen, -12.0, Y_TRACK["vb"], 1)
+top_plate_down(pen, -12.0, Y_TRACK["vb"])
 pen.box("TopMetal1", 4.18, Y_DECAP - 1.0, 5.82, Y_TRACK["bias_gate"])
-top_plate_down(pen, 5.0, Y_TRACK["bias_gate"], 1)
+top_plate_down(pen, 5.0, Y_TRACK["bias_gate"])
 pen.hwire("Metal4", -6.4, 13.9, Y_VSS_LOW, 0.5)
 for x in (-6.0, 7.5):
     pen.box("Metal5", x - 0.5, Y_DECAP + 0.5, x + 0.5, Y_VSS_LOW + 0.35)
