@@ -82,7 +82,8 @@ def main():
     saves = currents + ["v(ref_pin)", "v(fdiv)"]
     before = loop.cpu_seconds()
     path = loop.loop_deck(corner, "power", fit=None, blocks=loop.TRANSISTOR, vtune=fit["v_lock"],
-                          timeline=timeline, end=stop + 0.2e-9, saves=saves, supply=deck.OWN_SUPPLY)
+                          timeline=timeline, end=stop + 0.2e-9, saves=saves, supply=deck.OWN_SUPPLY,
+                          keep_trtol=True)
     time_axis, waves = loop.simulate(corner, "power", path, saves)
     cpu = loop.cpu_seconds() - before
 

@@ -220,10 +220,13 @@ def block_nodeset(header, netlist, folder):
     return spice.nodeset(text, r"(?:xbias|xpfd)\.[a-z0-9_.]+|vmid|ib_[a-z]+|up|upb|dn|dnb|win_up|win_dn", 20)
 
 
-def transient(name, step, end, saves):
+def transient(name, step, end, saves, keep_trtol=False):
     return "\n".join([
         ".save " + " ".join(saves),
         ".control",
+        # d_cosim and its bridges cut trtol to 1 for the whole deck. Only the power deck keeps 7, because at 7
+        # the locked run's step response moves by about 1 MHz a cycle and two of its rows change.
+        *(["set xtrtol=7"] if keep_trtol else []),
         f"tran {step['step']:.3e} {end:.6e} 0 {step['max']:.3e}",
         "set wr_singlescale",
         f"wrdata {name}.txt " + " ".join(saves),

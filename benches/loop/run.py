@@ -130,7 +130,7 @@ def lf_presets(blocks, vtune):
 
 
 def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release=MMD_RELEASE,
-              supply=deck.SHARED_SUPPLY):
+              supply=deck.SHARED_SUPPLY, keep_trtol=False):
     """The closed loop; fit None puts the oscillator and dividers on transistors."""
     if fit is None:
         image, inputs, outputs, delay = corner.logic_image, "", "", "10p"
@@ -164,7 +164,7 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         controls(corner, timeline, release, supply),
         ".ic " + " ".join(initial),
         corner.nodeset if blocks["bias"] == "bias" and blocks["pfd"] == "pfd" else "",
-        deck.transient(name, step, end, saves),
+        deck.transient(name, step, end, saves, keep_trtol),
     ])
     return deck.write_deck(corner.folder, name, text)
 
