@@ -17,12 +17,17 @@ signoff: logic layout
 	signoff run signoff/div2.toml
 	signoff run $(CONFIG)
 
-# the drawn divider, read by both configurations (never committed)
-layout: build/layout/div2.gds
+# the drawn divider and its extraction, read by both configurations (never committed)
+layout: build/layout/div2.gds build/layout/div2.spice
 
 build/layout/div2.gds: layout/div2.py
 	mkdir -p build/layout
 	$(KLAYOUT_RUN) -r layout/div2.py
+
+# Magic's extraction with its gate stripes written back as the schematic's multi-finger devices
+build/layout/div2.spice: build/layout/div2.gds layout/merge_fingers.py ip/div2.sp
+	signoff extract -D extracted= --out build/layout/extract --to build/layout/extract signoff/div2.toml div2
+	$(PYTHON) layout/merge_fingers.py build/layout/extract/div2.spice ip/div2.sp div2 $@
 
 pending:
 	@cat signoff/pending

@@ -203,12 +203,15 @@ cwflags2 vt_high 0 5f
 xdivi vdd 0 ip in di_p di_n ib_divi div_en div2
 xdivq vdd 0 qp qn dq_p dq_n ib_divq div_en div2
 {dividers}
-cwfdiv fdiv 0 20f
 xbufi vdd 0 ip in loi_p loi_n ib_bufi buf_en lobuf
 xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
 {mixers}
 {controls}
 """
+# mmd_dummy holds the mmd's clock input, first cell and level shift, so it loads each div2 copy as the mmd
+# does, without the counting logic that never reaches the tank (qvco bench time note)
+DUMMY_NETS = {side: {"vdd": "vdd", "vss": "0", "inp": f"d{side}_p", "inn": f"d{side}_n", "en": "div_en",
+                     "vbias": bias} for side, bias in (("i", "ib_mmd"), ("q", "ib_dmy"))}
 QVCO_NETS = {"vdd": "vdd", "vss": "0", "ip": "ip", "in": "in", "qp": "qp", "qn": "qn", "vtune": "vtune",
              "bank0": "bank0", "bank1": "bank1", "bank2": "bank2", "vbtail": "ib_vco", "en": "vco_en"}
 
@@ -307,7 +310,7 @@ class Bench:
         self.folder = Path(folder or corner.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.text = Path(corner.netlist).read_text()
-        for name in ("qvco", "qvco_core", "coil", "div2", "lobuf", "mmd", "mmd_dummy", "lf", "bias"):
+        for name in ("qvco", "qvco_core", "coil", "div2", "lobuf", "mmd_dummy", "lf", "bias"):
             if not spice.subckt_defined(self.text, name):
                 raise pnoise.PhaseNoiseError(f"cell {name} is missing from the netlist")
         from benches.loop import loopdeck
@@ -348,16 +351,16 @@ class Bench:
 
     def body(self):
         from benches.loop import loopdeck
-        levels = {"vco_en": 1, "div_en": 1, "buf_en": 1, "mmd_rstn": 1, "hold": 0, "cal": 1,
-                  "bank0": self.band & 1, "bank1": (self.band >> 1) & 1, "bank2": (self.band >> 2) & 1,
-                  "p0": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1}
+        levels = {"vco_en": 1, "div_en": 1, "buf_en": 1, "hold": 0, "cal": 1,
+                  "bank0": self.band & 1, "bank1": (self.band >> 1) & 1, "bank2": (self.band >> 2) & 1}
         level = "vmid"
         extra = ""
         if self.vtune is not None:
             level = "tune_level"
             extra = f"\nvlevel tune_level 0 {self.vtune:.4f}\nrvmid vmid 0 1meg"
         controls = loopdeck.control_lines(levels, {}, names=list(levels))
-        dividers = loopdeck.mmd_lines(self.corner.netlist, loopdeck.SHARED_SUPPLY)
+        dividers = "\n".join(loopdeck.instance(self.corner.netlist, "mmd_dummy", f"xdummy{side}", nets)
+                             for side, nets in DUMMY_NETS.items())
         return BENCH.format(level=level, instance=self.instance, dividers=dividers, mixers=loopdeck.MIXERS,
                             controls=controls) + extra + "\n" + self.nodeset()
 

@@ -44,7 +44,7 @@ The drawn cell's figures, from the div2 bench on its extracted netlist in the CI
 | div2_swing (div2_swing_mv) | at least 280 mV | 386.7 | 295.8 | 435.2 |
 | div2_power (div2_power_mw) | at most 3.6 mW | 2.65 | 2.07 | 3.10 |
 
-signoff/driqo.toml runs the same bench on the same netlist for its rows div2_swing and div2_power. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
+The divider's rows are judged in signoff/div2.toml alone, so its bench runs once in CI. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
 
 ## Logic
 
@@ -181,7 +181,7 @@ signoff run signoff/div2.toml
 signoff run signoff/driqo.toml
 ```
 
-`make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, which is never committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its row at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
+`make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, then takes Magic's extraction through `signoff extract` and writes it back with each multi-finger device as one instance (`layout/merge_fingers.py`, build/layout/div2.spice). Neither file is committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its three rows at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
 The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, and the Icarus builds of the logic):
 

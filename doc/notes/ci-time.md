@@ -146,3 +146,11 @@ The CI run of b23caa4, the first with the drawn divider, was started on a clean 
 Part of this is the divider itself. On a copy of the qvco bench's deck at tt (band 0, vtune 0.3793 V, the CI run's own netlists), 2 ns more of transient cost 6.7 CPU s with the extracted divider and 5.85 s with the schematic, 15% more. The extracted netlist writes each finger as its own transistor, but merging the fingers into multi-finger instances, which matched the schematic's junction areas exactly, gave the same 6.75 s, so the cost lies in the 178 wiring capacitors and their nets and not in the device count. The merge was not kept. The relock bench holds the divider only in the MMD release runs of its fit, and it rose by 70% all the same, so most of the rise comes from the host. That was not separated: the runs above shared the host with the CI run, and no bench was run on an idle host with both netlists.
 
 Candidates, none run yet: the div2 bench runs in both configurations on the same netlist (about 40 CPU minutes of CI) and the power deck can keep trtol 7 (above). Neither reaches the loop benches, which set the end of the run, so the run's order and the loop benches' own cost must be looked at on an idle host first.
+
+## CI run of a86d054: stopped
+
+a86d054 judged the divider's rows in signoff/div2.toml alone (the div2 bench had run in both configurations) and put the power deck at trtol 7. Its CI run on a clean clone started at 00:17 and was stopped by hand 43 minutes in, because it was on course for about two hours. The qvco benches had ended after 31 to 41 minutes (23.6, 26.8 and 32.6 CPU minutes), the 20 quad samples after 23 minutes (259 CPU seconds a sample on average, 65.8 minutes in all in the run of c9862f3 against 86.5 here), and the model bench at tt had started 34.5 minutes in, against about 28 in the run of c9862f3. The host was not quiet: signoff/div2.toml's three runs shared it for the first 14 minutes, another tool process for the whole time and a few short probe runs for about 5 minutes.
+
+Two causes were then measured on copies of the qvco bench's deck (div2 layout note): Magic's extraction wrote the divider as 77 transistors against the schematic's 35, and CPU time on this host rises steeply with its load, so that the same deck took 12.69 s of load time beside nine to twelve processes and 7.5 s beside four to six. The extraction is now written back as the schematic's devices (layout/merge_fingers.py), which takes the deck to within about 2% of the schematic's cost.
+
+The pnoise bench's transients were the next largest cost. Its decks held the whole MMD on the I divider, 715 transistors of which only the clock input, the first cell and the level shift load the divider, and that part is what mmd_dummy holds. The qvco bench has loaded both copies with mmd_dummy since the qvco bench time note, and the pnoise bench (with the model bench's oscillator estimate, which runs the same decks) now does the same. At tt the first kicked transient took 3.0 minutes with mmd_dummy on both copies against 8.2 minutes with the MMD, both started together on the same host (build/work/pn_dummy_tt and a scratch copy of the commit before, build/work/pn_mmd_tt).

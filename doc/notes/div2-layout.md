@@ -2,7 +2,7 @@
 
 The divider is drawn by `layout/div2.py` with the kit's PCells and plain wires. The slave latch is drawn for x > 0 and the master is the same code through a mirror about x = 0, so the two latches are exact mirror images. Each half stacks, from the bias row upward, its tail, its clock pair (track and hold, four 2 um fingers each), the latch row and the two rppd loads under the vdd rail. The clock rails run on Metal4 from each coupling capacitor at the cell's side across both latches. The ckp rail reaches the master's track pair and the slave's hold pair, and the ckn rail is its mirror image. The four rails that cross between the latches (mp, mn, outn, outp) are one length, 26 um, with a vdd shield beyond each outer rail. The bias row (enable, tail mirror, clock replica), its two decoupling capacitors and the replica resistor sit below the vss rail.
 
-signoff/div2.toml signs off the cell alone: the kit's KLayout deck finds no violation, LVS matches 46 devices and 8 ports, and the row div2_divides is simulated on the extracted netlist (capacitance only) at tt, ss and ff. signoff/driqo.toml reads the same layout, so every bench that holds div2 simulates the extracted cell for both copies.
+signoff/div2.toml signs off the cell alone: the kit's KLayout deck finds no violation, LVS matches 46 devices and 8 ports, and the rows div2_divides, div2_swing and div2_power are simulated on the extracted netlist (capacitance only) at tt, ss and ff. signoff/driqo.toml reads the same extracted netlist, so every bench that holds div2 simulates the drawn cell for both copies.
 
 ## Extracted wiring
 
@@ -77,3 +77,20 @@ The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passiv
 | div2_divides in signoff/div2.toml | | 1 / 1 / 1 (SIGNOFF PASS) |
 
 The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had started only 119 minutes into the run, and the mmd bench had ended only at tt. The power at tt rose by 0.72 mW, which is the two dividers' 25% more tail current.
+
+## Extracted netlist in the benches
+
+Magic writes every gate stripe of a multi-finger PCell as a transistor of its own, so the drawn divider came out with 77 MOS devices against the schematic's 35 (the tails are ten stripes each, the data and latch pairs four). Each is a full PSP evaluation. `make layout` therefore runs `signoff extract` for Magic's netlist and `layout/merge_fingers.py`, which writes the stripes that share gate, bulk, length, model and both diffusion nets back as the schematic's devices on those nets: a device of ng fingers takes ng stripes, with their widths, diffusion areas and perimeters summed on the net each sits on. The clock pairs, which the schematic draws as four repeated 2 um devices, stay four devices. The wiring capacitors and every other line are Magic's. Both configurations name the result as the cell's `extracted` netlist, so signoff/div2.toml checks it against the schematic (LVS) and against Magic's capacitance (pex) before any bench reads it.
+
+Stripes and devices are the same circuit up to the kit's model card, which scales the fringe capacitance by 1/ng. Merging the repeated clock devices into one of ng = 4 therefore moved the oscillator, and they are left repeated as the schematic has them. On a copy of the qvco bench's deck at tt (band 0, vtune 0.5267 V, 3 ns from the kick, with the netlists of the stopped CI run of a86d054 in the CI-time note; scratch copies, not kept), with the same 913 time points and about 2,765 Newton iterations in each run:
+
+| divider netlist | MOS devices in each copy | transient load time (s) | frequency over 1.5 to 3 ns (MHz) |
+|---|---|---|---|
+| schematic, estimated wire loads removed | 35 | 6.70 | 5400.75 |
+| Magic's extraction | 77 | 7.48, 7.55 | 5395.89 |
+| stripes merged as the schematic's devices (kept) | 35 | 6.85 | 5396.65 |
+| every parallel group merged, clock devices as ng = 4 | 23 | 7.48 | 5401.49 |
+
+The load times are from ngspice's own accounting with four to six other simulators on the host, so they carry about a tenth of scatter. The same deck with Magic's extraction took 12.69 s of load time while the host carried nine to twelve processes on its eight cores, against 7.87 s for the schematic at the same moment, so CPU times from runs on a loaded host cannot be compared with each other.
+
+The fault tests/faults/div2_slave_clock.patch remakes only the GDS (`make build/layout/div2.gds`), because `signoff extract` refuses a layout that does not match its schematic and the project's extraction cannot be written for it. signoff/div2.toml's lvs check then reads the faulted GDS and fails, as it did before the merge.

@@ -2,7 +2,7 @@
 
 The pnoise testbench (benches/pnoise.py, which writes and runs the decks, with the impulse sensitivity and noise arithmetic in lib/pnoise.py) gives the QVCO's phase noise at 1 MHz offset in bands 0 and 7 at each corner and prints the worse band as pn_1mhz_dbc. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate from simulated sensitivities and device noise. The method is that of "A General Theory of Phase Noise in Electrical Oscillators" (A. Hajimiri and T. H. Lee, IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998), with the low-frequency bias nodes added as frequency modulation.
 
-The QVCO runs with its real neighbours: the bias block, both div2 copies (the MMD on I, mmd_dummy on Q), both lobuf into mixer-sized loads, and the drawn filter in cal, which holds vtune at vmid. Controls come through kit buffers. Every instance of a block of our own is built from its subcircuit's port names. At every corner the bias block's operating point is solved alone first and given to the other decks as a .nodeset, because the whole deck finds no bandgap state from zero at ss.
+The QVCO runs with its real neighbours: the bias block, both div2 copies, each into mmd_dummy (the MMD's clock input, first cell and level shift, which is all of the MMD that loads a divider, as in the qvco bench), both lobuf into mixer-sized loads, and the drawn filter in cal, which holds vtune at vmid. Controls come through kit buffers. Every instance of a block of our own is built from its subcircuit's port names. At every corner the bias block's operating point is solved alone first and given to the other decks as a .nodeset, because the whole deck finds no bandgap state from zero at ss.
 
 ## Impulse sensitivity
 
