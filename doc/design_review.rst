@@ -323,5 +323,5 @@ The open parts of the logic, the model and the corners were then finished, and E
    * - E20
      - The divider's schematic carried 3 to 6 fF of estimated wire on its latch nodes. Drawn, they carry 13.5 to 13.8 fF after the layout was reworked and 17 to 18 fF on the first cut, and on the schematic's sizes div2_swing fell to 259.1 mV at ss against at least 280.
      - serious
-     - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
+     - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it, with Magic's gate stripes written back as the schematic's multi-finger devices, whose outer fringe the kit's model counts once a device. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
      - div2 bench on the extracted cell at every corner (rows div2_divides, div2_swing and div2_power), DRC, LVS and the planted layout fault, all in signoff/div2.toml.

@@ -36,13 +36,7 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 
 ![div2 layout](doc/plots/div2_layout.png)
 
-The drawn cell's figures, from the div2 bench on its extracted netlist in the CI run of b23caa4 (signoff/div2.toml, SIGNOFF PASS, area 3328 um2, 197 fF of wiring):
-
-| row | bound | tt | ss | ff |
-|---|---|---|---|---|
-| div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 |
-| div2_swing (div2_swing_mv) | at least 280 mV | 386.7 | 295.8 | 435.2 |
-| div2_power (div2_power_mw) | at most 3.6 mW | 2.65 | 2.07 | 3.10 |
+Magic writes each gate stripe of a multi-finger PCell as a transistor of its own. `layout/merge_fingers.py` writes the stripes back as the schematic's devices, with their widths, diffusion areas and perimeters summed, and keeps Magic's wiring capacitors. signoff/div2.toml checks that netlist against the schematic and against Magic's capacitance, and both configurations simulate it. The kit's model divides a device's outer fringe capacitance by its finger count, so the separate stripes had carried about 11 fF more on each tail's drain than the ten-finger device that is drawn, and they cost twice the device evaluations. The divider's own rows, with the figures of the stripes in the CI run of b23caa4 beside them, are under Results (doc/notes/div2-layout.md).
 
 The divider's rows are judged in signoff/div2.toml alone, so its bench runs once in CI. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
 
@@ -68,47 +62,54 @@ The modulus word must change at least 1.5 ns from every capture edge over 40 to 
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit c9862f3 (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 57 spec items passed, CI wall time 6185 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs and the reasons in `signoff/pending`. The lock transient, the jitter by source and the reference spur's spectrum (the spur bench's own plot at tt, written by benches/spur.py) in doc/plots/ come from this run. The tuning curves and the phase noise by source come from the CI run of 6c3cfbf on the same QVCO, as their titles say. In that run every block was simulated from its SPICE schematic with estimated wire loads. The divide-by-2 is now drawn and simulated from its extracted netlist, with 60 um tails in place of 48 um. Its own rows come from signoff/div2.toml and the div2 bench on the extracted cell, and the figures of the synthesizer's benches that have been run with it, from the CI run of b23caa4, which exceeded CI's 120 minutes, stand in doc/notes/div2-layout.md. The tables below are those of c9862f3 until a CI run with the drawn divider ends in time. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 2240aae (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 49 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 6915 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The lock transient, the jitter by source and the reference spur's spectrum in doc/plots/ come from the CI run of c9862f3, whose divider was the schematic, and the tuning curves and the phase noise by source from the CI run of 6c3cfbf on the same QVCO, as their titles say. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 4.9878 | 4.8819 | 5.0857 | qvco bench, transistors |
-| tuning_high | at least 5.38 GHz | 5.4991 | 5.4224 | 5.5734 | qvco bench, transistors |
-| band_overlap | at least 0 MHz | 77.31 | 78.64 | 89.25 | qvco bench, transistors |
-| quadrature_error | at most 2 deg | 0.5622 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
-| quadrature_corners | at most 2 deg | 0.0035 | 0.0035 | 0.0048 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
-| phase_noise | at most -108 dBc/Hz | -113.76 | -112.36 | -115.50 | pnoise bench, estimate from the checked ISF and .noise on transistors |
-| jitter | at most 1.5 ps | 1.1351 | 1.3326 | 1.0704 | model bench, estimate, model fitted at the corner |
-| fractional_spur | at most -40 dBc | -71.14 | -70.70 | -70.44 | model bench, model fitted at the corner |
-| relock | at most 4 us | 2.269 | 2.244 | 1.887 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner |
-| reference_spur | at most -42 dBc | -66.42 | -67.59 | -63.52 | spur bench, transistors |
-| power | at most 90 mW | 29.22 |  |  | power bench, whole transistor deck in lock |
+| tuning_low | at most 5.12 GHz | 4.9890 | 4.8834 | 5.0872 | qvco bench, transistors |
+| tuning_high | at least 5.38 GHz | 5.5005 | 5.4238 | 5.5751 | qvco bench, transistors |
+| band_overlap | at least 0 MHz | 77.29 | 78.48 | 89.26 | qvco bench, transistors |
+| quadrature_error | at most 2 deg | 0.5967 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
+| quadrature_corners | at most 2 deg | 0.0035 | 0.0041 | 0.0042 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
+| phase_noise | at most -108 dBc/Hz | -113.74 | -112.29 | -115.51 | pnoise bench, estimate from the checked ISF and .noise on transistors |
+| jitter | at most 1.5 ps | 1.1361 | 1.3248 | 1.0684 | model bench, estimate, model fitted at the corner |
+| fractional_spur | at most -40 dBc | -71.13 | -70.75 | -70.40 | model bench, model fitted at the corner |
+| relock | at most 4 us | 2.450 | 2.425 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner |
+| reference_spur | at most -42 dBc | -66.43 | -67.58 | -63.52 | spur bench, transistors |
+| power | at most 90 mW | 30.11 |  |  | power bench, whole transistor deck in lock |
 | divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock_corners | at most 50 kHz | 3.926 | 2.498 | 26.740 | loop bench, settling run |
+| lock_typical, lock_corners | at most 50 kHz | 7.814 | 0.510 | 26.784 | loop bench, settling run |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
-| model_agreement | at most 20% | 10.51 | 30.21 | 78.95 | loop bench, model against the transistor run |
+| model_agreement | at most 20% | 9.45 | 36.13 | 105.07 | loop bench, model against the transistor run |
 
-The 20 mismatch samples of quadrature_error lie between 0.0002 and 0.5622 deg (tt sample 14: 0.1239 deg at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows are not built.
+The 20 mismatch samples of quadrature_error lie between 0.0034 and 0.5967 deg (tt sample 14: 0.1577 deg at the tanks, 0.4389 in the buffers), mean 0.259 and standard deviation 0.174 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows are not built.
 
 step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
+
+### The drawn divider
+
+signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wiring, DRC clean, LVS matched, the planted layout fault caught by LVS). The last column is the same bench on Magic's stripes in the CI run of b23caa4, tt / ss / ff.
+
+| row | bound | tt | ss | ff | Magic's stripes, b23caa4 |
+|---|---|---|---|---|---|
+| div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 | 1 / 1 / 1 |
+| div2_swing (div2_swing_mv) | at least 280 mV | 445.1 | 367.7 | 482.4 | 386.7 / 295.8 / 435.2 |
+| div2_power (div2_power_mw) | at most 3.6 mW | 2.71 | 2.14 | 3.12 | 2.65 / 2.07 / 3.10 |
 
 ### Project rows
 
 | bench | row | bound | tt | ss | ff |
 |---|---|---|---|---|---|
-| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.170 | 1.544 | 1.213 |
+| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.169 | 1.538 | 1.213 |
 | qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.023 | 1.020 | 1.025 |
 | qvco | qvco_mode (mode_errors) | at most 0 runs | 0 | 0 | 0 |
 | qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.547 | 0.505 | 0.592 |
-| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.553 | 0.521 | 0.597 |
+| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.553 | 0.524 | 0.597 |
 | mmd | mmd_release (release_errors) | at most 0 releases | 0 | 0 | 0 |
 | mmd | mmd_standby (standby_ua) | at most 5 uA | 0.224 | 1.195 | 0.045 |
-| div2 | div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 |
-| div2 | div2_swing (div2_swing_mv) | at least 280 mV | 349.3 | 286.9 | 378.6 |
-| div2 | div2_power (div2_power_mw) | at most 3.6 mW | 2.29 | 1.86 | 2.58 |
 | lobuf | lobuf_swing (lobuf_swing_mv) | at least 350 mV | 462.5 | 468.0 | 446.7 |
 | lobuf | lobuf_power (lobuf_power_big_mw) | at most 5 mW | 4.16 | 3.81 | 4.55 |
 | lf | lf_low_trip (vt_low_trip_v) | 0.33 to 0.37 V | 0.3464 | 0.3415 | 0.3542 |
@@ -132,8 +133,8 @@ step_error_pct is the largest difference between the loop model and the transist
 | mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
 | mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
 | droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
-| model | margin_min (margin_min_deg) | at least 45 deg | 51.54 | 51.30 | 51.01 |
-| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.33 | 3.67 | 4.49 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.54 | 51.31 | 51.02 |
+| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.34 | 3.68 | 4.56 |
 
 cp_current misses at ff and stands in `signoff/pending`. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
@@ -141,11 +142,13 @@ cp_current misses at ff and stands in `signoff/pending`. The bias_start rows tak
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| signed frequency error of the settling run (kHz) | 3.926 | -2.498 | -26.740 |
-| start error of the locked run (ns) | -0.080 | -0.069 | 0.141 |
+| bank | 3 | 2 | 4 |
+| signed frequency error of the settling run (kHz) | -7.814 | 0.510 | -26.784 |
+| start error of the locked run (ns) | 0.105 | -0.267 | 0.134 |
+| judged late and early cycles | 8, 6 | 1, 13 | 11, 3 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 907 | 840 | 940 |
-| CPU of the locked run (s) | 1341 | 915 | 1289 |
+| CPU of the settling run (s) | 1169 | 1181 | 1269 |
+| CPU of the locked run (s) | 1855 | 1255 | 1648 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
@@ -155,19 +158,19 @@ CPU minutes of the simulators and the bench's own process, as each bench printed
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| qvco | 21.4 | 16.6 | 22.4 |
-| quad, corner (six runs) | 28.8 | 28.3 | 31.3 |
-| quad, mismatch samples at tt (20 runs, 178 to 217 s each) | 65.8 |  |  |
-| pnoise | 39.4 | 36.3 | 39.7 |
-| model | 34.7 | 32.4 | 36.3 |
-| loop | 46.9 | 40.0 | 43.8 |
-| relock | 11.4 | 10.4 | 11.0 |
-| spur (gain and lock runs) | 16.8 | 18.4 | 13.2 |
-| power (its locked deck) | 11.9 |  |  |
-| mmd | 27.3 | 26.5 | 27.8 |
-| logic | 1.4 |  |  |
+| qvco | 31.0 | 29.1 | 35.6 |
+| quad, corner (six runs) | 34.9 | 34.7 | 37.3 |
+| quad, mismatch samples at tt (20 runs, 275 to 379 s each) | 112.4 |  |  |
+| pnoise | 14.7 | 13.9 | 17.5 |
+| model | 21.1 | 21.1 | 26.6 |
+| loop | 61.5 | 53.5 | 56.6 |
+| relock | 11.9 | 11.4 | 12.7 |
+| spur (gain and lock runs) | 18.4 | 21.0 | 15.1 |
+| power (its fit and locked deck) | 15.6 |  |  |
+| mmd | 33.5 | 31.2 | 34.2 |
+| logic | 1.7 |  |  |
 
-The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run. The mmd benches started 57 to 64 minutes after the start and the loop benches 69 to 74, and the whole CI took 6185 s, 15 minutes under its 120 (doc/notes/ci-time.md). The host ran nothing else during it. The CI run of 6c3cfbf took 7126 s, with one other simulator on the host for its first 8 minutes. Since then the mmd bench keeps ngspice's truncation tolerance under its bridges, and it took 27.3 CPU minutes at tt against 40.7 in that run.
+The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run: the mmd benches started 66 to 69 minutes after the start and the loop benches 71 to 79, and the loop benches ended last, 114 to 115 minutes in (doc/notes/ci-time.md). The host ran nothing else during the run. Benches that hold no transistor divider ran 18 to 30% slower than in the CI run of c9862f3 (the loop bench's settling run took 1169 to 1269 CPU seconds against 840 to 940, the logic bench 99 against 84), so the host itself was slower on this day.
 
 ## Running
 

@@ -154,3 +154,27 @@ a86d054 judged the divider's rows in signoff/div2.toml alone (the div2 bench had
 Two causes were then measured on copies of the qvco bench's deck (div2 layout note): Magic's extraction wrote the divider as 77 transistors against the schematic's 35, and CPU time on this host rises steeply with its load, so that the same deck took 12.69 s of load time beside nine to twelve processes and 7.5 s beside four to six. The extraction is now written back as the schematic's devices (layout/merge_fingers.py), which takes the deck to within about 2% of the schematic's cost.
 
 The pnoise bench's transients were the next largest cost. Its decks held the whole MMD on the I divider, 715 transistors of which only the clock input, the first cell and the level shift load the divider, and that part is what mmd_dummy holds. The qvco bench has loaded both copies with mmd_dummy since the qvco bench time note, and the pnoise bench (with the model bench's oscillator estimate, which runs the same decks) now does the same. At tt the first kicked transient took 3.0 minutes with mmd_dummy on both copies against 8.2 minutes with the MMD, both started together on the same host (build/work/pn_dummy_tt and a scratch copy of the commit before, build/work/pn_mmd_tt).
+
+## CI run of 2240aae
+
+`bash .ci/run` on a clean clone of 2240aae took 6915 s on 8 cores and ended with exit 0: signoff/div2.toml SIGNOFF PASS, signoff/driqo.toml SIGNOFF OPEN (49 of 54 spec items, every failure in signoff/pending). Nothing else ran on the host after its first 25 minutes, during which one other tool process and two probe runs of a few minutes shared it. Start and end are minutes after the CI start, read from the run folders' files as in the table of 6c3cfbf above.
+
+| bench | start, tt to ff (min) | end, tt to ff (min) | CPU a corner (min) |
+|---|---|---|---|
+| qvco | 1 | 36 to 43 | 31.0 / 29.1 / 35.6 |
+| quad, 20 samples at tt | 1 to 25 | 10 to 30 | 4.6 to 6.3 a sample, 112.4 in all |
+| quad, corners | 29 | 64 to 67 | 34.9 / 34.7 / 37.3 |
+| pnoise | 29 to 36 | 45 to 54 | 14.7 / 13.9 / 17.5 |
+| model | 38 to 45 | 59 to 71 | 21.1 / 21.1 / 26.6 |
+| relock | 45 to 57 | 57 to 69 | 11.9 / 11.4 / 12.7 |
+| spur | 59 to 64 | 78 to 86 | 18.4 / 21.0 / 15.1 |
+| power | 64 | 80 | 15.6 |
+| mmd | 66 to 69 | 102 to 108 | 33.5 / 31.2 / 34.2 |
+| loop | 71 to 79 | 114 to 115 | 61.5 / 53.5 / 56.6 |
+
+The pnoise bench fell from 36 to 40 CPU minutes a corner to 14 to 18 with mmd_dummy on both dividers, and the model bench's oscillator estimate from about 35 to 7 to 9. Every bench that holds no transistor divider ran slower than in the CI run of c9862f3 on unchanged decks: the loop bench's behavioural settling run took 1169, 1181 and 1269 CPU seconds against 907, 840 and 940, and the logic bench 99 against 84. The host was therefore 18 to 30% slower on this day, which also explains why the qvco and quad benches, whose divider now costs what the schematic did, took more CPU than in that run.
+
+The end is set by the loop benches, which start after the mmd benches in the order of the rows. The loop bench at ss ran three bank fits one after the other (banks 4, 3 and 2, 592 CPU seconds) before its locked and settling runs, and at tt two. The run ended 285 s inside the 7200 s bound, so it has no margin for a slower host. Not done in this change, and each needs its own runs:
+
+- The loop bench's bank fits run side by side with their neighbours, taking the same steps from the results, so a corner waits for one round of fits in place of up to three (the power bench uses the same search).
+- The spur bench's gain runs never release the MMD, so they can load the I divider with mmd_dummy as the qvco and pnoise benches do (about 6 to 14 CPU minutes a corner).

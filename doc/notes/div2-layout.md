@@ -44,7 +44,7 @@ Lower loads bought only the small-signal margin at 5.9 GHz, not swing. The tail 
 
 ## Crossings
 
-The div2 bench was run once on the kept cell at each crossing of the crossings note, with `-j 1 --out build/work/xd_CROSSING`. The passive crossings are extra corners of a scratch copy of signoff/div2.toml (build/work/xdiv2.toml).
+The div2 bench was run once on the kept cell, on Magic's stripes before they were merged, at each crossing of the crossings note, with `-j 1 --out build/work/xd_CROSSING`. The passive crossings are extra corners of a scratch copy of signoff/div2.toml (build/work/xdiv2.toml).
 
 | crossing | div2_ok | div2_swing (mV) | smallest tank swing divided at 4.7 and 5.9 GHz (mV) | div2_power (mW) | run |
 |---|---|---|---|---|---|
@@ -59,24 +59,29 @@ The schematic had missed div2_swing by 2.1 mV at ss transistors with fast passiv
 
 `bash .ci/run` on a clean clone of b23caa4 (the drawn divider, 60 um tails) against the CI run of c9862f3 (the schematic with its estimated wire loads and 48 um tails). That run had not ended when this note was written: it was still in its mmd and loop benches 138 minutes after its start, so the figures below are the benches that had ended, read from their logs under build/signoff/driqo/spec of the clone.
 
-| row | c9862f3, tt / ss / ff | b23caa4, tt / ss / ff |
-|---|---|---|
-| tuning_low (GHz) | 4.9878 / 4.8819 / 5.0857 | 4.9884 / 4.8827 / 5.0866 |
-| tuning_high (GHz) | 5.4991 / 5.4224 / 5.5734 | 5.4997 / 5.4230 / 5.5743 |
-| band_overlap (MHz) | 77.31 / 78.64 / 89.25 | 77.22 / 78.34 / 89.15 |
-| quadrature_error, worst of 20 samples (deg) | 0.5622 | 0.4905 |
-| quadrature_corners (deg) | 0.0035 / 0.0035 / 0.0048 | 0.0033 / 0.0037 / 0.0045 |
-| phase_noise (dBc/Hz) | -113.76 / -112.36 / -115.50 | -113.75 / -112.34 / not ended |
-| jitter (ps) | 1.1351 / 1.3326 / 1.0704 | 1.1353 / 1.3243 / 1.0718 |
-| fractional_spur (dBc) | -71.14 / -70.70 / -70.44 | -71.14 / -70.73 / -70.43 |
-| reference_spur (dBc) | -66.42 / -67.59 / -63.52 | -66.44 / -67.61 / -63.53 |
-| power at tt (mW) | 29.22 | 29.94 |
-| margin_min (deg) | 51.54 / 51.30 / 51.01 | 51.54 / 51.31 / 51.02 |
-| relock (us) | 2.269 / 2.244 / 1.887 | 1.900 / 2.306 / 1.887 |
-| divider_count, mmd_release, mmd_standby at tt | 0, 0, 0.224 uA | 0, 0, 0.224 uA |
-| div2_divides in signoff/div2.toml | | 1 / 1 / 1 (SIGNOFF PASS) |
+| row | c9862f3, tt / ss / ff | b23caa4, tt / ss / ff | 2240aae, tt / ss / ff |
+|---|---|---|---|
+| tuning_low (GHz) | 4.9878 / 4.8819 / 5.0857 | 4.9884 / 4.8827 / 5.0866 | 4.9890 / 4.8834 / 5.0872 |
+| tuning_high (GHz) | 5.4991 / 5.4224 / 5.5734 | 5.4997 / 5.4230 / 5.5743 | 5.5005 / 5.4238 / 5.5751 |
+| band_overlap (MHz) | 77.31 / 78.64 / 89.25 | 77.22 / 78.34 / 89.15 | 77.29 / 78.48 / 89.26 |
+| quadrature_error, worst of 20 samples (deg) | 0.5622 | 0.4905 | 0.5967 |
+| quadrature_corners (deg) | 0.0035 / 0.0035 / 0.0048 | 0.0033 / 0.0037 / 0.0045 | 0.0035 / 0.0041 / 0.0042 |
+| phase_noise (dBc/Hz) | -113.76 / -112.36 / -115.50 | -113.75 / -112.34 / not ended | -113.74 / -112.29 / -115.51 |
+| jitter (ps) | 1.1351 / 1.3326 / 1.0704 | 1.1353 / 1.3243 / 1.0718 | 1.1361 / 1.3248 / 1.0684 |
+| fractional_spur (dBc) | -71.14 / -70.70 / -70.44 | -71.14 / -70.73 / -70.43 | -71.13 / -70.75 / -70.40 |
+| reference_spur (dBc) | -66.42 / -67.59 / -63.52 | -66.44 / -67.61 / -63.53 | -66.43 / -67.58 / -63.52 |
+| power at tt (mW) | 29.22 | 29.94 | 30.11 |
+| margin_min (deg) | 51.54 / 51.30 / 51.01 | 51.54 / 51.31 / 51.02 | 51.54 / 51.31 / 51.02 |
+| relock (us) | 2.269 / 2.244 / 1.887 | 1.900 / 2.306 / 1.887 | 2.450 / 2.425 / 1.825 |
+| divider_count, mmd_release, mmd_standby at tt | 0, 0, 0.224 uA | 0, 0, 0.224 uA | 0, 0, 0.224 uA |
+| div2_divides in signoff/div2.toml | | 1 / 1 / 1 (SIGNOFF PASS) | 1 / 1 / 1 (SIGNOFF PASS) |
+| lock_typical, lock_corners (kHz) | 3.926 / 2.498 / 26.740 | not ended | 7.814 / 0.510 / 26.784 |
+| lock_count, lock_sign | 0 and 0 at every corner | not ended | 0 and 0 at every corner |
+| model_agreement (%) | 10.51 / 30.21 / 78.95 | not ended | 9.45 / 36.13 / 105.07 |
 
 The tuning range moved by less than 1 MHz at each end, because the tank sees the divider through its 123 fF coupling capacitors and the drawn clock wires add about 2 fF on clkp and clkn. The bank was therefore not re-centred. The lock rows come from the loop bench, which had started only 119 minutes into the run, and the mmd bench had ended only at tt. The power at tt rose by 0.72 mW, which is the two dividers' 25% more tail current.
+
+The column of 2240aae is the CI run that ended (6915 s): the divider on its merged stripes, and the pnoise bench's decks with mmd_dummy on both dividers (pnoise estimate note). The tuning range stayed within 1.7 MHz of c9862f3 at every end, so the bank was not re-centred. Every met row stayed met. relock at tt moved from 2.269 us (schematic divider) to 1.900 (Magic's stripes) and 2.450 (merged), with its MMD latency and delay fitted to transistor releases that run on the divider; it stays 1.55 us inside its 4 us. lock_typical moved from 3.926 to 7.814 kHz of its 50. model_agreement moved at ss and ff, where it was already missed, and stays met at tt with 9.45%.
 
 ## Extracted netlist in the benches
 
@@ -93,4 +98,15 @@ Stripes and devices are the same circuit up to the kit's model card, which scale
 
 The load times are from ngspice's own accounting with four to six other simulators on the host, so they carry about a tenth of scatter. The same deck with Magic's extraction took 12.69 s of load time while the host carried nine to twelve processes on its eight cores, against 7.87 s for the schematic at the same moment, so CPU times from runs on a loaded host cannot be compared with each other.
 
+The kit's model card divides the outer fringe capacitance CFRW by ng, because the fingers of one device share their diffusions and only its outer edges carry that fringe. Magic's stripes therefore carried the outer fringe once per stripe. One 60 um tail at tt, 0.6 V on the gate and 0.4 V on the drain, measured by .ac at 1 GHz (scratch deck, not kept): as one device of ten fingers 34.7 fF at the drain and 140.2 fF at the gate, as ten stripes 45.6 fF and 161.8 fF, with the same drain current of 2.440 mA. The divider's latch and output nodes carry the drains of four-finger devices, so the swing moved more than the cost figures above suggest:
+
+| row, signoff/div2.toml | Magic's stripes, CI run of b23caa4, tt / ss / ff | stripes merged, CI run of 2240aae, tt / ss / ff |
+|---|---|---|
+| div2_swing (mV) | 386.7 / 295.8 / 435.2 | 445.1 / 367.7 / 482.4 |
+| div2_power (mW) | 2.65 / 2.07 / 3.10 | 2.71 / 2.14 / 3.12 |
+| div2_divides | 1 / 1 / 1 | 1 / 1 / 1 |
+
+The attempts on the swing at ss above, and the choice of 60 um tails, were all made on Magic's stripes, so part of the shortfall that they answered was the stripes' extra fringe and not the wiring. The tails were left at 60 um.
+
 The fault tests/faults/div2_slave_clock.patch remakes only the GDS (`make build/layout/div2.gds`), because `signoff extract` refuses a layout that does not match its schematic and the project's extraction cannot be written for it. signoff/div2.toml's lvs check then reads the faulted GDS and fails, as it did before the merge.
+

@@ -94,3 +94,14 @@ The model bench imports `vco_phase_noise(corner, band, vtune=None, folder=None, 
 ## Accuracy
 
 The sensitivities of the bank ends are the weakest part. Physics gives the three banks the same sign in proportion 1:2:4 in band 0, where every switch is open, but the fits give values of both signs (1.6, -5.6 and 18.5 MHz/V with standard errors of 1.1, 1.8 and 2.7 MHz/V at tt in build/work/pnoise_tt4). The probes are steps that stay on, so the families' integrals are ramps that overlap. Probes that switch off again, or one family to a run, would separate them better. The fit's standard errors are printed with each K but do not cover this.
+
+## Divider loads
+
+Until commit 2240aae the I divider drove the whole MMD in every deck of this testbench. Only the MMD's clock input, first cell and level shift load the divider, and mmd_dummy holds exactly those, so both copies now drive an mmd_dummy, as in the qvco bench. The MMD's 715 transistors had set the cost of the kicked transients: at tt the first one took 3.0 minutes with mmd_dummy on both copies and 8.2 minutes with the MMD, both started at the same moment on the same host.
+
+| run | divider netlist | loads | pn_1mhz_dbc at tt | band 0 | band 7 | CPU (min) |
+|---|---|---|---|---|---|---|
+| CI run of b23caa4 | Magic's extraction | MMD on I, mmd_dummy on Q | -113.75 | -113.75 | -115.84 | 57.4 on a loaded host |
+| build/work/pn_dummy_tt, commit 2240aae | stripes merged as the schematic's devices | mmd_dummy on both | -113.74 | -113.74 | -115.83 | 13.6 |
+
+The paired run with the MMD on the merged netlist (a scratch copy of the commit before) was stopped in band 0 when the CI run began, so the 0.01 dB above holds both changes together.
