@@ -51,9 +51,6 @@ GAIN_SETTLE = 3e-9
 WINDOW_EDGE = 0.45
 HARMONICS = 8
 LIMIT_DBC = -42
-# the divider is held in reset, so it loads the I divider without switching
-MMD_HELD = 1.0
-
 LOCK = """reference spur, vtune {level} V, div lag {lag_ns:.4f} ns
 {header}
 * the 1 tohm shunt and the nodeset let the bandgap and the pfd's latches find their state at ss and 105 c
@@ -112,7 +109,7 @@ class Bench:
         self.corner = spice.corner()
         self.folder = self.corner.folder
         cells = Path(self.corner.netlist).read_text()
-        for name in ("pfd", "cp", "lf", "bias", "qvco", "coil", "div2", "lobuf", "mmd_dummy", "mmd"):
+        for name in ("pfd", "cp", "lf", "bias", "qvco", "coil", "div2", "lobuf", "mmd_dummy"):
             if not spice.subckt_defined(cells, name):
                 raise spice.SimulationError(f"cell {name} is missing from the netlist")
         self.header = loopdeck.header_lines(self.corner.header, self.corner.netlist)
@@ -177,7 +174,7 @@ class Bench:
         points = self.gain_points()
         steps = [GAIN_FIRST_END + index * (GAIN_SETTLE + GAIN_WINDOW) for index in range(len(points) - 1)]
         end = steps[-1] + GAIN_SETTLE + GAIN_WINDOW
-        text = loopdeck.fit_deck(self.corner.header, self.corner.netlist, bank, points, steps, MMD_HELD,
+        text = loopdeck.fit_deck(self.corner.header, self.corner.netlist, bank, points, steps, None,
                                  loopdeck.transient(name, GAIN_STEP, end, GAIN_SAVES), self.bias_nodeset)
         path = loopdeck.write_deck(self.folder, name, text)
         spice.run(path, self.folder / f"{name}.log")

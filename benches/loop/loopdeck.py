@@ -76,13 +76,16 @@ def instance(netlist, cell, name, nets):
     return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
-def mmd_lines(netlist, supply):
-    return "\n".join([instance(netlist, "mmd", "xmmd", {"vdd": supply["mmd"], **MMD_NETS}),
-                      instance(netlist, "mmd_dummy", "xdummy", {"vdd": supply["dummy"], **MMD_DUMMY_NETS})])
+def mmd_lines(netlist, supply, mmd=True):
+    # without the mmd, the I divider drives an mmd_dummy: the mmd's clock input, first cell and level shift
+    first = (instance(netlist, "mmd", "xmmd", {"vdd": supply["mmd"], **MMD_NETS}) if mmd else
+             instance(netlist, "mmd_dummy", "xdummyi", {"vdd": supply["mmd"], **MMD_DUMMY_NETS,
+                                                        "inp": "di_p", "inn": "di_n", "vbias": "ib_mmd"}))
+    return "\n".join([first, instance(netlist, "mmd_dummy", "xdummy", {"vdd": supply["dummy"], **MMD_DUMMY_NETS})])
 
 
-def oscillator(netlist, supply=SHARED_SUPPLY):
-    return OSCILLATOR.format(mmd_lines=mmd_lines(netlist, supply), **supply)
+def oscillator(netlist, supply=SHARED_SUPPLY, mmd=True):
+    return OSCILLATOR.format(mmd_lines=mmd_lines(netlist, supply, mmd), **supply)
 
 
 def supply_sources(supply):
@@ -175,16 +178,19 @@ def fit_deck(header, netlist, bank, points, step_times, release, transient_lines
     """The oscillator with its loads, vtune stepped through the fit points at the step times.
 
     The divider is released at modulus 16 before the first step, which gives its delay and its first count.
+    A release of None leaves the mmd out and loads the I divider with an mmd_dummy.
     """
     levels = {"vco_en": 1, "div_en": 1, "buf_en": 1,
-              "bank0": bank & 1, "bank1": (bank >> 1) & 1, "bank2": (bank >> 2) & 1,
-              "p0": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1}
-    edges = {"mmd_rstn": [(release, 1)]}
+              "bank0": bank & 1, "bank1": (bank >> 1) & 1, "bank2": (bank >> 2) & 1}
+    edges = {}
+    if release is not None:
+        levels.update({"p0": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1})
+        edges = {"mmd_rstn": [(release, 1)]}
     corners = ["0", f"{points[0]}"]
     for level, time in zip(points[1:], step_times):
         corners += [f"{time:.4e}", corners[-1], f"{time + 0.2e-9:.4e}", f"{level}"]
-    body = FIT.format(oscillator=oscillator(netlist), tune=" ".join(corners), kick=QVCO_KICK,
-                      controls=control_lines(levels, edges, names=list(levels) + ["mmd_rstn"]))
+    body = FIT.format(oscillator=oscillator(netlist, mmd=release is not None), tune=" ".join(corners),
+                      kick=QVCO_KICK, controls=control_lines(levels, edges, names=list(levels) + list(edges)))
     return "\n".join([f"oscillator fit, bank {bank}", header_lines(header, netlist), OPTIONS,
                        body, nodeset, transient_lines])
 
