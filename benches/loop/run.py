@@ -178,8 +178,8 @@ def simulate(corner, name, text_path, saves):
     return spice.read_table(corner.folder / f"{name}.txt", saves, float(tran.group(2)), float(tran.group(3)))
 
 
-def fit_oscillator(corner):
-    """Frequency against vtune around the channel, at the corner, from one transistor run.
+def bank_fit(corner, bank):
+    """One transistor run of the oscillator at one bank, with the lock point that its parabola gives.
 
     The oscillator carries its real loads: both dividers, the MMD on I and mmd_dummy on Q, the
     buffers and the mixer loads. A parabola through the three points gives the lock point and the
@@ -187,64 +187,96 @@ def fit_oscillator(corner):
     gives its delay and its first count, and the charge that vtune takes through its 1 kohm on the
     step nearest the lock point gives the varactors' capacitance.
     """
-    for attempt in range(4):
-        name = f"fit_bank{corner.bank}"
-        saves = ["v(di_p)", "v(di_n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fdiv)", "v(tune_source)", "v(vtune)"]
-        text = deck.fit_deck(corner.header, corner.netlist, corner.bank, TUNING_POINTS, FIT_STEPS, MMD_RELEASE,
-                             deck.transient(name, TRANSISTOR_STEP, FIT_END, saves), corner.nodeset)
-        path = deck.write_deck(corner.folder, name, text)
-        time_axis, waves = simulate(corner, name, path, saves)
-        divided = deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
-        windows = [(FIT_STEPS[0] - 4e-9, FIT_STEPS[0])]
-        windows += [(step + FIT_SETTLE, stop) for step, stop in zip(FIT_STEPS, FIT_STEPS[1:] + (FIT_END,))]
-        frequency = []
-        for start, stop in windows:
-            inside = divided[(divided > start) & (divided < stop)]
-            spice.check_count(inside.size, 8, f"divided edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns", name)
-            frequency.append(2 * measure.frequency_from_crossings(inside))
-        i_edges = deck.differential_edges(time_axis, waves["v(ip)"], waves["v(in)"])
-        q_edges = deck.differential_edges(time_axis, waves["v(qp)"], waves["v(qn)"])
-        if measure.quadrature_mode(i_edges[i_edges > windows[0][0]], q_edges[q_edges > windows[0][0]]) != 1:
-            raise RuntimeError(f"{name}: the oscillator did not run with I leading Q")
+    name = f"fit_bank{bank}"
+    saves = ["v(di_p)", "v(di_n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fdiv)", "v(tune_source)", "v(vtune)"]
+    text = deck.fit_deck(corner.header, corner.netlist, bank, TUNING_POINTS, FIT_STEPS, MMD_RELEASE,
+                         deck.transient(name, TRANSISTOR_STEP, FIT_END, saves), corner.nodeset)
+    path = deck.write_deck(corner.folder, name, text)
+    time_axis, waves = simulate(corner, name, path, saves)
+    divided = deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
+    windows = [(FIT_STEPS[0] - 4e-9, FIT_STEPS[0])]
+    windows += [(step + FIT_SETTLE, stop) for step, stop in zip(FIT_STEPS, FIT_STEPS[1:] + (FIT_END,))]
+    frequency = []
+    for start, stop in windows:
+        inside = divided[(divided > start) & (divided < stop)]
+        spice.check_count(inside.size, 8, f"divided edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns", name)
+        frequency.append(2 * measure.frequency_from_crossings(inside))
+    i_edges = deck.differential_edges(time_axis, waves["v(ip)"], waves["v(in)"])
+    q_edges = deck.differential_edges(time_axis, waves["v(qp)"], waves["v(qn)"])
+    if measure.quadrature_mode(i_edges[i_edges > windows[0][0]], q_edges[q_edges > windows[0][0]]) != 1:
+        raise RuntimeError(f"{name}: the oscillator did not run with I leading Q")
 
-        fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
-        fdiv = fdiv[fdiv > MMD_RELEASE]
-        spice.check_count(fdiv.size, 1, "fdiv edges after release", name)
-        counted = divided[(divided > MMD_RELEASE) & (divided < fdiv[0])]
-        delay = float(fdiv[0] - counted[-1])
+    fdiv = deck.edges(time_axis, waves["v(fdiv)"], corner.vdd)
+    fdiv = fdiv[fdiv > MMD_RELEASE]
+    spice.check_count(fdiv.size, 1, "fdiv edges after release", name)
+    counted = divided[(divided > MMD_RELEASE) & (divided < fdiv[0])]
+    delay = float(fdiv[0] - counted[-1])
 
-        if np.any(np.diff(frequency) <= 0):
-            raise RuntimeError(f"{name}: frequency does not rise with vtune")
-        curve = np.polyfit(TUNING_POINTS, frequency, 2)
-        roots = np.roots(curve - np.array([0, 0, CHANNEL]))
-        real = roots[np.isreal(roots)].real
-        slope = np.polyder(curve)
-        # the root on the rising side of the parabola, nearest the fit points
-        rising = real[np.polyval(slope, real) > 0] if real.size else real
-        if rising.size:
-            v_lock = float(rising[np.argmin(np.abs(rising - TUNING_POINTS[1]))])
-        else:
-            v_lock = TUNING_POINTS[0] + (CHANNEL - frequency[0]) * (TUNING_POINTS[2] - TUNING_POINTS[0]) / (
-                frequency[2] - frequency[0])
+    if np.any(np.diff(frequency) <= 0):
+        raise RuntimeError(f"{name}: frequency does not rise with vtune")
+    curve = np.polyfit(TUNING_POINTS, frequency, 2)
+    roots = np.roots(curve - np.array([0, 0, CHANNEL]))
+    real = roots[np.isreal(roots)].real
+    slope = np.polyder(curve)
+    # the root on the rising side of the parabola, nearest the fit points
+    rising = real[np.polyval(slope, real) > 0] if real.size else real
+    if rising.size:
+        v_lock = float(rising[np.argmin(np.abs(rising - TUNING_POINTS[1]))])
+    else:
+        v_lock = TUNING_POINTS[0] + (CHANNEL - frequency[0]) * (TUNING_POINTS[2] - TUNING_POINTS[0]) / (
+            frequency[2] - frequency[0])
+    if not 0.45 <= v_lock <= corner.vdd - 0.45:
+        return {"v_lock": v_lock}
 
-        # bank step toward the window's centre, as the logic's band step would
-        if v_lock > corner.vdd - 0.45:
-            corner.bank -= 1
-        elif v_lock < 0.45:
-            corner.bank += 1
-        else:
-            kvco = float(np.polyval(slope, v_lock))
-            control = [0.0, corner.vdd]
-            line = [CHANNEL + kvco * (v - v_lock) for v in control]
-            nearest = int(np.argmin([abs((a + b) / 2 - v_lock) for a, b in zip(TUNING_POINTS, TUNING_POINTS[1:])]))
-            capacitance = loop_measure.charge_capacitance(
-                time_axis, waves["v(tune_source)"], waves["v(vtune)"], 1e3, FIT_STEPS[nearest] - 1e-9,
-                FIT_STEPS[nearest + 1] if nearest + 1 < len(FIT_STEPS) else FIT_END)
-            return {"kvco": kvco, "v_lock": v_lock, "control": control, "frequency": line,
-                    "points_hz": frequency, "mmd_delay": delay, "first_count": int(counted.size),
-                    "vtune_cap": capacitance}
+    kvco = float(np.polyval(slope, v_lock))
+    control = [0.0, corner.vdd]
+    line = [CHANNEL + kvco * (v - v_lock) for v in control]
+    nearest = int(np.argmin([abs((a + b) / 2 - v_lock) for a, b in zip(TUNING_POINTS, TUNING_POINTS[1:])]))
+    capacitance = loop_measure.charge_capacitance(
+        time_axis, waves["v(tune_source)"], waves["v(vtune)"], 1e3, FIT_STEPS[nearest] - 1e-9,
+        FIT_STEPS[nearest + 1] if nearest + 1 < len(FIT_STEPS) else FIT_END)
+    return {"kvco": kvco, "v_lock": v_lock, "control": control, "frequency": line,
+            "points_hz": frequency, "mmd_delay": delay, "first_count": int(counted.size),
+            "vtune_cap": capacitance}
+
+
+def fit_oscillator(corner):
+    """The first bank from corner.bank whose lock point lies inside the window, as the logic's band step
+    would reach it one code at a time, with that bank's fit.
+
+    The steps are taken ahead: a bank runs beside its two neighbours, then two more banks in the
+    direction of the step, so the chain needs fewer rounds of simulation. Every bank's run is the one
+    that a run after run search would make, so the chosen bank and its fit are the same.
+    """
+    jobs = int(os.environ.get("DRIQO_FIT_JOBS", "3"))
+    fits = {}
+    direction = 0
+    for _ in range(4):
         if not 0 <= corner.bank <= 7:
             break
+        if corner.bank not in fits:
+            wanted = [corner.bank] + ([corner.bank - 1, corner.bank + 1] if direction == 0 else
+                                      [corner.bank + direction, corner.bank + 2 * direction])
+            wanted = [bank for bank in wanted if 0 <= bank <= 7 and bank not in fits][:jobs]
+            with ProcessPoolExecutor(max_workers=len(wanted), mp_context=multiprocessing.get_context("fork")) as pool:
+                runs = {bank: pool.submit(bank_fit, corner, bank) for bank in wanted}
+                # a run that fails stops the search only if the chain reaches its bank
+                for bank, job in runs.items():
+                    try:
+                        fits[bank] = job.result()
+                    except (RuntimeError, spice.SimulationError) as error:
+                        fits[bank] = error
+        fit = fits[corner.bank]
+        if isinstance(fit, Exception):
+            raise fit
+        # bank step toward the window's centre, as the logic's band step would
+        if fit["v_lock"] > corner.vdd - 0.45:
+            direction = -1
+        elif fit["v_lock"] < 0.45:
+            direction = 1
+        else:
+            return fit
+        corner.bank += direction
     raise RuntimeError(f"no bank holds {CHANNEL / 1e6:.0f} MHz inside the window")
 
 
