@@ -8,7 +8,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 
 include rtl/logic.mk
 
-.PHONY: test signoff layout lock-full swaps plots pending
+.PHONY: test signoff layout lock-full swaps plots pending flow
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,10 @@ build/layout/div2.gds: layout/div2.py
 
 pending:
 	@cat signoff/pending
+
+# the logic through the stock OpenROAD flow, about 16 minutes on one core
+flow:
+	signoff sim $(CONFIG) flow --corner tt -j 1 --out build/work/flow
 
 # whole transistor deck settling from its preset for 2 us, about 8 CPU hours at tt (14.3 CPU s a ns)
 lock-full: logic
