@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
-STA_SCRIPT = ROOT / "flow/corner_sta.tcl"
+STA_SCRIPT = ROOT / "flow/corner_timing.tcl"
 DESIGN = "driqo_logic"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ["slow", "fast"]

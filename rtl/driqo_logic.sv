@@ -49,7 +49,7 @@ module driqo_logic #(
     logic [4:0]  word_int;
     logic [19:0] word_frac;
     logic        mash_run;
-    logic [4:0]  mash_p;
+    logic [4:0]  mash_p, mash_p_next;
     logic [11:0] fdiv_count;
     logic [2:0]  cal_code;
     logic        cal_start, cal_abort, cal_busy, cal_found, cal_missed;
@@ -81,7 +81,8 @@ module driqo_logic #(
         .dither_en (dither_en),
         .n_int     (word_int),
         .n_frac    (word_frac),
-        .p         (mash_p)
+        .p         (mash_p),
+        .p_next    (mash_p_next)
     );
 
     fdiv_counter divider_count (
@@ -123,6 +124,7 @@ module driqo_logic #(
         .n_int          (n_int),
         .n_frac         (n_frac),
         .mash_p         (mash_p),
+        .mash_p_next    (mash_p_next),
         .cal_code       (cal_code),
         .cal_busy       (cal_busy),
         .cal_found      (cal_found),

@@ -27,13 +27,18 @@ module fdiv_counter #(
     end
 
     // ref domain
+    // The count is registered after the Gray decode, because the decode and the
+    // lock detector's slip arithmetic take more than a reference period at the
+    // slow corner. Every reader takes differences, so the extra cycle cancels.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
+            count     <= '0;
         end else begin
             gray_meta <= gray;
             gray_sync <= gray_meta;
+            count     <= gray_to_binary(gray_sync);
         end
     end
 
@@ -44,7 +49,5 @@ module fdiv_counter #(
             value[i] = value[i+1] ^ code[i];
         return value;
     endfunction
-
-    assign count = gray_to_binary(gray_sync);
 
 endmodule

@@ -20,7 +20,8 @@ module loop_logic (
         .dither_en (dither_en),
         .n_int     (n_int),
         .n_frac    (n_frac),
-        .p         (p)
+        .p         (p),
+        .p_next    ()
     );
 
 endmodule

@@ -8,7 +8,8 @@ module mash (
     input  logic        dither_en,
     input  logic [4:0]  n_int,
     input  logic [19:0] n_frac,
-    output logic [4:0]  p
+    output logic [4:0]  p,
+    output logic [4:0]  p_next
 );
 
     localparam logic [22:0] LFSR_SEED = 23'h2C91B5;
@@ -68,6 +69,8 @@ module mash (
                         + $signed({3'b000, carry3}) - $signed({2'b00, carry3_d1, 1'b0})
                         + $signed({3'b000, carry3_d2});
 
+    assign p_next = n_int + {y[3], y};
+
     // output register on the falling edge
     // The modulus word changes half a reference period after the rising edge,
     // away from the divider's capture edge in lock.
@@ -75,7 +78,7 @@ module mash (
         if (!rst_n)
             p <= 5'd16;
         else if (run)
-            p <= n_int + {y[3], y};
+            p <= p_next;
     end
 
 endmodule

@@ -27,6 +27,7 @@ module seq #(
     input  logic [19:0] n_frac,
 
     input  logic [4:0]  mash_p,
+    input  logic [4:0]  mash_p_next,
     input  logic [2:0]  cal_code,
     input  logic        cal_busy,
     input  logic        cal_found,
@@ -126,27 +127,30 @@ module seq #(
     logic signed [25:0] phase;
     logic [19:0]        frac_line0, frac_line1, frac_line2;
     logic [22:0]        offset_sixteenths;
-    logic signed [27:0] locked;
+    logic signed [27:0] locked_sample;
 
     wire [24:0]        ratio = {word_int, word_frac};
     wire [26:0]        offset = ratio * ioff;
-    wire signed [7:0]  first_length = $signed(locked[27:20]) - 8'(RELEASE_LATENCY);
+    wire signed [27:0] locked = $signed({3'b000, ratio}) + $signed({4'b0000, offset_sixteenths})
+                              + $signed({{2{phase[25]}}, phase});
+    wire signed [7:0]  first_length = $signed(locked_sample[27:20]) - 8'(RELEASE_LATENCY);
     wire [4:0]         first_word = (first_length < 8) ? 5'd8
                                   : (first_length > 31) ? 5'd31 : first_length[4:0];
-    wire signed [5:0]  modulus_step = $signed({1'b0, mash_p}) - $signed({1'b0, word_int});
+    // mash_p_next is the word that the modulator's falling-edge register takes
+    // in every cycle in which phase sums, so phase is timed over a whole period.
+    wire signed [5:0]  modulus_step = $signed({1'b0, mash_p_next}) - $signed({1'b0, word_int});
 
-    // The offset and the sum are registered in turn, because the product and
-    // the three-term sum take more than a reference period at the slow corner.
-    // phase stops when the loop opens, at least two cycles before the first
-    // WAKE cycle, and p takes the word again in every WAKE cycle.
+    // The offset and the sum are registered in turn, because the product, the
+    // sum and the first word's limits take more than a reference period at the
+    // slow corner. phase stops when the loop opens, locked_sample is final at
+    // the next edge, and p takes the word again in every WAKE cycle.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             offset_sixteenths <= '0;
-            locked            <= '0;
+            locked_sample     <= '0;
         end else begin
             offset_sixteenths <= offset[26:4];
-            locked            <= $signed({3'b000, ratio}) + $signed({4'b0000, offset_sixteenths})
-                               + $signed({{2{phase[25]}}, phase});
+            locked_sample     <= locked;
         end
     end
 

@@ -16,6 +16,7 @@ module mash_tb;
     logic [4:0]  n_int = 5'd16;
     logic [19:0] n_frac = '0;
     logic [4:0]  p;
+    logic [4:0]  p_next;
 
     int errors = 0;
     int cases = 0;
