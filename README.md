@@ -62,6 +62,27 @@ The Icp table's defaults (16'hA955) give each band 200 uA times 290 MHz/V over i
 
 The modulus word must change at least 1.5 ns from every capture edge over 40 to 60% reference duty. The MMD takes the word into a register clocked two of its input cycles ahead of the fdiv edge and hands it to the cells at that edge, so the margin is made in the divider at every corner, and the logic bench checks it with the early capture's delays at ss and ff (doc/notes/mmd-word-timing.md).
 
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 (`$FLOW_HOME`) from the design configuration in `flow/`, with Yosys reading the SystemVerilog through read_slang. ref_clk is timed at 160 MHz and fdiv at 400 MHz, the two asynchronous to each other, with a 5% early and late derate, and the flow repairs the kit's slow and fast Liberty corners. The flow bench (benches/flow.py) runs the flow to its finish stage in its own run folder and then times 6_final.odb with each corner's Liberty loaded alone. `signoff run` runs it with the other benches, and it runs alone with:
+
+```
+make flow
+```
+
+It takes about 16 minutes on one core (FLOW_CORES sets the flow's threads). The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns, worst of slow and fast | 0.2102 (slow) |
+| hold_slack_ns, worst of slow and fast | 0.0814 (fast) |
+| area_um2, standard cells | 72615.9 |
+| cell_count | 4804 |
+| runtime_s, wall time of the flow | 1003 |
+
+These come from `signoff sim signoff/driqo.toml flow --corner tt -j 1 --out build/work/flow_tt` at commit ac5d45e, with another sign-off run on the host. The delay from the falling reference edge to p is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
+
 ## Loop model
 
 `model/` holds an edge-by-edge model of the loop: the filter is solved exactly between events, the oscillator phase is integrated through the measured tuning table, and the PFD reset, the pump's switching and offset, the divider delays, leakage and seeded noise sequences follow the block benches. Each bench that uses it measures the blocks at its own corner in the same command and fits it there (doc/notes/model-loop.md). The logic bench drives the RTL under cocotb with the model as its analog side, and so does the relock bench through standby and wake. The model and loop benches run the model with its own copy of the modulator, which a test holds bit-exact to `rtl/mash.sv` on every channel of the list. The model bench fits the tuning of each band that a channel uses at five points.
@@ -91,7 +112,7 @@ Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone 
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | model_agreement | at most 20% | 10.51 | 30.21 | 78.95 | loop bench, model against the transistor run |
 
-The 20 mismatch samples of quadrature_error lie between 0.0002 and 0.5622 deg (tt sample 14: 0.1239 deg at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows are not built.
+The 20 mismatch samples of quadrature_error lie between 0.0002 and 0.5622 deg (tt sample 14: 0.1239 deg at the tanks, 0.4383 in the buffers), mean 0.266 and standard deviation 0.180 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows (logic_routed, logic_setup, logic_hold) are met in the flow bench's run at ac5d45e, outside that CI run (Logic flow above).
 
 step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
 
@@ -183,7 +204,7 @@ signoff run signoff/driqo.toml
 
 `make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, which is never committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its row at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
-The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, and the Icarus builds of the logic):
+The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, the flow bench's report parsing, and the Icarus builds of the logic):
 
 ```
 make test

@@ -30,7 +30,7 @@ The model takes the design values of tests/cases/logic_analog.toml, whose bands 
 
 ## Results
 
-The figures come from `signoff sim signoff/driqo.toml logic --out build/work/logic_D`, the RTL as in rtl/ with ICP_DEFAULTS at 16'hA955 (regs.sv md5 498214aa). The bench took 81 CPU seconds.
+The figures come from `signoff sim signoff/driqo.toml logic --out build/work/logic_D`, the RTL as in rtl/ with ICP_DEFAULTS at 16'hA955 (regs.sv md5 498214aa). The bench took 81 CPU seconds. The RTL of ac5d45e, with the registers that the logic flow needed, gave the same figures and 0 failures of 185 checks (build/work/logic_tt, 117 CPU seconds).
 
 | figure | value |
 |---|---|
@@ -66,4 +66,4 @@ A phase hit is used for the lost_lock check because a 0.15 V kick on C1 and vtun
 
 ## Not covered
 
-The bench runs only the design values at tt, with the bands turned to the qvco bench's gains. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates belongs to the logic's layout flow, which is not built. The logic's own delay from the falling reference edge to p is taken as zero.
+The bench runs only the design values at tt, with the bands turned to the qvco bench's gains. Corner parameters, noise and the pump's compliance are not in the model as used here. The timing of the RTL in gates is judged by the logic flow (logic flow note). The logic's own delay from the falling reference edge to p is taken as zero, although the flow gives 1.5896 ns at the kit's slow Liberty.

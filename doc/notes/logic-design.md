@@ -62,9 +62,13 @@ Wake enables the VCO and holds the MMD in reset for 16 cycles. While it is held,
 
 in input cycles, where N is the word and phase is seq's running sum of the modulus less N, kept through standby. The MMD is released at a rising edge, the pair closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase.
 
+At each rising edge seq adds to phase the word that mash's falling-edge register took half a period before, read from the register's input (p_next), so the sum has a whole reference period. The offset Ioff x N / 16 and the sum are each registered once, so W follows the word by two cycles. phase stops when the loop opens and W is final one edge later, and p takes W again in every WAKE cycle.
+
 ## Bank search
 
 cal searches the three bank bits by successive approximation with vtune at vmid and the modulus at 16, then compares the two codes on either side of the target and keeps the nearer. Each compare counts fdiv edges over 1024 cycles after 16 cycles of settling, so one count is 5 MHz at the output. A result more than 16 counts (80 MHz) from the target is a miss, and seq enters FAIL. cal_done clears when FAIL is entered.
+
+The fdiv count is registered once more after its Gray decode in the reference domain. The search and the lock detector use only differences of the count, so the extra cycle cancels.
 
 ## Lock detector
 
@@ -91,4 +95,4 @@ The loop model's design values (tests/cases/logic_analog.toml) release the MMD w
 
 ## Modulus word timing
 
-mash places the word on p at the falling edge of the reference. In lock, with the table's pump codes and the qvco bench's gains, the fdiv edges lie 0.47 to 1.87 ns after the rising edge, so the word must be taken 0.87 to 1.47 ns ahead of fdiv to stay 1.5 ns from every change over 40 to 60% duty. The MMD's word register does this: it takes p two input cycles plus a measured delay ahead of each fdiv edge (mmd-word-timing note), and the logic bench checks the margin with that delay at ss and at ff. The logic's own delay from the falling edge to p must stay below about 0.32 ns at the slow corner (Icp table defaults note).
+mash places the word on p at the falling edge of the reference. In lock, with the table's pump codes and the qvco bench's gains, the fdiv edges lie 0.47 to 1.87 ns after the rising edge, so the word must be taken 0.87 to 1.47 ns ahead of fdiv to stay 1.5 ns from every change over 40 to 60% duty. The MMD's word register does this: it takes p two input cycles plus a measured delay ahead of each fdiv edge (mmd-word-timing note), and the logic bench checks the margin with that delay at ss and at ff. The logic's own delay from the falling edge to p must stay below about 0.32 ns at the slow corner (Icp table defaults note). The logic flow gives 1.5896 ns at the kit's slow Liberty and 0.7019 ns at its fast one (logic flow note), so this bound is not met yet.
