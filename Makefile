@@ -8,7 +8,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 
 include rtl/logic.mk
 
-.PHONY: test signoff layout lock-full swaps plots pending
+.PHONY: test signoff layout lock-full swaps plots pending datasheet
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -43,3 +43,11 @@ plots: layout
 	$(KLAYOUT_RUN) -r layout/plot.py -rd gds=build/layout/div2.gds -rd png=doc/plots/div2_layout.png
 	$(PYTHON) benches/loop/plot_lock.py $(LOCK_TRACE) doc/plots/lock_transient.png \
 	    "settling run at tt, 5240 MHz, oscillator and dividers fitted on transistors"
+
+# the datasheet's specification table from a sign-off run's values; RUN names that run (commit and CI run)
+DRIQO_VALUES ?= build/signoff/driqo/spec/values.csv
+DIV2_VALUES ?= build/signoff/div2/spec/values.csv
+RUN ?=
+
+datasheet:
+	$(PYTHON) doc/datasheet_table.py --run "$(RUN)" $(DRIQO_VALUES) $(DIV2_VALUES)

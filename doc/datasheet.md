@@ -1,0 +1,261 @@
+# Driqo datasheet
+
+Driqo is a fractional-N quadrature LO synthesizer IP for the 5 GHz 802.11a transceiver of a WLAN chip, on IHP SG13G2 at 1.2 V (1.14 to 1.26 V) from -40 to 105 C. It gives differential I and Q directly from a quadrature-coupled LC VCO across the lower UNII channels and is locked to a 160 MHz reference. The IP contains the analog blocks in hand-written SPICE, with the divide-by-2 drawn, and the control logic in synthesisable SystemVerilog clocked by the reference.
+
+This datasheet is a draft. Every measured figure stands in the specification table, which is written from a sign-off run, and the prose refers to that table by row name.
+
+## Description
+
+### Frequency plan
+
+The output frequency is
+
+    f_out = 2 x 160 MHz x (n_int + n_frac / 2^20)
+
+so one step of n_frac is 305 Hz at the output. The oscillator drives a CML divide-by-2 and a multi-modulus divider (MMD) of four 2/3 cells with range extension, modulus 8 to 31. A MASH 1-1-1 modulator with zero-mean LSB dither sets the modulus in every reference cycle, between 13 and 20 in lock. The channels are exact fractions:
+
+| channel (MHz) | n_int | n_frac |
+|---|---|---|
+| 5180 | 16 | 0x30000 |
+| 5200 | 16 | 0x40000 |
+| 5220 | 16 | 0x50000 |
+| 5240 | 16 | 0x60000 |
+| 5260 | 16 | 0x70000 |
+| 5280 | 16 | 0x80000 |
+| 5300 | 16 | 0x90000 |
+| 5320 | 16 | 0xA0000 |
+
+The specification asks for a tuning window of 5.12 to 5.38 GHz with adjacent bands overlapping. The VCO has eight bands set by a 3-bit capacitor bank, and a higher bank code is a lower band. The measured window ends and the least band overlap are rows tuning_low, tuning_high and band_overlap of the specification table.
+
+### Features
+
+- I and Q from two complementary LC cores with parallel NMOS coupling and quadrature-switched tails, with I leading Q from either start-up.
+- Bank search at start-up and on every word load, and a band step toward the window centre in closed loop.
+- 20-bit fraction with a dithered MASH 1-1-1, so every channel keeps its exact average.
+- Charge pump with a current for each band from a register table and an offset sink of 3/16 of Icp that keeps the pump one-sided on every fractional channel.
+- Lock from the PFD's window flags and the vtune comparators, with a sticky loss-of-lock flag.
+- Standby that keeps the bank code, the frequency word and the modulator state, isolates the filter's C1 through a switch pair, and wakes with the first division lengthened to the locked phase.
+
+## Block diagram
+
+```
+ref ──► pfd (ref buffer, window flags) ──► cp (Icp, Ioff) ──► lf (R1 C1 C2, R3 C3) ──► vtune
+          ▲ fdiv                                                ▲ hold, cal             │
+          │                                    bias (bandgap) ──┴── vmid, 20 uA each    ▼
+        mmd 8..31 ◄── div2 ◄── I tank ┐                                         qvco (I and Q cores,
+          ▲ p[4:0]                     ├─ lobuf I, lobuf Q ──► mixer loads        coil pi models,
+          │                 Q tank ────┘── div2 copy ──► mmd_dummy               3-bit cmim bank)
+        logic (ref): mash, through kit buffers
+```
+
+| block | function |
+|---|---|
+| qvco | two complementary LC cores, parallel NMOS coupling, quadrature-switched tails, 3-bit cap_cmim bank, AC-coupled PMOS varactors |
+| coil | pi model of each tank coil, outside any drawn cell |
+| div2 | static CML master-slave divide-by-2, one on each tank, drawn |
+| lobuf | CML LO buffer into a mixer-sized load, one for I and one for Q |
+| mmd | four 2/3 cells with range extension, a word register clocked two input cycles ahead of fdiv, a retiming pair that releases the cells on an input edge |
+| mmd_dummy | first MMD cell on the Q divider, so both tanks carry the same load |
+| pfd | tri-state PFD with a delay in its reset, reference buffer, window flags |
+| cp | current-steering pump, Icp 100 to 250 uA in four codes, offset sink, tri-state when disabled |
+| lf | third-order filter, hold switch pair under C1 with a keeper, cal switch to vmid, vtune window comparators |
+| bias | bandgap with start-up, 20 uA outputs for every block, vmid at vdd/2, bias_ok |
+| driqo_logic | registers, modulator, bank search, sequencer, lock detector, fdiv counter |
+
+## Pins
+
+The IP has no top-level subcircuit yet. The analog pins below are the nets of the closed-loop transistor deck (benches/loop/loopdeck.py), where the reference input is called ref_pin.
+
+### Analog pins
+
+| name | direction | domain | description |
+|---|---|---|---|
+| vdd | supply | | 1.2 V (1.14 to 1.26 V) for every analog block and the logic |
+| vss | supply | | ground |
+| ref | in | reference | 160 MHz reference, rail to rail, 40 to 60% duty. It feeds the PFD's reference buffer, and ref_clk of the logic through a kit buffer. The testbenches drive it through 50 Ohm with 0.3 ns edges |
+| loi_p, loi_n | out | LO | I output of lobuf I, differential CML. The testbenches load each side with a mixer-sized sg13_lv_nmos (32 um / 0.13 um) and 50 fF of wire |
+| loq_p, loq_n | out | LO | Q output of lobuf Q, lagging I by 90 degrees, loaded as the I output |
+
+### Logic ports
+
+The ports of driqo_logic. The port ref_clk carries the reference, because ref is a SystemVerilog keyword. Every logic output enters the analog blocks through a kit buffer (sg13g2_buf_1).
+
+| name | direction | domain | description |
+|---|---|---|---|
+| ref_clk | in | clock | reference clock, from ref through a kit buffer |
+| rst_n | in | asynchronous | active-low reset. The logic has no reset synchroniser, so rst_n must be released away from a rising edge of ref_clk |
+| n_int[4:0], n_frac[19:0] | in | ref_clk rising | frequency word |
+| word_load | in | ref_clk rising | takes the frequency word at a rising edge and starts a bank search unless hold bank is set |
+| wr_en, wr_addr[2:0], wr_data[15:0] | in | ref_clk rising | register write port |
+| standby | in | asynchronous, two-flop synchroniser | standby request, the only source of standby |
+| lock | out | ref_clk rising | loop locked |
+| cal_done | out | ref_clk rising | bank search found a band, or the manual bank is in use |
+| cal_fail | out | ref_clk rising | the search missed, or a band step was refused |
+| lost_lock | out | ref_clk rising | sticky, lock was lost with no commanded change pending. A valid control write clears it |
+| reg_error | out | ref_clk rising | sticky, a write was refused. A valid control write clears it |
+| standby_ack | out | ref_clk rising | high while the blocks are off in standby and during wake |
+| fdiv | in | fdiv | MMD output (mmd fdiv through a kit buffer), counted in its own domain and read in Gray code |
+| win_up, win_dn | in | asynchronous, two-flop synchroniser | PFD window flags (pfd win_up, win_dn) |
+| vt_low, vt_high | in | asynchronous, two-flop synchroniser | vtune window comparators (lf vt_low, vt_high) |
+| bias_ok | in | asynchronous, two-flop synchroniser | bias block ready (bias bias_ok) |
+| vco_en | out | ref_clk rising | qvco en |
+| div_en | out | ref_clk rising | en of both div2, mmd and mmd_dummy |
+| buf_en | out | ref_clk rising | en of both lobuf |
+| div_rst_n | out | ref_clk rising | mmd rst_n, low holds the MMD in reset with the word on p loaded |
+| pfd_en, cp_en | out | set at ref_clk falling, cleared at ref_clk rising | pfd en and cp en |
+| lf_hold | out | ref_clk rising | lf hold, opens the switch pair under C1 |
+| lf_cal | out | ref_clk rising | lf cal, forces vtune and C1 to vmid |
+| bank[2:0] | out | ref_clk rising | qvco bank0 to bank2 |
+| p[4:0] | out | ref_clk falling | modulus word, mmd p0 to p4 |
+| icp[1:0] | out | ref_clk rising | cp icp0 and icp1, the Icp table entry of the present bank |
+| ioff[1:0] | out | ref_clk rising | cp ioff0 and ioff1 |
+
+## Registers
+
+The registers are written through the write port and cannot be read back. A write is taken at a rising edge of ref_clk while wr_en is high. A write to an unused address, or of a value that is not accepted, changes nothing and sets reg_error. A valid write to the control register clears reg_error and lost_lock.
+
+| address | field | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | enable | 0 | 1 | runs the sequencer. Cleared, every block but the bias is turned off and vtune is held at vmid |
+| 0 | dither | 1 | 1 | zero-mean LSB dither of the modulator, dropped at a zero fraction |
+| 0 | hold bank | 2 | 0 | a search is replaced by the manual bank and a centring of vtune, and word_load starts nothing |
+| 0 | restart calibration | 3 | 0 | starts a bank search, or a centring with hold bank set. It acts once and does not stay set |
+| 0 | | 15:4 | 0 | must be written as zero |
+| 1 | ioff | 1:0 | 3 | offset sink in sixteenths of Icp. Only code 3 (3/16) is accepted, because the lower codes leave the pump two-sided on some fractional channel |
+| 1 | | 15:2 | 0 | must be written as zero |
+| 2 | icp table | 15:0 | 0xA955 | pump code of each band, band b in bits 2b+1 to 2b. Codes 0 to 3 give 100, 150, 200 and 250 uA. Every value is accepted |
+| 3 | manual bank | 2:0 | 4 | bank used with hold bank set |
+| 3 | | 15:3 | 0 | must be written as zero |
+| 4 to 7 | | | | unused, every write is refused |
+
+The Icp table's reset value holds code 1 (150 uA) in bands 0 to 4 and code 2 (200 uA) in bands 5 to 7. Each band's code is 200 uA times 290 MHz/V over the band's middle-span gain from the qvco bench at tt, rounded to the nearer code, which keeps the loop gain near the filter's design value in every band (Icp table defaults note).
+
+## Operating modes
+
+After reset, enable is set, so the sequencer starts as soon as bias_ok is high. The bias block is never switched by the logic and stays on in every mode, standby included.
+
+| mode (seq state) | qvco, div2, lobuf | mmd | pfd and cp | lf | modulator | lock detector |
+|---|---|---|---|---|---|---|
+| off (IDLE) | off | off, in reset | off | vtune at vmid | stopped | cleared |
+| start-up (START) | on | in reset | off | vtune at vmid | stopped | cleared |
+| bank search (SEARCH) | on | modulus 16 | off | vtune at vmid | stopped | cleared |
+| centring (CENTRE) | on | modulus 16 | off | vtune at vmid | stopped | cleared |
+| closed loop (CLOSED) | on | modulator's word | on | loop | running | counting |
+| failed (FAIL) | on | modulus 16 | off | vtune at vmid | stopped | cleared |
+| standby entry (STANDBY_HOLD) | on | modulator's last word | off | C1 held | frozen | cleared |
+| standby (STANDBY) | off | off, in reset | off | C1 held | frozen | cleared |
+| wake (WAKE) | on | in reset, first word presented | off | C1 held | frozen | cleared |
+
+### Start-up
+
+With enable set and bias_ok high, the VCO, both dividers and both buffers are enabled while the MMD is held in reset and vtune is forced to vmid. The MMD is released after the VCO's settling time and the bank search begins.
+
+### Bank search
+
+The search keeps vtune at vmid and the modulus at 16. It finds the three bank bits by successive approximation and then compares the two codes either side of the target, keeping the nearer. Each compare counts fdiv edges over 1024 reference cycles after 16 cycles of settling, so one count is 5 MHz at the output. A result more than 16 counts (80 MHz) from the target is a miss, and the sequencer enters FAIL with cal_fail set. Otherwise the bank is kept, cal_done is set and the loop is closed.
+
+A search starts at start-up, on the restart bit, and on every word_load unless hold bank is set. With hold bank set, the manual bank is applied and vtune is centred at vmid for 256 cycles before the loop is closed. A word loaded in standby starts its search after wake.
+
+### Lock
+
+In closed loop the modulator runs, the filter is released, and the PFD and pump are enabled at the falling reference edge that follows the closing edge, so that the first up pulse cannot start before the first fdiv edge. lock is set after 128 cycles in a row with both window flags and both vtune comparators clear, counted only in closed loop. lock clears, and the slip reference is taken again, at standby entry, word_load, every search, every band step and wake.
+
+Once locked, any of these clears lock and sets lost_lock, unless a commanded change is pending (word_load, restart, standby, a band step that is due, or enable cleared):
+
+- the running count of reference cycles less the fdiv count moves by more than one from its value at lock,
+- a window flag is set for 4 cycles in a row,
+- a count of fdiv edges over 256 reference cycles is more than 4 from 256.
+
+### Band step
+
+Once the loop has been closed for 256 cycles, a vtune comparator that stays set for 64 cycles in a row steps the bank by one toward the channel (vt_low to the next higher code, which is a lower band). vtune is then centred at vmid for 256 cycles and the loop is closed again. A step is refused, and FAIL entered with cal_fail set, at either end of the bank or when the comparator is the opposite of the last step's. This covers a channel that drifts out of its band over temperature. FAIL is left only by restart, word_load, standby or a cleared enable.
+
+### Standby
+
+Standby is entered in two reference cycles from any running mode. At the first edge the PFD and pump are disabled, the switch pair under C1 is opened and the modulator is frozen. At the second edge the VCO, the dividers and the buffers are turned off, the MMD is reset and standby_ack is set. The bias block stays on. The bank code, the frequency word, the modulator state and the sequencer's phase sum are kept. Standby is ignored in IDLE and START and takes effect once the search has begun.
+
+### Wake
+
+When standby is released, the VCO, dividers and buffers are enabled while the MMD is held in reset. During that time p carries the first division, lengthened by the locked phase offset in input cycles (from the Ioff code and the kept modulator phase) and shortened by the MMD's release latency. The MMD is released at a rising reference edge, the loop closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase. A search that standby interrupted, or one that a word load in standby requested, starts after wake instead. The relock time after up to 1 ms of standby is row relock of the specification table.
+
+## Timing
+
+Every figure below is counted from the RTL (rtl/seq.sv, rtl/cal.sv and rtl/lockdet.sv at the parameters of rtl/driqo_logic.sv), not simulated. One reference cycle is 6.25 ns. The synchronised inputs (standby, bias_ok, the window flags and the comparators) pass two flip-flops, so a sequence started by one of them begins at the third rising edge after the input changes, 2 to 3 cycles after it.
+
+| sequence | reference cycles | time | parameter |
+|---|---|---|---|
+| bias_ok to VCO enable | 2 to 3 | 12.5 to 18.75 ns | synchroniser |
+| VCO enable to MMD release at start-up | 16 | 100 ns | VCO_SETTLE_CYCLES |
+| one compare of the bank search (settle, count, decide) | 16 + 1024 + 1 = 1041 | 6.51 us | SETTLE_CYCLES, COUNT_CYCLES |
+| bank search, from its start to the loop closing (four compares) | 4166 | 26.0 us | |
+| centring of vtune with hold bank or after a band step | 256 | 1.6 us | CENTRE_CYCLES |
+| loop closing to the first cycle that counts for a band step | 256 | 1.6 us | LOOP_SETTLE_CYCLES |
+| comparator run for a band step | 64 | 400 ns | STEP_CYCLES |
+| loop closing to lock, at the earliest | 130 (128 clear cycles) | 812.5 ns | LOCK_CYCLES |
+| window flag run for loss of lock | 4 | 25 ns | OUT_OF_WINDOW_CYCLES |
+| fdiv count window for gross loss | 256, more than 4 off | 1.6 us | GROSS_CYCLES, GROSS_TOLERANCE |
+| standby pin to PFD and pump off, C1 held, modulator frozen | 2 to 3 | 12.5 to 18.75 ns | synchroniser |
+| first standby edge to VCO, dividers and buffers off, standby_ack | 1 | 6.25 ns | |
+| standby release to VCO enable | 2 to 3 | 12.5 to 18.75 ns | synchroniser |
+| VCO enable to MMD release at wake | 16 | 100 ns | WAKE_CYCLES |
+| MMD release to PFD and pump on | the next falling edge | 2.5 to 3.75 ns over 40 to 60% duty | |
+| MMD release to lock, at the earliest | 130 | 812.5 ns | LOCK_CYCLES |
+
+A search ends after three compares when the count is still high at code 7. A cold start therefore takes 4314 to 4315 cycles (27.0 us) from bias_ok to the earliest lock, plus the time that the loop needs to settle from vmid. The logic bench requires lock within 8000 cycles (50 us) at every channel, and lock between 128 and 200 cycles after the release at wake, on the RTL around the loop model at design values.
+
+## Specification
+
+The table below is written by doc/datasheet_table.py from the figures (values.csv) of a sign-off run of both configurations, signoff/driqo.toml with the specification's rows and the project's own, and signoff/div2.toml for the drawn divider. The run that wrote them is named above the table. Each row is judged at every corner that it names:
+
+| corner | process | vdd | temperature | resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss | ss | 1.14 V | 105 C | wcs |
+| ff | ff | 1.26 V | -40 C | bcs |
+
+A row with mismatch samples gives its worst sample at each corner where it runs. The least margin is the smallest distance to the limit over every corner and sample, in the row's unit, and is negative for a missed limit. The source is the model for the model, relock and logic benches, the schematic with estimated wire loads for the benches that hold no drawn block, "schematic, div2 extracted" for the benches that hold the divider, which they simulate from its extracted netlist, and extracted for the divider's own rows. Stretch rows are printed and gate nothing. The status column compares each figure with its limit. The verdict of the run is the sign-off tool's, and every row that it failed stands in signoff/pending. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+
+<!-- spec table: written by doc/datasheet_table.py, do not edit -->
+
+The table is written from the last CI run by `make datasheet`.
+
+<!-- end of spec table -->
+
+## Plots
+
+Every plot except the layout comes from a run in which the divider was still a schematic with estimated wire loads.
+
+![QVCO tuning](plots/qvco_tuning.png)
+
+The tuning curves and local gain of the eight bands in the measured window, drawn by benches/qvco_plot.py from the qvco bench's table at tt in the CI run of 6c3cfbf.
+
+![Lock transient](plots/lock_transient.png)
+
+Output frequency and vtune of the loop bench's settling run at tt and 5240 MHz (behavioural oscillator and dividers fitted on transistors), drawn by benches/loop/plot_lock.py from the CI run of c9862f3.
+
+![Phase noise](plots/phase_noise.png)
+
+Phase noise by source at the worst corner and band (ss, band 0), an estimate from the impulse sensitivity function and .noise, drawn by benches/pnoise.py from the pnoise bench's tables at tt, ss and ff in the CI run of 6c3cfbf.
+
+![Jitter by source](plots/jitter_by_source.png)
+
+Integrated jitter from 10 kHz to 20 MHz by source at 5260 MHz, a loop model estimate, drawn by benches/model.py from the model bench's logs at tt, ss and ff in the CI run of c9862f3.
+
+![Reference spur](plots/reference_spur.png)
+
+Reference sidebands from the ripple on vtune at three vtune levels, the spur bench's own plot at tt (benches/spur.py) in the CI run of c9862f3.
+
+![div2 layout](plots/div2_layout.png)
+
+The drawn divide-by-2, drawn by layout/plot.py from the GDS that layout/div2.py writes at commit b23caa4.
+
+## What was not run
+
+- The logic has not been through the stock OpenROAD flow, so rows logic_routed, logic_setup and logic_hold have no figure. The logic's timing in gates is unchecked, including the fdiv counter at 400 MHz and the delay from the falling reference edge to p.
+- Of the four planted faults, only the layout fault in the divider is built. The circuit fault that moves a row of the model, the second circuit fault and the logic fault are not.
+- The whole transistor deck settling for 2 us (`make lock-full`) has not been run, because it needs about 8 CPU hours. Lock on transistors rests on the settling run with behavioural oscillator and dividers and on 16 cycles of the whole deck started in lock.
+- The model, spur and loop benches run the pump at code 2 in every band, not at the Icp table's code for the channel's band, and their figures at the table's codes have not been run.
+- The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI. There the MMD does not divide at 105 C and 1.14 V with fast passives, the QVCO runs short of headroom at ss and -40 C, the pump current leaves its bounds at two crossings, and win_dn sets with aligned inputs at ss and -40 C. The mmd bench at ss and -40 C and at ff with slow passives stopped before its end, and the pfd bench finds no operating point at ss with fast passives, so those crossings have no figure.
+- The low-frequency nodes of the QVCO other than vtune come to more phase noise at ss than the design's own budget for them, although row phase_noise is met.
+
+Rows that the run missed show as not met in the table and stand in signoff/pending with their reasons.
