@@ -112,8 +112,8 @@ def load_configurations(paths, root=ROOT):
 
 def netlist_kind(text):
     text = text.strip().lower()
-    if text == "schematic":
-        return "schematic"
+    if text in ("schematic", "configured"):
+        return text
     if "layout" in text or "extract" in text:
         return "extracted"
     raise TableError(f"netlist {text!r} is neither schematic nor extracted")
@@ -201,9 +201,16 @@ def margin(row, value):
 def source_text(row):
     if row.bench in MODEL_BENCHES:
         return "model"
+    if row.bench == "flow":
+        return "stock OpenROAD flow"
     labels = []
     for kind in sorted({kind for values in row.values.values() for _, kind in values}):
-        if kind == "schematic":
+        if kind == "configured":
+            labels.append("no transistor netlist")
+        elif kind == "schematic" and row.drawn:
+            # signoff names a bench's netlist schematic when any of its cells is
+            labels.append(f"schematic, {', '.join(row.drawn)} extracted")
+        elif kind == "schematic":
             labels.append("schematic")
         elif row.drawn and len(row.drawn) < len(row.cells):
             labels.append(f"schematic, {', '.join(row.drawn)} extracted")
