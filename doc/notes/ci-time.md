@@ -154,3 +154,17 @@ a86d054 judged the divider's rows in signoff/div2.toml alone (the div2 bench had
 Two causes were then measured on copies of the qvco bench's deck (div2 layout note): Magic's extraction wrote the divider as 77 transistors against the schematic's 35, and CPU time on this host rises steeply with its load, so that the same deck took 12.69 s of load time beside nine to twelve processes and 7.5 s beside four to six. The extraction is now written back as the schematic's devices (layout/merge_fingers.py), which takes the deck to within about 2% of the schematic's cost.
 
 The pnoise bench's transients were the next largest cost. Its decks held the whole MMD on the I divider, 715 transistors of which only the clock input, the first cell and the level shift load the divider, and that part is what mmd_dummy holds. The qvco bench has loaded both copies with mmd_dummy since the qvco bench time note, and the pnoise bench (with the model bench's oscillator estimate, which runs the same decks) now does the same. At tt the first kicked transient took 3.0 minutes with mmd_dummy on both copies against 8.2 minutes with the MMD, both started together on the same host (build/work/pn_dummy_tt and a scratch copy of the commit before, build/work/pn_mmd_tt).
+
+### Bank fits side by side and the spur bench's gain runs
+
+Both cuts above were written after the CI run of 2240aae and checked one bench at a time on that commit's netlists (`signoff sim ... -j 1`, build/work/loop_ss and build/work/spur_tt of commit 0a62b75), with other simulators sharing the host:
+
+| figure | CI run of 2240aae | this change |
+|---|---|---|
+| loop at ss: bank, kvco (MHz/V), lock point (V), MMD delay (ps), vtune capacitance (pF) | 2, 377.13, 0.6362, 150.0, 0.843 | the same |
+| loop at ss: freq_error_khz, start_error_ns, step_error_pct, count and sign errors | 0.510, -0.267, 36.13, 0 and 0 | the same |
+| loop at ss: fit CPU (s), bench wall time (s) | 592, 2234 | 1298, 1992 |
+| spur at tt: ref_spur_dbc, kvco_high_mhz_per_v | -66.433, 297.94 | -66.433, 297.95 |
+| spur at tt: gain runs' CPU (s) | 577.2 | 248.2 |
+
+The bank search at ss ran banks 3, 4 and 5, then 2, 1 and 0, and reached bank 2 after two rounds of about 4.5 minutes in place of three. The second round's two banks beyond the step cost 700 CPU seconds that the chain did not need, so a second round of the current bank and one more would do.
