@@ -178,3 +178,17 @@ The end is set by the loop benches, which start after the mmd benches in the ord
 
 - The loop bench's bank fits run side by side with their neighbours, taking the same steps from the results, so a corner waits for one round of fits in place of up to three (the power bench uses the same search).
 - The spur bench's gain runs never release the MMD, so they can load the I divider with mmd_dummy as the qvco and pnoise benches do (about 6 to 14 CPU minutes a corner).
+
+### Bank fits side by side and the spur bench's gain runs
+
+Both cuts above were written after the CI run of 2240aae and checked one bench at a time on that commit's netlists (`signoff sim ... -j 1`, build/work/loop_ss and build/work/spur_tt of commit 0a62b75), with other simulators sharing the host:
+
+| figure | CI run of 2240aae | this change |
+|---|---|---|
+| loop at ss: bank, kvco (MHz/V), lock point (V), MMD delay (ps), vtune capacitance (pF) | 2, 377.13, 0.6362, 150.0, 0.843 | the same |
+| loop at ss: freq_error_khz, start_error_ns, step_error_pct, count and sign errors | 0.510, -0.267, 36.13, 0 and 0 | the same |
+| loop at ss: fit CPU (s), bench wall time (s) | 592, 2234 | 1298, 1992 |
+| spur at tt: ref_spur_dbc, kvco_high_mhz_per_v | -66.433, 297.94 | -66.433, 297.95 |
+| spur at tt: gain runs' CPU (s) | 577.2 | 248.2 |
+
+The bank search at ss ran banks 3, 4 and 5, then 2, 1 and 0, and reached bank 2 after two rounds of about 4.5 minutes in place of three. The second round's two banks beyond the step cost 700 CPU seconds that the chain did not need, so a second round of the current bank and one more would do.
