@@ -244,7 +244,7 @@ def fit_oscillator(corner):
     """The first bank from corner.bank whose lock point lies inside the window, as the logic's band step
     would reach it one code at a time, with that bank's fit.
 
-    The steps are taken ahead: a bank runs beside its two neighbours, then two more banks in the
+    The steps are taken ahead: a bank runs beside its two neighbours, then beside the next bank in the
     direction of the step, so the chain needs fewer rounds of simulation. Every bank's run is the one
     that a run after run search would make, so the chosen bank and its fit are the same.
     """
@@ -256,7 +256,7 @@ def fit_oscillator(corner):
             break
         if corner.bank not in fits:
             wanted = [corner.bank] + ([corner.bank - 1, corner.bank + 1] if direction == 0 else
-                                      [corner.bank + direction, corner.bank + 2 * direction])
+                                      [corner.bank + direction])
             wanted = [bank for bank in wanted if 0 <= bank <= 7 and bank not in fits][:jobs]
             with ProcessPoolExecutor(max_workers=len(wanted), mp_context=multiprocessing.get_context("fork")) as pool:
                 runs = {bank: pool.submit(bank_fit, corner, bank) for bank in wanted}

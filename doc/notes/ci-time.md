@@ -167,4 +167,4 @@ Both cuts above were written after the CI run of 2240aae and checked one bench a
 | spur at tt: ref_spur_dbc, kvco_high_mhz_per_v | -66.433, 297.94 | -66.433, 297.95 |
 | spur at tt: gain runs' CPU (s) | 577.2 | 248.2 |
 
-The bank search at ss ran banks 3, 4 and 5, then 2, 1 and 0, and reached bank 2 after two rounds of about 4.5 minutes in place of three. The second round's two banks beyond the step cost 700 CPU seconds that the chain did not need, so a second round of the current bank and one more would do.
+The bank search at ss ran banks 3, 4 and 5, then 2, 1 and 0, and reached bank 2 after two rounds of about 4.5 minutes in place of three. The second round's two banks beyond the step cost 700 CPU seconds that the chain did not need, so a second round now runs the current bank and the next one only.
