@@ -183,6 +183,8 @@ signoff run signoff/driqo.toml
 
 `make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, which is never committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its row at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
+signoff/driqo.toml plants three faults of its own in copies of the project: the band step from lock in the wrong direction (tests/faults/seq_band_step.patch, caught by logic_bench), the pump's replica sink one finger short (cp_replica_finger.patch, caught by cp_mismatch) and the bias block's pump output at a quarter of its size (bias_pump_output.patch, caught by relock). Their figures are in doc/notes/planted-faults.md.
+
 The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, and the Icarus builds of the logic):
 
 ```
