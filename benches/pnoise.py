@@ -208,10 +208,6 @@ xbufq vdd 0 qp qn loq_p loq_n ib_bufq buf_en lobuf
 {mixers}
 {controls}
 """
-# mmd_dummy holds the mmd's clock input, first cell and level shift, so it loads each div2 copy as the mmd
-# does, without the counting logic that never reaches the tank (qvco bench time note)
-DUMMY_NETS = {side: {"vdd": "vdd", "vss": "0", "inp": f"d{side}_p", "inn": f"d{side}_n", "en": "div_en",
-                     "vbias": bias} for side, bias in (("i", "ib_mmd"), ("q", "ib_dmy"))}
 QVCO_NETS = {"vdd": "vdd", "vss": "0", "ip": "ip", "in": "in", "qp": "qp", "qn": "qn", "vtune": "vtune",
              "bank0": "bank0", "bank1": "bank1", "bank2": "bank2", "vbtail": "ib_vco", "en": "vco_en"}
 
@@ -359,8 +355,8 @@ class Bench:
             level = "tune_level"
             extra = f"\nvlevel tune_level 0 {self.vtune:.4f}\nrvmid vmid 0 1meg"
         controls = loopdeck.control_lines(levels, {}, names=list(levels))
-        dividers = "\n".join(loopdeck.instance(self.corner.netlist, "mmd_dummy", f"xdummy{side}", nets)
-                             for side, nets in DUMMY_NETS.items())
+        # the mmd's counting logic never reaches the tank, so mmd_dummy loads each copy (qvco bench time note)
+        dividers = loopdeck.mmd_lines(self.corner.netlist, loopdeck.SHARED_SUPPLY, mmd=False)
         return BENCH.format(level=level, instance=self.instance, dividers=dividers, mixers=loopdeck.MIXERS,
                             controls=controls) + extra + "\n" + self.nodeset()
 
