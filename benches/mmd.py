@@ -2,6 +2,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -230,7 +231,8 @@ def case_sources(cases, last_word):
     reset = [(0.0, "0")]
     ramp(reset, RESET_NS * 1e-9, "{vdd}")
     select = [(0.0, "0")]
-    ramp(select, cases[0]["assert"], "{vdd}")
+    if cases:
+        ramp(select, cases[0]["assert"], "{vdd}")
     lines = []
     for case in cases:
         ramp(reset, case["assert"], "0")
@@ -319,7 +321,8 @@ def judge(data_path, vdd, words, cases, stop, step):
                                     f"{len(cases) + 1} releases planned")
 
     # walk: the first fdiv edge ends the division that started at release, and word k sets the division after edge k
-    walk_edges = output_edges[(output_edges > releases[0]) & (output_edges < asserts[0])]
+    walk_end = asserts[0] if asserts.size else t[-1]
+    walk_edges = output_edges[(output_edges > releases[0]) & (output_edges < walk_end)]
     spice.check_count(walk_edges.size, len(words) + 1, "fdiv edges in the walk", data_path)
     edges = walk_edges[:len(words) + 1]
 
@@ -378,6 +381,7 @@ def judge(data_path, vdd, words, cases, stop, step):
     power_mw = np.trapezoid(supply[window], t[window]) / (edges[-1] - edges[0]) * vdd * 1e3
 
     return {"count_errors": walk_errors + following_errors + releases_wrong,
+            "walk_errors": walk_errors,
             "release_errors": releases_wrong,
             "cycles_checked": lengths.size + 2 * len(cases) + 1,
             "release_latency_cycles": latency,
@@ -401,12 +405,27 @@ def release_latency(corner, work):
     return result["release_latency_cycles"], result["release_step_phase"]
 
 
+def count_run(corner, walk_moduli, firsts, work):
+    deck_path, data_path, words, cases, stop, step = build(corner, walk_moduli, firsts, work)
+    spice.run(deck_path, os.path.join(str(work), "mmd_count.log"), spice.RUN_FAILURES)
+    return judge(data_path, corner.vdd, words, cases, stop, step)
+
+
 def main():
     try:
         corner = spice.corner()
-        deck_path, data_path, words, cases, stop, step = build(corner, MODULI, FIRST_MODULI)
-        spice.run(deck_path, corner.folder / "mmd_count.log", spice.RUN_FAILURES)
-        result = judge(data_path, corner.vdd, words, cases, stop, step)
+
+        # the walk and the releases are two decks, run side by side
+        with ThreadPoolExecutor(2) as pool:
+            walk_job = pool.submit(count_run, corner, MODULI, (), corner.folder / "walk")
+            release_job = pool.submit(count_run, corner, (), FIRST_MODULI, corner.folder / "release")
+            walk, releases = walk_job.result(), release_job.result()
+        result = dict(walk)
+        result["count_errors"] = walk["walk_errors"] + releases["count_errors"]
+        result["cycles_checked"] = walk["cycles_checked"] + releases["cycles_checked"]
+        for key in ("release_errors", "release_latency_cycles", "release_step_phase"):
+            result[key] = releases[key]
+
         standby_path, standby_data = build_standby(corner)
         spice.run(standby_path, corner.folder / "mmd_standby.log", spice.RUN_FAILURES)
         standby_ua = read_standby(standby_data)

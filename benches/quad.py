@@ -15,7 +15,9 @@ KICKS = ("i", "q")
 # a mismatch sample runs band 0 from the i kick alone. the error moves by about 0.2 deg over the bands and
 # 0.04 deg between kicks, and the qvco bench's mode row covers the q kick at every band edge.
 SAMPLE_RUNS = ((0, "i"),)
-STEPS_PER_CYCLE = 200
+# I and Q share every time step, so the step's phase error cancels in their difference. at tt the error
+# moved by at most 0.0012 deg between 200 and 50 steps a cycle (quad cost note)
+STEPS_PER_CYCLE = 50
 F_NOMINAL = 5.25e9
 # an i-kick run starts in its own mode and is within 0.03 deg of its end value after 30 cycles at tt.
 # a q-kick run must first turn over and then relaxes with a time constant near 1.7 ns (tt, band 7),

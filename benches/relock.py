@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -223,25 +224,30 @@ def main():
     start = cpu_seconds()
     corner = spice.corner()
     print("# relock of the loop model around driqo_logic under cocotb, standby and wake from the rtl")
-    droop_mv = load_bench("droop", "c1_droop_mv")(corner.folder / "droop")
+
+    # droop, the transistor mmd's releases and the model fit are independent, so they run side by side
+    fit_log = []
+    with ThreadPoolExecutor(3) as pool:
+        droop_job = pool.submit(load_bench("droop", "c1_droop_mv"), corner.folder / "droop")
+        release_job = pool.submit(release_run, corner, corner.folder / "release")
+        fit_job = pool.submit(fit.measure, corner, corner.folder / "fit", [MIDDLE_CHANNEL], points=3, noise=False,
+                              log=fit_log.append)
+        droop_mv, release, (params, found) = droop_job.result(), release_job.result(), fit_job.result()
     print(f"c1_droop_mv = {droop_mv:.5f}")
-    droop_cpu = cpu_seconds()
 
     # the transistor mmd at this corner, released over its input cycle
-    release = release_run(corner, corner.folder / "release")
     print(f"release_latency_cycles = {release['staircase_latency']}")
     print(f"release_step_phase = {release['staircase_step']:.3f}")
     print(f"mmd_latency_cycles = {release['latency']}")
     print(f"mmd_delay_ps = {release['delay'] * 1e12:.1f}")
     print(f"mmd_release_spread_cycles = {release['spread']:.3f}")
     print(f"release_input_period_ps = {release['period'] * 1e12:.1f}")
-    release_cpu = cpu_seconds()
 
     print(f"# netlist {fit.netlist_digest(corner.netlist)}")
-    params, found = fit.measure(corner, corner.folder / "fit", [MIDDLE_CHANNEL], points=3, noise=False,
-                                log=lambda text: print(f"# {text}"))
+    for text in fit_log:
+        print(f"# {text}")
     band = fit.channel_bands(found["centre"], [MIDDLE_CHANNEL])[MIDDLE_CHANNEL]
-    fit_cpu = cpu_seconds()
+    prepared_cpu = cpu_seconds()
 
     # the model's mmd releases as the transistors do, and the rtl subtracts its own constant
     params = params.with_values(release_latency=release["latency"], mmd_delay=release["delay"])
@@ -279,10 +285,8 @@ def main():
     print(f"relock_us = {results[worst] * 1e6:.3f}")
 
     end = cpu_seconds()
-    print(f"droop_cpu_s = {droop_cpu - start:.0f}")
-    print(f"release_cpu_s = {release_cpu - droop_cpu:.0f}")
-    print(f"fit_cpu_s = {fit_cpu - release_cpu:.0f}")
-    print(f"cosim_cpu_s = {end - fit_cpu:.0f}")
+    print(f"droop_release_fit_cpu_s = {prepared_cpu - start:.0f}")
+    print(f"cosim_cpu_s = {end - prepared_cpu:.0f}")
     print(f"cpu_s = {end - start:.0f}")
 
 

@@ -69,3 +69,12 @@ def test_deck_saves_exactly_what_it_writes(corner, tmp_path):
     written = next(line for line in text if line.startswith("wrdata")).split()[2:]
     assert saved == written and len(written) == len(bench.COLUMNS)
     assert "set xtrtol=7" in text
+
+
+def test_walk_run_has_no_release_cases(corner, tmp_path):
+    deck, _, words, cases, stop, _ = bench.build(corner, [13, 14], (), tmp_path / "walk")
+    assert cases == [] and words[0] == 16 and len(words) == 6
+    text = Path(deck).read_text()
+    assert "vselect select 0 pwl(0.000000e+00 0)" in text
+    walk_end = (bench.RESET_NS + 0.1) * 1e-9 + (16 + bench.LATENCY_CYCLES + sum(words) + bench.SPARE_CYCLES) * PERIOD
+    assert stop == pytest.approx(walk_end)
