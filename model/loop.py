@@ -1,5 +1,6 @@
 """Edge-by-edge model of the synthesizer loop, one reference period a call."""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -11,6 +12,26 @@ GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
 NODE_INVERSE = np.linalg.inv(np.vander(GAUSS_NODES, increasing=True))
 SOURCES = ("pump", "r1", "r3", "vco")
 SHORTEST_SEGMENT = 1e-16
+
+# the per-segment arithmetic runs on plain floats, because numpy's call cost swamps work on three elements
+SHIFTED_NODES = tuple(float(node) + 1 for node in GAUSS_NODES)
+NODE_INVERSE_ROWS = tuple(tuple(float(value) for value in row) for row in NODE_INVERSE)
+
+
+def dot(row, vector):
+    total = 0.0
+    for a, b in zip(row, vector):
+        total += a * b
+    return total
+
+
+def interpolate(x, points, values):
+    """np.interp's formula for one x inside the table."""
+    if x >= points[-1]:
+        return values[-1]
+    j = bisect.bisect_right(points, x) - 1
+    slope = (values[j + 1] - values[j]) / (points[j + 1] - points[j])
+    return slope * (x - points[j]) + values[j]
 
 
 @dataclass
@@ -50,8 +71,9 @@ class Tuning:
         vtune = np.asarray(vtune, dtype=float)
         self.low, self.high = float(vtune.min()), float(vtune.max())
         degree = min(3, len(vtune) - 1)
-        self.coefficients = [tuple(np.polyfit(vtune, np.asarray(row, dtype=float), degree)) for row in bands]
-        self.slopes = [tuple(np.polyder(np.array(c))) for c in self.coefficients]
+        self.coefficients = [tuple(float(c) for c in np.polyfit(vtune, np.asarray(row, dtype=float), degree))
+                             for row in bands]
+        self.slopes = [tuple(float(c) for c in np.polyder(np.array(c))) for c in self.coefficients]
 
     @staticmethod
     def horner(coefficients, x):
@@ -62,12 +84,19 @@ class Tuning:
 
     def frequency(self, band, vtune):
         # straight on from the window ends, so a railed loop sees no turning cubic
-        if np.ndim(vtune):
-            inside = np.minimum(np.maximum(vtune, self.low), self.high)
-        else:
-            inside = min(max(float(vtune), self.low), self.high)
+        if not np.ndim(vtune):
+            return self.frequency_at(band, float(vtune))
+        inside = np.minimum(np.maximum(vtune, self.low), self.high)
         value = self.horner(self.coefficients[band], inside)
         if np.any(inside != vtune):
+            value = value + self.horner(self.slopes[band], inside) * (vtune - inside)
+        return value
+
+    def frequency_at(self, band, vtune):
+        """frequency() of one vtune given as a float."""
+        inside = min(max(vtune, self.low), self.high)
+        value = self.horner(self.coefficients[band], inside)
+        if inside != vtune:
             value = value + self.horner(self.slopes[band], inside) * (vtune - inside)
         return value
 
@@ -132,8 +161,14 @@ class Network:
             raise ValueError("the filter network has complex rates")
         rates, vectors = np.real(rates), np.real(vectors)
         inverse = np.linalg.inv(vectors)
-        return {"rates": rates, "vectors": vectors, "tune_row": vectors[2].copy(), "inverse": inverse,
-                "input": inverse @ b}
+        drive = inverse @ b
+
+        def rows(matrix):
+            return tuple(tuple(float(value) for value in row) for row in matrix)
+
+        return {"rates": rates, "vectors": vectors, "inverse": inverse, "input": drive,
+                "rate_values": tuple(float(rate) for rate in rates), "vector_rows": rows(vectors),
+                "tune_row": rows(vectors)[2], "inverse_rows": rows(inverse), "input_rows": rows(drive)}
 
     @staticmethod
     def growth(rates, time):
@@ -141,6 +176,14 @@ class Network:
         product = rates[:, None] * time if np.ndim(time) else rates * time
         relative = np.divide(np.expm1(product), product, out=np.ones_like(product), where=product != 0)
         return np.exp(product), relative * time
+
+    @staticmethod
+    def rate_growth(rate, time):
+        """growth() of one rate and one time, as floats."""
+        product = rate * time
+        if product == 0:
+            return 1.0, time
+        return math.exp(product), math.expm1(product) / product * time
 
 
 class Synthesizer:
@@ -164,7 +207,7 @@ class Synthesizer:
         self.random = {name: np.random.default_rng(stream) for name, stream in zip(SOURCES, streams)}
 
         self.time = 0.0
-        self.state = np.full(3, params.vmid)
+        self.state = [params.vmid] * 3
         self.phase = 0.0
         self.boundary = None
         self.last_boundary = 0.0
@@ -179,7 +222,7 @@ class Synthesizer:
 
     # initial conditions
     def set_state(self, c1_voltage, cpout, vtune):
-        self.state = np.array([c1_voltage, cpout, vtune], dtype=float)
+        self.state = [float(c1_voltage), float(cpout), float(vtune)]
 
     def place_division(self, edge_time, word, controls):
         """Start in closed loop with an fdiv edge edge_time after the next reference edge (negative: before it)."""
@@ -204,12 +247,12 @@ class Synthesizer:
             return 0.0
         scale = p.icp_codes[controls.icp] / p.icp_codes[2]
         offset_scale = p.ioff_fractions[controls.ioff] / p.ioff_fractions[3] * scale
-        level = float(np.clip(cpout, p.pump_levels[0], p.pump_levels[-1]))
-        current = -offset_scale * np.interp(level, p.pump_levels, p.pump_offset)
+        level = min(max(cpout, p.pump_levels[0]), p.pump_levels[-1])
+        current = -offset_scale * interpolate(level, p.pump_levels, p.pump_offset)
         if self.up:
-            current += scale * np.interp(level, p.pump_levels, p.pump_up)
+            current += scale * interpolate(level, p.pump_levels, p.pump_up)
         if self.dn:
-            current -= scale * np.interp(level, p.pump_levels, p.pump_down)
+            current -= scale * interpolate(level, p.pump_levels, p.pump_down)
         return current
 
     def noise_draws(self, controls, hold):
@@ -233,25 +276,32 @@ class Synthesizer:
         """
         hold = controls.lf_hold and not controls.lf_cal
         mode = self.network.mode(controls.lf_hold, controls.lf_cal)
-        rates, vectors = mode["rates"], mode["vectors"]
-        modal = mode["inverse"] @ self.state
+        rates, tune_row = mode["rate_values"], mode["tune_row"]
+        modal = [dot(row, self.state) for row in mode["inverse_rows"]]
         draws = self.noise_draws(controls, hold)
         pump = self.pump_current(controls, self.state[1])
+        growth = Network.rate_growth
+        frequency = self.tuning.frequency_at
 
         def drive_for(length):
-            inputs = np.array([pump, 0.0, 0.0, 1.0])
+            inputs = [pump, 0.0, 0.0, 1.0]
             for index, density, draw in draws:
                 # white noise held over the segment: a mean of density / (2 length) squared
                 inputs[index] += draw * math.sqrt(density / (2 * length))
-            return mode["input"] @ inputs
+            return [dot(row, inputs) for row in mode["input_rows"]]
 
         def phase_curve(length, drive):
             # rate at the gauss nodes as a polynomial in s on [-1, 1], integrated in closed form
-            points = 0.5 * length * (GAUSS_NODES + 1)
-            exponential, integral = Network.growth(rates, points)
-            vtune = mode["tune_row"] @ (exponential * modal[:, None] + integral * drive[:, None])
-            rate = self.tuning.frequency(controls.bank, vtune) / 2
-            return tuple(0.5 * length * (NODE_INVERSE @ rate))
+            half = 0.5 * length
+            rate = []
+            for shifted in SHIFTED_NODES:
+                point = half * shifted
+                vtune = 0.0
+                for tune, rate_j, modal_j, drive_j in zip(tune_row, rates, modal, drive):
+                    exponential, integral = growth(rate_j, point)
+                    vtune += tune * (exponential * modal_j + integral * drive_j)
+                rate.append(frequency(controls.bank, vtune) / 2)
+            return tuple(half * dot(row, rate) for row in NODE_INVERSE_ROWS)
 
         def phase_at(curve, s):
             total = 0.0
@@ -303,8 +353,11 @@ class Synthesizer:
 
         if curve is not None:
             self.phase += phase_at(curve, 1.0)
-        exponential, integral = Network.growth(rates, duration)
-        self.state = vectors @ (exponential * modal + integral * drive)
+        carried = []
+        for rate_j, modal_j, drive_j in zip(rates, modal, drive):
+            exponential, integral = growth(rate_j, duration)
+            carried.append(exponential * modal_j + integral * drive_j)
+        self.state = [dot(row, carried) for row in mode["vector_rows"]]
         return duration, crossing
 
     def rest(self, cycles, controls: Controls):
@@ -368,14 +421,14 @@ class Synthesizer:
         now = start
         phase_start = self.phase
         while now < end:
-            times = [end]
-            if not word_placed:
-                times.append(falling)
+            following = min(end, falling) if not word_placed else end
             if self.reset_at is not None:
-                times.append(self.reset_at)
-            times.extend(t for t, _ in self.samples)
-            times.extend(self.pending_edges)
-            following = min(max(t, now) for t in times)
+                following = min(following, self.reset_at)
+            for t, _ in self.samples:
+                following = min(following, t)
+            for t in self.pending_edges:
+                following = min(following, t)
+            following = max(following, now)
 
             if following - now > SHORTEST_SEGMENT:
                 elapsed, crossing = self.advance(following - now, controls)
