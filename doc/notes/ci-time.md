@@ -192,3 +192,34 @@ Both cuts above were written after the CI run of 2240aae and checked one bench a
 | spur at tt: gain runs' CPU (s) | 577.2 | 248.2 |
 
 The bank search at ss ran banks 3, 4 and 5, then 2, 1 and 0, and reached bank 2 after two rounds of about 4.5 minutes in place of three. The second round's two banks beyond the step cost 700 CPU seconds that the chain did not need, so a second round now runs the current bank and the next one only.
+
+## Loop model arithmetic
+
+In the CI run of 2240aae the model bench at tt spent 490 CPU seconds in the loop model alone (model_cpu_s), nearly all of it in `Synthesizer.cycle`: a corner takes 20 phase records of 35768 reference cycles, and each cycle carries the filter and the oscillator phase over about six segments. Every segment worked on numpy arrays of three to six elements (the filter's modes, the six Gauss nodes, the pump tables), so numpy's call overhead set the cost. model/loop.py now does that arithmetic on Python floats:
+
+- each filter mode keeps its rates and its modal matrices as tuples of floats beside the numpy arrays, and the modal state, drive, node rates and new state are plain sums of products,
+- the pump tables are clipped with min and max and interpolated by np.interp's own formula,
+- the tuning cubic's coefficients are floats, and a single vtune takes a scalar path (`Tuning.frequency_at`),
+- the next event of a cycle is found without building a list of times.
+
+The equations, the order of every noise source's draws and the interface used by the benches and tests are unchanged, and the array forms (`Network.growth`, `Tuning.frequency` on arrays) are kept for their callers.
+
+The model bench was run once at tt on commit 1a5b5a6 (`signoff sim signoff/driqo.toml model --corner tt -j 1 --out build/work/model_tt`) with the CI run's netlists (netlist digest 892e2bc4b20a in both logs). Every printed figure other than the CPU lines is the CI run's to the last digit, among them jitter_ps 1.1361, frac_spur_dbc -71.13, margin_min_deg 51.54 and every frac_spur_* and jitter_* line.
+
+| figure | CI run of 2240aae | build/work/model_tt |
+|---|---|---|
+| model_cpu_s | 490 | 156 |
+| fit_cpu_s | 341 | 375 |
+| pnoise_cpu_s | 435 | 418 |
+| cpu_s | 1265 | 949 |
+
+The two runs were made on differently loaded hosts, so the model's CPU was also timed on one host with a script outside the repository that runs `phase_record` of the model bench on the code of be108fa and of 1a5b5a6. It used the parameters of the test cases with curved tuning rows, the pump tables and pump noise of the CI run's fit at tt, channel 5260 MHz in band 3, without noise sources and with pump, r1 and r3 at seed 11.
+
+| measurement | be108fa | 1a5b5a6 |
+|---|---|---|
+| full record without noise, one after the other (CPU s) | 29.9 | 6.8 |
+| full record with noise, one after the other (CPU s) | 30.3 | 9.7 |
+| 1000 cycles without noise, interleaved, least of 8 (µs a cycle) | 555 | 180 |
+| 1000 cycles with noise, interleaved, least of 8 (µs a cycle) | 700 | 234 |
+
+The records are not bit-identical, because numpy's matrix-vector products run in OpenBLAS, whose kernels round differently from a plain sum. The largest difference was 5.9e-9 rad without noise and 8.8e-9 rad with noise, or 1.3e-7 and 5.6e-8 of the record's peak. The code of be108fa differs from itself by the same amount when OpenBLAS is made to use its generic kernel (OPENBLAS_CORETYPE=Prescott): 5.9e-9 and 8.8e-9 rad. Both are a few units in the last place of the oscillator's phase accumulator, which holds about 6e5 cycles by the end of a record, so agreement to 1e-9 of the record's peak cannot be had without bit-identical sums. The jitter and spur of the script's records agree to six decimals.
