@@ -223,3 +223,21 @@ The two runs were made on differently loaded hosts, so the model's CPU was also 
 | 1000 cycles with noise, interleaved, least of 8 (µs a cycle) | 700 | 234 |
 
 The records are not bit-identical, because numpy's matrix-vector products run in OpenBLAS, whose kernels round differently from a plain sum. The largest difference was 5.9e-9 rad without noise and 8.8e-9 rad with noise, or 1.3e-7 and 5.6e-8 of the record's peak. The code of be108fa differs from itself by the same amount when OpenBLAS is made to use its generic kernel (OPENBLAS_CORETYPE=Prescott): 5.9e-9 and 8.8e-9 rad. Both are a few units in the last place of the oscillator's phase accumulator, which holds about 6e5 cycles by the end of a record, so agreement to 1e-9 of the record's peak cannot be had without bit-identical sums. The jitter and spur of the script's records agree to six decimals.
+
+## Flow, faults and the cuts that make room for them
+
+The CI run of 2240aae ended 285 s inside the bound on the host where it ran, and the same commit did not end within 7200 s where CI runs. The flow bench (about 13 CPU minutes on one core) and the three planted faults, which signoff runs after every other check, add to that run: the relock fault reruns the relock bench at three corners, about 12 minutes of wall time at the end. Three further cuts were made for them, each checked on one bench at one corner against the CI run of 2240aae.
+
+The quad bench runs at 50 steps a cycle in place of 200. I and Q are integrated on the same time steps, so trap's phase error, which lowers the frequency by about 0.1% at 50 steps, is common to both and cancels in their difference. Scratch copies of three of the CI run's decks with only the step changed gave:
+
+| run (tt) | 200 steps (CI) | 100 steps | 50 steps |
+|---|---|---|---|
+| band 0, I kick | -0.0010 deg | -0.0011 deg | -0.0013 deg |
+| band 7, Q kick | -0.0029 deg | not run to its end | -0.0033 deg |
+| mismatch sample 1, band 0, I kick | 0.1893 deg | 0.1891 deg | 0.1903 deg |
+
+The bench at 50 steps (build/work/quad50_tt with its 20 samples, build/work/quad50_ss without) gave a worst sample of 0.5938 deg against 0.5967 in CI (sample 14 in both), no sample moving by more than 0.0074 deg, and 0.0044 deg at ss against 0.0041. The 20 samples took 1695 CPU seconds (65 to 116 s each) against 6745 in CI, and the six runs at ss 543 s against 2084. The limit is 2 deg.
+
+The mmd bench runs its modulus walk and its releases as two decks side by side, each in its own folder under the corner's run folder. Each deck keeps the 50 ns from enable to the first release that the tail bias needs (mmd standby note), so the pair costs about 50 ns more simulation than the one deck did. At tt (build/work/mmd_split_tt) every figure is the CI run's except release_step_phase, 0.456 against 0.455, and cycles_checked, 107 against 105, because each deck counts its own first release. The bench took 18 minutes of wall time against 38 in CI, and 34.3 CPU minutes against 33.5.
+
+The relock bench runs its droop, its transistor MMD releases and its model fit side by side before the cosimulation, which needs all three. At tt (build/work/relock_par_tt) every figure is the CI run's, relock_us 2.450 among them, and the bench took 529 s of wall time. It prints the CPU of the three together (droop_release_fit_cpu_s), because they overlap.

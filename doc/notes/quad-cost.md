@@ -18,6 +18,7 @@ The Q-kick runs cannot be made shorter. After the turn their error decays with a
 |---|---|---|
 | KLU in place of Sparse 1.3 | 50.1 s against 48.8 s for a 1.9 ns run of band 3 at tt, and KLU reports a singular matrix at node xmmd.q14 on its first operating point attempt, so it was not kept | scratch probe, folder since emptied |
 | I-kick runs cut from 54 to 38 cycles | about 15% less CPU on the I-kick runs, with the band 0 error within 0.03 deg of its value at 54 cycles (tt) | build/work/quad_tt |
+| 50 steps a cycle in place of 200, with I and Q on the same steps | worst of the 20 samples 0.5938 deg against 0.5967, no sample moved by more than 0.0074 deg, 0.0044 deg at ss against 0.0041; the samples took 1695 CPU seconds against 6745 (CI-time note, Flow, faults and the cuts that make room for them) | build/work/quad50_tt, quad50_ss |
 
 ## Fix
 
@@ -29,3 +30,5 @@ No change inside the testbench brings the six runs near 3 to 5 CPU minutes while
 | corner | bands 0, 3 and 7, both kicks | 1494 s at tt, 1585 s at ss, 1652 s at ff (build/work/quad_tt, quad_ss, quad_ff) |
 
 The 20 samples cost 58 CPU minutes and the three corners 79, 137 CPU minutes in all, which run side by side with the other benches. An invocation at tt with samples also runs the six-run corner at tt, because the corner row reads the same bench. The quad bench in signoff/driqo.toml has a 90 minute time-out, because the six runs of a corner took 35 to 45 minutes of wall time on a loaded host.
+
+Since the cut to 50 steps a cycle, the last row of the attempts above, a sample takes 65 to 116 CPU seconds and the six runs of a corner about 9 minutes (543 s at ss).
