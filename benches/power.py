@@ -39,6 +39,8 @@ NAMES = {"qvco": "qvco", "divi": "div2_i", "divq": "div2_q", "bufi": "lobuf_i", 
 def loop_bench():
     spec = importlib.util.spec_from_file_location("loop_run", ROOT / "benches" / "loop" / "run.py")
     module = importlib.util.module_from_spec(spec)
+    # the bank fits run in worker processes, which find bank_fit by its module's name
+    sys.modules[spec.name] = module
     spec.loader.exec_module(module)
     return module
 

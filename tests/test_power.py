@@ -68,3 +68,10 @@ def test_every_block_has_its_own_source():
     assert set(power.NAMES) == set(power.deck.BLOCKS)
     assert len(set(power.deck.OWN_SUPPLY.values())) == len(power.deck.BLOCKS)
     assert "vdd" not in power.deck.OWN_SUPPLY.values()
+
+
+def test_loop_bench_fits_can_run_in_worker_processes():
+    import pickle
+
+    loop = power.loop_bench()
+    assert pickle.loads(pickle.dumps(loop.bank_fit)) is loop.bank_fit

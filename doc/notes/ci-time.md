@@ -241,3 +241,14 @@ The bench at 50 steps (build/work/quad50_tt with its 20 samples, build/work/quad
 The mmd bench runs its modulus walk and its releases as two decks side by side, each in its own folder under the corner's run folder. Each deck keeps the 50 ns from enable to the first release that the tail bias needs (mmd standby note), so the pair costs about 50 ns more simulation than the one deck did. At tt (build/work/mmd_split_tt) every figure is the CI run's except release_step_phase, 0.456 against 0.455, and cycles_checked, 107 against 105, because each deck counts its own first release. The bench took 18 minutes of wall time against 38 in CI, and 34.3 CPU minutes against 33.5.
 
 The relock bench runs its droop, its transistor MMD releases and its model fit side by side before the cosimulation, which needs all three. At tt (build/work/relock_par_tt) every figure is the CI run's, relock_us 2.450 among them, and the bench took 529 s of wall time. It prints the CPU of the three together (droop_release_fit_cpu_s), because they overlap.
+
+## CI run of 13df324
+
+`bash .ci/run` on a clean clone of 13df324 took 6268 s and failed. The power bench stopped at once with a pickling error: the loop bench's bank fits now run in worker processes, which look bank_fit up by its module's name, and the power bench loads benches/loop/run.py under the name loop_run without entering it in sys.modules. The fix enters it there, and a test pickles bank_fit through the power bench's loader. `signoff sim signoff/driqo.toml power --corner tt -j 1 --out build/work/power_tt` on the fix gave 30.109 mW, as in the CI run of 2240aae.
+
+Every other row gave its figure. The spec check ended after 5197 s, and the three planted faults were each caught, in 1020 s. The end was set twice by slots, not by CPU:
+
+- The loop benches at ss and ff started 46 minutes in, 9 minutes after the one at tt, because with eight slots they waited for the spur benches to end, and the loop bench at ff ended last, at about 86 minutes. The host was near idle for its last 10 minutes.
+- signoff gives each fault an eighth of the slots divided by the number of faults, two here, so the relock fault ran tt and ss together and ff after them (8 and 9 minutes).
+
+.ci/run therefore gives signoff/driqo.toml ten slots on the 8 cores (`signoff run -j 10`). All three loop benches then start with the mmd benches, and each fault gets three slots, so the relock fault's three corners run together. The benches' time-outs hold at a quarter more load: the longest bench against its time-out in this run was the spur bench, 17 minutes of its 40.
