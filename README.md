@@ -64,7 +64,7 @@ The logic goes through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 (`$F
 make flow
 ```
 
-It takes about 16 minutes on one core (FLOW_CORES sets the flow's threads). The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
+It runs on one core (FLOW_CORES sets the flow's threads), about 22 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
 
 | figure | value |
 |---|---|
@@ -73,9 +73,9 @@ It takes about 16 minutes on one core (FLOW_CORES sets the flow's threads). The 
 | hold_slack_ns, worst of slow and fast | 0.0814 (fast) |
 | area_um2, standard cells | 72615.9 |
 | cell_count | 4804 |
-| runtime_s, wall time of the flow | 1003 |
+| runtime_s, wall time of the flow | 1535 |
 
-These come from `signoff sim signoff/driqo.toml flow --corner tt -j 1 --out build/work/flow_tt` at commit ac5d45e, with another sign-off run on the host. The delay from the falling reference edge to p is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
+These come from the flow bench in the CI run of 4ab155b (Results below), where it ran beside the other benches. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
 
 ## Loop model
 
@@ -83,7 +83,7 @@ These come from `signoff sim signoff/driqo.toml flow --corner tt -j 1 --out buil
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 2240aae (`signoff run signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 49 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 6915 s on 8 cores). Every failure of that run stands in `signoff/pending`. Later commits change only the docs. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The lock transient, the jitter by source and the reference spur's spectrum in doc/plots/ come from the CI run of c9862f3, whose divider was the schematic, and the tuning curves and the phase noise by source from the CI run of 6c3cfbf on the same QVCO, as their titles say. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4ab155b (`signoff run -j 10 signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 6791 s on 8 cores). Every failure of that run stands in `signoff/pending`, and the three planted faults of signoff/driqo.toml and the layout fault of signoff/div2.toml were caught. Later commits change only the docs and the plots. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The plots in doc/plots/ are drawn from the same run's tables and logs, except the layout, which is drawn from the GDS. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) holds the same figures in its specification table, written from this run by `make datasheet`.
 
 ### Rows of the specification
 
@@ -92,8 +92,8 @@ Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone 
 | tuning_low | at most 5.12 GHz | 4.9890 | 4.8834 | 5.0872 | qvco bench, transistors |
 | tuning_high | at least 5.38 GHz | 5.5005 | 5.4238 | 5.5751 | qvco bench, transistors |
 | band_overlap | at least 0 MHz | 77.29 | 78.48 | 89.26 | qvco bench, transistors |
-| quadrature_error | at most 2 deg | 0.5967 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
-| quadrature_corners | at most 2 deg | 0.0035 | 0.0041 | 0.0042 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
+| quadrature_error | at most 2 deg | 0.5938 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
+| quadrature_corners | at most 2 deg | 0.0040 | 0.0044 | 0.0042 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
 | phase_noise | at most -108 dBc/Hz | -113.74 | -112.29 | -115.51 | pnoise bench, estimate from the checked ISF and .noise on transistors |
 | jitter | at most 1.5 ps | 1.1361 | 1.3248 | 1.0684 | model bench, estimate, model fitted at the corner |
 | fractional_spur | at most -40 dBc | -71.13 | -70.75 | -70.40 | model bench, model fitted at the corner |
@@ -106,7 +106,7 @@ Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone 
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | model_agreement | at most 20% | 9.45 | 36.13 | 105.07 | loop bench, model against the transistor run |
 
-The 20 mismatch samples of quadrature_error lie between 0.0034 and 0.5967 deg (tt sample 14: 0.1577 deg at the tanks, 0.4389 in the buffers), mean 0.259 and standard deviation 0.174 deg, so the stretch goal of 1 deg is met too. The quad bench's one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows (logic_routed, logic_setup, logic_hold) are met in the flow bench's run at ac5d45e, outside that CI run (Logic flow above).
+The 20 mismatch samples of quadrature_error lie between 0.0008 and 0.5938 deg (tt sample 14: 0.1577 deg at the tanks, 0.4361 in the buffers), mean 0.258 and standard deviation 0.178 deg, so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
 step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
 
@@ -207,7 +207,7 @@ signoff run signoff/driqo.toml
 
 `make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, then takes Magic's extraction through `signoff extract` and writes it back with each multi-finger device as one instance (`layout/merge_fingers.py`, build/layout/div2.spice). Neither file is committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its three rows at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
-signoff/driqo.toml plants three faults of its own in copies of the project: the band step from lock in the wrong direction (tests/faults/seq_band_step.patch, caught by logic_bench), the pump's replica sink one finger short (cp_replica_finger.patch, caught by cp_mismatch) and the bias block's pump output at a quarter of its size (bias_pump_output.patch, caught by relock). Their figures are in doc/notes/planted-faults.md.
+signoff/driqo.toml plants three faults of its own in copies of the project: the band step from lock in the wrong direction (tests/faults/seq_band_step.patch, caught by logic_bench), the pump's replica sink one finger short (cp_replica_finger.patch, caught by cp_mismatch) and the bias block's pump output at a quarter of its size (bias_pump_output.patch, caught by relock). The sign-off applies each patch to a copy of the project and reruns the named row there, and the CI run under Results caught all three. Their figures are in doc/notes/planted-faults.md.
 
 The tests (measurement code, the model, the modulator against its bit-exact Python reference, the logic's measurement helpers, the flow bench's report parsing, and the Icarus builds of the logic):
 
@@ -215,6 +215,6 @@ The tests (measurement code, the model, the modulator against its bit-exact Pyth
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, runs the tests, draws the layout, runs both sign-off configurations side by side and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages of `requirements.txt`, runs the tests, draws the layout, runs both sign-off configurations side by side and prints `signoff/pending`. It gives signoff/driqo.toml ten slots on the 8 cores, because signoff starts runs in the order of the rows and the loop bench, whose rows come late, would otherwise wait for a slot and set the end of the run (doc/notes/ci-time.md).
 
-Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run, and the divider's layout (doc/plots/div2_layout.png) from layout/div2.py. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).
+Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run, and the divider's layout (doc/plots/div2_layout.png) from layout/div2.py. `make datasheet RUN=...` writes the datasheet's specification table from a run's values. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).

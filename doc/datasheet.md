@@ -2,7 +2,7 @@
 
 Driqo is a fractional-N quadrature LO synthesizer IP for the 5 GHz 802.11a transceiver of a WLAN chip, on IHP SG13G2 at 1.2 V (1.14 to 1.26 V) from -40 to 105 C. It gives differential I and Q directly from a quadrature-coupled LC VCO across the lower UNII channels and is locked to a 160 MHz reference. The IP contains the analog blocks in hand-written SPICE, with the divide-by-2 drawn, and the control logic in synthesisable SystemVerilog clocked by the reference.
 
-This datasheet is a draft. Every measured figure stands in the specification table, which is written from a sign-off run, and the prose refers to that table by row name.
+Every measured figure stands in the specification table, which is written from the CI run of commit 13df324, and the prose refers to that table by row name.
 
 ## Description
 
@@ -61,6 +61,8 @@ ref ──► pfd (ref buffer, window flags) ──► cp (Icp, Ioff) ──► 
 | lf | third-order filter, hold switch pair under C1 with a keeper, cal switch to vmid, vtune window comparators |
 | bias | bandgap with start-up, 20 uA outputs for every block, vmid at vdd/2, bias_ok |
 | driqo_logic | registers, modulator, bank search, sequencer, lock detector, fdiv counter |
+
+driqo_logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 to 72615.9 um2 of standard cells in 4804 cells, with no route violation and positive setup and hold slack at the kit's slow and fast Liberty (rows logic_routed, logic_setup and logic_hold, flow bench in the CI run of 4ab155b).
 
 ## Pins
 
@@ -217,45 +219,116 @@ A row with mismatch samples gives its worst sample at each corner where it runs.
 
 <!-- spec table: written by doc/datasheet_table.py, do not edit -->
 
-The table is written from the last CI run by `make datasheet`.
+Run: CI run of 4ab155b.
+
+### Rows of the specification
+
+| row | limit | tt | ss | ff | least margin | source | status |
+|---|---|---|---|---|---|---|---|
+| tuning_low | at most 5.12 GHz | 4.989 | 4.8834 | 5.08716 | 0.03284 GHz | schematic, div2 extracted | met |
+| tuning_high | at least 5.38 GHz | 5.50048 | 5.42377 | 5.57508 | 0.04377 GHz | schematic, div2 extracted | met |
+| band_overlap | at least 0 MHz | 77.29 | 78.48 | 89.26 | 77.29 MHz | schematic, div2 extracted | met |
+| quadrature_error | at most 2 deg | 0.5938 (worst of 20 samples) |  |  | 1.406 deg | schematic, div2 extracted | met |
+| quadrature_corners | at most 2 deg | 0.004 | 0.0044 | 0.0042 | 1.996 deg | schematic, div2 extracted | met |
+| quadrature_error_stretch (stretch) | at most 1 deg | 0.5938 (worst of 20 samples) |  |  | 0.4062 deg | schematic, div2 extracted | met |
+| phase_noise | at most -108 dBc/Hz | -113.74 | -112.29 | -115.51 | 4.29 dBc/Hz | schematic, div2 extracted | met |
+| jitter | at most 1.5 ps | 1.1361 | 1.3248 | 1.0684 | 0.1752 ps | model | met |
+| fractional_spur | at most -40 dBc | -71.13 | -70.75 | -70.4 | 30.4 dBc | model | met |
+| fractional_spur_stretch (stretch) | at most -50 dBc | -71.13 | -70.75 | -70.4 | 20.4 dBc | model | met |
+| relock | at most 4 us | 2.45 | 2.425 | 1.825 | 1.55 us | model | met |
+| reference_spur | at most -42 dBc | -66.433 | -67.581 | -63.517 | 21.52 dBc | schematic, div2 extracted | met |
+| power | at most 90 mW | 30.109 |  |  | 59.89 mW | schematic, div2 extracted | met |
+| divider_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | schematic, div2 extracted | met |
+| lock_typical | at most 50 kHz | 7.814 |  |  | 42.19 kHz | schematic, div2 extracted | met |
+| lock_corners | at most 50 kHz | 7.814 | 0.51 | 26.784 | 23.22 kHz | schematic, div2 extracted | met |
+| lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | schematic, div2 extracted | met |
+| lock_sign | at most 0 cycles | 0 | 0 | 0 | 0 cycles | schematic, div2 extracted | met |
+| model_agreement | at most 20 % | 9.45 | 36.13 | 105.07 | -85.07 % | schematic, div2 extracted | not met |
+| logic_bench | at most 0 cases | 0 |  |  | 0 cases | model | met |
+| logic_reset | at most 0 outputs | 0 |  |  | 0 outputs | model | met |
+| logic_routed | at most 0 violations | 0 |  |  | 0 violations | stock OpenROAD flow | met |
+| logic_setup | at least 0 ns | 0.2102 |  |  | 0.2102 ns | stock OpenROAD flow | met |
+| logic_hold | at least 0 ns | 0.0814 |  |  | 0.0814 ns | stock OpenROAD flow | met |
+
+### Project rows
+
+| row | limit | tt | ss | ff | least margin | source | status |
+|---|---|---|---|---|---|---|---|
+| qvco_gain_spread | at most 2 ratio | 1.1693 | 1.5376 | 1.2133 | 0.4624 ratio | schematic, div2 extracted | met |
+| qvco_oxide | at most 1.1 of vdd | 1.0234 | 1.0197 | 1.0246 | 0.0754 of vdd | schematic, div2 extracted | met |
+| qvco_mode | at most 0 runs | 0 | 0 | 0 | 0 runs | schematic, div2 extracted | met |
+| qvco_coupling_low | at least 0.5 ratio | 0.5474 | 0.5051 | 0.5918 | 0.0051 ratio | schematic, div2 extracted | met |
+| qvco_coupling_high | at most 0.6 ratio | 0.5526 | 0.5241 | 0.597 | 0.003 ratio | schematic, div2 extracted | met |
+| mmd_release | at most 0 releases | 0 | 0 | 0 | 0 releases | schematic, div2 extracted | met |
+| mmd_standby | at most 5 uA | 0.224 | 1.195 | 0.045 | 3.805 uA | schematic, div2 extracted | met |
+| lobuf_swing | at least 350 mV | 462.489 | 467.953 | 446.698 | 96.7 mV | schematic | met |
+| lobuf_power | at most 5 mW | 4.15555 | 3.81273 | 4.54628 | 0.4537 mW | schematic | met |
+| lf_low_trip | 0.33 to 0.37 V | 0.34644 | 0.341451 | 0.354225 | 0.01145 V | schematic | met |
+| lf_high_trip | 0.33 to 0.37 V | 0.349901 | 0.346426 | 0.355107 | 0.01489 V | schematic | met |
+| lf_hold | -10 to 10 mV | 0.4152 | 0.3085 | 0.6006 | 9.399 mV | schematic | met |
+| bias_startup | -5 to 5 % | 0.373036 | 0.213127 | 0.538005 | 4.462 % | schematic | met |
+| bias_current | -12.5 to 12.5 % | 1.31013 | 1.66578 | 1.18623 | 10.83 % | schematic | met |
+| bias_vmid | -10 to 10 mV | 0.307728 | -1.95573 | 2.55995 | 7.44 mV | schematic | met |
+| bias_start_state | at most 0 ramps | 0 (worst of 20 samples) | 0 (worst of 20 samples) | 0 (worst of 20 samples) | 0 ramps | schematic | met |
+| bias_start_current | -12.5 to 12.5 % | 9.20233 (worst of 20 samples) | 10.775 (worst of 20 samples) | 8.05328 (worst of 20 samples) | 1.725 % | schematic | met |
+| bias_start_vmid | -10 to 10 mV | -7.37486 (worst of 20 samples) | -9.6905 (worst of 20 samples) | 8.06806 (worst of 20 samples) | 0.3095 mV | schematic | met |
+| pfd_reset_pulse | at least 200 ps | 443.369 | 624.973 | 325.656 | 125.7 ps | schematic | met |
+| pfd_window_flags | at most 0 cases | 0 | 0 | 0 | 0 cases | schematic | met |
+| pfd_disabled | at most 0.1 fraction of vdd | 0.000371928 | 0.000213978 | 0.000283287 | 0.09963 fraction of vdd | schematic | met |
+| cp_current | 175 to 225 uA | 206.713 | 179.64 | 241.654 | -16.65 uA | schematic | not met |
+| cp_mismatch | at most 5 % | 0.217618 | 0.151279 | 0.801673 | 4.198 % | schematic | met |
+| cp_tristate_leakage | -1.25 to 1.25 nA | 0.0156888 | 0.536829 | 0.037403 | 0.7132 nA | schematic | met |
+| cp_offset | 12.3 to 21.3 % | 18.5612 | 18.4544 | 18.6516 | 2.648 % | schematic | met |
+| mash_mean_modulus | 16.171875 to 16.203125 modulus | 16.1875 | 16.1875 | 16.1875 | 0.01562 modulus | schematic | met |
+| mash_sum_excess | -4 to 4 cycles | 0 | 0 | 0 | 4 cycles | schematic | met |
+| mash_low_modulus | at least 13 modulus | 14 | 14 | 14 | 1 modulus | schematic | met |
+| mash_high_modulus | at most 20 modulus | 18 | 18 | 18 | 2 modulus | schematic | met |
+| droop_hold | at most 10 mV | 0.65428 | 0.16701 | 2.69007 | 7.31 mV | schematic | met |
+| margin_min | at least 45 deg | 51.54 | 51.31 | 51.02 | 6.02 deg | model | met |
+| model_tuning_fit | at most 10 % | 3.34 | 3.68 | 4.56 | 5.44 % | model | met |
+| div2_divides | at least 1 pass | 1 | 1 | 1 | 0 pass | extracted | met |
+| div2_swing | at least 280 mV | 445.148 | 367.717 | 482.362 | 87.72 mV | extracted | met |
+| div2_power | at most 3.6 mW | 2.70999 | 2.14129 | 3.12482 | 0.4752 mW | extracted | met |
 
 <!-- end of spec table -->
 
 ## Plots
 
-Every plot except the layout comes from a run in which the divider was still a schematic with estimated wire loads.
+Every plot except the layout is drawn from the tables and logs of the CI run of 13df324, in which every bench that holds the divide-by-2 simulates its extracted netlist.
 
 ![QVCO tuning](plots/qvco_tuning.png)
 
-The tuning curves and local gain of the eight bands in the measured window, drawn by benches/qvco_plot.py from the qvco bench's table at tt in the CI run of 6c3cfbf.
+The tuning curves and local gain of the eight bands in the measured window at tt, drawn by benches/qvco_plot.py from the qvco bench's table.
 
 ![Lock transient](plots/lock_transient.png)
 
-Output frequency and vtune of the loop bench's settling run at tt and 5240 MHz (behavioural oscillator and dividers fitted on transistors), drawn by benches/loop/plot_lock.py from the CI run of c9862f3.
+Output frequency and vtune of the loop bench's settling run at tt and 5240 MHz (behavioural oscillator and dividers fitted on transistors), drawn by benches/loop/plot_lock.py.
 
 ![Phase noise](plots/phase_noise.png)
 
-Phase noise by source at the worst corner and band (ss, band 0), an estimate from the impulse sensitivity function and .noise, drawn by benches/pnoise.py from the pnoise bench's tables at tt, ss and ff in the CI run of 6c3cfbf.
+Phase noise by source at the worst corner and band, an estimate from the impulse sensitivity function and .noise, drawn by benches/pnoise.py from the pnoise bench's tables at tt, ss and ff.
 
 ![Jitter by source](plots/jitter_by_source.png)
 
-Integrated jitter from 10 kHz to 20 MHz by source at 5260 MHz, a loop model estimate, drawn by benches/model.py from the model bench's logs at tt, ss and ff in the CI run of c9862f3.
+Integrated jitter from 10 kHz to 20 MHz by source, a loop model estimate, drawn by benches/model.py from the model bench's logs at tt, ss and ff.
 
 ![Reference spur](plots/reference_spur.png)
 
-Reference sidebands from the ripple on vtune at three vtune levels, the spur bench's own plot at tt (benches/spur.py) in the CI run of c9862f3.
+Reference sidebands from the ripple on vtune at three vtune levels, the spur bench's own plot at tt (benches/spur.py).
 
 ![div2 layout](plots/div2_layout.png)
 
-The drawn divide-by-2, drawn by layout/plot.py from the GDS that layout/div2.py writes at commit b23caa4.
+The drawn divide-by-2, drawn by layout/plot.py from the GDS that layout/div2.py writes.
 
 ## What was not run
 
-- The logic has not been through the stock OpenROAD flow, so rows logic_routed, logic_setup and logic_hold have no figure. The logic's timing in gates is unchecked, including the fdiv counter at 400 MHz and the delay from the falling reference edge to p.
-- Of the four planted faults, only the layout fault in the divider is built. The circuit fault that moves a row of the model, the second circuit fault and the logic fault are not.
+- The IP has no top-level subcircuit, and the logic has no drawn layout beyond the stock flow's placement and routing of driqo_logic. The flow's own LVS is left out, because it fails as installed.
+- The delay from the falling reference edge to p through the routed logic is 1.59 ns at the kit's slow Liberty (flow bench), longer than the 0.321 ns for which the logic bench's word margin at ss was shown. The logic bench still takes that delay as zero, and the item stays open in signoff/pending.
 - The whole transistor deck settling for 2 us (`make lock-full`) has not been run, because it needs about 8 CPU hours. Lock on transistors rests on the settling run with behavioural oscillator and dividers and on 16 cycles of the whole deck started in lock.
 - The model, spur and loop benches run the pump at code 2 in every band, not at the Icp table's code for the channel's band, and their figures at the table's codes have not been run.
-- The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI. There the MMD does not divide at 105 C and 1.14 V with fast passives, the QVCO runs short of headroom at ss and -40 C, the pump current leaves its bounds at two crossings, and win_dn sets with aligned inputs at ss and -40 C. The mmd bench at ss and -40 C and at ff with slow passives stopped before its end, and the pfd bench finds no operating point at ss with fast passives, so those crossings have no figure.
+- The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, on blocks that have changed since. There the MMD does not divide at 105 C and 1.14 V with fast passives, the QVCO runs short of headroom at ss and -40 C, the pump current leaves its bounds at two crossings, and win_dn sets with aligned inputs at ss and -40 C. The mmd bench at ss and -40 C and at ff with slow passives stopped before its end, and the pfd bench finds no operating point at ss with fast passives, so those crossings have no figure.
 - The low-frequency nodes of the QVCO other than vtune come to more phase noise at ss than the design's own budget for them, although row phase_noise is met.
 
-Rows that the run missed show as not met in the table and stand in signoff/pending with their reasons.
+- `signoff run signoff/driqo.toml --release`, the sign-off's release bars, has not been run. With model_agreement and cp_current missed and the items above open in signoff/pending, it cannot pass.
+
+Rows that the run missed show as not met in the table and stand in signoff/pending with their reasons. model_agreement and cp_current are the two rows of the specification that are missed.
