@@ -252,3 +252,7 @@ Every other row gave its figure. The spec check ended after 5197 s, and the thre
 - signoff gives each fault an eighth of the slots divided by the number of faults, two here, so the relock fault ran tt and ss together and ff after them (8 and 9 minutes).
 
 .ci/run therefore gives signoff/driqo.toml ten slots on the 8 cores (`signoff run -j 10`). All three loop benches then start with the mmd benches, and each fault gets three slots, so the relock fault's three corners run together. The benches' time-outs hold at a quarter more load: the longest bench against its time-out in this run was the spur bench, 17 minutes of its 40.
+
+## CI run of 4ab155b
+
+`bash .ci/run` on a clean clone of 4ab155b, with ten slots, ended with exit 0 in 6791 s: signoff/driqo.toml SIGNOFF OPEN (52 of 54 spec items, both failures in signoff/pending), signoff/div2.toml SIGNOFF PASS. The faults took 587 s against 1020, as expected from three slots each. The spec check took 6154 s against 5197 in the run of 13df324, so ten slots did not start the loop benches earlier: the earlier benches ran slower on the shared cores, the loop benches started 44, 45 and 55 minutes in against 37, 46 and 46, and their locked runs ended the spec check. The run is about 7 minutes inside the bound here, which is not enough for a slower host. The next cut must shorten the loop bench's locked run or its start, and eight slots with three-slot faults is not something signoff offers.
