@@ -244,19 +244,20 @@ def fit_oscillator(corner):
     """The first bank from corner.bank whose lock point lies inside the window, as the logic's band step
     would reach it one code at a time, with that bank's fit.
 
-    The steps are taken ahead: a bank runs beside its two neighbours, then beside the next bank in the
-    direction of the step, so the chain needs fewer rounds of simulation. Every bank's run is the one
-    that a run after run search would make, so the chosen bank and its fit are the same.
+    The steps are taken ahead: the first bank runs beside the bank below it, and each later bank beside
+    the next one in the direction of the step, so the chain needs fewer rounds of simulation. The
+    channel lies above the first bank's window at tt and ss and inside it at ff, so the bank above is
+    not run ahead. Every bank's run is the one that a run after run search would make, so the chosen
+    bank and its fit are the same.
     """
-    jobs = int(os.environ.get("DRIQO_FIT_JOBS", "3"))
+    jobs = int(os.environ.get("DRIQO_FIT_JOBS", "2"))
     fits = {}
     direction = 0
     for _ in range(4):
         if not 0 <= corner.bank <= 7:
             break
         if corner.bank not in fits:
-            wanted = [corner.bank] + ([corner.bank - 1, corner.bank + 1] if direction == 0 else
-                                      [corner.bank + direction])
+            wanted = [corner.bank, corner.bank + (direction or -1)]
             wanted = [bank for bank in wanted if 0 <= bank <= 7 and bank not in fits][:jobs]
             with ProcessPoolExecutor(max_workers=len(wanted), mp_context=multiprocessing.get_context("fork")) as pool:
                 runs = {bank: pool.submit(bank_fit, corner, bank) for bank in wanted}
@@ -428,21 +429,27 @@ def model_available():
     return importlib.util.find_spec("model.loop") is not None and importlib.util.find_spec("model.fit") is not None
 
 
-def model_params(corner, fit):
-    """The loop model's parameters at this corner, or None without the model.
-
-    The model's own block runs give the pump, PFD and tuning table. Its fit measures only the bands
-    nearest the channel at vmid and runs each band as a straight line through its vmid point
-    otherwise, so the band of the locked run takes the parabola of this bench's fit run instead,
-    with the MMD delay and vtune capacitance measured there, all at the same corner.
-    """
+def model_fit_runs(folder):
+    """The model's own block runs at this corner (pump, PFD and tuning table), or None without the model."""
     if not model_available():
         return None
     from model import fit as model_fit
 
-    with open(corner.folder / "model_fit.txt", "w") as log:
-        params, found = model_fit.measure(spice.corner(), corner.folder, [CHANNEL],
-                                          log=lambda text: print(text, file=log))
+    with open(folder / "model_fit.txt", "w") as log:
+        return model_fit.measure(spice.corner(), folder, [CHANNEL], log=lambda text: print(text, file=log))
+
+
+def model_params(corner, fit, measured):
+    """The loop model's parameters at this corner, or None without the model.
+
+    The model's fit measures only the bands nearest the channel at vmid and runs each band as a
+    straight line through its vmid point otherwise, so the band of the locked run takes the parabola
+    of this bench's fit run instead, with the MMD delay and vtune capacitance measured there, all at
+    the same corner.
+    """
+    if measured is None:
+        return None
+    params, found = measured
     return with_loop_fit(params, corner.bank, fit, measured_bands=found["bands"])
 
 
@@ -465,10 +472,6 @@ def model_step_response(corner, params, locked):
     start = (locked["vtune_start_v"], locked["c1_start_v"], locked["lag_s"], locked["cpout_start_v"])
     return np.asarray(model_loop.step_response(params, start, locked["moduli"], LOCKED_CYCLES, bank=corner.bank,
                                                icp=2, ioff=3, channel_hz=CHANNEL), dtype=float)
-
-
-def settle_and_model(corner, fit):
-    return settle(corner, fit, TRANSISTOR, "settle"), model_params(corner, fit)
 
 
 def locked_failures(locked):
@@ -540,25 +543,31 @@ def swaps(corner):
 
 
 def loop(corner):
-    before = cpu_seconds()
-    fit = fit_oscillator(corner)
-    print_fit(corner, fit)
-    print(f"fit_cpu_s = {cpu_seconds() - before:.0f}")
+    # the model's own block runs need no bank, so they run beside the bank fits
+    fork = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=1, mp_context=fork) as side:
+        model_job = side.submit(stage, model_fit_runs, corner.folder)
+        before = cpu_seconds()
+        fit = fit_oscillator(corner)
+        print_fit(corner, fit)
+        print(f"fit_cpu_s = {cpu_seconds() - before:.0f}")
 
-    # The transistor run and the settling run go side by side, one simulator each. DRIQO_LOOP_JOBS=1 runs
-    # them one after the other on a loaded machine, the settling run first because it is the shorter.
-    jobs = int(os.environ.get("DRIQO_LOOP_JOBS", "2"))
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
-        # the model's own block runs follow the settling run, so no more than two simulators run at once
-        settle_job = pool.submit(stage, settle_and_model, corner, fit)
-        locked_job = pool.submit(stage, locked_cycles, corner, fit)
-        (result, params), settle_stage_cpu = settle_job.result()
-        print_settle(result)
-        print(f"settle_cpu_s = {result['cpu_s']:.0f}")
-        print(f"settle_and_model_stage_cpu_s = {settle_stage_cpu:.0f}")
-        if params is not None:
-            (corner.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params)))
-        locked, locked_stage_cpu = locked_job.result()
+        # The transistor run and the settling run go side by side, one simulator each. DRIQO_LOOP_JOBS=1
+        # runs them one after the other on a loaded machine, the settling run first because it is the shorter.
+        jobs = int(os.environ.get("DRIQO_LOOP_JOBS", "2"))
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=fork) as pool:
+            settle_job = pool.submit(stage, settle, corner, fit, TRANSISTOR, "settle")
+            locked_job = pool.submit(stage, locked_cycles, corner, fit)
+            measured, model_stage_cpu = model_job.result()
+            print(f"model_fit_stage_cpu_s = {model_stage_cpu:.0f}")
+            params = model_params(corner, fit, measured)
+            if params is not None:
+                (corner.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params)))
+            result, settle_stage_cpu = settle_job.result()
+            print_settle(result)
+            print(f"settle_cpu_s = {result['cpu_s']:.0f}")
+            print(f"settle_stage_cpu_s = {settle_stage_cpu:.0f}")
+            locked, locked_stage_cpu = locked_job.result()
 
     (corner.folder / "locked.json").write_text(json.dumps(locked))
     print(f"count_errors = {locked['count_errors']}")
