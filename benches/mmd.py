@@ -201,12 +201,13 @@ def following_word(index, first):
     return following
 
 
-def release_cases(start, firsts, period):
+def release_cases(start, firsts, period, part=None):
     # releases spread evenly over the input cycle, because rst_n is asynchronous to it
+    offset, total = part or (0, len(firsts))
     cases = []
     time = start
-    for index, first in enumerate(firsts):
-        phase = (index + 0.5) / len(firsts)
+    for index, first in enumerate(firsts, start=offset):
+        phase = (index + 0.5) / total
         release = (np.ceil((time + HOLD_NS * 1e-9) / period - phase) + phase) * period
         following = following_word(index, first)
         cases.append({"assert": time, "load": time + LOAD_NS * 1e-9, "release": release,
@@ -247,7 +248,9 @@ def case_sources(cases, last_word):
     return pwl_text(reset), "\n".join(lines)
 
 
-def build(corner, walk_moduli, firsts, work=None):
+def build(corner, walk_moduli, firsts, work=None, part=None):
+    """The deck of a walk and releases; part = (index of the first release, releases in all) places
+    these releases as that slice of a longer list, at the same phases and following words."""
     walk = de_bruijn_walk(list(walk_moduli)) if walk_moduli else []
     pairs = {(a, b) for a, b in zip(walk, walk[1:])}
     if walk and len(pairs) != len(walk_moduli) ** 2:
@@ -257,7 +260,7 @@ def build(corner, walk_moduli, firsts, work=None):
     words = [16] + walk
     period = 1.0 / F_IN
     walk_end = (RESET_NS + 0.1) * 1e-9 + (words[0] + LATENCY_CYCLES + sum(words) + SPARE_CYCLES) * period
-    cases, stop = release_cases(walk_end, list(firsts), period)
+    cases, stop = release_cases(walk_end, list(firsts), period, part)
     step = 1.0 / (F_TANK * STEPS_PER_TANK_CYCLE)
 
     work = str(work or corner.folder)
@@ -386,6 +389,8 @@ def judge(data_path, vdd, words, cases, stop, step):
             "cycles_checked": lengths.size + 2 * len(cases) + 1,
             "release_latency_cycles": latency,
             "release_step_phase": step_phase,
+            "release_phases": phases,
+            "release_excess": excess,
             "power_mw": power_mw,
             "delay_ps": delay_ps,
             "advance_ps": advance * 1e12,

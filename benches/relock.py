@@ -15,7 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[0] = ROOT
 
 from lib import spice  # noqa: E402
-from lib.measure import crossings  # noqa: E402
+from lib.divider import latency_step  # noqa: E402
+from lib.measure import crossings, release_errors  # noqa: E402
 from model import fit  # noqa: E402
 from model.loop import Synthesizer  # noqa: E402
 from model.mash import MODULUS  # noqa: E402
@@ -113,12 +114,10 @@ def load_bench(name, function=None):
     return getattr(module, function)
 
 
-def release_run(corner, work):
-    """The mmd bench's releases alone on transistors at the corner: its staircase, and the model's K and delay."""
-    mmd = load_bench("mmd")
-    work = Path(work)
+def release_part(corner, work, mmd, firsts, part):
+    """One deck of releases: the staircase's phases and excess, and each release's phase and length."""
     work.mkdir(parents=True, exist_ok=True)
-    deck_path, data_path, words, cases, stop, step = mmd.build(corner, (), mmd.LATENCY_FIRSTS, work)
+    deck_path, data_path, words, cases, stop, step = mmd.build(corner, (), firsts, work, part)
     spice.run(deck_path, work / "mmd_count.log", spice.RUN_FAILURES)
     judged = mmd.judge(data_path, corner.vdd, words, cases, stop, step)
     if judged["count_errors"]:
@@ -139,11 +138,41 @@ def release_run(corner, work):
             raise spice.SimulationError(f"{data_path}: the release at {release * 1e9:.2f} ns has no first edge")
         phases.append((release - rising[before]) / (rising[before + 1] - rising[before]))
         lengths.append((found[0] - release) / period - first)
+    return {"staircase_phases": judged["release_phases"], "staircase_excess": judged["release_excess"],
+            "phases": phases, "lengths": lengths, "period": period}
+
+
+def release_run(corner, work):
+    """The mmd bench's releases alone on transistors at the corner: its staircase, and the model's K and delay.
+
+    The releases run as two decks side by side, each placing its cases at the phases and with the
+    following words that they have in the mmd bench's one deck. Both decks begin with the release
+    after enable, which is counted once.
+    """
+    mmd = load_bench("mmd")
+    work = Path(work)
+    firsts = list(mmd.LATENCY_FIRSTS)
+    half = len(firsts) // 2
+    slices = [(firsts[:half], (0, len(firsts))), (firsts[half:], (half, len(firsts)))]
+    with ThreadPoolExecutor(len(slices)) as pool:
+        parts = list(pool.map(lambda job: release_part(corner, work / f"part{job[0]}", mmd, *job[1]),
+                              enumerate(slices)))
+
+    staircase_phases = parts[0]["staircase_phases"] + [p for part in parts[1:] for p in part["staircase_phases"][1:]]
+    staircase_excess = parts[0]["staircase_excess"] + [e for part in parts[1:] for e in part["staircase_excess"][1:]]
+    wrong, staircase_latency = release_errors(staircase_phases, staircase_excess)
+    if wrong:
+        raise spice.SimulationError(f"{wrong} releases in {work} lie off the staircase")
+    staircase_step = latency_step(staircase_phases, staircase_excess, staircase_latency)
+
+    phases = parts[0]["phases"] + [p for part in parts[1:] for p in part["phases"][1:]]
+    lengths = parts[0]["lengths"] + [length for part in parts[1:] for length in part["lengths"][1:]]
+    period = float(np.mean([part["period"] for part in parts]))
     latency, delay, step_phase, spread = release_fit(phases, lengths)
     if spread > RELEASE_SPREAD:
         raise spice.SimulationError(f"the releases in {work} do not fit one latency and delay: spread {spread:.3f} "
                                     f"input cycles")
-    return {"staircase_latency": judged["release_latency_cycles"], "staircase_step": judged["release_step_phase"],
+    return {"staircase_latency": staircase_latency, "staircase_step": staircase_step,
             "latency": latency, "delay": delay * period, "step": step_phase, "spread": spread, "period": period}
 
 

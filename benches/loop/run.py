@@ -244,11 +244,10 @@ def fit_oscillator(corner):
     """The first bank from corner.bank whose lock point lies inside the window, as the logic's band step
     would reach it one code at a time, with that bank's fit.
 
-    The steps are taken ahead: the first bank runs beside the bank below it, and each later bank beside
-    the next one in the direction of the step, so the chain needs fewer rounds of simulation. The
-    channel lies above the first bank's window at tt and ss and inside it at ff, so the bank above is
-    not run ahead. Every bank's run is the one that a run after run search would make, so the chosen
-    bank and its fit are the same.
+    The first bank runs beside the bank below it, because the channel lies above the first bank's window
+    at tt and ss and inside it at ff, so the chain needs one round of simulation where it takes one step.
+    A later bank runs alone. Every bank's run is the one that a run after run search would make, so the
+    chosen bank and its fit are the same.
     """
     jobs = int(os.environ.get("DRIQO_FIT_JOBS", "2"))
     fits = {}
@@ -257,7 +256,7 @@ def fit_oscillator(corner):
         if not 0 <= corner.bank <= 7:
             break
         if corner.bank not in fits:
-            wanted = [corner.bank, corner.bank + (direction or -1)]
+            wanted = [corner.bank] if direction else [corner.bank, corner.bank - 1]
             wanted = [bank for bank in wanted if 0 <= bank <= 7 and bank not in fits][:jobs]
             with ProcessPoolExecutor(max_workers=len(wanted), mp_context=multiprocessing.get_context("fork")) as pool:
                 runs = {bank: pool.submit(bank_fit, corner, bank) for bank in wanted}
