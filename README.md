@@ -215,6 +215,6 @@ The tests (measurement code, the model, the modulator against its bit-exact Pyth
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, builds the logic images and draws the layout, then runs the tests and both sign-off configurations side by side and prints the test log, the divider's sign-off and `signoff/pending`. signoff/driqo.toml runs on signoff's default eight slots (doc/notes/ci-time.md).
+`bash .ci/run` installs the Python packages of `requirements.txt`, builds the logic images and draws the layout, then runs the tests and both sign-off configurations side by side and prints the test log, the divider's sign-off and `signoff/pending`. signoff/driqo.toml runs on nine slots, so that each planted fault gets three, and the mmd bench runs at a lower priority, so that the loop benches' locked runs, which end the sign-off, get the cores (doc/notes/ci-time.md).
 
 Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run, and the divider's layout (doc/plots/div2_layout.png) from layout/div2.py. `make datasheet RUN=...` writes the datasheet's specification table from a run's values. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).
