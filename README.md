@@ -64,7 +64,7 @@ The logic goes through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 (`$F
 make flow
 ```
 
-It runs on one core (FLOW_CORES sets the flow's threads), about 22 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
+It runs on one core (FLOW_CORES sets the flow's threads), about 20 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
 
 | figure | value |
 |---|---|
@@ -73,9 +73,9 @@ It runs on one core (FLOW_CORES sets the flow's threads), about 22 minutes in th
 | hold_slack_ns, worst of slow and fast | 0.0814 (fast) |
 | area_um2, standard cells | 72615.9 |
 | cell_count | 4804 |
-| runtime_s, wall time of the flow | 1535 |
+| runtime_s, wall time of the flow | 1183 |
 
-These come from the flow bench in the CI run of 4ab155b (Results below), where it ran beside the other benches. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
+These come from the flow bench in the CI run of 94a4286 (Results below), where it ran beside the other benches. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
 
 ## Loop model
 
@@ -83,7 +83,7 @@ These come from the flow bench in the CI run of 4ab155b (Results below), where i
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4ab155b (`signoff run -j 10 signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 6791 s on 8 cores). Every failure of that run stands in `signoff/pending`, and the three planted faults of signoff/driqo.toml and the layout fault of signoff/div2.toml were caught. Later commits change only the docs and the plots. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The plots in doc/plots/ are drawn from the same run's tables and logs, except the layout, which is drawn from the GDS. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) holds the same figures in its specification table, written from this run by `make datasheet`.
+Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 94a4286 (`signoff run -j 9 signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 5943 s on 8 cores). Every failure of that run stands in `signoff/pending`, and the three planted faults of signoff/driqo.toml and the layout fault of signoff/div2.toml were caught. Later commits change only the docs and the plots. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The plots in doc/plots/ are drawn from the same run's tables and logs, except the layout, which is drawn from the GDS. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) holds the same figures in its specification table, written from this run by `make datasheet`.
 
 ### Rows of the specification
 
@@ -168,8 +168,8 @@ cp_current misses at ff and stands in `signoff/pending`. The bias_start rows tak
 | start error of the locked run (ns) | 0.105 | -0.267 | 0.134 |
 | judged late and early cycles | 8, 6 | 1, 13 | 11, 3 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1169 | 1181 | 1269 |
-| CPU of the locked run (s) | 1855 | 1255 | 1648 |
+| CPU of the settling run (s) | 1220 | 1109 | 1298 |
+| CPU of the locked run (s) | 1909 | 1275 | 1702 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
@@ -179,19 +179,19 @@ CPU minutes of the simulators and the bench's own process, as each bench printed
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| qvco | 31.0 | 29.1 | 35.6 |
-| quad, corner (six runs) | 34.9 | 34.7 | 37.3 |
-| quad, mismatch samples at tt (20 runs, 275 to 379 s each) | 112.4 |  |  |
-| pnoise | 14.7 | 13.9 | 17.5 |
-| model | 21.1 | 21.1 | 26.6 |
-| loop | 61.5 | 53.5 | 56.6 |
-| relock | 11.9 | 11.4 | 12.7 |
-| spur (gain and lock runs) | 18.4 | 21.0 | 15.1 |
-| power (its fit and locked deck) | 15.6 |  |  |
-| mmd | 33.5 | 31.2 | 34.2 |
-| logic | 1.7 |  |  |
+| qvco | 24.7 | 23.3 | 30.3 |
+| quad, corner (six runs) | 11.2 | 10.3 | 14.2 |
+| quad, mismatch samples at tt (20 runs, 65 to 112 s each) | 28.9 |  |  |
+| pnoise | 15.2 | 14.1 | 19.6 |
+| model | 17.5 | 16.9 | 22.6 |
+| loop | 62.5 | 54.7 | 64.4 |
+| relock | 16.7 | 15.8 | 17.0 |
+| spur (gain and lock runs) | 13.3 | 13.2 | 12.5 |
+| power (its fit and locked deck) | 16.2 |  |  |
+| mmd | 39.6 | 37.8 | 39.8 |
+| logic | 1.1 |  |  |
 
-The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the mmd and loop benches, which come after the quad, pnoise and model benches, set the end of the run: the mmd benches started 66 to 69 minutes after the start and the loop benches 71 to 79, and the loop benches ended last, 114 to 115 minutes in (doc/notes/ci-time.md). The host ran nothing else during the run. Benches that hold no transistor divider ran 18 to 30% slower than in the CI run of c9862f3 (the loop bench's settling run took 1169 to 1269 CPU seconds against 840 to 940, the logic bench 99 against 84), so the host itself was slower on this day.
+The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the loop benches start last, 43 to 50 minutes after the start in this run, and the mmd bench runs at a lower priority beside them so that their locked runs get the cores. The spec check ended after 5443 s and the three planted faults after 494 s more (doc/notes/ci-time.md). The host ran nothing else during the run.
 
 ## Running
 

@@ -2,7 +2,7 @@
 
 Driqo is a fractional-N quadrature LO synthesizer IP for the 5 GHz 802.11a transceiver of a WLAN chip, on IHP SG13G2 at 1.2 V (1.14 to 1.26 V) from -40 to 105 C. It gives differential I and Q directly from a quadrature-coupled LC VCO across the lower UNII channels and is locked to a 160 MHz reference. The IP contains the analog blocks in hand-written SPICE, with the divide-by-2 drawn, and the control logic in synthesisable SystemVerilog clocked by the reference.
 
-Every measured figure stands in the specification table, which is written from the CI run of commit 13df324, and the prose refers to that table by row name.
+Every measured figure stands in the specification table, which is written from the CI run of commit 94a4286, and the prose refers to that table by row name.
 
 ## Description
 
@@ -62,7 +62,7 @@ ref ──► pfd (ref buffer, window flags) ──► cp (Icp, Ioff) ──► 
 | bias | bandgap with start-up, 20 uA outputs for every block, vmid at vdd/2, bias_ok |
 | driqo_logic | registers, modulator, bank search, sequencer, lock detector, fdiv counter |
 
-driqo_logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 to 72615.9 um2 of standard cells in 4804 cells, with no route violation and positive setup and hold slack at the kit's slow and fast Liberty (rows logic_routed, logic_setup and logic_hold, flow bench in the CI run of 4ab155b).
+driqo_logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 to 72615.9 um2 of standard cells in 4804 cells, with no route violation and positive setup and hold slack at the kit's slow and fast Liberty (rows logic_routed, logic_setup and logic_hold, flow bench in the CI run of 94a4286).
 
 ## Pins
 
@@ -219,7 +219,7 @@ A row with mismatch samples gives its worst sample at each corner where it runs.
 
 <!-- spec table: written by doc/datasheet_table.py, do not edit -->
 
-Run: CI run of 4ab155b.
+Run: CI run of 94a4286.
 
 ### Rows of the specification
 
@@ -294,7 +294,7 @@ Run: CI run of 4ab155b.
 
 ## Plots
 
-Every plot except the layout is drawn from the tables and logs of the CI run of 13df324, in which every bench that holds the divide-by-2 simulates its extracted netlist.
+Every plot except the layout is drawn from the tables and logs of the CI run of 94a4286, in which every bench that holds the divide-by-2 simulates its extracted netlist.
 
 ![QVCO tuning](plots/qvco_tuning.png)
 

@@ -256,3 +256,59 @@ Every other row gave its figure. The spec check ended after 5197 s, and the thre
 ## CI run of 4ab155b
 
 `bash .ci/run` on a clean clone of 4ab155b, with ten slots, ended with exit 0 in 6791 s: signoff/driqo.toml SIGNOFF OPEN (52 of 54 spec items, both failures in signoff/pending), signoff/div2.toml SIGNOFF PASS. The faults took 587 s against 1020, as expected from three slots each. The spec check took 6154 s against 5197 in the run of 13df324, so ten slots did not start the loop benches earlier: the earlier benches ran slower on the shared cores, the loop benches started 44, 45 and 55 minutes in against 37, 46 and 46, and their locked runs ended the spec check. The run is about 7 minutes inside the bound here, which is not enough for a slower host. The next cut must shorten the loop bench's locked run or its start, and eight slots with three-slot faults is not something signoff offers.
+
+## Cuts after the CI run of 4ab155b
+
+The last CI run on record where CI runs had not ended within 7200 s. Its test run printed 437 passed in 83.45 s, and the same tests on a checkout of 52b05ea took 75.1 s here at a load average of about 2.5, so that host is about a tenth to a fifth slower than this one. A run here must therefore end well under 6000 s. Five changes were made, none of which changes a deck that a row reads except the relock bench's release decks.
+
+| change | why | check |
+|---|---|---|
+| signoff/driqo.toml on signoff's default eight slots, in place of ten | the spec check took 5197 s on eight slots (13df324, whose power bench stopped at once) against 6154 s on ten (4ab155b), and at ten the loop and mmd benches took 20 to 30% more CPU. More simulators than cores cost CPU on this host: the relock bench's three stages at tt took 496 CPU s at a load average of about 4 and 776 s at about 11, of which about 120 s is the split below | CI run below |
+| the tests run beside the sign-off, after the logic images and the layout | about 40 s off the start of the run | CI run below |
+| the loop bench's first round of bank fits runs the first bank and the one below it, and a later round one bank | the chain stepped down from bank 4 at tt and ss and stayed there at ff in every run so far, so the bank above was never used. Fits a corner fall from 3, 5 and 3 to 2, 3 and 2, and the power bench's search at tt from 3 to 2. The banks and their fit decks are the same | loop bench at ss and ff below |
+| the loop model's block runs (pump, PFD and the channel's band) run beside the bank fits, not after the settling run | they need no bank, and at ss the settling run and the model's runs one after the other took longer than the locked run | loop bench at ss and ff below |
+| the relock bench's six transistor releases run as two decks of three side by side | the release deck set the bench's wall time (5.3 of its 7 minutes at tt on a quiet host), and the relock fault reruns the bench at three corners on two slots after every other check. Each release keeps the phase and the following word that it has in the one deck, and the release after enable, which both decks begin with, is counted once. Each deck repeats the 50 ns enable and the first division, so the releases take about 40% more simulation | relock bench at every corner below |
+
+`signoff sim signoff/driqo.toml loop --corner C -j 1 --out build/work/loop_C` on commit a9157b5 gave every printed figure of the CI run of 4ab155b at ss and ff: bank 2 and 4, freq_error_signed_khz 0.510 and -26.784, start_error_ns -0.267 and 0.134, step_error_pct 36.13 and 105.07, late and early cycles 1 and 13, 11 and 3, no count or sign error. At tt the settling run gave -7.814 kHz as in CI, and the locked run was stopped before its end to free the host for the CI run. The bank fits took 393, 636 and 453 CPU seconds (2, 4 and 2 fits; the single later round of 0639bf0 leaves 3 at ss) and the model's block runs 149, 135 and 208.
+
+`signoff sim signoff/driqo.toml relock --corner C -j 1 --out build/work/relock2_C` on the two-deck bench gave relock_us 2.450, 2.425 and 1.825 us, the figures of the CI run of 4ab155b. At tt the one-deck bench of 9775f75 (build/work/relock_tt) gave an MMD delay of 23.5 ps, latency 3 and spread 0.005 cycles, and the two decks 23.0 ps, latency 3 and spread 0.002 cycles.
+
+### Trtol in the settling run: not kept
+
+The loop bench's behavioural settling run runs at trtol 1 because of its XSPICE devices. Copies of the settling decks of build/work/loop_C with `set xtrtol=7` (scratch folder outside the repository, run with ngspice directly and measured with the bench's own code, which reproduced the bench's figures on the trtol 1 records to the printed digit) took 18 to 25% fewer time points, but moved the settled error by up to 12 kHz:
+
+| corner | freq_error_signed_khz, trtol 1 | trtol 7 | start_phase_error_ns, trtol 1 | trtol 7 | time points, trtol 1 | trtol 7 |
+|---|---|---|---|---|---|---|
+| tt | -7.814 | -0.121 | 0.2021 | 0.2041 | 109609 | 83744 |
+| ss | 0.510 | -11.676 | 0.2009 | 0.2021 | 101943 | 83335 |
+| ff | -26.784 | -33.155 | 0.1998 | 0.1998 | 115744 | 86483 |
+
+The 32-cycle mean that the lock rows read wanders by about 10 kHz from one window to the next in both settings, ending 0 to 32 reference cycles before the end of the record, and the two settings take different paths through it. A change of that size in a row's figure is not a like-for-like cut, so the settling run stays at trtol 1.
+
+## CI run of 0639bf0
+
+`bash .ci/run` on a clean clone of 0639bf0 (eight slots) was started at 15:30 with nothing else on the host. The spec check ended SIGNOFF OPEN with 52 of 54 items, every failure in signoff/pending and every figure of the CI run of 4ab155b, after 5602 s. The run was then stopped in its fault phase, so that the change below could have its own run in the time left, and it has no wall time or fault result.
+
+| bench | start, tt / ss / ff (min) | CPU, tt / ss / ff (min) |
+|---|---|---|
+| qvco | 0 | 22.7 / 21.5 / 28.0 |
+| quad, 20 samples at tt | 0 | 30.3 in all, 72 to 113 s each |
+| quad, corners | 8 | 9.6 / 9.2 / 12.9 |
+| pnoise | 8 / 9 / 17 | 13.2 / 12.4 / 17.8 |
+| model | 18 / 21 / 22 | 16.0 / 17.0 / 22.9 |
+| relock | 22 / 25 / 26 | 15.6 / 14.6 / 16.5 |
+| spur | 32 / 33 / 34 | 14.1 / 14.5 / 13.7 |
+| power | 36 | 18.4 |
+| mmd | 37 / 40 / 42 | 38.4 / 35.6 / 39.6 |
+| loop | 50 / 53 / 53 | 59.0 / 51.4 / 58.4 |
+| flow | 56 | about 21 (1260 s of wall time) |
+
+The loop benches started 50 to 53 minutes in, against 44 to 55 in the run of 4ab155b, and the one at tt, whose locked run is the longest (1742 CPU s), ended the spec check at 93 minutes. From about 58 to 78 minutes the three locked runs and the three settling runs shared the host with the six simulators of the mmd benches, the flow and the block benches at a load average of 11 to 17, each simulator getting 0.55 to 0.65 of a core. After the mmd benches ended the load fell to 6 and then 3, so for the last 15 minutes of the spec check five cores stood idle while the locked runs caught up. The benches that print their CPU used about 645 CPU minutes in all, 81 minutes of the 8 cores, so the idle tail added about a tenth to the spec check.
+
+The mmd bench now runs at nice 5 (`nice -n 5` in its command), so that its simulators yield the cores to the loop benches and take up the idle cores after the settling runs end. Its figures do not depend on its priority. Its time-out rises from 60 to 80 minutes, because it may now take longer in wall time. signoff/driqo.toml runs on nine slots, which gives each of the three planted faults three, so that the relock fault runs its three corners at once in place of two rounds.
+
+## CI run of 94a4286
+
+`bash .ci/run` on a clean clone of 94a4286 (nine slots, the mmd bench at nice 5), started at 17:07 with nothing else on the host, ended with exit 0 in 5943 s: signoff/driqo.toml SIGNOFF OPEN (52 of 54 spec items, both failures in signoff/pending, every figure that of the CI runs of 0639bf0 and 4ab155b), the three planted faults caught in 494 s, and signoff/div2.toml SIGNOFF PASS. The spec check took 5443 s against 5602 s in the run of 0639bf0. The loop benches started 43, 49 and 50 minutes in, and the mmd benches, which yielded them the cores, ran their simulators at about a quarter of a core each until the settling runs ended and then filled the idle cores, ending last. CPU a corner, tt / ss / ff, in minutes: qvco 24.7 / 23.3 / 30.3, quad corners 11.2 / 10.3 / 14.2, quad samples 28.9 in all, pnoise 15.2 / 14.1 / 19.6, model 17.5 / 16.9 / 22.6, relock 16.7 / 15.8 / 17.0, spur 13.3 / 13.2 / 12.5, power 16.2, mmd 39.6 / 37.8 / 39.8, loop 62.5 / 54.7 / 64.4, logic 1.1, and the flow took 1183 s of wall time.
+
+The run is 848 s shorter than that of 4ab155b. With the host where CI runs about a tenth to a fifth slower (above), it comes to about 6500 to 7100 s there, which still leaves little margin. The spec check is now close to the CPU of its benches spread over the 8 cores, so a further cut must take CPU out of the benches themselves. The largest are the loop bench (about 180 CPU minutes over the three corners, its locked runs about 80), the mmd bench (about 117) and the qvco bench (about 78).

@@ -5,7 +5,7 @@ The relock bench (benches/relock.py) puts the loop model through 1 ms of standby
 | step | run |
 |---|---|
 | C1 droop | `c1_droop_mv` of benches/droop.py, the filter held for 1 ms at 105 C and 1.14 V at the corner's process with the keeper offset forced to three sigma of either sign. The largest magnitude is kept |
-| release | `release_latency` of benches/mmd.py, the MMD on transistors at the corner, released over its input cycle (see Release latency) |
+| release | the release deck of benches/mmd.py for first words 13 to 18, the MMD on transistors at the corner, released over its input cycle (see MMD latency and delay). The six releases run as two decks of three side by side, each release at the phase and with the following word that it has in the one deck, and the release after enable, which both decks begin with, is counted once |
 | fit | model/fit.py without the noise runs: pump currents, PFD reset, and the tuning of the band that the search keeps for 5260 MHz at the window ends and vmid |
 | model | the cases below, noise-free |
 
