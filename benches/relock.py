@@ -146,7 +146,7 @@ def release_run(corner, work):
     """The mmd bench's releases alone on transistors at the corner: its staircase, and the model's K and delay.
 
     The releases run as two decks side by side, each placing its cases at the phases and with the
-    following words that they have in the mmd bench's one deck. Both decks begin with the release
+    following words that they would have in one deck of all six. Both decks begin with the release
     after enable, which is counted once.
     """
     mmd = load_bench("mmd")
@@ -158,15 +158,17 @@ def release_run(corner, work):
         parts = list(pool.map(lambda job: release_part(corner, work / f"part{job[0]}", mmd, *job[1]),
                               enumerate(slices)))
 
-    staircase_phases = parts[0]["staircase_phases"] + [p for part in parts[1:] for p in part["staircase_phases"][1:]]
-    staircase_excess = parts[0]["staircase_excess"] + [e for part in parts[1:] for e in part["staircase_excess"][1:]]
+    def merged(key):
+        # every part begins with the release after enable
+        return parts[0][key] + [value for part in parts[1:] for value in part[key][1:]]
+
+    staircase_phases, staircase_excess = merged("staircase_phases"), merged("staircase_excess")
     wrong, staircase_latency = release_errors(staircase_phases, staircase_excess)
     if wrong:
         raise spice.SimulationError(f"{wrong} releases in {work} lie off the staircase")
     staircase_step = latency_step(staircase_phases, staircase_excess, staircase_latency)
 
-    phases = parts[0]["phases"] + [p for part in parts[1:] for p in part["phases"][1:]]
-    lengths = parts[0]["lengths"] + [length for part in parts[1:] for length in part["lengths"][1:]]
+    phases, lengths = merged("phases"), merged("lengths")
     period = float(np.mean([part["period"] for part in parts]))
     latency, delay, step_phase, spread = release_fit(phases, lengths)
     if spread > RELEASE_SPREAD:
