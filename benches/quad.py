@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lib import measure, quadrature, spice  # noqa: E402
+from lib import measure, quadrature, settle, spice  # noqa: E402
 
 BANDS = (0, 3, 7)
 KICKS = ("i", "q")
@@ -114,8 +114,8 @@ print all
 """
 
 
-def stop_time(kick):
-    return (SETTLE_CYCLES[kick] + MEASURE_CYCLES) / F_NOMINAL
+def stop_time(cycles):
+    return (cycles + MEASURE_CYCLES) / F_NOMINAL
 
 
 # highest frequency of each band at any corner, with margin; a run above it fails the step check
@@ -168,8 +168,9 @@ def bias_operating_point(corner):
     return spice.bias_nodeset(spice.run(deck, deck.with_suffix(".log")))
 
 
-def write_deck(corner, band, kick, stop, nodeset=""):
-    name = f"quad_band{band}_{kick}"
+def write_deck(corner, band, kick, cycles, nodeset=""):
+    name = f"quad_band{band}_{kick}_{cycles}"
+    stop = stop_time(cycles)
     step = 1 / (STEPS_PER_CYCLE * step_bound_ghz(band) * 1e9)
     first, second = KICK_START_PS, KICK_START_PS + QUARTER_PS
     t_i, t_q = (first, second) if kick == "i" else (second, first)
@@ -187,7 +188,7 @@ def write_deck(corner, band, kick, stop, nodeset=""):
         qvco_line=instance(netlist, "qvco", "xqvco", QVCO_NETS), bias_line=instance(netlist, "bias", "xbias", BIAS_NETS),
         load_lines="\n".join(loads), mixers=mixers, kick_ma=KICK_MA, t_i=t_i, t_q=t_q,
         controls=control_lines(band), nodeset=nodeset, step=step, stop=stop, data=data.name))
-    return deck, data, step
+    return deck, data, stop, step
 
 
 def differential(table, positive, negative):
@@ -196,7 +197,8 @@ def differential(table, positive, negative):
 
 def measure_run(data, stop, step, band, kick):
     time, table = spice.read_table(data, COLUMNS, stop, step)
-    window = time >= stop - MEASURE_CYCLES / F_NOMINAL
+    start = stop - MEASURE_CYCLES / F_NOMINAL
+    window = time >= start
     t = time[window]
     tank_i, tank_q = differential(table, "ip", "in")[window], differential(table, "qp", "qn")[window]
     out_i, out_q = differential(table, "loi_p", "loi_n")[window], differential(table, "loq_p", "loq_n")[window]
@@ -206,6 +208,9 @@ def measure_run(data, stop, step, band, kick):
     if frequency > step_bound_ghz(band) * 1e9:
         raise spice.SimulationError(f"band {band}, {kick} kick ran at {frequency / 1e9:.4f} GHz, "
                                     f"above the step bound of the band")
+
+    swing = settle.window_swing(time, differential(table, "ip", "in"), differential(table, "qp", "qn"),
+                                start, stop, step)
 
     # the two halves of the window show how far a run is still turning
     half = t < t[0] + (t[-1] - t[0]) / 2
@@ -219,14 +224,41 @@ def measure_run(data, stop, step, band, kick):
         "error": quadrature.quadrature_error_deg(quadrature.iq_lead_deg(t, out_i, out_q, least)),
         "tank_error": quadrature.quadrature_error_deg(quadrature.iq_lead_deg(t, tank_i, tank_q, least)),
         "drift": quadrature.quadrature_error_deg(late) - quadrature.quadrature_error_deg(early),
+        "swing": swing,
     }
 
 
-def run(corner, band, kick, nodeset=""):
-    stop = stop_time(kick)
-    deck, data, step = write_deck(corner, band, kick, stop, nodeset)
+def attempt(corner, band, kick, cycles, nodeset):
+    deck, data, stop, step = write_deck(corner, band, kick, cycles, nodeset)
     spice.run(deck, deck.with_suffix(".log"), spice.RUN_FAILURES)
-    return measure_run(data, stop, step, band, kick)
+    result = measure_run(data, stop, step, band, kick)
+    return result, result.pop("swing")
+
+
+def run(corner, band, kick, nodeset=""):
+    result, swing, cycles, tries = settle.until_settled(
+        lambda cycles: attempt(corner, band, kick, cycles, nodeset), SETTLE_CYCLES[kick])
+    return {**result, "swing": swing, "settle_cycles": cycles, "tries": tries}
+
+
+def run_text(run):
+    state = "settled" if run["swing"].settled else "not settled"
+    return (f"band {run['band']} from the {run['kick']} kick, {state} at {run['swing'].describe()}, "
+            f"after {run['settle_cycles']} cycles of settling in {run['tries']} runs")
+
+
+def swing_report(runs):
+    unsettled = [r for r in runs if not r["swing"].settled]
+    if unsettled:
+        raise spice.SimulationError(f"{len(unsettled)} runs did not reach a settled swing of at least "
+                                    f"{settle.SWING_FLOOR_V} V within {settle.SETTLE_CAP_CYCLES} cycles: "
+                                    + "; ".join(run_text(r) for r in unsettled))
+    least = min(runs, key=lambda r: r["swing"].volts)
+    lines = [f"swing_min_v = {least['swing'].volts:.4f}",
+             f"reruns = {sum(r['tries'] - 1 for r in runs)}",
+             f"note: least swing {run_text(least)}"]
+    lines += [f"note: went on: {run_text(r)}" for r in runs if r["tries"] > 1]
+    return lines
 
 
 def report(runs):
@@ -270,7 +302,8 @@ def main():
 
     nodeset = bias_operating_point(corner)
     runs = [run(corner, band, kick, nodeset) for band, kick in schedule(corner.seed, options.all_runs)]
-    for line in report(runs):
+    swing = swing_report(runs)
+    for line in report(runs) + swing:
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")

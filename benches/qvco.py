@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lib import spice, tuning  # noqa: E402
+from lib import settle, spice, tuning  # noqa: E402
 from lib.measure import crossings, frequency_from_crossings, phase_lead_deg, quadrature_mode  # noqa: E402
 
 CODES = range(8)
@@ -24,6 +24,13 @@ MEASURE_CYCLES = 8
 KICK_MA = 15
 KICK_START_PS = 100
 QUARTER_PS = 48
+
+# slow and cold crossing, run inside the ss corner's bench: the lowest band at the window's bottom and
+# the highest at its top, from both kicks
+COLD_CORNER = "ss"
+COLD_TEMP = -40
+COLD_VDD = 1.14
+COLD_STEPS = 50
 
 # four vtune points a band give three local gains, the middle one centred on the window
 GAIN_POINTS = 4
@@ -259,7 +266,7 @@ class Testbench:
         self.columns += [tuning.vector(net) for net in self.nets if tuning.vector(net) not in self.columns]
         self.curves = None
 
-    def write(self, name, code, vtune, kick, step, stop):
+    def write(self, name, code, vtune, kick, step, stop, header=None):
         deck_path = os.path.join(self.work, f"qvco_{name}.sp")
         data_path = os.path.join(self.work, f"qvco_{name}.txt")
         first, second = KICK_START_PS, KICK_START_PS + QUARTER_PS
@@ -267,24 +274,44 @@ class Testbench:
         levels = {"en": 1, "bank0": code & 1, "bank1": code >> 1 & 1, "bank2": code >> 2 & 1}
         with open(deck_path, "w") as deck:
             deck.write(DECK.format(
-                header=self.header, netlist=self.probed, kit_cells=self.kit, controls=control_lines(levels),
+                header=header or self.header, netlist=self.probed, kit_cells=self.kit, controls=control_lines(levels),
                 vtune=vtune, mmd_lines=self.mmd_lines, mixers=self.mixers, kick=KICK_MA, t_i=t_i, t_q=t_q,
                 step=step, stop=stop, data=data_path, vectors=" ".join(self.columns)))
         run_ngspice(deck_path, os.path.join(self.work, f"qvco_{name}.log"))
         return data_path
 
-    def run(self, code, vtune, kick, steps):
-        name = f"code{code}_{vtune:.4f}_{kick}_{steps}"
+    def attempt(self, code, vtune, kick, steps, cycles, header=None, prefix=""):
+        name = f"{prefix}code{code}_{vtune:.4f}_{kick}_{steps}_{cycles}"
         step = 1 / (steps * step_bound_ghz(code) * 1e9)
-        stop = run_length(kick)
-        data_path = self.write(name, code, vtune, kick, step, stop)
+        stop = run_length(cycles)
+        data_path = self.write(name, code, vtune, kick, step, stop, header)
         result = measure(data_path, self.columns, stop, step, self.vdd)
         if 1 / (result["f_ghz"] * 1e9 * step) < steps:
             raise BenchError(f"{name} ran at {result['f_ghz']:.4f} GHz, above the step bound of its code")
-        waves = result.pop("waves")
-        result.update(terminal_stress(waves, self.devices))
-        result["c_vtune_pf"] = self.vtune_capacitance(waves) * 1e12
-        return {"code": code, "vtune": vtune, "kick": kick, "steps": steps, **result}
+        return result, result["swing"]
+
+    def settled_run(self, code, vtune, kick, steps, header=None, prefix=""):
+        result, swing, cycles, tries = settle.until_settled(
+            lambda cycles: self.attempt(code, vtune, kick, steps, cycles, header, prefix), SETTLE_CYCLES[kick])
+        del result["swing"]
+        row = {"code": code, "vtune": vtune, "kick": kick, "steps": steps, "settle_cycles": cycles, "tries": tries,
+               "settled": swing.settled, "swing_v": swing.volts, "swing_change": swing.change, **result}
+        return row, swing
+
+    def run(self, code, vtune, kick, steps):
+        row, _ = self.settled_run(code, vtune, kick, steps)
+        if row["settled"]:
+            waves = row.pop("waves")
+            row.update(terminal_stress(waves, self.devices))
+            row["c_vtune_pf"] = self.vtune_capacitance(waves) * 1e12
+        else:
+            del row["waves"]
+        return row
+
+    def cold_run(self, code, vtune, kick, header):
+        row, _ = self.settled_run(code, vtune, kick, COLD_STEPS, header, "cold_")
+        del row["waves"]
+        return row
 
     def capacitance_curves(self):
         # a slow gate ramp drew tens of ua in the rfmode=1 model, so the c-v comes from .ac
@@ -309,8 +336,8 @@ class Testbench:
         return total
 
 
-def run_length(kick):
-    return (SETTLE_CYCLES[kick] + MEASURE_CYCLES) / F_NOMINAL
+def run_length(cycles):
+    return (cycles + MEASURE_CYCLES) / F_NOMINAL
 
 
 def measure(data_path, columns, stop, step, vdd):
@@ -318,12 +345,14 @@ def measure(data_path, columns, stop, step, vdd):
     v_i = waves["v(ip)"] - waves["v(in)"]
     v_q = waves["v(qp)"] - waves["v(qn)"]
 
-    window = time >= stop - MEASURE_CYCLES / F_NOMINAL
+    start = stop - MEASURE_CYCLES / F_NOMINAL
+    window = time >= start
     i_edges = crossings(time[window], v_i[window], 0.0, "rise")
     q_edges = crossings(time[window], v_q[window], 0.0, "rise")
     if min(i_edges.size, q_edges.size) < MEASURE_CYCLES * 0.8:
         raise BenchError(f"{data_path}: the oscillator is not running "
                          f"({i_edges.size} I and {q_edges.size} Q edges)")
+    swing = settle.window_swing(time, v_i, v_q, start, stop, step)
 
     ratios = {}
     if all(column in waves for column in PROBES.values()):
@@ -340,6 +369,7 @@ def measure(data_path, columns, stop, step, vdd):
         "lead_deg": phase_lead_deg(i_edges, q_edges),
         "mode": quadrature_mode(i_edges, q_edges),
         "amp_v": (v_i[window].max() - v_i[window].min()) / 2,
+        "swing": swing,
         "power_mw": -np.mean(waves["i(vvco)"][window]) * vdd * 1e3,
         "waves": {name: wave[window] for name, wave in waves.items()},
     }
@@ -349,6 +379,82 @@ def terminal_stress(waves, devices):
     nets = {name[2:-1]: wave for name, wave in waves.items() if name.startswith("v(")}
     volts, device, pair = tuning.worst_terminal(devices, nets)
     return {"terminal_v": volts, "terminal_device": device, "terminal_pair": "-".join(pair)}
+
+
+def cold_header(text):
+    """The corner's header with its temperature and supply replaced by those of the slow, cold crossing."""
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {COLD_TEMP}", text, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={COLD_VDD}", text, flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise BenchError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
+    return text
+
+
+def cold_schedule(low, high):
+    return [(code, vtune, kick) for code, vtune in ((CODES[-1], low), (CODES[0], high)) for kick in "iq"]
+
+
+def run_label(row):
+    return f"code {row['code']} at {row['vtune']} V from the {row['kick']} kick"
+
+
+def swing_text(row):
+    state = "settled" if row["settled"] else "not settled"
+    return (f"{state} at {row['swing_v']:.4f} V, changing {row['swing_change'] * 100:+.2f}% across the window, "
+            f"after {row['settle_cycles']} cycles of settling in {row['tries']} runs")
+
+
+def settle_figures(rows):
+    unsettled = [r for r in rows if not r["settled"]]
+    if unsettled:
+        raise BenchError(f"{len(unsettled)} runs did not reach a settled swing of at least {settle.SWING_FLOOR_V} V "
+                         f"within {settle.SETTLE_CAP_CYCLES} cycles: "
+                         + "; ".join(f"{run_label(r)}, {r['steps']} steps, {swing_text(r)}" for r in unsettled))
+    least = min(rows, key=lambda r: r["swing_v"])
+    longer = [r for r in rows if r["tries"] > 1]
+    lines = [f"swing_min_v = {least['swing_v']:.4f}",
+             f"reruns = {sum(r['tries'] - 1 for r in rows)}",
+             f"settle_cycles_max = {max(r['settle_cycles'] for r in rows)}",
+             f"note: least swing {run_label(least)}, {least['steps']} steps, {swing_text(least)}"]
+    lines += [f"note: went on: {run_label(r)}, {r['steps']} steps, {swing_text(r)}" for r in longer]
+    return lines
+
+
+def cold_figures(rows, low, high):
+    """Figures of the slow, cold case. Coupling ratios come only from settled runs, the swing and the mode
+    from every run, so a run that did not settle fails the swing row rather than the bench."""
+    if not rows:
+        raise BenchError("the cold case has no run")
+    least = min(rows, key=lambda r: r["swing_v"])
+    settled = [r for r in rows if r["settled"]]
+    lines = [f"cold_swing_min_v = {least['swing_v']:.4f}",
+             f"cold_unsettled_runs = {len(rows) - len(settled)}",
+             f"cold_mode_errors = {sum(r['mode'] != 1 for r in rows)}"]
+    if settled:
+        ratios = [r[key] for r in settled for key in ("m_i", "m_q")]
+        lines += [f"cold_coupling_ratio_min = {min(ratios):.4f}", f"cold_coupling_ratio_max = {max(ratios):.4f}"]
+    else:
+        lines.append("note: no run of the cold case settled, so it gives no coupling ratio")
+    lines.append(f"note: cold case at {COLD_TEMP} C and {COLD_VDD} V on the corner's own passives and window "
+                 f"({low} to {high} V, from the comparators at the corner's temperature), {COLD_STEPS} steps a cycle")
+    for r in rows:
+        counted = "" if r["settled"] else ", coupling ratio not counted"
+        lines.append(f"note: cold {run_label(r)}: {swing_text(r)}, {r['f_ghz']:.4f} GHz, mode {r['mode']}, "
+                     f"m {r['m_i']:.4f} and {r['m_q']:.4f}{counted}")
+    return lines
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def write_rows(path, rows):
+    fields = list(dict.fromkeys(key for row in rows for key in row))
+    with open(path, "w", newline="") as table:
+        writer = csv.DictWriter(table, fieldnames=fields, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def mismatch_header(text, seed):
@@ -545,13 +651,12 @@ def main():
     low, high = window["window_low_v"], window["window_high_v"]
 
     # QVCO_JOBS = 2 runs two ngspice processes at once while designing; signoff runs one
+    jobs = int(os.environ.get("QVCO_JOBS", "1"))
     bench.curves = bench.capacitance_curves()
-    with ThreadPoolExecutor(int(os.environ.get("QVCO_JOBS", "1"))) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         rows = list(pool.map(lambda run: bench.run(*run), schedule(low, high)))
-    with open(os.path.join(work, "qvco_tuning.csv"), "w", newline="") as table:
-        writer = csv.DictWriter(table, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(os.path.join(work, "qvco_tuning.csv"), rows)
+    settled = settle_figures(rows)
 
     points = gain_points(low, high)
     bottom, top = band_edges(rows, low, high)
@@ -572,7 +677,6 @@ def main():
     ratios = [r[key] for r in rows for key in ("m_i", "m_q")]
     worst = max(rows, key=lambda r: r["terminal_v"])
     mode_errors = sum(r["mode"] != 1 for r in rows)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     middle = GAIN_SPANS.index("mid")
 
     print(f"f_low_ghz = {bottom[CODES[-1]]:.5f}")
@@ -589,7 +693,8 @@ def main():
     print(f"coupling_ratio_min = {min(ratios):.4f}")
     print(f"coupling_ratio_max = {max(ratios):.4f}")
     print(f"power_mw = {max(r['power_mw'] for r in rows):.3f}")
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+    for line in settled:
+        print(line)
     for c in CODES:
         print(f"f_code{c}_low_ghz = {bottom[c]:.5f}")
         print(f"f_code{c}_high_ghz = {top[c]:.5f}")
@@ -608,6 +713,21 @@ def main():
     print(f"note: worst terminal voltage {worst['terminal_v']:.4f} V across {worst['terminal_device']} "
           f"({worst['terminal_pair']}), code {worst['code']} at {worst['vtune']} V, {worst['kick']} kick, "
           f"over the {MEASURE_CYCLES} measured cycles of every run and {len(bench.devices)} thin-oxide devices")
+
+    # the crossing's rows read these figures at this corner alone, so a run that does not settle
+    # here fails its rows and leaves the corner's own figures standing
+    if corner.name == COLD_CORNER:
+        header = os.path.join(work, "qvco_cold_header.spice")
+        with open(header, "w") as text:
+            text.write(cold_header(open(corner.header).read()))
+        start = cpu_seconds()
+        with ThreadPoolExecutor(jobs) as pool:
+            cold = list(pool.map(lambda run: bench.cold_run(*run, header), cold_schedule(low, high)))
+        write_rows(os.path.join(work, "qvco_cold.csv"), cold)
+        for line in cold_figures(cold, low, high):
+            print(line)
+        print(f"cold_cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
 
     if mode_errors:
         wrong = ", ".join(f"code {r['code']} at {r['vtune']} V from the {r['kick']} kick"

@@ -110,14 +110,16 @@ def test_garbled_record_fails():
 # bench record
 
 F_RUN = 5.3e9
-STOP = quad.stop_time("q")
+STOP = quad.stop_time(quad.SETTLE_CYCLES["q"])
 STEP = 1 / (quad.STEPS_PER_CYCLE * quad.step_bound_ghz(3) * 1e9)
 
 
-def write_record(path, out_lag_deg=90.0, tank_lag_deg=90.0, stop=STOP, frequency=F_RUN):
+def write_record(path, out_lag_deg=90.0, tank_lag_deg=90.0, stop=STOP, frequency=F_RUN, tank=(0.4, 0.4), growth=0.0):
     t = np.arange(0, stop + STEP / 2, STEP)
     phase = 2 * np.pi * frequency * t
-    tank_i, tank_q = 0.4 * np.sin(phase), 0.4 * np.sin(phase - np.radians(tank_lag_deg))
+    scale = 1 + growth * (t - STOP) * quad.F_NOMINAL / quad.MEASURE_CYCLES
+    tank_i = tank[0] * scale * np.sin(phase)
+    tank_q = tank[1] * scale * np.sin(phase - np.radians(tank_lag_deg))
     # the buffers delay both sides by 40 degrees, so only the difference of the lags is a quadrature error
     out_i, out_q = 0.3 * np.sin(phase - 0.7), 0.3 * np.sin(phase - 0.7 - np.radians(out_lag_deg))
     columns = [t, 0.65 + tank_i, 0.65 - tank_i, 0.65 + tank_q, 0.65 - tank_q,
@@ -134,6 +136,41 @@ def test_record_gives_output_and_tank_errors(tmp_path):
     assert result["f_ghz"] == pytest.approx(F_RUN / 1e9, rel=1e-4)
     assert result["drift"] == pytest.approx(0.0, abs=0.02)
     assert result["vtune"] == pytest.approx(0.6)
+
+
+def test_record_gives_the_smaller_tank_swing_in_either_order(tmp_path):
+    # each tank node swings by the half amplitude, so the differential peak is twice it
+    for tank, side in (((0.22, 0.4), "I"), ((0.4, 0.22), "Q")):
+        swing = quad.measure_run(write_record(tmp_path / f"{side}.txt", tank=tank), STOP, STEP, 3, "i")["swing"]
+        assert swing.volts == pytest.approx(0.44, rel=1e-3) and swing.side == side and swing.settled
+
+
+@pytest.mark.parametrize("growth, tank", [(0.04, 0.4), (-0.04, 0.4), (0.0, 0.15)])
+def test_growing_decaying_or_small_record_is_not_settled(tmp_path, growth, tank):
+    swing = quad.measure_run(write_record(tmp_path / "run.txt", tank=(tank, tank), growth=growth),
+                             STOP, STEP, 3, "i")["swing"]
+    assert not swing.settled
+    assert swing.change == pytest.approx(growth, abs=0.005)
+
+
+def swing_runs(swings, settled=True):
+    return [{"band": band, "kick": kick, "swing": quad.settle.Swing(volts, 0.001 if settled else 0.05, "I", 7),
+             "settle_cycles": 30, "tries": 1} for (band, kick), volts in swings.items()]
+
+
+def test_swing_report_takes_the_least_in_either_order():
+    swings = {(0, "i"): 0.81, (7, "q"): 0.52, (3, "i"): 0.66}
+    for order in (dict(swings), dict(reversed(swings.items()))):
+        lines = quad.swing_report(swing_runs(order))
+        assert figures([line for line in lines if not line.startswith("note")])["swing_min_v"] == pytest.approx(0.52)
+        assert "band 7 from the q kick" in lines[-1]
+
+
+def test_an_unsettled_run_fails_the_quad_bench():
+    with pytest.raises(SimulationError, match="0.5200 V"):
+        quad.swing_report(swing_runs({(0, "i"): 0.81, (7, "q"): 0.52}, settled=False))
+    with pytest.raises(SimulationError):
+        quad.swing_report(swing_runs({(0, "i"): 0.81, (7, "q"): 0.31}))
 
 
 def test_q_leading_record_reads_as_wrong_mode(tmp_path):

@@ -13,18 +13,19 @@ spec.loader.exec_module(qvco)
 
 F = 5.3e9
 VDD = 1.2
-STOP = qvco.run_length("q")
+STOP = qvco.run_length(qvco.SETTLE_CYCLES["q"])
 
 
 COLUMNS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vvco)", "v(vtune)"]
 STEP = 1 / (200 * F)
 
 
-def write_table(path, q_lag_deg=90.0, amplitude=0.5, columns=7, stop=STOP):
+def write_table(path, q_lag_deg=90.0, amplitude=0.5, columns=7, stop=STOP, q_amplitude=None, growth=0.0):
     t = np.arange(0, stop + STEP / 2, STEP)
     phase = 2 * np.pi * F * t
-    i_wave = amplitude * np.sin(phase)
-    q_wave = amplitude * np.sin(phase - np.radians(q_lag_deg))
+    scale = 1 + growth * (t - STOP) * qvco.F_NOMINAL / qvco.MEASURE_CYCLES
+    i_wave = amplitude * scale * np.sin(phase)
+    q_wave = (amplitude if q_amplitude is None else q_amplitude) * scale * np.sin(phase - np.radians(q_lag_deg))
     waves = [t, 0.65 + i_wave / 2, 0.65 - i_wave / 2, 0.65 + q_wave / 2, 0.65 - q_wave / 2,
              np.full_like(t, -8e-3), np.full_like(t, 0.6)]
     np.savetxt(path, np.column_stack(waves)[:, :columns])
@@ -38,6 +39,23 @@ def test_i_leading_table_reads_its_frequency_mode_and_power(tmp_path):
     assert result["mode"] == 1
     assert result["amp_v"] == pytest.approx(0.5, rel=0.01)
     assert result["power_mw"] == pytest.approx(9.6, rel=1e-6)
+
+
+def test_table_reads_the_smaller_swing_of_its_window(tmp_path):
+    result = qvco.measure(write_table(tmp_path / "run.txt"), COLUMNS, STOP, STEP, VDD)
+    assert result["swing"].volts == pytest.approx(0.5, rel=1e-3) and result["swing"].settled
+    for i, q, side in ((0.45, 0.8, "I"), (0.8, 0.45, "Q")):
+        swing = qvco.measure(write_table(tmp_path / f"{side}.txt", amplitude=i, q_amplitude=q),
+                             COLUMNS, STOP, STEP, VDD)["swing"]
+        assert swing.volts == pytest.approx(0.45, rel=1e-3) and swing.side == side
+
+
+@pytest.mark.parametrize("growth, amplitude", [(0.04, 0.5), (-0.04, 0.5), (0.0, 0.3)])
+def test_growing_decaying_or_small_table_is_not_settled(tmp_path, growth, amplitude):
+    swing = qvco.measure(write_table(tmp_path / "run.txt", amplitude=amplitude, growth=growth),
+                         COLUMNS, STOP, STEP, VDD)["swing"]
+    assert not swing.settled
+    assert swing.change == pytest.approx(growth, abs=0.005)
 
 
 def test_q_leading_table_is_flagged(tmp_path):
@@ -137,8 +155,75 @@ def test_mmd_lines_follow_the_port_names():
 
 
 def test_a_q_kick_runs_longer_than_an_i_kick():
-    assert qvco.run_length("q") == pytest.approx(54 / qvco.F_NOMINAL)
-    assert qvco.run_length("i") == pytest.approx(24 / qvco.F_NOMINAL)
+    assert qvco.run_length(qvco.SETTLE_CYCLES["q"]) == pytest.approx(54 / qvco.F_NOMINAL)
+    assert qvco.run_length(qvco.SETTLE_CYCLES["i"]) == pytest.approx(24 / qvco.F_NOMINAL)
+
+
+# settled runs
+
+def settled_row(code, kick, swing, settled=True, tries=1, cycles=16, m=(0.55, 0.56), mode=1):
+    return {"code": code, "vtune": 0.4, "kick": kick, "steps": 50, "swing_v": swing, "swing_change": 0.001,
+            "settled": settled, "tries": tries, "settle_cycles": cycles, "m_i": m[0], "m_q": m[1], "mode": mode,
+            "f_ghz": 4.9}
+
+
+def figures(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line
+                                                    and not line.startswith("note"))}
+
+
+def test_least_swing_in_either_order():
+    rows = [settled_row(7, "i", 0.52), settled_row(0, "q", 0.81, tries=2, cycles=92)]
+    for order in (rows, rows[::-1]):
+        lines = qvco.settle_figures(order)
+        found = figures(lines)
+        assert found["swing_min_v"] == pytest.approx(0.52)
+        assert found["reruns"] == 1 and found["settle_cycles_max"] == 92
+        assert any("code 7" in line for line in lines if line.startswith("note: least"))
+
+
+def test_an_unsettled_run_fails_the_bench_with_its_swing():
+    rows = [settled_row(7, "i", 0.52), settled_row(7, "q", 0.1534, settled=False, tries=4, cycles=200)]
+    with pytest.raises(qvco.BenchError, match="0.1534 V"):
+        qvco.settle_figures(rows)
+
+
+def test_cold_case_counts_ratios_from_settled_runs_only():
+    rows = [settled_row(7, "i", 0.15, settled=False, m=(0.61, 0.62)),
+            settled_row(7, "q", 0.14, settled=False, m=(0.60, 0.60), mode=0),
+            settled_row(0, "i", 0.74, m=(0.46, 0.47)), settled_row(0, "q", 0.73, m=(0.48, 0.45))]
+    for order in (rows, rows[::-1]):
+        found = figures(qvco.cold_figures(order, 0.3764, 0.7623))
+        assert found["cold_swing_min_v"] == pytest.approx(0.14)
+        assert found["cold_unsettled_runs"] == 2
+        assert found["cold_mode_errors"] == 1
+        assert found["cold_coupling_ratio_min"] == pytest.approx(0.45)
+        assert found["cold_coupling_ratio_max"] == pytest.approx(0.48)
+
+
+def test_cold_case_with_no_settled_run_gives_no_ratio():
+    rows = [settled_row(7, kick, 0.15, settled=False) for kick in "iq"]
+    found = figures(qvco.cold_figures(rows, 0.3764, 0.7623))
+    assert found["cold_swing_min_v"] == pytest.approx(0.15)
+    assert "cold_coupling_ratio_min" not in found and "cold_coupling_ratio_max" not in found
+    with pytest.raises(qvco.BenchError):
+        qvco.cold_figures([], 0.3764, 0.7623)
+
+
+def test_cold_case_runs_band_7_at_the_bottom_and_band_0_at_the_top_from_both_kicks():
+    assert sorted(qvco.cold_schedule(0.3764, 0.7623)) == [(0, 0.7623, "i"), (0, 0.7623, "q"),
+                                                          (7, 0.3764, "i"), (7, 0.3764, "q")]
+
+
+def test_cold_header_sets_the_crossing():
+    header = ".lib /pdk/cornerMOSlv.lib mos_ss\n.temp 105\n.param vdd=1.14\n"
+    text = qvco.cold_header(header)
+    assert ".temp -40" in text and ".temp 105" not in text and ".param vdd=1.14" in text
+    assert "mos_ss" in text
+    with pytest.raises(qvco.BenchError):
+        qvco.cold_header(header.replace(".temp 105\n", ""))
+    with pytest.raises(qvco.BenchError):
+        qvco.cold_header(header + ".temp 27\n")
 
 
 def test_middle_capacitance_is_halfway_between_the_central_points():
