@@ -232,7 +232,7 @@ def attempt(corner, band, kick, cycles, nodeset):
     deck, data, stop, step = write_deck(corner, band, kick, cycles, nodeset)
     spice.run(deck, deck.with_suffix(".log"), spice.RUN_FAILURES)
     result = measure_run(data, stop, step, band, kick)
-    return result, result.pop("swing")
+    return result, result.pop("swing"), result["tank_mode"] == 1
 
 
 def run(corner, band, kick, nodeset=""):

@@ -288,7 +288,7 @@ class Testbench:
         result = measure(data_path, self.columns, stop, step, self.vdd)
         if 1 / (result["f_ghz"] * 1e9 * step) < steps:
             raise BenchError(f"{name} ran at {result['f_ghz']:.4f} GHz, above the step bound of its code")
-        return result, result["swing"]
+        return result, result["swing"], result["mode"] == 1
 
     def settled_run(self, code, vtune, kick, steps, header=None, prefix=""):
         result, swing, cycles, tries = settle.until_settled(

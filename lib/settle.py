@@ -119,13 +119,16 @@ def lengths(first, cap=SETTLE_CAP_CYCLES):
 
 
 def until_settled(attempt, first, cap=SETTLE_CAP_CYCLES):
-    """Runs attempt(cycles), which returns (result, swing), at longer settling lengths until the swing settles.
+    """Runs attempt(cycles), which returns (result, swing, leading), at longer settling lengths until the swing
+    settles, where leading says that the run already ends in its wanted mode.
 
-    A swing that holds steady below the floor ends the search at once, because more settling will not raise it.
+    A swing that holds steady below the floor ends the search at once, because more settling will not raise it,
+    and so does a swing below the floor that falls in the wanted mode, with no change of mode left to come.
     Returns the last result and swing, its settling length and the number of runs.
     """
     for tries, cycles in enumerate(lengths(first, cap), 1):
-        result, swing = attempt(cycles)
-        if swing.steady:
+        result, swing, leading = attempt(cycles)
+        falling = leading and swing.volts < SWING_FLOOR_V and swing.change < 0
+        if swing.steady or falling:
             break
     return result, swing, cycles, tries

@@ -142,7 +142,7 @@ def test_a_run_goes_on_until_it_settles():
 
     def attempt(cycles):
         tried.append(cycles)
-        return f"run {cycles}", swing_after(cycles, 60)
+        return f"run {cycles}", swing_after(cycles, 60), True
 
     result, swing, cycles, tries = until_settled(attempt, 16, 200)
     assert tried == [16, 32, 64] and cycles == 64 and tries == 3
@@ -154,7 +154,7 @@ def test_a_run_that_never_settles_stops_at_the_cap_unsettled():
 
     def attempt(cycles):
         tried.append(cycles)
-        return cycles, swing_after(cycles, 1000)
+        return cycles, swing_after(cycles, 1000), True
 
     _, swing, cycles, tries = until_settled(attempt, 46, 200)
     assert tried == [46, 92, 184, 200] and cycles == 200 and tries == 4
@@ -166,10 +166,24 @@ def test_a_steady_swing_below_the_floor_stops_at_once():
 
     def attempt(cycles):
         tried.append(cycles)
-        return cycles, swing_after(cycles, 32, volts=0.15)
+        return cycles, swing_after(cycles, 32, volts=0.15), False
 
     _, swing, cycles, _ = until_settled(attempt, 16, 200)
     assert tried == [16, 32] and not swing.settled and swing.volts == 0.15
+
+
+@pytest.mark.parametrize("leading, volts, change, runs", [
+    (True, 0.15, -0.08, 1), (False, 0.15, -0.08, 5), (True, 0.15, 0.08, 5), (True, 0.45, -0.08, 5)])
+def test_a_falling_swing_below_the_floor_stops_only_in_the_wanted_mode(leading, volts, change, runs):
+    # a q-kick run falls while its first mode dies, and the wanted mode grows only after it
+    tried = []
+
+    def attempt(cycles):
+        tried.append(cycles)
+        return cycles, Swing(volts, change, "I", 7), leading
+
+    _, swing, _, tries = until_settled(attempt, 16, 200)
+    assert tries == runs == len(tried) and not swing.settled
 
 
 def test_the_rule_is_0_4_v_and_2_percent():
