@@ -76,3 +76,5 @@ With the early stop for a falling swing in the wanted mode, the I-kick run of ba
 ## Quad bench at ss
 
 The quad bench applies the same rule to its six corner runs and its mismatch samples and prints swing_min_v and reruns, with no row. Its first lengths are 30 cycles (I kick) and 70 (Q kick).
+
+At ss (commit 3135a40, `signoff sim signoff/driqo.toml quad --corner ss --samples 0 -j 1`, build/work/settle_quad_ss) five runs settled on their first length. The Q-kick run of band 7 grew by 4.1% across its window at 70 cycles (0.567 V) and settled at 140 cycles (0.5883 V, 0.00%). swing_min_v is 0.5805 V (band 7, I kick, +1.5%), reruns 1, iq_error_deg 0.0036 (band 3, I kick), against 0.0044 in the CI run of 94a4286, and mode_errors 0. The bench took 19.4 CPU minutes against 10.3 in that CI run, with the longer run of band 7 and a loaded host. The mismatch samples and the tt and ff corners of the quad bench were not run.
