@@ -49,10 +49,12 @@ xwinup win_up wuclk up en vdd vss sg13g2_dfrbpq_1
 * path over corners. the same latch holds the chain input until the sample, so a narrow div pulse is never lost in it.
 xwdset wdset wdset wd3 divclk vdd vss sg13g2_a21o_1
 xwd1 wd1 wdset vdd vss sg13g2_inv_1
-xwd2p wd2 wd1 vdd vdd sg13_lv_pmos w=1u l=1.02u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ length sets the dn sample
-xwd2n wd2 wd1 vss vss sg13_lv_nmos w=0.42u l=1.02u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as above
-xwd3p wd3 wd2 vdd vdd sg13_lv_pmos w=1u l=1.02u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as above
-xwd3n wd3 wd2 vss vss sg13_lv_nmos w=0.42u l=1.02u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as above
+* the long inverters gain more speed at -40 c than the kit reset path. at 1.15 um the sample keeps about 0.3 ns to
+* the end of the dn pulse at ss, -40 c and 1.14 v, and about 0.3 ns to the 1 ns lead at ss, 105 c with fast passives.
+xwd2p wd2 wd1 vdd vdd sg13_lv_pmos w=1u l=1.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ length sets the dn sample
+xwd2n wd2 wd1 vss vss sg13_lv_nmos w=0.42u l=1.15u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as above
+xwd3p wd3 wd2 vdd vdd sg13_lv_pmos w=1u l=1.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as above
+xwd3n wd3 wd2 vss vss sg13_lv_nmos w=0.42u l=1.15u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as above
 xwd4 wdclk wd3 vdd vss sg13g2_inv_1
 xwindn win_dn wdclk dn en vdd vss sg13g2_dfrbpq_1
 

@@ -1,9 +1,19 @@
-pfd bench: pulse widths, reset pulse, up and dn skew and window flags, loaded by the pump
-.include ../ip/pfd.sp
-.include ../ip/cp.sp
-.include ../ip/lf.sp
-.include ../ip/bias.sp
-.param vdd=1.2
+#!/usr/bin/env python3
+import re
+import resource
+import sys
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import loopdeck  # noqa: E402
+from lib import spice  # noqa: E402
+
+DECK = Template("""pfd bench: pulse widths, reset pulse, up and dn skew and window flags, loaded by the pump
+$header
 .param period=6.25n
 .param t0=3n
 .param edge=0.1n
@@ -13,11 +23,16 @@ pfd bench: pulse widths, reset pulse, up and dn skew and window flags, loaded by
 .param lead=-1n
 .param lagmax=1.94n
 
+* the flip-flops' operating point needs the 1 tohm shunt at ss and -40 c, and the bandgap needs the nodeset of the
+* bias block alone at ss and 105 c with fast passives
+.options method=trap rshunt=1e12
+$nodeset
+
 vddpfd vddpfd 0 {vdd}
 vddcp vddcp 0 {vdd}
 vdd vdd 0 {vdd}
 
-* reference, 0.4 ns edges through 75 ohm
+* reference, 0.5 ns edges through 75 ohm
 vrefsrc refsrc 0 pulse(0 {vdd} {t0-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rref refsrc ref 75
 
@@ -77,8 +92,6 @@ chigh vt_high 0 5f
 xwinupload winupq win_up vdd 0 sg13g2_buf_1
 xwindnload windnq win_dn vdd 0 sg13g2_buf_1
 
-* The flip-flop operating point failed to converge at ss and -40 C without rshunt, which adds 1 pA at 1 V to each node.
-.options method=trap rshunt=1e12
 .tran 10p {t0+16*period+0.5n} 0 20p
 
 * lag 1 ns, cycle 1
@@ -135,3 +148,58 @@ xwindnload windnq win_dn vdd 0 sg13g2_buf_1
 .meas tran disabled_pulses param='max(max(up_disabled_v, dn_disabled_v), win_up_disabled_v)/vdd'
 .meas tran pfd_power_uw param='-pfd_current*vdd*1e6'
 .end
+""")
+
+# every measure of the deck, printed in this order
+FIGURES = re.findall(r"^\.meas tran (\w+)", DECK.template, re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures(text, where):
+    """Each measure's value from a batch log, in deck order; a measure that is missing or not a number fails."""
+    values = {}
+    for name in FIGURES:
+        found = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise spice.SimulationError(f"{where} gives no value for {name}")
+        if not re.fullmatch(NUMBER, found.group(1)):
+            raise spice.SimulationError(f"{where} gives '{found.group(1)}' for {name}")
+        values[name] = float(found.group(1))
+    return values
+
+
+def deck_text(header, nodeset):
+    return DECK.substitute(header=header, nodeset=nodeset)
+
+
+def measure(corner):
+    text = Path(corner.netlist).read_text()
+    for name in ("pfd", "cp", "lf", "bias"):
+        if not spice.subckt_defined(text, name):
+            raise spice.SimulationError(f"cell {name} is missing from the netlist")
+    nodeset = spice.bias_part(loopdeck.block_nodeset(corner.header, corner.netlist, corner.folder))
+    header = loopdeck.header_lines(corner.header, corner.netlist)
+    deck = corner.folder / "pfd.sp"
+    deck.write_text(deck_text(header, nodeset))
+    log = spice.run(deck, corner.folder / "pfd.log")
+    return figures(log, deck.with_suffix(".log"))
+
+
+def main():
+    start = cpu_seconds()
+    for name, value in measure(spice.corner()).items():
+        print(f"{name} = {value:.6g}")
+    print(f"pfd_cpu_s = {cpu_seconds() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, RuntimeError, OSError, ValueError) as error:
+        print(f"pfd bench: {error}", file=sys.stderr)
+        sys.exit(1)
