@@ -64,7 +64,8 @@ vforce force 0 dc 0.6
 .csparam tfrom={t0 + 10*period - 0.5n}
 .csparam tto={t0 + 30*period - 0.5n}
 
-.options method=trap reltol=1e-4
+* The operating point at ss and -40 C failed to converge without rshunt, which adds 1 pA at 1 V to each node.
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 op
 let vsupply = v(vdd)

@@ -1,21 +1,34 @@
 .subckt cp vdd vss up upb dn dnb out en icp0 icp1 ioff0 ioff1 ibias
 
 * bias input
-xmbias ibias ibias vss vss sg13_lv_nmos w=3.15u l=1u ng=3 ad=0.756p as=0.756p pd=5.64u ps=5.64u $ 20 uA at 0.45 V (tt), well under vdd - 0.3
+* Each mirror of the reference chain is a self-cascode, a long device under a wide one with the same gate, on both the
+* diode and the output side. The long devices then sit at the same drain voltage whatever the output's drain, because
+* the thin-oxide nmos here moves by about 4% for 0.1 V of drain at l=1u. Without them the chain's gain spanned 183 to
+* 215 uA per 20 uA of bias over the corners and crossings.
+xmbias ibm ibias vss vss sg13_lv_nmos w=3.15u l=1u ng=3 ad=0.756p as=0.756p pd=5.64u ps=5.64u $ 20 uA at 0.5 V (tt), well under vdd - 0.3
+xmbiasc ibias ibias ibm vss sg13_lv_nmos w=63u l=2u ng=3 ad=15.12p as=15.12p pd=85.44u ps=85.44u $ 20 times the width of the long device
 
 * icp code legs
-* The legs sum to icp/8 (12.5 to 31.25 uA). Fingers are 1 um like the bias diode, which is 5% wider so that code 2 lands on 200 uA at 0.6 V.
-xmleg0 leg0 ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ two fingers, always on, 100 uA of icp
+* The legs sum to icp/8 (12.5 to 31.25 uA). Fingers are 1 um like the bias diode, which is 5% wider.
+xmleg0 leg0b ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ two fingers, always on, 100 uA of icp
+xmleg0c leg0 ibias leg0b vss sg13_lv_nmos w=40u l=2u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ as the bias input's
 xsleg0 nref vdd leg0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the drop of the coded switches
-xmleg1 leg1 ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one finger, 50 uA of icp
+xmleg1 leg1b ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one finger, 50 uA of icp
+xmleg1c leg1 ibias leg1b vss sg13_lv_nmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ as the bias input's
 xsleg1 nref icp0 leg1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length, 12 uA at most
-xmleg2 leg2 ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ two fingers, 100 uA of icp
+xmleg2 leg2b ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ two fingers, 100 uA of icp
+xmleg2c leg2 ibias leg2b vss sg13_lv_nmos w=40u l=2u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ as the bias input's
 xsleg2 nref icp1 leg2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length, 12 uA at most
 
 * reference current to the sink gate
-xmpref nref nref vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ about 1 uA/um, low overdrive
-xmpcopy vbn nref vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ same as its diode
-xmndiode vbn vbn vss vss sg13_hv_nmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ six 5 um fingers, one eighth of the sink
+xmpref nrefs nref vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ about 1 uA/um, low overdrive
+xmprefc nref nref nrefs vdd sg13_lv_pmos w=120u l=2u ng=6 ad=22.8p as=28.8p pd=122.3u ps=162.9u $ four times the width
+xmpcopy vbns nref vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ same as its diode
+xmpcopyc vbn nref vbns vdd sg13_lv_pmos w=120u l=2u ng=6 ad=22.8p as=28.8p pd=122.3u ps=162.9u $ same as its diode
+* The thin-oxide top holds the sink diode's drain near 0.45 V, between the 0.39 and 0.54 V of the sink drains at 0.6 V
+* out over the corners, in place of the 0.7 to 0.85 V of its gate.
+xmndiode vbnd vbn vss vss sg13_hv_nmos w=31.44u l=2u ng=6 ad=5.974p as=7.546p pd=33.72u ps=44.8u $ six fingers, 5% wider than an eighth of the sink, so code 2 gives 196 uA at 20 uA of bias
+xmndiodec vbn vbn vbnd vss sg13_lv_nmos w=60u l=0.3u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u $ weak inversion, low gate to source
 
 * amplifier bias
 xmpbleg vpb ibias vss vss sg13_lv_nmos w=3u l=1u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u $ 19 uA into the pmos bias diode
