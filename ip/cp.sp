@@ -27,7 +27,7 @@ xmpcopy vbns nref vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u
 xmpcopyc vbn nref vbns vdd sg13_lv_pmos w=120u l=2u ng=6 ad=22.8p as=28.8p pd=122.3u ps=162.9u $ same as its diode
 * The thin-oxide top holds the sink diode's drain near 0.45 V, between the 0.39 and 0.54 V of the sink drains at 0.6 V
 * out over the corners, in place of the 0.7 to 0.85 V of its gate.
-xmndiode vbnd vbn vss vss sg13_hv_nmos w=31.44u l=2u ng=6 ad=5.974p as=7.546p pd=33.72u ps=44.8u $ six fingers, 5% wider than an eighth of the sink, so code 2 gives 196 uA at 20 uA of bias
+xmndiode vbnd vbn vss vss sg13_hv_nmos w=31.44u l=2u ng=6 ad=5.974p as=7.546p pd=33.72u ps=44.8u $ six fingers, 5% wider than an eighth of the sink, so code 2 gives about 193 uA from 20 uA of bias (tt)
 xmndiodec vbn vbn vbnd vss sg13_lv_nmos w=60u l=0.3u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u $ weak inversion, low gate to source
 
 * amplifier bias

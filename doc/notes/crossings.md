@@ -92,6 +92,46 @@ This is a design miss of the QVCO at a crossing that the specification's ranges 
 
 ## Loop filter, pump and PFD at the crossings
 
+The pfd and cp benches were run at tt, ss, ff and the four crossings on the PFD with its dn sample inverters at l = 1.15 um and the pump with its self-cascode reference chain (PFD window flags note, length of the sample inverters, and pump and PFD benches note, the pump's reference chain), with `-j 1 --out build/work/RUN` added to the commands of the first table. The passive crossings come from a scratch configuration, build/crossings.toml, that includes `signoff/driqo.toml` and adds the corners ss_fastpassives and ff_slowpassives. The pfd bench is now a command (benches/pfd.py) that takes the .nodeset of the bias block's own operating point, and the cp bench sets rshunt=1e12.
+
+| source | md5 |
+|---|---|
+| ip/pfd.sp | f496c90c918d350ac970123ea2c629ed |
+| ip/cp.sp | 640dad96fb660689e18d7166210d20cd (committed with one comment changed, 6b4d5992cf193b229d24afe2b63c6485) |
+| ip/bias.sp | bb37bf7ce05d71bb3ff8d13455693780 |
+| ip/lf.sp | 3d41615d3025b9001cd118b534a20ad7 |
+| benches/pfd.py | 8200e68c5b252d3a11d40e78296623c4 |
+| benches/cp.sp | d18d16f3307c67722812a1602d312620 |
+
+| row | bound | tt | ss | ff | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|---|---|
+| pfd_reset_pulse (ps) | at least 200 | 443.4 | 625.0 | 325.7 | 605.1 | 413.3 | 625.0 | 325.7 |
+| pfd_window_flags (cases) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfd_disabled (fraction of vdd) | at most 0.1 | 0.00025 | 0.00021 | 0.00025 | 0.00024 | 0.00030 | 0.00021 | 0.00025 |
+| cp_current (uA) | 175 to 225 | 197.82 | 176.05 | 224.09 | 178.56 | 217.95 | 211.36 | 185.64 |
+| cp_mismatch (%) | at most 5 | 0.23 | 0.14 | 0.85 | 0.19 | 1.41 | 0.19 | 1.06 |
+| cp_tristate_leakage (nA) | -1.25 to 1.25 | 0.005 | 0.526 | 0.027 | -0.008 | 0.387 | 0.526 | 0.026 |
+| cp_offset (%) | 12.3 to 21.3 | 18.56 | 18.46 | 18.65 | 18.41 | 18.60 | 18.41 | 18.65 |
+
+| figure | tt | ss | ff | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|---|
+| win_up threshold, ref lead (ns) | 2.578 | 3.105 | 2.098 | 3.283 | 2.063 | 1.980 | 3.156 |
+| win_dn threshold, div lead (ns) | 0.530 | 0.731 | 0.403 | 0.307 | 0.761 | 0.731 | 0.403 |
+| bias current received by the pump (uA) | 20.45 | 18.36 | 22.94 | 18.86 | 22.40 | 22.15 | 18.93 |
+| icp_up_at_20ua_ua | 193.45 | 191.80 | 195.41 | 189.34 | 194.60 | 190.85 | 196.18 |
+| charge_per_cycle_fc | 0.70 | 1.94 | -1.39 | 4.09 | -1.50 | 2.77 | -0.72 |
+| pfd run folder | pfd_tt | pfd_ss | pfd_ff | x_pfd_slowcold | x_pfd_fasthot | x_pfd_ssfastpass | x_pfd_ffslowpass |
+| cp run folder | cp_tt | cp_ss | cp_ff | x_cp_slowcold | x_cp_fasthot | x_cp_ssfastpass | x_cp_ffslowpass |
+| CPU of pfd, cp (s) | 65, 73 | 74, 53 | 66, 140 | 69, 62 | 60, 52 | 70, 57 | 64, 136 |
+
+Every row of both benches is met at every corner and crossing. The least margins are cp_current at ss (0.6%) and at ff (0.4%), and win_dn at fast and hot, whose threshold lies 0.24 ns below the 1 ns lead that must set the flag. win_up at ss with fast passives sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, which leaves out the flip-flop's aperture (see pfd at ss with fast passives below). That ramp is not changed here.
+
+Three crossing cases are rows of the project's own configuration, each at one corner with its temperature and supply: pfd_window_flags_slow_cold (ss at -40 C) and cp_current_slow_cold (ss at -40 C) and cp_current_fast_hot (ff at 105 C and 1.14 V). They add one pfd run and two cp runs to the sign-off, about 70, 62 and 52 CPU seconds by the runs above.
+
+Two earlier sets of runs belong to this round. The first pfd set (build/work/first_pfd_tt, first_pfd_ss, first_pfd_ff and first_x_pfd_CROSSING) ran the same PFD with the pump before its mend (ip/cp.sp md5 4d1b84bd03383bd79958ffda750aa9f8) and gave the same pfd figures to four digits, at 44 to 61 CPU seconds a run. The first cp set on the mended pump (build/work/first_cp_tt, first_cp_ss, first_cp_ff and first_x_cp_CROSSING), with the cp bench before rshunt (benches/cp.sp md5 3e9a01c77377d5274730e6889faccf8f), gave the figures above at six corners, but at slow and cold its first operating point failed and the sweeps that followed read 386.51 uA, 23217 nA of tri-state and 8.51% of offset.
+
+### The first runs, before the mends
+
 The lf, cp and pfd benches were run once at each crossing on the schematic of commit 04de7ed, with `-j 1 --out build/work/x_BENCH_CROSSING` added to the commands of the first table (CROSSING is slowcold, fasthot, ssfastpass or ffslowpass). The passive crossings come from a scratch configuration, build/crossings.toml, that includes `signoff/driqo.toml` and adds the corners ss_fastpassives and ff_slowpassives. Every run folder holds the same netlists.
 
 | source | md5 | netlist in the run folders | md5 |
@@ -132,7 +172,7 @@ Every lf row holds. The least margin is lf_low_trip at ss with fast passives, 4.
 
 ### cp_current at the transistor crossings
 
-The row misses at both ends. At fast and hot the cause is the one given for the ff corner in the note Pump and PFD benches on the drawn filter and the bias block (cp_current misses at ff), with 22.41 uA of bias and a pump gain of 208.5 uA per 20 uA. At slow and cold the bias gives 18.87 uA, and the pump's own gain falls to 183.39 uA per 20 uA, against 195.64 at ss and 192.35 at ss with fast passives, both at 105 C.
+With the first pump the row missed at both ends. At fast and hot the cause is the one given for the ff corner in the note Pump and PFD benches on the drawn filter and the bias block (cp_current misses at ff), with 22.41 uA of bias and a pump gain of 208.5 uA per 20 uA. At slow and cold the bias gives 18.87 uA, and the pump's own gain falls to 183.39 uA per 20 uA, against 195.64 at ss and 192.35 at ss with fast passives, both at 105 C.
 
 Operating points of the cp bench's deck with up held and cpout at 0.6 V (build/work/diag/cp_op_slowcold and cp_op_ssfastpass, the bench's run.sp with its control block replaced by one op, deck md5 57fc8d02 and 673c9f05) place the loss in all three mirrors of the chain:
 
@@ -142,7 +182,7 @@ Operating points of the cp bench's deck with up held and cpout at 0.6 V (build/w
 | PMOS copy over its diode | 1 | 0.9828 | 0.9915 | source to drain 0.29 V against 0.53 V (0.36 V at 105 C) |
 | up source over the PMOS copy, through the replica sink and source | 8 | 7.751 | 7.849 | replica sink drain 0.440 V, its diode 0.850 V (0.461 V and 0.784 V at 105 C) |
 
-With cold, slow thresholds every output sits further below its diode's drain voltage, and each mirror loses 1% to 2%, so the up current per microampere of bias falls by 3.8% between 105 C and -40 C. Over the corners and crossings the pump's gain spans 183.4 to 214.6 uA per 20 uA and the bias 18.36 to 22.94 uA, against a row whose bounds are only 1.286 apart. The mend is the one left open in that note, mirrors whose outputs sit at their diodes' drain voltage, now with the PMOS copy and the source included, and it must be shown at the crossings as well as at the corners.
+With cold, slow thresholds every output sits further below its diode's drain voltage, and each mirror loses 1% to 2%, so the up current per microampere of bias falls by 3.8% between 105 C and -40 C. Over the corners and crossings the pump's gain spans 183.4 to 214.6 uA per 20 uA and the bias 18.36 to 22.94 uA, against a row whose bounds are only 1.286 apart. The mend is the one left open in that note, mirrors whose outputs sit at their diodes' drain voltage, with the PMOS copy and the source included. It is now in ip/cp.sp as self-cascodes on the first two mirrors and a thin-oxide top on the sink diode (that note, attempt 5), and gives 178.56 uA at slow and cold and 217.95 uA at fast and hot (table above).
 
 One probe was run at both transistor crossings with the code legs and the input diode changed to thick-oxide devices at l = 2 um (diode 15.6 um, 5 um leg fingers, cells.spice md5 acd8737d, build/work/diag/cp_a3_slowcold and cp_a3_fasthot). It gave 170.34 uA at slow and cold and 221.01 uA at fast and hot, with 16.1% of mismatch at 0.84 V at fast and hot. The probe is not that note's attempt 3. The amplifiers' thin-oxide tails and xmpbleg still take their gate from ibias, which then sat at the thick-oxide diode's voltage, so the replica loop was mis-biased. It shows only that the bias block delivers less current into the higher diode (18.24 uA at slow and cold).
 
@@ -157,11 +197,11 @@ Two scratch runs of the pfd deck with the sample inverters lengthened, each a co
 | 1 | xwd2 and xwd3 at l = 1.3 um | 0.543 ns | 1.073 ns | 0 | 87eb14fd, build/work/diag/pfd_l13_slowcold and _ssfp |
 | 2 | xwd2 and xwd3 at l = 1.15 um | 0.307 ns | 0.731 ns | 0 | 0b95a506, build/work/diag/pfd_l115_slowcold and _ssfp |
 
-At l = 1.3 um the threshold at ss and 105 C exceeds the 1 ns lead that must set win_dn, although the flag still set there. At l = 1.15 um both crossings keep a margin near 0.3 ns on either side. The change is not in ip/pfd.sp, because it moves every pfd row and the window in the loop, and the pfd bench must then be run at tt, ss, ff and the four crossings.
+At l = 1.3 um the threshold at ss and 105 C exceeds the 1 ns lead that must set win_dn, although the flag still set there. At l = 1.15 um both crossings keep a margin near 0.3 ns on either side. Attempt 2 is now in ip/pfd.sp, and the pfd bench on it met every row at tt, ss, ff and the four crossings with the same thresholds (table above). The wider window also reaches the loop, where win_dn is sampled later after a leading div edge, and the loop benches were not run on it.
 
 ### pfd at ss with fast passives
 
-The pfd bench finds no operating point at this crossing. Gmin and source stepping fail at the bandgap's npn (xbias.xq1) at 105 C, the failure that the droop and loop benches avoid with a .nodeset from an operating point of the bias block alone. A copy of the deck with that .nodeset, taken from the droop bench's own bias operating point at this crossing (build/work/diag/pfd_ssfp, deck md5 7b3b204a, 31 s of CPU), met every row: reset pulse 625.0 ps, window_errors 0, disabled 0.00021 of vdd. The bench itself must take the same .nodeset. In that run win_up sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, and below the 2.10 ns that bounds cp_offset. The flag stayed clear at 1.94 ns, but the margin leaves out the flip-flop's aperture.
+The pfd bench finds no operating point at this crossing. Gmin and source stepping fail at the bandgap's npn (xbias.xq1) at 105 C, the failure that the droop and loop benches avoid with a .nodeset from an operating point of the bias block alone. A copy of the deck with that .nodeset, taken from the droop bench's own bias operating point at this crossing (build/work/diag/pfd_ssfp, deck md5 7b3b204a, 31 s of CPU), met every row: reset pulse 625.0 ps, window_errors 0, disabled 0.00021 of vdd. The bench is now a command that takes the same .nodeset from an operating point of the bias block and the PFD alone (loop deck's block_nodeset, bias nodes kept), and at this crossing it met every row (build/work/x_pfd_ssfastpass). In the scratch run win_up sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, and below the 2.10 ns that bounds cp_offset. The flag stayed clear at 1.94 ns, but the margin leaves out the flip-flop's aperture.
 
 ## MMD at the crossings
 
