@@ -126,7 +126,7 @@ The pfd and cp benches were run at tt, ss, ff and the four crossings on the PFD 
 
 Every row of both benches is met at every corner and crossing. The least margins are cp_current at ss (0.6%) and at ff (0.4%), and win_dn at fast and hot, whose threshold lies 0.24 ns below the 1 ns lead that must set the flag. win_up at ss with fast passives sets above a reference lead of 1.980 ns, 40 ps above the 1.94 ns of the locked lead plus the modulator span, which leaves out the flip-flop's aperture (see pfd at ss with fast passives below). That ramp is not changed here.
 
-Three crossing cases are rows of the project's own configuration, each at one corner with its temperature and supply: pfd_window_flags_slow_cold (ss at -40 C) and cp_current_slow_cold (ss at -40 C) and cp_current_fast_hot (ff at 105 C and 1.14 V). They add one pfd run and two cp runs to the sign-off, about 70, 62 and 52 CPU seconds by the runs above.
+Three crossing cases are rows of the project's own configuration, each at one corner with its temperature and supply: pfd_window_flags_slow_cold and cp_current_slow_cold (ss at -40 C), and cp_current_fast_hot (ff at 105 C and 1.14 V). They add one pfd run and two cp runs to the sign-off, about 70, 62 and 52 CPU seconds by the runs above.
 
 Two earlier sets of runs belong to this round. The first pfd set (build/work/first_pfd_tt, first_pfd_ss, first_pfd_ff and first_x_pfd_CROSSING) ran the same PFD with the pump before its mend (ip/cp.sp md5 4d1b84bd03383bd79958ffda750aa9f8) and gave the same pfd figures to four digits, at 44 to 61 CPU seconds a run. The first cp set on the mended pump (build/work/first_cp_tt, first_cp_ss, first_cp_ff and first_x_cp_CROSSING), with the cp bench before rshunt (benches/cp.sp md5 3e9a01c77377d5274730e6889faccf8f), gave the figures above at six corners, but at slow and cold its first operating point failed and the sweeps that followed read 386.51 uA, 23217 nA of tri-state and 8.51% of offset.
 
