@@ -3,68 +3,68 @@
 * tank
 * In oscillation the tank common mode sits near 0.65 V at tt and each node swings from about 0.1 V to vdd.
 xcoil p n ct coil
-xpad p n cap_cmim w=14.2u l=14.2u $ 305 fF across the tank, centres the bands
+xpad p n cap_cmim w=11.5u l=11.5u $ 200 fF across the tank, centres the bands
 
 * pmos pair
-xpp0 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 160u a side keeps the common mode high for the varactors
-xpp1 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
-xpp2 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpp3 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpp4 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpp5 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpp6 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpp7 p n vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn0 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 160u a side keeps the common mode high for the varactors
-xpn1 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
-xpn2 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn3 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn4 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn5 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn6 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
-xpn7 n p vdd vdd sg13_lv_pmos w=20u l=0.15u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ tank load, 8 repeated at l above minimum
+xpp0 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 240u a side, the stack's headroom at ss, -40 C and 1.14 V
+xpp1 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
+xpp2 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpp3 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpp4 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpp5 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpp6 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpp7 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn0 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 240u a side, the stack's headroom at ss, -40 C and 1.14 V
+xpn1 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 8 repeated, because the per-instance length draw of this pair set the quadrature error
+xpn2 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn3 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn4 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn5 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn6 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
+xpn7 n p vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ tank load, 8 repeated at l above minimum
 
 * nmos pair
-xnp0 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ 26.4u a side, about 30% of the nmos side's current beside the coupling pair
-xnp1 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnp2 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnp3 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnp4 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnp5 p n tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnn0 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ 26.4u a side, about 30% of the nmos side's current beside the coupling pair
-xnn1 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnn2 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnn3 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnn4 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
-xnn5 n p tail vss sg13_lv_nmos w=4.4u l=0.15u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u $ tank load, 6 repeated at l above minimum
+xnp0 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ 27.6u a side against 78u in the coupling pair
+xnp1 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnp2 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnp3 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnp4 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnp5 p n tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnn0 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ 27.6u a side against 78u in the coupling pair
+xnn1 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnn2 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnn3 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnn4 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
+xnn5 n p tail vss sg13_lv_nmos w=4.6u l=0.15u ng=1 ad=1.56p as=1.56p pd=9.88u ps=9.88u $ tank load, 6 repeated at l above minimum
 
 * coupling pair
 * m, the coupling pair's mean current over the pmos pair's and the nmos cross pair's, is about 0.55 at tt.
 * The pmos pair carries the whole core current, so the coupling pair must take about 70% of the nmos side.
 * The series resistors delay the coupling gates, which gives the i-leading mode more gain than the
-* q-leading one, so only i leading survives. A longer lag costs gate swing. With about 1 kOhm on 72u
-* of gate the ss corner settled at 0.3 V of swing, and 0.16 kOhm holds it at 0.5 to 0.7 V.
-xrcp cp gcp vss rppd w=6u l=3.5u $ 0.16 kOhm on 72u of gate, sets the lag
-xrcn cn gcn vss rppd w=6u l=3.5u $ 0.16 kOhm on 72u of gate, sets the lag
-xcp0 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 72u a side against 26.4u in the nmos cross pair
-xcp1 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcp2 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcp3 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcp4 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcp5 p gcp tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcn0 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 72u a side against 26.4u in the nmos cross pair
-xcn1 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcn2 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcn3 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcn4 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
-xcn5 n gcn tail vss sg13_lv_nmos w=12u l=0.15u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tank load, 6 repeated at l above minimum
+* q-leading one, so only i leading survives. A shorter lag narrows m's spread over the corners, but
+* at 0.11 kOhm the q-leading mode held at ff in band 0, so 0.12 kOhm is kept.
+xrcp cp gcp vss rppd w=8u l=3.5u $ 0.12 kOhm on 78u of gate, sets the lag
+xrcn cn gcn vss rppd w=8u l=3.5u $ 0.12 kOhm on 78u of gate, sets the lag
+xcp0 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ 78u a side against 27.6u in the nmos cross pair
+xcp1 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcp2 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcp3 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcp4 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcp5 p gcp tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcn0 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ 78u a side against 27.6u in the nmos cross pair
+xcn1 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcn2 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcn3 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcn4 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
+xcn5 n gcn tail vss sg13_lv_nmos w=13u l=0.15u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u $ tank load, 6 repeated at l above minimum
 
 * tails switched by the other core
 * The tail gates stay biased in standby and the footer cuts the current instead. Pulling the gates
 * low would drain the filtered bias, which then needs several microseconds to recover at wake.
-xt1 tail tg1 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode, starts the m = 0.55 core at ss
-xt2 tail tg2 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode, starts the m = 0.55 core at ss
-xcc1 tp tg1 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
-xcc2 tn tg2 cap_cmim w=10u l=10u $ 152 fF, passes about 2/3 of the swing to the tail gate
+xt1 tail tg1 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode
+xt2 tail tg2 foot vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ 70x the bias diode
+xcc1 tp tg1 cap_cmim w=6u l=6u $ 55 fF, holds the tail current at ff
+xcc2 tn tg2 cap_cmim w=6u l=6u $ 55 fF, holds the tail current at ff
 xrb1 vb tg1 vss rppd w=1u l=3.5u $ 0.98 kOhm, 4.5 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
 xrb2 vb tg2 vss rppd w=1u l=3.5u $ 0.98 kOhm, 4.5 nV/rtHz at 105 C, leads the gate drive by about 7 degrees
 xoff1 foot on vss vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=25.8p pd=129.1u ps=150.3u $ footer, about 5 Ohm and 20 mV at the core's 4 mA
