@@ -160,8 +160,8 @@ xbank2n off2 bank2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 * varactor and bank levels
 * The divider runs while the qvco is disabled, so both levels are settled at wake.
 * Its 200 kOhm and 20 pF corner at 40 kHz keep the divider's noise off the varactors.
-xrd1 vdd vvar_tap vss rppd w=0.5u l=26u $ 13 kOhm
-xrd2 vvar_tap vbank_off vss rppd w=0.5u l=74u $ 37 kOhm
+xrd1 vdd vvar_tap vss rppd w=0.5u l=37u $ 18.5 kOhm, vvar_ref at 0.815 x vdd
+xrd2 vvar_tap vbank_off vss rppd w=0.5u l=63u $ 31.5 kOhm
 xrd3 vbank_off vss vss rppd w=0.5u l=100u $ 50 kOhm, 12 uA through the chain
 xrf vvar_tap vvar_ref vss rppd w=0.5u l=400u $ 200 kOhm filter, carries no dc
 xcf vvar_ref vss cap_cmim w=115u l=115u $ 20 pF
