@@ -30,65 +30,42 @@ div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loa
 
 ## QVCO at the crossings
 
-The qvco testbench was run whole at both transistor crossings on the QVCO with m near 0.55 (ip/qvco.sp md5 c61f26ff9ac0eb638b5c715aed39d868, cells.spice md5 7af77016b827e3a9f0a9cb0595c17477 in both run folders), with `signoff sim signoff/driqo.toml qvco --corner ss --at temp=-40 -j 1 --out build/work/x_qvco_slowcold` and `signoff sim signoff/driqo.toml qvco --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_qvco_fasthot`. Bold figures miss their row.
+The qvco testbench was run whole at both transistor crossings on the QVCO redesigned for slow and cold (ip/qvco.sp md5 5d887d376a2146b8fd18405adef218c8 of commit 9bee757, cells.spice md5 9fd38002 in both run folders), with `signoff sim signoff/driqo.toml qvco --corner ss --at temp=-40 -j 1 --out build/work/x_qvco_slowcold` and `signoff sim signoff/driqo.toml qvco --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_qvco_fasthot`. Every row is met at both.
 
 | row | figure | limit | slow and cold | fast and hot, 1.14 V |
 |---|---|---|---|---|
-| tuning_low | f_low_ghz | at most 5.12 | 4.8547 | 5.0804 |
-| tuning_high | f_high_ghz | at least 5.38 | 5.4209 | 5.5476 |
-| band_overlap | overlap_mhz | at least 0 | 90.27 | 69.24 |
-| qvco_gain_spread | gain_spread | at most 2 | **2.6548** | 1.6045 |
-| qvco_oxide | oxide_ratio | at most 1.1 | 1.0214 | 1.0192 |
+| tuning_low | f_low_ghz | at most 5.12 | 4.9594 | 5.0481 |
+| tuning_high | f_high_ghz | at least 5.38 | 5.4963 | 5.5179 |
+| band_overlap | overlap_mhz | at least 0 | 58.50 | 78.44 |
+| qvco_gain_spread | gain_spread | at most 2 | 1.4676 | 1.4571 |
+| qvco_oxide | oxide_ratio | at most 1.1 | 1.0217 | 1.0149 |
 | qvco_mode | mode_errors | at most 0 | 0 | 0 |
-| qvco_coupling_low | coupling_ratio_min | at least 0.5 | **0.4535** | 0.5748 |
-| qvco_coupling_high | coupling_ratio_max | at most 0.6 | **0.6107** | 0.5797 |
+| qvco_coupling_low | coupling_ratio_min | at least 0.5 | 0.5034 | 0.5832 |
+| qvco_coupling_high | coupling_ratio_max | at most 0.6 | 0.5122 | 0.5869 |
 
 | figure | slow and cold | fast and hot, 1.14 V |
 |---|---|---|
 | window_low_v, window_high_v | 0.3764, 0.7623 | 0.3793, 0.7624 |
-| kvco_min_mhz_v, kvco_max_mhz_v | 237.2, 714.4 | 212.3, 407.2 |
-| c_vtune_pf | 1.0002 | 1.2003 |
-| worst_terminal_v | 1.1644 (xsw0, drain to gate) | 1.1618 (xsw0, drain to gate) |
-| power_mw | 7.319 | 9.477 |
-| swing of the runs (V) | 0.021 to 0.841 | 0.760 to 0.792 |
-| cpu_minutes | 20.6 | 20.0 |
+| kvco_min_mhz_v, kvco_max_mhz_v | 236.6, 411.1 | 252.4, 436.7 |
+| c_vtune_pf | 0.9707 | 1.1570 |
+| worst_terminal_v | 1.1648 | 1.1570 |
+| power_mw | 7.309 | 7.883 |
+| swing at the end of the measured window (V) | 0.753 to 0.838 | 0.666 to 0.695 |
+| largest change of the swing across the window | 6.26%, growing (band 7, 0.3764 V, Q kick, 200 steps) | 0.11% |
+| cpu_minutes | 38.8 | 38.2 |
 
-At fast and hot with the low supply every row is met, and the bottom of band 7 lies 40 MHz below 5.12 GHz, so the former miss of tuning_low there (5.1211 GHz with m near 0.14) is closed by the wider range of the present design.
+The testbench does not yet judge settling, so the swing was read from each run's record (v(ip) - v(in), half the peak-to-peak of the first and of the last whole cycle of the 8 measured cycles). At fast and hot with the low supply every run changed by under 0.2% across the window. At slow and cold every run ends above 0.75 V, but the Q-kick runs of bands 4 to 7 at the window bottom were still growing by 4.0 to 6.3% across the window, and the I-kick runs there by 0.5 to 1.9%, at the testbench's fixed length (16 settling cycles from the I kick and 46 from the Q kick). Every other run changed by under 1%. The least m at slow and cold (0.5034) comes from those growing Q-kick runs. Two 150-cycle runs of band 7 at 0.3764 V with the testbench's deck (build/work/flow/runs/z3) show where they settle:
+
+| kick | swing along the run (V) | settled swing (V) | f (GHz) | m | power (mW) |
+|---|---|---|---|---|---|
+| I | 0.727 at 2.9 ns, 0.757 from 7 ns | 0.758 | 4.9586 | 0.510 | 6.96 |
+| Q | 0.011 at 2.9 ns, 0.391 at 7.1 ns, 0.757 from 14 ns | 0.757 | 4.9575 | 0.510 | 6.96 |
 
 ## The QVCO at slow and cold
 
-At ss, -40 C and 1.14 V the QVCO has too little loop gain in the upper bands and at the bottom of the window, and three project rows read figures of an oscillator that has not settled. Swing here is the amplitude of the differential tank voltage. The I-kick runs of bands 0 and 1 end at 0.57 to 0.84 V, but in bands 4 to 7 at the window bottom they end at only 0.23 to 0.28 V, and the 200-step run of band 7 at 0.3764 V was still falling (0.256 V in the first tenth of the run, 0.225 V in the last). The Q-kick runs at the bottom of every band and at the top of bands 4 to 7 fall to about 0.01 V as the Q-leading mode dies, and the I-leading mode then grows again so slowly that it is at only 0.02 to 0.1 V when the measured cycles begin. The swing and the QVCO's own power follow each other (2.0 mW at 0.02 V, 7.3 mW at 0.84 V), because the tails are gated by the other core's outputs.
+The core as first landed did not keep its swing at ss, -40 C and 1.14 V. The testbench's I-kick runs of bands 4 to 7 at the window bottom ended at 0.23 to 0.28 V, its Q-kick runs fell to about 0.01 V, and m ran from 0.453 (full swing) to 0.611 (small signal), so qvco_gain_spread (2.6548) and both coupling rows were missed (cells.spice md5 7af77016). Longer runs of band 7 at 0.3764 V with the testbench's deck then settled near 0.15 V with the tails at about 30 mV, in triode. With the drawn div2 and the present MMD dummy the same core does not oscillate there at all: from the I kick the swing fell from 0.22 V to 0.05 V in 38 ns, and from the Q kick it stayed near 0.005 V (build/work/flow/runs/base).
 
-The misses follow from that state:
-
-| row | figure | where |
-|---|---|---|
-| qvco_coupling_high | 0.6107 | Q-kick run of band 1 at 0.3764 V, swing 0.021 V |
-| qvco_coupling_low | 0.4535 | Q-kick run of band 1 at 0.7623 V, swing 0.74 V |
-| qvco_gain_spread | 2.6548 | band 3, from 237 to 630 MHz/V, where the I-kick swing rises from 0.39 V at the window bottom to 0.82 V at the top |
-
-m runs from 0.453 to 0.476 in every run with more than 0.5 V of swing, below the row, and reads near 0.6 only in the small-signal runs. The local gain is spread by the swing's own pull on the frequency. tuning_low, tuning_high and band_overlap are met with a wide margin, but the band 7 bottom and several other band edges come from Q-kick runs that had not settled, so the tuning figures at this crossing are not final either. The slow start at this crossing was already seen with m near 0.14 (QVCO tuning range note), where the I-kick runs still reached 0.63 to 0.79 V.
-
-Two longer runs of band 7 at 0.3764 V, 50 steps a cycle, were made with the testbench's own deck and measurement through a scratch script (build/work/diag/long_run.py, run folders build/work/diag/sc_b7_i and sc_b7_q, 3.5 CPU minutes each). They show where the oscillator settles:
-
-| kick | run | swing at the end (V) | frequency (GHz) | m | power (mW) |
-|---|---|---|---|---|---|
-| I | 216 cycles, 41 ns | 0.147, still falling by about 0.5 mV a ns | 4.8161 | 0.577 | 2.26 |
-| Q | 316 cycles, 60 ns | 0.121, still rising | 4.8151 | 0.587 | 2.16 |
-
-Both end I leading and approach the same small state, about 0.15 V of swing, against 0.51 V in the same band at the ss corner (105 C). In the last cycles of the I-kick run the tank common mode sits at 0.57 V and the tail node at 0.035 V, so the tails have about 30 mV across them and work in triode, and the core is short of headroom. The NMOS pairs sit at 0.535 V of gate to source and the PMOS pair at 0.57 V of source to gate. Cold thresholds at the slow corner and the 1.14 V supply leave the stack of PMOS pair, NMOS pair, tail and footer no room, and the tails, gated by the other core's small swing, carry only a third of their mirrored current. The band 7 bottom read by the testbench (4.8547 GHz from the Q kick) is 39 MHz above the settled 4.8161 GHz.
-
-Three probes of the same band 7 I-kick run (216 cycles, 0.3764 V, the same scratch script) show what moves it. Each is a copy of the testbench's cells.spice with one change, and none is in ip/qvco.sp:
-
-| probe | change | swing at the end (V) | frequency (GHz) | m | power (mW) | run folder, cells.spice md5 |
-|---|---|---|---|---|---|---|
-| 1 | tails 2 x 140u (ng 28) in place of 2 x 70u | 0.906, settled in 6 ns | 4.8604 | 0.498 | 8.78 | build/work/diag/sc_b7_i_tails, 94d391e9 |
-| 2 | PMOS pair 8 x 30u a side in place of 8 x 20u | 0.829, settled in 8 ns | 4.6880 | 0.499 | 8.27 | build/work/diag/sc_b7_i_pmos, 5d601a33 |
-| 3 | no change, vdd 1.2 V at -40 C | 0.898, settled in 6 ns | 4.8867 | 0.503 | 9.38 | build/work/diag/sc_b7_i_vdd12, 7af77016 |
-
-60 mV more supply takes the core from about 0.15 V to 0.9 V of swing, so at 1.14 V it sits at the edge of its headroom. Wider tails or a wider PMOS pair restore the swing, but m stays just under 0.5 at this crossing, and either change adds capacitance or current at every corner (the QVCO already draws 15.0 mW at ff). The coupling ratio at the cold slow corner has to rise as well, for example through a lag that depends less on the resistor's corner (QVCO coupling ratio note).
-
-This is a design miss of the QVCO at a crossing that the specification's ranges allow, and it is not mended here. A mend changes the QVCO's devices, and then every qvco and quad row must be run again at tt, ss and ff. It stands in `signoff/pending` until then.
+The redesigned core (note on the QVCO at slow transistors, -40 C and 1.14 V) widens the PMOS pair to 8 x 30u a side, so the stack of PMOS pair, NMOS pair, tail and footer fits 1.14 V at -40 C, shortens the coupling lag and cuts the tail gate coupling, so m spreads less over the corners, and lowers the varactor level to keep the gain spread within 2 at fast and hot. The footer stays in the current path and drops about 17 mV there. Every band now oscillates at 0.75 to 0.84 V from both kicks and ends I leading, with m at 0.503 to 0.512 (table above). The margin of m to its lower limit is small there: the spread of m over the corners and crossings, from 0.503 here to 0.587 at ff, 105 C and 1.14 V, is set by the lag's resistor corner and the transistors' strength, and a shorter lag, which would narrow it, let the Q-leading mode hold at ff.
 
 ## Loop filter, pump and PFD at the crossings
 
