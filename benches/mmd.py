@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
+import dataclasses
 import os
+import re
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -43,6 +47,14 @@ REASSERT_NS = 1.0
 LATENCY_CYCLES = 6
 # releases alone, for a bench that needs the corner's release latency
 LATENCY_FIRSTS = range(13, 19)
+
+# crossing case at the ss corner: its 105 C and 1.14 V with the passives' fast sections, where div2 gives
+# the least clock; the walk and one release, beside the corner's own decks
+HOT_FAST_CORNER = "ss"
+HOT_FAST_TEMP = 105.0
+HOT_FAST_VDD = 1.14
+HOT_FAST_LIBRARIES = ("res", "cap", "hbt")
+HOT_FAST_FIRST = 20
 
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
 COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn", "capture"]
@@ -397,6 +409,52 @@ def judge(data_path, vdd, words, cases, stop, step):
             "tank_swing_v": swing}
 
 
+def fast_passives_header(text):
+    """The corner's header with the rppd, cap_cmim and hbt sections at bcs; it must be at 105 C and 1.14 V already."""
+    for library in HOT_FAST_LIBRARIES:
+        text, found = re.subn(rf"^(\.lib\s+\S+\s+{library})_wcs[ \t]*$", r"\1_bcs", text, flags=re.M | re.I)
+        if found != 1:
+            raise spice.SimulationError(f"corner header: {found} {library}_wcs sections, expected one")
+    temps = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M | re.I)
+    supplies = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    try:
+        at_temp = len(temps) == 1 and float(temps[0]) == HOT_FAST_TEMP
+        at_vdd = len(supplies) == 1 and float(supplies[0]) == HOT_FAST_VDD
+    except ValueError:
+        at_temp = at_vdd = False
+    if not (at_temp and at_vdd):
+        raise spice.SimulationError(f"corner header: temp {temps} and vdd {supplies}, expected {HOT_FAST_TEMP} C "
+                                    f"and {HOT_FAST_VDD} V")
+    return text
+
+
+def run_timed(deck_path, log_path):
+    """spice.run that also returns the simulator's CPU seconds, for a deck that runs beside others."""
+    deck_path = Path(deck_path)
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                                   cwd=deck_path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise spice.SimulationError(f"ngspice exited {process.returncode} on {deck_path}, see {log_path}")
+    spice.check_log(Path(log_path).read_text(errors="replace"), log_path, spice.RUN_FAILURES)
+    return usage.ru_utime + usage.ru_stime
+
+
+def hot_fast_run(corner, work):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    header = work / "header.spice"
+    header.write_text(fast_passives_header(Path(corner.header).read_text()))
+    hot = dataclasses.replace(corner, header=str(header))
+    deck_path, data_path, words, cases, stop, step = build(hot, MODULI, (HOT_FAST_FIRST,), work)
+    cpu_s = run_timed(deck_path, work / "mmd_count.log")
+    result = judge(data_path, corner.vdd, words, cases, stop, step)
+    result["cpu_minutes"] = cpu_s / 60
+    return result
+
+
 def release_latency(corner, work):
     """Release latency and step phase of the MMD at the corner, from a run of releases with no walk.
 
@@ -420,11 +478,15 @@ def main():
     try:
         corner = spice.corner()
 
-        # the walk and the releases are two decks, run side by side
+        # the walk and the releases are two decks, run side by side, and the crossing case follows the shorter
         with ThreadPoolExecutor(2) as pool:
             walk_job = pool.submit(count_run, corner, MODULI, (), corner.folder / "walk")
             release_job = pool.submit(count_run, corner, (), FIRST_MODULI, corner.folder / "release")
+            hot_job = None
+            if corner.name == HOT_FAST_CORNER:
+                hot_job = pool.submit(hot_fast_run, corner, corner.folder / "hot_fast")
             walk, releases = walk_job.result(), release_job.result()
+            hot = hot_job.result() if hot_job else None
         result = dict(walk)
         result["count_errors"] = walk["walk_errors"] + releases["count_errors"]
         result["cycles_checked"] = walk["cycles_checked"] + releases["cycles_checked"]
@@ -453,6 +515,16 @@ def main():
     print(f"capture_advance_ps = {np.mean(advance):.1f}")
     print(f"capture_advance_spread_ps = {np.ptp(advance):.1f}")
     print(f"capture_excess_ps = {np.mean(advance) - CAPTURE_CYCLES * 1e12 / F_IN:.1f}")
+
+    # wrong cycles of the walk and the two releases at the crossing, with the releases off one staircase
+    if hot:
+        print(f"hot_fast_count_errors = {hot['count_errors']}")
+        print(f"hot_fast_release_errors = {hot['release_errors']}")
+        print(f"hot_fast_cycles_checked = {hot['cycles_checked']}")
+        print(f"hot_fast_release_latency_cycles = {hot['release_latency_cycles']}")
+        print(f"hot_fast_power_mw = {hot['power_mw']:.3f}")
+        print(f"hot_fast_tank_swing_v = {hot['tank_swing_v']:.3f}")
+        print(f"hot_fast_cpu_minutes = {hot['cpu_minutes']:.1f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")

@@ -131,21 +131,6 @@ cwn1 n1 vss 0.2f $ wire est. 2 um
 cwn2 n2 vss 0.2f $ wire est. 2 um
 .ends
 
-* input coupling and clock bias of the first cell
-.subckt mmd_clock_input vdd vss inp inn ckp ckn vb
-xcp inp ckp cap_cmim w=7.3u l=7.3u $ 80 fF, about three times the clock pair load
-xcn inn ckn cap_cmim w=7.3u l=7.3u $ 80 fF, about three times the clock pair load
-cwp inp vss 3f $ wire est. 30 um from the divider
-cwn inn vss 3f $ wire est. 30 um from the divider
-xbp ckp vck vss rppd w=0.5u l=40u $ 22 kOhm, corner near 90 MHz with the coupling cap
-xbn ckn vck vss rppd w=0.5u l=40u $ 22 kOhm, corner near 90 MHz with the coupling cap
-
-* clock common mode 0.34 V below vdd, midway between a triode tail and a triode clock pair at ss
-xrr vdd vck vss rppd w=0.5u l=31u $ 17 kOhm at 20 uA
-xmr vck vb vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1:1 with the bias diode
-xcd vck vss cap_cmim w=10u l=10u $ 150 fF, holds the common mode against the clock
-.ends
-
 * cml buffer whose output sits lower, for the second cell's clock pairs
 .subckt mmd_level_shift vdd vss inp inn outp outn vb
 xd1 outn inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 uA/um like the latches
@@ -188,17 +173,18 @@ cwr rst vss 5f $ wire est. 50 um across the block
 cwrn rst_n vss 3f $ wire est. 30 um to the pin latch
 
 * retimed release of the first cell's q1 latch
-* the pair samples run at the fall of ckp, and q1's reset lifts while that latch holds, so the release
+* the pair samples run at the fall of inp, and q1's reset lifts while that latch holds, so the release
 * lands on one input edge whatever the phase of rst_n; q3 needs no retiming, as q2 holds it at zero
-xra vdd vss ckp ckn run rst ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ 80 uA into 4.4 kOhm, about 40 ps on its light load, so a late run still settles inside the phase
-xrr vdd vss ckn ckp ra_p ra_n rb_p rstc vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ 80 uA, 0.55 V so the low level leaves the reset pair off at ss
+xra vdd vss inp inn run rst ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ 80 uA into 4.4 kOhm, about 40 ps on its light load, so a late run still settles inside the phase
+xrr vdd vss inn inp ra_p ra_n rb_p rstc vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ 80 uA, 0.55 V so the low level leaves the reset pair off at ss
 cwrc rstc vss 2f $ wire est. 20 um to the reset pair
 
-* first cell
-xck vdd vss inp inn ckp ckn vb mmd_clock_input
-cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
-cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
-xc1 vdd vss ckp ckn modp modn p0q p0b q21p q21n vb rstc rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
+* first cell, clocked straight from div2
+* div2's outputs sit half their swing below vdd, inside the clock pairs' window at every corner; coupling
+* capacitors into the gates' load took half the clock at fast passives, where the divider then stopped
+cwk1 inp vss 6f $ wire est. 30 um from the divider and 30 um over four clock pairs
+cwk2 inn vss 6f $ wire est. 30 um from the divider and 30 um over four clock pairs
+xc1 vdd vss inp inn modp modn p0q p0b q21p q21n vb rstc rst mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u $ q4 at 240 uA, at 160 uA it settled after the q1 window at ss
 xp0b p0b p0q vdd vss sg13g2_inv_1
 
 * second cell
@@ -302,15 +288,14 @@ xbo vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xcb vb vss cap_cmim w=10u l=10u $ as in mmd
 cwb vb vss 5f $ wire est. 50 um
 cwbp vbias vss 1f $ wire est. 10 um
-xck vdd vss inp inn ckp ckn vb mmd_clock_input
-cwk1 ckp vss 3f $ wire est. 30 um over four clock pairs
-cwk2 ckn vss 3f $ wire est. 30 um over four clock pairs
+cwk1 inp vss 6f $ wire est. 30 um from the divider and 30 um over four clock pairs
+cwk2 inn vss 6f $ wire est. 30 um from the divider and 30 um over four clock pairs
 
 * mod, prog and reset tied off, so it divides by 2
-xc1 vdd vss ckp ckn vss vdd vss vdd q21p q21n vb vss vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
+xc1 vdd vss inp inn vss vdd vss vdd q21p q21n vb vss vss mmd_cml_cell w_data=4u w_clock=6u w_tail=32u l_load=4u w_tail_wide=48u l_wide=4.2u
 xls vdd vss q21p q21n ck2p ck2n vb mmd_level_shift
 
 * retimer, as in mmd, so both tanks see the same clock load
-xra vdd vss ckp ckn vss vdd ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ as in mmd
-xrr vdd vss ckn ckp ra_p ra_n rb_p rb_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ as in mmd
+xra vdd vss inp inn vss vdd ra_p ra_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=8u $ as in mmd
+xrr vdd vss inn inp ra_p ra_n rb_p rb_n vb mmd_latch w_data=2u w_clock=3u w_tail=16u l_load=12.6u $ as in mmd
 .ends
