@@ -162,6 +162,10 @@ xdut vdd_mmd 0 di_p di_n word word word word high fdiv low low pin_mmd mmd
 xdmy vdd_dmy 0 dq_p dq_n low pin_dmy mmd_dummy
 cwfdiv fdiv 0 20f
 
+* with every tail off, the first cell's clock gates on div2's idle outputs left gmin stepping without a
+* solution and source stepping passed a singular matrix; the 1 Tohm shunts add about 1 nA to the figure
+.options rshunt=1e12
+
 .control
 op
 print i(vmmd) i(vdmy) i(vprobe_mmd) i(vprobe_dmy) > {data}

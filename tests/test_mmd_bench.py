@@ -78,3 +78,73 @@ def test_walk_run_has_no_release_cases(corner, tmp_path):
     assert "vselect select 0 pwl(0.000000e+00 0)" in text
     walk_end = (bench.RESET_NS + 0.1) * 1e-9 + (16 + bench.LATENCY_CYCLES + sum(words) + bench.SPARE_CYCLES) * PERIOD
     assert stop == pytest.approx(walk_end)
+
+
+SS_HEADER = """* ss
+.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerRES.lib res_wcs
+.lib /pdk/models/cornerCAP.lib cap_wcs
+.lib /pdk/models/cornerHBT.lib hbt_wcs
+.lib /pdk/models/cornerDIO.lib dio_ss
+.temp 105
+.param vdd=1.14
+"""
+
+
+def test_fast_passives_header_switches_only_the_passives():
+    text = bench.fast_passives_header(SS_HEADER)
+    assert "cornerRES.lib res_bcs" in text and "cornerCAP.lib cap_bcs" in text and "cornerHBT.lib hbt_bcs" in text
+    assert "mos_ss" in text and "dio_ss" in text and "_wcs" not in text
+    assert ".temp 105" in text and ".param vdd=1.14" in text
+
+
+@pytest.mark.parametrize("broken", [
+    SS_HEADER.replace("cap_wcs", "cap_bcs"),
+    SS_HEADER.replace(".lib /pdk/models/cornerHBT.lib hbt_wcs\n", ""),
+    SS_HEADER + ".lib /pdk/models/cornerRES.lib res_wcs\n",
+    SS_HEADER.replace(".temp 105", ".temp -40"),
+    SS_HEADER.replace(".param vdd=1.14", ".param vdd=1.26"),
+    SS_HEADER.replace(".temp 105", ".temp hot"),
+    SS_HEADER.replace(".param vdd=1.14\n", ""),
+    "",
+])
+def test_header_not_at_the_crossing_fails(broken):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.fast_passives_header(broken)
+
+
+def test_hot_fast_case_runs_the_whole_walk_and_one_release(corner, tmp_path, monkeypatch):
+    corner.header = str(tmp_path / "ss_header.spice")
+    Path(corner.header).write_text(SS_HEADER)
+    seen = {}
+
+    def fake_run(deck, log):
+        seen["deck"] = Path(deck).read_text()
+        return 90.0
+
+    def fake_judge(data, vdd, words, cases, stop, step):
+        seen.update(words=words, cases=cases)
+        return {"count_errors": 0}
+
+    monkeypatch.setattr(bench, "run_timed", fake_run)
+    monkeypatch.setattr(bench, "judge", fake_judge)
+    result = bench.hot_fast_run(corner, tmp_path / "hot_fast")
+    assert result["cpu_minutes"] == pytest.approx(1.5)
+    header = tmp_path / "hot_fast" / "header.spice"
+    assert f".include {header}" in seen["deck"] and "res_bcs" in header.read_text()
+    walk = seen["words"][1:]
+    assert len(set(zip(walk, walk[1:]))) == len(bench.MODULI) ** 2
+    assert [case["first"] for case in seen["cases"]] == [bench.HOT_FAST_FIRST]
+
+
+def test_timed_run_gives_cpu_and_fails_on_an_error(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert bench.run_timed(good, tmp_path / "good.log") >= 0
+    assert "v(b) = 5.000000e-01" in (tmp_path / "good.log").read_text()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("broken\nv1 a 0 1\nr1 a 0 1k\nq1 a b\n.tran 1n 10n\n.end\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_timed(bad, tmp_path / "bad.log")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_timed(tmp_path / "missing.sp", tmp_path / "missing.log")
