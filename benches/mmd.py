@@ -48,7 +48,7 @@ LATENCY_CYCLES = 6
 # releases alone, for a bench that needs the corner's release latency
 LATENCY_FIRSTS = range(13, 19)
 
-# crossing case at the ss corner: its 105 C and 1.14 V with the passives' fast sections, where div2 gives
+# crossing case, run with the ss corner: 105 C and 1.14 V with the passives' fast sections, where div2 gives
 # the least clock; the walk and one release, beside the corner's own decks
 HOT_FAST_CORNER = "ss"
 HOT_FAST_TEMP = 105.0
@@ -414,21 +414,16 @@ def judge(data_path, vdd, words, cases, stop, step):
 
 
 def fast_passives_header(text):
-    """The corner's header with the rppd, cap_cmim and hbt sections at bcs; it must be at 105 C and 1.14 V already."""
+    """The corner's header at 105 C and 1.14 V with the rppd, cap_cmim and hbt sections at bcs."""
     for library in HOT_FAST_LIBRARIES:
-        text, found = re.subn(rf"^(\.lib\s+\S+\s+{library})_wcs[ \t]*$", r"\1_bcs", text, flags=re.M | re.I)
+        text, found = re.subn(rf"^(\.lib[ \t]+\S+[ \t]+{library})_\w+[ \t]*$", r"\1_bcs", text, flags=re.M | re.I)
         if found != 1:
-            raise spice.SimulationError(f"corner header: {found} {library}_wcs sections, expected one")
-    temps = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M | re.I)
-    supplies = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M | re.I)
-    try:
-        at_temp = len(temps) == 1 and float(temps[0]) == HOT_FAST_TEMP
-        at_vdd = len(supplies) == 1 and float(supplies[0]) == HOT_FAST_VDD
-    except ValueError:
-        at_temp = at_vdd = False
-    if not (at_temp and at_vdd):
-        raise spice.SimulationError(f"corner header: temp {temps} and vdd {supplies}, expected {HOT_FAST_TEMP} C "
-                                    f"and {HOT_FAST_VDD} V")
+            raise spice.SimulationError(f"corner header: {found} {library} sections, expected one")
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {HOT_FAST_TEMP:g}", text, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={HOT_FAST_VDD:g}", text,
+                             flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise spice.SimulationError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
     return text
 
 
@@ -451,10 +446,10 @@ def hot_fast_run(corner, work):
     work.mkdir(parents=True, exist_ok=True)
     header = work / "header.spice"
     header.write_text(fast_passives_header(Path(corner.header).read_text()))
-    hot = dataclasses.replace(corner, header=str(header))
+    hot = dataclasses.replace(corner, header=str(header), vdd=HOT_FAST_VDD, temp=HOT_FAST_TEMP)
     deck_path, data_path, words, cases, stop, step = build(hot, MODULI, (HOT_FAST_FIRST,), work)
     cpu_s = run_timed(deck_path, work / "mmd_count.log")
-    result = judge(data_path, corner.vdd, words, cases, stop, step)
+    result = judge(data_path, hot.vdd, words, cases, stop, step)
     result["cpu_minutes"] = cpu_s / 60
     return result
 

@@ -95,27 +95,30 @@ def test_fast_passives_header_switches_only_the_passives():
     text = bench.fast_passives_header(SS_HEADER)
     assert "cornerRES.lib res_bcs" in text and "cornerCAP.lib cap_bcs" in text and "cornerHBT.lib hbt_bcs" in text
     assert "mos_ss" in text and "dio_ss" in text and "_wcs" not in text
-    assert ".temp 105" in text and ".param vdd=1.14" in text
+    assert ".temp 105\n" in text and ".param vdd=1.14\n" in text
+
+
+def test_fast_passives_header_sets_the_crossing_from_a_cold_corner():
+    cold = SS_HEADER.replace(".temp 105", ".temp -40").replace("vdd=1.14", "vdd=1.26")
+    text = bench.fast_passives_header(cold)
+    assert ".temp 105\n" in text and ".param vdd=1.14\n" in text and "-40" not in text and "1.26" not in text
 
 
 @pytest.mark.parametrize("broken", [
-    SS_HEADER.replace("cap_wcs", "cap_bcs"),
     SS_HEADER.replace(".lib /pdk/models/cornerHBT.lib hbt_wcs\n", ""),
     SS_HEADER + ".lib /pdk/models/cornerRES.lib res_wcs\n",
-    SS_HEADER.replace(".temp 105", ".temp -40"),
-    SS_HEADER.replace(".param vdd=1.14", ".param vdd=1.26"),
-    SS_HEADER.replace(".temp 105", ".temp hot"),
     SS_HEADER.replace(".param vdd=1.14\n", ""),
+    SS_HEADER + ".temp 27\n",
     "",
 ])
-def test_header_not_at_the_crossing_fails(broken):
+def test_header_without_one_of_each_section_fails(broken):
     with pytest.raises(bench.spice.SimulationError):
         bench.fast_passives_header(broken)
 
 
 def test_hot_fast_case_runs_the_whole_walk_and_one_release(corner, tmp_path, monkeypatch):
     corner.header = str(tmp_path / "ss_header.spice")
-    Path(corner.header).write_text(SS_HEADER)
+    Path(corner.header).write_text(SS_HEADER.replace(".temp 105", ".temp 27").replace("vdd=1.14", "vdd=1.2"))
     seen = {}
 
     def fake_run(deck, log):
@@ -123,7 +126,7 @@ def test_hot_fast_case_runs_the_whole_walk_and_one_release(corner, tmp_path, mon
         return 90.0
 
     def fake_judge(data, vdd, words, cases, stop, step):
-        seen.update(words=words, cases=cases)
+        seen.update(words=words, cases=cases, vdd=vdd)
         return {"count_errors": 0}
 
     monkeypatch.setattr(bench, "run_timed", fake_run)
@@ -135,6 +138,8 @@ def test_hot_fast_case_runs_the_whole_walk_and_one_release(corner, tmp_path, mon
     walk = seen["words"][1:]
     assert len(set(zip(walk, walk[1:]))) == len(bench.MODULI) ** 2
     assert [case["first"] for case in seen["cases"]] == [bench.HOT_FAST_FIRST]
+    # the judge and the word bridges take the crossing's supply, not the corner's
+    assert seen["vdd"] == pytest.approx(1.14) and "out_high=1.14" in seen["deck"]
 
 
 def test_timed_run_gives_cpu_and_fails_on_an_error(tmp_path):

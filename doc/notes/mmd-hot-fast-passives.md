@@ -39,7 +39,7 @@ The short decks were run through a scratch configuration (build/crossings.toml, 
 
 ## Crossing case in the mmd bench
 
-At its ss corner the mmd bench runs a third deck, the crossing case. It writes its own header from the corner's, with the rppd, cap_cmim and hbt library sections switched from wcs to bcs, and fails unless the header holds exactly one section of each and is at 105 C and 1.14 V. The deck is the bench's walk deck (enable, release with 16 presented, every transition among moduli 13 to 20) with one release case after the walk (first modulus 20, at half an input cycle), judged by the bench's own judge. hot_fast_count_errors counts the walk's wrong divisions, a wrong division after the release, and the releases (the one after enable and the case) that miss one staircase. The row mmd_hot_fast_passives holds it at 0, at ss only. The deck runs in the bench's second simulator after the release deck, and its own CPU is printed as hot_fast_cpu_minutes.
+With its ss corner the mmd bench runs a third deck, the crossing case. It writes its own header from the corner's, with the rppd, cap_cmim and hbt library sections at bcs, the temperature at 105 C and the supply at 1.14 V, and fails unless the header holds exactly one line of each. At ss only the passives change. A crossing run of the ss corner (`--at temp=-40`) runs the same case at 105 C, as the droop bench does with its hold. The deck is the bench's walk deck (enable, release with 16 presented, every transition among moduli 13 to 20) with one release case after the walk (first modulus 20, at half an input cycle), judged by the bench's own judge. hot_fast_count_errors counts the walk's wrong divisions, a wrong division after the release, and the releases (the one after enable and the case) that miss one staircase. The row mmd_hot_fast_passives holds it at 0, at ss only. The deck runs in the bench's second simulator after the release deck, and its own CPU is printed as hot_fast_cpu_minutes.
 
 The case's CPU is far above the 5 minutes it was budgeted. The 64 transitions need at least 832 input cycles (282 ns) at 2.95 GHz, and with the 50 ns for the tail bias to settle after en (mmd-standby note) and the release the deck runs 443 ns at the bench's step of 8.5 ps. On this host, loaded by other runs, it took 27.3 CPU minutes, about 3.7 CPU seconds a nanosecond. At the 1.9 CPU seconds a nanosecond of the bench's decks in the quieter CI run of c9862f3 (CI time note) it would take about 14 minutes. A case within 5 minutes would need fewer transitions or a coarser step, and neither was made.
 
@@ -69,9 +69,9 @@ Every figure below comes from `signoff sim signoff/driqo.toml mmd --corner C -j 
 | hot_fast_power_mw | | 2.962 | | |
 | hot_fast_tank_swing_v | | 0.451 | | |
 | hot_fast_cpu_minutes | | 27.3 | | |
-| cpu_minutes | 45.1 | 67.5 | 51 (walk and release decks) | |
+| cpu_minutes | 45.1 | 67.5 | not printed | 24.6 / 23.7 / 25.2 (commit 717e7b1) |
 
-The ff run (build/work/mmd_ff, commit 53bef17, the same ip/mmd.sp) ended on its standby deck, whose operating point passed a singular matrix in source stepping after gmin stepping had failed (see below). Its count, release, power, delay and capture figures were taken from that run's walk and release records with the bench's own build and judge, and standby_ua from the standby deck of commit c5ce727 on that run's netlist and header (build/work/mmd_ff_standby). Its CPU is that of the two ngspice processes as the host listed them at their end.
+The ff run (build/work/mmd_ff, commit 53bef17, the same ip/mmd.sp) ended on its standby deck, whose operating point passed a singular matrix in source stepping after gmin stepping had failed (see below). Its count, release, power, delay and capture figures were taken from that run's walk and release records with the bench's own build and judge, and standby_ua from the standby deck of commit c5ce727 on that run's netlist and header (build/work/mmd_ff_standby). The run stopped before it printed its CPU.
 
 `signoff sim` judges every row of the bench at the corner it is given, so the tt and ff runs list mmd_hot_fast_passives as not measured. `signoff run` judges that row at ss alone, as its corners say.
 
