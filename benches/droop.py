@@ -96,11 +96,7 @@ def cpu_seconds():
 
 def hot_header(text):
     """The corner's header with its temperature and supply replaced by those of the hold."""
-    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {HOLD_TEMP}", text, flags=re.M | re.I)
-    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={HOLD_VDD}", text, flags=re.M | re.I)
-    if temps != 1 or supplies != 1:
-        raise spice.SimulationError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
-    return text
+    return spice.crossing_header(text, HOLD_TEMP, HOLD_VDD)
 
 
 def control_lines(levels, hold_start):

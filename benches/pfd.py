@@ -152,6 +152,12 @@ xwindnload windnq win_dn vdd 0 sg13g2_buf_1
 
 # every measure of the deck, printed in this order
 FIGURES = re.findall(r"^\.meas tran (\w+)", DECK.template, re.M)
+# ss transistors at 105 C and 1.14 V with fast passives, a case of the ss corner
+FAST_PASSIVES_CORNER = "ss"
+FAST_PASSIVES_TEMP = 105.0
+FAST_PASSIVES_VDD = 1.14
+FAST_PASSIVES_FIGURES = ("reset_pulse_ps", "window_errors", "disabled_pulses", "win_up_threshold_ns",
+                         "win_dn_threshold_ns")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -177,23 +183,41 @@ def deck_text(header, nodeset):
     return DECK.substitute(header=header, nodeset=nodeset)
 
 
-def measure(corner):
+def measure(corner, header_path, folder):
     text = Path(corner.netlist).read_text()
     for name in ("pfd", "cp", "lf", "bias"):
         if not spice.subckt_defined(text, name):
             raise spice.SimulationError(f"cell {name} is missing from the netlist")
-    nodeset = spice.bias_part(loopdeck.block_nodeset(corner.header, corner.netlist, corner.folder))
-    header = loopdeck.header_lines(corner.header, corner.netlist)
-    deck = corner.folder / "pfd.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    nodeset = spice.bias_part(loopdeck.block_nodeset(str(header_path), corner.netlist, folder))
+    header = loopdeck.header_lines(str(header_path), corner.netlist)
+    deck = folder / "pfd.sp"
     deck.write_text(deck_text(header, nodeset))
-    log = spice.run(deck, corner.folder / "pfd.log")
+    log = spice.run(deck, folder / "pfd.log")
     return figures(log, deck.with_suffix(".log"))
+
+
+def fast_passives(corner):
+    """The ss corner's crossing with fast passives, the one where the bandgap needs the nodeset; a crossing run of
+    the ss corner at another temperature or supply leaves it out."""
+    return corner.name == FAST_PASSIVES_CORNER and corner.temp == FAST_PASSIVES_TEMP and corner.vdd == FAST_PASSIVES_VDD
 
 
 def main():
     start = cpu_seconds()
-    for name, value in measure(spice.corner()).items():
+    corner = spice.corner()
+    for name, value in measure(corner, corner.header, corner.folder).items():
         print(f"{name} = {value:.6g}")
+
+    if fast_passives(corner):
+        folder = corner.folder / "fast_passives"
+        folder.mkdir(exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.crossing_header(Path(corner.header).read_text(), FAST_PASSIVES_TEMP,
+                                                FAST_PASSIVES_VDD, "bcs"))
+        crossing = measure(corner, header, folder)
+        for name in FAST_PASSIVES_FIGURES:
+            print(f"fast_passives_{name} = {crossing[name]:.6g}")
     print(f"pfd_cpu_s = {cpu_seconds() - start:.1f}")
 
 

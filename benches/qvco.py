@@ -383,11 +383,7 @@ def terminal_stress(waves, devices):
 
 def cold_header(text):
     """The corner's header with its temperature and supply replaced by those of the slow, cold crossing."""
-    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {COLD_TEMP}", text, flags=re.M | re.I)
-    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={COLD_VDD}", text, flags=re.M | re.I)
-    if temps != 1 or supplies != 1:
-        raise BenchError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
-    return text
+    return spice.crossing_header(text, COLD_TEMP, COLD_VDD)
 
 
 def cold_schedule(low, high):

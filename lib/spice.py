@@ -51,6 +51,23 @@ def bias_part(line):
         raise SimulationError("the operating point gave no bias node voltages")
     return ".nodeset " + " ".join(kept)
 
+def crossing_header(text, temp, vdd, passives=None):
+    """A corner's header moved to a crossing: its temperature and supply replaced, and with passives (bcs or wcs)
+    the rppd, cap_cmim and hbt sections too."""
+    if passives is not None:
+        for library in ("res", "cap", "hbt"):
+            text, found = re.subn(rf"^(\.lib[ \t]+\S+[ \t]+{library})_\w+[ \t]*$", rf"\1_{passives}", text,
+                                  flags=re.M | re.I)
+            if found != 1:
+                raise SimulationError(f"corner header: {found} {library} sections, expected one")
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text,
+                             flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
+    return text
+
+
 @dataclass
 class Corner:
     header: str

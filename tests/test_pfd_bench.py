@@ -71,3 +71,11 @@ def test_deck_takes_header_and_nodeset():
     assert "$" not in text
     assert text.count(".meas tran") == 44
     assert text.rstrip().endswith(".end")
+
+
+def test_fast_passives_case_runs_at_the_ss_corner_alone():
+    corner = spice.Corner("h", "n", Path("."), 1.14, 105.0, "ss", None)
+    assert pfd.fast_passives(corner)
+    assert not pfd.fast_passives(spice.Corner("h", "n", Path("."), 1.14, -40.0, "ss", None))
+    assert not pfd.fast_passives(spice.Corner("h", "n", Path("."), 1.2, 27.0, "tt", None))
+    assert not pfd.fast_passives(spice.Corner("h", "n", Path("."), 1.14, 105.0, "ff", None))

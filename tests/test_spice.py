@@ -118,3 +118,36 @@ def test_bias_part_keeps_the_bias_nodes_alone():
     assert spice.bias_part(line) == ".nodeset v(ib_cp)=0.61 v(vmid)=0.6 v(xbias.pg)=0.69"
     with pytest.raises(spice.SimulationError):
         spice.bias_part(".nodeset v(dn)=0 v(xpfd.a)=1.2")
+
+
+CORNER_HEADER = """* corner ss
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.temp 105
+.param vdd=1.14
+"""
+
+
+def test_crossing_header_moves_temperature_supply_and_passives():
+    text = spice.crossing_header(CORNER_HEADER, -40, 1.26, "bcs")
+    assert ".temp -40\n" in text and ".param vdd=1.26\n" in text
+    for library in ("res", "cap", "hbt"):
+        assert f"{library}_bcs" in text and f"{library}_wcs" not in text
+    assert "mos_ss" in text and "dio_ss" in text
+
+
+def test_crossing_header_keeps_the_passives_unless_asked():
+    text = spice.crossing_header(CORNER_HEADER, -40, 1.14)
+    assert "res_wcs" in text and ".temp -40\n" in text
+
+
+def test_crossing_header_of_a_broken_corner_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.crossing_header(CORNER_HEADER.replace(".temp 105\n", ""), -40, 1.14)
+    with pytest.raises(spice.SimulationError):
+        spice.crossing_header(CORNER_HEADER + ".temp 27\n", -40, 1.14)
+    with pytest.raises(spice.SimulationError):
+        spice.crossing_header(CORNER_HEADER.replace(".lib /kit/cornerCAP.lib cap_wcs\n", ""), 105, 1.14, "bcs")
