@@ -132,7 +132,8 @@ cwup win_up 0 5f
 cwdn win_dn 0 5f
 .ic v(cpout)=0.6 v(vtune)=0.6 v(xlf.c1t)=0.6 v(xlf.c1b)=0
 
-.options method=trap
+* the pump's self-cascoded reference chain finds no operating point at ss without the 1 tohm shunt
+.options method=trap rshunt=1e12
 .tran 5p {stop}n 0 20p
 .control
 run
