@@ -165,18 +165,32 @@ The pfd bench finds no operating point at this crossing. Gmin and source steppin
 
 ## MMD at the crossings
 
-The mmd bench was run once at each crossing on the MMD of commit 9d70ff3 (ip/mmd.sp md5 09d59b643f6d73bbf2992dff0e8922b4) with the bench of commit 717e7b1, through `signoff sim signoff/driqo.toml mmd --corner ss --at temp=-40 -j 1 --out build/work/x_mmd_slowcold`, `--corner ff --at temp=105 --at vdd=1.14 ... --out build/work/x_mmd_fasthot`, and the two extra corners of the scratch configuration (`signoff sim build/crossings.toml mmd --corner ss_fastpassives -j 1 --out build/work/x_mmd_ssfastpassives`, and ff_slowpassives into build/work/x_mmd_ffslowpassives).
+On the MMD of commit 9d70ff3 (ip/mmd.sp md5 09d59b643f6d73bbf2992dff0e8922b4, the bench of commit 717e7b1) neither crossing with fast passives at 105 C and 1.14 V divided. At ss transistors neither fdiv nor the word register's clock ever rose (build/work/x_mmd_ssfastpassives of that run, div2 at 0.31 V of differential peak), and at ff transistors only the first divisions after two releases ended in an fdiv edge (build/work/x_mmd_fasthot of that run, div2 at 0.34 V). The bench stopped at the first missing fdiv edge of the walk, so neither run printed a figure. The runs at slow and cold and at ff with slow passives were stopped before their end. The MMD now clocks its first cell straight from div2, without coupling capacitors (note MMD at 105 C and 1.14 V with fast passives, which gives the failure, its cause and the attempts).
 
-| crossing | divider_count | mmd_release | mmd_standby | what the record shows |
+The mmd bench was run once at each crossing on commit c5ce727 (ip/mmd.sp md5 1ede4e6476dc4cf31df93ff916b6d7ff). Fast and hot came from `signoff sim signoff/driqo.toml mmd --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_mmd_fasthot`. The other three came from extra corners of the scratch configuration build/crossings.toml, which includes `signoff/driqo.toml`: ss_fastpassives, ff_slowpassives, and ss_cold for slow and cold (ss, 1.14 V, -40 C, wcs). ss_cold stands in for `--corner ss --at temp=-40` because under the ss corner's name the bench also runs its crossing case at 105 C, which that crossing does not need. Bold figures miss their row.
+
+| figure | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|
-| slow and cold | not run to its end | | | |
-| fast and hot, 1.14 V | **no figure** | **no figure** | no figure | div2 divides (0.34 V differential peak, tank 0.46 V), the MMD draws 2.8 mA, but the only fdiv edges of the whole run end the first divisions after the releases at 428.6 ns (word 13) and 457.8 ns (word 15). The walk and 17 of the 19 releases give no fdiv edge |
-| ss, fast passives | **no figure** | **no figure** | no figure | div2 divides (0.31 V differential peak, tank 0.45 V), the MMD draws 2.4 mA, and neither fdiv nor the word register's clock ever rises |
-| ff, slow passives | not run to its end | | | |
+| count_errors (divider_count, 0) | SLOWCOLD_COUNT | 0 | 0 | FFSP_COUNT |
+| release_errors (mmd_release, 0) | SLOWCOLD_REL | 0 | 0 | FFSP_REL |
+| standby_ua (mmd_standby, at most 5) | SLOWCOLD_SB | **18.389** | 1.184 | FFSP_SB |
+| release_latency_cycles, release_step_phase | SLOWCOLD_K | 3, 0.525 | 4, 0.803 | FFSP_K |
+| power_mw | SLOWCOLD_P | 3.328 | 2.962 | FFSP_P |
+| fdiv_delay_ps | SLOWCOLD_D | 281.3 | 186.4 | FFSP_D |
+| capture_advance_ps, capture_excess_ps | SLOWCOLD_A | 953.0, 275.0 | 1045.8, 367.8 | FFSP_A |
+| tank_swing_v | SLOWCOLD_T | 0.462 | 0.451 | FFSP_T |
+| cpu_minutes | SLOWCOLD_C | 47.1 | 45.4 | FFSP_C |
+| run folder | build/work/x_mmd_slowcold | build/work/x_mmd_fasthot | build/work/x_mmd_ssfastpassives | build/work/x_mmd_ffslowpassives |
 
-The bench stops at the first missing fdiv edge of the walk, so neither failing run printed figures, and the standby deck did not run. Both failing crossings pair fast passives with 105 C and 1.14 V, while the ss corner (wcs passives, 105 C, 1.14 V) and the ff corner (bcs passives, -40 C, 1.26 V) divide correctly (CI time note, MMD bench). The rppd loads of the MMD's CML latches, level shift and release pair are at their lowest there, so every swing is smallest, on the same 0.3 V of clock from div2 that misses div2_swing at ss with fast passives. A probe of the ss run with fast passives (its deck cut to 90 ns with the first cell's nodes recorded, build/work/probe_sfp) shows where the chain stops. Before the release at 50 ns q1 of the first cell is held at -0.18 V. After it, q1 follows every input cycle with only 16 mV of differential peak about zero, q21 with 10 mV and q22 with 1 mV, so the first cell does not latch and nothing after it moves. The first cell's clock is 0.16 V of differential peak about 0.735 V, and rstc falls only to 0.71 V (0.43 V below vdd, against the 0.55 V of the design at ss). Either the latch's loop gain falls below one on the lowest rppd loads at 105 C, or the q1 reset pair is left partly on by the smaller rstc swing and takes current from the latch. The two were not separated.
+The mmd bench's own crossing case (walk and one release at ss, 105 C, 1.14 V and fast passives) gave hot_fast_count_errors 0 in the ss run of the same commit (build/work/mmd_ss). `signoff sim` judges every row of the bench at the corner it is given, so these runs also list mmd_hot_fast_passives as not measured, which `signoff run` judges at ss alone.
 
-This is a design failure of the MMD at two crossings that the specification's ranges allow. It is not mended here, because a mend changes ip/mmd.sp and every mmd row must then be run again at tt, ss and ff.
+### mmd_standby at fast and hot
+
+At ff transistors, 105 C and 1.14 V the MMD and mmd_dummy draw 18.4 uA in standby (12.78 uA in the MMD's supply, 5.59 uA in the dummy's), against 5 uA for the row. The figure is leakage of fast transistors at 105 C. The netlist before this change draws 18.57 uA in the same standby deck (a copy of the run folder's deck on that netlist, build/work/diag_standby_fasthot_old), so the miss is not caused by the new clock input. It could not be seen before, because the old run stopped before its standby deck. It is a design miss of the MMD's standby at a crossing, and it is not mended here. A mend cuts the supply of the CML cells and the registers in standby, or uses devices of lower leakage there, and then every mmd row must be run again.
+
+### div2 at ss with fast passives
+
+The divider's own testbench was run on the drawn divider at the same crossing, with `signoff sim build/div2_crossings.toml div2 --corner ss_fastpassives -j 1 --out build/work/x_div2_ssfastpassives`, where build/div2_crossings.toml includes `signoff/div2.toml` and adds the corner ss_fastpassives (ss, 1.14 V, 105 C, bcs). It loads the divider with mmd_dummy of the same commit: div2_divides 1, div2_swing 286.2 mV (at least 280), div2_power 2.156 mW.
 
 ## Not run
 
