@@ -2,7 +2,7 @@
 
 ## Design
 
-The first 2/3 cell and the release retiming pair are clocked straight from div2's outputs (mmd ports inp and inn). div2's CML outputs sit half their swing below vdd, about 0.76 to 0.80 V at 1.14 V and 105 C, which lies inside the 0.65 to 0.90 V window of the first cell's clock pairs at ss (MMD CML latches at 1.14 V). div2's tails take their current from the bias block, which follows 1/rppd, and its loads are rppd, so the clock that the first cell receives keeps div2's own I x R over the passives' corners. mmd_dummy takes the same clock load, so both tanks still see the same divider load. The coupling capacitors, the 22 kOhm bias resistors and the 20 uA common-mode mirror of the earlier clock input are gone.
+The first 2/3 cell and the release retiming pair are clocked straight from div2's outputs (mmd ports inp and inn). div2's CML outputs sit half their swing below vdd, 0.76 to 0.80 V at 1.14 V and 105 C in the short decks below, which lies inside the 0.65 to 0.90 V window of the first cell's clock pairs at ss (MMD CML latches at 1.14 V). div2's tails take their current from the bias block, which follows 1/rppd, and its loads are rppd, so the clock that the first cell receives keeps div2's own I x R over the passives' corners. mmd_dummy takes the same clock load, so both tanks still see the same divider load. The coupling capacitors, the 22 kOhm bias resistors and the 20 uA common-mode mirror of the earlier clock input are gone.
 
 ## Failure
 
@@ -25,7 +25,7 @@ The coupling capacitors (80 fF of cap_cmim) fed a load of about 35 fF of clock-p
 
 ## Fix
 
-The first cell's clock pairs and the retiming pair now take div2's outputs directly. The clock then carries the whole of div2's swing, without a capacitive divider that depends on cap_cmim. The gates load div2 with about 20 fF more on each output than the series capacitor did, so div2's own swing falls (0.38 to 0.32 V of differential peak at the crossing), but the first cell's clock rises from 0.20 to 0.32 V.
+The first cell's clock pairs and the retiming pair now take div2's outputs directly. The clock then carries the whole of div2's swing, without a capacitive divider that depends on cap_cmim. The gates load div2 with an estimated 20 fF more on each output than the series capacitor did, so div2's own swing falls (0.38 to 0.32 V of differential peak at the crossing), but the first cell's clock rises from 0.20 to 0.32 V.
 
 ## Attempts
 
@@ -92,3 +92,7 @@ div2's testbench loads the divider with mmd_dummy, so its rows move with this ch
 | div2_power (mW) | at most 3.6 | 2.684 | 2.114 | 3.109 | 2.71 / 2.14 / 3.12 |
 
 The direct gate load costs div2 about 15% of its swing, and div2_swing at ss keeps 29 mV of margin. The row's bound was set for the first cell's clock behind the coupling capacitors (0.14 V a side). The first cell now receives the whole of that swing.
+
+## Not run
+
+The benches that hold div2 and the MMD together (qvco, quad, pnoise, model, relock, power and loop) were not run on this change. Each of them sees div2 on its new load, with about 15% less swing at div2's outputs, and the relock and loop benches fit the MMD's release latency and delay on transistors at their own corner. The logic bench was not run with the new capture excesses.
