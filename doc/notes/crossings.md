@@ -167,20 +167,22 @@ The pfd bench finds no operating point at this crossing. Gmin and source steppin
 
 On the MMD of commit 9d70ff3 (ip/mmd.sp md5 09d59b643f6d73bbf2992dff0e8922b4, the bench of commit 717e7b1) neither crossing with fast passives at 105 C and 1.14 V divided. At ss transistors neither fdiv nor the word register's clock ever rose (build/work/x_mmd_ssfastpassives of that run, div2 at 0.31 V of differential peak), and at ff transistors only the first divisions after two releases ended in an fdiv edge (build/work/x_mmd_fasthot of that run, div2 at 0.34 V). The bench stopped at the first missing fdiv edge of the walk, so neither run printed a figure. The runs at slow and cold and at ff with slow passives were stopped before their end. The MMD now clocks its first cell straight from div2, without coupling capacitors (note MMD at 105 C and 1.14 V with fast passives, which gives the failure, its cause and the attempts).
 
-The mmd bench was run once at each crossing on commit c5ce727 (ip/mmd.sp md5 1ede4e6476dc4cf31df93ff916b6d7ff). Fast and hot came from `signoff sim signoff/driqo.toml mmd --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_mmd_fasthot`. The other three came from extra corners of the scratch configuration build/crossings.toml, which includes `signoff/driqo.toml`: ss_fastpassives, ff_slowpassives, and ss_cold for slow and cold (ss, 1.14 V, -40 C, wcs). ss_cold stands in for `--corner ss --at temp=-40` because under the ss corner's name the bench also runs its crossing case at 105 C, which that crossing does not need. Bold figures miss their row.
+The mmd bench was run once at each crossing on the MMD of ip/mmd.sp md5 1ede4e6476dc4cf31df93ff916b6d7ff, with the bench of commit c5ce727 (fast and hot, ss with fast passives) or 92db7be (the other two), which differ only in the crossing case that these corners do not run. Fast and hot came from `signoff sim signoff/driqo.toml mmd --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_mmd_fasthot`. The other three came from extra corners of the scratch configuration build/crossings.toml, which includes `signoff/driqo.toml`: ss_fastpassives, ff_slowpassives, and ss_cold for slow and cold (ss, 1.14 V, -40 C, wcs). ss_cold stands in for `--corner ss --at temp=-40` because under the ss corner's name the bench also runs its crossing case at 105 C, which that crossing does not need. Bold figures miss their row.
 
 | figure | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|
-| count_errors (divider_count, 0) | SLOWCOLD_COUNT | 0 | 0 | FFSP_COUNT |
-| release_errors (mmd_release, 0) | SLOWCOLD_REL | 0 | 0 | FFSP_REL |
-| standby_ua (mmd_standby, at most 5) | SLOWCOLD_SB | **18.389** | 1.184 | FFSP_SB |
-| release_latency_cycles, release_step_phase | SLOWCOLD_K | 3, 0.525 | 4, 0.803 | FFSP_K |
-| power_mw | SLOWCOLD_P | 3.328 | 2.962 | FFSP_P |
-| fdiv_delay_ps | SLOWCOLD_D | 281.3 | 186.4 | FFSP_D |
-| capture_advance_ps, capture_excess_ps | SLOWCOLD_A | 953.0, 275.0 | 1045.8, 367.8 | FFSP_A |
-| tank_swing_v | SLOWCOLD_T | 0.462 | 0.451 | FFSP_T |
-| cpu_minutes | SLOWCOLD_C | 47.1 | 45.4 | FFSP_C |
+| count_errors (divider_count, 0) | 0 | 0 | 0 | FFSP_COUNT |
+| release_errors (mmd_release, 0) | 0 | 0 | 0 | FFSP_REL |
+| standby_ua (mmd_standby, at most 5) | 0.002 | **18.389** | 1.184 | FFSP_SB |
+| release_latency_cycles, release_step_phase | 4, 0.282 | 3, 0.525 | 4, 0.803 | FFSP_K |
+| power_mw | 2.382 | 3.328 | 2.962 | FFSP_P |
+| fdiv_delay_ps | 254.9 | 281.3 | 186.4 | FFSP_D |
+| capture_advance_ps, capture_excess_ps | 1060.8, 382.8 | 953.0, 275.0 | 1045.8, 367.8 | FFSP_A |
+| tank_swing_v | 0.815 | 0.462 | 0.451 | FFSP_T |
+| cpu_minutes | 74.0 | 47.1 | 45.4 | FFSP_C |
 | run folder | build/work/x_mmd_slowcold | build/work/x_mmd_fasthot | build/work/x_mmd_ssfastpassives | build/work/x_mmd_ffslowpassives |
+
+At slow and cold the MMD and mmd_dummy draw 1.7 nA in standby, of which about 1 nA flows into the standby deck's 1 Tohm shunts, and `signoff sim` marks mmd_standby as not measured because 0.002 uA looks like a figure in the wrong unit. The figure is right, and in CI the row reads at least 0.046 uA at every corner. This crossing took 74 CPU minutes against 45 to 47 at the others, on the same loaded host.
 
 The mmd bench's own crossing case (walk and one release at ss, 105 C, 1.14 V and fast passives) gave hot_fast_count_errors 0 in the ss run of the same commit (build/work/mmd_ss). `signoff sim` judges every row of the bench at the corner it is given, so these runs also list mmd_hot_fast_passives as not measured, which `signoff run` judges at ss alone.
 
