@@ -182,9 +182,9 @@ The mmd bench was run once at each crossing on the MMD of ip/mmd.sp md5 1ede4e64
 | cpu_minutes | 74.0 | 47.1 | 45.4 | FFSP_C |
 | run folder | build/work/x_mmd_slowcold | build/work/x_mmd_fasthot | build/work/x_mmd_ssfastpassives | build/work/x_mmd_ffslowpassives |
 
-At slow and cold the MMD and mmd_dummy draw 1.7 nA in standby, of which about 1 nA flows into the standby deck's 1 Tohm shunts, and `signoff sim` marks mmd_standby as not measured because 0.002 uA looks like a figure in the wrong unit. The figure is right, and in CI the row reads at least 0.046 uA at every corner. This crossing took 74 CPU minutes against 45 to 47 at the others, on the same loaded host.
+At slow and cold the MMD and mmd_dummy draw 1.7 nA in standby, of which up to about 1 nA may flow into the standby deck's 1 Tohm shunts (0.7 nA at ff), and `signoff sim` marks mmd_standby as not measured because 0.002 uA looks like a figure in the wrong unit. The figure is right, and in CI the row reads at least 0.046 uA at every corner. This crossing took 74 CPU minutes against 45 to 47 at the others, on the same loaded host.
 
-The mmd bench's own crossing case (walk and one release at ss, 105 C, 1.14 V and fast passives) gave hot_fast_count_errors 0 in the ss run of the same commit (build/work/mmd_ss). `signoff sim` judges every row of the bench at the corner it is given, so these runs also list mmd_hot_fast_passives as not measured, which `signoff run` judges at ss alone.
+The mmd bench's own crossing case (walk and one release at ss, 105 C, 1.14 V and fast passives) gave hot_fast_count_errors 0 in the ss run of commit c5ce727 (build/work/mmd_ss). `signoff sim` judges every row of the bench at the corner it is given, so these runs also list mmd_hot_fast_passives as not measured, which `signoff run` judges at ss alone.
 
 ### mmd_standby at fast and hot
 
