@@ -171,18 +171,18 @@ The mmd bench was run once at each crossing on the MMD of ip/mmd.sp md5 1ede4e64
 
 | figure | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|
-| count_errors (divider_count, 0) | 0 | 0 | 0 | not run to its end |
-| release_errors (mmd_release, 0) | 0 | 0 | 0 |  |
-| standby_ua (mmd_standby, at most 5) | 0.002 | **18.389** | 1.184 |  |
-| release_latency_cycles, release_step_phase | 4, 0.282 | 3, 0.525 | 4, 0.803 |  |
-| power_mw | 2.382 | 3.328 | 2.962 |  |
-| fdiv_delay_ps | 254.9 | 281.3 | 186.4 |  |
-| capture_advance_ps, capture_excess_ps | 1060.8, 382.8 | 953.0, 275.0 | 1045.8, 367.8 |  |
-| tank_swing_v | 0.815 | 0.462 | 0.451 |  |
-| cpu_minutes | 74.0 | 47.1 | 45.4 |  |
-| run folder | build/work/x_mmd_slowcold | build/work/x_mmd_fasthot | build/work/x_mmd_ssfastpassives | build/work/x_mmd_ffslowpassives, stopped |
+| count_errors (divider_count, 0) | 0 | 0 | 0 | 0 |
+| release_errors (mmd_release, 0) | 0 | 0 | 0 | 0 |
+| standby_ua (mmd_standby, at most 5) | 0.002 | **18.389** | 1.184 | 0.046 |
+| release_latency_cycles, release_step_phase | 4, 0.282 | 3, 0.525 | 4, 0.803 | 3, 0.580 |
+| power_mw | 2.382 | 3.328 | 2.962 | 3.317 |
+| fdiv_delay_ps | 254.9 | 281.3 | 186.4 | 259.1 |
+| capture_advance_ps, capture_excess_ps | 1060.8, 382.8 | 953.0, 275.0 | 1045.8, 367.8 | 913.7, 235.7 |
+| tank_swing_v | 0.815 | 0.462 | 0.451 | 0.820 |
+| cpu_minutes | 74.0 | 47.1 | 45.4 | 46.2 |
+| run folder | build/work/x_mmd_slowcold | build/work/x_mmd_fasthot | build/work/x_mmd_ssfastpassives | build/work/x_mmd_ffslowpassives |
 
-At slow and cold the MMD and mmd_dummy draw 1.7 nA in standby, of which up to about 1 nA may flow into the standby deck's 1 Tohm shunts (0.7 nA at ff), and `signoff sim` marks mmd_standby as not measured because 0.002 uA looks like a figure in the wrong unit. The figure is right, and in CI the row reads at least 0.046 uA at every corner. This crossing took 74 CPU minutes against 45 to 47 at the others, on the same loaded host.
+At slow and cold the MMD and mmd_dummy draw 1.7 nA in standby, of which up to about 1 nA may flow into the standby deck's 1 Tohm shunts (0.7 nA at ff), and `signoff sim` marks mmd_standby as not measured because 0.002 uA looks like a figure in the wrong unit. The figure is right, and in CI the row reads at least 0.046 uA at every corner. This crossing took 74 CPU minutes against 45 to 47 at the others, on the same loaded host. Every row is met at the four crossings except mmd_standby at fast and hot.
 
 The mmd bench's own crossing case (walk and one release at ss, 105 C, 1.14 V and fast passives) gave hot_fast_count_errors 0 in the ss run of commit c5ce727 (build/work/mmd_ss). `signoff sim` judges every row of the bench at the corner it is given, so these runs also list mmd_hot_fast_passives as not measured, which `signoff run` judges at ss alone.
 
