@@ -477,8 +477,9 @@ def main():
     try:
         corner = spice.corner()
 
-        # the walk and the releases are two decks, run side by side, and the crossing case follows the shorter
-        with ThreadPoolExecutor(2) as pool:
+        # the walk, the releases and at ss the crossing case are decks of their own, run side by side, so the
+        # crossing adds no wall time to the ss bench, which ends near the end of the sign-off
+        with ThreadPoolExecutor(3) as pool:
             walk_job = pool.submit(count_run, corner, MODULI, (), corner.folder / "walk")
             release_job = pool.submit(count_run, corner, (), FIRST_MODULI, corner.folder / "release")
             hot_job = None

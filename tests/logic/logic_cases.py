@@ -36,10 +36,10 @@ WORD_MARGIN = 1.5e-9
 DUTIES = (0.4, 0.6)
 
 # the MMD's word register takes p two input cycles ahead of each fdiv edge, plus a delay that the mmd bench
-# prints as capture_excess_ps: signoff sim signoff/driqo.toml mmd --corner ss and --corner ff on commit 9d70ff3,
+# prints as capture_excess_ps: signoff sim signoff/driqo.toml mmd --corner ss and --corner ff on commit 62ca1cd,
 # run folders build/work/mmd_ss and build/work/mmd_ff
 CAPTURE_CYCLES = 2
-CAPTURE_EXCESS = {"ss": 385.6e-12, "ff": 227.4e-12}
+CAPTURE_EXCESS = {"ss": 390.1e-12, "ff": 226.8e-12}
 
 # local gain of each band's middle span, qvco bench at tt on qvco.sp md5 c61f26ff (QVCO tuning range note)
 # The Icp table's defaults are taken from these gains, so the model's bands are turned about vmid to them.
