@@ -261,8 +261,8 @@ The landing with the logic, the loop model and the benches of every row was then
    * - E10
      - At ss and -40 C the QVCO of E1 runs short of headroom: gain spread 2.65 against at most 2, and m from 0.4535 to 0.6107 against 0.5 to 0.6.
      - serious
-     - Not fixed; a crossing outside the corners that CI runs (crossings note).
-     - the pending list (crossing_qvco_slow_cold).
+     - Fixed with F4 below.
+     - qvco bench's slow, cold case at the ss corner (see F4).
    * - E11
      - At ss the first MMD cell's AND latches were unbalanced (one half of a pair off the b switch) and the first cell failed to swallow p0.
      - serious
@@ -313,15 +313,72 @@ The open parts of the logic, the model and the corners were then finished, and E
    * - E18
      - At the corner crossings the pump gives 173.05 uA at ss and -40 C and 233.58 uA at ff, 105 C and 1.14 V against 175 to 225, win_dn sets with aligned inputs at ss and -40 C, and the pfd bench finds no operating point at ss transistors with fast passives.
      - moderate
-     - None yet. The pump's mirrors must hold their outputs at their diodes' drain voltage, the dn sample inverters must track the reset path (l = 1.15 um gave 0 errors in scratch runs), and the pfd bench must take the bias block's .nodeset (crossings note, crossing_cp_current, crossing_pfd_window_flags and crossing_pfd_operating_point in signoff/pending).
-     - lf, cp, pfd and droop benches at the four crossings, outside CI (crossings note).
+     - Fixed with F8 below.
+     - pfd and cp benches with their crossing rows (see F8), lf and droop benches at the four crossings outside CI (crossings note).
    * - E19
      - The MMD does not divide at 105 C and 1.14 V with fast passives, with ss or ff transistors: after release the first cell's q1 follows its 0.16 V clock with 16 mV and never latches, and the release pair's rstc falls only to 0.71 V.
      - serious
-     - None yet. The latch's loop gain on the lowest rppd loads and the reset pair's drive were not separated. A mend changes the MMD and reruns every mmd row at the corners and the crossings (crossings note, crossing_mmd_divides in signoff/pending).
-     - mmd bench at the crossings, outside CI (crossings note).
+     - Fixed with F5 below.
+     - mmd bench's case at the ss corner with fast passives (see F5).
    * - E20
      - The divider's schematic carried 3 to 6 fF of estimated wire on its latch nodes. Drawn, they carry 13.5 to 13.8 fF after the layout was reworked and 17 to 18 fF on the first cut, and on the schematic's sizes div2_swing fell to 259.1 mV at ss against at least 280.
      - serious
      - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it, with Magic's gate stripes written back as the schematic's multi-finger devices, whose outer fringe the kit's model counts once a device. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
      - div2 bench on the extracted cell at every corner (rows div2_divides, div2_swing and div2_power), DRC, LVS and the planted layout fault, all in signoff/div2.toml.
+
+The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of RUN unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - p is launched from the falling reference edge, and the flow gives it 1.59 ns at the slow Liberty and 0.70 ns at the fast one. With the MMD's capture spread and a 40 to 60% reference duty no capture placement keeps 1.5 ns either side at both corners, and the flow's generic output delay on p says nothing about that window.
+     - serious
+     - Not built yet. p is to be launched from the rising edge by registers that drive the port directly, the MMD's capture moved earlier in its own cycle, and p given its own output-delay pair in the flow.
+     - Not built yet (logic_word_delay in ``signoff/pending``).
+   * - F2
+     - model_agreement compares the absolute per-cycle frequency deviation of a run that starts about 10 MHz off the channel and up to 0.4 ns off its phase with a 0.3 ns step, so it cannot resolve the step's own response.
+     - serious
+     - Not built yet. The row is to judge the incremental response, the run with the step less the same run without it, with a bounded start error and its numerical floor shown.
+     - Not built yet (model_agreement in ``signoff/pending``).
+   * - F3
+     - The qvco bench took figures from oscillators that had not started or settled: any run with zero crossings passed, so at ss and -40 C it read m and band 7's bottom from runs of 0.02 to 0.15 V.
+     - serious
+     - Every qvco and quad run counts only when the differential tank swing over its measured window is at least 0.4 V peak and changes by less than 2% across it. Otherwise it runs again with twice the settling, up to 200 cycles, and then fails with the swing it saw (QVCO settled runs note).
+     - qvco bench at every corner (row qvco_swing), quad bench at every corner and over the 20 samples, tests of the check with settled, growing, decaying and cut-short records.
+   * - F4
+     - At ss, -40 C and 1.14 V the QVCO settled at about 0.15 V in band 7, and on the present cells it did not sustain oscillation there at all, with m at 0.45 to 0.48 in the runs with full swing.
+     - fatal
+     - PMOS pair widened to 8 x 30 um a side for headroom, coupling lag shortened to about 0.12 kohm with the pairs resized, the tail-gate coupling cut to 55 fF, the tank's fixed capacitor and the varactor level re-centred (QVCO at slow, cold and low supply note).
+     - qvco bench's slow, cold case at the ss corner (rows qvco_cold_swing, qvco_cold_settle, qvco_cold_coupling_low, qvco_cold_coupling_high, qvco_cold_mode). Both transistor crossings of the whole qvco bench, outside CI (crossings note).
+   * - F5
+     - At 105 C and 1.14 V with fast passives the MMD did not divide with ss or ff transistors: the coupling capacitors into the first cell passed only about 0.2 V of div2's clock.
+     - fatal
+     - The first cell and the retiming pair are clocked straight from div2's outputs, whose level lies inside their clock window at every corner (MMD at hot with fast passives note).
+     - mmd bench's case at the ss corner with fast passives (row mmd_hot_fast_passives). The four crossings of the whole mmd bench and div2's rows with fast passives, outside CI (crossings note). mmd_standby misses at ff, 105 C and 1.14 V there (crossing_mmd_standby in ``signoff/pending``).
+   * - F6
+     - CI took about 99 minutes on 8 cores for about 740 CPU minutes, and every repair adds runs.
+     - serious
+     - Not built yet. A phase-domain settling run, shorter mmd and qvco runs and a shorter fault are to bring CI within 500 CPU minutes.
+     - CI wall time, recorded in the README.
+   * - F7
+     - The IP has no top-level subcircuit, and the loop, power and relock decks are assembled in Python.
+     - serious
+     - Not built yet. ip/driqo.sp is to hold the IP as a user instantiates it.
+     - Not built yet.
+   * - F8
+     - At the crossings win_dn set with aligned inputs at ss and -40 C, the pfd bench found no operating point at ss with fast passives, and cp_current missed at both transistor crossings and at ff.
+     - serious
+     - The dn sample inverters at l = 1.15 um, the pfd bench as a command that takes the bias block's nodeset, and the pump's reference mirrors as self-cascodes with a thin-oxide top on the sink diode (pump real loads note, attempt 5).
+     - pfd bench at every corner with its slow, cold row (pfd_window_flags_slow_cold) and its case at ss with fast passives (pfd_fast_passives rows). cp bench at every corner with its rows at both transistor crossings (cp_current_slow_cold, cp_current_fast_hot).
+   * - F9
+     - The power row counts the logic only through its kit buffers, while the flow's 4804 cells draw current too.
+     - minor
+     - Not built yet.
+     - Not built yet.

@@ -213,4 +213,4 @@ The divider's own testbench was run on the drawn divider at the same crossing, w
 
 ## Not run
 
-The mmd runs at slow and cold and at ff with slow passives were stopped before their end and gave no figure. They stand in `signoff/pending` as crossings_changed_blocks. The quad testbench was not run at the crossings.
+The quad testbench, the pnoise testbench and the loop benches were not run at the crossings. mmd_standby at fast and hot stands in `signoff/pending` as crossing_mmd_standby.
