@@ -14,7 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lib import measure, pnoise, spice  # noqa: E402
+from lib import measure, pnoise, settle, spice  # noqa: E402
 
 
 # nodes of the bench, core-relative names resolve through the qvco and qvco_core subcircuits
@@ -184,8 +184,12 @@ OPTIONS = ".options method=trap rshunt=1e9"
 NOISE_OPTIONS = ".options sparse rshunt=1e9"
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 20
-KICK_SPACING = 4
-KICK_SETTLE = 1.5
+# a kick's phase keeps relaxing for about 12 cycles at ss (quadrature and amplitude modes), so each shift
+# is read over the last cycles before the next kick, where under 2% of that relaxation is left
+KICK_SPACING = 10
+KICK_SETTLE = 8
+# cycles of the free run over which its swing must hold
+SWING_WINDOW = 12
 PROBE_GAP = 6
 PROBE_SPACING = 12
 PROBE_VOLTAGE = 10e-3
@@ -245,8 +249,9 @@ class Schedule:
     stop: float = 0.0
 
 
-def schedule(period, families):
-    """Kick times a few cycles apart, each at a new point of the cycle (golden-ratio steps), then the probes.
+def schedule(period, families, settle_cycles=SETTLE_CYCLES):
+    """Kick times KICK_SPACING cycles apart from settle_cycles on, each at a new point of the cycle (golden-ratio
+    steps), then the probes.
 
     Each kick is (group, time, scale). The check kicks of every group come after all fitted kicks, at
     CHECK_SCALE times the charge, so that their larger steps cannot spill into a fitted kick.
@@ -268,9 +273,9 @@ def schedule(period, families):
         step = seen[name, fitted] + (0 if fitted else KICKS[name][2])
         seen[name, fitted] += 1
         position = (step * golden + list(KICKS).index(name) / len(KICKS)) % 1
-        start = (SETTLE_CYCLES + KICK_SPACING * index + position) * period
+        start = (settle_cycles + KICK_SPACING * index + position) * period
         plan.kicks.append((name, start, scale))
-    first = SETTLE_CYCLES + KICK_SPACING * len(order) + PROBE_GAP
+    first = settle_cycles + KICK_SPACING * len(order) + PROBE_GAP
     plan.probe_start = first * period
     for index, family in enumerate(families):
         plan.probes.append((family, (first + PROBE_SPACING * index) * period))
@@ -318,6 +323,7 @@ class Bench:
             raise pnoise.PhaseNoiseError(f"the qvco has no node {', '.join(missing)} to probe")
         self.families = LOW_FREQUENCY
         self.plan = None
+        self.swings = {}
         self.tag = f"band{band}"
         self._nodeset = None
 
@@ -414,16 +420,29 @@ class Bench:
         return ("charge" if family[0] in CHARGE_PROBES else "current"), family[4]
 
     def free_running_period(self):
-        """Period after the start-up, from a run without kicks.
+        """Period and settling length of a run without kicks, lengthened until its swing has settled.
 
         The kicks are placed by the measured period because a band can run a few percent from its
         nominal frequency, and then the golden-ratio steps of a group no longer spread over the cycle.
         """
-        nominal = 1 / nominal_frequency(self.band)
-        stop = (SETTLE_CYCLES + PERIOD_CYCLES + 4) * nominal
+        def attempt(cycles):
+            record = self.free_run(cycles)
+            swing = self.swing(record, record[0][-1] - SWING_WINDOW * self.nominal_period(), record[0][-1])
+            return record, swing, True
+
+        record, swing, cycles, _ = settle.until_settled(attempt, SETTLE_CYCLES)
+        pnoise.require_settled(swing, f"band {self.band}, free run of {cycles} cycles")
+        return period_of(self.crossings(record, "ip", "in"), cycles, PERIOD_CYCLES), cycles
+
+    def nominal_period(self):
+        return 1 / nominal_frequency(self.band)
+
+    def free_run(self, cycles):
+        nominal = self.nominal_period()
+        stop = (cycles + PERIOD_CYCLES + 4) * nominal
         time_step = nominal / STEPS_PER_CYCLE
         data = self.folder / f"period_{self.tag}.txt"
-        saves = ["v(ip)", "v(in)"]
+        saves = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
         lines = [f"qvco free-running period, band {self.band}", self.header(), OPTIONS, self.body(), START_KICK,
                  ".save " + " ".join(saves), ".control", "set wr_singlescale",
                  f"tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}",
@@ -431,11 +450,18 @@ class Bench:
         deck = self.folder / f"period_{self.tag}.sp"
         deck.write_text("\n".join(lines) + "\n")
         spice.run(deck, self.folder / f"period_{self.tag}.log")
-        record = spice.read_table(data, saves, stop, time_step)
-        return period_of(self.crossings(record, "ip", "in"), SETTLE_CYCLES, PERIOD_CYCLES)
+        return spice.read_table(data, saves, stop, time_step)
+
+    def swing(self, record, start, stop):
+        time, columns = record
+        keep = time <= stop
+        return settle.window_swing(time[keep], (columns["v(ip)"] - columns["v(in)"])[keep],
+                                   (columns["v(qp)"] - columns["v(qn)"])[keep], start, stop,
+                                   self.nominal_period() / STEPS_PER_CYCLE)
 
     def run_transients(self):
-        self.plan = schedule(self.free_running_period(), self.families)
+        period, cycles = self.free_running_period()
+        self.plan = schedule(period, self.families, cycles)
         records = {}
         for sign in (1, -1):
             text, data, saves = self.transient_deck(sign)
@@ -445,6 +471,10 @@ class Bench:
             spice.run(deck, self.folder / f"{name}.log")
             time_step = self.plan.period / STEPS_PER_CYCLE
             records[sign] = spice.read_table(data, saves, self.plan.stop, time_step)
+            # the kicks are small, so the swing across them must hold as in a settled run
+            swing = self.swing(records[sign], self.plan.kicks[0][1], self.plan.probe_start)
+            pnoise.require_settled(swing, f"band {self.band}, {name} across the kicks")
+            self.swings[sign] = swing
         return records
 
     def crossings(self, record, positive, negative):
@@ -685,7 +715,10 @@ def estimate(corner, band, vtune=None, folder=None):
             by_source[group] = by_source.get(group, 0) + noise
 
     q_max = bench.q_max(records, isf["period"])
-    figures = {"f_ghz": 1e-9 / isf["period"], "q_max_fc": q_max * 1e15}
+    figures = {"f_ghz": 1e-9 / isf["period"], "q_max_fc": q_max * 1e15,
+               "settle_cycles": bench.plan.kicks[0][1] / bench.plan.period // 1,
+               "kick_swing_v": min(swing.volts for swing in bench.swings.values()),
+               "kick_swing_change_percent": 100 * max((swing.change for swing in bench.swings.values()), key=abs)}
     for name, kick in isf["kicks"].items():
         values = pnoise.isf_figures(kick["coefficients"], q_max)
         figures[f"gamma_rms_{name}"] = values["gamma_rms"]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lib import spice
+from lib import settle, spice
 
 # the tail node moves at twice the carrier, so its sensitivity carries a fourth harmonic
 HARMONICS = 4
@@ -21,9 +21,8 @@ VTUNE_GROUP = "vtune, filter in cal"
 # the fit needs kicks round the whole cycle
 MAX_GAP_CYCLES = 0.25
 # check kicks carry twice the charge, and their gain against the fit must stay within this of one. A
-# response a1 + a3 q^2 then leaves the fitted kicks within a third of it. Kicks late in the transient and
-# the slow part of earlier kicks move the gain by up to about 0.14 at any charge, so a tighter bound
-# would reject the method's own scatter.
+# response a1 + a3 q^2 then leaves the fitted kicks within a third of it. Kicks 4 cycles apart moved the
+# gain by up to about 0.14 at ff at any charge, so a tighter bound would reject the method's own scatter.
 MAX_GAIN_ERROR = 0.25
 
 
@@ -41,6 +40,15 @@ def _array(values, name, minimum=1):
 
 
 # isf from kicks
+
+def require_settled(swing, where):
+    """A kicked or free run counts only when its swing is above the floor and steady (lib.settle)."""
+    if not swing.settled:
+        raise PhaseNoiseError(f"{where}: the swing is {swing.describe()}, not a settled run "
+                              f"(at least {settle.SWING_FLOOR_V} V, changing under "
+                              f"{settle.SWING_CHANGE * 100:.0f}%)")
+    return swing
+
 
 def edge_shift(edges_plus, edges_minus):
     """Half the difference of matching crossings of the runs kicked one way and the other (s)."""
