@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import pnoise as bench  # noqa: E402
-from lib import measure, pnoise  # noqa: E402
+from lib import measure, pnoise, settle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -388,3 +388,82 @@ def test_the_period_of_the_free_run():
     assert bench.period_of(edges, 20, 4) == pytest.approx(0.2e-9)
     with pytest.raises(pnoise.PhaseNoiseError):
         bench.period_of(edges[:24], 20, 4)
+
+
+# relaxation after a kick
+
+def relaxing_edges(sign, spacing, kicks, tau_cycles=2.5):
+    """Rising crossings of I and Q whose phase jumps by ISF(x) q (1 + cos x / 2) at each kick and then relaxes
+    to ISF(x) q with a time constant of tau_cycles, about that of the QVCO's late relaxation at ss."""
+    count = int(20 + spacing * kicks.size + 10)
+    nominal = np.arange(count) / F
+    theta = np.zeros(count)
+    for kick in kicks:
+        x = (2 * math.pi * F * kick) % (2 * math.pi)
+        eventual = sign * pnoise.fourier_value(TRUE, [x])[0] * CHARGE
+        after = nominal > kick
+        theta[after] += eventual * (1 + 0.5 * math.cos(x) * np.exp(-(nominal[after] - kick) * F / tau_cycles))
+    # a lead of theta moves each crossing earlier by theta / (2 pi F)
+    edges = nominal - theta / (2 * math.pi * F)
+    return edges, edges + 0.25 / F
+
+
+def relaxed_shifts(spacing, settle_cycles):
+    golden = (math.sqrt(5) - 1) / 2
+    kicks = np.array([(20 + spacing * k + (k * golden) % 1) / F for k in range(KICKS)])
+    plus, minus = relaxing_edges(1, spacing, kicks), relaxing_edges(-1, spacing, kicks)
+    times, phase, _ = pnoise.common_phase(plus[0], minus[0], plus[1], minus[1])
+    positions, shifts = pnoise.kick_response(times, phase, times, kicks, np.full(KICKS, CHARGE),
+                                             settle_cycles / F, kicks[-1] + spacing / F)
+    return shifts - pnoise.fourier_value(TRUE, positions)
+
+
+def test_the_kick_timing_reads_a_slow_relaxation_within_a_few_percent():
+    error = relaxed_shifts(bench.KICK_SPACING, bench.KICK_SETTLE)
+    assert np.max(np.abs(error)) < 0.025 * np.max(np.abs(TRUE))
+
+
+def test_the_former_kick_timing_is_off_by_a_fifth_of_the_relaxation():
+    # kicks 4 cycles apart read 1.5 cycles on, the timing that failed at ss on the redesigned core
+    error = relaxed_shifts(4, 1.5)
+    assert np.max(np.abs(error)) > 0.1 * np.max(np.abs(TRUE))
+
+
+def test_the_schedule_starts_at_the_settling_length_and_keeps_the_spacing():
+    period = 1 / bench.nominal_frequency(0)
+    short, long = bench.schedule(period, bench.LOW_FREQUENCY), bench.schedule(period, bench.LOW_FREQUENCY, 80)
+    starts = np.array([start for _, start, _ in short.kicks]) / period
+    assert 20 <= starts[0] < 21
+    assert np.diff(starts) == pytest.approx(np.full(starts.size - 1, bench.KICK_SPACING), abs=1)
+    assert [start / period - 60 for _, start, _ in long.kicks] == pytest.approx(list(starts))
+    assert long.probe_start - short.probe_start == pytest.approx(60 * period)
+    assert bench.KICK_SETTLE < bench.KICK_SPACING - 1
+
+
+# settled runs
+
+def sine_record(amplitude, growth=0.0, cycles=40, steps=50):
+    t = np.arange(cycles * steps + 1) / (steps * F)
+    scale = amplitude * (1 + growth * t * F / cycles)
+    return t, scale * np.sin(2 * math.pi * F * t), scale * np.sin(2 * math.pi * F * t - math.pi / 2)
+
+
+def test_a_settled_run_passes_and_gives_its_swing():
+    t, v_i, v_q = sine_record(0.6)
+    swing = pnoise.require_settled(settle.window_swing(t, v_i, v_q, 10 / F, t[-1], t[1]), "known")
+    assert swing.volts == pytest.approx(0.6, rel=2e-3)
+
+
+@pytest.mark.parametrize("amplitude, growth", [(0.3, 0.0), (0.6, 0.1), (0.6, -0.1)])
+def test_a_small_or_moving_swing_fails(amplitude, growth):
+    t, v_i, v_q = sine_record(amplitude, growth)
+    with pytest.raises(pnoise.PhaseNoiseError, match="not a settled run"):
+        pnoise.require_settled(settle.window_swing(t, v_i, v_q, 10 / F, t[-1], t[1]), "known")
+
+
+def test_a_short_or_garbled_record_gives_no_swing():
+    t, v_i, v_q = sine_record(0.6)
+    with pytest.raises(ValueError):
+        settle.window_swing(t[:200], v_i[:200], v_q[:200], 10 / F, t[-1], t[1])
+    with pytest.raises(ValueError):
+        settle.window_swing(t, np.where(t > 20 / F, np.nan, v_i), v_q, 10 / F, t[-1], t[1])
