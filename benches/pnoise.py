@@ -185,9 +185,10 @@ NOISE_OPTIONS = ".options sparse rshunt=1e9"
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 20
 # a kick's phase keeps relaxing for about 12 cycles at ss (quadrature and amplitude modes), so each shift
-# is read over the last cycles before the next kick, where under 2% of that relaxation is left
+# is read over the last cycles before the next kick. The next kick can come 9 cycles on, and the window
+# from 7 cycles to a third of a cycle before it always holds a crossing.
 KICK_SPACING = 10
-KICK_SETTLE = 8
+KICK_SETTLE = 7
 # cycles of the free run over which its swing must hold
 SWING_WINDOW = 12
 PROBE_GAP = 6
@@ -291,6 +292,12 @@ def period_of(edges, settle_cycles, cycles):
                                      f"{settle_cycles + cycles + 1}")
     window = edges[-(cycles + 1):]
     return float((window[-1] - window[0]) / cycles)
+
+
+def polarity(index):
+    """Sign of each kick in the positive run. Kicks of one sign left their net charge on vtune and the
+    varactor wells, whose frequency offset then grew across the kicks, so the signs alternate."""
+    return 1 if index % 2 == 0 else -1
 
 
 def pulse(node, start, charge, name):
@@ -403,7 +410,7 @@ class Bench:
                  START_KICK]
         for index, (name, start, scale) in enumerate(plan.kicks):
             node, charge, _ = KICKS[name]
-            lines.append(pulse(node, start, sign * scale * charge, f"kick{index}"))
+            lines.append(pulse(node, start, sign * polarity(index) * scale * charge, f"kick{index}"))
         for index, (family, start) in enumerate(plan.probes):
             kind, amount = self.probe_size(family)
             make = pulse if kind == "charge" else step
@@ -491,7 +498,7 @@ class Bench:
         names = np.array([name for name, _, _ in self.plan.kicks])
         scales = np.array([scale for _, _, scale in self.plan.kicks])
         kicks = np.array([start for _, start, _ in self.plan.kicks]) + KICK_WIDTH / 2
-        charges = np.array([KICKS[name][1] for name in names]) * scales
+        charges = np.array([KICKS[name][1] * polarity(index) for index, name in enumerate(names)]) * scales
         positions, shifts = pnoise.kick_response(times, phase, times, kicks, charges, KICK_SETTLE * period,
                                                  self.plan.probe_start)
         result = {"period": period, "times": times, "phase": phase, "kicks": {}}

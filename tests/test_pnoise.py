@@ -408,6 +408,51 @@ def relaxing_edges(sign, spacing, kicks, tau_cycles=2.5):
     return edges, edges + 0.25 / F
 
 
+def drifting_edges(sign, polarities, spacing, kicks, drift):
+    """Rising crossings of I and Q whose phase steps by ISF(x) q at each kick, while the net charge of the
+    kicks so far adds drift rad per cycle per coulomb to the frequency, as a charge held on vtune does."""
+    count = int(20 + spacing * kicks.size + 10)
+    nominal = np.arange(count) / F
+    theta = np.zeros(count)
+    for kick, polarity in zip(kicks, polarities):
+        x = (2 * math.pi * F * kick) % (2 * math.pi)
+        charge = sign * polarity * CHARGE
+        after = nominal > kick
+        theta[after] += charge * (pnoise.fourier_value(TRUE, [x])[0] + drift * (nominal[after] - kick) * F)
+    edges = nominal - theta / (2 * math.pi * F)
+    return edges, edges + 0.25 / F
+
+
+def drifted_shifts(polarities):
+    golden = (math.sqrt(5) - 1) / 2
+    spacing = bench.KICK_SPACING
+    kicks = np.array([(20 + spacing * k + (k * golden) % 1) / F for k in range(KICKS)])
+    # a drift of 1% of the largest sensitivity per cycle
+    drift = 0.01 * np.max(np.abs(TRUE))
+    plus = drifting_edges(1, polarities, spacing, kicks, drift)
+    minus = drifting_edges(-1, polarities, spacing, kicks, drift)
+    times, phase, _ = pnoise.common_phase(plus[0], minus[0], plus[1], minus[1])
+    positions, shifts = pnoise.kick_response(times, phase, times, kicks, CHARGE * np.array(polarities),
+                                             bench.KICK_SETTLE / F, kicks[-1] + spacing / F)
+    return shifts - pnoise.fourier_value(TRUE, positions)
+
+
+def test_alternating_kicks_keep_a_held_charge_from_biasing_the_shifts():
+    alternating = [bench.polarity(index) for index in range(KICKS)]
+    assert alternating[:4] == [1, -1, 1, -1]
+    assert np.max(np.abs(drifted_shifts(alternating))) < 0.1 * np.max(np.abs(TRUE))
+    # kicks of one sign read the growing drift as an offset of every shift
+    error = drifted_shifts([1] * KICKS)
+    assert np.mean(error) > 0.5 * np.max(np.abs(TRUE))
+
+
+def test_every_group_has_kicks_of_both_signs():
+    plan = bench.schedule(1 / bench.nominal_frequency(0), bench.LOW_FREQUENCY)
+    for name in bench.KICKS:
+        signs = {bench.polarity(index) for index, (group, _, _) in enumerate(plan.kicks) if group == name}
+        assert signs == {1, -1}
+
+
 def relaxed_shifts(spacing, settle_cycles):
     golden = (math.sqrt(5) - 1) / 2
     kicks = np.array([(20 + spacing * k + (k * golden) % 1) / F for k in range(KICKS)])
@@ -420,7 +465,7 @@ def relaxed_shifts(spacing, settle_cycles):
 
 def test_the_kick_timing_reads_a_slow_relaxation_within_a_few_percent():
     error = relaxed_shifts(bench.KICK_SPACING, bench.KICK_SETTLE)
-    assert np.max(np.abs(error)) < 0.025 * np.max(np.abs(TRUE))
+    assert np.max(np.abs(error)) < 0.03 * np.max(np.abs(TRUE))
 
 
 def test_the_former_kick_timing_is_off_by_a_fifth_of_the_relaxation():
@@ -437,7 +482,10 @@ def test_the_schedule_starts_at_the_settling_length_and_keeps_the_spacing():
     assert np.diff(starts) == pytest.approx(np.full(starts.size - 1, bench.KICK_SPACING), abs=1)
     assert [start / period - 60 for _, start, _ in long.kicks] == pytest.approx(list(starts))
     assert long.probe_start - short.probe_start == pytest.approx(60 * period)
-    assert bench.KICK_SETTLE < bench.KICK_SPACING - 1
+    # the read window of every kick spans a whole cycle, so it always holds a crossing
+    for plan in (short, long):
+        kicks = np.array([start for _, start, _ in plan.kicks] + [plan.probe_start]) / period
+        assert np.min(np.diff(kicks) - 0.35 - bench.KICK_SETTLE) >= 1
 
 
 # settled runs
