@@ -8,7 +8,9 @@ The QVCO runs with its real neighbours: the bias block, both div2 copies, each i
 
 A free-running transient of 28 nominal cycles, the same deck without kicks, first gives the period over its last four cycles, just after the point where the first kick will fall. The kicks are placed by that period, because a band can run several percent from its nominal frequency (5.4 GHz less 60 MHz a band), and then a group's golden-ratio steps no longer spread over the cycle.
 
-One transient carries 43 charge kicks, 4 cycles apart, each at a new point of the cycle (golden-ratio steps). A second transient repeats them with the opposite sign, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. Each node's shifts are fitted with a Fourier series to the fourth harmonic, because the tail node moves at twice the carrier and its sensitivity carries a fourth harmonic.
+One transient carries 43 charge kicks, 10 cycles apart, each at a new point of the cycle (golden-ratio steps) and each of the opposite sign to the one before, so that no net charge builds up on vtune and the varactor wells. A second transient repeats them with every sign reversed, and half the difference of matching zero crossings gives the phase shift. The shift is taken on the mean phase of the I and Q cores, because the two cores pull back to quadrature after a kick and only their common phase keeps it. That common phase itself keeps moving for about 12 cycles after a kick at ss, so each shift is read from the crossings from 7 cycles after it to a third of a cycle before the next kick (note Phase noise kick spacing). Each node's shifts are fitted with a Fourier series to the fourth harmonic, because the tail node moves at twice the carrier and its sensitivity carries a fourth harmonic.
+
+The free-running run must show a settled swing over its last 12 cycles (at least 0.4 V and changing by under 2%), or it is rerun with twice the settling length, up to 200 cycles, and the kicks start after the length that settled. Each kicked run must hold the same rule across its kicks, or the bench fails.
 
 | kick node | charge | fitted kicks | check kicks at twice the charge |
 |---|---|---|---|
@@ -68,6 +70,8 @@ Not counted: the bank switches' channel noise near the carrier (the switch ends 
 | bandN_vtune_device_PATH_1mhz_dbc | largest devices behind vtune |
 | bandN_gamma_rms_NODE, bandN_gamma_dc_NODE | ISF of each kick node, normalised to q_max |
 | bandN_isf_gap_NODE_cycles, bandN_isf_gain_error_NODE, bandN_isf_check_scatter_NODE, bandN_isf_residual_NODE | largest uncovered part of the cycle, the check kicks' gain against the fit less one, their rms scatter about the scaled fit as a share of the rms sensitivity, and the fit's rms residual (normalised to q_max) |
+| bandN_settle_cycles | settling length before the first kick, in nominal cycles |
+| bandN_kick_swing_v, bandN_kick_swing_change_percent | smaller swing of the two kicked runs across the kicks (V, half the differential peak-to-peak) and its larger change |
 | cpu_minutes | ngspice CPU time of the corner |
 
 The spectra of every group from 10 kHz to 20 MHz are written to pnoise_spectrum.csv in the run folder. `python3 benches/pnoise.py --plot CSV... --run RUN` draws the worst corner and band of the given tables into doc/plots/phase_noise.png, with RUN in its title. The committed plot is drawn from the tables at tt, ss and ff of the CI run of 6c3cfbf and shows ss, band 0.

@@ -1,6 +1,6 @@
 # Phase noise kick placement
 
-The pnoise testbench places its charge kicks at new points of the oscillator cycle and fits each group's shifts with a Fourier series to the fourth harmonic (note QVCO phase noise estimate, Impulse sensitivity). The kicks are placed by the period of a free-running run, and a group whose kicks leave part of the cycle uncovered, or whose kicks of twice the charge give more than 1.25 or less than 0.75 times the fitted shift per charge, fails the testbench with no figure.
+The pnoise testbench places its charge kicks at new points of the oscillator cycle and fits each group's shifts with a Fourier series to the fourth harmonic (note QVCO phase noise estimate, Impulse sensitivity). The kicks are placed by the period of a free-running run, and a group whose kicks leave part of the cycle uncovered, or whose kicks of twice the charge give more than 1.25 or less than 0.75 times the fitted shift per charge, fails the testbench with no figure. The kicks were 4 cycles apart and of one sign in each run until they were spaced 10 cycles apart with alternating signs (note Phase noise kick spacing).
 
 ## Failure at ff
 

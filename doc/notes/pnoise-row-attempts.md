@@ -39,3 +39,18 @@ The row is met at ss with this change. The sensitivities of the bank ends still 
 ## Failed kick measurement at ff
 
 In the sign-off run of 7655288 the pnoise bench printed -84.95 dBc/Hz at ff, all of it from the coupling group in band 7, while band 0 at ff gave -116.23. The coupling gates' kicks had been placed by the band's nominal frequency, so at ff, where band 7 runs 2.9% faster, they fell within a fifth of the cycle, and the third-harmonic fit over them swung to a gamma_rms of 69.1. The kicks are now placed by a measured period, and a fit whose kicks leave a gap in the cycle or depart from kicks of twice the charge fails the bench. The cause, the checks and the runs at every corner are in the note Phase noise kick placement.
+
+## Redesigned core
+
+On the QVCO redesigned for ss, -40 C and 1.14 V (ip/qvco.sp md5 5d887d37), the pnoise testbench with kicks 10 cycles apart and of alternating sign (note Phase noise kick spacing, commit 299ecac) gives phase_noise -107.28 dBc/Hz at ss in band 0 (build/work/pnoise_ss), which misses the row's -108. The ISF groups are not the cause (pairs -117.88, coupling -121.91, tank -124.76). The low-frequency nodes other than vtune come to -107.99 dBc/Hz together (band0_lf_oscillator_correlated_1mhz_dbc), against -115.33 at tt:
+
+| source, ss band 0 | dBc/Hz at 1 MHz |
+|---|---|
+| bank switch ends (group) | -109.66 |
+| xvco.xbank0p | -113.23 |
+| varactor bias (group) | -113.44 |
+| xvco.xbank2p | -115.21 |
+| xvco.xbank1p | -119.50 |
+| each varactor feed (xrvp, xrvn of each core) | -121.43 |
+
+The bank ends' sensitivities are the suspect part. The fit gives -60.8, 36.2 and 56.9 MHz/V for banks 0 to 2 (standard errors 15.7, 18.2 and 38.3), of mixed sign where physics expects one sign in proportion 1:2:4, and the probe fit's rms residual is 2.18 mrad at ss against 0.68 mrad at tt, mostly after the bank 2 and varactor bias probes. Bank 0's sensitivity at ss is larger in size than bank 2's, which makes xbank0p the largest single source. The stored probe section of the run that stopped on the failed check (kicks 4 cycles apart, one sign) gives the same sensitivities, so the estimate did not move with the kicks' change. No attempt at the row itself was run. The next steps are probes that switch off again or one family to a run (note QVCO phase noise estimate, Accuracy), which would show whether the bank ends are really at -109.7 dBc/Hz on this core, and, if they are, more filtering of the off lines.
