@@ -44,11 +44,11 @@ Each run below is `signoff sim signoff/driqo.toml pnoise --corner C -j 1 --out b
 |---|---|---|---|---|---|---|---|
 | build/work/pnoise_ss, 299ecac | ss | -107.28 | -107.28 | -111.74 | -103.55 | 0.673 / 0.597 | 29.2 |
 | build/work/pnoise_tt, 299ecac | tt | -112.91 | -112.91 | -114.17 | -105.64 | 0.805 / 0.772 | 29.8 |
-| build/work/pnoise_ff, 299ecac | ff | XX | XX | XX | XX | XX | XX |
+| build/work/pnoise_ff, 299ecac | ff | -114.34 | -114.34 | -115.94 | -107.07 | 0.861 / 0.843 | 26.3 |
 | build/work/pnoise_tt_spacing, bd71cc7 (attempt 3) | tt | -112.58 | -112.58 | -113.89 | -105.62 | 0.805 / 0.772 | 31.4 |
 | build/work/pnoise_ss_spacing, bd71cc7 (attempt 3) | ss | stopped in band 7 (an empty window) | | | | 0.671 / | |
 
-Every check passed in the runs of 299ecac, with gains of the check kicks from 0.898 to 1.050 and gaps of 0.15 (tank, tail) and 0.22 cycles (gate).
+Every check passed in the runs of 299ecac, with gains of the check kicks from 0.898 (tail, tt, band 0) to 1.117 (gate, ff, band 7) and gaps of 0.13 to 0.22 cycles.
 
 | band 0 at ss, build/work/pnoise_ss | tank | tail | gate |
 |---|---|---|---|
@@ -66,7 +66,18 @@ Every check passed in the runs of 299ecac, with gains of the check kicks from 0.
 | tank and coil loss | -124.76 | -127.39 |
 | tails | -130.63 | -131.06 |
 
-phase_noise at ss is now measured and misses its limit: -107.28 dBc/Hz against at most -108 (design target -111). The ISF groups sum to about -115 dBc/Hz there, and the miss comes from the low-frequency nodes, the bank switch ends above all. Their sensitivities are fitted from the probes after the kicks, and at ss the fit is poor: 470.7, -105.2, -60.8, 36.2, 56.9 and -140.2 MHz/V for vtune, the tail gates, banks 0 to 2 and the varactor bias, with standard errors of 15 to 38 MHz/V and an rms residual of 2.18 mrad, against 0.68 mrad at tt, most of it after the bank 2 and varactor bias probes. The banks again come out with mixed signs, where physics expects one sign in proportion 1:2:4. The probe section of the failed run (kicks 4 cycles apart, one sign) gives the same values from its stored transients (bank 0 to 2 at -60.4, 39.2 and 46.5 MHz/V, residual 2.15 mrad), so this estimate belongs to the redesigned core at ss and not to the change of the kicks. The earlier failure at ss hid it. The row's failure and the next step are in the note Phase noise row at ss.
+phase_noise at ss is now measured and misses its limit: -107.28 dBc/Hz against at most -108 (design target -111). The ISF groups (tank, pairs, coupling, tails and varactor feeds) sum to -115.7 dBc/Hz there, and the miss comes from the low-frequency nodes, the bank switch ends above all. Their sensitivities are fitted from the probes after the kicks, and at ss the fit is poor: 470.7, -105.2, -60.8, 36.2, 56.9 and -140.2 MHz/V for vtune, the tail gates, banks 0 to 2 and the varactor bias, with standard errors of 15 to 38 MHz/V and an rms residual of 2.18 mrad, against 0.68 mrad at tt, most of it after the bank 2 and varactor bias probes. The banks again come out with mixed signs, where physics expects one sign in proportion 1:2:4. The probe section of the failed run (kicks 4 cycles apart, one sign) gives the same values from its stored transients (bank 0 to 2 at -60.4, 39.2 and 46.5 MHz/V, residual 2.15 mrad), so this estimate belongs to the redesigned core at ss and not to the change of the kicks. The earlier failure at ss hid it. The row's failure and the next step are in the note Phase noise row at ss.
+
+The model bench takes its oscillator noise through the same code. `signoff sim signoff/driqo.toml model --corner ss -j 1 --out build/work/model_ss` at commit 6d1f681 (299ecac with the main line merged, whose loop model's PFD reset deck takes the 1 Tohm shunt that it needs at ss) passed every check. Its estimate in band 2 gave -108.80 dBc/Hz, again with the low-frequency nodes near the limit.
+
+| row, ss | build/work/model_ss | CI run of 94a4286 | limit |
+|---|---|---|---|
+| jitter | 1.2927 ps | 1.3248 | at most 1.5 |
+| fractional_spur | -71.74 dBc | -70.75 | at most -40 |
+| margin_min | 51.48 deg | 51.31 | at least 45 |
+| model_tuning_fit | 3.42 % | 3.68 | at most 10 |
+
+The same command at 299ecac alone stopped in the PFD reset deck at ss (the bias block found no operating point, build/work/model_ss_before_merge) before it reached the oscillator.
 
 ## Cost
 
@@ -76,6 +87,6 @@ A kicked transient now runs 540 cycles instead of 282, and it took about 7 CPU m
 |---|---|---|---|
 | tt | 15.2 | not run | 29.8 (build/work/pnoise_tt) |
 | ss | 14.1 | stopped after about 8.5 | 29.2 (build/work/pnoise_ss) |
-| ff | 19.6 | 22.1 | XX (build/work/pnoise_ff) |
+| ff | 19.6 | 22.1 | 26.3 (build/work/pnoise_ff) |
 
-The model bench runs the same estimate in one band, so it gains about half of each corner's increase. Together the change adds about 60 CPU minutes to CI, against a total that already reached 106 of its 120 minutes of wall time, so the CI time note's budget must be taken again before the change lands. Spacing of 8 cycles would save about a fifth of the increase at the price of about two and a half times the error (see Attempts).
+The model bench runs the same estimate in one band. At ss it took 20.5 CPU minutes (build/work/model_ss, commit 6d1f681, its estimate in band 2 746 CPU seconds) against 16.9 in the CI run of 94a4286. Together the change adds about 45 to 50 CPU minutes to CI, whose run of 94a4286 took 99 of its 120 minutes of wall time, so the CI time note's budget must be taken again before the change lands. Spacing of 8 cycles would save about a fifth of the increase at the price of about two and a half times the error (see Attempts).
