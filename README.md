@@ -24,9 +24,9 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 | coil | ip/coil.sp | pi model of the tank coil, Q = 10 at 5.25 GHz |
 | div2 | ip/div2.sp | static CML master-slave divide-by-2, one on each tank |
 | lobuf | ip/lobuf.sp | CML LO buffer into a mixer-sized load, one for I and one for Q |
-| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), a word register clocked two input cycles ahead of fdiv that takes the presented word while held in reset, a CML retiming pair that releases the cells on an input edge, en that cuts every tail, and mmd_dummy |
-| pfd | ip/pfd.sp | tri-state PFD of kit flip-flops with a delay in its reset, reference buffer, window flags |
-| cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state |
+| mmd | ip/mmd.sp | four 2/3 cells with range extension (8 to 31), the first cell and the retiming pair clocked straight from div2's outputs, a word register clocked two input cycles ahead of fdiv that takes the presented word while held in reset, a CML retiming pair that releases the cells on an input edge, en that cuts every tail, and mmd_dummy |
+| pfd | ip/pfd.sp | tri-state PFD of kit flip-flops with a delay in its reset, reference buffer, window flags sampled by inverters at l = 1.15 um that track the reset path from -40 to 105 C |
+| cp | ip/cp.sp | current-steering pump, Icp 100 to 250 uA, offset sink of 0 to 3/16 of Icp, tri-state, self-cascoded reference mirrors so that Icp holds over the corners and crossings |
 | lf | ip/lf.sp | third-order filter in rppd and cap_cmim, a pair of thick-oxide switches under C1 with the middle node held at vss in hold and a keeper, cal to vmid, window comparators |
 | bias | ip/bias.sp | sub-1 V bandgap with start-up, 20 uA outputs, vmid |
 
