@@ -38,20 +38,24 @@ HIGH_PASS = {"vvarp", "vvarn"}
 SUPPLY_NODES = {"vdd", "vss", "0"}
 
 # low-frequency nodes that move the frequency directly: family, source group, probed node, members on
-# the core's names (both cores carry them) or top-level names, and the probe's size. vvar, vvar_ref,
+# the core's names (both cores carry them) or top-level names, and the probe current. vvar, vvar_ref,
 # vbtail and the bank off levels reach the frequency only through these, so their noise is counted
 # in the members' .noise and named by device in the source breakdown.
+# probe sizes: about 3 mV on vtune, 10 mV on the tail gate, 200 mV on a bank end and 10 mV on a varactor
+# well. Half these currents gave the same sensitivities within 0.1% at ss.
 VTUNE_GROUP = pnoise.VTUNE_GROUP
 LOW_FREQUENCY = [
-    ("vtune", VTUNE_GROUP, "vtune", ["vtune"], 40e-15),
+    ("vtune", VTUNE_GROUP, "vtune", ["vtune"], 10e-6),
     ("tail_gate", "tail bias", f"{CORE}.tg1", ["core:tg1", "core:tg2"], 10e-6),
-    ("bank0", "bank switch ends", f"{CORE}.x0", ["core:x0", "core:y0"], 2e-6),
-    ("bank1", "bank switch ends", f"{CORE}.x1", ["core:x1", "core:y1"], 2e-6),
-    ("bank2", "bank switch ends", f"{CORE}.x2", ["core:x2", "core:y2"], 2e-6),
-    ("varactor_bias", "varactor bias", f"{CORE}.vvarp", ["core:vvarp", "core:vvarn"], 40e-15),
+    ("bank0", "bank switch ends", f"{CORE}.x0", ["core:x0", "core:y0"], 40e-6),
+    ("bank1", "bank switch ends", f"{CORE}.x1", ["core:x1", "core:y1"], 40e-6),
+    ("bank2", "bank switch ends", f"{CORE}.x2", ["core:x2", "core:y2"], 40e-6),
+    ("varactor_bias", "varactor bias", f"{CORE}.vvarp", ["core:vvarp", "core:vvarn"], 20e-6),
 ]
-# slow nodes take a charge, fast ones a current step
-CHARGE_PROBES = {"vtune", "varactor_bias"}
+# the varactors tie vtune to the wells by capacitance, which .noise carries too, so each of the two
+# families' K also acts in the other's window. Every other response in a window, such as the wells'
+# and bank ends' mean shift when the tail current moves the swing, belongs to the probed family.
+COUPLED = [{"vtune", "varactor_bias"}]
 
 # source groups by instance name in qvco_core
 GROUPS = [
@@ -191,9 +195,12 @@ KICK_SPACING = 10
 KICK_SETTLE = 7
 # cycles of the free run over which its swing must hold
 SWING_WINDOW = 12
+# each probe is a current of one sign and then the other, so its window ends with no net charge on the
+# slow nodes (vtune, the wells, the off lines, vbtail_f). The edges take a cycle, so the probe does not
+# kick the tank.
 PROBE_GAP = 6
-PROBE_SPACING = 12
-PROBE_VOLTAGE = 10e-3
+PROBE_HOLD = 5
+PROBE_SLOT = 14
 KICK_WIDTH = 10e-12
 PERIOD_CYCLES = 4
 
@@ -279,9 +286,15 @@ def schedule(period, families, settle_cycles=SETTLE_CYCLES):
     first = settle_cycles + KICK_SPACING * len(order) + PROBE_GAP
     plan.probe_start = first * period
     for index, family in enumerate(families):
-        plan.probes.append((family, (first + PROBE_SPACING * index) * period))
-    plan.stop = (first + PROBE_SPACING * (len(families) + 1)) * period
+        plan.probes.append((family, (first + PROBE_SLOT * index) * period))
+    plan.stop = (first + PROBE_SLOT * len(families) + 1) * period
     return plan
+
+
+def probe_windows(plan, names):
+    """Span of the crossings that each family's probe owns, from a cycle before it to a cycle before the next."""
+    bounds = [start - plan.period for _, start in plan.probes] + [plan.stop]
+    return {name: (bounds[index], bounds[index + 1]) for index, name in enumerate(names)}
 
 
 def period_of(edges, settle_cycles, cycles):
@@ -306,8 +319,13 @@ def pulse(node, start, charge, name):
             f"{start + KICK_WIDTH * 3 / 4:.6e} {level:.6e} {start + KICK_WIDTH:.6e} 0)")
 
 
-def step(node, start, current, name):
-    return f"i{name} 0 {node} pwl(0 0 {start:.6e} 0 {start + KICK_WIDTH:.6e} {current:.6e})"
+def doublet(node, start, current, period, name):
+    """Current into node for PROBE_HOLD cycles and the opposite current for as long, so the net charge is zero."""
+    hold = PROBE_HOLD * period
+    points = [(0, 0), (start, 0), (start + period, current), (start + hold, current),
+              (start + hold + 2 * period, -current), (start + 2 * hold + period, -current),
+              (start + 2 * hold + 2 * period, 0)]
+    return f"i{name} 0 {node} pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
 class Bench:
@@ -412,9 +430,7 @@ class Bench:
             node, charge, _ = KICKS[name]
             lines.append(pulse(node, start, sign * polarity(index) * scale * charge, f"kick{index}"))
         for index, (family, start) in enumerate(plan.probes):
-            kind, amount = self.probe_size(family)
-            make = pulse if kind == "charge" else step
-            lines.append(make(family[2], start, sign * amount, f"probe{index}"))
+            lines.append(doublet(family[2], start, sign * family[4], plan.period, f"probe{index}"))
         saves = [f"v({node})" for node in self.saved_nodes()]
         time_step = plan.period / STEPS_PER_CYCLE
         data = self.folder / f"pnoise_{self.tag}_{'plus' if sign > 0 else 'minus'}.txt"
@@ -422,9 +438,6 @@ class Bench:
                   f"tran {time_step:.4e} {plan.stop:.6e} 0 {time_step:.4e}",
                   f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n", data, saves
-
-    def probe_size(self, family):
-        return ("charge" if family[0] in CHARGE_PROBES else "current"), family[4]
 
     def free_running_period(self):
         """Period and settling length of a run without kicks, lengthened until its swing has settled.
@@ -619,31 +632,33 @@ class Bench:
 
     def cycle_means(self, record, node):
         time, columns = record
-        edges = self.crossings(record, "ip", "in")
-        values = columns[f"v({node})"]
-        area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
-        at_edges = np.interp(edges, time, area)
-        return edges, np.diff(at_edges) / np.diff(edges)
+        return pnoise.level_at_crossings(self.crossings(record, "ip", "in"), time, columns[f"v({node})"])
 
     def frequency_sensitivities(self, records, isf):
-        """K of every low-frequency family (Hz/V) from the probes at the end of the transient."""
+        """K of every low-frequency family (Hz/V) with its standard error, from the probes after the kicks.
+
+        A family that the probe does not resolve fails the bench (lib.pnoise.require_resolved).
+        """
         times, phase = isf["times"], isf["phase"]
-        start = self.plan.probe_start
-        integrals = {}
+        start = self.plan.probe_start - self.plan.period
+        integrals, levels = {}, {}
         # the mirror core's nodes count too, because a probe also moves the levels that both cores share
         for family in self.families:
-            total = None
+            total = np.zeros(times.size)
             for node in self.family_nodes(family):
-                edges, plus = self.cycle_means(records[1], node)
-                _, minus = self.cycle_means(records[-1], node)
-                count = min(plus.size, minus.size)
-                difference = (plus[:count] - minus[:count]) / 2
-                total = difference if total is None else total[:count] + difference[:count]
-            count = min(total.size, times.size - 1)
-            steps = np.where(times[:count] >= start, total[:count] * np.diff(times[:count + 1]), 0.0)
-            integral = np.concatenate(([0.0], np.cumsum(steps)))
-            integrals[family[0]] = np.interp(times, times[:count + 1], integral)
-        return pnoise.sensitivity_fit(times, phase, start, integrals, with_errors=True)
+                plus, minus = self.cycle_means(records[1], node), self.cycle_means(records[-1], node)
+                if min(plus.size, minus.size) < times.size:
+                    raise pnoise.PhaseNoiseError(f"band {self.band}: {node} has fewer cycles than the phase")
+                total += (plus[:times.size] - minus[:times.size]) / 2
+            level = np.where(times >= start, total, 0.0)
+            steps = np.diff(times) * level[1:]
+            integrals[family[0]] = np.concatenate(([0.0], np.cumsum(steps)))
+            levels[family[0]] = level
+        names = [family[0] for family in self.families]
+        values, errors, residual = pnoise.sensitivity_fit(times, phase, probe_windows(self.plan, names), integrals,
+                                                          levels, COUPLED)
+        pnoise.require_resolved(values, errors, f"band {self.band} probes")
+        return values, errors, residual
 
     def low_frequency_noise(self, sensitivities):
         """L(fm) of each group's low-frequency nodes from .noise at the bench's operating point.
@@ -715,7 +730,7 @@ def estimate(corner, band, vtune=None, folder=None):
     positions, voltages = bench.snapshots(records, isf)
     densities = bench.device_noise(voltages)
     by_source = bench.isf_sources(isf, positions, densities)
-    sensitivities, errors = bench.frequency_sensitivities(records, isf)
+    sensitivities, errors, probe_residual = bench.frequency_sensitivities(records, isf)
     low, sources = bench.low_frequency_noise(sensitivities)
     for group, noise in low.items():
         if group not in ("oscillator", "all"):
@@ -737,6 +752,7 @@ def estimate(corner, band, vtune=None, folder=None):
     for name, value in sensitivities.items():
         figures[f"k_{name}_mhz_per_v"] = value / 1e6
         figures[f"k_{name}_error_mhz_per_v"] = errors[name] / 1e6
+    figures["probe_residual_mrad"] = probe_residual * 1e3
     for chain in ("oscillator", "all"):
         figures[f"lf_{chain}_correlated_1mhz_dbc"] = pnoise.at_offset(OFFSETS_HZ, low[chain])
     devices = {chain: {name: power / (2 * 1e6 ** 2) for name, power in powers.items()}

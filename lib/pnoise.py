@@ -24,6 +24,10 @@ MAX_GAP_CYCLES = 0.25
 # response a1 + a3 q^2 then leaves the fitted kicks within a third of it. Kicks 4 cycles apart moved the
 # gain by up to about 0.14 at ff at any charge, so a tighter bound would reject the method's own scatter.
 MAX_GAIN_ERROR = 0.25
+# a low-frequency family's K needs a standard error within a quarter of its value, or under 1 MHz/V. At the floor
+# a family's nodes with the bank off line's 10 nV/rtHz on all of them give under -140 dBc/Hz at 1 MHz.
+MAX_SENSITIVITY_ERROR = 0.25
+SENSITIVITY_FLOOR = 1e6
 
 
 class PhaseNoiseError(spice.SimulationError):
@@ -229,44 +233,106 @@ def dbc(linear):
     return 10 * np.log10(linear)
 
 
-def sensitivity_fit(times, phase, start, integrals, with_errors=False):
-    """Frequency sensitivity of each low-frequency family (Hz/V) from the phase after the probes begin.
+def sensitivity_fit(times, phase, windows, integrals, levels, coupled=()):
+    """Frequency sensitivity K (Hz/V) of each low-frequency family from the phase in its own probe window.
 
-    integrals: name -> the integral of the family's voltage difference from start, at each time (V s).
-    The phase is fitted as a constant plus 2 pi times the sum of K times each integral. with_errors also
-    returns the standard error of each K from the fit's residual.
+    windows: family -> (start, stop) of the crossings that its probe owns. integrals: family -> the integral of
+    its voltage difference at each crossing (V s). levels: family -> its mean voltage difference over the cycle
+    ending at each crossing (V). coupled: sets of families whose nodes are tied by capacitors in the circuit, so
+    that each one's K also acts in the others' windows.
+
+    In each window the phase is fitted as a line of its own, plus 2 pi K times the integral and G times the level
+    of the window's family, plus 2 pi K times the integral of every family coupled to it. The line takes up what
+    earlier windows leave behind, and G takes the charge that a probe couples straight into the tank and the
+    first-order lag of the oscillator's response. Returns K, the standard error of each K and the rms residual.
+    The errors are scaled by sqrt((1 + r) / (1 - r)) for a lag-one correlation r > 0 of the residual, because
+    neighbouring cycles of a deterministic misfit are not independent samples.
     """
     times = _array(times, "crossing times", 2)
     phase = _array(phase, "phase shifts", times.size)
-    keep = times >= start
-    names = list(integrals)
-    columns = [np.ones(int(keep.sum()))]
-    for name in names:
-        values = _array(integrals[name], f"integral of {name}", times.size)
-        columns.append(2 * math.pi * values[keep])
-    basis = np.column_stack(columns)
+    if phase.size != times.size:
+        raise PhaseNoiseError(f"{times.size} crossings and {phase.size} phase shifts")
+    names = list(windows)
+    if not names or set(names) != set(integrals) or set(names) != set(levels):
+        raise PhaseNoiseError("every family needs a window, an integral and a level")
+    partners = {name: {name} for name in names}
+    for group in coupled:
+        for name in group:
+            if name not in partners:
+                raise PhaseNoiseError(f"coupled family {name} has no window")
+            partners[name] |= set(group)
+    owner = np.full(times.size, -1)
+    for index, name in enumerate(names):
+        start, stop = windows[name]
+        inside = (times >= start) & (times < stop)
+        if np.any(owner[inside] >= 0):
+            raise PhaseNoiseError(f"the window of {name} overlaps another")
+        if inside.sum() < 8:
+            raise PhaseNoiseError(f"the window of {name} holds {int(inside.sum())} crossings, fewer than 8")
+        owner[inside] = index
+    keep = owner >= 0
+    columns = []
+    for index, name in enumerate(names):
+        inside = owner == index
+        first = times[inside][0]
+        columns += [inside * 1.0, inside * (times - first) / (windows[name][1] - first)]
+    for index, name in enumerate(names):
+        integral = _array(integrals[name], f"integral of {name}", times.size)
+        level = _array(levels[name], f"level of {name}", times.size)
+        if integral.size != times.size or level.size != times.size:
+            raise PhaseNoiseError(f"{name} is not given at every crossing")
+        column = np.zeros(times.size)
+        for other, window in enumerate(names):
+            if name in partners[window]:
+                inside = owner == other
+                column[inside] = 2 * math.pi * (integral[inside] - integral[inside][0])
+        columns += [column, np.where(owner == index, level, 0.0)]
+    basis = np.column_stack(columns)[keep]
     if basis.shape[0] < basis.shape[1] + 4:
-        raise PhaseNoiseError("too few crossings after the probes begin")
+        raise PhaseNoiseError("too few crossings in the probe windows")
     solution, _, rank, _ = np.linalg.lstsq(basis, phase[keep], rcond=None)
     if rank < basis.shape[1]:
-        raise PhaseNoiseError("the probes' voltage steps are not independent")
-    values = dict(zip(names, solution[1:]))
-    if not with_errors:
-        return values
+        raise PhaseNoiseError("the probes' voltage changes are not independent")
     residual = phase[keep] - basis @ solution
     variance = residual @ residual / (basis.shape[0] - basis.shape[1])
-    errors = np.sqrt(variance * np.diag(np.linalg.inv(basis.T @ basis)))
-    return values, dict(zip(names, errors[1:]))
+    correlation = 0.0
+    if np.std(residual) > 0:
+        correlation = float(np.corrcoef(residual[:-1], residual[1:])[0, 1])
+    inflation = math.sqrt((1 + correlation) / (1 - correlation)) if 0 < correlation < 1 else 1.0
+    if correlation >= 1:
+        raise PhaseNoiseError("the probe fit's residual is a smooth curve, not a scatter")
+    errors = inflation * np.sqrt(variance * np.diag(np.linalg.inv(basis.T @ basis)))
+    offset = 2 * len(names)
+    values = {name: float(solution[offset + 2 * index]) for index, name in enumerate(names)}
+    spread = {name: float(errors[offset + 2 * index]) for index, name in enumerate(names)}
+    return values, spread, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def running_integral(time, values, start):
+def require_resolved(values, errors, where):
+    """A family's K counts only when its standard error is within MAX_SENSITIVITY_ERROR of it or under
+    SENSITIVITY_FLOOR."""
+    if not values or set(values) != set(errors):
+        raise PhaseNoiseError(f"{where}: no sensitivity with its error")
+    for name, value in values.items():
+        error = errors[name]
+        if not (math.isfinite(value) and math.isfinite(error)) or error < 0:
+            raise PhaseNoiseError(f"{where}: the sensitivity of {name} is not a number")
+        bound = max(MAX_SENSITIVITY_ERROR * abs(value), SENSITIVITY_FLOOR)
+        if error > bound:
+            raise PhaseNoiseError(f"{where}: the sensitivity of {name}, {value / 1e6:.2f} MHz/V, has a standard error "
+                                  f"of {error / 1e6:.2f} MHz/V, more than {bound / 1e6:.2f}, so the probe does not "
+                                  f"resolve it")
+
+
+def level_at_crossings(edges, time, values):
+    """Mean of a waveform over each cycle between crossings, given at the crossing that ends the cycle (0 at the
+    first)."""
     time = _array(time, "time", 2)
     values = _array(values, "values", time.size)
-    shifted = np.where(time >= start, values, 0.0)
-    steps = np.diff(time) * (shifted[1:] + shifted[:-1]) / 2
-    return np.concatenate(([0.0], np.cumsum(steps)))
-
-
+    edges = _array(edges, "crossings", 2)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at_edges = np.interp(edges, time, area)
+    return np.concatenate(([0.0], np.diff(at_edges) / np.diff(edges)))
 
 
 def read_raw(path):
