@@ -121,19 +121,6 @@ def test_fm_noise_against_a_hand_value():
     assert float(pnoise.dbc(linear)[0]) == pytest.approx(-123.01, abs=0.01)
 
 
-def test_sensitivity_fit_separates_two_steps():
-    times = np.arange(400) / F
-    start = 100 / F
-    first = np.where(times > start, 5e-3, 0.0)
-    second = np.where(times > start + 100 / F, -8e-3, 0.0)
-    integrals = {"a": pnoise.running_integral(times, first, start),
-                 "b": pnoise.running_integral(times, second, start)}
-    phase = 0.3 + 2 * math.pi * (2e8 * integrals["a"] + 4e7 * integrals["b"])
-    found = pnoise.sensitivity_fit(times, phase, start, integrals)
-    assert found["a"] == pytest.approx(2e8, rel=1e-6)
-    assert found["b"] == pytest.approx(4e7, rel=1e-6)
-
-
 def test_worst_band_in_both_orders():
     assert pnoise.worst({0: -110.0, 7: -108.5}) == 7
     assert pnoise.worst({7: -110.0, 0: -108.5}) == 0
@@ -247,18 +234,6 @@ def test_total_leaves_the_vtune_group_apart():
     by_source = {"tails": np.array([1e-12]), pnoise.VTUNE_GROUP: np.array([3e-12])}
     assert pnoise.total(by_source) == pytest.approx([1e-12])
     assert pnoise.total(by_source, with_vtune=True) == pytest.approx([4e-12])
-
-
-def test_sensitivity_errors_grow_with_the_residual():
-    times = np.arange(400) / F
-    start = 100 / F
-    integrals = {"a": pnoise.running_integral(times, np.where(times > start, 5e-3, 0.0), start)}
-    clean = 2 * math.pi * 2e8 * integrals["a"]
-    wobble = 1e-3 * np.sin(np.arange(400) * 2.3)
-    _, quiet = pnoise.sensitivity_fit(times, clean + 0.1 * wobble, start, integrals, with_errors=True)
-    found, loud = pnoise.sensitivity_fit(times, clean + wobble, start, integrals, with_errors=True)
-    assert found["a"] == pytest.approx(2e8, rel=0.05)
-    assert loud["a"] == pytest.approx(10 * quiet["a"], rel=1e-6)
 
 
 def test_model_profile_leaves_the_vtune_group_out(monkeypatch):
@@ -515,3 +490,177 @@ def test_a_short_or_garbled_record_gives_no_swing():
         settle.window_swing(t[:200], v_i[:200], v_q[:200], 10 / F, t[-1], t[1])
     with pytest.raises(ValueError):
         settle.window_swing(t, np.where(t > 20 / F, np.nan, v_i), v_q, 10 / F, t[-1], t[1])
+
+
+# low-frequency probes
+
+PERIOD = 1 / F
+FAMILIES = ["tune", "gate", "bank"]
+TRUE_K = {"tune": 4e8, "gate": 3e7, "bank": 2e6}
+TRUE_G = {"tune": 3e-1, "gate": 4e-1, "bank": 1e-3}
+PEAK = {"tune": 3e-3, "gate": 1e-2, "bank": 2e-1}
+
+
+def doublet_levels(start, tau_cycles=1.5):
+    """A family's voltage under a probe doublet: a first-order response to +1 for 5 cycles and -1 for 5."""
+    cycles = np.arange(200)
+    drive = np.where((cycles >= start) & (cycles < start + 5), 1.0, 0.0) \
+        - np.where((cycles >= start + 5) & (cycles < start + 10), 1.0, 0.0)
+    level = np.zeros(cycles.size)
+    for index in range(1, cycles.size):
+        level[index] = level[index - 1] + (drive[index] - level[index - 1]) / tau_cycles
+    return level
+
+
+def probe_record(order=FAMILIES, tune_in_tank_window=0.0, noise=0.0, k=None):
+    """Crossing times, phase, windows, integrals and levels of probes 14 cycles apart from cycle 20, with a drift
+    left by the kicks and an optional share of the tune voltage in the next window."""
+    k = TRUE_K if k is None else k
+    times = np.arange(200) * PERIOD
+    levels, windows = {}, {}
+    for index, name in enumerate(order):
+        start = 20 + 14 * index
+        levels[name] = PEAK[name] * doublet_levels(start)
+        windows[name] = ((start - 1) * PERIOD, (start + 13) * PERIOD)
+    if "tune" in order and tune_in_tank_window:
+        after = order.index("tune") + 1
+        levels["tune"] = levels["tune"] + tune_in_tank_window * doublet_levels(20 + 14 * after) * PEAK["tune"]
+    integrals = {name: np.concatenate(([0.0], np.cumsum(np.diff(times) * level[1:]))) for name, level in levels.items()}
+    phase = 1e-3 + 2e-6 * np.arange(200) + 1e-4 * np.exp(-np.arange(200) / 8.0)
+    for name in order:
+        phase = phase + 2 * math.pi * k[name] * integrals[name] + TRUE_G[name] * levels[name]
+    phase = phase + noise * np.sin(np.arange(200) * 2.3)
+    return times, phase, windows, integrals, levels
+
+
+@pytest.mark.parametrize("order", [FAMILIES, FAMILIES[::-1]])
+def test_the_probe_fit_gives_back_known_sensitivities_in_either_order(order):
+    times, phase, windows, integrals, levels = probe_record(order, noise=1e-6)
+    values, errors, residual = pnoise.sensitivity_fit(times, phase, windows, integrals, levels)
+    for name in FAMILIES:
+        assert values[name] == pytest.approx(TRUE_K[name], rel=0.02)
+        assert errors[name] < 0.05 * abs(TRUE_K[name])
+    assert residual < 1e-5
+    pnoise.require_resolved(values, errors, "test")
+
+
+def test_a_negative_sensitivity_keeps_its_sign():
+    k = dict(TRUE_K, gate=-3e7)
+    values, _, _ = pnoise.sensitivity_fit(*probe_record(k=k))
+    assert values["gate"] == pytest.approx(-3e7, rel=0.02)
+    assert values["bank"] == pytest.approx(2e6, rel=0.02)
+
+
+def test_a_coupled_family_counts_in_its_partner_window():
+    # the tune voltage also moves in the gate window, as vtune does under the varactor well's probe
+    record = probe_record(tune_in_tank_window=0.3)
+    coupled, _, _ = pnoise.sensitivity_fit(*record, coupled=[{"tune", "gate"}])
+    alone, _, _ = pnoise.sensitivity_fit(*record)
+    assert coupled["gate"] == pytest.approx(3e7, rel=0.02)
+    assert abs(alone["gate"] / 3e7 - 1) > 0.5
+
+
+def test_an_unresolved_family_fails_the_check():
+    # a misfit of 1 mrad against the bank probe's peak of about 1 mrad
+    values, errors, _ = pnoise.sensitivity_fit(*probe_record(noise=1e-3))
+    assert errors["bank"] > 0.25 * values["bank"]
+    with pytest.raises(pnoise.PhaseNoiseError, match="does not resolve"):
+        pnoise.require_resolved(values, errors, "test")
+
+
+def test_the_former_bank_fit_at_ss_is_rejected():
+    values = {"bank0": -60.8e6, "bank1": 36.2e6, "bank2": 56.9e6}
+    errors = {"bank0": 15.7e6, "bank1": 18.2e6, "bank2": 38.3e6}
+    with pytest.raises(pnoise.PhaseNoiseError, match="does not resolve"):
+        pnoise.require_resolved(values, errors, "ss band 0")
+
+
+@pytest.mark.parametrize("value, error, passes", [(8e6, 1.9e6, True), (8e6, 2.1e6, False), (-8e6, 1.9e6, True),
+                                                  (-8e6, 2.1e6, False), (0.5e6, 0.9e6, True), (0.5e6, 1.1e6, False)])
+def test_the_bound_is_a_quarter_of_the_value_or_the_floor(value, error, passes):
+    for order in ((("a", value), ("b", 4e8)), (("b", 4e8), ("a", value))):
+        values = dict(order)
+        errors = {"a": error, "b": 1e6}
+        if passes:
+            pnoise.require_resolved(values, errors, "test")
+        else:
+            with pytest.raises(pnoise.PhaseNoiseError, match="sensitivity of a"):
+                pnoise.require_resolved(values, errors, "test")
+
+
+def test_a_smooth_misfit_widens_the_errors():
+    times, phase, windows, integrals, levels = probe_record()
+    scatter = 1e-4 * np.where(np.arange(200) % 2, 1.0, -1.0)
+    smooth = 1e-4 * math.sqrt(2) * np.sin(np.arange(200) * 2 * math.pi / 6)
+    _, quick, _ = pnoise.sensitivity_fit(times, phase + scatter, windows, integrals, levels)
+    _, slow, _ = pnoise.sensitivity_fit(times, phase + smooth, windows, integrals, levels)
+    # neighbours correlate by cos(60 deg) in the smooth misfit, which widens the error by sqrt(3)
+    assert slow["bank"] > 1.4 * quick["bank"]
+
+
+def test_a_missing_or_garbled_probe_record_fails():
+    times, phase, windows, integrals, levels = probe_record()
+    broken = phase.copy()
+    broken[40] = np.nan
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.sensitivity_fit(times, broken, windows, integrals, levels)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.sensitivity_fit(times, phase, windows, {name: integrals[name] for name in FAMILIES[:2]}, levels)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.sensitivity_fit(times, phase, windows, integrals, dict(levels, bank=levels["bank"][:100]))
+    with pytest.raises(pnoise.PhaseNoiseError, match="overlaps"):
+        pnoise.sensitivity_fit(times, phase, dict(windows, gate=(25 * PERIOD, 40 * PERIOD)), integrals, levels)
+    with pytest.raises(pnoise.PhaseNoiseError, match="fewer than 8"):
+        pnoise.sensitivity_fit(times, phase, dict(windows, bank=(48 * PERIOD, 52 * PERIOD)), integrals, levels)
+    with pytest.raises(pnoise.PhaseNoiseError, match="no window"):
+        pnoise.sensitivity_fit(times, phase, windows, integrals, levels, coupled=[{"tune", "well"}])
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.require_resolved({"a": 4e8}, {"a": float("nan")}, "test")
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.require_resolved({}, {}, "test")
+
+
+def test_the_level_of_each_cycle_follows_a_step():
+    t = np.arange(0, 10 / F, 1 / (200 * F))
+    wave = 0.3 * np.sin(2 * math.pi * F * t) + np.where(t >= 5 / F, 0.01, 0.0) + 0.5
+    edges = np.arange(11) / F
+    level = pnoise.level_at_crossings(edges[:-1], t, wave)
+    assert level[0] == 0
+    assert level[1:5] == pytest.approx(np.full(4, 0.5), abs=1e-5)
+    assert level[6:] == pytest.approx(np.full(4, 0.51), abs=1e-5)
+    with pytest.raises(pnoise.PhaseNoiseError):
+        pnoise.level_at_crossings(edges[:1], t, wave)
+
+
+def pwl_points(line):
+    values = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_a_probe_doublet_leaves_no_charge_and_has_its_size():
+    time, current = pwl_points(bench.doublet("x0", 10e-9, 40e-6, PERIOD, "probe"))
+    assert np.trapezoid(current, time) == pytest.approx(0.0, abs=1e-22)
+    assert current.max() == pytest.approx(40e-6)
+    assert current.min() == pytest.approx(-40e-6)
+    assert time[1] == pytest.approx(10e-9)
+    # the positive part lasts PROBE_HOLD cycles and the edges take a cycle each
+    positive = np.trapezoid(np.clip(current, 0, None), time)
+    assert positive == pytest.approx(40e-6 * bench.PROBE_HOLD * PERIOD, rel=1e-6)
+    assert time[-1] - time[1] == pytest.approx((2 * bench.PROBE_HOLD + 2) * PERIOD)
+    assert time[-1] - time[1] < bench.PROBE_SLOT * PERIOD
+
+
+def test_the_probe_windows_follow_each_other_to_the_end():
+    period = 1 / bench.nominal_frequency(0)
+    plan = bench.schedule(period, bench.LOW_FREQUENCY)
+    names = [family[0] for family in bench.LOW_FREQUENCY]
+    windows = bench.probe_windows(plan, names)
+    spans = [windows[name] for name in names]
+    for (family, start), (low, high) in zip(plan.probes, spans):
+        assert low == pytest.approx(start - period)
+        assert high - low >= bench.PROBE_SLOT * period * 0.999
+    assert all(spans[index][1] == spans[index + 1][0] for index in range(len(spans) - 1))
+    assert spans[-1][1] == plan.stop
+    assert spans[0][0] > max(start for _, start, _ in plan.kicks)
+    for group in bench.COUPLED:
+        assert group <= set(names)

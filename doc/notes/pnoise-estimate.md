@@ -28,14 +28,14 @@ Each transistor and rppd of qvco_core with a channel between two different nodes
 
 ## Low-frequency nodes
 
-A node that moves the frequency directly is probed after the kicks, one family every 12 cycles. The common phase is fitted by least squares to the integral of each family's voltage change, summed over both cores' nodes, which gives the sensitivity K of each node. The mirror core's nodes must be in that sum because a probe also moves the levels that both cores share (the bank off lines and vbank_off most of all).
+A node that moves the frequency directly is probed after the kicks, one family every 14 cycles, with a current of one sign for 5 cycles and of the other for 5, so that no charge is left on the slow nodes. Each family's sensitivity K is fitted over its own window, with a line of the window's own and a term in the voltage itself for the charge that the probe couples into the tank. The family's voltage change is summed over both cores' nodes, because a probe also moves the levels that both cores share (the bank off lines and vbank_off most of all). vtune and the varactor wells are tied by the varactors, so each of their two K also acts in the other's window. A family whose standard error is more than a quarter of its K and more than 1 MHz/V fails the testbench. The probes, the fit, the check and the failure that led to them are in the note Phase noise low-frequency sensitivities.
 
 | family | nodes in each core | probe on the I core |
 |---|---|---|
-| vtune | vtune (shared) | 40 fC |
-| tail_gate | tg1, tg2 | 10 uA step |
-| bank0, bank1, bank2 | x0 and y0, x1 and y1, x2 and y2 | 2 uA step |
-| varactor_bias | vvarp, vvarn | 40 fC |
+| vtune | vtune (shared) | 10 uA |
+| tail_gate | tg1, tg2 | 10 uA |
+| bank0, bank1, bank2 | x0 and y0, x1 and y1, x2 and y2 | 40 uA |
+| varactor_bias | vvarp, vvarn | 20 uA |
 
 A chain of controlled sources then sums K times each node over both cores, and one .noise at the whole deck's operating point gives the frequency noise S_f of that sum with every correlation kept. The phase noise is S_f / (2 fm^2). The nodes vvar, vvar_ref, vbtail, vbtail_f, off0 to off2 and vbank_off reach the frequency only through these nodes, so their noise is already in the nodes' .noise. Adding them again with their own sensitivity would count them twice. ngspice's noise summary names the device behind each part of S_f at 1 MHz, and the testbench prints the eight largest.
 
@@ -65,7 +65,8 @@ Not counted: the bank switches' channel noise near the carrier (the switch ends 
 | pn_vtune_filter_dbc | worse band's vtune group |
 | pn_with_vtune_1mhz_dbc | worse band's sum with vtune |
 | bandN_GROUP_1mhz_dbc | each group in band N |
-| bandN_k_FAMILY_mhz_per_v, bandN_k_FAMILY_error_mhz_per_v | sensitivity of one node of the family and its standard error from the fit |
+| bandN_k_FAMILY_mhz_per_v, bandN_k_FAMILY_error_mhz_per_v | sensitivity of one node of the family and its standard error from the fit, scaled for the residual's correlation |
+| bandN_probe_residual_mrad | rms residual of the probe fit |
 | bandN_lf_device_PATH_1mhz_dbc | largest devices behind the low-frequency nodes other than vtune |
 | bandN_vtune_device_PATH_1mhz_dbc | largest devices behind vtune |
 | bandN_gamma_rms_NODE, bandN_gamma_dc_NODE | ISF of each kick node, normalised to q_max |
@@ -97,7 +98,7 @@ The model bench imports `vco_phase_noise(corner, band, vtune=None, folder=None, 
 
 ## Accuracy
 
-The sensitivities of the bank ends are the weakest part. Physics gives the three banks the same sign in proportion 1:2:4 in band 0, where every switch is open, but the fits give values of both signs (1.6, -5.6 and 18.5 MHz/V with standard errors of 1.1, 1.8 and 2.7 MHz/V at tt in build/work/pnoise_tt4). The probes are steps that stay on, so the families' integrals are ramps that overlap. Probes that switch off again, or one family to a run, would separate them better. The fit's standard errors are printed with each K but do not cover this.
+The sensitivities of the low-frequency nodes depend on how the fit counts the responses that a probe drives through the oscillation, such as the shift of the varactor wells' mean when the tail current moves the swing. The testbench counts them with the probed family, and counting them with the nodes that they move instead changes the tail gate's K by a factor of about four and the bank ends' by about 60% (note Phase noise low-frequency sensitivities, Probe runs at ss). The standard errors cover the misfit of the chosen model but not that choice. Until commit e07c36a the probes were steps that stayed on and fast charges, fitted with one set of K, and the bank ends came out with both signs (1.6, -5.6 and 18.5 MHz/V at tt in build/work/pnoise_tt4, and -60.8, 36.2 and 56.9 MHz/V at ss in build/work/pnoise_ss).
 
 ## Divider loads
 
