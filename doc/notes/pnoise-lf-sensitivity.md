@@ -33,3 +33,15 @@ Each deck below is the band 0 transient of build/work/pnoise_ss (ip/qvco.sp md5 
 | own windows, vtune and wells coupled (the testbench) | 418.7 +- 23.6 | 32.5 +- 2.9 | 1.24 +- 0.19 | 2.04 +- 0.32 | 4.19 +- 0.59 | -85.9 +- 4.0 | 0.113 |
 
 Values are MHz/V for one node of the family, with the scaled standard error for the own-window fits and the plain one for the others. The probes at half the current (d05) gave the same K to within 0.1% in every fit and half the residual, so the response is linear at a bank end's 200 mV. Even with doublets, one set of K for the whole section leaves a misfit of 0.46 mrad, four times that of the own-window fits, because the tail probe moves the wells' and bank ends' mean by as much as its own 10 mV does to the tail gates, and that swing-driven shift does not act on the frequency as a bias change of the same size does. How such a response is counted sets the tail gate's K (32.5 against 7.7 MHz/V) and the banks' (by about 60%), and the testbench counts it with the probed family, as the noise of that family's nodes would drive it. The bank ends come out positive at 1.24, 2.04 and 4.19 MHz/V, near the hand estimate of 1, 2 and 4. bank1 and bank2 read low against bank0 because their ends, with two and four units, settle in about 4 and 8 cycles against the probe's 5.
+
+## Testbench runs
+
+`signoff sim signoff/driqo.toml pnoise --corner C -j 1 --out build/work/pnoiseC_C` on commit 61083da (ip/qvco.sp md5 5d887d37) met the row at every corner. The bank ends fell by 27 dB or more at ss against the step probes' figure, and the low-frequency nodes other than vtune now meet the plan's -117 dBc/Hz for them in band 0, by 0.19 dB at ss.
+
+| corner | phase_noise (dBc/Hz) | worst band | bank ends, band 0 | varactor bias, band 0 | tail bias, band 0 | low-frequency nodes without vtune, band 0 | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | -114.62 | 0 | -142.16 | -119.03 | -130.28 | -118.56 | 23.5 |
+| ss | -113.39 | 0 | -137.24 | -117.46 | -131.88 | -117.19 | 21.6 |
+| ff | -115.26 | 0 | -145.54 | -119.93 | -127.39 | -118.99 | 23.9 |
+
+At ss the bank ends' K in band 0 came out at 0.96, 2.13 and 4.22 MHz/V (standard errors 0.23, 0.31 and 0.60), the tail gate's at 33.2 and the varactor wells' at -88.2, with a probe residual of 0.115 mrad. The runs shared the host with up to eight other simulators.
