@@ -127,6 +127,8 @@ The QVCO now draws at most 10.858 mW at ff against 15.02 mW before, inside its 1
 
 The pnoise testbench was run at ss and ff (`signoff sim signoff/driqo.toml pnoise --corner C -j 1 --out build/work/pnoise_C`). At ff it gave phase_noise -114.19 dBc/Hz (at most -108), band 0 the worse (band 7 -115.81), with the coupling group at -120.36, the cross-coupled pairs at -120.59 and the filter's noise on vtune, which the row leaves out, at -106.98 (22.1 CPU minutes). At ss the testbench stopped in band 0 with no figure: its gate kicks of twice the charge gave 1.307 times the fitted shift per charge, beyond the 0.25 that its linearity check allows (pnoise kick placement note), after about 8.5 CPU minutes. At ff the same check read -0.030 in band 0 and 0.149 in band 7, with a gate sensitivity of 0.26 rms in both bands. phase_noise at ss is therefore not measured on this design, and the -111 dBc/Hz target there is not shown.
 
+The kick spacing was then changed (pnoise kick spacing note), after which the testbench gave -107.28 dBc/Hz at ss (build/work/pnoise_ss, commit 299ecac), a miss that came from the step probes of the low-frequency nodes, which put 36 to 57 MHz/V on the bank switch ends. With the probes as current doublets fitted in their own windows (phase noise low-frequency sensitivities note), the testbench gave -114.62, -113.39 and -115.26 dBc/Hz at tt, ss and ff (build/work/pnoiseC_C, commit 61083da), band 0 the worse at each.
+
 ## Standby and other notes
 
 The footer, the tail bias filter and standby are unchanged (QVCO tail bias note). The note on the QVCO varactor bias gives vvar_ref at 0.87 of vdd, which this design moves to 0.815. The feed and filter resistors keep their values, so that note's noise estimate for the bias network stands, scaled by the gain. The QVCO coupling ratio note's attempt table and the QVCO tuning range note's results describe the design before this one.
