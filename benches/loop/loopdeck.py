@@ -118,12 +118,24 @@ rtune tune_source vtune 1k
 """
 
 # behavioural oscillator and dividers, fitted at the corner, for the settling run only
-BEHAVIOURAL_OSCILLATOR = """
-aosc vtune vco2_d oscillator
-.model oscillator d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5
-+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-abridge_rst [mmd_rstn] [mmd_rstn_d] logic_input
-abridge_div [fdiv_d vco2_d] [fdiv_a vco2] logic_output
+TARGET_BITS = 14
+# The comparison's edge is centred where the former bridge's 50 ps ramp was, and is 800 ps wide, because
+# a 50 ps edge is sampled by the 20 to 50 ps steps and left 3.5 ps rms of timing noise on fdiv. The fdiv
+# buffer's output edge stays within 3% of its former rise time, and its delay grows by about 0.14 ns at ss.
+FDIV_RAMP = 50e-12
+FDIV_EDGE = 800e-12
+
+PHASE_OSCILLATOR = """
+* half-rate phase in cycles, on a capacitor large enough that the 1 Tohm shunt takes no measurable share
+cphase phase 0 1m
+bphase 0 phase i=1m*({offset_hz:.9e}+{gain_hz:.9e}*v(vtune))
+
+* the divider's comparisons: fdiv rises past the rise target and falls past the fall target
+brise rise 0 v={{vdd}}*0.5*(1+tanh(2*(v(phase)-{rise}-{lag:.6f})/{width:.6f}))
+bfdiv fdiv_a 0 v=v(rise)*0.5*(1-tanh(2*(v(phase)-{fall}-{lag:.6f})/{width:.6f}))
+abridge_seen [fdiv_a rise mmd_rstn] [fdiv_seen rise_seen mmd_rstn_d] logic_input
+abridge_targets [{target_digital}] [{target_analog}] target_output
+.model target_output dac_bridge out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p
 xfdivbuf fdiv fdiv_a {logic} 0 sg13g2_buf_1
 cwfdiv fdiv 0 20f
 
@@ -136,6 +148,66 @@ rsink_divq ib_divq 0 30k
 rsink_mmd ib_mmd 0 30k
 rsink_dmy ib_dmy 0 30k
 """
+
+
+def target_nets(name, suffix=""):
+    return [f"{name}{bit}{suffix}" for bit in reversed(range(TARGET_BITS))]
+
+
+def target_sum(name):
+    """A target in half-rate cycles from its bits' voltages, linear so that a change ramps monotonically."""
+    return "((" + "+".join(f"{1 << bit}*v({name}{bit})" for bit in reversed(range(TARGET_BITS))) + ")/{vdd})"
+
+
+def half_rate_line(control, frequency):
+    """Offset and gain of the half-rate frequency against vtune, from the fitted table of output frequencies."""
+    if len(control) != 2 or len(frequency) != 2 or control[1] <= control[0]:
+        raise ValueError("the fitted table must be two points in rising vtune")
+    gain = (frequency[1] - frequency[0]) / 2 / (control[1] - control[0])
+    return frequency[0] / 2 - gain * control[0], gain
+
+
+def phase_oscillator(fit, logic_supply, lock_hz):
+    """The phase-domain oscillator and divider, with the fdiv delay and edge as phase at the lock frequency."""
+    offset, gain = half_rate_line(fit["control"], fit["frequency"])
+    half_rate = lock_hz / 2
+    width = half_rate * FDIV_EDGE
+    return PHASE_OSCILLATOR.format(
+        offset_hz=offset, gain_hz=gain, rise=target_sum("rt"), fall=target_sum("ft"),
+        lag=half_rate * (fit["mmd_delay"] + FDIV_RAMP / 2), width=width, logic=logic_supply,
+        target_digital=" ".join(target_nets("rt", "_d") + target_nets("ft", "_d")),
+        target_analog=" ".join(target_nets("rt") + target_nets("ft")))
+
+
+def phase_edges(time, phase):
+    """Times at which the half-rate phase passes each half cycle, the rising edges of a half-rate clock."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.ndim != 1 or time.shape != phase.shape or time.size < 2:
+        raise ValueError("phase record must be two equal series of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))):
+        raise ValueError("phase record holds a value that is not a number")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(phase) < 0):
+        raise ValueError("phase record must rise in time and never fall in phase")
+    levels = np.arange(np.ceil(phase[0] - 0.5), np.floor(phase[-1] - 0.5) + 1) + 0.5
+    index = np.clip(np.searchsorted(phase, levels, side="left"), 1, phase.size - 1)
+    before, after = phase[index - 1], phase[index]
+    fraction = (levels - before) / (after - before)
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def division_counts(time, phase, fdiv_edges):
+    """Half-rate cycles between successive fdiv edges, and the largest departure from a whole count."""
+    edges = np.asarray(fdiv_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("at least two rising fdiv edges are needed")
+    time = np.asarray(time, dtype=float)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("fdiv edges lie outside the phase record")
+    cycles = np.diff(np.interp(edges, time, phase))
+    counts = np.rint(cycles)
+    return counts.astype(int), float(np.max(np.abs(cycles - counts)))
+
 
 COMMON = """
 vsupply vdd 0 {{vdd}}

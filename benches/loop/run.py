@@ -64,6 +64,11 @@ REF_CROSSING = 0.155e-9
 # divisions between the fdiv edge that takes a word and the division that word sets
 CAPTURE_LATENCY = 0
 
+# The settling run's divisions are whole half-rate counts of its phase record to within 4 ps at the
+# fdiv pin (0.2 ps rms at ss), and lie in the modulator's range.
+DIVISION_TOLERANCE = 0.01
+MODULI = (13, 20)
+
 TRANSISTOR_STEP = {"step": 2e-12, "max": 3.6e-12}
 BEHAVIOURAL_STEP = {"step": 10e-12, "max": 50e-12}
 
@@ -129,6 +134,16 @@ def lf_presets(blocks, vtune):
     return [f"v(xlf.c1t)={vtune:.5f}", "v(xlf.c1b)=0"]
 
 
+def first_division(fit, vtune, release):
+    """Phase target of the first fdiv edge: RESET_MODULUS half-rate cycles after release at the preset vtune.
+
+    The counting divider it replaces counted from the first input edge after release, so its first edge
+    fell within a cycle of this one. The settling run places the reference from the edge itself.
+    """
+    offset, gain = deck.half_rate_line(fit["control"], fit["frequency"])
+    return int(np.ceil((offset + gain * vtune) * release)) + RESET_MODULUS
+
+
 def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release=MMD_RELEASE,
               supply=deck.SHARED_SUPPLY, keep_trtol=False):
     """The closed loop; fit None puts the oscillator and dividers on transistors."""
@@ -138,11 +153,10 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         step = TRANSISTOR_STEP
     else:
         # one Icarus image a process, so the behavioural divider shares the logic's
-        image, inputs, outputs = corner.settle_image, " vco2_d mmd_rstn_d", " fdiv_d"
-        delay = f"{fit['mmd_delay']:.4e}"
-        oscillator = deck.BEHAVIOURAL_OSCILLATOR.format(
-            control=" ".join(f"{v:.4f}" for v in fit["control"]),
-            frequency=" ".join(f"{f / 2:.6e}" for f in fit["frequency"]), logic=supply["logic"])
+        image, delay = corner.settle_image, "100p"
+        inputs = " fdiv_seen rise_seen mmd_rstn_d " + deck.bits(first_division(fit, vtune, release), deck.TARGET_BITS)
+        outputs = " " + " ".join(deck.target_nets("rt", "_d") + deck.target_nets("ft", "_d"))
+        oscillator = deck.phase_oscillator(fit, supply["logic"], CHANNEL)
         if fit.get("vtune_cap"):
             oscillator += deck.vtune_varactor(fit["vtune_cap"], corner.header) + "\n"
         step = BEHAVIOURAL_STEP
@@ -154,6 +168,8 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
                               supply_sources=deck.supply_sources(supply),
                               **{f"supply_{block}": net for block, net in supply.items()}, **blocks)
     initial = [f"v(vtune)={vtune:.5f}", f"v(cpout)={vtune:.5f}"] + lf_presets(blocks, vtune)
+    if fit is not None:
+        initial.append("v(phase)=0")
     text = "\n".join([
         f"{name} at {corner.name}",
         deck.header_lines(corner.header, corner.netlist),
@@ -303,10 +319,18 @@ def transistor_prerun(corner, vtune, name):
     return float(fdiv[0])
 
 
-def output_edges(fit, corner, time_axis, waves):
-    if fit is not None:
-        return deck.edges(time_axis, waves["v(vco2)"], corner.vdd)
-    return deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
+def output_edges(fit, time_axis, waves, fdiv):
+    """The divider input's rising edges: on transistors the I divider's, in the settling run the phase's.
+
+    The settling run's divisions must each be a whole number of half-rate cycles of its phase record.
+    """
+    if fit is None:
+        return deck.differential_edges(time_axis, waves["v(di_p)"], waves["v(di_n)"])
+    counts, departure = deck.division_counts(time_axis, waves["v(phase)"], fdiv)
+    if departure > DIVISION_TOLERANCE or counts.min() < MODULI[0] or counts.max() > MODULI[1]:
+        raise RuntimeError(f"settling run: divisions of {counts.min()} to {counts.max()} half-rate cycles, "
+                           f"{departure:.2e} cycles from whole counts")
+    return deck.phase_edges(time_axis, waves["v(phase)"])
 
 
 def settle(corner, fit, blocks, name, transistor_fit=None):
@@ -325,7 +349,7 @@ def settle(corner, fit, blocks, name, transistor_fit=None):
         first = float(first[0])
     timeline = Timeline(first, START_PHASE_ERROR)
 
-    saves = (["v(vco2)"] if fit is not None else ["v(di_p)", "v(di_n)"]) + ["v(ref_pin)", "v(fdiv)", "v(vtune)"]
+    saves = (["v(phase)"] if fit is not None else ["v(di_p)", "v(di_n)"]) + ["v(ref_pin)", "v(fdiv)", "v(vtune)"]
     before = cpu_seconds()
     path = loop_deck(corner, name, fit=fit, blocks=blocks, vtune=v_start, timeline=timeline,
                      end=timeline.first_ref + SETTLE_TIME + 0.5 * deck.T_REF, saves=saves)
@@ -339,7 +363,7 @@ def settle(corner, fit, blocks, name, transistor_fit=None):
     fdiv = fdiv[fdiv > MMD_RELEASE]
     spice.check_count(fdiv.size, int(SETTLE_TIME * deck.F_REF), "fdiv edges", name)
     start_error = fdiv[0] - ref[0] - deck.IOFF_FRACTION * deck.T_REF
-    divided = output_edges(fit, corner, time_axis, waves)
+    divided = output_edges(fit, time_axis, waves, fdiv)
     error = 2 * measure.freq_error_khz(divided, ref, CHANNEL / 2)
     trace = transient_trace(time_axis, waves, ref, divided)
     (corner.folder / f"{name}_trace.json").write_text(json.dumps(trace))

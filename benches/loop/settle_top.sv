@@ -1,9 +1,7 @@
 `timescale 1ps / 1ps
 
-// The settling run's single d_cosim image: the loop logic and the behavioural
-// divider together, because ngspice can hold only one Icarus simulation. The
-// divider's delay is the d_cosim output delay: a delay inside Icarus runs ahead
-// of ngspice and stops the run with a time reversal when a step is rejected.
+// The settling run's single d_cosim image: the loop logic and the phase-domain
+// divider together, because ngspice can hold only one Icarus simulation.
 module settle_top (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -11,10 +9,13 @@ module settle_top (
     input  logic        dither_en,
     input  logic [4:0]  n_int,
     input  logic [19:0] n_frac,
-    input  logic        clk,
+    input  logic        fdiv_seen,
+    input  logic        rise_seen,
     input  logic        mmd_rst_n,
+    input  logic [13:0] start,
     output logic [4:0]  p,
-    output logic        fdiv
+    output logic [13:0] rise_target,
+    output logic [13:0] fall_target
 );
 
     loop_logic logic_core (
@@ -28,10 +29,13 @@ module settle_top (
     );
 
     divider_model divider (
-        .clk   (clk),
-        .rst_n (mmd_rst_n),
-        .p     (p),
-        .fdiv  (fdiv)
+        .fdiv_seen   (fdiv_seen),
+        .rise_seen   (rise_seen),
+        .rst_n       (mmd_rst_n),
+        .start       (start),
+        .p           (p),
+        .rise_target (rise_target),
+        .fall_target (fall_target)
     );
 
 endmodule
