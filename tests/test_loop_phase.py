@@ -112,3 +112,26 @@ def test_phase_oscillator_places_the_fdiv_edge():
     assert "i=1m*(2.500000000e+09+2.500000000e+08*v(vtune))" in text
     assert text.count("8192*v(rt13)") == 1 and text.count("8192*v(ft13)") == 1
     assert "rt0_d ft13_d" in text
+
+
+def phase_record(moduli, shift=None):
+    frequency = 2.6e9
+    time = np.linspace(0, 200e-9, 4001)
+    edges = (40.25 + np.concatenate(([0], np.cumsum(moduli)))) / frequency
+    if shift is not None:
+        edges[shift[0]] += shift[1] / frequency
+    return time, {"v(phase)": frequency * time}, edges
+
+
+def test_settling_edges_pass_whole_divisions():
+    time, waves, edges = phase_record([16, 19, 13, 20, 17, 14])
+    divided = loop_run.output_edges({}, time, waves, edges)
+    assert divided[0] == pytest.approx(0.5 / 2.6e9)
+
+
+@pytest.mark.parametrize("moduli, shift", [([16, 19, 12, 17], None), ([16, 21, 17, 15], None),
+                                           ([16, 19, 13, 17], (2, 0.02)), ([16, 19, 13, 17], (2, -0.02))])
+def test_settling_edges_refuse_a_wrong_division(moduli, shift):
+    time, waves, edges = phase_record(moduli, shift)
+    with pytest.raises(RuntimeError):
+        loop_run.output_edges({}, time, waves, edges)

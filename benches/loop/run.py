@@ -153,6 +153,7 @@ def loop_deck(corner, name, *, fit, blocks, vtune, timeline, end, saves, release
         step = TRANSISTOR_STEP
     else:
         # one Icarus image a process, so the behavioural divider shares the logic's
+        # a d_cosim delay below the largest step lets Icarus run past a step that ngspice then rejects
         image, delay = corner.settle_image, "100p"
         inputs = " fdiv_seen rise_seen mmd_rstn_d " + deck.bits(first_division(fit, vtune, release), deck.TARGET_BITS)
         outputs = " " + " ".join(deck.target_nets("rt", "_d") + deck.target_nets("ft", "_d"))
