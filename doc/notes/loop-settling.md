@@ -1,10 +1,10 @@
 # Settling run of the loop bench
 
-The settling run closes the loop with the transistor PFD, pump, filter and bias block around a behavioural oscillator and divider fitted on transistors at the corner. It starts at channel 5240 MHz with vtune preset 1 MHz above the lock point and the divider 0.2 ns late, runs 2 us, and judges the mean output frequency error over the last 32 reference cycles. The row lock_typical (tt) and lock_corners (every corner) hold that error to 50 kHz.
+The settling run closes the loop with the transistor PFD, pump, filter and bias block around a behavioural oscillator and divider fitted on transistors at the corner. Both work in the phase domain, as the note on the settling run in the phase domain describes. It starts at channel 5240 MHz with vtune preset 1 MHz above the lock point and the divider 0.2 ns late, runs 2 us, and judges the mean output frequency error over the last 32 reference cycles. The row lock_typical (tt) and lock_corners (every corner) hold that error to 50 kHz.
 
 ## Varactor capacitance on vtune
 
-The oscillator stand-in (d_osc) draws no current from vtune, while the varactors load it with about 0.7 pF that the filter's C3 was sized to include. The fit run therefore measures that capacitance at the corner from the charge that vtune takes through its 1 kohm on the step nearest the lock point, and the settling deck places it on vtune as a square cap_cmim (xcvaractor) sized with the corner's own cap_cmim density.
+The oscillator stand-in draws no current from vtune, while the varactors load it with about 0.7 pF that the filter's C3 was sized to include. The fit run therefore measures that capacitance at the corner from the charge that vtune takes through its 1 kohm on the step nearest the lock point, and the settling deck places it on vtune as a square cap_cmim (xcvaractor) sized with the corner's own cap_cmim density.
 
 | corner | bank | Kvco at lock (MHz/V) | vtune at lock (V) | vtune capacitance (pF) |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ The fit at ss stepped from bank 4 to bank 3, because bank 4 put the lock point a
 
 ## Figures
 
-freq_error_khz is the magnitude of the error, which the rows read. freq_error_signed_khz keeps its sign (positive when the output is above the channel), and start_phase_error_ns is the phase error measured at the first judged reference edge, against the 0.2 ns asked.
+freq_error_khz is the magnitude of the error, which the rows read. The figures below were made with the former counting model (a d_osc at the half rate and a divider counting its edges), and those of the phase-domain model are in the note named above. freq_error_signed_khz keeps its sign (positive when the output is above the channel), and start_phase_error_ns is the phase error measured at the first judged reference edge, against the 0.2 ns asked.
 
 | corner | freq_error_signed_khz | start_phase_error_ns | CPU of the settling run | run folder |
 |---|---|---|---|---|
