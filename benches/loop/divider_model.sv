@@ -1,20 +1,10 @@
 `timescale 1ps / 1ps
 
 // Phase-domain stand-in for the divide-by-2 and the multi-modulus divider, for
-// the loop bench's settling run only. The deck integrates the oscillator's
-// half-rate phase on a node and compares it with two targets, which this
-// module holds as whole half-rate cycles: fdiv rises where the phase passes
-// rise_target and falls where it passes fall_target. The deck reports the
-// comparisons back as fdiv_seen and rise_seen.
-//
-// The deck sums the target bits as analog voltages, and every bit of a target
-// ramps at the same time and rate, so a target moves monotonically. Each target
-// moves only while the other comparison holds fdiv low: rise_target after fdiv
-// has fallen, and fall_target from the point where the rise comparison has
-// cleared until the next rise.
-//
-// The modulus of a division is the word on p at its rising edge, as the
-// capture register takes it. The first rising edge after reset is at start.
+// the loop bench's settling run only. The deck compares the integrated
+// half-rate phase with the two targets, in whole half-rate cycles, and reports
+// the comparisons back. A target moves only while the other comparison holds
+// fdiv low, because the deck sums its bits as they ramp.
 module divider_model (
     input  logic        fdiv_seen,
     input  logic        rise_seen,
@@ -30,7 +20,7 @@ module divider_model (
     logic        started = 1'b0;
     logic        tracking = 1'b1;
 
-    // held in reset, the rise target is start, whatever the order of the first inputs
+    // start holds in reset whatever order the first inputs arrive in
     assign rise_target = started ? counted : start;
 
     always_ff @(posedge fdiv_seen)
@@ -45,7 +35,7 @@ module divider_model (
         end
     end
 
-    // fall_target follows p from the clearing of the rise comparison to the next rising edge
+    // fall target follows p from the clearing of the rise comparison to the next rise
     always_ff @(posedge fdiv_seen or negedge rise_seen or negedge rst_n) begin
         if (!rst_n)
             tracking <= 1'b1;
