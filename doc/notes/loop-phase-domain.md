@@ -45,7 +45,7 @@ The bench runs below are `signoff sim signoff/driqo.toml loop --corner C -j 1 --
 | settle_cpu_s | 1157 | 927 | 1365 | 751 | about 1090 (ps) | 1116 |
 | time points | 108453 | 76431 | 101945 | 68241 | 115475 | 81393 |
 
-Every lock row was met at every corner (lock_typical and lock_corners on freq_error_khz, lock_count and lock_sign at 0). The locked run is unchanged, and at ss it gave the figures of int_loop_ss2 (5 late and 10 early judged cycles, start error -0.069 ns). model_agreement was missed at tt (75.27%) and ss (98.18%, as in int_loop_ss2), which this change does not touch.
+Every lock row was met at every corner (lock_typical and lock_corners on freq_error_khz, lock_count and lock_sign at 0). The locked run is unchanged, and at ss it gave the figures of int_loop_ss2 (5 late and 10 early judged cycles, start error -0.069 ns). model_agreement was missed at tt (75.27%), ss (98.18%, as in int_loop_ss2) and ff (41.22%), which this change does not touch.
 
 ## Agreement with the counting model
 
