@@ -312,3 +312,17 @@ The mmd bench now runs at nice 5 (`nice -n 5` in its command), so that its simul
 `bash .ci/run` on a clean clone of 94a4286 (nine slots, the mmd bench at nice 5), started at 17:07 with nothing else on the host, ended with exit 0 in 5943 s: signoff/driqo.toml SIGNOFF OPEN (52 of 54 spec items, both failures in signoff/pending, every figure that of the CI runs of 0639bf0 and 4ab155b), the three planted faults caught in 494 s, and signoff/div2.toml SIGNOFF PASS. The spec check took 5443 s against 5602 s in the run of 0639bf0. The loop benches started 43, 49 and 50 minutes in, and the mmd benches, which yielded them the cores, ran their simulators at about a quarter of a core each until the settling runs ended and then filled the idle cores, ending last. CPU a corner, tt / ss / ff, in minutes: qvco 24.7 / 23.3 / 30.3, quad corners 11.2 / 10.3 / 14.2, quad samples 28.9 in all, pnoise 15.2 / 14.1 / 19.6, model 17.5 / 16.9 / 22.6, relock 16.7 / 15.8 / 17.0, spur 13.3 / 13.2 / 12.5, power 16.2, mmd 39.6 / 37.8 / 39.8, loop 62.5 / 54.7 / 64.4, logic 1.1, and the flow took 1183 s of wall time.
 
 The run is 848 s shorter than that of 4ab155b. With the host where CI runs about a tenth to a fifth slower (above), it comes to about 6500 to 7100 s there, which still leaves little margin. The spec check is now close to the CPU of its benches spread over the 8 cores, so a further cut must take CPU out of the benches themselves. The largest are the loop bench (about 180 CPU minutes over the three corners, its locked runs about 80), the mmd bench (about 117) and the qvco bench (about 78).
+
+## CI run of 3ecc008: over the bound
+
+The CI run of 3ecc008, with the redesigned QVCO, the settled-run check, the crossing cases of the qvco, mmd and pfd benches and the pnoise bench's wider kick spacing, did not end within 7200 s where CI runs: its spec check alone took 7162 s, and the planted faults had not run. The kick spacing had taken the pnoise bench from about 15 to about 29 CPU minutes a corner (pnoise kick spacing note), and the crossing cases added about 20 CPU minutes.
+
+Three changes followed, each checked on its own bench at one or more corners before it was merged:
+
+| change | CPU before | CPU after | figures | note |
+|---|---|---|---|---|
+| pnoise bench: low-frequency probes as current doublets fitted in their own windows | 29.2 and 29.8 min at ss and tt | 21.6, 23.5 and 23.9 min at ss, tt and ff | phase_noise -113.39 dBc/Hz at ss against -107.28 with the step probes, whose bank-end sensitivities were not resolved | phase noise low-frequency sensitivities |
+| loop bench: the settling run's oscillator and divider in the phase domain | settling run 1157 s at tt, 1365 s at ss, about 1090 s at ff | 927, 751 and 1116 s | settled error -1.866, -6.176 and -9.344 kHz against +5.173, +0.269 and -7.975, inside the 32-cycle mean's own wander at each corner | loop phase domain |
+| mmd bench: the word through kit buffers behind a digital select in place of five multiplexers (888 to 848 MOS devices) | paired cuts: 199.4 s (release deck), 177.7 s (walk deck) | 175.7 s and 166.7 s with KLU, about 5% from the devices alone | every figure at tt and ss and in the crossing case unchanged | MMD bench time |
+
+The phase-domain settling run saves less than planned, because the transistor PFD, pump, filter and bias, not the oscillator, set its step at trtol 1. The qvco bench was profiled as well (QVCO bench time note): its runs are set by the rows, the kicks, the step and the settling lengths, and about 81% of each run is device evaluation, so nothing was cut there. A staged ngspice session that continues a run instead of rerunning it saved 1.3 CPU minutes in the slow, cold case at ss, and was not merged, because the model and loop benches' fits share its run function and were not rerun with it.
