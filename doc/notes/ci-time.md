@@ -325,4 +325,4 @@ Three changes followed, each checked on its own bench at one or more corners bef
 | loop bench: the settling run's oscillator and divider in the phase domain | settling run 1157 s at tt, 1365 s at ss, about 1090 s at ff | 927, 751 and 1116 s | settled error -1.866, -6.176 and -9.344 kHz against +5.173, +0.269 and -7.975, inside the 32-cycle mean's own wander at each corner | loop phase domain |
 | mmd bench: the word through kit buffers behind a digital select in place of five multiplexers (888 to 848 MOS devices) | paired cuts: 199.4 s (release deck), 177.7 s (walk deck) | 175.7 s and 166.7 s with KLU, about 5% from the devices alone | every figure at tt and ss and in the crossing case unchanged | MMD bench time |
 
-The phase-domain settling run saves less than planned, because the transistor PFD, pump, filter and bias, not the oscillator, set its step at trtol 1. The qvco bench was profiled as well (build/work/qvcobefore_ss of a separate worktree, 25.5 CPU minutes at ss, 81% of each run in device evaluation): its runs are set by the rows, the kicks, the step and the settling lengths,, so nothing was cut there. A staged ngspice session that continues a run instead of rerunning it saved 1.3 CPU minutes in the slow, cold case at ss, and was not merged, because the model and loop benches' fits share its run function and were not rerun with it.
+The phase-domain settling run saves less than planned, because the transistor PFD, pump, filter and bias, not the oscillator, set its step at trtol 1. The qvco bench was profiled as well (build/work/qvcobefore_ss on commit 3ecc008, 25.5 CPU minutes at ss, 81% of each run in device evaluation): its runs are set by the rows, the kicks, the step and the settling lengths, so nothing was cut there. A staged ngspice session that continues a run instead of rerunning it saved 1.3 CPU minutes in the slow, cold case at ss, and was not merged, because the model and loop benches' fits share its run function and were not rerun with it.
