@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import dataclasses
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -53,10 +52,10 @@ LATENCY_FIRSTS = range(13, 19)
 HOT_FAST_CORNER = "ss"
 HOT_FAST_TEMP = 105.0
 HOT_FAST_VDD = 1.14
-HOT_FAST_LIBRARIES = ("res", "cap", "hbt")
+HOT_FAST_PASSIVES = "bcs"
 HOT_FAST_FIRST = 20
 
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1")
 COLUMNS = ["inp", "inn", "fdiv", "supply", "rst_n", "clkp", "clkn", "capture"]
 
 SUPPLIES = """* supplies: the mmd on its own, the dividers and the bias block on the bench supply
@@ -84,7 +83,8 @@ DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
 .include {netlist}
 {extra_cells}
-.options method=trap
+* klu takes the same time points and iterations as the default solver, in less time
+.options method=trap klu
 
 """ + SUPPLIES + """
 """ + TANK + """
@@ -107,16 +107,38 @@ afdiv [fdiv] [fdiv_d] word_adc
 .model word_adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 aword [zero_d] fdiv_d zero_d [w0 w1 w2 w3 w4] word_state
 .model word_state d_state(clk_delay={word_delay}n reset_delay=1p state_file="{state_file}" reset_state=0)
-adac [w0 w1 w2 w3 w4] [p0_walk p1_walk p2_walk p3_walk p4_walk] word_dac
-.model word_dac dac_bridge(out_low=0 out_high={vdd_value} out_undef={half} t_rise=100p t_fall=100p)
 
 * release cases: words on a timed schedule, selected once the walk is done
 {case_sources}
-xbp0 p0 p0_walk p0_case select vdd 0 sg13g2_mux2_1
-xbp1 p1 p1_walk p1_case select vdd 0 sg13g2_mux2_1
-xbp2 p2 p2_walk p2_case select vdd 0 sg13g2_mux2_1
-xbp3 p3 p3_walk p3_case select vdd 0 sg13g2_mux2_1
-xbp4 p4 p4_walk p4_case select vdd 0 sg13g2_mux2_1
+acase [p0_case p1_case p2_case p3_case p4_case select] [c0 c1 c2 c3 c4 chosen] word_adc
+anot chosen walking word_not
+aw0 [w0 walking] wm0 word_and
+aw1 [w1 walking] wm1 word_and
+aw2 [w2 walking] wm2 word_and
+aw3 [w3 walking] wm3 word_and
+aw4 [w4 walking] wm4 word_and
+ac0 [c0 chosen] cm0 word_and
+ac1 [c1 chosen] cm1 word_and
+ac2 [c2 chosen] cm2 word_and
+ac3 [c3 chosen] cm3 word_and
+ac4 [c4 chosen] cm4 word_and
+ao0 [wm0 cm0] d0 word_or
+ao1 [wm1 cm1] d1 word_or
+ao2 [wm2 cm2] d2 word_or
+ao3 [wm3 cm3] d3 word_or
+ao4 [wm4 cm4] d4 word_or
+.model word_not d_inverter(rise_delay=1p fall_delay=1p)
+.model word_and d_and(rise_delay=1p fall_delay=1p)
+.model word_or d_or(rise_delay=1p fall_delay=1p)
+
+* the word at the mmd's pins, through kit buffers
+adac [d0 d1 d2 d3 d4] [p0_in p1_in p2_in p3_in p4_in] word_dac
+.model word_dac dac_bridge(out_low=0 out_high={vdd_value} out_undef={half} t_rise=100p t_fall=100p)
+xbp0 p0 p0_in vdd 0 sg13g2_buf_1
+xbp1 p1 p1_in vdd 0 sg13g2_buf_1
+xbp2 p2 p2_in vdd 0 sg13g2_buf_1
+xbp3 p3 p3_in vdd 0 sg13g2_buf_1
+xbp4 p4 p4_in vdd 0 sg13g2_buf_1
 
 xdut vdd_mmd 0 inp inn p0 p1 p2 p3 p4 fdiv rst_n en ib_mmd mmd
 rsink_divq ib_divq 0 30k
@@ -413,20 +435,6 @@ def judge(data_path, vdd, words, cases, stop, step):
             "tank_swing_v": swing}
 
 
-def fast_passives_header(text):
-    """The corner's header at 105 C and 1.14 V with the rppd, cap_cmim and hbt sections at bcs."""
-    for library in HOT_FAST_LIBRARIES:
-        text, found = re.subn(rf"^(\.lib[ \t]+\S+[ \t]+{library})_\w+[ \t]*$", r"\1_bcs", text, flags=re.M | re.I)
-        if found != 1:
-            raise spice.SimulationError(f"corner header: {found} {library} sections, expected one")
-    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {HOT_FAST_TEMP:g}", text, flags=re.M | re.I)
-    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={HOT_FAST_VDD:g}", text,
-                             flags=re.M | re.I)
-    if temps != 1 or supplies != 1:
-        raise spice.SimulationError(f"corner header: {temps} .temp lines and {supplies} vdd lines, expected one of each")
-    return text
-
-
 def run_timed(deck_path, log_path):
     """spice.run that also returns the simulator's CPU seconds, for a deck that runs beside others."""
     deck_path = Path(deck_path)
@@ -445,7 +453,8 @@ def hot_fast_run(corner, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     header = work / "header.spice"
-    header.write_text(fast_passives_header(Path(corner.header).read_text()))
+    header.write_text(spice.crossing_header(Path(corner.header).read_text(), HOT_FAST_TEMP, HOT_FAST_VDD,
+                                            HOT_FAST_PASSIVES))
     hot = dataclasses.replace(corner, header=str(header), vdd=HOT_FAST_VDD, temp=HOT_FAST_TEMP)
     deck_path, data_path, words, cases, stop, step = build(hot, MODULI, (HOT_FAST_FIRST,), work)
     cpu_s = run_timed(deck_path, work / "mmd_count.log")
@@ -469,8 +478,10 @@ def release_latency(corner, work):
 
 def count_run(corner, walk_moduli, firsts, work):
     deck_path, data_path, words, cases, stop, step = build(corner, walk_moduli, firsts, work)
-    spice.run(deck_path, os.path.join(str(work), "mmd_count.log"), spice.RUN_FAILURES)
-    return judge(data_path, corner.vdd, words, cases, stop, step)
+    cpu_s = run_timed(deck_path, os.path.join(str(work), "mmd_count.log"))
+    result = judge(data_path, corner.vdd, words, cases, stop, step)
+    result["cpu_minutes"] = cpu_s / 60
+    return result
 
 
 def main():
@@ -494,7 +505,7 @@ def main():
             result[key] = releases[key]
 
         standby_path, standby_data = build_standby(corner)
-        spice.run(standby_path, corner.folder / "mmd_standby.log", spice.RUN_FAILURES)
+        standby_cpu_s = run_timed(standby_path, corner.folder / "mmd_standby.log")
         standby_ua = read_standby(standby_data)
     except (ValueError, spice.SimulationError) as broken:
         fail(str(broken))
@@ -526,6 +537,9 @@ def main():
         print(f"hot_fast_tank_swing_v = {hot['tank_swing_v']:.3f}")
         print(f"hot_fast_cpu_minutes = {hot['cpu_minutes']:.1f}")
 
+    print(f"walk_cpu_minutes = {walk['cpu_minutes']:.1f}")
+    print(f"release_cpu_minutes = {releases['cpu_minutes']:.1f}")
+    print(f"standby_cpu_minutes = {standby_cpu_s / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 
