@@ -1,7 +1,9 @@
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -91,16 +93,39 @@ SS_HEADER = """* ss
 """
 
 
-def test_fast_passives_header_switches_only_the_passives():
-    text = bench.fast_passives_header(SS_HEADER)
+def test_word_reaches_the_mmd_through_kit_buffers(corner, tmp_path):
+    deck, _, _, _, _, _ = bench.build(corner, [13, 14], [20, 21], tmp_path / "walk")
+    text = Path(deck).read_text()
+    for bit in range(5):
+        assert re.search(rf"^xbp{bit} p{bit} p{bit}_in vdd 0 sg13g2_buf_1$", text, re.M)
+    assert "mux2" not in text and ".options method=trap klu" in text
+
+
+def test_count_run_gives_its_own_cpu(corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run_timed", lambda deck, log: 120.0)
+    monkeypatch.setattr(bench, "judge", lambda *args: {"count_errors": 0})
+    assert bench.count_run(corner, [13, 14], (), tmp_path / "walk")["cpu_minutes"] == pytest.approx(2.0)
+
+
+def hot_header(corner, tmp_path, monkeypatch, source):
+    corner.header = str(tmp_path / "corner_header.spice")
+    Path(corner.header).write_text(source)
+    monkeypatch.setattr(bench, "run_timed", lambda deck, log: 60.0)
+    monkeypatch.setattr(bench, "judge", lambda *args: {"count_errors": 0})
+    bench.hot_fast_run(corner, tmp_path / "hot_fast")
+    return (tmp_path / "hot_fast" / "header.spice").read_text()
+
+
+def test_crossing_header_switches_only_the_passives(corner, tmp_path, monkeypatch):
+    text = hot_header(corner, tmp_path, monkeypatch, SS_HEADER)
     assert "cornerRES.lib res_bcs" in text and "cornerCAP.lib cap_bcs" in text and "cornerHBT.lib hbt_bcs" in text
     assert "mos_ss" in text and "dio_ss" in text and "_wcs" not in text
     assert ".temp 105\n" in text and ".param vdd=1.14\n" in text
 
 
-def test_fast_passives_header_sets_the_crossing_from_a_cold_corner():
+def test_crossing_header_is_set_from_a_cold_corner(corner, tmp_path, monkeypatch):
     cold = SS_HEADER.replace(".temp 105", ".temp -40").replace("vdd=1.14", "vdd=1.26")
-    text = bench.fast_passives_header(cold)
+    text = hot_header(corner, tmp_path, monkeypatch, cold)
     assert ".temp 105\n" in text and ".param vdd=1.14\n" in text and "-40" not in text and "1.26" not in text
 
 
@@ -111,9 +136,9 @@ def test_fast_passives_header_sets_the_crossing_from_a_cold_corner():
     SS_HEADER + ".temp 27\n",
     "",
 ])
-def test_header_without_one_of_each_section_fails(broken):
+def test_header_without_one_of_each_section_fails(corner, tmp_path, monkeypatch, broken):
     with pytest.raises(bench.spice.SimulationError):
-        bench.fast_passives_header(broken)
+        hot_header(corner, tmp_path, monkeypatch, broken)
 
 
 def test_hot_fast_case_runs_the_whole_walk_and_one_release(corner, tmp_path, monkeypatch):
@@ -153,3 +178,49 @@ def test_timed_run_gives_cpu_and_fails_on_an_error(tmp_path):
         bench.run_timed(bad, tmp_path / "bad.log")
     with pytest.raises(bench.spice.SimulationError):
         bench.run_timed(tmp_path / "missing.sp", tmp_path / "missing.log")
+
+
+WORD_SOURCE = r"^(vzero|azero|afdiv|aword|acase|anot|a[wco]\d|adac|vcase\d|vselect|\.model word_)"
+FDIV_PERIOD = 5e-9
+
+
+def word_at(time, record):
+    row = record[np.searchsorted(record[:, 0], time)]
+    bits = row[1:] > 0.6
+    return sum(1 << bit for bit in range(5) if bits[bit])
+
+
+def test_word_source_steps_the_walk_on_fdiv_then_takes_the_cases(corner, tmp_path):
+    deck, _, words, cases, stop, _ = bench.build(corner, [13, 14, 15], [20, 21], tmp_path / "walk")
+    lines = [line for line in Path(deck).read_text().splitlines() if re.match(WORD_SOURCE, line)]
+    record = tmp_path / "word.txt"
+    bench.spice.run(*write_word_deck(tmp_path, lines, stop, record))
+    data = np.loadtxt(record)
+
+    # word k after fdiv edge k, set about 1.1 ns later
+    edges = [FDIV_PERIOD * (k + 0.5) for k in range(int(cases[0]["assert"] / FDIV_PERIOD) - 1)]
+    assert word_at(edges[0] - 0.5e-9, data) == words[0]
+    for k, edge in enumerate(edges, start=1):
+        assert word_at(edge + 2e-9, data) == words[min(k, len(words) - 1)]
+
+    # the cases' words once the walk is done
+    for case in cases:
+        assert word_at(case["load"] + 0.5e-9, data) == case["first"]
+        assert word_at(case["follow"] + 0.5e-9, data) == case["following"]
+
+
+def write_word_deck(folder, lines, stop, record):
+    deck = folder / "word.sp"
+    vectors = " ".join(f"v(p{bit}_in)" for bit in range(5))
+    deck.write_text("word source\n.param vdd=1.2\n" + "\n".join(lines) + f"""
+vfdiv fdiv 0 pulse(0 1.2 {FDIV_PERIOD / 2} 50p 50p {FDIV_PERIOD / 2} {FDIV_PERIOD})
+""" + "".join(f"rload{bit} p{bit}_in 0 1meg\n" for bit in range(5)) + f"""
+.tran 50p {stop:.5g}
+.control
+set wr_singlescale
+run
+wrdata {record} {vectors}
+.endc
+.end
+""")
+    return deck, folder / "word.log"
