@@ -83,8 +83,9 @@ DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
 .include {netlist}
 {extra_cells}
-* klu takes the same time points and iterations as the default solver, in less time
-.options method=trap klu
+* klu takes the same time points and iterations as the default solver in less time. Its operating point met a
+* singular matrix in gmin stepping, and with 1 Tohm shunts on every node it converges without gmin stepping
+.options method=trap klu rshunt=1e12
 
 """ + SUPPLIES + """
 """ + TANK + """
