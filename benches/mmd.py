@@ -83,8 +83,8 @@ DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
 .include {netlist}
 {extra_cells}
-* klu takes the same time points and iterations as the default solver in less time. Its operating point met a
-* singular matrix in gmin stepping, and with 1 Tohm shunts on every node it converges without gmin stepping
+* klu takes the same time points and iterations as the default solver in less time. Its gmin stepping met a
+* singular matrix at the operating point, and with 1 Tohm shunts on every node it meets none
 .options method=trap klu rshunt=1e12
 
 """ + SUPPLIES + """
