@@ -83,9 +83,9 @@ DECK = """mmd divider count at {fin_ghz} GHz
 .include {header}
 .include {netlist}
 {extra_cells}
-* klu takes the same time points and iterations as the default solver in less time. Its gmin stepping met a
-* singular matrix at the operating point, and with 1 Tohm shunts on every node it meets none
-.options method=trap klu rshunt=1e12
+* klu would take about 3% off, but its gmin stepping meets a singular matrix at the operating point, also
+* with 1 Tohm shunts at ss, so the default solver stays
+.options method=trap
 
 """ + SUPPLIES + """
 """ + TANK + """

@@ -98,7 +98,7 @@ def test_word_reaches_the_mmd_through_kit_buffers(corner, tmp_path):
     text = Path(deck).read_text()
     for bit in range(5):
         assert re.search(rf"^xbp{bit} p{bit} p{bit}_in vdd 0 sg13g2_buf_1$", text, re.M)
-    assert "mux2" not in text and ".options method=trap klu rshunt=1e12" in text
+    assert "mux2" not in text and re.search(r"^\.options method=trap$", text, re.M)
 
 
 def test_count_run_gives_its_own_cpu(corner, tmp_path, monkeypatch):
