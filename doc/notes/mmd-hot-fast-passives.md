@@ -41,7 +41,7 @@ The short decks were run through a scratch configuration (build/crossings.toml, 
 
 With its ss corner the mmd bench runs a third deck, the crossing case. It writes its own header from the corner's, with the rppd, cap_cmim and hbt library sections at bcs, the temperature at 105 C and the supply at 1.14 V, and fails unless the header holds exactly one line of each. At ss only the passives change. A crossing run of the ss corner (`--at temp=-40`) runs the same case at 105 C, as the droop bench does with its hold. The deck is the bench's walk deck (enable, release with 16 presented, every transition among moduli 13 to 20) with one release case after the walk (first modulus 20, at half an input cycle), judged by the bench's own judge. hot_fast_count_errors counts the walk's wrong divisions, a wrong division after the release, and the releases (the one after enable and the case) that miss one staircase. The row mmd_hot_fast_passives holds it at 0, at ss only. The deck runs in a third simulator beside the walk and release decks, so it adds no wall time to the ss bench, and its own CPU is printed as hot_fast_cpu_minutes.
 
-The case's CPU is far above the 5 minutes it was budgeted. The 64 transitions need at least 832 input cycles (282 ns) at 2.95 GHz, and with the 50 ns for the tail bias to settle after en (mmd-standby note) and the release the deck runs 443 ns at the bench's step of 8.5 ps. On this host, loaded by other runs, it took 27.3 CPU minutes, about 3.7 CPU seconds a nanosecond. At the 1.9 CPU seconds a nanosecond of the bench's decks in the quieter CI run of c9862f3 (CI time note) it would take about 14 minutes. A case within 5 minutes would need fewer transitions or a coarser step, and neither was made.
+The case's CPU is far above the 5 minutes it was budgeted. The 64 transitions need at least 832 input cycles (282 ns) at 2.95 GHz, and with the 50 ns for the tail bias to settle after en (mmd-standby note) and the release the deck runs 443 ns at the bench's step of 8.5 ps. On this host, loaded by other runs, it took 27.3 CPU minutes, about 3.7 CPU seconds a nanosecond. At the 1.9 CPU seconds a nanosecond of the bench's decks in the quieter CI run of c9862f3 (CI time note) it would take about 14 minutes. A case within 5 minutes would need fewer transitions or a coarser step, and neither was made. The word drivers of the MMD bench time note take about 5% off it, and that note gives the case's CPU after the change.
 
 ## Results
 
