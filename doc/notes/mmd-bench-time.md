@@ -68,7 +68,7 @@ Whole runs, `signoff sim` at one corner, in CPU minutes as the bench printed the
 | tt, whole bench | 45.1 (mmd-hot-fast-passives note, loaded host) | 29.1: walk 14.8, release 14.0, standby 0.25 (build/work/mmdcut_tt, commit cec49cd, with KLU) |
 | ss, whole bench | 67.5 (same note) | 52.4: walk 16.6, release 15.8, crossing case 19.8, standby 0.12 (build/work/mmdcut_ss, commit f9a430f) |
 
-The whole runs before and after ran on hosts of different load, so the difference between them is mostly the host's. The CI runs give about 38 CPU minutes a corner for the walk and release decks (CI time note), and the change without KLU takes about 5% of that. The ss run was made through a scratch configuration (build/work/mmdpool) that runs the bench's own code with two simulators at a time in place of three, so the crossing case started when the first of the other decks ended. The tt bench was not run again on the final commit (f9a430f), whose decks differ from those of cec49cd only in the solver and the shunts.
+The whole runs before and after ran on hosts of different load, so the difference between them is mostly the host's. The CI runs give about 38 CPU minutes a corner for the walk and release decks (CI time note), and the change without KLU takes about 5% of that. The ss run was made through a scratch configuration (build/work/mmdpool) that runs the bench's own code with two simulators at a time in place of three, so the crossing case started when the first of the other decks ended. The tt bench was not run again on the final commit (f9a430f), whose decks differ from those of cec49cd only in the solver and the shunts. Its walk deck alone was run on f9a430f with the bench's build and judge (build/work/tt_walk_final) beside the ss crossing case: no wrong division, 67 cycles checked, 3.144 mW, fdiv delay 19.6 ps (spread 6.3), tank swing 0.762 V, capture lead 977.1 ps (spread 3.0), every figure as in the runs before, in 20.0 CPU minutes against 14.8 for the same deck with KLU on a quieter host, which shows how far the host's load moves these figures.
 
 ## Figures
 
