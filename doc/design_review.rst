@@ -326,7 +326,7 @@ The open parts of the logic, the model and the corners were then finished, and E
      - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it, with Magic's gate stripes written back as the schematic's multi-finger devices, whose outer fringe the kit's model counts once a device. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
      - div2 bench on the extracted cell at every corner (rows div2_divides, div2_swing and div2_power), DRC, LVS and the planted layout fault, all in signoff/div2.toml.
 
-The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of RUN unless another run is named.
+The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of 436f9ea unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ The landing with the drawn divider, the flow, the planted faults and the crossin
    * - F6
      - CI took about 99 minutes on 8 cores for about 740 CPU minutes, and every repair adds runs.
      - serious
-     - Not built yet. A phase-domain settling run, shorter mmd and qvco runs and a shorter fault are to bring CI within 500 CPU minutes.
+     - In part. The pnoise bench's low-frequency probes as current doublets, the loop bench's settling run in the phase domain and the mmd bench's word through kit buffers took about a quarter off the three benches' CPU (CI time note). The cut to 500 CPU minutes, a shorter model fault and a printed CPU total are not built yet.
      - CI wall time, recorded in the README.
    * - F7
      - The IP has no top-level subcircuit, and the loop, power and relock decks are assembled in Python.
