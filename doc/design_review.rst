@@ -365,7 +365,7 @@ The landing with the drawn divider, the flow, the planted faults and the crossin
    * - F6
      - CI took about 99 minutes on 8 cores for about 740 CPU minutes, and every repair adds runs.
      - serious
-     - In part. The pnoise bench's low-frequency probes as current doublets, the loop bench's settling run in the phase domain and the mmd bench's word through kit buffers took about a quarter off the three benches' CPU (CI time note). The cut to 500 CPU minutes, a shorter model fault and a printed CPU total are not built yet.
+     - In part. The pnoise bench's low-frequency probes as current doublets, the loop bench's settling run in the phase domain and the mmd bench's word through kit buffers took about a fifth off the pnoise bench's CPU, a fifth off the settling run's at tt and ss and about 5% off the mmd bench's (CI time note). The cut to 500 CPU minutes, a shorter model fault and a printed CPU total are not built yet.
      - CI wall time, recorded in the README.
    * - F7
      - The IP has no top-level subcircuit, and the loop, power and relock decks are assembled in Python.
