@@ -11,7 +11,7 @@ Three decks print one new figure each, and no circuit under ip/ was changed.
 | benches/lf.sp | vt_high_headroom_v | vdd less the vt_high trip point, so that one bound holds at every supply |
 | benches/bias.sp | ib_rppd_error_pct | output current times an rppd sample (w = 1 um, l = 118 um, drawn as r1) against 20 uA in 30.5 kohm |
 | benches/bias.sp | start_error_pct | current 50 us after the supply ramp against the steady current of the first operating point |
-| benches/pfd.sp | window_errors | count of the four flag cases that are wrong (either flag set in lock, win_up clear after a missing div edge, win_dn clear for a leading div) |
+| benches/pfd.py | window_errors | count of the four flag cases that are wrong (either flag set in lock, win_up clear after a missing div edge, win_dn clear for a leading div) |
 
 The bias current is judged as a product with rppd because the core holds a flat voltage over rppd. The current itself moves from 18.3 uA (ss) to 22.8 uA (ff), and R1 of the filter moves the other way, so the loop gain, which follows Icp times R1, stays put.
 
