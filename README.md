@@ -83,30 +83,30 @@ These come from the flow bench in the CI run of 94a4286 (Results below), where i
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` on a clean clone of commit 94a4286 (`signoff run -j 9 signoff/driqo.toml`, verdict SIGNOFF OPEN, exit 0, 52 of 54 spec items passed; `signoff run signoff/div2.toml`, SIGNOFF PASS; CI wall time 5943 s on 8 cores). Every failure of that run stands in `signoff/pending`, and the three planted faults of signoff/driqo.toml and the layout fault of signoff/div2.toml were caught. Later commits change only the docs and the plots. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. The plots in doc/plots/ are drawn from the same run's tables and logs, except the layout, which is drawn from the GDS. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) holds the same figures in its specification table, written from this run by `make datasheet`.
+The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure of a row that these changes touch comes from `bash .ci/run` on a clean clone of commit 436f9ea, run on 8 cores with nothing else on the host (`signoff run -j 9 signoff/driqo.toml` beside `signoff run signoff/div2.toml`), called below the run of 436f9ea. That run went well past the 120-minute bound of CI (CI time note), so it stands as a measurement, not as a landing. Figures marked 94a4286 come from the CI run of that commit on blocks that have not changed since (the bias block, the filter, the buffers, the modulator and the logic), and the same benches in the run of 436f9ea printed the same figures where they ended. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table of the CI run of 94a4286, on the former QVCO.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 4.9890 | 4.8834 | 5.0872 | qvco bench, transistors |
-| tuning_high | at least 5.38 GHz | 5.5005 | 5.4238 | 5.5751 | qvco bench, transistors |
-| band_overlap | at least 0 MHz | 77.29 | 78.48 | 89.26 | qvco bench, transistors |
-| quadrature_error | at most 2 deg | 0.5938 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors |
-| quadrature_corners | at most 2 deg | 0.0040 | 0.0044 | 0.0042 | quad bench, bands 0, 3 and 7 from both kicks, transistors |
-| phase_noise | at most -108 dBc/Hz | -113.74 | -112.29 | -115.51 | pnoise bench, estimate from the checked ISF and .noise on transistors |
-| jitter | at most 1.5 ps | 1.1361 | 1.3248 | 1.0684 | model bench, estimate, model fitted at the corner |
-| fractional_spur | at most -40 dBc | -71.13 | -70.75 | -70.40 | model bench, model fitted at the corner |
-| relock | at most 4 us | 2.450 | 2.425 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner |
-| reference_spur | at most -42 dBc | -66.43 | -67.58 | -63.52 | spur bench, transistors |
-| power | at most 90 mW | 30.11 |  |  | power bench, whole transistor deck in lock |
+| tuning_low | at most 5.12 GHz | 4.9946 | 4.9465 | 5.0299 | qvco bench, transistors, 436f9ea |
+| tuning_high | at least 5.38 GHz | 5.5173 | 5.4988 | 5.5228 | qvco bench, transistors, 436f9ea |
+| band_overlap | at least 0 MHz | 84.93 | 75.43 | 100.66 | qvco bench, transistors, 436f9ea |
+| quadrature_error | at most 2 deg | 0.6383 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors, 436f9ea |
+| quadrature_corners | at most 2 deg | 0.0120 | 0.0035 | 0.0125 | quad bench, bands 0, 3 and 7 from both kicks, transistors, 436f9ea |
+| phase_noise | at most -108 dBc/Hz | -114.62 | -113.39 | -115.26 | pnoise bench, estimate from the checked ISF and .noise on transistors, 436f9ea |
+| jitter | at most 1.5 ps | 1.1974 | 1.2820 | 1.1932 | model bench, estimate, model fitted at the corner, 436f9ea |
+| fractional_spur | at most -40 dBc | -70.80 | -71.74 | -69.83 | model bench, model fitted at the corner, 436f9ea |
+| relock | at most 4 us | 1.925 | 2.900 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, 436f9ea |
+| reference_spur | at most -42 dBc | -66.01 | -67.83 | -62.75 | spur bench, transistors, 436f9ea |
+| power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 436f9ea |
 | divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors |
 | lock_typical, lock_corners | at most 50 kHz | 7.814 | 0.510 | 26.784 | loop bench, settling run |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
 | model_agreement | at most 20% | 9.45 | 36.13 | 105.07 | loop bench, model against the transistor run |
 
-The 20 mismatch samples of quadrature_error lie between 0.0008 and 0.5938 deg (tt sample 14: 0.1577 deg at the tanks, 0.4361 in the buffers), mean 0.258 and standard deviation 0.178 deg, so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
+The 20 mismatch samples of quadrature_error in the run of 436f9ea reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
 step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
 
@@ -124,11 +124,16 @@ signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wi
 
 | bench | row | bound | tt | ss | ff |
 |---|---|---|---|---|---|
-| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.169 | 1.538 | 1.213 |
-| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.023 | 1.020 | 1.025 |
+| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.216 | 1.283 | 1.227 |
+| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.019 | 1.019 | 1.017 |
 | qvco | qvco_mode (mode_errors) | at most 0 runs | 0 | 0 | 0 |
-| qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.547 | 0.505 | 0.592 |
-| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.553 | 0.524 | 0.597 |
+| qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.552 | 0.534 | 0.571 |
+| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.557 | 0.539 | 0.576 |
+| qvco | qvco_swing (swing_min_v) | at least 0.4 V | 0.776 | 0.601 | 0.844 |
+| qvco | qvco_cold_swing (cold_swing_min_v), at -40 C and 1.14 V | at least 0.4 V |  | 0.758 |  |
+| qvco | qvco_cold_settle (cold_unsettled_runs) | at most 0 runs |  | 0 |  |
+| qvco | qvco_cold_mode (cold_mode_errors) | at most 0 runs |  | 0 |  |
+| qvco | qvco_cold_coupling_low, qvco_cold_coupling_high (cold_coupling_ratio_min, _max) | 0.5 to 0.6 ratio |  | 0.509, 0.510 |  |
 | mmd | mmd_release (release_errors) | at most 0 releases | 0 | 0 | 0 |
 | mmd | mmd_standby (standby_ua) | at most 5 uA | 0.224 | 1.195 | 0.045 |
 | lobuf | lobuf_swing (lobuf_swing_mv) | at least 350 mV | 462.5 | 468.0 | 446.7 |
@@ -144,20 +149,23 @@ signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wi
 | bias_start | bias_start_vmid (start_vmid_mv), worst of 20 samples | -10 to 10 mV | -7.37 | -9.69 | 8.07 |
 | pfd | pfd_reset_pulse (reset_pulse_ps) | at least 200 ps | 443.4 | 625.0 | 325.7 |
 | pfd | pfd_window_flags (window_errors) | at most 0 cases | 0 | 0 | 0 |
-| pfd | pfd_disabled (disabled_pulses) | at most 0.1 fraction of vdd | 0.00037 | 0.00021 | 0.00028 |
-| cp | cp_current (icp_up_ua) | 175 to 225 uA | 206.71 | 179.64 | 241.65 |
-| cp | cp_mismatch (icp_mismatch_pct) | at most 5 % | 0.22 | 0.15 | 0.80 |
-| cp | cp_tristate_leakage (tristate_na) | -1.25 to 1.25 nA | 0.02 | 0.54 | 0.04 |
-| cp | cp_offset (ioff_code3_pct) | 12.3 to 21.3 % | 18.56 | 18.45 | 18.65 |
+| pfd | pfd_disabled (disabled_pulses) | at most 0.1 fraction of vdd | 0.00025 | 0.00021 | 0.00025 |
+| pfd | pfd_window_flags_slow_cold (window_errors at -40 C and 1.14 V) | at most 0 cases |  | 0 |  |
+| pfd | pfd_fast_passives_reset_pulse, _window_flags, _disabled (at 105 C, 1.14 V, fast passives) | as the rows above |  | 625.0 ps, 0, 0.00021 |  |
+| cp | cp_current (icp_up_ua) | 175 to 225 uA | 197.82 | 176.05 | 224.09 |
+| cp | cp_current_slow_cold, cp_current_fast_hot (icp_up_ua at ss, -40 C and at ff, 105 C, 1.14 V) | 175 to 225 uA |  | 178.56 | 217.95 |
+| cp | cp_mismatch (icp_mismatch_pct) | at most 5 % | 0.23 | 0.14 | 0.85 |
+| cp | cp_tristate_leakage (tristate_na) | -1.25 to 1.25 nA | 0.01 | 0.53 | 0.03 |
+| cp | cp_offset (ioff_code3_pct) | 12.3 to 21.3 % | 18.56 | 18.46 | 18.65 |
 | mash_cosim | mash_mean_modulus (mean_modulus) | 16.1719 to 16.2031 modulus | 16.1875 | 16.1875 | 16.1875 |
 | mash_cosim | mash_sum_excess (sum_excess) | -4 to 4 cycles | 0 | 0 | 0 |
 | mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
 | mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
 | droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
-| model | margin_min (margin_min_deg) | at least 45 deg | 51.54 | 51.31 | 51.02 |
-| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.34 | 3.68 | 4.56 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.39 | 51.48 | 50.64 |
+| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.96 | 3.42 | 6.47 |
 
-cp_current misses at ff and stands in `signoff/pending`. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
+The qvco, pfd, cp and model rows above come from the run of 436f9ea, the others from that of 94a4286 (Results above). The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
 ### Loop bench detail
 
