@@ -326,3 +326,23 @@ Three changes followed, each checked on its own bench at one or more corners bef
 | mmd bench: the word through kit buffers behind a digital select in place of five multiplexers (888 to 848 MOS devices) | paired cuts: 199.4 s (release deck), 177.7 s (walk deck) | 175.7 s and 166.7 s with KLU, about 5% from the devices alone | every figure at tt and ss and in the crossing case unchanged | MMD bench time |
 
 The phase-domain settling run saves less than planned, because the transistor PFD, pump, filter and bias, not the oscillator, set its step at trtol 1. The qvco bench was profiled as well (build/work/qvcobefore_ss on commit 3ecc008, 25.5 CPU minutes at ss, 81% of each run in device evaluation): its runs are set by the rows, the kicks, the step and the settling lengths, so nothing was cut there. A staged ngspice session that continues a run instead of rerunning it saved 1.3 CPU minutes in the slow, cold case at ss, and was not merged, because the model and loop benches' fits share its run function and were not rerun with it.
+
+## Run of 436f9ea
+
+`bash .ci/run` on a clean clone of 436f9ea was started here at 09:20 on 8 cores with nothing else on the host, after the three cuts above. The benches started and ended at these minutes after the start, with the CPU that each printed:
+
+| bench | start, tt / ss / ff (min) | end (min) | CPU, tt / ss / ff (min) |
+|---|---|---|---|
+| qvco | 0 | 41 / 39 / 49 | 34.6 / 32.9 / 39.2 |
+| quad, 20 samples at tt | 0 | 10 | |
+| quad, corners | 7 | 24 / 21 / 27 | 14.6 / 12.0 / 16.8 |
+| pnoise | 7 to 9 | 48 / 48 / 51 | 32.5 / 31.7 / 33.0 |
+| model | 21 / 24 / 27 | 65 / 59 / 74 | 34.4 / 27.2 / 35.1 |
+| relock | 39 / 41 / 48 | 54 / 56 / 62 | 21.8 / 20.4 / 23.8 |
+| spur | 48 / 49 / 51 | 69 / 70 / 75 | 15.7 / 16.0 / 17.7 (lock and gain runs) |
+| power | 54 | 78 | 22.9 (fit and locked deck) |
+| mmd | 56 / 59 / 62 | | |
+| loop | 70 / 71 / 71 | | |
+| flow | 71 | | |
+
+The load stood at 12 to 17 from about 20 minutes in. The same decks took about a third more CPU than on a quieter host (qvco at ss 25.5 CPU minutes in build/work/qvcobefore_ss of the QVCO bench time runs, pnoise at ss 21.6 in build/work/pnoiseC_ss), and the qvco and pnoise benches took 35 to 100% more than in the CI run of 94a4286, on the same 117 QVCO instances. The loop benches started 70 minutes in, where the run of 94a4286 started them after 43 to 50, so the run cannot end within the bound, and the CPU cut to 500 minutes of the plan (Benches and runs) must come before the next landing.
