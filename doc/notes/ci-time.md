@@ -339,7 +339,7 @@ The phase-domain settling run saves less than planned, because the transistor PF
 | pnoise | 7 to 9 | 48 / 48 / 51 | 32.5 / 31.7 / 33.0 |
 | model | 21 / 24 / 27 | 65 / 59 / 74 | 34.4 / 27.2 / 35.1 |
 | relock | 39 / 41 / 48 | 54 / 56 / 62 | 21.8 / 20.4 / 23.8 |
-| spur | 48 / 49 / 51 | 69 / 70 / 75 | 15.7 / 16.0 / 17.7 (lock and gain runs) |
+| spur | 48 / 49 / 51 | 69 / 70 / 75 | 15.8 / 16.0 / 17.7 (lock and gain runs) |
 | power | 54 | 78 | 22.9 (fit and locked deck) |
 | mmd | 56 / 59 / 62 | | |
 | loop | 70 / 71 / 71 | | |
