@@ -100,15 +100,15 @@ The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C
 | relock | at most 4 us | 1.925 | 2.900 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, 436f9ea |
 | reference_spur | at most -42 dBc | -66.01 | -67.83 | -62.75 | spur bench, transistors, 436f9ea |
 | power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 436f9ea |
-| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock_corners | at most 50 kHz | 7.814 | 0.510 | 26.784 | loop bench, settling run |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors |
-| model_agreement | at most 20% | 9.45 | 36.13 | 105.07 | loop bench, model against the transistor run |
+| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, 436f9ea |
+| lock_typical, lock_corners | at most 50 kHz | 1.866 | 6.176 | 9.344 | loop bench, settling run in the phase domain, 436f9ea |
+| lock_count | 0 cycles | 0 | 0 | not ended | loop bench, 16 cycles on transistors, 436f9ea |
+| lock_sign | 0 cycles | 0 | 0 | not ended | loop bench, 16 cycles on transistors, 436f9ea |
+| model_agreement | at most 20% | 75.27 | 98.18 | not ended | loop bench, model against the transistor run, 436f9ea |
 
 The 20 mismatch samples of quadrature_error in the run of 436f9ea reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
-step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. It is met at tt and missed at ss and ff (doc/notes/loop-model-agreement.md, seven attempts).
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at tt and ss in the run of 436f9ea, and at ff it gave 41.22% in build/work/loopph_ff of the loop phase domain runs (commit c62f2c6), so it stands in `signoff/pending` (doc/notes/loop-model-agreement.md, seven attempts on the former core). The locked run at ff had not ended when this table was written.
 
 ### The drawn divider
 
@@ -135,7 +135,8 @@ signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wi
 | qvco | qvco_cold_mode (cold_mode_errors) | at most 0 runs |  | 0 |  |
 | qvco | qvco_cold_coupling_low, qvco_cold_coupling_high (cold_coupling_ratio_min, _max) | 0.5 to 0.6 ratio |  | 0.509, 0.510 |  |
 | mmd | mmd_release (release_errors) | at most 0 releases | 0 | 0 | 0 |
-| mmd | mmd_standby (standby_ua) | at most 5 uA | 0.224 | 1.195 | 0.045 |
+| mmd | mmd_standby (standby_ua) | at most 5 uA | 0.223 | 1.184 | 0.046 |
+| mmd | mmd_hot_fast_passives (hot_fast_count_errors at 105 C, 1.14 V, fast passives) | at most 0 cycles |  | 0 |  |
 | lobuf | lobuf_swing (lobuf_swing_mv) | at least 350 mV | 462.5 | 468.0 | 446.7 |
 | lobuf | lobuf_power (lobuf_power_big_mw) | at most 5 mW | 4.16 | 3.81 | 4.55 |
 | lf | lf_low_trip (vt_low_trip_v) | 0.33 to 0.37 V | 0.3464 | 0.3415 | 0.3542 |
@@ -171,35 +172,33 @@ The qvco, pfd, cp and model rows above come from the run of 436f9ea, the others 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bank | 3 | 2 | 4 |
-| signed frequency error of the settling run (kHz) | -7.814 | 0.510 | -26.784 |
-| start error of the locked run (ns) | 0.105 | -0.267 | 0.134 |
-| judged late and early cycles | 8, 6 | 1, 13 | 11, 3 |
-| distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1220 | 1109 | 1298 |
-| CPU of the locked run (s) | 1909 | 1275 | 1702 |
+| bank | 4 | 3 | 4 |
+| signed frequency error of the settling run (kHz) | -1.866 | -6.176 | -9.344 |
+| start error of the locked run (ns) | -0.080 | -0.069 | not ended |
+| judged late and early cycles | 4, 10 | 5, 10 | not ended |
+| distinct moduli in the 16 cycles | 6 | 6 | not ended |
+| CPU of the settling run (s) | 1426 | 1219 | 1410 |
+| CPU of the locked run (s) | 2213 | 1544 | not ended |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
 ### CPU time by bench
 
-CPU minutes of the simulators and the bench's own process, as each bench printed them in the same run. The benches ran side by side on 8 cores, so wall time per bench is longer than its CPU time.
+CPU minutes of the simulators and the bench's own process, as each bench printed them in the run of 436f9ea. The benches ran side by side on 8 cores at a load of 12 to 17, so wall time per bench is longer than its CPU time, and the same decks take about a third less CPU on a quieter host (CI time note).
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| qvco | 24.7 | 23.3 | 30.3 |
-| quad, corner (six runs) | 11.2 | 10.3 | 14.2 |
-| quad, mismatch samples at tt (20 runs, 65 to 112 s each) | 28.9 |  |  |
-| pnoise | 15.2 | 14.1 | 19.6 |
-| model | 17.5 | 16.9 | 22.6 |
-| loop | 62.5 | 54.7 | 64.4 |
-| relock | 16.7 | 15.8 | 17.0 |
-| spur (gain and lock runs) | 13.3 | 13.2 | 12.5 |
-| power (its fit and locked deck) | 16.2 |  |  |
-| mmd | 39.6 | 37.8 | 39.8 |
-| logic | 1.1 |  |  |
+| qvco | 34.6 | 32.9 (3.8 of it the slow, cold case) | 39.2 |
+| quad, corner (six runs) | 14.6 | 12.0 | 16.8 |
+| pnoise | 32.5 | 31.7 | 33.0 |
+| model | 34.4 | 27.2 | 35.1 |
+| loop | 76.1 | 59.9 | not ended |
+| relock | 21.8 | 20.4 | 23.8 |
+| spur (gain and lock runs) | 15.8 | 16.0 | 17.7 |
+| power (its fit and locked deck) | 22.9 |  |  |
+| mmd | 45.9 | 67.4 (with the crossing case) | 49.8 |
 
-The droop and block benches print no CPU figure. signoff starts the benches in the order of the rows, so the loop benches start last, 43 to 50 minutes after the start in this run, and the mmd bench runs at a lower priority beside them so that their locked runs get the cores. The spec check ended after 5443 s and the three planted faults after 494 s more (doc/notes/ci-time.md). The host ran nothing else during the run.
+The droop and block benches print no CPU figure. The loop benches started 70 minutes after the start, and the run went well past the 120 minutes of CI (doc/notes/ci-time.md, run of 436f9ea).
 
 ## Running
 
