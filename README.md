@@ -102,13 +102,13 @@ The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C
 | power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 436f9ea |
 | divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, 436f9ea |
 | lock_typical, lock_corners | at most 50 kHz | 1.866 | 6.176 | 9.344 | loop bench, settling run in the phase domain, 436f9ea |
-| lock_count | 0 cycles | 0 | 0 | not ended | loop bench, 16 cycles on transistors, 436f9ea |
-| lock_sign | 0 cycles | 0 | 0 | not ended | loop bench, 16 cycles on transistors, 436f9ea |
-| model_agreement | at most 20% | 75.27 | 98.18 | not ended | loop bench, model against the transistor run, 436f9ea |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 436f9ea |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 436f9ea |
+| model_agreement | at most 20% | 75.27 | 98.18 | 41.22 | loop bench, model against the transistor run, 436f9ea |
 
 The 20 mismatch samples of quadrature_error in the run of 436f9ea reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
-step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at tt and ss in the run of 436f9ea, and at ff it gave 41.22% in build/work/loopph_ff of the loop phase domain runs (commit c62f2c6), so it stands in `signoff/pending` (doc/notes/loop-model-agreement.md, seven attempts on the former core). The locked run at ff had not ended when this table was written.
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at every corner in the run of 436f9ea, whose spec check ended SIGNOFF OPEN after 7858 s with 66 of 67 items passed and model_agreement, in `signoff/pending`, its only failure (doc/notes/loop-model-agreement.md, seven attempts on the former core).
 
 ### The drawn divider
 
@@ -174,11 +174,11 @@ The qvco, pfd, cp and model rows above come from the run of 436f9ea, the others 
 |---|---|---|---|
 | bank | 4 | 3 | 4 |
 | signed frequency error of the settling run (kHz) | -1.866 | -6.176 | -9.344 |
-| start error of the locked run (ns) | -0.080 | -0.069 | not ended |
-| judged late and early cycles | 4, 10 | 5, 10 | not ended |
-| distinct moduli in the 16 cycles | 6 | 6 | not ended |
+| start error of the locked run (ns) | -0.080 | -0.069 | 0.283 |
+| judged late and early cycles | 4, 10 | 5, 10 | 10, 3 |
+| distinct moduli in the 16 cycles | 6 | 6 | 6 |
 | CPU of the settling run (s) | 1426 | 1219 | 1410 |
-| CPU of the locked run (s) | 2213 | 1544 | not ended |
+| CPU of the locked run (s) | 2213 | 1544 | 2682 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
@@ -192,7 +192,7 @@ CPU minutes of the simulators and the bench's own process, as each bench printed
 | quad, corner (six runs) | 14.6 | 12.0 | 16.8 |
 | pnoise | 32.5 | 31.7 | 33.0 |
 | model | 34.4 | 27.2 | 35.1 |
-| loop | 76.1 | 59.9 | not ended |
+| loop | 76.1 | 59.9 | 85.6 |
 | relock | 21.8 | 20.4 | 23.8 |
 | spur (gain and lock runs) | 15.8 | 16.0 | 17.7 |
 | power (its fit and locked deck) | 22.9 |  |  |

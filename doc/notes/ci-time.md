@@ -342,7 +342,7 @@ The phase-domain settling run saves less than planned, because the transistor PF
 | spur | 48 / 49 / 51 | 69 / 70 / 75 | 15.8 / 16.0 / 17.7 (lock and gain runs) |
 | power | 54 | 78 | 22.9 (fit and locked deck) |
 | mmd | 56 / 59 / 62 | 120 / 121 / 123 | 45.9 / 67.4 / 49.8 (the ss figure with the crossing case) |
-| loop | 70 / 71 / 71 | 118 / 109 / not ended at 130 | 76.1 / 59.9 / not ended |
+| loop | 70 / 71 / 71 | 118 / 109 / 131 | 76.1 / 59.9 / 85.6 |
 | flow | 71 | 100 | no figure |
 
-The load stood at 12 to 17 from about 20 minutes in. The same decks took about a third more CPU than on a quieter host (qvco at ss 25.5 CPU minutes in build/work/qvcobefore_ss of the QVCO bench time runs, pnoise at ss 21.6 in build/work/pnoiseC_ss), and the qvco and pnoise benches took 35 to 100% more than in the CI run of 94a4286, on the same 117 QVCO instances. The loop benches started 70 minutes in, where the run of 94a4286 started them after 43 to 50, so the spec check alone ran past 130 minutes with the loop bench's locked run at ff still going, and the CPU cut to 500 minutes of the plan (Benches and runs) must come before the next landing.
+The load stood at 12 to 17 from about 20 minutes in. The same decks took about a third more CPU than on a quieter host (qvco at ss 25.5 CPU minutes in build/work/qvcobefore_ss of the QVCO bench time runs, pnoise at ss 21.6 in build/work/pnoiseC_ss), and the qvco and pnoise benches took 35 to 100% more than in the CI run of 94a4286, on the same 117 QVCO instances. The loop benches started 70 minutes in, where the run of 94a4286 started them after 43 to 50, so the spec check alone took 7858 s (SIGNOFF OPEN, 66 of 67 items, model_agreement the only failure), and the CPU cut to 500 minutes of the plan (Benches and runs) must come before the next landing.
