@@ -83,7 +83,7 @@ These come from the flow bench in the CI run of 94a4286 (Results below), where i
 
 ## Results
 
-The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure of a row that these changes touch comes from `bash .ci/run` on a clean clone of commit 436f9ea, run on 8 cores with nothing else on the host (`signoff run -j 9 signoff/driqo.toml` beside `signoff run signoff/div2.toml`), called below the run of 436f9ea. That run went well past the 120-minute bound of CI (CI time note), so it stands as a measurement, not as a landing. Figures marked 94a4286 come from the CI run of that commit on blocks that have not changed since (the bias block, the filter, the buffers, the modulator and the logic), and the same benches in the run of 436f9ea printed the same figures where they ended. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table of the CI run of 94a4286, on the former QVCO.
+The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure of a row that these changes touch comes from `bash .ci/run` on a clean clone of commit 436f9ea, run on 8 cores with nothing else on the host (`signoff run -j 9 signoff/driqo.toml` beside `signoff run signoff/div2.toml`), called below the run of 436f9ea. That run ended with exit 0 after 8549 s (signoff/driqo.toml SIGNOFF OPEN, 66 of 67 spec items passed, model_agreement in `signoff/pending` the only failure, the three planted faults caught; signoff/div2.toml SIGNOFF PASS), well past the 120-minute bound of CI (CI time note), so it stands as a measurement, not as a landing. Figures marked 94a4286 come from the CI run of that commit on blocks that have not changed since (the bias block, the filter, the buffers, the modulator and the logic), and the same benches in the run of 436f9ea printed the same figures where they ended. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table of the CI run of 94a4286, on the former QVCO.
 
 ### Rows of the specification
 

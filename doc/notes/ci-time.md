@@ -346,3 +346,5 @@ The phase-domain settling run saves less than planned, because the transistor PF
 | flow | 71 | 100 | no figure |
 
 The load stood at 12 to 17 from about 20 minutes in. The same decks took about a third more CPU than on a quieter host (qvco at ss 25.5 CPU minutes in build/work/qvcobefore_ss of the QVCO bench time runs, pnoise at ss 21.6 in build/work/pnoiseC_ss), and the qvco and pnoise benches took 35 to 100% more than in the CI run of 94a4286, on the same 117 QVCO instances. The loop benches started 70 minutes in, where the run of 94a4286 started them after 43 to 50, so the spec check alone took 7858 s (SIGNOFF OPEN, 66 of 67 items, model_agreement the only failure), and the CPU cut to 500 minutes of the plan (Benches and runs) must come before the next landing.
+
+The run ended with exit 0 after 8549 s: signoff/driqo.toml SIGNOFF OPEN (66 of 67 spec items, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 685 s), signoff/div2.toml SIGNOFF PASS and 592 tests passed. That is 1349 s over the bound on this host.
