@@ -10,6 +10,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lib import cores  # noqa: E402
+
 CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
 STA_SCRIPT = ROOT / "flow/corner_timing.tcl"
@@ -131,9 +135,11 @@ def run_flow(flow_home, work):
     for folder in FLOW_FOLDERS:
         shutil.rmtree(work / folder, ignore_errors=True)
     log = work / "flow.log"
-    started = time.monotonic()
-    run = flow_make(flow_home, work, "finish", log=log)
-    runtime = time.monotonic() - started
+    # the flow runs on one core (NUM_CORES), so it holds one token of the run's pool
+    with cores.core():
+        started = time.monotonic()
+        run = flow_make(flow_home, work, "finish", log=log)
+        runtime = time.monotonic() - started
     if run.returncode != 0:
         raise BenchError(f"the flow stopped with exit {run.returncode}:\n{log_tail(log)}")
     return runtime

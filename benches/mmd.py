@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lib import spice  # noqa: E402
+from lib import cores, spice  # noqa: E402
 from lib.divider import capture_advance, latency_step, tank_swing  # noqa: E402
 from lib.measure import count_errors, crossings, cycle_lengths, release_errors  # noqa: E402
 
@@ -439,7 +439,7 @@ def judge(data_path, vdd, words, cases, stop, step):
 def run_timed(deck_path, log_path):
     """spice.run that also returns the simulator's CPU seconds, for a deck that runs beside others."""
     deck_path = Path(deck_path)
-    with open(log_path, "w") as log:
+    with cores.core(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                                    cwd=deck_path.parent)
         _, status, usage = os.wait4(process.pid, 0)

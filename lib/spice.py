@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lib import cores
+
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ngspice can print these and still exit 0 in batch mode
@@ -99,7 +101,7 @@ def check_log(text, where, failures=FAILURES):
 
 def run(deck_path, log_path, failures=FAILURES):
     deck_path = Path(deck_path)
-    with open(log_path, "w") as log:
+    with cores.core(), open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                               cwd=deck_path.parent)
     text = Path(log_path).read_text(errors="replace")

@@ -348,3 +348,17 @@ The phase-domain settling run saves less than planned, because the transistor PF
 The load stood at 12 to 17 from about 20 minutes in. The same decks took about a third more CPU than on a quieter host (qvco at ss 25.5 CPU minutes in build/work/qvcobefore_ss of the QVCO bench time runs, pnoise at ss 21.6 in build/work/pnoiseC_ss), and the qvco and pnoise benches took 35 to 100% more than in the CI run of 94a4286, on the same 117 QVCO instances. The loop benches started 70 minutes in, where the run of 94a4286 started them after 43 to 50, so the spec check alone took 7858 s (SIGNOFF OPEN, 66 of 67 items, model_agreement the only failure), and the CPU cut to 500 minutes of the plan (Benches and runs) must come before the next landing.
 
 The run ended with exit 0 after 8549 s: signoff/driqo.toml SIGNOFF OPEN (66 of 67 spec items, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 685 s), signoff/div2.toml SIGNOFF PASS and 592 tests passed. That is 1349 s over the bound on this host.
+
+## Core tokens: no more simulators than cores
+
+In the run of 436f9ea the load stood at 12 to 17 on 8 cores: signoff's nine slots, plus the second and third simulators that the loop, relock and mmd benches start beside their first. One deck of the qvco bench (code 3 at 0.5267 V from the I kick, tt, copied from that run's qvco folder into a scratch folder outside the repository, run with ngspice directly and timed by /usr/bin/time) gave:
+
+| copies run at once | mean user CPU a copy (s) | mean wall time a copy (s) |
+|---|---|---|
+| 1 | 22.66 | 22.74 |
+| 8 | 23.25 | 23.36 |
+| 16 | 31.90 | 62.69 |
+
+At twice as many simulators as cores each deck took 41% more CPU, and the sixteen took 63 s against the 47 s of two rounds of eight. That matches the third more CPU that the benches printed in the run of 436f9ea against quieter hosts.
+
+Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The loop bench, whose locked run is the longest single run and starts last in the row order, has priority 0; the mmd and flow benches, the next longest single runs, have 1 and every other bench 5. The mmd bench's nice 5 is gone, since the tokens now keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
