@@ -361,4 +361,4 @@ In the run of 436f9ea the load stood at 12 to 17 on 8 cores: signoff's nine slot
 
 At twice as many simulators as cores each deck took 41% more CPU, and the sixteen took 63 s against the 47 s of two rounds of eight. That matches the third more CPU that the benches printed in the run of 436f9ea against quieter hosts.
 
-Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The loop bench, whose locked run is the longest single run and starts last in the row order, has priority 0; the mmd and flow benches, the next longest single runs, have 1 and every other bench 5. The mmd bench's nice 5 is gone, since the tokens now keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
+Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The loop bench's locked run, the longest single run of the sign-off, which starts last in the row order, has priority 0 and every other run 5, so the others take the tokens in turn. A higher priority for whole benches was not taken: the loop benches' bank fits and the mmd benches' decks would then hold every token for minutes while the spur, power and relock benches, with time-outs of 30 to 40 minutes, waited. The mmd bench's nice 5 is gone, since the tokens now keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
