@@ -10,12 +10,19 @@ include rtl/logic.mk
 
 .PHONY: test signoff layout lock-full swaps plots pending flow datasheet
 
-test: logic
+test: logic build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+# the pinned Python packages, installed once for each change of requirements.txt
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the whole sign-off: the logic images and the drawn divider, then both configurations
+signoff: logic layout build/requirements.stamp
 	signoff run signoff/div2.toml
-	signoff run $(CONFIG)
+	signoff run -j 9 $(CONFIG)
 
 # the drawn divider and its extraction, read by both configurations (never committed)
 layout: build/layout/div2.gds build/layout/div2.spice

@@ -69,3 +69,34 @@ def test_stripe_with_ng_fails():
     text = text.replace("X4 vss b t vss sg13_lv_nmos", "X4 vss b t vss sg13_lv_nmos ng=1")
     with pytest.raises(ValueError):
         merge_fingers.merge(text, fingers)
+
+
+def net_loads(lines):
+    """Each net's wiring capacitance and its diffusion area and perimeter, summed over every line."""
+    loads = {}
+
+    def add(net, index, value):
+        loads.setdefault(net, [0.0, 0.0, 0.0])[index] += value
+
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words and words[0][:1] in ("C", "c") and len(words) >= 4:
+            for net in words[1:3]:
+                add(net, 0, merge_fingers.number(words[3]))
+        device = merge_fingers.transistor(line) if line[:1] in ("x", "X") else None
+        if device:
+            add(device["drain"], 1, merge_fingers.number(device["values"]["ad"]))
+            add(device["source"], 1, merge_fingers.number(device["values"]["as"]))
+            add(device["drain"], 2, merge_fingers.number(device["values"]["pd"]))
+            add(device["source"], 2, merge_fingers.number(device["values"]["ps"]))
+    return loads
+
+
+def test_each_net_keeps_its_capacitance():
+    before = net_loads((CASES / "merge_extracted.spice").read_text().splitlines())
+    after = net_loads(merged_lines())
+    assert before.keys() == after.keys()
+    for net, (wiring, area, perimeter) in before.items():
+        assert after[net][0] == pytest.approx(wiring, rel=1e-9, abs=1e-21), net
+        assert after[net][1] == pytest.approx(area, rel=1e-5, abs=1e-18), net
+        assert after[net][2] == pytest.approx(perimeter, rel=1e-5, abs=1e-12), net
