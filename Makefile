@@ -22,7 +22,7 @@ build/requirements.stamp: requirements.txt
 # the whole sign-off: the logic images and the drawn divider, then both configurations
 signoff: logic layout build/requirements.stamp
 	signoff run signoff/div2.toml
-	signoff run -j 9 $(CONFIG)
+	signoff run -j 12 $(CONFIG)
 
 # the drawn divider and its extraction, read by both configurations (never committed)
 layout: build/layout/div2.gds build/layout/div2.spice

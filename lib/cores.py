@@ -43,6 +43,20 @@ def priority():
     return int(os.environ.get("DRIQO_PRIORITY", DEFAULT_PRIORITY))
 
 
+@contextmanager
+def ranked(rank):
+    """DRIQO_PRIORITY for the body, and for every process forked in it."""
+    before = os.environ.get("DRIQO_PRIORITY")
+    os.environ["DRIQO_PRIORITY"] = str(rank)
+    try:
+        yield
+    finally:
+        if before is None:
+            del os.environ["DRIQO_PRIORITY"]
+        else:
+            os.environ["DRIQO_PRIORITY"] = before
+
+
 def _alive(pid):
     try:
         os.kill(pid, 0)

@@ -124,3 +124,14 @@ def test_core_count_below_one_fails(monkeypatch):
 def test_default_count_is_this_process_cores(monkeypatch):
     monkeypatch.delenv("DRIQO_CORES", raising=False)
     assert cores.core_count() == len(os.sched_getaffinity(0))
+
+
+def test_ranked_sets_and_restores_the_priority(monkeypatch):
+    monkeypatch.setenv("DRIQO_PRIORITY", "5")
+    with cores.ranked(0):
+        assert cores.priority() == 0
+    assert cores.priority() == 5
+    monkeypatch.delenv("DRIQO_PRIORITY")
+    with cores.ranked(1):
+        assert cores.priority() == 1
+    assert "DRIQO_PRIORITY" not in os.environ

@@ -30,7 +30,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import loopdeck as deck  # noqa: E402
-from lib import loop_measure, measure, spice  # noqa: E402
+from lib import cores, loop_measure, measure, spice  # noqa: E402
 from model.mash import RESET_MODULUS, Mash, channel_fraction  # noqa: E402
 
 CHANNEL = 5240e6
@@ -68,6 +68,10 @@ CAPTURE_LATENCY = 0
 # fdiv pin (0.2 ps rms at ss), and lie in the modulator's range.
 DIVISION_TOLERANCE = 0.01
 MODULI = (13, 20)
+
+# core-token priorities (lib/cores.py), below every other bench's 5
+LOCKED_PRIORITY = 0
+FIT_PRIORITY = 1
 
 TRANSISTOR_STEP = {"step": 2e-12, "max": 3.6e-12}
 BEHAVIOURAL_STEP = {"step": 10e-12, "max": 50e-12}
@@ -517,17 +521,10 @@ def stage(function, *arguments):
     return result, cpu_seconds() - before
 
 
-def first_stage(function, *arguments):
-    """stage, with its simulators ahead of every other bench's for the run's core tokens (lib/cores.py)."""
-    before = os.environ.get("DRIQO_PRIORITY")
-    os.environ["DRIQO_PRIORITY"] = "0"
-    try:
+def ranked_stage(rank, function, *arguments):
+    """stage, with its simulators at this priority for the run's core tokens (lib/cores.py)."""
+    with cores.ranked(rank):
         return stage(function, *arguments)
-    finally:
-        if before is None:
-            del os.environ["DRIQO_PRIORITY"]
-        else:
-            os.environ["DRIQO_PRIORITY"] = before
 
 
 def swap_stages():
@@ -582,10 +579,13 @@ def swaps(corner):
 def loop(corner):
     # the model's own block runs need no bank, so they run beside the bank fits
     fork = multiprocessing.get_context("fork")
+    # The locked run, the longest single run of the sign-off, starts last in the row order, so it and the
+    # fits it waits for take the core tokens ahead of the other benches' runs; the settling run takes its turn.
     with ProcessPoolExecutor(max_workers=1, mp_context=fork) as side:
-        model_job = side.submit(stage, model_fit_runs, corner.folder)
+        model_job = side.submit(ranked_stage, FIT_PRIORITY, model_fit_runs, corner.folder)
         before = cpu_seconds()
-        fit = fit_oscillator(corner)
+        with cores.ranked(FIT_PRIORITY):
+            fit = fit_oscillator(corner)
         print_fit(corner, fit)
         print(f"fit_cpu_s = {cpu_seconds() - before:.0f}")
 
@@ -594,8 +594,7 @@ def loop(corner):
         jobs = int(os.environ.get("DRIQO_LOOP_JOBS", "2"))
         with ProcessPoolExecutor(max_workers=jobs, mp_context=fork) as pool:
             settle_job = pool.submit(stage, settle, corner, fit, TRANSISTOR, "settle")
-            # the locked run is the longest single run of the sign-off and starts last in the row order
-            locked_job = pool.submit(first_stage, locked_cycles, corner, fit)
+            locked_job = pool.submit(ranked_stage, LOCKED_PRIORITY, locked_cycles, corner, fit)
             measured, model_stage_cpu = model_job.result()
             print(f"model_fit_stage_cpu_s = {model_stage_cpu:.0f}")
             params = model_params(corner, fit, measured)

@@ -210,7 +210,7 @@ The main job is the sign-off run from a fresh clone, one command:
 make signoff
 ```
 
-It installs the Python packages of `requirements.txt`, builds the logic images and draws the divider, because both configurations read its layout, then runs `signoff run signoff/div2.toml` and `signoff run -j 9 signoff/driqo.toml`. `make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, then takes Magic's extraction through `signoff extract` and writes it back with each multi-finger device as one instance (`layout/merge_fingers.py`, build/layout/div2.spice). Neither file is committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its three rows at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
+It installs the Python packages of `requirements.txt`, builds the logic images and draws the divider, because both configurations read its layout, then runs `signoff run signoff/div2.toml` and `signoff run -j 12 signoff/driqo.toml`. `make layout` runs `layout/div2.py` in KLayout with the kit's PCells and writes build/layout/div2.gds, then takes Magic's extraction through `signoff extract` and writes it back with each multi-finger device as one instance (`layout/merge_fingers.py`, build/layout/div2.spice). Neither file is committed. signoff/div2.toml signs off the drawn divider alone (DRC, LVS, extraction, its three rows at tt, ss and ff, and the planted layout fault), and signoff/driqo.toml simulates the same extracted cell in every bench that holds div2.
 
 signoff/driqo.toml plants three faults of its own in copies of the project: the band step from lock in the wrong direction (tests/faults/seq_band_step.patch, caught by logic_bench), the pump's replica sink one finger short (cp_replica_finger.patch, caught by cp_mismatch) and the bias block's pump output at a quarter of its size (bias_pump_output.patch, caught by relock). The sign-off applies each patch to a copy of the project and reruns the named row there, and the CI run under Results caught all three. Their figures are in doc/notes/planted-faults.md.
 
@@ -220,6 +220,6 @@ The tests (measurement code, the model, the modulator against its bit-exact Pyth
 make test
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt`, builds the logic images and draws the layout, then runs the tests and both sign-off configurations side by side and prints the test log, the divider's sign-off and `signoff/pending`. signoff/driqo.toml runs on nine slots, so that each planted fault gets three, and every simulator of the benches holds one of the run's core tokens while it runs (lib/cores.py), so that no more simulators run than the host has cores; the loop benches' locked runs, which end the sign-off, take them first (doc/notes/ci-time.md).
+`bash .ci/run` installs the Python packages of `requirements.txt`, builds the logic images and draws the layout, then runs the tests and both sign-off configurations side by side and prints the test log, the divider's sign-off and `signoff/pending`. signoff/driqo.toml runs on twelve slots, so that the loop benches start with the mmd benches and each planted fault gets four, and every simulator of the benches holds one of the run's core tokens while it runs (lib/cores.py), so that no more simulators run than the host has cores; the loop benches' locked runs, which end the sign-off, take them first (doc/notes/ci-time.md).
 
 Longer runs are make targets, outside CI: `make lock-full` (the whole transistor deck settling for 2 us, about 8 CPU hours, not run yet) and `make swaps` (the settling run with the stand-ins replaced one block at a time, recorded in doc/notes/loop-swaps.md). `make plots` redraws the tuning curves and the lock transient from the last sign-off run, and the divider's layout (doc/plots/div2_layout.png) from layout/div2.py. `make datasheet RUN=...` writes the datasheet's specification table from a run's values. The quad bench's six-run check of one mismatch sample (the quad_full bench, which no row reads) and the crossings of the corners were run by hand outside CI (doc/notes/quad-error.md, doc/notes/crossings.md).
