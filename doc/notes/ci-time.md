@@ -361,4 +361,32 @@ In the run of 436f9ea the load stood at 12 to 17 on 8 cores: signoff's nine slot
 
 At twice as many simulators as cores each deck took 41% more CPU, and the sixteen took 63 s against the 47 s of two rounds of eight. That matches the third more CPU that the benches printed in the run of 436f9ea against quieter hosts.
 
-Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The loop bench's locked run, the longest single run of the sign-off, which starts last in the row order, has priority 0 and every other run 5, so the others take the tokens in turn. A higher priority for whole benches was not taken: the loop benches' bank fits and the mmd benches' decks would then hold every token for minutes while the spur, power and relock benches, with time-outs of 30 to 40 minutes, waited. The mmd bench's nice 5 is gone, since the tokens now keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
+Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The mmd bench's nice 5 is gone, since the tokens keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
+
+### First try: every run in turn, nine slots
+
+`bash .ci/run` on a clean clone of 59e8054 (every run at one priority but the loop bench's locked run, nine slots) was started here at 13:58 and stopped after 70 minutes, when the change below was ready. The load stood at 8 to 9 throughout. CPU a corner, tt / ss / ff, in minutes, against the run of 436f9ea:
+
+| bench | run of 436f9ea | 59e8054 with tokens |
+|---|---|---|
+| qvco | 34.6 / 32.9 / 39.2 | 26.9 / 25.8 / 30.0 |
+| quad, corners | 14.6 / 12.0 / 16.8 | 11.6 / 9.2 / 13.5 |
+| pnoise | 32.5 / 31.7 / 33.0 | 24.8 / 24.1 / 24.9 |
+| model | 34.4 / 27.2 / 35.1 | 25.5 / 19.6 / 25.0 |
+| relock | 21.8 / 20.4 / 23.8 | 14.9 / 13.9 / 16.4 |
+| mmd | 45.9 / 67.4 / 49.8 | 32.8 / 48.0 / 34.2 |
+
+Every bench took about a quarter less CPU, and the whole run had used 530 CPU minutes when it was stopped, 95% of the 8 cores. The loop benches at ss and ff still started only 63 minutes in: the nine slots were held by benches that waited for tokens, because the six decks of the mmd benches, about 17 minutes each, and the loop bench at tt held most of the tokens from about 46 minutes on. The spur bench at tt waited 15 minutes for one deck and took 32 minutes of its 40-minute time-out.
+
+### Priorities and twelve slots
+
+signoff/driqo.toml now runs on twelve slots, so that the loop benches start with the mmd benches, and the tokens go by priority:
+
+| priority | runs |
+|---|---|
+| 0 | the loop bench's locked run, the longest single run, which ends the sign-off |
+| 1 | the loop bench's bank fits and the model's block runs, which the locked run waits for |
+| 2 | the pfd and droop benches (short runs that start after the long ones in the row order) and the flow (one wait before about 25 minutes of flow, against a 40-minute time-out) |
+| 5 | every other run, the loop bench's settling run among them |
+
+The loop benches' fits hold at most nine tokens for about 8 minutes, and their locked runs three. A bench's time-out counts its waits, so the spur and power benches' time-outs rise from 40 to 60 minutes and the relock bench's from 30 to 45. No row, deck or figure changes with the tokens or the slots.
