@@ -4,10 +4,11 @@ signoff starts one bench a slot, and some benches start two or three simulators 
 bound the host runs more simulators than it has cores. Each then takes more CPU for the same deck (the CI time
 note measures about 40% more at twice as many simulators as cores). A simulator therefore runs only while it
 holds a token: one of DRIQO_CORES lock files (the cores this process may use, by default) in DRIQO_CORE_DIR
-(build/cores under the project's root, by default). A waiter takes a ticket named by its priority and the
-time it arrived; only the first ticket in that order may take a free token, so lower priorities go first and
-equal ones in turn. The kernel drops a token's lock when its holder ends, however it ends, and a ticket whose
-process has ended is removed by the next waiter that sees it.
+(build/cores under the project's root, by default). A waiter takes a ticket named by its priority, the time
+its bench started and the time it arrived; only the first ticket in that order may take a free token. Lower
+priorities go first, and among equal ones the bench that started first, so a bench waits only for those that
+started before it, as it would for signoff's slots. The kernel drops a token's lock when its holder ends,
+however it ends, and a ticket whose process has ended is removed by the next waiter that sees it.
 
 The pool changes when a deck runs, never what it computes.
 """
@@ -22,6 +23,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PRIORITY = 5
 POLL_S = 0.1
+
+# a bench's worker processes inherit its start
+os.environ.setdefault("DRIQO_BENCH_START", str(time.time_ns()))
 
 
 def core_count():
@@ -72,11 +76,11 @@ def _tickets(folder):
     live = []
     for path in folder.iterdir():
         try:
-            rank, arrived, pid, _ = path.name.split("-")
-            key = (int(rank), int(arrived), int(pid))
+            rank, started, arrived, pid, _ = path.name.split("-")
+            key = (int(rank), int(started), int(arrived), int(pid))
         except ValueError:
             continue
-        if _alive(key[2]):
+        if _alive(key[3]):
             live.append((key, path.name))
         else:
             path.unlink(missing_ok=True)
@@ -98,7 +102,7 @@ def _take(tokens, count):
 
 @contextmanager
 def core(rank=None):
-    """Hold one core token for the body; waits for it in order of priority, then arrival."""
+    """Hold one core token for the body; waits for it in order of priority, bench start and arrival."""
     rank = priority() if rank is None else rank
     if rank < 0:
         raise ValueError(f"priority {rank} is below 0")
@@ -108,7 +112,8 @@ def core(rank=None):
     tokens = folder / "tokens"
     waiting.mkdir(parents=True, exist_ok=True)
     tokens.mkdir(parents=True, exist_ok=True)
-    ticket = waiting / f"{rank:03d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
+    started = int(os.environ["DRIQO_BENCH_START"])
+    ticket = waiting / f"{rank:03d}-{started:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
     ticket.touch()
     handle = None
     try:

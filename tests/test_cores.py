@@ -21,7 +21,9 @@ def pool(tmp_path, monkeypatch):
     return tmp_path
 
 
-def hold(log, name, seconds, rank=None):
+def hold(log, name, seconds, rank=None, started=None):
+    if started is not None:
+        os.environ["DRIQO_BENCH_START"] = str(started)
     with cores.core(rank):
         with open(log, "a") as out:
             out.write(f"{time.monotonic():.6f} start {name}\n")
@@ -85,13 +87,29 @@ def test_equal_priorities_go_in_turn(pool, monkeypatch):
     assert [name for _, kind, name in events(log) if kind == "start"] == ["w0", "w1", "w2"]
 
 
+def test_bench_started_first_goes_first(pool, monkeypatch):
+    monkeypatch.setenv("DRIQO_CORES", "1")
+    log = pool / "log"
+    first = FORK.Process(target=hold, args=(log, "holder", 0.8, 5, 100))
+    first.start()
+    time.sleep(0.3)
+    late = FORK.Process(target=hold, args=(log, "later", 0.1, 5, 300))
+    late.start()
+    time.sleep(0.2)
+    early = FORK.Process(target=hold, args=(log, "earlier", 0.1, 5, 200))
+    early.start()
+    for worker in (first, late, early):
+        worker.join()
+    assert [name for _, kind, name in events(log) if kind == "start"] == ["holder", "earlier", "later"]
+
+
 def test_ticket_of_an_ended_process_is_removed(pool, monkeypatch):
     monkeypatch.setenv("DRIQO_CORES", "1")
     ended = subprocess.Popen(["true"])
     ended.wait()
     waiting = pool / "pool" / "waiting"
     waiting.mkdir(parents=True)
-    stale = waiting / f"000-{0:020d}-{ended.pid}-1"
+    stale = waiting / f"000-{0:020d}-{0:020d}-{ended.pid}-1"
     stale.touch()
     log = pool / "log"
     worker = FORK.Process(target=hold, args=(log, "after", 0.0))

@@ -389,4 +389,6 @@ signoff/driqo.toml now runs on twelve slots, so that the loop benches start with
 | 2 | the pfd and droop benches (short runs that start after the long ones in the row order) and the flow (one wait before about 25 minutes of flow, against a 40-minute time-out) |
 | 5 | every other run, the loop bench's settling run among them |
 
-The loop benches' fits hold at most nine tokens for about 8 minutes, and their locked runs three. A bench's time-out counts its waits, so the spur and power benches' time-outs rise from 40 to 60 minutes and the relock bench's from 30 to 45. No row, deck or figure changes with the tokens or the slots.
+A second try on a clean clone of 0f96517, with these priorities and every run of one priority in order of arrival, was started at 15:09 and stopped after 29 minutes. The twelve slots started the loop, mmd and flow benches 29 minutes in, against 46 to 63 in the first try, but the qvco bench, which runs one deck at a time, got only its share of the tokens among twelve benches: at 29 minutes it had written 48, 52 and 47 of its 73, 79 and 73 logs at tt, ss and ff, about one a minute, so at ss it would have come within minutes of its 60-minute time-out.
+
+Among runs of one priority the tokens therefore go to the bench that started first, and then in order of arrival, so a bench waits only for the benches started before it, as it did for signoff's slots. The loop benches' fits hold at most nine tokens for about 8 minutes, and their locked runs three. A bench's time-out counts its waits, so the qvco bench's time-out rises from 60 to 90 minutes, the spur and power benches' from 40 to 60 and the relock bench's from 30 to 45. No row, deck or figure changes with the tokens or the slots.
