@@ -629,7 +629,9 @@ def loop(corner):
 def main(mode):
     # figures reach the log as each run ends, so a run stopped later still leaves the earlier ones
     sys.stdout.reconfigure(line_buffering=True)
-    corner = Corner()
+    # the blocks' operating point comes first, before the fits
+    with cores.ranked(FIT_PRIORITY):
+        corner = Corner()
     started, wall = cpu_seconds(), time.monotonic()
     failures = []
     if mode == "swaps":
