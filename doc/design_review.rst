@@ -326,7 +326,7 @@ The open parts of the logic, the model and the corners were then finished, and E
      - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it, with Magic's gate stripes written back as the schematic's multi-finger devices, whose outer fringe the kit's model counts once a device. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
      - div2 bench on the extracted cell at every corner (rows div2_divides, div2_swing and div2_power), DRC, LVS and the planted layout fault, all in signoff/div2.toml.
 
-The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of 436f9ea unless another run is named.
+The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of 9d20c78, which printed every value of the run of 436f9ea, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -365,8 +365,8 @@ The landing with the drawn divider, the flow, the planted faults and the crossin
    * - F6
      - CI took about 99 minutes on 8 cores for about 740 CPU minutes, and every repair adds runs.
      - serious
-     - In part. The pnoise bench's low-frequency probes as current doublets, the loop bench's settling run in the phase domain and the mmd bench's word through kit buffers took about a fifth off the pnoise bench's CPU, a fifth off the settling run's at tt and ss and about 5% off the mmd bench's (CI time note). The cut to 500 CPU minutes, a shorter model fault and a printed CPU total are not built yet.
-     - CI wall time, recorded in the README.
+     - In part. The pnoise bench's low-frequency probes as current doublets, the loop bench's settling run in the phase domain and the mmd bench's word through kit buffers took about a fifth off the pnoise bench's CPU, a fifth off the settling run's at tt and ss and about 5% off the mmd bench's. Every simulator now holds one of as many core tokens as the host has cores, which took about a quarter off every bench's CPU, and ``.ci/run`` prints its total CPU (CI time note). The cut to 500 CPU minutes and a shorter model fault are not built yet.
+     - CI run of 9d20c78: 7288 s and 770.4 CPU minutes on 8 cores here, against 8549 s for the same figures without tokens (run of 436f9ea).
    * - F7
      - The IP has no top-level subcircuit, and the loop, power and relock decks are assembled in Python.
      - serious

@@ -64,7 +64,7 @@ The logic goes through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 (`$F
 make flow
 ```
 
-It runs on one core (FLOW_CORES sets the flow's threads), about 20 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
+It runs on one core (FLOW_CORES sets the flow's threads), about 17 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
 
 | figure | value |
 |---|---|
@@ -73,9 +73,9 @@ It runs on one core (FLOW_CORES sets the flow's threads), about 20 minutes in th
 | hold_slack_ns, worst of slow and fast | 0.0814 (fast) |
 | area_um2, standard cells | 72615.9 |
 | cell_count | 4804 |
-| runtime_s, wall time of the flow | 1183 |
+| runtime_s, wall time of the flow | 997 |
 
-These come from the flow bench in the CI run of 94a4286 (Results below), where it ran beside the other benches. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
+These come from the flow bench in the CI run of 9d20c78 (Results below), where it ran beside the other benches on one core token; the CI run of 94a4286 printed the same slacks, area and cell count, with 1183 s of flow. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
 
 ## Loop model
 
@@ -83,42 +83,42 @@ These come from the flow bench in the CI run of 94a4286 (Results below), where i
 
 ## Results
 
-The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure of a row that these changes touch comes from `bash .ci/run` on a clean clone of commit 436f9ea, run on 8 cores with nothing else on the host (`signoff run -j 9 signoff/driqo.toml` beside `signoff run signoff/div2.toml`), called below the run of 436f9ea. That run ended with exit 0 after 8549 s (signoff/driqo.toml SIGNOFF OPEN, 66 of 67 spec items passed, model_agreement in `signoff/pending` the only failure, the three planted faults caught; signoff/div2.toml SIGNOFF PASS), well past the 120-minute bound of CI (CI time note), so it stands as a measurement, not as a landing. Figures marked 94a4286 come from the CI run of that commit on blocks that have not changed since (the bias block, the filter, the buffers, the modulator and the logic), and the same benches in the run of 436f9ea printed the same figures where they ended. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table of the CI run of 94a4286, on the former QVCO.
+The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure below comes from `bash .ci/run` on a clean clone of commit 9d20c78, run here on 8 cores from 15:39 (`signoff run -j 12 signoff/driqo.toml` beside `signoff/div2.toml` and the tests, with every simulator holding one of 8 core tokens), called below the CI run of 9d20c78. Only light processes of two other work trees (single pytest files and Icarus runs) shared the host. That run ended with exit 0 after 7288 s and 770.4 CPU minutes: signoff/driqo.toml SIGNOFF OPEN (66 of 67 spec items passed in 6740 s, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 543 s), signoff/div2.toml SIGNOFF PASS and 602 tests passed. Its 374 values are those of the run of 436f9ea, which had no core tokens and ended after 8549 s, to the last printed digit (CI time note). The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table and prose of the CI run of 94a4286, on the former QVCO, and is not yet rewritten from this run.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 4.9946 | 4.9465 | 5.0299 | qvco bench, transistors, 436f9ea |
-| tuning_high | at least 5.38 GHz | 5.5173 | 5.4988 | 5.5228 | qvco bench, transistors, 436f9ea |
-| band_overlap | at least 0 MHz | 84.93 | 75.43 | 100.66 | qvco bench, transistors, 436f9ea |
-| quadrature_error | at most 2 deg | 0.6383 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors, 436f9ea |
-| quadrature_corners | at most 2 deg | 0.0120 | 0.0035 | 0.0125 | quad bench, bands 0, 3 and 7 from both kicks, transistors, 436f9ea |
-| phase_noise | at most -108 dBc/Hz | -114.62 | -113.39 | -115.26 | pnoise bench, estimate from the checked ISF and .noise on transistors, 436f9ea |
-| jitter | at most 1.5 ps | 1.1974 | 1.2820 | 1.1932 | model bench, estimate, model fitted at the corner, 436f9ea |
-| fractional_spur | at most -40 dBc | -70.80 | -71.74 | -69.83 | model bench, model fitted at the corner, 436f9ea |
-| relock | at most 4 us | 1.925 | 2.900 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, 436f9ea |
-| reference_spur | at most -42 dBc | -66.01 | -67.83 | -62.75 | spur bench, transistors, 436f9ea |
-| power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 436f9ea |
-| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, 436f9ea |
-| lock_typical, lock_corners | at most 50 kHz | 1.866 | 6.176 | 9.344 | loop bench, settling run in the phase domain, 436f9ea |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 436f9ea |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 436f9ea |
-| model_agreement | at most 20% | 75.27 | 98.18 | 41.22 | loop bench, model against the transistor run, 436f9ea |
+| tuning_low | at most 5.12 GHz | 4.9946 | 4.9465 | 5.0299 | qvco bench, transistors, 9d20c78 |
+| tuning_high | at least 5.38 GHz | 5.5173 | 5.4988 | 5.5228 | qvco bench, transistors, 9d20c78 |
+| band_overlap | at least 0 MHz | 84.93 | 75.43 | 100.66 | qvco bench, transistors, 9d20c78 |
+| quadrature_error | at most 2 deg | 0.6383 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors, 9d20c78 |
+| quadrature_corners | at most 2 deg | 0.0120 | 0.0035 | 0.0125 | quad bench, bands 0, 3 and 7 from both kicks, transistors, 9d20c78 |
+| phase_noise | at most -108 dBc/Hz | -114.62 | -113.39 | -115.26 | pnoise bench, estimate from the checked ISF and .noise on transistors, 9d20c78 |
+| jitter | at most 1.5 ps | 1.1974 | 1.2820 | 1.1932 | model bench, estimate, model fitted at the corner, 9d20c78 |
+| fractional_spur | at most -40 dBc | -70.80 | -71.74 | -69.83 | model bench, model fitted at the corner, 9d20c78 |
+| relock | at most 4 us | 1.925 | 2.900 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, 9d20c78 |
+| reference_spur | at most -42 dBc | -66.01 | -67.83 | -62.75 | spur bench, transistors, 9d20c78 |
+| power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 9d20c78 |
+| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, 9d20c78 |
+| lock_typical, lock_corners | at most 50 kHz | 1.866 | 6.176 | 9.344 | loop bench, settling run in the phase domain, 9d20c78 |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 9d20c78 |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 9d20c78 |
+| model_agreement | at most 20% | 75.27 | 98.18 | 41.22 | loop bench, model against the transistor run, 9d20c78 |
 
-The 20 mismatch samples of quadrature_error in the run of 436f9ea reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
+The 20 mismatch samples of quadrature_error in the CI run of 9d20c78 reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
-step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at every corner in the run of 436f9ea, whose spec check ended SIGNOFF OPEN after 7858 s with 66 of 67 items passed and model_agreement, in `signoff/pending`, its only failure (doc/notes/loop-model-agreement.md, seven attempts on the former core).
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at every corner in the CI run of 9d20c78, whose spec check ended SIGNOFF OPEN with 66 of 67 items passed and model_agreement, in `signoff/pending`, its only failure (doc/notes/loop-model-agreement.md, seven attempts on the former core).
 
 ### The drawn divider
 
-signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wiring, DRC clean, LVS matched, the planted layout fault caught by LVS). The last column is the same bench on Magic's stripes in the CI run of b23caa4, tt / ss / ff.
+signoff/div2.toml, in the CI run of 9d20c78 (SIGNOFF PASS, area 3328 um2, DRC clean, LVS matched, the planted layout fault caught by LVS; the run of 436f9ea printed the same figures). The last column is the same bench on Magic's stripes in the CI run of b23caa4, tt / ss / ff.
 
 | row | bound | tt | ss | ff | Magic's stripes, b23caa4 |
 |---|---|---|---|---|---|
 | div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 | 1 / 1 / 1 |
-| div2_swing (div2_swing_mv) | at least 280 mV | 445.1 | 367.7 | 482.4 | 386.7 / 295.8 / 435.2 |
-| div2_power (div2_power_mw) | at most 3.6 mW | 2.71 | 2.14 | 3.12 | 2.65 / 2.07 / 3.10 |
+| div2_swing (div2_swing_mv) | at least 280 mV | 379.7 | 309.1 | 410.9 | 386.7 / 295.8 / 435.2 |
+| div2_power (div2_power_mw) | at most 3.6 mW | 2.68 | 2.11 | 3.11 | 2.65 / 2.07 / 3.10 |
 
 ### Project rows
 
@@ -166,9 +166,11 @@ signoff/div2.toml, in the same CI run (SIGNOFF PASS, area 3328 um2, 197 fF of wi
 | model | margin_min (margin_min_deg) | at least 45 deg | 51.39 | 51.48 | 50.64 |
 | model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.96 | 3.42 | 6.47 |
 
-The qvco, pfd, cp and model rows above come from the run of 436f9ea, the others from that of 94a4286 (Results above). The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
+Every row above comes from the CI run of 9d20c78. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
 ### Loop bench detail
+
+From the CI run of 9d20c78.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -177,28 +179,29 @@ The qvco, pfd, cp and model rows above come from the run of 436f9ea, the others 
 | start error of the locked run (ns) | -0.080 | -0.069 | 0.283 |
 | judged late and early cycles | 4, 10 | 5, 10 | 10, 3 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1426 | 1219 | 1410 |
-| CPU of the locked run (s) | 2213 | 1544 | 2682 |
+| CPU of the settling run (s) | 1014 | 899 | 1110 |
+| CPU of the locked run (s) | 1780 | 1239 | 2162 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
 ### CPU time by bench
 
-CPU minutes of the simulators and the bench's own process, as each bench printed them in the run of 436f9ea. The benches ran side by side on 8 cores at a load of 12 to 17, so wall time per bench is longer than its CPU time, and the same decks take about a third less CPU on a quieter host (CI time note).
+CPU minutes of the simulators and the bench's own process, as each bench printed them in the CI run of 9d20c78, beside those of the run of 436f9ea, which ran the same decks without core tokens at a load of 12 to 17 on the 8 cores. The whole CI run of 9d20c78 took 770.4 CPU minutes (`.ci/run` prints it), against the plan's budget of 500.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| qvco | 34.6 | 32.9 (3.8 of it the slow, cold case) | 39.2 |
-| quad, corner (six runs) | 14.6 | 12.0 | 16.8 |
-| pnoise | 32.5 | 31.7 | 33.0 |
-| model | 34.4 | 27.2 | 35.1 |
-| loop | 76.1 | 59.9 | 85.6 |
-| relock | 21.8 | 20.4 | 23.8 |
-| spur (gain and lock runs) | 15.8 | 16.0 | 17.7 |
-| power (its fit and locked deck) | 22.9 |  |  |
-| mmd | 45.9 | 67.4 (with the crossing case) | 49.8 |
+| bench | tt | ss | ff | run of 436f9ea, tt / ss / ff |
+|---|---|---|---|---|
+| qvco | 25.2 | 23.7 (2.6 of it the slow, cold case) | 27.9 | 34.6 / 32.9 / 39.2 |
+| quad, corner (six runs) | 11.2 | 9.1 | 12.8 | 14.6 / 12.0 / 16.8 |
+| pnoise | 22.8 | 21.5 | 22.4 | 32.5 / 31.7 / 33.0 |
+| model | 22.9 | 17.5 | 23.7 | 34.4 / 27.2 / 35.1 |
+| loop | 59.1 | 45.8 | 66.3 | 76.1 / 59.9 / 85.6 |
+| relock | 13.7 | 12.5 | 15.1 | 21.8 / 20.4 / 23.8 |
+| spur (gain and lock runs) | 10.8 | 10.7 | 12.4 | 15.8 / 16.0 / 17.7 |
+| power (its fit and locked deck) | 16.8 |  |  | 22.9 |
+| mmd | 35.5 | 52.0 (18.1 of it the crossing case) | 35.8 | 45.9 / 67.4 / 49.8 |
+| logic | 0.9 |  |  |  |
 
-The droop and block benches print no CPU figure. The loop benches started 70 minutes after the start, and the run went well past the 120 minutes of CI (doc/notes/ci-time.md, run of 436f9ea).
+The droop and block benches print no CPU figure, and the flow ran for 997 s on one core. The loop benches started 40 to 42 minutes after the start, and the one at ff ended the spec check after 6740 s: its first deck, the blocks' operating point, waited for a token behind the mmd benches' decks until about 60 minutes in. That deck now takes its token at the fits' priority, a change made after this run (CI time note).
 
 ## Running
 

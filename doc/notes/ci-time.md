@@ -392,3 +392,24 @@ signoff/driqo.toml now runs on twelve slots, so that the loop benches start with
 A second try on a clean clone of 0f96517, with these priorities and every run of one priority in order of arrival, was started at 15:09 and stopped after 29 minutes. The twelve slots started the loop, mmd and flow benches 29 minutes in, against 46 to 63 in the first try, but the qvco bench, which runs one deck at a time, got only its share of the tokens among twelve benches: at 29 minutes it had written 48, 52 and 47 of its 73, 79 and 73 logs at tt, ss and ff, about one a minute, so at ss it would have come within minutes of its 60-minute time-out.
 
 Among runs of one priority the tokens therefore go to the bench that started first, and then in order of arrival, so a bench waits only for the benches started before it, as it did for signoff's slots. The loop benches' fits hold at most nine tokens for about 8 minutes, and their locked runs three. A bench's time-out counts its waits, so the qvco bench's time-out rises from 60 to 90 minutes, the spur and power benches' from 40 to 60 and the relock bench's from 30 to 45. No row, deck or figure changes with the tokens or the slots.
+
+## CI run of 9d20c78
+
+`bash .ci/run` on a clean clone of 9d20c78 (core tokens in order of priority, bench start and arrival, twelve slots) was started here at 15:39 on 8 cores. Light processes of two other work trees (single pytest files and Icarus runs, no simulator) shared the host. It ended with exit 0 after 7288 s and 770.4 CPU minutes: signoff/driqo.toml SIGNOFF OPEN (66 of 67 spec items in 6740 s, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 543 s), signoff/div2.toml SIGNOFF PASS and 602 tests passed. Its 374 values are those of the run of 436f9ea to the last printed digit.
+
+| bench | start, tt / ss / ff (min) | end (min) | CPU, tt / ss / ff (min) |
+|---|---|---|---|
+| qvco | 0 | 32 / 29 / 32 | 25.2 / 23.7 / 27.9 |
+| quad, corners | 6 | 20 / 17 / 21 | 11.2 / 9.1 / 12.8 |
+| pnoise | 7 | 33 / 31 / 34 | 22.8 / 21.5 / 22.4 |
+| model | 7 / 8 / 8 | 46 / 42 / 57 | 22.9 / 17.5 / 23.7 |
+| relock | 17 / 20 / 21 | 34 / 40 / 42 | 13.7 / 12.5 / 15.1 |
+| spur | 29 / 31 / 32 | 50 / 50 / 55 | 10.8 / 10.7 / 12.4 |
+| power | 32 | 54 | 16.8 |
+| mmd | 33 / 34 / 36 | 63 / 76 / 77 | 35.5 / 52.0 / 35.8 |
+| loop | 40 / 42 / 42 | 97 / 89 / 112 | 59.1 / 45.8 / 66.3 |
+| flow | 47 | 64 | 997 s of wall time on one token |
+
+The load stood at 8 to 9 throughout. The loop benches started 40 to 42 minutes in, against 70 in the run of 436f9ea, but their first deck, the blocks' operating point, ran in the bench's main process at the common priority, so at ss and ff it waited behind the mmd benches' decks, which had started first, and the locked run at ff started only 76 minutes in and ended the spec check. That deck now takes its token at the fits' priority (commit after 9d20c78, checked by starting the loop bench at tt and stopping it once its fits ran, build/work/loop_rank_tt). The mmd bench's crossing case at ss took 18.1 CPU minutes, against the 5 minutes that the crossing's budget gives it.
+
+At 7288 s the run is 88 s over the 120 minutes on this host. The host where CI runs took 0.85 of this host's time for the same spec check in the CI runs of 62fcf9b (6665 s there, 7858 s here for the same decks), which puts this run at about 6200 s there. The total of 770 CPU minutes is still half again the plan's 500, so the cut of the benches' own CPU remains open.
