@@ -201,7 +201,7 @@ CPU minutes of the simulators and the bench's own process, as each bench printed
 | mmd | 35.5 | 52.0 (18.1 of it the crossing case) | 35.8 | 45.9 / 67.4 / 49.8 |
 | logic | 0.9 |  |  |  |
 
-The droop and block benches print no CPU figure, and the flow ran for 997 s on one core. The loop benches started 40 to 42 minutes after the start, and the one at ff ended the spec check after 6740 s: its first deck, the blocks' operating point, waited for a token behind the mmd benches' decks until about 60 minutes in. That deck now takes its token at the fits' priority, a change made after this run (CI time note).
+The droop and block benches print no CPU figure, and the flow ran for 997 s on one core. The loop benches started 40 to 42 minutes after the start, and the one at ff ended the spec check after 6740 s: its first deck, the blocks' operating point, waited for a token behind the mmd benches' decks until past 68 minutes in, and its locked run started 76 minutes in. That deck now takes its token at the fits' priority, a change made after this run (CI time note).
 
 ## Running
 

@@ -361,7 +361,7 @@ In the run of 436f9ea the load stood at 12 to 17 on 8 cores: signoff's nine slot
 
 At twice as many simulators as cores each deck took 41% more CPU, and the sixteen took 63 s against the 47 s of two rounds of eight. That matches the third more CPU that the benches printed in the run of 436f9ea against quieter hosts.
 
-Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority and then of arrival, the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The mmd bench's nice 5 is gone, since the tokens keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
+Every simulator of the benches now holds a core token while it runs (lib/cores.py): one of as many lock files under build/cores as the process may use cores, taken in order of a priority, then of the time the bench started, then of arrival (Priorities and twelve slots, below), the way make's jobserver bounds its jobs. ngspice through lib/spice.py and the mmd bench's own runner, and the flow's single-core make, take one each; the benches' Python between runs and the decks that signoff runs itself (lobuf, lf, bias, bias_start, cp, mash_cosim) take none. The mmd bench's nice 5 is gone, since the tokens keep its simulators from crowding the loop bench. Tokens change only when a deck starts, never what it computes: the pfd bench at tt through the tokens (build/work/pfd_tok) printed the figures of the run of 436f9ea to the last digit. `.ci/run` prints the number of tokens and, at its end, the user and system time of all its children in CPU minutes.
 
 ### First try: every run in turn, nine slots
 
@@ -410,6 +410,6 @@ Among runs of one priority the tokens therefore go to the bench that started fir
 | loop | 40 / 42 / 42 | 97 / 89 / 112 | 59.1 / 45.8 / 66.3 |
 | flow | 47 | 64 | 997 s of wall time on one token |
 
-The load stood at 8 to 9 throughout. The loop benches started 40 to 42 minutes in, against 70 in the run of 436f9ea, but their first deck, the blocks' operating point, ran in the bench's main process at the common priority, so at ss and ff it waited behind the mmd benches' decks, which had started first, and the locked run at ff started only 76 minutes in and ended the spec check. That deck now takes its token at the fits' priority (commit after 9d20c78, checked by starting the loop bench at tt and stopping it once its fits ran, build/work/loop_rank_tt). The mmd bench's crossing case at ss took 18.1 CPU minutes, against the 5 minutes that the crossing's budget gives it.
+The load stood at 8 to 9 throughout. The loop benches started 40 to 42 minutes in, against 70 in the run of 436f9ea, but their first deck, the blocks' operating point, ran in the bench's main process at the common priority, so at ss and ff it waited behind the mmd benches' decks, which had started first (at ff it was still waiting 68 minutes in), and the locked run at ff started only 76 minutes in and ended the spec check. That deck now takes its token at the fits' priority (commit after 9d20c78, checked by starting the loop bench at tt and stopping it once its fits ran, build/work/loop_rank_tt). The mmd bench's crossing case at ss took 18.1 CPU minutes, against the 5 minutes that the crossing's budget gives it.
 
 At 7288 s the run is 88 s over the 120 minutes on this host. The host where CI runs took 0.85 of this host's time for the same spec check in the CI runs of 62fcf9b (6665 s there, 7858 s here for the same decks), which puts this run at about 6200 s there. The total of 770 CPU minutes is still half again the plan's 500, so the cut of the benches' own CPU remains open.
