@@ -32,6 +32,12 @@ COLD_TEMP = -40
 COLD_VDD = 1.14
 COLD_STEPS = 50
 
+# passive crossings, each run inside the corner whose transistors, supply and temperature it shares. the
+# fast passives lift the whole range at ss and the slow ones lower it at ff, so each case runs the range
+# end that its shift moves toward the specification's edge, from both kicks
+PASSIVE_CASES = {"ss": ("fast_passives", "bcs", "low"), "ff": ("slow_passives", "wcs", "high")}
+PASSIVE_STEPS = 200
+
 # four vtune points a band give three local gains, the middle one centred on the window
 GAIN_POINTS = 4
 GAIN_SPANS = ("low", "mid", "high")
@@ -308,8 +314,8 @@ class Testbench:
             del row["waves"]
         return row
 
-    def cold_run(self, code, vtune, kick, header):
-        row, _ = self.settled_run(code, vtune, kick, COLD_STEPS, header, "cold_")
+    def crossing_run(self, code, vtune, kick, steps, header, prefix):
+        row, _ = self.settled_run(code, vtune, kick, steps, header, prefix)
         del row["waves"]
         return row
 
@@ -438,6 +444,38 @@ def cold_figures(rows, low, high):
         lines.append(f"note: cold {run_label(r)}: {swing_text(r)}, {r['f_ghz']:.4f} GHz, mode {r['mode']}, "
                      f"m {r['m_i']:.4f} and {r['m_q']:.4f}{counted}")
     return lines
+
+
+def passives_schedule(end, low, high):
+    code, vtune = (CODES[-1], low) if end == "low" else (CODES[0], high)
+    return [(code, vtune, kick) for kick in "iq"]
+
+
+def passives_figures(name, end, rows, window):
+    """Figures of a passive crossing: the range end as the worse of its two kicks, given only when both
+    runs settled and ended with I leading, so that its row fails otherwise."""
+    if len(rows) != 2:
+        raise BenchError(f"the {name} case has {len(rows)} runs, not one from each kick")
+    low, high = window
+    least = min(rows, key=lambda r: r["swing_v"])
+    lines = [f"{name}_window_{end}_v = {low if end == 'low' else high:.4f}",
+             f"{name}_swing_min_v = {least['swing_v']:.4f}"]
+    failed = [r for r in rows if not r["settled"] or r["mode"] != 1]
+    if failed:
+        lines += [f"note: {name} {run_label(r)} gives no range end: {swing_text(r)}, mode {r['mode']}"
+                  for r in failed]
+    else:
+        edge = max(r["f_ghz"] for r in rows) if end == "low" else min(r["f_ghz"] for r in rows)
+        lines.append(f"{name}_f_{end}_ghz = {edge:.5f}")
+    for r in rows:
+        lines.append(f"note: {name} {run_label(r)}: {swing_text(r)}, {r['f_ghz']:.4f} GHz, mode {r['mode']}, "
+                     f"m {r['m_i']:.4f} and {r['m_q']:.4f}")
+    return lines
+
+
+def passives_window(trips, window):
+    """The crossing's own comparator trips, moved inward by the corner's mismatch sigmas."""
+    return tuning_window(*trips, window["trip_sigma_low_mv"] / 1e3, window["trip_sigma_high_mv"] / 1e3)
 
 
 def cpu_seconds():
@@ -718,11 +756,33 @@ def main():
             text.write(cold_header(open(corner.header).read()))
         start = cpu_seconds()
         with ThreadPoolExecutor(jobs) as pool:
-            cold = list(pool.map(lambda run: bench.cold_run(*run, header), cold_schedule(low, high)))
+            cold = list(pool.map(lambda run: bench.crossing_run(*run, COLD_STEPS, header, "cold_"),
+                                 cold_schedule(low, high)))
         write_rows(os.path.join(work, "qvco_cold.csv"), cold)
         for line in cold_figures(cold, low, high):
             print(line)
         print(f"cold_cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")
+
+    if corner.name in PASSIVE_CASES:
+        name, passives, end = PASSIVE_CASES[corner.name]
+        header = os.path.join(work, f"qvco_{name}_header.spice")
+        with open(header, "w") as text:
+            text.write(spice.crossing_header(open(corner.header).read(), corner.temp, vdd, passives))
+        start = cpu_seconds()
+        trips = Window(corner.header, corner.netlist, work, vdd).trips(name, header)
+        case_window = passives_window(trips, window)
+        with ThreadPoolExecutor(jobs) as pool:
+            case = list(pool.map(lambda run: bench.crossing_run(*run, PASSIVE_STEPS, header, f"{name}_"),
+                                 passives_schedule(end, *case_window)))
+        write_rows(os.path.join(work, f"qvco_{name}.csv"), case)
+        print(f"{name}_trip_low_v = {trips[0]:.5f}")
+        print(f"{name}_trip_high_v = {trips[1]:.5f}")
+        for line in passives_figures(name, end, case, case_window):
+            print(line)
+        print(f"note: {name} case at the corner's {corner.temp:g} C and {vdd:g} V with rppd, cap_cmim and hbt at "
+              f"{passives}, window from the crossing's comparator trips and the corner's mismatch sigmas, "
+              f"{PASSIVE_STEPS} steps a cycle")
+        print(f"{name}_cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
 
     if mode_errors:
