@@ -32,10 +32,10 @@ COLD_TEMP = -40
 COLD_VDD = 1.14
 COLD_STEPS = 50
 
-# passive crossings, each run inside the corner whose transistors, supply and temperature it shares. the
-# fast passives lift the whole range at ss and the slow ones lower it at ff, so each case runs the range
-# end that its shift moves toward the specification's edge, from both kicks
-PASSIVE_CASES = {"ss": ("fast_passives", "bcs", "low"), "ff": ("slow_passives", "wcs", "high")}
+# passive crossings, each run inside the corner whose transistors it shares, at its own temperature and
+# supply. the fast passives lift the whole range at ss and the slow ones lower it at ff, so each case runs
+# the range end that its shift moves toward the specification's edge, from both kicks
+PASSIVE_CASES = {"ss": ("fast_passives", "bcs", "low", 105, 1.14), "ff": ("slow_passives", "wcs", "high", -40, 1.26)}
 PASSIVE_STEPS = 200
 
 # four vtune points a band give three local gains, the middle one centred on the window
@@ -764,12 +764,12 @@ def main():
         print(f"cold_cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")
 
     if corner.name in PASSIVE_CASES:
-        name, passives, end = PASSIVE_CASES[corner.name]
+        name, passives, end, case_temp, case_vdd = PASSIVE_CASES[corner.name]
         header = os.path.join(work, f"qvco_{name}_header.spice")
         with open(header, "w") as text:
-            text.write(spice.crossing_header(open(corner.header).read(), corner.temp, vdd, passives))
+            text.write(spice.crossing_header(open(corner.header).read(), case_temp, case_vdd, passives))
         start = cpu_seconds()
-        trips = Window(corner.header, corner.netlist, work, vdd).trips(name, header)
+        trips = Window(corner.header, corner.netlist, work, case_vdd).trips(name, header)
         case_window = passives_window(trips, window)
         with ThreadPoolExecutor(jobs) as pool:
             case = list(pool.map(lambda run: bench.crossing_run(*run, PASSIVE_STEPS, header, f"{name}_"),
@@ -779,7 +779,7 @@ def main():
         print(f"{name}_trip_high_v = {trips[1]:.5f}")
         for line in passives_figures(name, end, case, case_window):
             print(line)
-        print(f"note: {name} case at the corner's {corner.temp:g} C and {vdd:g} V with rppd, cap_cmim and hbt at "
+        print(f"note: {name} case at {case_temp:g} C and {case_vdd:g} V with rppd, cap_cmim and hbt at "
               f"{passives}, window from the crossing's comparator trips and the corner's mismatch sigmas, "
               f"{PASSIVE_STEPS} steps a cycle")
         print(f"{name}_cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")

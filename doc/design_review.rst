@@ -326,7 +326,7 @@ The open parts of the logic, the model and the corners were then finished, and E
      - The divider is drawn by a klayout.db script, signed off alone in signoff/div2.toml and simulated from its extracted netlist in every bench that holds it, with Magic's gate stripes written back as the schematic's multi-finger devices, whose outer fringe the kit's model counts once a device. The tails carry 25% more current (60 um in ten fingers) with the replica narrowed to keep the clock pair's density (div2 layout note).
      - div2 bench on the extracted cell at every corner (rows div2_divides, div2_swing and div2_power), DRC, LVS and the planted layout fault, all in signoff/div2.toml.
 
-The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings. The runs that cover them are those of the CI run of 9d20c78, which printed every value of the run of 436f9ea, unless another run is named.
+The landing with the drawn divider, the flow, the planted faults and the crossing runs was read as a design review once more, by one reviewer of the netlists, RTL, constraints, benches and notes, and in a second reading of the pending list and the crossings note beside a sign-off run of that landing. F1 to F9 are its findings, and F10 came from the qvco bench at the passive crossings. The runs that cover them are those of the CI run of 9d20c78, which printed every value of the run of 436f9ea, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +382,8 @@ The landing with the drawn divider, the flow, the planted faults and the crossin
      - minor
      - Not built yet.
      - Not built yet.
+   * - F10
+     - Band 7 bottoms at 5.153 GHz at ss with fast passives, band 0 tops at 5.377 GHz at ff with slow passives.
+     - serious
+     - Bank units 6.8 um, tank capacitor 10.36 um (passive crossings note).
+     - qvco bench rows qvco_fast_passives_low and qvco_slow_passives_high.

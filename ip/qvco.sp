@@ -3,7 +3,7 @@
 * tank
 * In oscillation the tank common mode sits near 0.65 V at tt and each node swings from about 0.1 V to vdd.
 xcoil p n ct coil
-xpad p n cap_cmim w=11.5u l=11.5u $ 200 fF across the tank, centres the bands
+xpad p n cap_cmim w=10.36u l=10.36u $ 163 fF across the tank, centres the bands
 
 * pmos pair
 xpp0 p n vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 240u a side, the stack's headroom at ss, -40 C and 1.14 V
@@ -95,29 +95,29 @@ cwnwn vvarn vss 40f $ nwell to substrate est. 1000 um2 of varactor well
 * capacitor bank, binary in repeated units
 * The switch ends are pulled to 0 V when the bit is set and to vbank_off, about vdd/2, when it is clear.
 * At vdd an open switch would see about 1.65 V from gate to drain with the coupled swing on top.
-xcbp0 p x0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
-xcbn0 n y0 cap_cmim w=5.8u l=5.8u $ 51 fF unit, steps the band by about 50 MHz
-xsw0 x0 b0 y0 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ unit q of about 42 at tt and 31 at ss
+xcbp0 p x0 cap_cmim w=6.8u l=6.8u $ 70 fF unit, sized so the bands cover 5.12 to 5.38 GHz with either passive corner
+xcbn0 n y0 cap_cmim w=6.8u l=6.8u $ 70 fF unit, sized so the bands cover 5.12 to 5.38 GHz with either passive corner
+xsw0 x0 b0 y0 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ unit q of about 31 at tt and 23 at ss
 xrx0 x0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 xry0 y0 off0 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 
-xcbp1a p x1 cap_cmim w=5.8u l=5.8u $ unit
-xcbp1b p x1 cap_cmim w=5.8u l=5.8u $ unit
-xcbn1a n y1 cap_cmim w=5.8u l=5.8u $ unit
-xcbn1b n y1 cap_cmim w=5.8u l=5.8u $ unit
+xcbp1a p x1 cap_cmim w=6.8u l=6.8u $ unit
+xcbp1b p x1 cap_cmim w=6.8u l=6.8u $ unit
+xcbn1a n y1 cap_cmim w=6.8u l=6.8u $ unit
+xcbn1b n y1 cap_cmim w=6.8u l=6.8u $ unit
 xsw1a x1 b1 y1 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw1b x1 b1 y1 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xrx1 x1 off1 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 xry1 y1 off1 vss rppd w=0.5u l=10u $ 5 kOhm bias feed
 
-xcbp2a p x2 cap_cmim w=5.8u l=5.8u $ unit
-xcbp2b p x2 cap_cmim w=5.8u l=5.8u $ unit
-xcbp2c p x2 cap_cmim w=5.8u l=5.8u $ unit
-xcbp2d p x2 cap_cmim w=5.8u l=5.8u $ unit
-xcbn2a n y2 cap_cmim w=5.8u l=5.8u $ unit
-xcbn2b n y2 cap_cmim w=5.8u l=5.8u $ unit
-xcbn2c n y2 cap_cmim w=5.8u l=5.8u $ unit
-xcbn2d n y2 cap_cmim w=5.8u l=5.8u $ unit
+xcbp2a p x2 cap_cmim w=6.8u l=6.8u $ unit
+xcbp2b p x2 cap_cmim w=6.8u l=6.8u $ unit
+xcbp2c p x2 cap_cmim w=6.8u l=6.8u $ unit
+xcbp2d p x2 cap_cmim w=6.8u l=6.8u $ unit
+xcbn2a n y2 cap_cmim w=6.8u l=6.8u $ unit
+xcbn2b n y2 cap_cmim w=6.8u l=6.8u $ unit
+xcbn2c n y2 cap_cmim w=6.8u l=6.8u $ unit
+xcbn2d n y2 cap_cmim w=6.8u l=6.8u $ unit
 xsw2a x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw2b x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit
 xsw2c x2 b2 y2 vss sg13_lv_nmos w=24u l=0.15u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ one switch a unit

@@ -450,3 +450,38 @@ def test_probed_table_with_a_reversed_pmos_current_fails(tmp_path):
 def test_table_without_pair_currents_gives_no_ratio(tmp_path):
     result = qvco.measure(write_table(tmp_path / "run.txt"), COLUMNS, STOP, STEP, VDD)
     assert result["m_i"] is None and result["m_q"] is None
+
+
+def case_rows(first, second, settled=(True, True), modes=(1, 1)):
+    return [{"code": 7, "vtune": 0.3684, "kick": kick, "f_ghz": f, "swing_v": 0.70, "swing_change": 0.001,
+             "settled": ok, "settle_cycles": 16, "tries": 1, "mode": mode, "m_i": 0.55, "m_q": 0.55}
+            for kick, f, ok, mode in zip("iq", (first, second), settled, modes)]
+
+
+@pytest.mark.parametrize("order", [(5.1507, 5.1526), (5.1526, 5.1507)])
+def test_passive_case_takes_the_worse_kick_in_either_order(order):
+    low = figures(qvco.passives_figures("fast_passives", "low", case_rows(*order), (0.3684, 0.76)))
+    high = figures(qvco.passives_figures("slow_passives", "high", case_rows(*order), (0.37, 0.8727)))
+    assert low["fast_passives_f_low_ghz"] == pytest.approx(5.1526)
+    assert high["slow_passives_f_high_ghz"] == pytest.approx(5.1507)
+    assert low["fast_passives_window_low_v"] == pytest.approx(0.3684)
+    assert high["slow_passives_window_high_v"] == pytest.approx(0.8727)
+
+
+@pytest.mark.parametrize("settled, modes", [((True, False), (1, 1)), ((True, True), (1, -1))])
+def test_passive_case_with_an_unsettled_or_q_leading_run_gives_no_range_end(settled, modes):
+    lines = qvco.passives_figures("fast_passives", "low", case_rows(5.10, 5.11, settled, modes), (0.3684, 0.76))
+    assert "fast_passives_f_low_ghz" not in figures(lines)
+    assert any("gives no range end" in line for line in lines)
+
+
+def test_passive_case_without_both_kicks_fails():
+    with pytest.raises(qvco.BenchError):
+        qvco.passives_figures("fast_passives", "low", case_rows(5.10, 5.11)[:1], (0.3684, 0.76))
+
+
+def test_passive_window_takes_the_crossing_trips_and_the_corner_sigmas():
+    corner = {"trip_sigma_low_mv": 10.0, "trip_sigma_high_mv": 8.0}
+    assert qvco.passives_window((0.3368, 0.7978), corner) == (0.3668, 0.7738)
+    assert qvco.passives_schedule("low", 0.3668, 0.7738) == [(7, 0.3668, "i"), (7, 0.3668, "q")]
+    assert qvco.passives_schedule("high", 0.3668, 0.7738) == [(0, 0.7738, "i"), (0, 0.7738, "q")]

@@ -30,42 +30,30 @@ div2_swing misses by 2.1 mV at slow transistors with fast passives. The rppd loa
 
 ## QVCO at the crossings
 
-The qvco testbench was run whole at both transistor crossings on the QVCO redesigned for slow and cold (ip/qvco.sp md5 5d887d376a2146b8fd18405adef218c8 of commit 9bee757, cells.spice md5 9fd38002 in both run folders), with `signoff sim signoff/driqo.toml qvco --corner ss --at temp=-40 -j 1 --out build/work/x_qvco_slowcold` and `signoff sim signoff/driqo.toml qvco --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_qvco_fasthot`. Every row is met at both.
+The qvco testbench was run whole at all four crossings on the QVCO with its bank sized for the passive crossings (ip/qvco.sp md5 abcff579, note QVCO at the passive crossings): `signoff sim signoff/driqo.toml qvco --corner ff --at temp=105 --at vdd=1.14 -j 1 --out build/work/x_qvco_a2_fasthot`, and the corners ss_cold, ss_fastpassives and ff_slowpassives of the scratch configuration build/crossings.toml with `--out build/work/x_qvco_a2_slowcold`, `x_qvco_a2_ss_fastpassives` and `x_qvco_a2_ff_slowpassives`. Every row of the testbench is met at each.
 
-| row | figure | limit | slow and cold | fast and hot, 1.14 V |
-|---|---|---|---|---|
-| tuning_low | f_low_ghz | at most 5.12 | 4.9594 | 5.0481 |
-| tuning_high | f_high_ghz | at least 5.38 | 5.4963 | 5.5179 |
-| band_overlap | overlap_mhz | at least 0 | 58.50 | 78.44 |
-| qvco_gain_spread | gain_spread | at most 2 | 1.4676 | 1.4571 |
-| qvco_oxide | oxide_ratio | at most 1.1 | 1.0217 | 1.0149 |
-| qvco_mode | mode_errors | at most 0 | 0 | 0 |
-| qvco_coupling_low | coupling_ratio_min | at least 0.5 | 0.5034 | 0.5832 |
-| qvco_coupling_high | coupling_ratio_max | at most 0.6 | 0.5122 | 0.5869 |
-
-| figure | slow and cold | fast and hot, 1.14 V |
-|---|---|---|
-| window_low_v, window_high_v | 0.3764, 0.7623 | 0.3793, 0.7624 |
-| kvco_min_mhz_v, kvco_max_mhz_v | 236.6, 411.1 | 252.4, 436.7 |
-| c_vtune_pf | 0.9707 | 1.1570 |
-| worst_terminal_v | 1.1648 | 1.1570 |
-| power_mw | 7.309 | 7.883 |
-| swing at the end of the measured window (V) | 0.753 to 0.838 | 0.666 to 0.695 |
-| largest change of the swing across the window | 6.26%, growing (band 7, 0.3764 V, Q kick, 200 steps) | 0.11% |
-| cpu_minutes | 38.8 | 38.2 |
-
-The testbench does not yet judge settling, so the swing was read from each run's record (v(ip) - v(in), half the peak-to-peak of the first and of the last whole cycle of the 8 measured cycles). At fast and hot with the low supply every run changed by under 0.2% across the window. At slow and cold every run ends above 0.75 V, but the Q-kick runs of bands 4 to 7 at the window bottom were still growing by 4.0 to 6.3% across the window, and the I-kick runs there by 0.5 to 1.9%, at the testbench's fixed length (16 settling cycles from the I kick and 46 from the Q kick). Every other run changed by under 1%. The least m at slow and cold (0.5034) comes from those growing Q-kick runs. Two 150-cycle runs of band 7 at 0.3764 V with the testbench's deck (build/work/flow/runs/z3) show where they settle:
-
-| kick | swing along the run (V) | settled swing (V) | f (GHz) | m | power (mW) |
+| row | limit | slow and cold | fast and hot, 1.14 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|
-| I | 0.727 at 2.9 ns, 0.757 from 7 ns | 0.758 | 4.9586 | 0.510 | 6.96 |
-| Q | 0.011 at 2.9 ns, 0.391 at 7.1 ns, 0.757 from 14 ns | 0.757 | 4.9575 | 0.510 | 6.96 |
+| tuning_low (GHz) | at most 5.12 | 4.8878 | 4.9886 | 5.0886 | 4.7725 |
+| tuning_high (GHz) | at least 5.38 | 5.6215 | 5.6187 | 5.7594 | 5.4932 |
+| band_overlap (MHz) | at least 0 | 37.25 | 57.19 | 60.72 | 66.16 |
+| qvco_gain_spread | at most 2 | 1.5891 | 1.5032 | 1.2742 | 1.2179 |
+| qvco_oxide (of vdd) | at most 1.1 | 1.0260 | 1.0187 | 1.0226 | 1.0217 |
+| qvco_mode (runs) | at most 0 | 0 | 0 | 0 | 0 |
+| qvco_coupling_low | at least 0.5 | 0.5039 | 0.5807 | 0.5546 | 0.5416 |
+| qvco_coupling_high | at most 0.6 | 0.5101 | 0.5859 | 0.5598 | 0.5474 |
+| qvco_swing (V) | at least 0.4 | 0.7138 | 0.6501 | 0.6807 | 0.7723 |
+| cpu_minutes | | 32.1 | 25.3 | 22.4 | 21.3 |
+
+Three of the crossings are also cases of the corner benches in CI. The ss bench runs the slow, cold case (band 7 at the window's bottom and band 0 at its top, from both kicks) and the case of fast passives (row qvco_fast_passives_low), and the ff bench runs the case of slow passives (row qvco_slow_passives_high).
+
+The margin of m to its lower limit stays small at slow and cold. The spread of m over the corners and crossings, from 0.504 there to 0.586 at ff, 105 C and 1.14 V, is set by the lag's resistor corner and the transistors' strength, and a shorter lag, which would narrow it, let the Q-leading mode hold at ff.
 
 ## The QVCO at slow and cold
 
 The core as first landed did not keep its swing at ss, -40 C and 1.14 V. The testbench's I-kick runs of bands 4 to 7 at the window bottom ended at 0.23 to 0.28 V, its Q-kick runs fell to about 0.01 V, and m ran from 0.453 (full swing) to 0.611 (small signal), so qvco_gain_spread (2.6548) and both coupling rows were missed (cells.spice md5 7af77016). Longer runs of band 7 at 0.3764 V with the testbench's deck then settled near 0.15 V with the tails at about 30 mV, in triode. With the drawn div2 and the present MMD dummy the same core does not oscillate there at all: from the I kick the swing fell from 0.22 V to 0.05 V in 38 ns, and from the Q kick it stayed near 0.005 V (build/work/flow/runs/base).
 
-The redesigned core (note on the QVCO at slow transistors, -40 C and 1.14 V) widens the PMOS pair to 8 x 30u a side, so the stack of PMOS pair, NMOS pair, tail and footer fits 1.14 V at -40 C, shortens the coupling lag and cuts the tail gate coupling, so m spreads less over the corners, and lowers the varactor level to keep the gain spread within 2 at fast and hot. The footer stays in the current path and drops about 17 mV there. Every band now oscillates at 0.75 to 0.84 V from both kicks and ends I leading, with m at 0.503 to 0.512 (table above). The margin of m to its lower limit is small there: the spread of m over the corners and crossings, from 0.503 here to 0.587 at ff, 105 C and 1.14 V, is set by the lag's resistor corner and the transistors' strength, and a shorter lag, which would narrow it, let the Q-leading mode hold at ff.
+The redesigned core (note on the QVCO at slow transistors, -40 C and 1.14 V) widens the PMOS pair to 8 x 30u a side, so the stack of PMOS pair, NMOS pair, tail and footer fits 1.14 V at -40 C, shortens the coupling lag and cuts the tail gate coupling, so m spreads less over the corners, and lowers the varactor level to keep the gain spread within 2 at fast and hot. The footer stays in the current path and drops about 17 mV there. The present figures at this crossing are in the table above.
 
 ## Loop filter, pump and PFD at the crossings
 

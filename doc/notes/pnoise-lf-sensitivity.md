@@ -17,7 +17,7 @@ A family counts only when its standard error is at most a quarter of its K or un
 
 On the redesigned core the testbench gave phase_noise -107.28 dBc/Hz at ss (build/work/pnoise_ss, commit 299ecac), with the bank switch ends at -109.66 dBc/Hz. Their sensitivities were -60.8, 36.2 and 56.9 MHz/V for banks 0 to 2, with standard errors of 15.7, 18.2 and 38.3 MHz/V and a residual of 2.18 mrad.
 
-An open bank switch's drain has about 7 fF of junction at 0 V, changing by about 3 fF/V. In series with its 51 fF unit, that moves one tank node by about 2.5 fF/V, and with about 1.7 pF on each tank node at 5.44 GHz a single tank would shift by about +2 MHz/V for each x0 node. The two cores are locked, so a shift of one core's tank moves their common frequency by about half of it, about +1 MHz/V for each x0 node on the common phase, with banks 1 and 2 at two and four times that. Every bank should have the same sign.
+An open bank switch's drain has about 7 fF of junction at 0 V, changing by about 3 fF/V. In series with its 70 fF unit, that moves one tank node by about 2.5 fF/V, and with about 1.7 pF on each tank node at 5.44 GHz a single tank would shift by about +2 MHz/V for each x0 node. The two cores are locked, so a shift of one core's tank moves their common frequency by about half of it, about +1 MHz/V for each x0 node on the common phase, with banks 1 and 2 at two and four times that. Every bank should have the same sign.
 
 The probes were steps that stayed on, 12 cycles apart. A step of 2 uA into x0 raised it by about 10 mV through its 5 kOhm feed, whose expected shift of 10 to 40 kHz adds about 0.02 to 0.05 mrad a cycle, well under the residual. vtune and the varactor wells took 40 fC in 10 ps. The varactor well's charge is coupled to the tank through 1.2 pF, so that probe was a tank kick of about 6 mrad at whatever point of the cycle it fell, and vtune's kept a ramp of about 4 mrad a cycle running under every later family. The stored transients of build/work/pnoise_ss show all three: after the well's probe the phase jumped by 6.1 mrad in one cycle, and the residual of the last two windows was 3.3 and 3.1 mrad rms against 0.5 to 1.2 mrad in the others. With one set of K for every window, the small bank families took up whatever the fit left, so their signs were arbitrary.
 

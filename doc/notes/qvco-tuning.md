@@ -1,6 +1,6 @@
 # QVCO tuning range
 
-Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 305 fF cap_cmim across the tank, five sg13_lv_pmos varactors a side (18 um / 0.3 um, rfmode = 1) coupled to the tank through 1.2 pF with their wells biased from vvar_ref, and a binary bank of 51 fF cap_cmim units with 24 um sg13_lv_nmos switches. The pairs and the coupling ratio are described in the note QVCO coupling ratio. The varactors are described in the note QVCO varactor bias, the level of an open switch in the note QVCO bank switch levels, and the tail bias in the note QVCO tail bias.
+Each core has a 1.0 nH differential coil (Q = 10 at 5.25 GHz), a 163 fF cap_cmim across the tank, five sg13_lv_pmos varactors a side (18 um / 0.3 um, rfmode = 1) coupled to the tank through 1.2 pF with their wells biased from vvar_ref, and a binary bank of 70 fF cap_cmim units with 24 um sg13_lv_nmos switches. The bank and the capacitor across the tank are sized for the passive crossings, and the present figures at the corners and crossings are in the note QVCO at the passive crossings. The Results below come from earlier designs of the core. The pairs and the coupling ratio are described in the note QVCO coupling ratio. The varactors are described in the note QVCO varactor bias, the level of an open switch in the note QVCO bank switch levels, and the tail bias in the note QVCO tail bias.
 
 The qvco testbench feeds the QVCO from the bias block and loads each tank with its div2 copy (each driving mmd_dummy), its lobuf and a mixer switching pair. It measures every band inside the tuning window that it takes at each corner from the loop filter's comparators, moved inward by three sigma of their mismatch (note QVCO tuning window).
 
