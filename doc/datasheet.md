@@ -178,7 +178,7 @@ Standby is entered in two reference cycles from any running mode. At the first e
 
 ### Wake
 
-When standby is released, the VCO, dividers and buffers are enabled while the MMD is held in reset. During that time p carries the first division, lengthened by the locked phase offset in input cycles (from the Ioff code and the kept modulator phase) and shortened by the MMD's release latency. The MMD is released at a rising reference edge, the loop closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase. A search that standby interrupted, or one that a word load in standby requested, starts after wake instead. The relock time after up to 1 ms of standby is row relock of the specification table.
+When standby is released, the VCO, dividers and buffers are enabled while the MMD is held in reset. During that time p carries the first division, lengthened by the locked phase offset in input cycles (from the Ioff code and the kept modulator phase) and shortened by the MMD's release latency. The MMD is released at a rising reference edge, the loop closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase at tt and ff, and up to two input periods late at ss, where the MMD's release latency is 4 input cycles against the logic's 3. Row relock includes this landing error. A search that standby interrupted, or one that a word load in standby requested, starts after wake instead. The relock time after up to 1 ms of standby is row relock of the specification table.
 
 ## Timing
 
@@ -220,6 +220,8 @@ A row with mismatch samples gives its worst sample at each corner where it runs.
 <!-- spec table: written by doc/datasheet_table.py, do not edit -->
 
 Run: CI run of 94a4286.
+
+That run was on the former QVCO, pump and PFD. The README's Results give the figures of the shipped circuit (CI run of 9d20c78).
 
 ### Rows of the specification
 
@@ -326,9 +328,9 @@ The drawn divide-by-2, drawn by layout/plot.py from the GDS that layout/div2.py 
 - The delay from the falling reference edge to p through the routed logic is 1.59 ns at the kit's slow Liberty (flow bench), longer than the 0.321 ns for which the logic bench's word margin at ss was shown. The logic bench still takes that delay as zero, and the item stays open in signoff/pending.
 - The whole transistor deck settling for 2 us (`make lock-full`) has not been run, because it needs about 8 CPU hours. Lock on transistors rests on the settling run with behavioural oscillator and dividers and on 16 cycles of the whole deck started in lock.
 - The model, spur and loop benches run the pump at code 2 in every band, not at the Icp table's code for the channel's band, and their figures at the table's codes have not been run.
-- The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, on blocks that have changed since. There the MMD does not divide at 105 C and 1.14 V with fast passives, the QVCO runs short of headroom at ss and -40 C, the pump current leaves its bounds at two crossings, and win_dn sets with aligned inputs at ss and -40 C. The mmd bench at ss and -40 C and at ff with slow passives stopped before its end, and the pfd bench finds no operating point at ss with fast passives, so those crossings have no figure.
+- Each block's shortest bench was run once outside CI at the crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors). There mmd_standby is missed at ff, 105 C and 1.14 V, with 18.389 uA against at most 5, and stays open in signoff/pending. The QVCO's range ends at the two passive crossings are rows of the qvco bench at ss and ff (qvco_fast_passives_low and qvco_slow_passives_high), met with band 7's bottom at 5.08874 GHz with fast passives and band 0's top at 5.49308 GHz with slow passives (note QVCO at the passive crossings).
 - The low-frequency nodes of the QVCO other than vtune come to more phase noise at ss than the design's own budget for them, although row phase_noise is met.
 
-- `signoff run signoff/driqo.toml --release`, the sign-off's release bars, has not been run. With model_agreement and cp_current missed and the items above open in signoff/pending, it cannot pass.
+- `signoff run signoff/driqo.toml --release`, the sign-off's release bars, has not been run. With model_agreement missed and the items above open in signoff/pending, it cannot pass.
 
-Rows that the run missed show as not met in the table and stand in signoff/pending with their reasons. model_agreement and cp_current are the two rows of the specification that are missed.
+Rows that the run missed show as not met in the table. Every row missed on the shipped circuit stands in signoff/pending with its reason, and model_agreement is the one row of the specification among them.

@@ -60,7 +60,7 @@ Wake enables the VCO and holds the MMD in reset for 16 cycles. While it is held,
 
     W = floor(N + Ioff x N / 16 + phase) - RELEASE_LATENCY
 
-in input cycles, where N is the word and phase is seq's running sum of the modulus less N, kept through standby. The MMD is released at a rising edge, the pair closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase.
+in input cycles, where N is the word and phase is seq's running sum of the modulus less N, kept through standby. The MMD is released at a rising edge, the pair closes at the same edge, and the PFD and pump follow at the next falling edge. The first fdiv edge then lands within one input period of the locked phase at tt and ff, and up to two input periods late at ss, where the MMD's release latency is 4 input cycles against the logic's 3. Row relock includes this landing error.
 
 At each rising edge seq adds to phase the word that mash's falling-edge register took half a period before, read from the register's input (p_next), so the sum has a whole reference period. The offset Ioff x N / 16 and the sum are each registered once, so W follows the word by two cycles. phase stops when the loop opens and W is final one edge later, and p takes W again in every WAKE cycle.
 
