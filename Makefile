@@ -10,7 +10,7 @@ include rtl/logic.mk
 
 .PHONY: test signoff layout lock-full swaps plots pending flow datasheet
 
-test: logic build/requirements.stamp
+test: logic build/layout/div2.gds build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 # the pinned Python packages, installed once for each change of requirements.txt

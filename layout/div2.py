@@ -190,6 +190,8 @@ LOAD_L = 4.1
 Y_VDD = (Y_LOAD + LOAD_L + 0.28 - 0.4, Y_LOAD + LOAD_L + 0.28 + 0.4)
 Y_VSS = (-2.8, -1.8)
 X_RAIL = 14.6
+X_TIE = 14.5
+Y_TIE_TOP = Y_LATCH + 6.0
 CROSS_SPAN = 13.0
 TAIL_FINGERS = 10
 
@@ -301,9 +303,16 @@ pen.box("Metal2", -X_RAIL - 0.4, Y_VSS[0], X_RAIL + 0.4, Y_VSS[1])
 pen.label("vdd", "Metal2", -1.0, Y_VDD[0], 1.0, Y_VDD[1])
 pen.label("vss", "Metal2", -1.0, Y_VSS[0], 1.0, Y_VSS[1])
 ptap = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-for x in (-13.0, -9.5, -3.5, -0.5, 2.5, 9.0, 12.5):
+for x in (-13.0, -9.5, -3.5, 2.5, 9.0, 12.5):
     pen.place(ptap, x - 0.5, sum(Y_VSS) / 2 - 0.5)
     pen.box("Via1", x - 0.095, sum(Y_VSS) / 2 - 0.095, x + 0.095, sum(Y_VSS) / 2 + 0.095)
+
+# tie columns from the vss rail to the top of the data pairs, on the centre line and outside each latch,
+# so that every part of the latch rows lies within 20 um of a substrate tie (LU.b)
+column = ly.create_cell("ptap1", "SG13_dev", {"w": "0.5u", "l": f"{Y_TIE_TOP - Y_VSS[0]:.2f}u"})
+for x in (-X_TIE, 0.0, X_TIE):
+    pen.place(column, x - 0.25, Y_VSS[0])
+    pen.via(0, x, sum(Y_VSS) / 2)
 
 # clock coupling: each capacitor feeds a rail across both latches, and its gate resistor ties the rail to vb
 CAP_X = 17.6

@@ -32,13 +32,13 @@ Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file
 
 ## Layout
 
-`layout/div2.py` draws the divide-by-2 with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1, ntap1) and plain wires, 50 by 67 um. The master latch is the mirror image of the slave about the cell's centre line, and each latch stacks its tail, its clock pair and its four latch devices above the bias row. The clkp and clkn rails on Metal4 run from their coupling capacitors at the two sides across both latches, mirror images of each other, and the four cross-coupling rails between the latches are one length with vdd shields beyond the outer two. Both copies (I and Q) are the same cell. Ports are labelled on metal in the top cell: clkp and clkn on the coupling capacitors' TopMetal1 plates, outp and outn on Metal4, vdd, vss, en and vbias on Metal2. The coils stay pi models outside the drawn cell.
+`layout/div2.py` draws the divide-by-2 with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1, ntap1) and plain wires, 50 by 67 um. The master latch is the mirror image of the slave about the cell's centre line, and each latch stacks its tail, its clock pair and its four latch devices above the bias row. The clkp and clkn rails on Metal4 run from their coupling capacitors at the two sides across both latches, mirror images of each other, and the four cross-coupling rails between the latches are one length with vdd shields beyond the outer two. Both copies (I and Q) are the same cell. Ports are labelled on metal in the top cell: clkp and clkn on the coupling capacitors' TopMetal1 plates, outp and outn on Metal4, vdd, vss, en and vbias on Metal2. The coils stay pi models outside the drawn cell. Substrate ties (ptap1) sit under the vss rail, and three tie columns run from it to the top of the latch rows, on the centre line and outside each latch. No part of the N+ active then lies farther than 11.2 um from a tie, against the 20 um of the kit's rule LU.b.
 
 ![div2 layout](doc/plots/div2_layout.png)
 
 Magic writes each gate stripe of a multi-finger PCell as a transistor of its own. `layout/merge_fingers.py` writes the stripes back as the schematic's devices, with their widths, diffusion areas and perimeters summed, and keeps Magic's wiring capacitors. signoff/div2.toml checks that netlist against the schematic and against Magic's capacitance, and both configurations simulate it. The kit's model divides a device's outer fringe capacitance by its finger count, so the separate stripes had carried about 11 fF more on each tail's drain than the ten-finger device that is drawn, and they cost twice the device evaluations. The divider's own rows, with the figures of the stripes in the CI run of b23caa4 beside them, are under Results (doc/notes/div2-layout.md).
 
-The divider's rows are judged in signoff/div2.toml alone, so its bench runs once in CI. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
+The divider's rows are judged in signoff/div2.toml alone, so its bench runs once in CI. The kit's KLayout deck, which the sign-off runs, passes LU.b for an N+ area of which any part lies within 20 um of a tie, while the rule asks it of every part, so tests/test_div2_layout.py checks every part of the drawn cell. The planted layout fault (tests/faults/div2_slave_clock.patch, the slave's hold pair drawn onto the ckn rail) is caught by LVS.
 
 ## Logic
 

@@ -1,6 +1,6 @@
 # div2 layout
 
-The divider is drawn by `layout/div2.py` with the kit's PCells and plain wires. The slave latch is drawn for x > 0 and the master is the same code through a mirror about x = 0, so the two latches are exact mirror images. Each half stacks, from the bias row upward, its tail, its clock pair (track and hold, four 2 um fingers each), the latch row and the two rppd loads under the vdd rail. The clock rails run on Metal4 from each coupling capacitor at the cell's side across both latches. The ckp rail reaches the master's track pair and the slave's hold pair, and the ckn rail is its mirror image. The four rails that cross between the latches (mp, mn, outn, outp) are one length, 26 um, with a vdd shield beyond each outer rail. The bias row (enable, tail mirror, clock replica), its two decoupling capacitors and the replica resistor sit below the vss rail.
+The divider is drawn by `layout/div2.py` with the kit's PCells and plain wires. The slave latch is drawn for x > 0 and the master is the same code through a mirror about x = 0, so the two latches are exact mirror images. Each half stacks, from the bias row upward, its tail, its clock pair (track and hold, four 2 um fingers each), the latch row and the two rppd loads under the vdd rail. The clock rails run on Metal4 from each coupling capacitor at the cell's side across both latches. The ckp rail reaches the master's track pair and the slave's hold pair, and the ckn rail is its mirror image. The four rails that cross between the latches (mp, mn, outn, outp) are one length, 26 um, with a vdd shield beyond each outer rail. The bias row (enable, tail mirror, clock replica), its two decoupling capacitors and the replica resistor sit below the vss rail. Substrate ties sit under the vss rail, and three tie columns 0.5 um wide rise from it to the top of the data pairs (y = 20 um), one on the centre line and one beside the outer data device of each latch. Every part of the N+ active lies within 11.2 um of a tie, against the 20 um of the kit's rule LU.b, and the farthest parts are in the bias row. The kit's KLayout deck passes LU.b for an N+ area when any part of it lies within 20 um of a tie, so tests/test_div2_layout.py grows the ties by 20 um in the deck's 0.5 um octagon steps and asks that no part of the N+ active is left outside.
 
 signoff/div2.toml signs off the cell alone: the kit's KLayout deck finds no violation, LVS matches 46 devices and 8 ports, and the rows div2_divides, div2_swing and div2_power are simulated on the extracted netlist (capacitance only) at tt, ss and ff. signoff/driqo.toml reads the same extracted netlist, so every bench that holds div2 simulates the drawn cell for both copies.
 
@@ -12,9 +12,9 @@ Magic's capacitance on the divider's nets, from `signoff extract signoff/div2.to
 |---|---|---|---|
 | mp, mn | 3 | 17.9, 17.2 | 13.5, 13.7 |
 | outp, outn | 6 | 18.1, 17.1 | 13.8, 13.6 |
-| ckp, ckn | | 8.9, 9.1 | 8.8, 9.1 |
+| ckp, ckn | | 8.9, 9.1 | 8.9, 9.2 |
 | clkp, clkn | 4 | 2.0, 2.0 | 2.0, 2.0 |
-| m_track, s_track | | 9.2, 9.2 | 11.0, 11.0 |
+| m_track, s_track | | 9.2, 9.2 | 11.2, 11.2 |
 | m_hold, s_hold | | 7.2, 7.2 | 8.0, 8.0 |
 
 The output estimate of 6 fF stood for 40 um of wire to the MMD, and the clock estimate for 30 um from the tank. Those wires lie outside the drawn cell, so no bench carries them now. At the tank they are about 4 fF against the tank's own capacitance of about 2 pF, and at the MMD input they are near 5% of the node's capacitance.
