@@ -64,7 +64,7 @@ The logic goes through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 (`$F
 make flow
 ```
 
-It runs on one core (FLOW_CORES sets the flow's threads), about 17 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
+It runs on one core (FLOW_CORES sets the flow's threads), 13 minutes in the CI run below. The flow's `make lvs` is left out, because it fails as installed. The constraints, settings and the RTL changes that closed timing are in doc/notes/logic-flow.md.
 
 | figure | value |
 |---|---|
@@ -73,9 +73,9 @@ It runs on one core (FLOW_CORES sets the flow's threads), about 17 minutes in th
 | hold_slack_ns, worst of slow and fast | 0.0814 (fast) |
 | area_um2, standard cells | 72615.9 |
 | cell_count | 4804 |
-| runtime_s, wall time of the flow | 997 |
+| runtime_s, wall time of the flow | 780 |
 
-These come from the flow bench in the CI run of 9d20c78 (Results below), where it ran beside the other benches on one core token; the CI run of 94a4286 printed the same slacks, area and cell count, with 1183 s of flow. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
+These come from the flow bench in the CI run of eab6657 (Results below), where it ran beside the other benches on one core token. The CI runs of 9d20c78 and 94a4286 printed the same slacks, area and cell count, with 997 s and 1183 s of flow. The delay from the falling reference edge to p (p_delay_ns) is 1.5896 ns at the slow corner, well over the 0.321 ns that the modulus word margin allows, and stays open in `signoff/pending`.
 
 ## Loop model
 
@@ -83,57 +83,59 @@ These come from the flow bench in the CI run of 9d20c78 (Results below), where i
 
 ## Results
 
-The QVCO was redesigned for ss, -40 C and 1.14 V, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure below comes from `bash .ci/run` on a clean clone of commit 9d20c78, run here on 8 cores from 15:39 (`signoff run -j 12 signoff/driqo.toml` beside `signoff/div2.toml` and the tests, with every simulator holding one of 8 core tokens), called below the CI run of 9d20c78. Only light processes of two other work trees (single pytest files and Icarus runs) shared the host. That run ended with exit 0 after 7288 s and 770.4 CPU minutes: signoff/driqo.toml SIGNOFF OPEN (66 of 67 spec items passed in 6740 s, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 543 s), signoff/div2.toml SIGNOFF PASS and 602 tests passed. Its 374 values are those of the run of 436f9ea, which had no core tokens and ended after 8549 s, to the last printed digit (CI time note). The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table and prose of the CI run of 94a4286, on the former QVCO, and is not yet rewritten from this run.
+The QVCO was redesigned for ss, -40 C and 1.14 V and its bank re-centred for the passive crossings, the MMD's first cell for 105 C with fast passives, and the PFD's window flags and the pump's mirrors for the crossings (Blocks above, crossings note). Every figure below comes from `bash .ci/run` on a clean clone of commit eab6657 with an empty HOME, run here on 8 cores from 07:37 (`signoff run -j 12 signoff/driqo.toml` beside `signoff/div2.toml` and the tests, with every simulator holding one of 8 core tokens), called below the CI run of eab6657. Apart from two KLayout runs of a few seconds in its first minute, nothing else ran on the host. That run ended with exit 0 after 6388 s and 776.3 CPU minutes: signoff/driqo.toml SIGNOFF OPEN (68 of 69 spec items passed in 5977 s, model_agreement in `signoff/pending` the only failure, the three planted faults caught in 405 s), signoff/div2.toml SIGNOFF PASS and 611 tests passed. The divide-by-2 is simulated in every bench that holds it from its drawn layout: Magic's extraction, with each multi-finger device's gate stripes written back as one device (div2 layout note). Every other block is simulated from its SPICE schematic. Each figure names its run: a transistor bench, the loop bench's behavioural settling run (oscillator and dividers fitted on transistors at the corner, in the phase domain), or the loop model fitted at the corner by the bench that prints it. Phase noise and jitter are estimates from simulated sensitivities and device noise. The datasheet (doc/datasheet.md) still holds the specification table and prose of the CI run of 94a4286, on the former QVCO, and is not yet rewritten from this run.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low | at most 5.12 GHz | 4.9946 | 4.9465 | 5.0299 | qvco bench, transistors, 9d20c78 |
-| tuning_high | at least 5.38 GHz | 5.5173 | 5.4988 | 5.5228 | qvco bench, transistors, 9d20c78 |
-| band_overlap | at least 0 MHz | 84.93 | 75.43 | 100.66 | qvco bench, transistors, 9d20c78 |
-| quadrature_error | at most 2 deg | 0.6383 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors, 9d20c78 |
-| quadrature_corners | at most 2 deg | 0.0120 | 0.0035 | 0.0125 | quad bench, bands 0, 3 and 7 from both kicks, transistors, 9d20c78 |
-| phase_noise | at most -108 dBc/Hz | -114.62 | -113.39 | -115.26 | pnoise bench, estimate from the checked ISF and .noise on transistors, 9d20c78 |
-| jitter | at most 1.5 ps | 1.1974 | 1.2820 | 1.1932 | model bench, estimate, model fitted at the corner, 9d20c78 |
-| fractional_spur | at most -40 dBc | -70.80 | -71.74 | -69.83 | model bench, model fitted at the corner, 9d20c78 |
-| relock | at most 4 us | 1.925 | 2.900 | 1.825 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, 9d20c78 |
-| reference_spur | at most -42 dBc | -66.01 | -67.83 | -62.75 | spur bench, transistors, 9d20c78 |
-| power | at most 90 mW | 27.78 |  |  | power bench, whole transistor deck in lock, 9d20c78 |
-| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, 9d20c78 |
-| lock_typical, lock_corners | at most 50 kHz | 1.866 | 6.176 | 9.344 | loop bench, settling run in the phase domain, 9d20c78 |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 9d20c78 |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, 9d20c78 |
-| model_agreement | at most 20% | 75.27 | 98.18 | 41.22 | loop bench, model against the transistor run, 9d20c78 |
+| tuning_low | at most 5.12 GHz | 4.9296 | 4.8768 | 4.9702 | qvco bench, transistors, eab6657 |
+| tuning_high | at least 5.38 GHz | 5.6310 | 5.6249 | 5.6235 | qvco bench, transistors, eab6657 |
+| band_overlap | at least 0 MHz | 62.74 | 54.56 | 78.99 | qvco bench, transistors, eab6657 |
+| quadrature_error | at most 2 deg | 0.6531 (worst of 20 samples) |  |  | quad bench, 20 fixed-seed mismatch samples at tt, band 0 from the I kick, transistors, eab6657 |
+| quadrature_corners | at most 2 deg | 0.0139 | 0.0045 | 0.0165 | quad bench, bands 0, 3 and 7 from both kicks, transistors, eab6657 |
+| phase_noise | at most -108 dBc/Hz | -114.29 | -113.06 | -115.01 | pnoise bench, estimate from the checked ISF and .noise on transistors, eab6657 |
+| jitter | at most 1.5 ps | 1.2073 | 1.3395 | 1.1670 | model bench, estimate, model fitted at the corner, eab6657 |
+| fractional_spur | at most -40 dBc | -70.69 | -70.75 | -70.14 | model bench, model fitted at the corner, eab6657 |
+| relock | at most 4 us | 2.537 | 2.731 | 1.837 | relock bench, model around driqo_logic under cocotb, droop from a transistor hold, MMD latency and delay fitted to transistor releases at the corner, eab6657 |
+| reference_spur | at most -42 dBc | -65.89 | -67.58 | -62.74 | spur bench, transistors, eab6657 |
+| power | at most 90 mW | 27.72 |  |  | power bench, whole transistor deck in lock, eab6657 |
+| divider_count | 0 cycles | 0 | 0 | 0 | mmd bench, transistors, eab6657 |
+| lock_typical, lock_corners | at most 50 kHz | 1.085 | 2.986 | 8.727 | loop bench, settling run in the phase domain, eab6657 |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, eab6657 |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, 16 cycles on transistors, eab6657 |
+| model_agreement | at most 20% | 75.78 | 107.78 | 41.71 | loop bench, model against the transistor run, eab6657 |
 
-The 20 mismatch samples of quadrature_error in the CI run of 9d20c78 reach 0.6383 deg at their worst (tt sample 12, then sample 20 at 0.5864), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
+The 20 mismatch samples of quadrature_error in the CI run of eab6657 reach 0.6531 deg at their worst (tt sample 12, then sample 20 at 0.5899), so the stretch goal of 1 deg is met too. The quad bench runs at 50 steps a cycle, where the worst sample moved by 0.0029 deg from 200 steps (quad cost note), and its one-run shortcut was checked against all six runs on one sample (doc/notes/quad-error.md). The logic rows come from the logic bench at design values with no transistor corner: logic_reset 0 unknown outputs, logic_bench 0 failing cases, with the MMD's early capture delays at ss and ff. The flow rows come from the flow bench in the same run: logic_routed 0 route violations, logic_setup 0.2102 ns and logic_hold 0.0814 ns (Logic flow above).
 
-step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at every corner in the CI run of 9d20c78, whose spec check ended SIGNOFF OPEN with 66 of 67 items passed and model_agreement, in `signoff/pending`, its only failure (doc/notes/loop-model-agreement.md, seven attempts on the former core).
+step_error_pct is the largest difference between the loop model and the transistor run started in lock in the per-cycle output frequency deviation over the 16 reference cycles after a 0.3 ns phase step, as a share of the peak of the transistor response. On the redesigned QVCO it misses at every corner in the CI run of eab6657, whose spec check ended SIGNOFF OPEN with 68 of 69 items passed and model_agreement, in `signoff/pending`, its only failure (doc/notes/loop-model-agreement.md, seven attempts on the former core).
 
 ### The drawn divider
 
-signoff/div2.toml, in the CI run of 9d20c78 (SIGNOFF PASS, area 3328 um2, DRC clean, LVS matched, the planted layout fault caught by LVS; the run of 436f9ea printed the same figures). The last column is the same bench on Magic's stripes in the CI run of b23caa4, tt / ss / ff.
+signoff/div2.toml, in the CI run of eab6657 (SIGNOFF PASS, area 3328 um2, DRC clean, LVS matched, the planted layout fault caught by LVS). The last column is the same bench on Magic's stripes in the CI run of b23caa4, tt / ss / ff.
 
 | row | bound | tt | ss | ff | Magic's stripes, b23caa4 |
 |---|---|---|---|---|---|
 | div2_divides (div2_ok) | at least 1 pass | 1 | 1 | 1 | 1 / 1 / 1 |
-| div2_swing (div2_swing_mv) | at least 280 mV | 379.7 | 309.1 | 410.9 | 386.7 / 295.8 / 435.2 |
+| div2_swing (div2_swing_mv) | at least 280 mV | 379.7 | 309.0 | 410.9 | 386.7 / 295.8 / 435.2 |
 | div2_power (div2_power_mw) | at most 3.6 mW | 2.68 | 2.11 | 3.11 | 2.65 / 2.07 / 3.10 |
 
 ### Project rows
 
 | bench | row | bound | tt | ss | ff |
 |---|---|---|---|---|---|
-| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.216 | 1.283 | 1.227 |
-| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.019 | 1.019 | 1.017 |
+| qvco | qvco_gain_spread (gain_spread) | at most 2 ratio | 1.218 | 1.332 | 1.226 |
+| qvco | qvco_oxide (oxide_ratio) | at most 1.1 of vdd | 1.023 | 1.023 | 1.020 |
 | qvco | qvco_mode (mode_errors) | at most 0 runs | 0 | 0 | 0 |
-| qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.552 | 0.534 | 0.571 |
-| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.557 | 0.539 | 0.576 |
-| qvco | qvco_swing (swing_min_v) | at least 0.4 V | 0.776 | 0.601 | 0.844 |
-| qvco | qvco_cold_swing (cold_swing_min_v), at -40 C and 1.14 V | at least 0.4 V |  | 0.758 |  |
+| qvco | qvco_coupling_low (coupling_ratio_min) | at least 0.5 ratio | 0.549 | 0.533 | 0.568 |
+| qvco | qvco_coupling_high (coupling_ratio_max) | at most 0.6 ratio | 0.556 | 0.541 | 0.575 |
+| qvco | qvco_swing (swing_min_v) | at least 0.4 V | 0.754 | 0.548 | 0.832 |
+| qvco | qvco_cold_swing (cold_swing_min_v), at -40 C and 1.14 V | at least 0.4 V |  | 0.714 |  |
 | qvco | qvco_cold_settle (cold_unsettled_runs) | at most 0 runs |  | 0 |  |
 | qvco | qvco_cold_mode (cold_mode_errors) | at most 0 runs |  | 0 |  |
-| qvco | qvco_cold_coupling_low, qvco_cold_coupling_high (cold_coupling_ratio_min, _max) | 0.5 to 0.6 ratio |  | 0.509, 0.510 |  |
+| qvco | qvco_cold_coupling_low, qvco_cold_coupling_high (cold_coupling_ratio_min, _max) | 0.5 to 0.6 ratio |  | 0.5065, 0.5090 |  |
+| qvco | qvco_fast_passives_low (f_low of band 7 at 105 C, 1.14 V, fast passives) | at most 5.12 GHz |  | 5.0887 |  |
+| qvco | qvco_slow_passives_high (f_high of band 0 at -40 C, 1.26 V, slow passives) | at least 5.38 GHz |  |  | 5.4930 |
 | mmd | mmd_release (release_errors) | at most 0 releases | 0 | 0 | 0 |
 | mmd | mmd_standby (standby_ua) | at most 5 uA | 0.223 | 1.184 | 0.046 |
 | mmd | mmd_hot_fast_passives (hot_fast_count_errors at 105 C, 1.14 V, fast passives) | at most 0 cycles |  | 0 |  |
@@ -163,45 +165,45 @@ signoff/div2.toml, in the CI run of 9d20c78 (SIGNOFF PASS, area 3328 um2, DRC cl
 | mash_cosim | mash_low_modulus (modulus_low) | at least 13 modulus | 14 | 14 | 14 |
 | mash_cosim | mash_high_modulus (modulus_high) | at most 20 modulus | 18 | 18 | 18 |
 | droop | droop_hold (c1_droop_mv) | at most 10 mV | 0.654 | 0.167 | 2.690 |
-| model | margin_min (margin_min_deg) | at least 45 deg | 51.39 | 51.48 | 50.64 |
-| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 3.96 | 3.42 | 6.47 |
+| model | margin_min (margin_min_deg) | at least 45 deg | 51.42 | 51.39 | 50.70 |
+| model | model_tuning_fit (tuning_gain_error_pct) | at most 10 % | 4.06 | 3.62 | 6.52 |
 
-Every row above comes from the CI run of 9d20c78. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
+Every row above comes from the CI run of eab6657. The bias_start rows take 20 fixed-seed mismatch samples at each corner, each ramped from 0 V in 10 ns and in 100 us. The lf bench prints the drawn filter's bandwidth and margin at its design point (290 MHz/V, 202.5 uA, N 32.75) as design figures, not measurements: 0.995 MHz and 50.7 deg at tt. The model bench measures them at every channel's lock point: margin_min above.
 
 ### Loop bench detail
 
-From the CI run of 9d20c78.
+From the CI run of eab6657.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bank | 4 | 3 | 4 |
-| signed frequency error of the settling run (kHz) | -1.866 | -6.176 | -9.344 |
-| start error of the locked run (ns) | -0.080 | -0.069 | 0.283 |
+| signed frequency error of the settling run (kHz) | -1.085 | -2.986 | -8.727 |
+| start error of the locked run (ns) | -0.079 | -0.068 | 0.283 |
 | judged late and early cycles | 4, 10 | 5, 10 | 10, 3 |
 | distinct moduli in the 16 cycles | 6 | 6 | 6 |
-| CPU of the settling run (s) | 1014 | 899 | 1110 |
-| CPU of the locked run (s) | 1780 | 1239 | 2162 |
+| CPU of the settling run (s) | 1057 | 979 | 1107 |
+| CPU of the locked run (s) | 1631 | 1152 | 1953 |
 
 `make lock-full`, the whole transistor deck settling for 2 us, has not been run. The locked run at tt of the sign-off run of 7655288 simulated about 119 ns in about 1700 CPU seconds (14.3 CPU seconds a nanosecond), so the 2 us run needs about 8 CPU hours on one core.
 
 ### CPU time by bench
 
-CPU minutes of the simulators and the bench's own process, as each bench printed them in the CI run of 9d20c78, beside those of the run of 436f9ea, which ran the same decks without core tokens at a load of 12 to 17 on the 8 cores. The whole CI run of 9d20c78 took 770.4 CPU minutes (`.ci/run` prints it), against the plan's budget of 500.
+CPU minutes of the simulators and the bench's own process, as each bench printed them in the CI run of eab6657, beside those of the CI run of 9d20c78. The whole CI run of eab6657 took 776.3 CPU minutes (`.ci/run` prints it), against the plan's budget of 500.
 
-| bench | tt | ss | ff | run of 436f9ea, tt / ss / ff |
+| bench | tt | ss | ff | CI run of 9d20c78, tt / ss / ff |
 |---|---|---|---|---|
-| qvco | 25.2 | 23.7 (2.6 of it the slow, cold case) | 27.9 | 34.6 / 32.9 / 39.2 |
-| quad, corner (six runs) | 11.2 | 9.1 | 12.8 | 14.6 / 12.0 / 16.8 |
-| pnoise | 22.8 | 21.5 | 22.4 | 32.5 / 31.7 / 33.0 |
-| model | 22.9 | 17.5 | 23.7 | 34.4 / 27.2 / 35.1 |
-| loop | 59.1 | 45.8 | 66.3 | 76.1 / 59.9 / 85.6 |
-| relock | 13.7 | 12.5 | 15.1 | 21.8 / 20.4 / 23.8 |
-| spur (gain and lock runs) | 10.8 | 10.7 | 12.4 | 15.8 / 16.0 / 17.7 |
-| power (its fit and locked deck) | 16.8 |  |  | 22.9 |
-| mmd | 35.5 | 52.0 (18.1 of it the crossing case) | 35.8 | 45.9 / 67.4 / 49.8 |
-| logic | 0.9 |  |  |  |
+| qvco | 29.3 | 32.7 (3.4 of it the slow, cold case and 3.1 the fast passives) | 37.1 (2.6 of it the slow passives) | 25.2 / 23.7 / 27.9 |
+| quad, corner (six runs) | 14.5 | 12.8 | 17.3 | 11.2 / 9.1 / 12.8 |
+| pnoise | 32.5 | 28.5 | 29.5 | 22.8 / 21.5 / 22.4 |
+| model | 19.8 | 17.6 | 20.9 | 22.9 / 17.5 / 23.7 |
+| loop | 55.8 | 43.4 | 62.3 | 59.1 / 45.8 / 66.3 |
+| relock | 14.7 | 12.3 | 14.5 | 13.7 / 12.5 / 15.1 |
+| spur (gain and lock runs) | 10.1 | 9.5 | 11.1 | 10.8 / 10.7 / 12.4 |
+| power (its fit and locked deck) | 15.2 |  |  | 16.8 |
+| mmd | 30.4 | 46.1 (16.3 of it the crossing case) | 35.5 | 35.5 / 52.0 / 35.8 |
+| logic | 0.6 |  |  | 0.9 |
 
-The droop and block benches print no CPU figure, and the flow ran for 997 s on one core. The loop benches started 40 to 42 minutes after the start, and the one at ff ended the spec check after 6740 s: its first deck, the blocks' operating point, waited for a token behind the mmd benches' decks until past 68 minutes in, and its locked run started 76 minutes in. That deck now takes its token at the fits' priority, a change made after this run (CI time note).
+The droop and block benches print no CPU figure, and the flow ran for 780 s on one core. The loop benches wrote their commands 44 to 49 minutes after the CI start and ended 96 to 99 minutes in, the last benches of the spec check, which ended after 5977 s.
 
 ## Running
 

@@ -221,7 +221,7 @@ A row with mismatch samples gives its worst sample at each corner where it runs.
 
 Run: CI run of 94a4286.
 
-That run was on the former QVCO, pump and PFD. The README's Results give the figures of the shipped circuit (CI run of 9d20c78).
+That run was on the former QVCO, pump and PFD. The README's Results give the figures of the shipped circuit (CI run of eab6657).
 
 ### Rows of the specification
 
