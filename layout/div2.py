@@ -191,7 +191,8 @@ Y_VDD = (Y_LOAD + LOAD_L + 0.28 - 0.4, Y_LOAD + LOAD_L + 0.28 + 0.4)
 Y_VSS = (-2.8, -1.8)
 X_RAIL = 14.6
 X_TIE = 14.5
-Y_TIE_TOP = Y_LATCH + 6.0
+DATA_WIDTH = 24
+Y_TIE_TOP = Y_LATCH + DATA_WIDTH / 4
 CROSS_SPAN = 13.0
 TAIL_FINGERS = 10
 
@@ -228,10 +229,10 @@ def latch_half(pen, nets):
         pen.via(2, x, rail)
 
     # latch row, centre outwards: data p, latch p, latch n, data n
-    dp = Mos(pen, "nmos", 1.5, Y_LATCH, 24, 0.13, ng=4)
+    dp = Mos(pen, "nmos", 1.5, Y_LATCH, DATA_WIDTH, 0.13, ng=4)
     lp = Mos(pen, "nmos", 4.84, Y_LATCH, 16, 0.13, ng=4)
     ln = Mos(pen, "nmos", 8.18, Y_LATCH, 16, 0.13, ng=4)
-    dn = Mos(pen, "nmos", 11.52, Y_LATCH, 24, 0.13, ng=4)
+    dn = Mos(pen, "nmos", 11.52, Y_LATCH, DATA_WIDTH, 0.13, ng=4)
     x_x, x_y = 7.0, 8.5
     dp.strap([0, 2, 4], *Y_TRACK_SOURCE, x_to=dn.sd[4] + 0.2)
     dn.strap([0, 2, 4], *Y_TRACK_SOURCE)
